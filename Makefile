@@ -1,0 +1,66 @@
+SHELL := /bin/bash
+PYTHON ?= python3
+VENV := .venv
+BIN := $(VENV)/bin
+IRVA := $(BIN)/irva
+JOBS ?= $(shell nproc)
+RUN ?= full-$(shell date -u +%Y%m%d)
+CI_RUN ?= ci
+
+.PHONY: all check test venv refine characterise library signoff reports probe stale clean
+
+all: venv
+	$(MAKE) characterise library signoff probe reports RUN=$(RUN)
+
+# ENVIRONMENT
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e .
+	touch $@
+
+# FULL RUN
+refine: venv
+	$(IRVA) list targets | while read cell flavour corner; do \
+	  $(IRVA) refine $$cell --flavour $$flavour --corner $$corner --jobs $(JOBS) || exit 1; done
+
+characterise: venv
+	$(IRVA) list targets | while read cell flavour corner; do \
+	  $(IRVA) characterise $$cell --flavour $$flavour --corner $$corner --run $(RUN) --jobs $(JOBS) || exit 1; done
+
+library: venv
+	rm -rf build/fragments
+	$(IRVA) library --fresh $$($(IRVA) list cells) --fragments build/fragments --committed lib --out build/lib
+	rm -rf lib && cp -r build/fragments lib
+
+signoff:
+	signoff run signoff/irva.toml
+
+reports: venv
+	$(IRVA) report --run $(RUN)
+
+probe: venv
+	$(IRVA) probe --run $(RUN) --jobs $(JOBS)
+
+# TEST COMMAND
+check: venv
+	@start=$$(date +%s); \
+	set -o pipefail; \
+	$(BIN)/python -m pytest -q -p no:cacheprovider && \
+	$(IRVA) stale --committed lib && \
+	$(IRVA) list targets --ci | while read cell flavour corner; do \
+	  $(IRVA) characterise $$cell --flavour $$flavour --corner $$corner --run $(CI_RUN) --jobs $(JOBS) || exit 1; done && \
+	$(IRVA) library --fresh $$($(IRVA) list cells --ci) --fragments build/fragments --committed lib --out build/lib && \
+	signoff run signoff/irva.toml; \
+	status=$$?; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	echo "make check: status $$status, $$(( $$(date +%s) - start )) s on $$(nproc) cores"; \
+	exit $$status
+
+stale: venv
+	$(IRVA) stale --committed lib
+
+clean:
+	rm -rf build

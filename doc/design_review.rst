@@ -1,0 +1,84 @@
+Design review findings
+======================
+
+The plan was reviewed before any code existed, and a second reading of the plan and specification added two cases. Each row names the failing case, its severity, the fix (or the reason for none), and the test or run that covers it. A part that is not built yet names the row of ``signoff/pending`` that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Every library carried ``ocv_sigma`` while sigma was only sampled at one corner, so ss would have held tt sigma (at least 1.3x low).
+     - high
+     - Sigma is built and gated at tt only. The ss and ff libraries carry NLDM tables and no ``ocv_sigma`` group.
+     - ``tests/test_liberty.py`` (a record without sigma gives a cell with no ``ocv_sigma`` text), and ``irva library``, which refuses an ss or ff library that holds ``ocv_sigma``. Sigma at ss and ff is not built yet: ``unbuilt:ocv-sigma-ss`` and ``unbuilt:ocv-sigma-ff``.
+   * - 2
+     - The transition sigma took the pair ranked by delay (BUFx8: the output stage sets the output slew).
+     - high
+     - Delay and transition are ranked separately from the same runs, and a transition pair that differs gets its own grid.
+     - ``tests/test_ranking.py`` and the ranking tables in ``reports/ranking/``. At NAND3xp33's check point the fall-transition pair (MM1, MM3) differs from the fall-delay pair (MM0, MM3), see ``reports/run.md``. The BUFx8 ranking test is not built yet: ``irva:liberty:BUFx8_ASAP7_75t_R/tt/present``.
+   * - 3
+     - Fingers ranked as devices (two of BUFx8's eight output fingers), and one ranking reused at every load.
+     - high
+     - Fingers are grouped into transistors by polarity and the nets of gate, drain and source, checked against the ``.cdl`` (count and nfin sums), and share one shift. Ranking runs at every sigma table point. Loads are declared per cell.
+     - ``tests/test_netlist.py`` (BUFx8_R: four transistors, nfin 4, 4, 24, 24; a CDL whose nfin sum differs is refused), and ``reports/ranking/*.csv`` at every point.
+   * - 4
+     - The library gate could not see a transposed table or swapped edges.
+     - high
+     - A read-back gate compares every written ``ocv_sigma`` entry, by edge, slew and load, with its record within 0.1 %, through liberty-parser and through OpenSTA with POCV on. The check point is off the diagonal (160 ps, smallest load).
+     - ``tests/test_readback.py`` (transposed table, swapped edges, an entry 0.105 % off) and the read-back of every tt library in ``make check``. The planted fault that swaps edges in the writer is not written yet: ``unbuilt:fault:edges-swapped``.
+   * - 5
+     - Per-arc 95 % intervals drop correct groups by chance.
+     - medium
+     - Joint intervals over the run's comparisons, 200 samples, a spawned stream per arc.
+     - Not built yet: ``unbuilt:montecarlo`` and ``unbuilt:sigma-gates``.
+   * - 6
+     - The failure probability was cut off at the grid's edge (1e-9 came out 4x low).
+     - high
+     - The integral spans plus and minus 8 sigma with a linear extension beyond the 6-sigma grid, and every failure probability is printed with the share that comes from the extension.
+     - ``tests/test_reconstruction.py``: a linear surface with two unequal sigmas against the closed form at 1e-9 and 1e-10 (relative error under 1e-5), with a non-zero extension share.
+   * - 7
+     - An unsquared sigma in the exponent would be invisible in sigma units.
+     - medium
+     - The integral works in volts, and the closed-form test uses sigmas of 14.4 and 10.2 mV.
+     - ``tests/test_reconstruction.py`` and ``tests/test_sigma_point.py`` (sigma against a hand estimate from the grid slopes, within 3 %). The planted fault is not written yet: ``unbuilt:fault:sigma-unsquared``.
+   * - 8
+     - A miss found after the lock could not be listed.
+     - medium
+     - A cell with a failing own gate is left out of that corner's library, and ``irva library`` fails unless its presence row stands on ``signoff/pending``.
+     - ``tests/test_library.py`` (a forced midpoint miss leaves the cell out and fails while its row is absent) and ``signoff lock`` in ``make check``.
+   * - 9
+     - The CI sample built a library that was not the product.
+     - medium
+     - CI writes its sample afresh and merges it with the committed fragments of the other cells, and the merged header says which are which. ``[[rebuilt]]`` holds the fresh fragments to the committed ones. OpenSTA reads every merged library and every committed fragment.
+     - ``make check`` (``irva library``, ``irva stale`` and signoff's ``rebuilt``). In this release the sample holds both cells.
+   * - 10
+     - NLDM refinement was not budgeted and would fill CI.
+     - high
+     - ``irva refine`` runs outside CI and commits its indices in ``config/refined.toml``. CI measures the final grids and checks every midpoint of its sample.
+     - The NLDM midpoint gate of ``irva library``, and ``reports/midpoints.csv`` of the full run.
+   * - 11
+     - The deck cost came from a window too short for the slow corner.
+     - medium
+     - Each deck's hold is 1.5 times the settling time of our own nominal run at that point, doubled at most twice on a failed measure, and the step is halved at most twice where ngspice gives up on its timestep.
+     - The slow-corner probe (ss, 160 ps, 23.04 fF, top transistor at +6 sigma) with its time in ``reports/run.md``.
+   * - 12
+     - The budget left out corners and the fault copies.
+     - high
+     - Decks and wall time are counted per step, and ``.ci/run`` prints its own time and core count.
+     - ``reports/run.md`` (decks and time of the full run) and the time printed by ``.ci/run``. The fault copies are not built yet: ``unbuilt:fault:*``.
+   * - 13
+     - Committed sigma tables can be stale while CI passes: a changed ``sigma0_mV`` of a flavour outside the CI sample would ship old sigma.
+     - high
+     - Each committed fragment carries the SHA-256 of the configuration, the refined indices of its cell, every source and deck template of ``irva``, and the kit files behind it. ``irva stale`` recomputes it for every committed fragment in ``make check`` and fails on a difference.
+     - ``tests/test_inputs.py`` (a changed ``sigma0_mV.SL``, refined index or source changes the digest; a stale fragment fails ``irva stale``).
+   * - 14
+     - Sigma between the table's slews and loads was never checked, so a sigma that bends between points is interpolated 30 % high without any gate noticing.
+     - medium
+     - Sigma is reconstructed directly at every interval midpoint and cell centre of the sigma grid and compared with the bilinear value, within 5 % or 0.667 ps (the NLDM floor of 2 ps at 3 sigma). ``irva refine`` adds the midpoint of every failing interval, at most two rounds, and a cell that still misses is left out.
+     - The sigma midpoint gate of ``irva library`` in ``make check`` and ``reports/midpoints.csv``.

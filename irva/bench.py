@@ -1,0 +1,98 @@
+import time
+from dataclasses import dataclass
+
+from . import arcs, decks, header, kit, netlist, runner
+
+KINDS = ("delay", "transition")
+
+
+@dataclass
+class Measurement:
+    """One deck's figures in ps and fF, with the deck that made them."""
+    values: dict
+    digest: str
+    hold_ps: float
+    cached: bool
+    seconds: float
+
+
+class Bench:
+    """A cell at one corner, ready to make decks."""
+
+    def __init__(self, config, cell, flavour, corner):
+        self.config = config
+        self.cell = netlist.read_cell(config, cell, flavour)
+        self.name = self.cell.name
+        self.corner = config.corner(corner)
+        self.corner_name = corner
+        self.arcs = arcs.read_arcs(config, self.name, corner)
+        self.header = header.kit_header(config, [self.name], corner)
+        self.thresholds = self.header.thresholds()
+        self.model = kit.model_file(config, corner)
+        self.osdi = kit.osdi_file(config)
+        self.vdd = self.corner["vdd"]
+        self.first_hold = config.number("window.first_hold_ps")
+        self.margin = config.number("window.window_margin")
+        self.doublings = config.count("window.window_doublings")
+        self.halvings = config.count("window.step_halvings")
+        self.settle_pct = config.number("window.settle_pct")
+        self.delay_before = config.number("window.delay_before_ps")
+        self.step = config.number("window.max_step_ps")
+        self.steps_per_transition = config.number("window.steps_per_transition")
+        self.stats = {}
+        missing = set(self.cell.inputs) ^ set(self.arcs.inputs)
+        if missing or self.arcs.output not in self.cell.ports:
+            raise kit.KitError(f"{self.name}: pins of the netlist and the kit Liberty differ")
+
+    def setup(self, state, slew, load, shifts=(), role="nominal", base=None):
+        shifted = " ".join(f"{name}={value * 1e3:+.3f}mV" for name, value in shifts) or "no shift"
+        title = (f"{self.name} {self.corner_name} {role} {state.name} slew {slew:g} ps load {load:g} fF, {shifted}")
+        return decks.Setup(
+            title=title, cell=self.cell, corner=self.corner, model=self.model, osdi=self.osdi,
+            thresholds=self.thresholds, pin=state.pin, output=self.arcs.output, side=state.side,
+            output_on_rise=state.output_on_rise, slew_ps=float(slew), load_ff=float(load),
+            shifts=tuple(shifts), delay_before_ps=self.delay_before, step_ps=self.step_after(base, slew),
+            settle_pct=self.settle_pct)
+
+    def job(self, setup, hold):
+        return runner.Job(setup.title, setup, hold, self.doublings, self.halvings)
+
+    def convert(self, setup, outcome):
+        t1, t2, _, _ = decks.timeline(setup, outcome.hold_ps)
+        raw = outcome.values
+        first = setup.output_on_rise
+        second = decks.other(first)
+        values = {}
+        for edge in decks.EDGES:
+            values[f"delay_{edge}"] = raw[f"delay_{edge}"] * 1e12
+            values[f"transition_{edge}"] = raw[f"transition_{edge}"] * 1e12
+        values[f"settle_{first}"] = raw[f"settle_{first}"] * 1e12 - t1
+        values[f"settle_{second}"] = raw[f"settle_{second}"] * 1e12 - t2
+        # the source delivers charge to a rising input, so its current is negative there
+        values["capacitance_rise"] = -raw["charge_rise"] / self.vdd * 1e15
+        values["capacitance_fall"] = raw["charge_fall"] / self.vdd * 1e15
+        return Measurement(values, outcome.digest, outcome.hold_ps, outcome.cached, outcome.seconds)
+
+    def step_after(self, nominal, slew):
+        """Nominal decks take the fixed step; later decks one scaled to the point's fastest edge."""
+        if nominal is None:
+            return self.step
+        fastest = min(nominal.values["transition_rise"], nominal.values["transition_fall"],
+                      self.thresholds.ramp_ps(slew))
+        return max(self.step, fastest / self.steps_per_transition)
+
+    def hold_after(self, nominal):
+        """Hold for decks at a point whose nominal run is known."""
+        return self.margin * max(nominal.values["settle_rise"], nominal.values["settle_fall"])
+
+    def run(self, setups, holds, workers, what):
+        jobs = [self.job(setup, hold) for setup, hold in zip(setups, holds)]
+        start = time.perf_counter()
+        outcomes = runner.run(jobs, workers, what)
+        step = self.stats.setdefault(what.split()[-1], {"decks": 0, "cached": 0, "ngspice_seconds": 0.0,
+                                                        "wall_seconds": 0.0})
+        step["decks"] += len(outcomes)
+        step["cached"] += sum(outcome.cached for outcome in outcomes)
+        step["ngspice_seconds"] += sum(outcome.seconds for outcome in outcomes if not outcome.cached)
+        step["wall_seconds"] += time.perf_counter() - start
+        return [self.convert(setup, outcome) for setup, outcome in zip(setups, outcomes)]

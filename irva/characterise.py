@@ -1,0 +1,213 @@
+import json
+import tomllib
+from pathlib import Path
+
+from . import interpolation, nominal, ranking, sampling
+from .bench import Bench
+from .decks import EDGES
+from .nominal import key
+
+SIGMA_TABLES = {
+    "ocv_sigma_cell_rise": ("delay", "rise"),
+    "ocv_sigma_cell_fall": ("delay", "fall"),
+    "ocv_sigma_rise_transition": ("transition", "rise"),
+    "ocv_sigma_fall_transition": ("transition", "fall"),
+}
+
+
+def refined_grid(config, full_name, corner):
+    """Committed indices from `irva refine`; the configured grid where a cell has none yet."""
+    path = Path(config.text("refined"))
+    cell = full_name.split("_ASAP7")[0]
+    grid = {"slews_ps": config.numbers("grid.slews_ps"), "loads_ff": config.loads(cell),
+            "sigma_slews_ps": config.numbers("grid.slews_ps"), "sigma_loads_ff": config.loads(cell),
+            "refined": False}
+    if path.is_file():
+        data = tomllib.loads(path.read_text())
+        entry = data.get(full_name, {}).get(corner)
+        if entry:
+            for name in ("slews_ps", "loads_ff", "sigma_slews_ps", "sigma_loads_ff"):
+                if name in entry:
+                    grid[name] = [float(value) for value in entry[name]]
+            grid["refined"] = True
+    for name in ("slews_ps", "loads_ff", "sigma_slews_ps", "sigma_loads_ff"):
+        interpolation.check_axis(grid[name], f"{full_name} {corner} {name}")
+    return grid
+
+
+def unique(points):
+    seen = {}
+    for slew, load in points:
+        seen.setdefault((round(slew, 6), round(load, 6)), (slew, load))
+    return list(seen.values())
+
+
+def sigma_tables(bench, measured, results, slews, loads):
+    tables = []
+    for group in bench.arcs.groups:
+        entry = {"slews_ps": list(slews), "loads_ff": list(loads)}
+        for table, (kind, edge) in SIGMA_TABLES.items():
+            entry[table] = [[_sigma_at(group, measured, results, edge, kind, slew, load) for load in loads]
+                             for slew in slews]
+        tables.append(entry)
+    return tables
+
+
+def _sigma_at(group, measured, results, edge, kind, slew, load):
+    state = nominal.slowest_state(group, measured, edge, slew, load)
+    return results[(key(state, slew, load), edge, kind)].sigma
+
+
+def sigma_states(bench, measured, slews, loads):
+    """The side state behind every sigma entry of every group."""
+    out = []
+    for group in bench.arcs.groups:
+        out.append({table: [[nominal.slowest_state(group, measured, edge, slew, load).name for load in loads]
+                            for slew in slews]
+                    for table, (_, edge) in SIGMA_TABLES.items()})
+    return out
+
+
+def sigma_midpoints(bench, measured, results, slews, loads, limit_pct, limit_ps):
+    rows = []
+    built = sigma_tables(bench, measured, results, slews, loads)
+    for group, entry in zip(bench.arcs.groups, built):
+        for table, (kind, edge) in SIGMA_TABLES.items():
+            for axis, i, j, slew, load in interpolation.midpoints(slews, loads):
+                state = nominal.slowest_state(group, measured, edge, slew, load)
+                direct = results[(key(state, slew, load), edge, kind)].sigma
+                interpolated = interpolation.bilinear(slews, loads, entry[table], slew, load)
+                rows.append(nominal.MidpointRow(group.name, table, axis, i, j, slew, load, direct, interpolated,
+                                                interpolation.within(interpolated, direct, limit_pct, limit_ps)))
+    return rows
+
+
+def run_sigma(bench, config, points, measured, workers):
+    flavour = bench.cell.flavour
+    sigma_of = ranking.sigmas(bench, config.sigma0_volts(flavour), config.number("grid.lmin_nm"))
+    ranked = ranking.rank(bench, points, measured, sigma_of, config.number("variation.rank_sigma"), workers)
+    sampled = sampling.grids(bench, points, measured, ranked, sigma_of, config.count("variation.grid_points"),
+                             config.number("variation.span_sigma"), workers)
+    results = sampling.reconstruct(bench, points, measured, ranked, sampled, sigma_of,
+                                   config.number("variation.integral_span_sigma"),
+                                   config.count("variation.cdf_points"),
+                                   config.number("variation.failure_sigmas"))
+    return sigma_of, ranked, sampled, results
+
+
+def characterise(config, cell, flavour, corner, workers, run_name):
+    bench = Bench(config, cell, flavour, corner)
+    grid = refined_grid(config, bench.name, corner)
+    slews, loads = grid["slews_ps"], grid["loads_ff"]
+    points = nominal.all_points(slews, loads)
+
+    sigma_corner = config.text("grid.sigma_corner")
+    with_sigma = corner == sigma_corner
+    sigma_points = []
+    if with_sigma:
+        sigma_points = nominal.all_points(grid["sigma_slews_ps"], grid["sigma_loads_ff"])
+    measured = nominal.measure(bench, unique(points + sigma_points), workers)
+
+    midpoint_rows = nominal.midpoint_check(bench, measured, slews, loads, config.number("nldm.limit_pct"),
+                                           config.number("nldm.limit_ps"))
+    built = nominal.tables(bench, measured, slews, loads)
+    record = {
+        "cell": bench.name, "corner": corner, "run": run_name,
+        "slews_ps": slews, "loads_ff": loads, "refined": grid["refined"],
+        "max_capacitance": max(loads),
+        "pins": nominal.capacitance(bench, measured),
+        "groups": [],
+    }
+    for entry in built:
+        group = entry["group"]
+        record["groups"].append({
+            "output": group.output, "related_pin": group.related_pin, "timing_sense": group.timing_sense,
+            "timing_type": group.timing_type, "when": group.when,
+            "tables": entry["tables"], "states": entry["states"], "sigma": None,
+        })
+
+    extra = {"bench": bench, "measured": measured, "midpoints": midpoint_rows, "sigma_midpoints": []}
+    if with_sigma:
+        sigma_slews, sigma_loads = grid["sigma_slews_ps"], grid["sigma_loads_ff"]
+        sigma_of, ranked, sampled, results = run_sigma(bench, config, unique(sigma_points), measured, workers)
+        for group_record, table in zip(record["groups"], sigma_tables(bench, measured, results, sigma_slews,
+                                                                     sigma_loads)):
+            group_record["sigma"] = table
+        extra.update(sigma_of=sigma_of, ranked=ranked, sampled=sampled, results=results,
+                     sigma_states=sigma_states(bench, measured, sigma_slews, sigma_loads),
+                     sigma_midpoints=sigma_midpoints(bench, measured, results, sigma_slews, sigma_loads,
+                                                     config.number("sigma_midpoints.limit_pct"),
+                                                     config.number("sigma_midpoints.limit_ps")))
+    return record, extra
+
+
+def write_record(record, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
+
+
+def refine_sigma(config, bench, workers):
+    """Add the midpoint of every interval where the bilinear sigma misses the reconstructed one."""
+    cell = bench.name.split("_ASAP7")[0]
+    slews, loads = config.numbers("grid.slews_ps"), config.loads(cell)
+    limit_pct, limit_ps = config.number("sigma_midpoints.limit_pct"), config.number("sigma_midpoints.limit_ps")
+    for _ in range(config.count("sigma_midpoints.refine_rounds")):
+        points = unique(nominal.all_points(slews, loads))
+        measured = nominal.measure(bench, points, workers)
+        _, _, _, results = run_sigma(bench, config, points, measured, workers)
+        failing = [row for row in sigma_midpoints(bench, measured, results, slews, loads, limit_pct, limit_ps)
+                   if not row.passes]
+        if not failing:
+            break
+        new_slews = {(slews[row.i] + slews[row.i + 1]) / 2 for row in failing if row.axis in ("slew", "centre")}
+        new_loads = {(loads[row.j] + loads[row.j + 1]) / 2 for row in failing if row.axis in ("load", "centre")}
+        slews, loads = sorted(set(slews) | new_slews), sorted(set(loads) | new_loads)
+    return slews, loads
+
+
+def _row(row):
+    return {"group": row.group, "table": row.table, "axis": row.axis, "slew_ps": row.slew_ps,
+            "load_ff": row.load_ff, "direct": row.direct, "interpolated": row.interpolated,
+            "error_ps": row.error_ps, "error_pct": row.error_pct, "passes": row.passes}
+
+
+def details(extra):
+    """What the record's tables came from: midpoint checks, rankings, reconstructions, deck counts."""
+    bench = extra["bench"]
+    out = {
+        "cell": bench.name, "corner": bench.corner_name,
+        "midpoints": [_row(row) for row in extra["midpoints"]],
+        "sigma_midpoints": [_row(row) for row in extra["sigma_midpoints"]],
+        "steps": bench.stats,
+        "decks": {"total": sum(step["decks"] for step in bench.stats.values()),
+                  "cached": sum(step["cached"] for step in bench.stats.values())},
+        "nominal": [{"state": state, "slew_ps": slew, "load_ff": load, "digest": record.digest, **record.values}
+                    for (state, slew, load), record in sorted(extra["measured"].items())],
+    }
+    if "results" in extra:
+        out["sigma_of_volts"] = extra["sigma_of"]
+        out["sigma_states"] = extra["sigma_states"]
+        out["ranking"] = []
+        for (state, slew, load), ranked in sorted(extra["ranked"].items()):
+            for row in ranked["rows"]:
+                entry = {"state": state, "slew_ps": slew, "load_ff": load, "transistor": row.transistor,
+                         "sigma_mV": row.sigma_volts * 1e3}
+                for edge in EDGES:
+                    for kind in ("delay", "transition"):
+                        entry[f"{kind}_{edge}_minus"] = row.minus[f"{kind}_{edge}"]
+                        entry[f"{kind}_{edge}_plus"] = row.plus[f"{kind}_{edge}"]
+                        entry[f"{kind}_{edge}_score"] = row.score(edge, kind)
+                out["ranking"].append(entry)
+        out["reconstruction"] = []
+        for ((state, slew, load), edge, kind), result in sorted(extra["results"].items()):
+            point = (state, slew, load)
+            out["reconstruction"].append({
+                "state": state, "slew_ps": slew, "load_ff": load, "edge": edge, "kind": kind,
+                "pair": list(result.pair), "nominal": result.nominal, "mean": result.mean, "sigma": result.sigma,
+                "t_max": result.t_max, "failure_probability": result.failure_probability,
+                "extension_share": result.extension_share,
+                "decks": extra["ranked"][point]["decks"]
+                + sum(len(grid["digests"]) for (where, _), grid in extra["sampled"].items() if where == point),
+            })
+    return out

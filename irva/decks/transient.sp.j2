@@ -1,0 +1,37 @@
+* {{ title }}
+{% for name, digest in hashes %}
+* sha256 {{ name }} {{ digest }}
+{% endfor %}
+.include {{ model }}
+.temp {{ temperature }}
+.param vdd={{ vdd }}
+
+{{ subcircuit }}
+xdut {{ nodes | join(' ') }} {{ cell }}{% for name, value in shifts %} {{ name }}={{ value }}{% endfor %}
+
+
+* SUPPLIES AND SIDE INPUTS
+vvdd VDD 0 {vdd}
+vvss VSS 0 0
+{% for pin, level in side %}
+v{{ pin }} {{ pin }} 0 {{ '{vdd}' if level else '0' }}
+{% endfor %}
+
+* STIMULUS
+* straight ramp, 10 to 90 % in {{ slew_ps }} ps, up at t1 and down at t2
+.param t1={{ t1_ps }}p t2={{ t2_ps }}p t3={{ t3_ps }}p ramp={{ ramp_ps }}p
+vin {{ pin }} 0 pwl(0 0 {t1} 0 {t1+ramp} {vdd} {t2} {vdd} {t2+ramp} 0)
+cload {{ output }} 0 {{ load_ff }}f
+
+.tran {{ step_ps }}p {{ stop_ps }}p 0 {{ step_ps }}p
+{% for edge in edges %}
+
+* INPUT {{ edge.input | upper }}, OUTPUT {{ edge.output | upper }}
+.measure tran delay_{{ edge.output }} trig v({{ pin }}) val={vdd*{{ edge.input_mid }}} {{ edge.input }}=1 targ v({{ output }}) val={vdd*{{ edge.output_mid }}} {{ edge.output }}=1
+.measure tran transition_{{ edge.output }} trig v({{ output }}) val={vdd*{{ edge.slew_from }}} {{ edge.output }}=1 targ v({{ output }}) val={vdd*{{ edge.slew_to }}} {{ edge.output }}=1
+.measure tran settle_{{ edge.output }} when v({{ output }})={vdd*{{ edge.settle_at }}} {{ edge.output }}=1
+.measure tran final_{{ edge.output }} find v({{ output }}) at={{ '{' }}{{ edge.window_end }}{{ '}' }}
+.measure tran charge_{{ edge.input }} integ i(vin) from={{ '{' }}{{ edge.window_start }}{{ '}' }} to={{ '{' }}{{ edge.window_end }}{{ '}' }}
+{% endfor %}
+
+.end

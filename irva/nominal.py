@@ -1,0 +1,156 @@
+from dataclasses import dataclass
+
+from . import interpolation
+
+# Liberty table name: (kind, output edge)
+TABLES = {
+    "cell_rise": ("delay", "rise"),
+    "cell_fall": ("delay", "fall"),
+    "rise_transition": ("transition", "rise"),
+    "fall_transition": ("transition", "fall"),
+}
+
+
+@dataclass
+class MidpointRow:
+    group: str
+    table: str
+    axis: str
+    i: int
+    j: int
+    slew_ps: float
+    load_ff: float
+    direct: float
+    interpolated: float
+    passes: bool
+
+    @property
+    def error_ps(self):
+        return self.interpolated - self.direct
+
+    @property
+    def error_pct(self):
+        return 100.0 * self.error_ps / self.direct
+
+
+def key(state, slew, load):
+    return (state.name, round(float(slew), 6), round(float(load), 6))
+
+
+def measure(bench, points, workers):
+    """Nominal run of every side state at every (slew, load) point."""
+    setups, keys = [], []
+    for state in bench.arcs.states:
+        for slew, load in points:
+            setups.append(bench.setup(state, slew, load))
+            keys.append(key(state, slew, load))
+    results = bench.run(setups, [bench.first_hold] * len(setups), workers,
+                        f"{bench.name} {bench.corner_name} nominal")
+    return dict(zip(keys, results))
+
+
+def grid_points(slews, loads):
+    return [(slew, load) for slew in slews for load in loads]
+
+
+def slowest_state(group, measured, edge, slew, load):
+    """The slowest side state that a group allows at a point, by the nominal delay of that edge."""
+    slowest = None
+    for state in group.states:
+        delay = measured[key(state, slew, load)].values[f"delay_{edge}"]
+        if slowest is None or delay > slowest[0]:
+            slowest = (delay, state)
+    return slowest[1]
+
+
+def group_value(group, measured, table, slew, load):
+    """A group's entry, taken from its slowest state."""
+    kind, edge = TABLES[table]
+    state = slowest_state(group, measured, edge, slew, load)
+    return measured[key(state, slew, load)].values[f"{kind}_{edge}"], state
+
+
+def tables(bench, measured, slews, loads):
+    """NLDM tables of every group, with the state behind each entry."""
+    out = []
+    for group in bench.arcs.groups:
+        entry = {"group": group, "tables": {}, "states": {}}
+        for table in TABLES:
+            values, states = [], []
+            for slew in slews:
+                row, row_states = [], []
+                for load in loads:
+                    value, state = group_value(group, measured, table, slew, load)
+                    row.append(value)
+                    row_states.append(state.name)
+                values.append(row)
+                states.append(row_states)
+            entry["tables"][table] = values
+            entry["states"][table] = states
+        out.append(entry)
+    return out
+
+
+def midpoint_check(bench, measured, slews, loads, limit_pct, limit_ps):
+    rows = []
+    built = tables(bench, measured, slews, loads)
+    for entry in built:
+        group = entry["group"]
+        for table, values in entry["tables"].items():
+            for axis, i, j, slew, load in interpolation.midpoints(slews, loads):
+                direct, _ = group_value(group, measured, table, slew, load)
+                interpolated = interpolation.bilinear(slews, loads, values, slew, load)
+                rows.append(MidpointRow(group.name, table, axis, i, j, slew, load, direct, interpolated,
+                                        interpolation.within(interpolated, direct, limit_pct, limit_ps)))
+    return rows
+
+
+def all_points(slews, loads):
+    points = grid_points(slews, loads)
+    points += [(slew, load) for _, _, _, slew, load in interpolation.midpoints(slews, loads)]
+    return points
+
+
+def refine(bench, slews, loads, rounds, limit_pct, limit_ps, workers):
+    """Add the midpoint of every failing interval to its axis, at most `rounds` times."""
+    slews, loads = list(slews), list(loads)
+    for _ in range(rounds):
+        measured = measure(bench, all_points(slews, loads), workers)
+        failing = [row for row in midpoint_check(bench, measured, slews, loads, limit_pct, limit_ps)
+                   if not row.passes]
+        if not failing:
+            break
+        new_slews, new_loads = set(), set()
+        for row in failing:
+            if row.axis in ("slew", "centre"):
+                new_slews.add((slews[row.i] + slews[row.i + 1]) / 2)
+            if row.axis in ("load", "centre"):
+                new_loads.add((loads[row.j] + loads[row.j + 1]) / 2)
+        slews = sorted(set(slews) | new_slews)
+        loads = sorted(set(loads) | new_loads)
+    return slews, loads
+
+
+def capacitance(bench, measured):
+    """Charge over swing on each input, over every side state and point that drives it."""
+    pins = {}
+    for (state_name, _, _), record in measured.items():
+        pin = state_name.split("|")[0]
+        entry = pins.setdefault(pin, {"rise": [], "fall": []})
+        entry["rise"].append(record.values["capacitance_rise"])
+        entry["fall"].append(record.values["capacitance_fall"])
+    out = {}
+    for pin, entry in pins.items():
+        for edge in ("rise", "fall"):
+            if min(entry[edge]) <= 0:
+                raise ValueError(f"{bench.name}: pin {pin} draws no charge on a {edge} input")
+        rise = sum(entry["rise"]) / len(entry["rise"])
+        fall = sum(entry["fall"]) / len(entry["fall"])
+        out[pin] = {
+            "capacitance": max(rise, fall),
+            "rise_capacitance": rise,
+            "fall_capacitance": fall,
+            "rise_capacitance_range": (min(entry["rise"]), max(entry["rise"])),
+            "fall_capacitance_range": (min(entry["fall"]), max(entry["fall"])),
+        }
+    return out

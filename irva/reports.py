@@ -1,0 +1,152 @@
+import json
+from pathlib import Path
+
+import pandas
+
+from . import kit
+from .characterise import SIGMA_TABLES
+
+
+def _read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} not found; run the step that writes it first")
+    return json.loads(path.read_text())
+
+
+def _markdown(frame, digits=4):
+    columns = list(frame.columns)
+    lines = ["| " + " | ".join(columns) + " |", "|" + "---|" * len(columns)]
+    for row in frame.itertuples(index=False):
+        cells = [f"{value:.{digits}g}" if isinstance(value, float) else str(value).replace("|", "\\|")
+                 for value in row]
+        lines.append("| " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def check_point_rows(config, record, details):
+    """Sigma of every group at the Monte Carlo check point, with the state and pair behind it."""
+    cell = record["cell"].split("_ASAP7")[0]
+    slew = config.numbers("grid.slews_ps")[config.count("check_point.slew_index")]
+    load = config.loads(cell)[config.count("check_point.load_index")]
+    reconstruction = {(row["state"], row["slew_ps"], row["load_ff"], row["edge"], row["kind"]): row
+                      for row in details["reconstruction"]}
+    rows = []
+    for group, states in zip(record["groups"], details["sigma_states"]):
+        sigma = group["sigma"]
+        i, j = sigma["slews_ps"].index(slew), sigma["loads_ff"].index(load)
+        for table, (kind, edge) in SIGMA_TABLES.items():
+            state = states[table][i][j]
+            row = reconstruction[(state, round(slew, 6), round(load, 6), edge, kind)]
+            if abs(row["sigma"] - sigma[table][i][j]) > 1e-12 * max(1.0, abs(row["sigma"])):
+                raise ValueError(f"{record['cell']}: {table} at the check point differs from its reconstruction")
+            rows.append({
+                "cell": record["cell"], "group": f"{group['related_pin']}->{group['output']}"
+                + (f" when {group['when']}" if group["when"] else ""),
+                "table": table, "state": state, "pair": "/".join(row["pair"]),
+                "nominal_ps": row["nominal"], "mean_ps": row["mean"], "sigma_ps": row["sigma"],
+                "t_max_ps": row["t_max"], "p_fail": row["failure_probability"],
+                "extension_share": row["extension_share"], "decks": row["decks"],
+            })
+    return rows, slew, load
+
+
+def run_report(config, run, char, gates_path, signoff_report, probe_path, out):
+    out = Path(out)
+    (out / "ranking").mkdir(parents=True, exist_ok=True)
+    corners = [corner["name"] for corner in config.corners()]
+    sigma_corner = config.text("grid.sigma_corner")
+    names = [kit.cell_name(cell, flavour) for flavour in config.texts("flavours") for cell in config.texts("cells")]
+
+    steps, midpoints, check_rows, ranking_rows = [], [], [], []
+    check_at = None
+    for name in names:
+        for corner in corners:
+            record = _read(Path(char) / corner / f"{name}.json")
+            details = _read(Path(char) / corner / f"{name}.details.json")
+            if record["run"] != run:
+                raise ValueError(f"{name} {corner}: record is of run {record['run']}, not {run}")
+            workers = details["workers"]
+            for step, figures in details["steps"].items():
+                run_seconds = figures["ngspice_seconds"]
+                steps.append({"cell": name, "corner": corner, "step": step, "decks": figures["decks"],
+                              "cached": figures["cached"], "ngspice_s": run_seconds,
+                              "wall_s": figures["wall_seconds"],
+                              "efficiency": run_seconds / (figures["wall_seconds"] * workers)
+                              if figures["wall_seconds"] > 0 else float("nan")})
+            for kind, rows in (("NLDM", details["midpoints"]), ("sigma", details["sigma_midpoints"])):
+                if rows:
+                    worst = max(rows, key=lambda row: abs(row["error_pct"]))
+                    midpoints.append({"cell": name, "corner": corner, "tables": kind, "midpoints": len(rows),
+                                      "missing": sum(not row["passes"] for row in rows),
+                                      "worst": f"{worst['group']} {worst['table']} at {worst['slew_ps']:.4g} ps "
+                                               f"{worst['load_ff']:.4g} fF",
+                                      "worst_pct": worst["error_pct"], "worst_ps": worst["error_ps"]})
+            if corner == sigma_corner:
+                rows, slew, load = check_point_rows(config, record, details)
+                check_rows += rows
+                check_at = (slew, load)
+                frame = pandas.DataFrame(details["ranking"])
+                frame.to_csv(out / "ranking" / f"{name}_{corner}.csv", index=False, float_format="%.6g")
+                at = frame[(frame.slew_ps == slew) & (frame.load_ff == load)]
+                for state, group in at.groupby("state"):
+                    for edge in ("rise", "fall"):
+                        for kind in ("delay", "transition"):
+                            ranked = group.sort_values(f"{kind}_{edge}_score", ascending=False)
+                            ranking_rows.append({"cell": name, "state": state, "edge": edge, "kind": kind,
+                                                 "first": ranked.iloc[0].transistor,
+                                                 "first_score_ps": ranked.iloc[0][f"{kind}_{edge}_score"],
+                                                 "second": ranked.iloc[1].transistor,
+                                                 "second_score_ps": ranked.iloc[1][f"{kind}_{edge}_score"]})
+
+    signoff = _read(signoff_report)
+    medians = {corner: signoff["figures"].get(f"kit_median_error_{corner}_plain_pct") for corner in corners}
+    if any(value is None for value in medians.values()):
+        raise ValueError(f"{signoff_report}: no kit median for every corner ({medians})")
+    gate_report = _read(gates_path)
+    probes = _read(probe_path)
+
+    steps_frame = pandas.DataFrame(steps)
+    steps_frame.to_csv(out / "steps.csv", index=False, float_format="%.6g")
+    pandas.DataFrame(midpoints).to_csv(out / "midpoints.csv", index=False, float_format="%.6g")
+    pandas.DataFrame(check_rows).to_csv(out / "check_point.csv", index=False, float_format="%.6g")
+
+    totals = steps_frame.groupby("step")[["decks", "cached", "ngspice_s", "wall_s"]].sum().reset_index()
+    totals["efficiency"] = totals.ngspice_s / (totals.wall_s * workers)
+    text = [f"# Run {run}", "",
+            f"Every figure below comes from the run named `{run}`, with {workers} ngspice workers. "
+            "It was written by `irva report` from the records under `build/char`, the gate report of "
+            "`irva library`, signoff's `report.json` and the probe of `irva probe`.", "",
+            "## Kit median error", "",
+            "Median relative error of every delay and slew against the kit's own tables, as signoff computed it "
+            "(figure `kit_median_error_<corner>_plain_pct` of its `report.json`).", "",
+            _markdown(pandas.DataFrame([{"corner": corner, "median_pct": medians[corner]} for corner in corners])),
+            "",
+            f"## Sigma at the check point ({check_at[0]:g} ps, {check_at[1]:g} fF)", "",
+            "Each `ocv_sigma` entry at the check point, the side state and transistor pair behind it, and the "
+            "decks it took (ranking of every transistor plus the grids of that point). The failure probability "
+            "is P[T > t_max] at t_max = mean + 3 sigma of the reconstruction (1.35e-3 for a Gaussian), and "
+            "`extension_share` is the part of it that comes from beyond the 6-sigma grid.", "",
+            _markdown(pandas.DataFrame(check_rows).drop(columns=["t_max_ps"])), "",
+            "## Top pairs at the check point", "",
+            _markdown(pandas.DataFrame(ranking_rows)), "",
+            "## Midpoints", "",
+            "Worst error of the bilinear value against a direct run at the middle of every interval and the "
+            "centre of every cell; NLDM limit 5 % or 2 ps, sigma limit 5 % or 0.667 ps.", "",
+            _markdown(pandas.DataFrame(midpoints)), "",
+            "## Gates of `irva library`", "",
+            "\n".join(f"- {line}" for line in gate_report["lines"] if line.startswith(("read-back", "left out")))
+            or "- no cell was left out", "",
+            "## Slow-corner probe", "",
+            "One deck at ss, the largest slew and load, with the top delay transistor of each side state at "
+            "+6 sigma (design review finding 11).", "",
+            _markdown(pandas.DataFrame(probes)[["cell", "state", "transistor", "shift_mV", "edge",
+                                                 "nominal_delay_ps", "shifted_delay_ps", "hold_ps",
+                                                 "ngspice_seconds"]]), "",
+            "## Decks and time", "",
+            "A benchmark of this run, not a test: ngspice seconds summed over decks run (cached decks count "
+            "zero), wall seconds of each step, and parallel efficiency (ngspice seconds over wall seconds times "
+            "workers).", "",
+            _markdown(totals), ""]
+    (out / "run.md").write_text("\n".join(text))
+    return out / "run.md"

@@ -1,0 +1,112 @@
+import re
+
+import pytest
+
+from irva import config, kit, netlist
+from irva.bench import Bench
+from irva.config import ConfigError
+from irva.kit import KitError
+
+from conftest import CONFIG
+
+
+# MISSING KEYS
+
+@pytest.mark.parametrize("key, line, read", [
+    ("window.first_hold_ps", r"^first_hold_ps = .*\n", lambda settings: settings.number("window.first_hold_ps")),
+    ("sigma0_mV.R", r"^R = 25\.0\n", lambda settings: settings.sigma0_volts("R")),
+    ("grid.loads_fF.INVx1", r"^INVx1 = .*\n", lambda settings: settings.loads("INVx1")),
+    ("corners[1].vdd", r"^vdd = 0\.63\n", lambda settings: settings.corner("ss")),
+])
+def test_missing_key_is_named(edited, key, line, read):
+    settings = edited((line, ""))
+    with pytest.raises(ConfigError, match=re.escape(key)):
+        read(settings)
+
+
+def test_missing_key_stops_bench(edited):
+    settings = edited((r"^first_hold_ps = .*\n", ""))
+    with pytest.raises(ConfigError, match=r"window\.first_hold_ps"):
+        Bench(settings, "INVx1", "R", "tt")
+
+
+# GARBLED KEYS
+
+@pytest.mark.parametrize("value", ['"400"', "true", "nan", "[400.0]", "inf"])
+def test_garbled_number_is_named(edited, value):
+    settings = edited((r"^first_hold_ps = .*$", f"first_hold_ps = {value}"))
+    with pytest.raises(ConfigError, match=r"window\.first_hold_ps"):
+        settings.number("window.first_hold_ps")
+
+
+@pytest.mark.parametrize("value", ["2.5", "true", '"2"'])
+def test_garbled_count_is_named(edited, value):
+    settings = edited((r"^window_doublings = .*$", f"window_doublings = {value}"))
+    with pytest.raises(ConfigError, match=r"window\.window_doublings"):
+        settings.count("window.window_doublings")
+
+
+@pytest.mark.parametrize("value", ["[]", '[10.0, "40", 160.0]', "[10.0, nan]", "40.0"])
+def test_garbled_list_is_named(edited, value):
+    settings = edited((r"^slews_ps = .*$", f"slews_ps = {value}"))
+    with pytest.raises(ConfigError, match=r"grid\.slews_ps"):
+        settings.numbers("grid.slews_ps")
+
+
+def test_empty_cell_list_is_named(edited):
+    settings = edited((r"^cells = .*$", "cells = []"))
+    with pytest.raises(ConfigError, match="cells"):
+        settings.texts("cells")
+
+
+def test_garbled_corner_is_named(edited):
+    settings = edited((r"^temperature = 100$", "temperature = nan"))
+    with pytest.raises(ConfigError, match=r"corners\[1\]\.temperature"):
+        settings.corners()
+
+
+def test_garbled_sigma_is_named(edited):
+    settings = edited((r"^R = 25\.0$", 'R = "25"'))
+    with pytest.raises(ConfigError, match=r"sigma0_mV\.R"):
+        settings.sigma0_volts("R")
+
+
+# FILE
+
+def test_garbled_toml(tmp_path):
+    path = tmp_path / "irva.toml"
+    path.write_text(CONFIG.read_text() + "\n[window\nfirst_hold_ps = \n")
+    with pytest.raises(ConfigError, match="not valid TOML"):
+        config.load(path)
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(ConfigError, match="not found"):
+        config.load(tmp_path / "absent.toml")
+
+
+def test_repository_config_reads(settings):
+    assert settings.sigma0_volts("R") == pytest.approx(0.025)
+    assert settings.number("window.first_hold_ps") == 400.0
+    assert [corner["name"] for corner in settings.corners()] == ["tt", "ss", "ff"]
+
+
+# SIGMA0
+
+@pytest.mark.parametrize("value", ["0.0", "-25.0"])
+def test_sigma0_must_be_positive(edited, value):
+    settings = edited((r"^R = 25\.0$", f"R = {value}"))
+    with pytest.raises(ConfigError, match=r"sigma0_mV\.R"):
+        settings.sigma0_volts("R")
+
+
+# KIT
+
+def test_unknown_kit(edited):
+    settings = edited((r'^kit = .*$', 'kit = "nokit"'))
+    with pytest.raises(KitError, match="nokit"):
+        kit.check_kit(settings)
+    with pytest.raises(KitError, match="nokit"):
+        kit.netlist_file(settings, "R")
+    with pytest.raises(KitError, match="nokit"):
+        netlist.read_cell(settings, "INVx1", "R")

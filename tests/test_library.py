@@ -1,0 +1,123 @@
+import json
+from pathlib import Path
+
+import pytest
+
+from irva import characterise, cli, library, liberty
+from irva.nominal import MidpointRow
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+INV = "INVx1_ASAP7_75t_R"
+NAND3 = "NAND3xp33_ASAP7_75t_R"
+TT_ONLY = [(rf'^\[\[corners\]\]\nname = "{corner}"\n(?:.+\n)*\n', "") for corner in ("ss", "ff")]
+DIGEST = "5e" * 32
+
+
+def midpoint(direct, interpolated, passes, table="cell_rise"):
+    return characterise._row(MidpointRow("A->Y", table, "slew", 1, 0, 100.0, 1.44, direct, interpolated, passes))
+
+
+def write_details(folder, cell, midpoints):
+    details = {"cell": cell, "corner": "tt", "midpoints": midpoints,
+               "sigma_midpoints": [midpoint(2.0, 2.01, True, "ocv_sigma_cell_rise")]}
+    characterise.write_record(details, folder / "tt" / f"{cell}.details.json")
+
+
+@pytest.fixture
+def setup(edited, tmp_path):
+    """Records and passing details of both cells at tt, a tt-only configuration and an empty pending list."""
+    settings = edited(*TT_ONLY)
+    char = tmp_path / "char"
+    for cell in (INV, NAND3):
+        record = liberty.load_record(CASES / f"{cell}_tt.json")
+        record["inputs"] = DIGEST
+        characterise.write_record(record, char / "tt" / f"{cell}.json")
+        write_details(char, cell, [midpoint(40.0, 40.5, True), midpoint(60.0, 58.9, True, "cell_fall")])
+    pending = tmp_path / "pending"
+    pending.write_text("# nothing open\n")
+    return settings, char, pending
+
+
+def build(setup, tmp_path):
+    settings, char, pending = setup
+    return library.build(settings, char, [INV, NAND3], tmp_path / "fragments", tmp_path / "committed",
+                         tmp_path / "out", pending, tmp_path / "gates" / "library.json")
+
+
+def run_cli(setup, tmp_path):
+    settings, char, pending = setup
+    return cli.main(["--config", settings.source, "library", "--char", str(char), "--fresh", INV, NAND3,
+                     "--fragments", str(tmp_path / "fragments"), "--committed", str(tmp_path / "committed"),
+                     "--out", str(tmp_path / "out"), "--pending", str(pending),
+                     "--report", str(tmp_path / "gates" / "library.json")])
+
+
+def merged(tmp_path):
+    return (tmp_path / "out" / "tt" / "irva_asap7_R_tt.lib").read_text()
+
+
+# OWN GATES
+
+def test_passing_cells_are_merged(setup, tmp_path):
+    lines, misses, unlisted, problems = build(setup, tmp_path)
+    assert (misses, unlisted, problems) == ([], [], [])
+    for cell in (INV, NAND3):
+        fragment = tmp_path / "fragments" / "tt" / f"{cell}.lib"
+        assert liberty.fragment_inputs(fragment) == DIGEST
+        assert f"cell ({cell})" in merged(tmp_path)
+    assert library.opensta_reads(tmp_path / "out" / "tt" / "irva_asap7_R_tt.lib") == []
+    readings = [line for line in lines if line.startswith("read-back")]
+    assert len(readings) == 2
+    assert all(": PASS," in line for line in readings)
+    report = json.loads((tmp_path / "gates" / "library.json").read_text())
+    assert report["misses"] == [] and report["problems"] == []
+
+
+def test_miss_is_left_out_and_must_be_listed(setup, tmp_path, capsys):
+    settings, char, pending = setup
+    write_details(char, INV, [midpoint(40.0, 40.5, True), midpoint(40.0, 43.2, False)])
+
+    assert run_cli(setup, tmp_path) != 0
+    output = capsys.readouterr()
+    row = f"irva:liberty:{INV}/tt/present"
+    assert f"left out  {INV} tt: NLDM midpoint: 1 of 2 midpoints miss" in output.out
+    assert "(+8.0 %, +3.200 ps)" in output.out
+    assert f"{row} is left out but not listed" in output.err
+    text = merged(tmp_path)
+    assert f"cell ({INV})" not in text and f"cell ({NAND3})" in text
+    assert not (tmp_path / "fragments" / "tt" / f"{INV}.lib").exists()
+
+    pending.write_text(f"{row}  NLDM midpoint misses by 3.2 ps at 100 ps, 1.44 fF\n")
+    assert run_cli(setup, tmp_path) == 0
+    assert "not listed" not in capsys.readouterr().err
+    assert f"cell ({INV})" not in merged(tmp_path)
+
+
+def test_miss_reported_by_build(setup, tmp_path):
+    settings, char, pending = setup
+    write_details(char, NAND3, [midpoint(60.0, 56.0, False, "cell_fall")])
+    lines, misses, unlisted, problems = build(setup, tmp_path)
+    assert [(miss.cell, miss.corner, miss.gate) for miss in misses] == [(NAND3, "tt", "NLDM midpoint")]
+    assert unlisted == misses
+    assert problems == []
+    assert f"cell ({NAND3})" not in merged(tmp_path)
+
+
+def test_details_without_midpoints(setup, tmp_path):
+    settings, char, pending = setup
+    path = char / "tt" / f"{INV}.details.json"
+    details = json.loads(path.read_text())
+    del details["midpoints"]
+    path.write_text(json.dumps(details))
+    with pytest.raises(ValueError, match=f"{INV} tt: details lack 'midpoints'"):
+        build(setup, tmp_path)
+
+
+def test_missing_record(setup, tmp_path, capsys):
+    settings, char, pending = setup
+    (char / "tt" / f"{NAND3}.json").unlink()
+    with pytest.raises(ValueError, match=f"{NAND3} tt: no record"):
+        build(setup, tmp_path)
+    assert run_cli(setup, tmp_path) != 0
+    assert NAND3 in capsys.readouterr().err

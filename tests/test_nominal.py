@@ -1,0 +1,183 @@
+from types import SimpleNamespace
+
+import pytest
+
+from irva import nominal
+from irva.arcs import Group, State
+
+SLEWS = [10.0, 40.0, 160.0]
+LOADS = [1.44, 5.76, 23.04]
+HIGH = State("A", (("B", 1), ("C", 1)), "fall")
+LOW = State("A", (("B", 1), ("C", 0)), "fall")
+
+
+def group_of(*states):
+    return Group("Y", "A", "negative_unate", "combinational", None, list(states))
+
+
+def bench_of(group):
+    return SimpleNamespace(name="NAND3xp33_ASAP7_75t_R", arcs=SimpleNamespace(groups=[group], states=group.states))
+
+
+def result(**values):
+    return SimpleNamespace(values=values)
+
+
+def surface(slew, load):
+    """Exactly bilinear, so the tables reproduce it between their points."""
+    return 20.0 + 0.3 * slew + 4.0 * load + 0.01 * slew * load
+
+
+def kinked(slew, load):
+    return surface(slew, load) + 2.0 * max(0.0, slew - 100.0)
+
+
+def synthetic(states, points, function):
+    measured = {}
+    for state in states:
+        for slew, load in points:
+            value = function(slew, load)
+            measured[nominal.key(state, slew, load)] = result(
+                delay_rise=value, delay_fall=0.8 * value, transition_rise=1.5 * value, transition_fall=1.2 * value)
+    return measured
+
+
+# SLOWEST STATE
+
+@pytest.mark.parametrize("order", [(HIGH, LOW), (LOW, HIGH)])
+def test_slowest_state_in_either_order(order):
+    measured = {nominal.key(HIGH, 40.0, 5.76): result(delay_fall=31.0, transition_fall=40.0),
+                nominal.key(LOW, 40.0, 5.76): result(delay_fall=24.0, transition_fall=52.0)}
+    assert nominal.slowest_state(group_of(*order), measured, "fall", 40.0, 5.76) is HIGH
+
+
+def test_slowest_state_follows_the_edge():
+    measured = {nominal.key(HIGH, 40.0, 5.76): result(delay_fall=31.0, delay_rise=20.0),
+                nominal.key(LOW, 40.0, 5.76): result(delay_fall=24.0, delay_rise=26.0)}
+    group = group_of(HIGH, LOW)
+    assert nominal.slowest_state(group, measured, "fall", 40.0, 5.76) is HIGH
+    assert nominal.slowest_state(group, measured, "rise", 40.0, 5.76) is LOW
+
+
+@pytest.mark.parametrize("order", [(HIGH, LOW), (LOW, HIGH)])
+def test_transition_comes_from_the_slowest_delay(order):
+    measured = {nominal.key(HIGH, 40.0, 5.76): result(delay_fall=31.0, transition_fall=40.0),
+                nominal.key(LOW, 40.0, 5.76): result(delay_fall=24.0, transition_fall=52.0)}
+    group = group_of(*order)
+    assert nominal.group_value(group, measured, "cell_fall", 40.0, 5.76) == (31.0, HIGH)
+    assert nominal.group_value(group, measured, "fall_transition", 40.0, 5.76) == (40.0, HIGH)
+
+
+# MIDPOINT CHECK
+
+def test_bilinear_table_passes():
+    group = group_of(HIGH)
+    measured = synthetic([HIGH], nominal.all_points(SLEWS, LOADS), surface)
+    rows = nominal.midpoint_check(bench_of(group), measured, SLEWS, LOADS, 5.0, 2.0)
+    assert len(rows) == 4 * (2 * 3 + 3 * 2 + 2 * 2)
+    assert all(row.passes for row in rows)
+    assert max(abs(row.error_ps) for row in rows) < 1e-9
+
+
+@pytest.mark.parametrize("error_pct, passes", [(5.01, False), (4.99, True), (-5.01, False), (-4.99, True)])
+def test_one_midpoint_off(error_pct, passes):
+    group = group_of(HIGH)
+    measured = synthetic([HIGH], nominal.all_points(SLEWS, LOADS), surface)
+
+    # direct value moved so that the interpolated one misses it by error_pct of itself
+    slew, load = 100.0, 23.04
+    interpolated = surface(slew, load)
+    direct = interpolated / (1 + error_pct / 100)
+    measured[nominal.key(HIGH, slew, load)].values["delay_rise"] = direct
+    assert abs(interpolated - direct) > 2.0
+
+    rows = nominal.midpoint_check(bench_of(group), measured, SLEWS, LOADS, 5.0, 2.0)
+    moved = [row for row in rows if (row.table, row.axis, row.i, row.j) == ("cell_rise", "slew", 1, 2)]
+    assert len(moved) == 1
+    assert moved[0].direct == pytest.approx(direct)
+    assert moved[0].error_pct == pytest.approx(error_pct)
+    assert moved[0].passes is passes
+    assert all(row.passes for row in rows if row is not moved[0])
+
+
+def test_small_error_passes_on_the_absolute_floor():
+    group = group_of(HIGH)
+    measured = synthetic([HIGH], nominal.all_points(SLEWS, LOADS), surface)
+    measured[nominal.key(HIGH, 25.0, 1.44)].values["delay_fall"] -= 1.9
+    rows = nominal.midpoint_check(bench_of(group), measured, SLEWS, LOADS, 5.0, 2.0)
+    moved = [row for row in rows if row.table == "cell_fall" and (row.slew_ps, row.load_ff) == (25.0, 1.44)]
+    assert abs(moved[0].error_pct) > 5.0
+    assert all(row.passes for row in rows)
+
+
+# REFINEMENT
+
+def test_refine_adds_midpoint_of_failing_interval(monkeypatch):
+    group = group_of(HIGH, LOW)
+    calls = []
+
+    def measure(bench, points, workers):
+        calls.append(len(points))
+        return synthetic(bench.arcs.states, points, kinked)
+
+    monkeypatch.setattr(nominal, "measure", measure)
+    slews, loads = nominal.refine(bench_of(group), SLEWS, LOADS, 3, 5.0, 2.0, 1)
+    assert slews == [10.0, 40.0, 100.0, 160.0]
+    assert set(LOADS) <= set(loads)
+    assert len(calls) == 2
+
+    # the refined grid passes on the same surface
+    measured = synthetic(group.states, nominal.all_points(slews, loads), kinked)
+    assert all(row.passes for row in nominal.midpoint_check(bench_of(group), measured, slews, loads, 5.0, 2.0))
+
+
+def test_refine_keeps_a_passing_grid(monkeypatch):
+    group = group_of(HIGH)
+    monkeypatch.setattr(nominal, "measure",
+                        lambda bench, points, workers: synthetic(bench.arcs.states, points, surface))
+    assert nominal.refine(bench_of(group), SLEWS, LOADS, 3, 5.0, 2.0, 1) == (SLEWS, LOADS)
+
+
+def test_refine_stops_after_its_rounds(monkeypatch):
+    group = group_of(HIGH)
+    calls = []
+
+    def measure(bench, points, workers):
+        calls.append(len(points))
+        return synthetic(bench.arcs.states, points, lambda slew, load: 100.0 * abs(slew - 31.0) + load)
+
+    monkeypatch.setattr(nominal, "measure", measure)
+    slews, _ = nominal.refine(bench_of(group), SLEWS, LOADS, 1, 5.0, 2.0, 1)
+    assert len(calls) == 1
+    assert slews == [10.0, 25.0, 40.0, 160.0]
+
+
+# INPUT CAPACITANCE
+
+def charge(rise, fall):
+    return result(capacitance_rise=rise, capacitance_fall=fall)
+
+
+def test_capacitance_averages_each_edge():
+    other = State("B", (("A", 1), ("C", 1)), "fall")
+    measured = {nominal.key(HIGH, 10.0, 1.44): charge(0.50, 0.40),
+                nominal.key(LOW, 160.0, 23.04): charge(0.60, 0.80),
+                nominal.key(other, 10.0, 1.44): charge(0.30, 0.20)}
+    pins = nominal.capacitance(bench_of(group_of(HIGH, LOW)), measured)
+    assert sorted(pins) == ["A", "B"]
+    assert pins["A"]["rise_capacitance"] == pytest.approx(0.55)
+    assert pins["A"]["fall_capacitance"] == pytest.approx(0.60)
+    assert pins["A"]["capacitance"] == pytest.approx(0.60)
+    assert pins["A"]["rise_capacitance_range"] == (0.50, 0.60)
+    assert pins["A"]["fall_capacitance_range"] == (0.40, 0.80)
+    assert pins["B"]["rise_capacitance"] == pytest.approx(0.30)
+    assert pins["B"]["fall_capacitance"] == pytest.approx(0.20)
+    assert pins["B"]["capacitance"] == pytest.approx(0.30)
+
+
+@pytest.mark.parametrize("rise, fall, edge", [(0.0, 0.4, "rise"), (0.5, -0.1, "fall")])
+def test_pin_without_charge_fails(rise, fall, edge):
+    measured = {nominal.key(HIGH, 10.0, 1.44): charge(0.5, 0.4),
+                nominal.key(LOW, 40.0, 5.76): charge(rise, fall)}
+    with pytest.raises(ValueError, match=f"pin A draws no charge on a {edge} input"):
+        nominal.capacitance(bench_of(group_of(HIGH, LOW)), measured)
