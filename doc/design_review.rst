@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any code existed, and a second reading of the plan and specification added two cases. Each row names the failing case, its severity, the fix (or the reason for none), and the test or run that covers it. A part that is not built yet names the row of ``signoff/pending`` that holds it.
+The findings come from a reading of the plan before any code existed, and a second reading of the plan and specification added the last two cases. Each row names the failing case, its severity, the fix (or the reason for none), and the test or run that covers it. A part that is not built yet names the row of ``signoff/pending`` that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -75,7 +75,7 @@ The plan was reviewed before any code existed, and a second reading of the plan 
    * - 13
      - Committed sigma tables can be stale while CI passes: a changed ``sigma0_mV`` of a flavour outside the CI sample would ship old sigma.
      - high
-     - Each committed fragment carries the SHA-256 of the configuration, the refined indices of its cell, every source and deck template of ``irva``, and the kit files behind it. ``irva stale`` recomputes it for every committed fragment in ``make check`` and fails on a difference.
+     - Each committed fragment carries the SHA-256 of the configuration, the refined indices of its cell, every source and deck template of ``irva``, the kit files behind it, the ngspice version and the versions of the numeric packages. ``irva stale`` recomputes it for every committed fragment in ``make check`` and fails on a difference.
      - ``tests/test_inputs.py`` (a changed ``sigma0_mV.SL``, refined index or source changes the digest; a stale fragment fails ``irva stale``).
    * - 14
      - Sigma between the table's slews and loads was never checked, so a sigma that bends between points is interpolated 30 % high without any gate noticing.

@@ -28,6 +28,10 @@ class Bench:
         self.arcs = arcs.read_arcs(config, self.name, corner)
         self.header = header.kit_header(config, [self.name], corner)
         self.thresholds = self.header.thresholds()
+        for name, key in (("vdd", "nom_voltage"), ("temperature", "nom_temperature")):
+            if abs(self.corner[name] - self.header.number(key)) > 1e-9:
+                raise kit.KitError(f"corner {corner}: {name} {self.corner[name]:g} differs from the kit Liberty's "
+                                   f"{key} {self.header.number(key):g} ({self.header.source})")
         self.model = kit.model_file(config, corner)
         self.osdi = kit.osdi_file(config)
         self.vdd = self.corner["vdd"]
@@ -65,7 +69,7 @@ class Bench:
         values = {}
         for edge in decks.EDGES:
             values[f"delay_{edge}"] = raw[f"delay_{edge}"] * 1e12
-            values[f"transition_{edge}"] = raw[f"transition_{edge}"] * 1e12
+            values[f"transition_{edge}"] = raw[f"transition_{edge}"] * 1e12 / self.thresholds.slew_derate
         values[f"settle_{first}"] = raw[f"settle_{first}"] * 1e12 - t1
         values[f"settle_{second}"] = raw[f"settle_{second}"] * 1e12 - t2
         # the source delivers charge to a rising input, so its current is negative there

@@ -2,7 +2,7 @@ import json
 import tomllib
 from pathlib import Path
 
-from . import interpolation, nominal, ranking, sampling
+from . import interpolation, kit, nominal, ranking, sampling
 from .bench import Bench
 from .decks import EDGES
 from .nominal import key
@@ -18,7 +18,7 @@ SIGMA_TABLES = {
 def refined_grid(config, full_name, corner):
     """Committed indices from `irva refine`; the configured grid where a cell has none yet."""
     path = Path(config.text("refined"))
-    cell = full_name.split("_ASAP7")[0]
+    cell, _ = kit.split_name(full_name)
     grid = {"slews_ps": config.numbers("grid.slews_ps"), "loads_ff": config.loads(cell),
             "sigma_slews_ps": config.numbers("grid.slews_ps"), "sigma_loads_ff": config.loads(cell),
             "refined": False}
@@ -149,7 +149,7 @@ def write_record(record, path):
 
 def refine_sigma(config, bench, workers):
     """Add the midpoint of every interval where the bilinear sigma misses the reconstructed one."""
-    cell = bench.name.split("_ASAP7")[0]
+    cell, _ = kit.split_name(bench.name)
     slews, loads = config.numbers("grid.slews_ps"), config.loads(cell)
     limit_pct, limit_ps = config.number("sigma_midpoints.limit_pct"), config.number("sigma_midpoints.limit_ps")
     for _ in range(config.count("sigma_midpoints.refine_rounds")):

@@ -1,8 +1,9 @@
 import hashlib
+import importlib.metadata
 import tomllib
 from pathlib import Path
 
-from . import kit
+from . import kit, ngspice
 
 PACKAGE = Path(__file__).parent
 
@@ -30,6 +31,9 @@ def digest(config, full_name, corner):
                        ("model", kit.model_file(config, corner)), ("osdi", kit.osdi_file(config)),
                        ("liberty", kit_liberty)):
         parts.append((name, bytes.fromhex(kit.file_hash(path))))
+    parts.append(("ngspice", ngspice.version().encode()))
+    for package in ("numpy", "scipy", "liberty-parser", "sympy", "Jinja2"):
+        parts.append((package, importlib.metadata.version(package).encode()))
     total = hashlib.sha256()
     for name, data in parts:
         total.update(name.encode() + b"\0" + hashlib.sha256(data).digest())

@@ -13,7 +13,7 @@ NLDM_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 SIGMA_TABLES = ("ocv_sigma_cell_rise", "ocv_sigma_cell_fall", "ocv_sigma_rise_transition", "ocv_sigma_fall_transition")
 CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
 CAPACITANCE_RANGES = ("rise_capacitance_range", "fall_capacitance_range")
-KIT_PIN_ATTRIBUTES = ("direction", "function", "related_power_pin", "related_ground_pin", "max_transition")
+KIT_PIN_ATTRIBUTES = ("direction", "function", "related_power_pin", "related_ground_pin")
 QUOTED = ("function",)
 GROUP_HEAD = re.compile(r"\s*(?:/\*.*?\*/\s*)*(\w+)\s*\(\s*\"?([^)\"]*?)\"?\s*\)\s*\{", re.DOTALL)
 
@@ -292,6 +292,8 @@ def cell_lines(config, record):
                 lines.append(f'      {attribute} : "{value}";' if attribute in QUOTED else f"      {attribute} : {value};")
         if name in record["pins"]:
             values = record["pins"][name]
+            # the largest slew measured, not the kit's, so no lookup runs past our own tables
+            lines.append(f"      max_transition : {_number(max(record['slews_ps']))};")
             for attribute in CAPACITANCES:
                 lines.append(f"      {attribute} : {_number(values[attribute])};")
             for attribute in CAPACITANCE_RANGES:

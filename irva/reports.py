@@ -26,7 +26,7 @@ def _markdown(frame, digits=4):
 
 def check_point_rows(config, record, details):
     """Sigma of every group at the Monte Carlo check point, with the state and pair behind it."""
-    cell = record["cell"].split("_ASAP7")[0]
+    cell, _ = kit.split_name(record["cell"])
     slew = config.numbers("grid.slews_ps")[config.count("check_point.slew_index")]
     load = config.loads(cell)[config.count("check_point.load_index")]
     reconstruction = {(row["state"], row["slew_ps"], row["load_ff"], row["edge"], row["kind"]): row

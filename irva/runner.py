@@ -11,7 +11,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import decks
+from . import decks, ngspice
 
 BUILD = Path("build")
 MEASURE = re.compile(r"^(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\b", re.MULTILINE)
@@ -92,7 +92,7 @@ def parse_output(text, expected):
 
 def run_ngspice(text, folder, osdi, expected):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+    (folder / ".spiceinit").write_text(ngspice.spiceinit(osdi))
     (folder / "deck.sp").write_text(text)
     start = time.perf_counter()
     with open(folder / "deck.log", "w") as log:
@@ -132,9 +132,9 @@ def settled(setup, values):
 _worker_folder = None
 
 
-def _start_worker(queue):
+def _start_worker(queue, parent):
     global _worker_folder
-    _worker_folder = BUILD / "runs" / f"worker{queue.get()}"
+    _worker_folder = BUILD / "runs" / f"p{parent}" / f"worker{queue.get()}"
 
 
 def run_job(job):
@@ -150,7 +150,7 @@ def run_job(job):
 
 
 def _run_windows(job, setup):
-    folder = _worker_folder or BUILD / "runs" / "worker0"
+    folder = _worker_folder or BUILD / "runs" / f"p{os.getpid()}" / "worker0"
     hold = job.hold_ps
     reasons = []
     for attempt in range(job.doublings + 1):
@@ -202,7 +202,7 @@ def run(jobs, workers, what="decks"):
     queue = context.Queue()
     for index in range(workers):
         queue.put(index)
-    with context.Pool(workers, initializer=_start_worker, initargs=(queue,)) as pool:
+    with context.Pool(workers, initializer=_start_worker, initargs=(queue, os.getpid())) as pool:
         for index, outcome in pool.imap_unordered(_indexed, list(enumerate(jobs)), chunksize=4):
             outcomes[index] = outcome
             done += 1

@@ -110,3 +110,12 @@ def test_unknown_kit(edited):
         kit.netlist_file(settings, "R")
     with pytest.raises(KitError, match="nokit"):
         netlist.read_cell(settings, "INVx1", "R")
+
+
+def test_corner_must_match_the_kit_header(edited):
+    from irva.bench import Bench
+    from irva.kit import KitError
+
+    settings = edited((r"^vdd = 0\.63$", "vdd = 0.65"))
+    with pytest.raises(KitError, match="vdd 0.65 differs from the kit Liberty's nom_voltage 0.63"):
+        Bench(settings, "INVx1", "R", "ss")

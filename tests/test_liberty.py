@@ -79,7 +79,7 @@ def test_fragment_round_trip(settings, tmp_path):
         for attribute in liberty.CAPACITANCES:
             assert pin[attribute] == pytest.approx(values[attribute], rel=1e-9)
         assert pin["rise_capacitance_range"] == pytest.approx(values["rise_capacitance_range"], rel=1e-9)
-        assert pin["max_transition"] == 320
+        assert pin["max_transition"] == pytest.approx(max(record["slews_ps"]))
     output = cell.get_group("pin", "Y")
     assert output["max_capacitance"] == pytest.approx(record["max_capacitance"])
     assert str(output["function"]).strip('"') == "(!A) + (!B) + (!C)"

@@ -132,3 +132,39 @@ def test_parse_output_reports_errors():
     text = LOG + "Error on line 74 or its substitute:\nrun simulation(s) aborted\n"
     _, _, errors = runner.parse_output(text, ["delay_fall"])
     assert errors == ["Error on line 74 or its substitute:", "run simulation(s) aborted"]
+
+
+# TIMESTEP TROUBLE
+
+def troubled(times, monkeypatch):
+    """ngspice stand-in that gives up on its timestep `times` times, then runs for real."""
+    real = runner.run_ngspice
+    steps = []
+
+    def run(text, folder, osdi, expected):
+        steps.append(float(text.split(".tran ")[1].split("p")[0]))
+        if len(steps) <= times:
+            raise runner.TimestepTooSmall("doAnalyses: TRAN:  Timestep too small")
+        return real(text, folder, osdi, expected)
+
+    monkeypatch.setattr(runner, "run_ngspice", run)
+    return steps
+
+
+def test_step_halves_on_timestep_trouble(folder, nominal, monkeypatch):
+    steps = troubled(2, monkeypatch)
+    runner.run_job(runner.Job("troubled deck", nominal, 400.0, 0, 2))
+    assert steps == [nominal.step_ps, nominal.step_ps / 2, nominal.step_ps / 4]
+
+
+def test_timestep_trouble_past_the_halvings_fails(folder, nominal, monkeypatch):
+    steps = troubled(3, monkeypatch)
+    with pytest.raises(SimulationError, match="^troubled deck: .*Timestep too small after 2 step halvings"):
+        runner.run_job(runner.Job("troubled deck", nominal, 400.0, 0, 2))
+    assert len(steps) == 3
+
+
+def test_unknown_shift_parameter_is_refused(nominal):
+    setup = dataclasses.replace(nominal, shifts=(("dvt_MMX", 0.1),))
+    with pytest.raises(ValueError, match="no threshold parameter dvt_MMX"):
+        decks.transient(setup, 400.0)

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import jinja2
 
-from .. import kit
+from .. import kit, ngspice
 
 ENVIRONMENT = jinja2.Environment(
     loader=jinja2.FileSystemLoader(Path(__file__).parent),
@@ -94,10 +94,18 @@ def transient(setup, hold_ps):
         _edge(setup, "rise", setup.output_on_rise, "t1", "t2"),
         _edge(setup, "fall", other(setup.output_on_rise), "t2", "t3"),
     ]
+    known = {transistor.parameter for transistor in cell.transistors}
+    unknown = [name for name, _ in setup.shifts if name not in known]
+    if unknown:
+        # ngspice ignores an unknown subcircuit parameter without a word
+        raise ValueError(f"{cell.name} has no threshold parameter {', '.join(unknown)}")
     template = ENVIRONMENT.get_template("transient.sp.j2")
     return template.render(
         title=setup.title,
-        hashes=[("model", kit.file_hash(setup.model)), ("osdi", kit.file_hash(setup.osdi))],
+        simulator=ngspice.version(),
+        spiceinit=ngspice.spiceinit(setup.osdi).strip().replace("\n", "; "),
+        hashes=[("model", kit.file_hash(setup.model)), ("osdi", kit.file_hash(setup.osdi)),
+                ("ngspice", kit.file_hash(ngspice.binary()))],
         model=setup.model,
         temperature=_number(setup.corner["temperature"]),
         vdd=_number(setup.corner["vdd"]),

@@ -1,4 +1,6 @@
 * {{ title }}
+* {{ simulator }}
+* .spiceinit: {{ spiceinit }}
 {% for name, digest in hashes %}
 * sha256 {{ name }} {{ digest }}
 {% endfor %}

@@ -15,7 +15,7 @@ A fresh machine needs the ASAP7 kit in `$PDK_ROOT`, OpenROAD-flow-scripts in `$F
 
 `make refine` searches the NLDM and sigma indices and rewrites `config/refined.toml`, which is committed. `JOBS=N` sets the number of ngspice workers (default: the core count).
 
-The Python packages are numpy, scipy, pandas, matplotlib, liberty-parser, Jinja2 and pytest, all from PyPI.
+The Python packages are numpy, scipy, pandas, matplotlib, liberty-parser, sympy, Jinja2 and pytest, all from PyPI, pinned in `pyproject.toml` because the inputs digest of every committed fragment names their versions.
 
 ## Sign-off
 
@@ -23,7 +23,7 @@ The Python packages are numpy, scipy, pandas, matplotlib, liberty-parser, Jinja2
 
 ## Where a sigma entry comes from
 
-`build/char/<corner>/<cell>.json` holds every table of a cell, and `<cell>.details.json` beside it holds the ranking of every transistor at every point, the pair that was sampled, the reconstructed mean, sigma and failure probability, and the SHA-256 of each deck behind the nominal values. Each deck is kept in the cache under `build/cache/` by the SHA-256 of its text, and a deck names its cell, corner, side state, slew, load and threshold shifts in its title line. The committed fragments carry the digest of the configuration, sources and kit files that made them, so `make check` fails when `lib/` is older than its inputs.
+`build/char/<corner>/<cell>.json` holds every table of a cell, and `<cell>.details.json` beside it holds the ranking of every transistor at every point, the pair that was sampled, the reconstructed mean, sigma and failure probability, and the SHA-256 of each deck behind the nominal values. Each deck is kept in the cache under `build/cache/` by the SHA-256 of its text, and a deck names its cell, corner, side state, slew, load and threshold shifts in its title line. The committed fragments carry the digest of the configuration, the refined indices, the sources and deck templates, the kit files, the ngspice version and the numeric packages that made them, so `make check` fails when `lib/` is older than its inputs.
 
 ## Layout
 

@@ -23,7 +23,11 @@ One deck holds one copy of the cell at one side state, slew and load. The input 
 
 Where ngspice stops with "Timestep too small", the step is halved, at most twice. A deck that still fails stops the run with its path. Nothing failed is cached, and no failed run gets a value.
 
-Pin capacitance is the charge that the input source delivers over each edge, divided by the swing, averaged over every state and point that drives the pin.
+Every deck carries, in comment lines under its title, the ngspice version, its `.spiceinit` and the SHA-256 of the model file, the OSDI library and the ngspice binary. The cache key is the SHA-256 of the whole deck text, so a change to any of them runs the deck again.
+
+Pin capacitance is the charge that the input source delivers over each edge, divided by the swing, averaged over every state and point that drives the pin. `max_capacitance` is the largest load measured and each input's `max_transition` the largest slew, so no lookup runs past our own tables.
+
+A corner's supply and temperature in `config/irva.toml` must equal the `nom_voltage` and `nom_temperature` of the kit Liberty whose header the library takes, or the run stops.
 
 ## Ranking, sampling and reconstruction
 

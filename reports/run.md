@@ -1,6 +1,6 @@
 # Run full-20261219
 
-Every figure below comes from the run named `full-20261219`, with 8 ngspice workers. It was written by `irva report` from the records under `build/char`, the gate report of `irva library`, signoff's `report.json` and the probe of `irva probe`.
+Every figure below comes from the run named `full-20261219`, with 6 ngspice workers. It was written by `irva report` from the records under `build/char`, the gate report of `irva library`, signoff's `report.json` and the probe of `irva probe`.
 
 ## Kit median error
 
@@ -84,10 +84,10 @@ One deck at ss, the largest slew and load, with the top delay transistor of each
 
 | cell | state | transistor | shift_mV | edge | nominal_delay_ps | shifted_delay_ps | hold_ps | ngspice_seconds |
 |---|---|---|---|---|---|---|---|---|
-| INVx1_ASAP7_75t_R | A\| | MM1 | 86.6 | rise | 208.4 | 290.1 | 1042 | 0.09867 |
-| NAND3xp33_ASAP7_75t_R | A\|B=1,C=1 | MM0 | 86.6 | fall | 372.8 | 497.6 | 1826 | 0.1977 |
-| NAND3xp33_ASAP7_75t_R | B\|A=1,C=1 | MM0 | 86.6 | fall | 367.9 | 472.5 | 1819 | 0.3094 |
-| NAND3xp33_ASAP7_75t_R | C\|A=1,B=1 | MM0 | 86.6 | fall | 362 | 469 | 1810 | 0.1856 |
+| INVx1_ASAP7_75t_R | A\| | MM1 | 86.6 | rise | 208.4 | 290.1 | 1042 | 0.07221 |
+| NAND3xp33_ASAP7_75t_R | A\|B=1,C=1 | MM0 | 86.6 | fall | 372.8 | 497.6 | 1826 | 0.1876 |
+| NAND3xp33_ASAP7_75t_R | B\|A=1,C=1 | MM0 | 86.6 | fall | 367.9 | 472.5 | 1819 | 0.2127 |
+| NAND3xp33_ASAP7_75t_R | C\|A=1,B=1 | MM0 | 86.6 | fall | 362 | 469 | 1810 | 0.1854 |
 
 ## Decks and time
 
@@ -95,6 +95,6 @@ A benchmark of this run, not a test: ngspice seconds summed over decks run (cach
 
 | step | decks | cached | ngspice_s | wall_s | efficiency |
 |---|---|---|---|---|---|
-| grid | 10535 | 10535 | 0 | 5.491 | 0 |
-| nominal | 516 | 516 | 0 | 14.66 | 0 |
-| ranking | 1000 | 1000 | 0 | 4.155 | 0 |
+| grid | 10535 | 0 | 1646 | 285.9 | 0.9594 |
+| nominal | 516 | 0 | 69.66 | 27.94 | 0.4155 |
+| ranking | 1000 | 0 | 136.1 | 27.14 | 0.8355 |
