@@ -1,4 +1,6 @@
 SHELL := /bin/bash
+# a recipe with a pipe fails when any stage fails, not only the last
+.SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
@@ -47,8 +49,7 @@ probe: venv
 # TEST COMMAND
 check: venv
 	@start=$$(date +%s); \
-	set -o pipefail; \
-	$(BIN)/python -m pytest -q -p no:cacheprovider && \
+	$(BIN)/python -m pytest -q -rxX -p no:cacheprovider && \
 	$(IRVA) stale --committed lib && \
 	$(IRVA) list targets --ci | while read cell flavour corner; do \
 	  $(IRVA) characterise $$cell --flavour $$flavour --corner $$corner --run $(CI_RUN) --jobs $(JOBS) || exit 1; done && \

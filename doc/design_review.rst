@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any code existed, and a second reading of the plan and specification added the last two cases. Each row names the failing case, its severity, the fix (or the reason for none), and the test or run that covers it. A part that is not built yet names the row of ``signoff/pending`` that holds it.
+The plan was reviewed before any code existed, and a second reading of the plan and specification added cases 13 and 14. Cases 15 to 21 were found in the first slice's code by running it as a new user would, by running copies of the code with one line changed, and by an all-device Monte Carlo of our own decks. Each row names the failing case, its severity, the fix (or the reason for none), and the test or run that covers it. A part that is not built yet names the row of ``signoff/pending`` that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +82,38 @@ The plan was reviewed before any code existed, and a second reading of the plan 
      - medium
      - Sigma is reconstructed directly at every interval midpoint and cell centre of the sigma grid and compared with the bilinear value, within 5 % or 0.667 ps (the NLDM floor of 2 ps at 3 sigma). ``irva refine`` adds the midpoint of every failing interval, at most two rounds, and a cell that still misses is left out.
      - The sigma midpoint gate of ``irva library`` in ``make check`` and ``reports/midpoints.csv``.
+   * - 15
+     - Requirement 3's CDF, PDF and failure probability over a T_max sweep were computed and dropped, and a CDF replaced by a straight ramp passed every test.
+     - high
+     - Every state, point, edge and kind keeps its sweep, which reaches 1e-9 on both sides, in ``build/char/<corner>/<cell>.sweep.csv``. Every state is plotted at the check point, and ``reports/distribution.md`` lists T_max at 1e-3, 1e-6 and 1e-9 with the share from beyond the grid.
+     - ``tests/test_reconstruction.py`` (the CDF and PDF against a million draws through a curved surface, between sweep points and in the first and last intervals, and quantiles against the closed form) and ``tests/test_distributions.py``. On a surface whose contours turn back, the fast tail misses: ``miss:cdf-fast-tail-turning-contours``.
+   * - 16
+     - A sigma entry could not be traced to the decks of its grid.
+     - medium
+     - ``<cell>.details.json`` holds every grid with its axes in volts, its values per kind and edge, and the SHA-256 of each of its decks.
+     - ``tests/test_sigma_point.py`` (sigma rebuilt from the stored grid, and each digest finds its cache entry, whose title holds the grid's shifts and whose values are the grid's) and ``tests/test_details.py``.
+   * - 17
+     - The sampled pair can carry too little of the variance without a word. At NAND3xp33 A->Y fall transition, 160 ps and 1.44 fF, the library held 0.383 ps against 0.495 ps from an all-device Monte Carlo.
+     - high
+     - The pair's share of the linear variance and the all-device estimate stand beside every sigma in the reports, and every entry under 80 % is listed. The Liberty keeps the reconstruction.
+     - ``tests/test_ranking.py`` (a hand calculation, scores in both orders) and ``tests/test_reports.py`` (79.9 % listed, 80 % not). The NAND3xp33 entry is listed in ``reports/run.md`` with a share of 59 % and an estimate of 0.468 ps.
+   * - 18
+     - Inputs were taken as found: a ``true`` or quoted slew in ``config/refined.toml``, an edited or truncated cache entry, an unknown model parameter that ngspice ignored, a netlist value that ngspice reads short, a failing stage of a pipe in make, a flavour that is not configured, files written in place.
+     - high
+     - Every input is checked before use and every error names the file and the line or key. A bad cache entry is named and run again. Records, details, the refined indices and cache entries are written through a temporary file and a rename.
+     - ``tests/test_refined.py``, ``tests/test_runner.py``, ``tests/test_netlist.py``, ``tests/test_makefile.py``, ``tests/test_config.py`` and ``tests/test_files.py``.
+   * - 19
+     - Four tests passed with the change that they were meant to catch.
+     - medium
+     - Each was rewritten so that the named change, made to a copy, fails it.
+     - ``tests/test_shift.py::test_kit_deck_differs``, ``tests/test_runner.py::test_cache_write_is_atomic``, ``tests/test_inputs.py::test_digest_follows_new_method_file`` and ``tests/test_reconstruction.py``.
+   * - 20
+     - The inputs digest hashed the whole configuration, so adding a cell or a flavour staled every committed fragment.
+     - medium
+     - The digest takes only what the fragment's cell, flavour and corner read, and the shared method settings.
+     - ``tests/test_inputs.py`` (both directions, and a changed ``sigma0_mV.SL`` stales exactly the SL fragments).
+   * - 21
+     - The progress line filled CI's log with one line of many thousand characters.
+     - low
+     - Off a terminal, a step prints its deck count and then a line for every tenth of it.
+     - ``tests/test_progress.py``.

@@ -43,6 +43,7 @@ class Bench:
         self.delay_before = config.number("window.delay_before_ps")
         self.step = config.number("window.max_step_ps")
         self.steps_per_transition = config.number("window.steps_per_transition")
+        self.ignored_parameters = tuple(config.texts("ngspice.ignored_model_parameters"))
         self.stats = {}
         missing = set(self.cell.inputs) ^ set(self.arcs.inputs)
         if missing or self.arcs.output not in self.cell.ports:
@@ -59,7 +60,7 @@ class Bench:
             settle_pct=self.settle_pct)
 
     def job(self, setup, hold):
-        return runner.Job(setup.title, setup, hold, self.doublings, self.halvings)
+        return runner.Job(setup.title, setup, hold, self.doublings, self.halvings, self.ignored_parameters)
 
     def convert(self, setup, outcome):
         t1, t2, _, _ = decks.timeline(setup, outcome.hold_ps)
@@ -93,10 +94,16 @@ class Bench:
         jobs = [self.job(setup, hold) for setup, hold in zip(setups, holds)]
         start = time.perf_counter()
         outcomes = runner.run(jobs, workers, what)
-        step = self.stats.setdefault(what.split()[-1], {"decks": 0, "cached": 0, "ngspice_seconds": 0.0,
-                                                        "wall_seconds": 0.0})
+        step = self.stats.setdefault(what.split()[-1], {"decks": 0, "cached": 0, "bad_cache_entries": 0,
+                                                        "warnings": 0, "warning_texts": {},
+                                                        "ngspice_seconds": 0.0, "wall_seconds": 0.0})
         step["decks"] += len(outcomes)
         step["cached"] += sum(outcome.cached for outcome in outcomes)
+        step["bad_cache_entries"] += sum(outcome.bad_entries for outcome in outcomes)
+        for outcome in outcomes:
+            step["warnings"] += len(outcome.warnings)
+            for text in outcome.warnings:
+                step["warning_texts"][text] = step["warning_texts"].get(text, 0) + 1
         step["ngspice_seconds"] += sum(outcome.seconds for outcome in outcomes if not outcome.cached)
         step["wall_seconds"] += time.perf_counter() - start
         return [self.convert(setup, outcome) for setup, outcome in zip(setups, outcomes)]

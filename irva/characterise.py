@@ -1,9 +1,8 @@
 import json
-import tomllib
 from pathlib import Path
 
-from . import interpolation, kit, nominal, ranking, sampling
-from .bench import Bench
+from . import distributions, files, interpolation, kit, nominal, ranking, refined, sampling
+from .bench import KINDS, Bench
 from .decks import EDGES
 from .nominal import key
 
@@ -16,23 +15,8 @@ SIGMA_TABLES = {
 
 
 def refined_grid(config, full_name, corner):
-    """Committed indices from `irva refine`; the configured grid where a cell has none yet."""
-    path = Path(config.text("refined"))
-    cell, _ = kit.split_name(full_name)
-    grid = {"slews_ps": config.numbers("grid.slews_ps"), "loads_ff": config.loads(cell),
-            "sigma_slews_ps": config.numbers("grid.slews_ps"), "sigma_loads_ff": config.loads(cell),
-            "refined": False}
-    if path.is_file():
-        data = tomllib.loads(path.read_text())
-        entry = data.get(full_name, {}).get(corner)
-        if entry:
-            for name in ("slews_ps", "loads_ff", "sigma_slews_ps", "sigma_loads_ff"):
-                if name in entry:
-                    grid[name] = [float(value) for value in entry[name]]
-            grid["refined"] = True
-    for name in ("slews_ps", "loads_ff", "sigma_slews_ps", "sigma_loads_ff"):
-        interpolation.check_axis(grid[name], f"{full_name} {corner} {name}")
-    return grid
+    """The committed indices of `irva refine` for one cell and corner."""
+    return refined.entry(config, full_name, corner)
 
 
 def unique(points):
@@ -91,13 +75,15 @@ def run_sigma(bench, config, points, measured, workers):
     results = sampling.reconstruct(bench, points, measured, ranked, sampled, sigma_of,
                                    config.number("variation.integral_span_sigma"),
                                    config.count("variation.cdf_points"),
-                                   config.number("variation.failure_sigmas"))
+                                   config.number("variation.failure_sigmas"),
+                                   config.number("variation.tail_probability"))
     return sigma_of, ranked, sampled, results
 
 
 def characterise(config, cell, flavour, corner, workers, run_name):
+    config.check_target(cell, flavour, corner)
+    grid = refined_grid(config, kit.cell_name(cell, flavour), corner)
     bench = Bench(config, cell, flavour, corner)
-    grid = refined_grid(config, bench.name, corner)
     slews, loads = grid["slews_ps"], grid["loads_ff"]
     points = nominal.all_points(slews, loads)
 
@@ -113,7 +99,7 @@ def characterise(config, cell, flavour, corner, workers, run_name):
     built = nominal.tables(bench, measured, slews, loads)
     record = {
         "cell": bench.name, "corner": corner, "run": run_name,
-        "slews_ps": slews, "loads_ff": loads, "refined": grid["refined"],
+        "slews_ps": slews, "loads_ff": loads,
         "max_capacitance": max(loads),
         "pins": nominal.capacitance(bench, measured),
         "groups": [],
@@ -134,6 +120,8 @@ def characterise(config, cell, flavour, corner, workers, run_name):
                                                                      sigma_loads)):
             group_record["sigma"] = table
         extra.update(sigma_of=sigma_of, ranked=ranked, sampled=sampled, results=results,
+                     rank_sigma=config.number("variation.rank_sigma"),
+                     probabilities=config.numbers("reports.failure_probabilities"),
                      sigma_states=sigma_states(bench, measured, sigma_slews, sigma_loads),
                      sigma_midpoints=sigma_midpoints(bench, measured, results, sigma_slews, sigma_loads,
                                                      config.number("sigma_midpoints.limit_pct"),
@@ -142,9 +130,7 @@ def characterise(config, cell, flavour, corner, workers, run_name):
 
 
 def write_record(record, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
+    return files.write_atomic(path, json.dumps(record, indent=1, sort_keys=True) + "\n")
 
 
 def refine_sigma(config, bench, workers):
@@ -172,6 +158,46 @@ def _row(row):
             "error_ps": row.error_ps, "error_pct": row.error_pct, "passes": row.passes}
 
 
+def sigma_details(ranked, sampled, results, sigma_of, rank_sigma, probabilities):
+    """Rankings, grids and reconstructions, so every sigma entry can be traced to its decks."""
+    out = {"sigma_of_volts": sigma_of, "rank_sigma": rank_sigma, "ranking": [], "grids": [], "reconstruction": []}
+    for (state, slew, load), point in sorted(ranked.items()):
+        for row in point["rows"]:
+            entry = {"state": state, "slew_ps": slew, "load_ff": load, "transistor": row.transistor,
+                     "sigma_mV": row.sigma_volts * 1e3}
+            for edge in EDGES:
+                for kind in KINDS:
+                    entry[f"{kind}_{edge}_minus"] = row.minus[f"{kind}_{edge}"]
+                    entry[f"{kind}_{edge}_plus"] = row.plus[f"{kind}_{edge}"]
+                    entry[f"{kind}_{edge}_score"] = row.score(edge, kind)
+            out["ranking"].append(entry)
+
+    # grid decks in row order: x (first of the pair) outer, y inner
+    for ((state, slew, load), pair), grid in sorted(sampled.items()):
+        out["grids"].append({
+            "state": state, "slew_ps": slew, "load_ff": load, "pair": list(pair),
+            "x_volts": [float(value) for value in grid["x"]], "y_volts": [float(value) for value in grid["y"]],
+            "values": {name: values.tolist() for name, values in sorted(grid["values"].items())},
+            "digests": list(grid["digests"]),
+        })
+
+    for ((state, slew, load), edge, kind), result in sorted(results.items()):
+        point = (state, slew, load)
+        share, others = ranking.pair_share(ranked[point]["rows"], ranked[point]["pairs"][(edge, kind)], edge, kind,
+                                           rank_sigma)
+        out["reconstruction"].append({
+            "state": state, "slew_ps": slew, "load_ff": load, "edge": edge, "kind": kind,
+            "pair": list(result.pair), "nominal": result.nominal, "mean": result.mean, "sigma": result.sigma,
+            "t_max": result.t_max, "failure_probability": result.failure_probability,
+            "extension_share": result.extension_share,
+            "pair_share": share, "all_device_sigma": ranking.all_device_sigma(result.sigma, others),
+            "tails": distributions.tails(result.distribution, probabilities),
+            "decks": ranked[point]["decks"]
+            + sum(len(grid["digests"]) for (where, _), grid in sampled.items() if where == point),
+        })
+    return out
+
+
 def details(extra):
     """What the record's tables came from: midpoint checks, rankings, reconstructions, deck counts."""
     bench = extra["bench"]
@@ -186,28 +212,24 @@ def details(extra):
                     for (state, slew, load), record in sorted(extra["measured"].items())],
     }
     if "results" in extra:
-        out["sigma_of_volts"] = extra["sigma_of"]
+        out.update(sigma_details(extra["ranked"], extra["sampled"], extra["results"], extra["sigma_of"],
+                                 extra["rank_sigma"], extra["probabilities"]))
         out["sigma_states"] = extra["sigma_states"]
-        out["ranking"] = []
-        for (state, slew, load), ranked in sorted(extra["ranked"].items()):
-            for row in ranked["rows"]:
-                entry = {"state": state, "slew_ps": slew, "load_ff": load, "transistor": row.transistor,
-                         "sigma_mV": row.sigma_volts * 1e3}
-                for edge in EDGES:
-                    for kind in ("delay", "transition"):
-                        entry[f"{kind}_{edge}_minus"] = row.minus[f"{kind}_{edge}"]
-                        entry[f"{kind}_{edge}_plus"] = row.plus[f"{kind}_{edge}"]
-                        entry[f"{kind}_{edge}_score"] = row.score(edge, kind)
-                out["ranking"].append(entry)
-        out["reconstruction"] = []
-        for ((state, slew, load), edge, kind), result in sorted(extra["results"].items()):
-            point = (state, slew, load)
-            out["reconstruction"].append({
-                "state": state, "slew_ps": slew, "load_ff": load, "edge": edge, "kind": kind,
-                "pair": list(result.pair), "nominal": result.nominal, "mean": result.mean, "sigma": result.sigma,
-                "t_max": result.t_max, "failure_probability": result.failure_probability,
-                "extension_share": result.extension_share,
-                "decks": extra["ranked"][point]["decks"]
-                + sum(len(grid["digests"]) for (where, _), grid in extra["sampled"].items() if where == point),
-            })
     return out
+
+
+def check_point(config, full_name):
+    cell, _ = kit.split_name(full_name)
+    return (config.numbers("grid.slews_ps")[config.count("check_point.slew_index")],
+            config.loads(cell)[config.count("check_point.load_index")])
+
+
+def write_distributions(config, extra, folder):
+    """Requirement 3's sweeps of every entry, and plots of every state at the check point."""
+    bench = extra["bench"]
+    sweep = distributions.write_sweeps(extra["results"], Path(folder) / f"{bench.name}.sweep.csv",
+                                       config.number("variation.tail_probability"))
+    slew, load = check_point(config, bench.name)
+    plots = distributions.plot_check_point(bench.name, bench.corner_name, [state.name for state in bench.arcs.states],
+                                           slew, load, extra["results"], Path(folder) / "plots")
+    return sweep, plots

@@ -5,7 +5,8 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import characterise, config as configuration, gates, inputs, kit, liberty, library, nominal, probe, reports, runner
+from . import (characterise, config as configuration, gates, inputs, kit, liberty, library, nominal, probe,
+               refined, reports, runner)
 from .bench import Bench
 from .config import ConfigError
 from .gates import PendingError
@@ -28,6 +29,9 @@ def _config(arguments):
 def command_refine(arguments):
     config = _config(arguments)
     flavour, corner = arguments.flavour, arguments.corner
+    config.check_target(arguments.cell, flavour, corner)
+    refined.read(config)
+
     bench = Bench(config, arguments.cell, flavour, corner)
     slews = config.numbers("grid.slews_ps")
     loads = config.loads(arguments.cell)
@@ -37,10 +41,8 @@ def command_refine(arguments):
     if corner == config.text("grid.sigma_corner"):
         sigma_slews, sigma_loads = characterise.refine_sigma(config, bench, arguments.jobs)
         entry.update(sigma_slews_ps=sigma_slews, sigma_loads_ff=sigma_loads)
-    path = Path(config.text("refined"))
-    data = tomllib.loads(path.read_text()) if path.is_file() else {}
-    data.setdefault(bench.name, {})[corner] = entry
-    path.write_text(REFINED_HEAD + _toml(data))
+
+    refined.write(config, bench.name, corner, entry, REFINED_HEAD)
     print(f"{bench.name} {corner}: slews {_list(slews)} ps, loads {_list(loads)} fF"
           + (f", sigma slews {_list(entry['sigma_slews_ps'])} ps, sigma loads {_list(entry['sigma_loads_ff'])} fF"
              if "sigma_slews_ps" in entry else ""))
@@ -48,16 +50,6 @@ def command_refine(arguments):
 
 def _list(values):
     return "[" + ", ".join(f"{value:.6g}" for value in values) + "]"
-
-
-def _toml(data):
-    lines = []
-    for cell in sorted(data):
-        for corner in sorted(data[cell]):
-            lines.append(f"\n[{cell}.{corner}]")
-            for name in sorted(data[cell][corner]):
-                lines.append(f"{name} = {_list(data[cell][corner][name])}")
-    return "\n".join(lines) + "\n"
 
 
 # CHARACTERISE
@@ -74,6 +66,9 @@ def command_characterise(arguments):
     details["wall_seconds"] = time.perf_counter() - start
     details["workers"] = arguments.jobs
     characterise.write_record(details, out / f"{record['cell']}.details.json")
+    if "results" in extra:
+        sweep, plots = characterise.write_distributions(config, extra, out)
+        print(f"{record['cell']} {arguments.corner}: distributions in {sweep}, {len(plots)} plots in {plots[0].parent}")
     print(f"{record['cell']} {arguments.corner}: {details['decks']['total']} decks, "
           f"{details['decks']['cached']} cached, {details['wall_seconds']:.0f} s")
 

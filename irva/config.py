@@ -67,6 +67,13 @@ class Config:
                 return corner
         raise ConfigError(f"{self.source}: no corner named '{name}' in 'corners'")
 
+    def check_target(self, cell, flavour, corner):
+        """Refuse a cell, flavour or corner that the configuration does not list."""
+        for key, name, known in (("cells", cell, self.texts("cells")), ("flavours", flavour, self.texts("flavours")),
+                                 ("corners", corner, [entry["name"] for entry in self.corners()])):
+            if name not in known:
+                raise ConfigError(f"{self.source}: '{name}' is not in '{key}' ({', '.join(known)})")
+
     def loads(self, cell):
         return self.numbers(f"grid.loads_fF.{cell}")
 

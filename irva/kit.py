@@ -56,7 +56,30 @@ def osdi_file(config):
 def model_file(config, corner):
     check_kit(config)
     path = config.expand(config.corner(corner)["model"], f"corners.{corner}.model")
-    return existing(path, f"model file of corner {corner}")
+    existing(path, f"model file of corner {corner}")
+    check_model(path)
+    return path
+
+
+# ngspice reads the leading number of a word and drops what follows it without a word (2.1x4265 is 2.1)
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?", re.IGNORECASE)
+MODEL_PARAMETER = re.compile(r"(\w+)\s*=\s*(\S+)")
+
+
+def check_model(path):
+    """Every parameter value of a model file must read whole as a number."""
+    _check_model(str(path), Path(path).stat().st_mtime_ns)
+
+
+@lru_cache(maxsize=None)
+def _check_model(path, mtime):
+    for number, line in enumerate(read_text(path).splitlines(), 1):
+        text = line.split("$")[0]
+        if not text.strip() or text.lstrip().startswith("*"):
+            continue
+        for name, value in MODEL_PARAMETER.findall(text):
+            if not NUMBER.fullmatch(value):
+                raise KitError(f"{path}:{number}: cannot read the value '{value}' of parameter {name}")
 
 
 def file_hash(path):

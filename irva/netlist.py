@@ -68,13 +68,28 @@ def sigma_volts(sigma0_volts, lmin_nm, transistor):
 
 # SPICE READING
 
-def _logical_lines(text):
+class Line(str):
+    """A logical line of a kit file, with the file and the number of its first physical line."""
+
+    def __new__(cls, text, source, number):
+        line = super().__new__(cls, text)
+        line.source = source
+        line.number = number
+        return line
+
+    @property
+    def where(self):
+        return f"{self.source}:{self.number}"
+
+
+def _logical_lines(text, source):
     lines = []
-    for raw in text.splitlines():
+    for number, raw in enumerate(text.splitlines(), 1):
         if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
+            last = lines[-1]
+            lines[-1] = Line(last + " " + raw[1:].strip(), last.source, last.number)
         else:
-            lines.append(raw.rstrip())
+            lines.append(Line(raw.rstrip(), source, number))
     return lines
 
 
@@ -82,7 +97,7 @@ def _logical_lines(text):
 def _netlist_blocks(path, mtime):
     blocks = {}
     current = None
-    for line in _logical_lines(kit.read_text(path)):
+    for line in _logical_lines(kit.read_text(path), path):
         head = line.split()[:2]
         if head and head[0].lower() == ".subckt" and len(head) == 2:
             current = head[1]
@@ -98,15 +113,42 @@ def _blocks(path):
     return _netlist_blocks(str(path), Path(path).stat().st_mtime_ns)
 
 
-def _number(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
+NUMBER = kit.NUMBER
+SCALE = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9,
+         "t": 1e12}
+
+
+def _number(text, line):
+    match = NUMBER.fullmatch(text)
     if not match:
-        raise KitError(f"cannot read the number '{text}'")
-    scale = {"": 1.0, "n": 1e-9, "u": 1e-6, "p": 1e-12, "f": 1e-15, "m": 1e-3}
-    suffix = match.group(2).lower()
-    if suffix not in scale:
-        raise KitError(f"cannot read the number '{text}'")
-    return float(match.group(1)) * scale[suffix]
+        raise KitError(f"{line.where}: cannot read the number '{text}'")
+    return float(match.group(1)) * SCALE[match.group(2) and match.group(2).lower()]
+
+
+def _count(text, line):
+    if not re.fullmatch(r"[1-9]\d*", text):
+        raise KitError(f"{line.where}: nfin must be a positive whole number, not '{text}'")
+    return int(text)
+
+
+def check_values(block):
+    """Every resistor and capacitor value and every device length and fin count of a block must read whole."""
+    for line in block:
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        if re.fullmatch(r"[rRcC]\w*", words[0]):
+            if len(words) < 4:
+                raise KitError(f"{line.where}: element line without a value: {line.strip()}")
+            if _number(words[3], line) <= 0:
+                raise KitError(f"{line.where}: value {words[3]} is not positive")
+        elif re.fullmatch(r"M\w+", words[0]):
+            parameters = _parameters(words[6:])
+            for key in ("l", "w"):
+                if key in parameters and _number(parameters[key], line) <= 0:
+                    raise KitError(f"{line.where}: {key.upper()}={parameters[key]} is not positive")
+            if "nfin" in parameters:
+                _count(parameters["nfin"], line)
 
 
 def _parameters(words):
@@ -118,12 +160,12 @@ def _parameters(words):
     return values
 
 
-def _polarity(model):
+def _polarity(model, line):
     if model.lower().startswith("nmos"):
         return "n"
     if model.lower().startswith("pmos"):
         return "p"
-    raise KitError(f"unknown device model {model}")
+    raise KitError(f"{line.where}: unknown device model {model}")
 
 
 def read_fingers(block, cell):
@@ -134,11 +176,11 @@ def read_fingers(block, cell):
             continue
         parameters = _parameters(words[6:])
         if "l" not in parameters or "nfin" not in parameters:
-            raise KitError(f"{cell}: device line without L or nfin: {line}")
+            raise KitError(f"{line.where}: {cell}: device line without L or nfin: {line}")
         fingers.append(Finger(
             name=words[0], drain=words[1], gate=words[2], source=words[3], bulk=words[4],
-            model=words[5], polarity=_polarity(words[5]),
-            length_m=_number(parameters["l"]), nfin=int(parameters["nfin"])))
+            model=words[5], polarity=_polarity(words[5], line),
+            length_m=_number(parameters["l"], line), nfin=_count(parameters["nfin"], line)))
     if not fingers:
         raise KitError(f"{cell}: no transistors in the kit netlist")
     return fingers
@@ -183,7 +225,7 @@ def group_fingers(fingers, nets, cell):
 # CDL
 
 def read_cdl(path, cell):
-    lines = _logical_lines(kit.read_text(path))
+    lines = _logical_lines(kit.read_text(path), path)
     inside = False
     transistors = []
     ports = None
@@ -201,11 +243,11 @@ def read_cdl(path, cell):
         if inside and words[0].upper().startswith("M"):
             parameters = _parameters(words[6:])
             if "l" not in parameters or "nfin" not in parameters:
-                raise KitError(f"{cell}: CDL device line without l or nfin: {line}")
+                raise KitError(f"{line.where}: {cell}: CDL device line without l or nfin: {line}")
             transistors.append(dict(
                 name=words[0], drain=words[1], gate=words[2], source=words[3],
-                polarity=_polarity(words[5]), length_m=_number(parameters["l"]),
-                nfin=int(parameters["nfin"])))
+                polarity=_polarity(words[5], line), length_m=_number(parameters["l"], line),
+                nfin=_count(parameters["nfin"], line)))
     if ports is None:
         raise KitError(f"{cell}: not in the kit CDL {path}")
     return ports, transistors
@@ -271,6 +313,8 @@ def read_cell(config, cell, flavour):
     transistors.sort(key=lambda t: _natural(t.name))
 
     helpers = [name for name in blocks if name.startswith(f"PM_{full_name}%")]
+    for name in [full_name] + helpers:
+        check_values(blocks[name])
     kit_text = _render(blocks, full_name, helpers, None)
     instrumented = _render(blocks, full_name, helpers, transistors)
     return Cell(full_name, flavour, port_words, transistors, kit_text, instrumented)

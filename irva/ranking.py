@@ -64,3 +64,27 @@ def rank(bench, points, nominal, sigma_of, rank_sigma, workers):
             digests = [measured[(point, t.name, sign)].digest for t in bench.cell.transistors for sign in (-1, 1)]
             out[point] = {"rows": rows, "pairs": pairs, "decks": len(digests), "digests": digests}
     return out
+
+
+# VARIANCE OF THE SAMPLED PAIR
+
+def pair_share(rows, pair, edge, kind, rank_sigma):
+    """Share of the linear variance that the pair carries, and the all-device estimate's extra variance.
+
+    Each score spans 2 * rank_sigma, so score / (2 * rank_sigma) is a transistor's linear sigma in ps.
+    """
+    missing = set(pair) - {row.transistor for row in rows}
+    if len(set(pair)) != 2 or missing:
+        raise ValueError(f"pair {pair} is not two ranked transistors")
+    scores = {row.transistor: row.score(edge, kind) for row in rows}
+    total = sum(score**2 for score in scores.values())
+    if not total > 0.0:
+        raise ValueError(f"{kind}_{edge}: every transistor scores zero, so the pair's share is undefined")
+    carried = sum(scores[name] ** 2 for name in pair)
+    others = sum((score / (2.0 * rank_sigma)) ** 2 for name, score in scores.items() if name not in pair)
+    return carried / total, others
+
+
+def all_device_sigma(sigma, others):
+    """The reconstructed sigma with the other transistors' linear variance added."""
+    return (sigma**2 + others) ** 0.5

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pandas
 
-from . import kit
+from . import files, kit
 from .characterise import SIGMA_TABLES
 
 
@@ -24,13 +24,58 @@ def _markdown(frame, digits=4):
     return "\n".join(lines)
 
 
+CHECK_POINT_COLUMNS = ["cell", "group", "table", "state", "pair", "nominal_ps", "mean_ps", "sigma_ps",
+                       "pair_share_pct", "all_device_ps", "p_fail", "extension_share", "decks"]
+
+
+def _reconstruction(details):
+    return {(row["state"], row["slew_ps"], row["load_ff"], row["edge"], row["kind"]): row
+            for row in details["reconstruction"]}
+
+
+def group_name(group):
+    return f"{group['related_pin']}->{group['output']}" + (f" when {group['when']}" if group["when"] else "")
+
+
+def entry_rows(record, details):
+    """Every ocv_sigma entry of a record, with the pair behind it, its share of the variance and the all-device estimate."""
+    reconstruction = _reconstruction(details)
+    rows = []
+    for group, states in zip(record["groups"], details["sigma_states"]):
+        sigma = group["sigma"]
+        for table, (kind, edge) in SIGMA_TABLES.items():
+            for i, slew in enumerate(sigma["slews_ps"]):
+                for j, load in enumerate(sigma["loads_ff"]):
+                    state = states[table][i][j]
+                    where = (state, round(slew, 6), round(load, 6), edge, kind)
+                    if where not in reconstruction:
+                        raise ValueError(f"{record['cell']}: no reconstruction of {table} at {slew:g} ps, "
+                                         f"{load:g} fF in its details")
+                    row = reconstruction[where]
+                    if abs(row["sigma"] - sigma[table][i][j]) > 1e-12 * max(1.0, abs(row["sigma"])):
+                        raise ValueError(f"{record['cell']}: {table} at {slew:g} ps, {load:g} fF differs from "
+                                         "its reconstruction")
+                    rows.append({"cell": record["cell"], "group": group_name(group), "table": table,
+                                 "slew_ps": slew, "load_ff": load, "state": state, "pair": "/".join(row["pair"]),
+                                 "sigma_ps": row["sigma"], "pair_share_pct": 100.0 * row["pair_share"],
+                                 "all_device_ps": row["all_device_sigma"]})
+    return rows
+
+
+def low_share(rows, floor_pct):
+    """Entries whose sampled pair carries less than floor_pct of the linear variance, smallest share first."""
+    return sorted((row for row in rows if row["pair_share_pct"] < floor_pct),
+                  key=lambda row: (row["pair_share_pct"], row["cell"], row["group"], row["table"], row["slew_ps"],
+                                   row["load_ff"]))
+
+
 def check_point_rows(config, record, details):
     """Sigma of every group at the Monte Carlo check point, with the state and pair behind it."""
     cell, _ = kit.split_name(record["cell"])
     slew = config.numbers("grid.slews_ps")[config.count("check_point.slew_index")]
     load = config.loads(cell)[config.count("check_point.load_index")]
-    reconstruction = {(row["state"], row["slew_ps"], row["load_ff"], row["edge"], row["kind"]): row
-                      for row in details["reconstruction"]}
+    probabilities = config.numbers("reports.failure_probabilities")
+    reconstruction = _reconstruction(details)
     rows = []
     for group, states in zip(record["groups"], details["sigma_states"]):
         sigma = group["sigma"]
@@ -41,14 +86,27 @@ def check_point_rows(config, record, details):
             if abs(row["sigma"] - sigma[table][i][j]) > 1e-12 * max(1.0, abs(row["sigma"])):
                 raise ValueError(f"{record['cell']}: {table} at the check point differs from its reconstruction")
             rows.append({
-                "cell": record["cell"], "group": f"{group['related_pin']}->{group['output']}"
-                + (f" when {group['when']}" if group["when"] else ""),
+                "cell": record["cell"], "group": group_name(group),
                 "table": table, "state": state, "pair": "/".join(row["pair"]),
                 "nominal_ps": row["nominal"], "mean_ps": row["mean"], "sigma_ps": row["sigma"],
+                "pair_share_pct": 100.0 * row["pair_share"], "all_device_ps": row["all_device_sigma"],
                 "t_max_ps": row["t_max"], "p_fail": row["failure_probability"],
                 "extension_share": row["extension_share"], "decks": row["decks"],
+                **tail_columns(row, probabilities),
             })
     return rows, slew, load
+
+
+def tail_columns(row, probabilities):
+    """T_max and its share from beyond the grid at each configured failure probability."""
+    found = {tail["probability"]: tail for tail in row["tails"]}
+    columns = {}
+    for probability in probabilities:
+        if probability not in found:
+            raise ValueError(f"no T_max at P = {probability:g} in the details of {row['state']}")
+        columns[f"t_max_{probability:g}_ps"] = found[probability]["t_max"]
+        columns[f"share_{probability:g}"] = found[probability]["extension_share"]
+    return columns
 
 
 def run_report(config, run, char, gates_path, signoff_report, probe_path, out):
@@ -58,7 +116,8 @@ def run_report(config, run, char, gates_path, signoff_report, probe_path, out):
     sigma_corner = config.text("grid.sigma_corner")
     names = [kit.cell_name(cell, flavour) for flavour in config.texts("flavours") for cell in config.texts("cells")]
 
-    steps, midpoints, check_rows, ranking_rows = [], [], [], []
+    steps, midpoints, check_rows, ranking_rows, entries = [], [], [], [], []
+    warnings = {}
     check_at = None
     for name in names:
         for corner in corners:
@@ -82,7 +141,13 @@ def run_report(config, run, char, gates_path, signoff_report, probe_path, out):
                                       "worst": f"{worst['group']} {worst['table']} at {worst['slew_ps']:.4g} ps "
                                                f"{worst['load_ff']:.4g} fF",
                                       "worst_pct": worst["error_pct"], "worst_ps": worst["error_ps"]})
+            for step, figures in details["steps"].items():
+                if "warning_texts" not in figures:
+                    raise ValueError(f"{name} {corner}: step {step} of its details lists no ngspice warnings")
+                for text, count in figures["warning_texts"].items():
+                    warnings[text] = warnings.get(text, 0) + count
             if corner == sigma_corner:
+                entries += entry_rows(record, details)
                 rows, slew, load = check_point_rows(config, record, details)
                 check_rows += rows
                 check_at = (slew, load)
@@ -110,6 +175,9 @@ def run_report(config, run, char, gates_path, signoff_report, probe_path, out):
     steps_frame.to_csv(out / "steps.csv", index=False, float_format="%.6g")
     pandas.DataFrame(midpoints).to_csv(out / "midpoints.csv", index=False, float_format="%.6g")
     pandas.DataFrame(check_rows).to_csv(out / "check_point.csv", index=False, float_format="%.6g")
+    pandas.DataFrame(entries).to_csv(out / "sigma_entries.csv", index=False, float_format="%.6g")
+    floor = config.number("reports.pair_share_floor_pct")
+    low = low_share(entries, floor)
 
     totals = steps_frame.groupby("step")[["decks", "cached", "ngspice_s", "wall_s"]].sum().reset_index()
     totals["efficiency"] = totals.ngspice_s / (totals.wall_s * workers)
@@ -127,7 +195,14 @@ def run_report(config, run, char, gates_path, signoff_report, probe_path, out):
             "decks it took (ranking of every transistor plus the grids of that point). The failure probability "
             "is P[T > t_max] at t_max = mean + 3 sigma of the reconstruction (1.35e-3 for a Gaussian), and "
             "`extension_share` is the part of it that comes from beyond the 6-sigma grid.", "",
-            _markdown(pandas.DataFrame(check_rows).drop(columns=["t_max_ps"])), "",
+            _markdown(pandas.DataFrame(check_rows)[CHECK_POINT_COLUMNS]), "",
+            "## Share of the sampled pair", "",
+            "For every `ocv_sigma` entry, the share of the linear variance that its sampled pair carries (the sum "
+            "of the pair's squared ranking scores over the sum over every transistor), and the all-device estimate "
+            "sqrt(sigma^2 + sum over the other transistors of (score / 12)^2). The Liberty keeps the reconstructed "
+            f"sigma. All {len(entries)} entries are in `sigma_entries.csv`, and those whose pair carries under "
+            f"{floor:g} % are listed here ({len(low)} of them).", "",
+            _markdown(pandas.DataFrame(low)) if low else f"No entry is under {floor:g} %.", "",
             "## Top pairs at the check point", "",
             _markdown(pandas.DataFrame(ranking_rows)), "",
             "## Midpoints", "",
@@ -143,10 +218,44 @@ def run_report(config, run, char, gates_path, signoff_report, probe_path, out):
             _markdown(pandas.DataFrame(probes)[["cell", "state", "transistor", "shift_mV", "edge",
                                                  "nominal_delay_ps", "shifted_delay_ps", "hold_ps",
                                                  "ngspice_seconds"]]), "",
+            "## ngspice warnings", "",
+            "Every warning that ngspice printed in the decks of this run, with the number of decks that printed "
+            "it. An unrecognized model parameter stands here only where `ngspice.ignored_model_parameters` lists "
+            "it. Any other unknown parameter, and any value that did not parse, fails its deck.", "",
+            _markdown(pandas.DataFrame([{"warning": text, "decks": count} for text, count in sorted(warnings.items())]))
+            if warnings else "ngspice printed no warning.", "",
             "## Decks and time", "",
             "A benchmark of this run, not a test: ngspice seconds summed over decks run (cached decks count "
             "zero), wall seconds of each step, and parallel efficiency (ngspice seconds over wall seconds times "
             "workers).", "",
             _markdown(totals), ""]
-    (out / "run.md").write_text("\n".join(text))
+    files.write_atomic(out / "run.md", "\n".join(text))
+    files.write_atomic(out / "README.md", "\n".join([
+        "# Reports", "",
+        f"Every file in this folder was written by `irva report` (`irva/reports.py`) from the run named `{run}`. "
+        "`run.md` explains the figures, `distribution.md` gives the tails at the check point, and the CSV files "
+        "hold the full tables behind them.", ""]))
+    files.write_atomic(out / "distribution.md",
+                       distribution_report(run, check_rows, check_at, config.numbers("reports.failure_probabilities"),
+                                           config.text("grid.sigma_corner")))
     return out / "run.md"
+
+
+def distribution_report(run, check_rows, check_at, probabilities, corner):
+    """T_max of every arc and edge at the check point at each failure probability, from the run's records."""
+    columns = ["cell", "group", "table", "state", "pair", "sigma_ps"]
+    for probability in probabilities:
+        columns += [f"t_max_{probability:g}_ps", f"share_{probability:g}"]
+    frame = pandas.DataFrame(check_rows)[columns]
+    return "\n".join([
+        f"# Delay and transition distribution at the check point, run {run}", "",
+        f"Every figure comes from the run named `{run}` at {corner}, {check_at[0]:g} ps and {check_at[1]:g} fF, "
+        "and this file was written by `irva report` from the records under `build/char`. "
+        "For each arc and table, T_max is the time that the output exceeds with the given probability, "
+        "P[T > T_max], found on the reconstructed distribution of requirement 3 (equations 1 to 3 of "
+        "\"Variability-Aware Static Latch Modeling\", Section 3.1). Each `share` is the part of that "
+        "probability that comes from the linear extension beyond the 6-sigma grid.", "",
+        _markdown(frame, digits=5), "",
+        "The CDF, the PDF and P[T > T_max] over the whole T_max sweep of every entry are written by "
+        f"`irva characterise` to `build/char/{corner}/<cell>.sweep.csv`, and plotted for every side state at "
+        f"the check point in `build/char/{corner}/plots/`.", ""])

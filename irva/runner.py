@@ -1,21 +1,19 @@
 import dataclasses
 import hashlib
 import json
+import math
 import multiprocessing
 import os
-import re
 import shutil
 import subprocess
 import sys
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import decks, ngspice
+from . import decks, files, ngspice
 
 BUILD = Path("build")
-MEASURE = re.compile(r"^(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\b", re.MULTILINE)
-FAILED_MEASURE = re.compile(r"^\s*\.meas\w*\s+\w+\s+(\w+)\b.*failed!", re.MULTILINE | re.IGNORECASE)
 
 
 class SimulationError(Exception):
@@ -30,14 +28,26 @@ class TimestepTooSmall(SimulationError):
     pass
 
 
+class NgspiceError(SimulationError):
+    def __init__(self, problems):
+        super().__init__("; ".join(problem.text for problem in problems))
+        self.problems = problems
+
+
+class BadEntry(Exception):
+    pass
+
+
 @dataclass
 class Job:
-    """One deck to run: its setup, first hold time, and how often the window may double and the step halve."""
+    """One deck to run: its setup, first hold time, how often the window may double and the step halve, and
+    the model parameters that ngspice may ignore."""
     label: str
     setup: decks.Setup
     hold_ps: float
     doublings: int
     halvings: int
+    ignored: tuple
 
 
 @dataclass
@@ -48,6 +58,8 @@ class Outcome:
     hold_ps: float
     cached: bool
     seconds: float
+    warnings: list = field(default_factory=list)
+    bad_entries: int = 0
 
 
 def digest(text):
@@ -56,41 +68,89 @@ def digest(text):
 
 # CACHE
 
+ENTRY_KEYS = {"deck_sha256", "entry_sha256", "label", "seconds", "values", "warnings"}
+
+
+def canonical(data):
+    """JSON with sorted keys; Python writes the shortest float that reads back to the same number."""
+    return json.dumps(data, sort_keys=True, separators=(",", ":"), allow_nan=False)
+
+
 def cache_path(key):
     return BUILD / "cache" / key[:2] / f"{key}.json"
 
 
-def cache_read(key):
+def cache_entry(key, label, values, warnings, seconds):
+    body = {"deck_sha256": key, "label": label, "seconds": seconds, "values": values, "warnings": warnings}
+    return {**body, "entry_sha256": digest(canonical(body))}
+
+
+def cache_read(key, expected, ignored):
+    """The entry of a deck, None when there is none; raises BadEntry, naming the file, for one that fails a check."""
     path = cache_path(key)
     if not path.is_file():
         return None
-    return json.loads(path.read_text())
+    try:
+        return check_entry(path.read_bytes(), key, expected, ignored)
+    except BadEntry as error:
+        raise BadEntry(f"{path}: {error}") from None
 
 
-def cache_write(key, record):
-    path = cache_path(key)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(f".{os.getpid()}.tmp")
-    temporary.write_text(json.dumps(record, sort_keys=True))
-    os.replace(temporary, path)
+def check_entry(data, key, expected, ignored):
+    try:
+        entry = json.loads(data)
+    except ValueError as error:
+        raise BadEntry(f"not valid JSON ({error})") from None
+    if not isinstance(entry, dict):
+        raise BadEntry("not a JSON object")
+    if set(entry) != ENTRY_KEYS:
+        missing, extra = sorted(ENTRY_KEYS - set(entry)), sorted(set(entry) - ENTRY_KEYS)
+        raise BadEntry(f"keys differ (missing {', '.join(missing) or 'none'}, extra {', '.join(extra) or 'none'})")
+    if entry["deck_sha256"] != key:
+        raise BadEntry(f"deck digest {str(entry['deck_sha256'])[:16]}... is not the file's key")
+
+    values = entry["values"]
+    if not isinstance(values, dict):
+        raise BadEntry("values are not an object")
+    missing, extra = [name for name in expected if name not in values], sorted(set(values) - set(expected))
+    if missing or extra:
+        raise BadEntry(f"measures differ from the deck's (missing {', '.join(missing) or 'none'}, "
+                       f"extra {', '.join(extra) or 'none'})")
+    for name, value in values.items():
+        if not _finite(value):
+            raise BadEntry(f"value {name} is {value!r}, not a finite number")
+    if not _finite(entry["seconds"]) or entry["seconds"] < 0:
+        raise BadEntry(f"seconds is {entry['seconds']!r}")
+    if not isinstance(entry["label"], str):
+        raise BadEntry("label is not a string")
+    warnings = entry["warnings"]
+    if not isinstance(warnings, list) or not all(isinstance(text, str) for text in warnings):
+        raise BadEntry("warnings are not a list of strings")
+
+    body = {name: value for name, value in entry.items() if name != "entry_sha256"}
+    if entry["entry_sha256"] != digest(canonical(body)):
+        raise BadEntry("entry digest does not match its contents")
+
+    # a run that relied on the ignore list is checked against today's list, which is not part of the deck
+    allowed = {name.lower() for name in ignored}
+    for text in warnings:
+        match = ngspice.UNRECOGNIZED.search(text)
+        if match and match.group(1).lower() not in allowed:
+            raise BadEntry(f"ngspice ignored model parameter {match.group(1)}, which is no longer allowed")
+    return entry
+
+
+def _finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def cache_write(key, entry):
+    files.write_atomic(cache_path(key), canonical(entry))
 
 
 # NGSPICE
 
-def parse_output(text, expected):
-    failed = set(FAILED_MEASURE.findall(text))
-    values = {}
-    for name, value in MEASURE.findall(text):
-        if name in expected:
-            values[name] = float(value)
-    missing = [name for name in expected if name not in values]
-    errors = [line.strip() for line in text.splitlines()
-              if (line.strip().startswith("Error") and "measure" not in line.lower())
-              or "Timestep too small" in line or "simulation(s) aborted" in line]
-    return values, missing or sorted(failed & set(expected)), errors
-
-
-def run_ngspice(text, folder, osdi, expected):
+def run_ngspice(text, folder, osdi, expected, ignored):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(ngspice.spiceinit(osdi))
     (folder / "deck.sp").write_text(text)
@@ -98,15 +158,16 @@ def run_ngspice(text, folder, osdi, expected):
     with open(folder / "deck.log", "w") as log:
         process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     seconds = time.perf_counter() - start
-    output = (folder / "deck.log").read_text(errors="replace")
-    values, missing, errors = parse_output(output, expected)
-    if any("Timestep too small" in error for error in errors):
-        raise TimestepTooSmall("; ".join(errors))
-    if errors or (process.returncode != 0 and not missing):
-        raise SimulationError("; ".join(errors) or f"ngspice exited with {process.returncode}")
-    if missing:
-        raise MeasureFailed(f"measure failed: {', '.join(missing)}")
-    return values, seconds
+    output = ngspice.read_log((folder / "deck.log").read_text(errors="replace"), expected, ignored)
+    if output.timestep:
+        raise TimestepTooSmall("; ".join(problem.text for problem in output.problems))
+    if output.problems:
+        raise NgspiceError(output.problems)
+    if process.returncode != 0 and not output.missing:
+        raise SimulationError(f"ngspice exited with {process.returncode}")
+    if output.missing:
+        raise MeasureFailed(f"measure failed: {', '.join(output.missing)}")
+    return output.values, output.warnings, seconds
 
 
 def expected_measures(setup):
@@ -140,27 +201,36 @@ def _start_worker(queue, parent):
 def run_job(job):
     """Run one deck, halving the step when ngspice's timestep control gives up."""
     setup = job.setup
+    refused = []
     for halving in range(job.halvings + 1):
         try:
-            return _run_windows(job, setup)
+            return _run_windows(job, setup, refused)
         except TimestepTooSmall as error:
             if halving == job.halvings:
                 raise SimulationError(f"{job.label}: {error} after {job.halvings} step halvings") from None
             setup = dataclasses.replace(setup, step_ps=setup.step_ps / 2)
 
 
-def _run_windows(job, setup):
+def _run_windows(job, setup, refused):
     folder = _worker_folder or BUILD / "runs" / f"p{os.getpid()}" / "worker0"
+    expected = expected_measures(setup)
     hold = job.hold_ps
     reasons = []
     for attempt in range(job.doublings + 1):
         text = decks.transient(setup, hold)
         key = digest(text)
-        record = cache_read(key)
-        if record is not None:
-            return Outcome(job.label, record["values"], key, hold, True, record["seconds"])
         try:
-            values, seconds = run_ngspice(text, folder, setup.osdi, expected_measures(setup))
+            entry = cache_read(key, expected, job.ignored)
+        except BadEntry as error:
+            sys.stderr.write(f"{job.label}: bad cache entry {error}; running the deck again\n")
+            sys.stderr.flush()
+            refused.append(key)
+            entry = None
+        if entry is not None:
+            return Outcome(job.label, entry["values"], key, hold, True, entry["seconds"], entry["warnings"],
+                           len(refused))
+        try:
+            values, warnings, seconds = run_ngspice(text, folder, setup.osdi, expected, job.ignored)
             if not settled(setup, values):
                 raise MeasureFailed("output not settled at the end of the window")
         except MeasureFailed as error:
@@ -171,11 +241,15 @@ def _run_windows(job, setup):
         except TimestepTooSmall:
             _keep(folder, key)
             raise
+        except NgspiceError as error:
+            kept = _keep(folder, key)
+            raise SimulationError(f"{job.label}: ngspice error in {kept}/deck.sp: "
+                                  f"{ngspice.describe(error.problems, kept / 'deck.sp')}") from None
         except SimulationError as error:
             kept = _keep(folder, key)
             raise SimulationError(f"{job.label}: ngspice error in {kept}/deck.sp: {error}") from None
-        cache_write(key, {"values": values, "seconds": seconds, "label": job.label})
-        return Outcome(job.label, values, key, hold, False, seconds)
+        cache_write(key, cache_entry(key, job.label, values, warnings, seconds))
+        return Outcome(job.label, values, key, hold, False, seconds, warnings, len(refused))
     kept = BUILD / "runs" / "failed" / key
     raise SimulationError(f"{job.label}: measure failed after {job.doublings} window doublings "
                           f"({'; '.join(reasons)}); deck kept in {kept}/deck.sp")
@@ -195,9 +269,9 @@ def run(jobs, workers, what="decks"):
     if workers < 1:
         raise ValueError("workers must be at least 1")
     outcomes = [None] * len(jobs)
-    done = cached = 0
     if not jobs:
         return outcomes
+    progress = Progress(sys.stderr, what, len(jobs))
     context = multiprocessing.get_context("spawn")
     queue = context.Queue()
     for index in range(workers):
@@ -205,13 +279,43 @@ def run(jobs, workers, what="decks"):
     with context.Pool(workers, initializer=_start_worker, initargs=(queue, os.getpid())) as pool:
         for index, outcome in pool.imap_unordered(_indexed, list(enumerate(jobs)), chunksize=4):
             outcomes[index] = outcome
-            done += 1
-            cached += outcome.cached
-            if done % 20 == 0 or done == len(jobs):
-                sys.stderr.write(f"\r{what}: {done} done, {cached} cached, {len(jobs) - done} left   ")
-                sys.stderr.flush()
-    sys.stderr.write("\n")
+            progress.advance(outcome.cached)
+    progress.close()
     return outcomes
+
+
+class Progress:
+    """Decks done, cached and left: one line rewritten in place on a terminal, else a line a tenth of the step."""
+
+    def __init__(self, stream, what, total):
+        self.stream = stream
+        self.what = what
+        self.total = total
+        self.done = self.cached = self.tenths = 0
+        self.terminal = stream.isatty()
+        if not self.terminal:
+            self._write(f"{what}: {total} decks\n")
+
+    def advance(self, cached):
+        self.done += 1
+        self.cached += bool(cached)
+        status = f"{self.what}: {self.done} done, {self.cached} cached, {self.total - self.done} left"
+        if self.terminal:
+            if self.done % 20 == 0 or self.done == self.total:
+                self._write(f"\r{status}   ")
+            return
+        tenths = self.done * 10 // self.total
+        if tenths > self.tenths:
+            self.tenths = tenths
+            self._write(status + "\n")
+
+    def close(self):
+        if self.terminal:
+            self._write("\n")
+
+    def _write(self, text):
+        self.stream.write(text)
+        self.stream.flush()
 
 
 def _indexed(item):

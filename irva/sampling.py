@@ -63,7 +63,7 @@ def grids(bench, points, nominal, ranked, sigma_of, grid_points, span_sigma, wor
 
 
 def reconstruct(bench, points, nominal, ranked, sampled, sigma_of, integral_span_sigma, cdf_points,
-                failure_sigmas):
+                failure_sigmas, tail_probability):
     out = {}
     for state in bench.arcs.states:
         for slew, load in points:
@@ -75,7 +75,8 @@ def reconstruct(bench, points, nominal, ranked, sampled, sigma_of, integral_span
                     grid = sampled[(point, pair)]
                     surface = reconstruction.Surface(grid["x"], grid["y"], grid["values"][name])
                     distribution = reconstruction.distribution(
-                        surface, sigma_of[pair[0]], sigma_of[pair[1]], integral_span_sigma, cdf_points)
+                        surface, sigma_of[pair[0]], sigma_of[pair[1]], integral_span_sigma, cdf_points,
+                        tail_probability)
                     centre = nominal[point].values[name]
                     t_max = distribution.mean + failure_sigmas * distribution.sigma
                     probability, share = distribution.failure_probability(t_max)

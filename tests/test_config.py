@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from irva import config, kit, netlist
+from irva import characterise, cli, config, kit, netlist
 from irva.bench import Bench
 from irva.config import ConfigError
 from irva.kit import KitError
@@ -119,3 +119,36 @@ def test_corner_must_match_the_kit_header(edited):
     settings = edited((r"^vdd = 0\.63$", "vdd = 0.65"))
     with pytest.raises(KitError, match="vdd 0.65 differs from the kit Liberty's nom_voltage 0.63"):
         Bench(settings, "INVx1", "R", "ss")
+
+
+# TARGETS
+
+class NoBench:
+    def __init__(self, *arguments):
+        raise AssertionError("a bench was built for a target that the configuration does not list")
+
+
+@pytest.mark.parametrize("cell, flavour, corner, message", [
+    ("INVx1", "L", "tt", "'L' is not in 'flavours' (R)"),
+    ("XOR2xp5", "R", "tt", "'XOR2xp5' is not in 'cells' (INVx1, NAND3xp33)"),
+    ("INVx1", "R", "typical", "'typical' is not in 'corners' (tt, ss, ff)"),
+])
+@pytest.mark.parametrize("command", ["characterise", "refine"])
+def test_unlisted_target_is_refused(settings, tmp_path, monkeypatch, capsys, command, cell, flavour, corner,
+                                    message):
+    monkeypatch.setattr(characterise, "Bench", NoBench)
+    monkeypatch.setattr(cli, "Bench", NoBench)
+    refined = (CONFIG.parent / "refined.toml").read_text()
+    arguments = ["--config", settings.source, command, cell, "--flavour", flavour, "--corner", corner, "--jobs", "1"]
+    if command == "characterise":
+        arguments += ["--run", "test", "--out", str(tmp_path / "char")]
+    assert cli.main(arguments) == 2
+    assert capsys.readouterr().err == f"irva: {settings.source}: {message}\n"
+    assert not (tmp_path / "char").exists()
+    assert (CONFIG.parent / "refined.toml").read_text() == refined
+
+
+def test_listed_target_passes(settings):
+    for cell in ("INVx1", "NAND3xp33"):
+        for corner in ("tt", "ss", "ff"):
+            settings.check_target(cell, "R", corner)

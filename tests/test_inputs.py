@@ -1,9 +1,11 @@
 import shutil
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from irva import cli, config, inputs, liberty
+from irva import cli, config, inputs, liberty, refined
+from irva.kit import KitError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -11,10 +13,11 @@ REFINED = ROOT / "config" / "refined.toml"
 INV = "INVx1_ASAP7_75t_R"
 NAND3 = "NAND3xp33_ASAP7_75t_R"
 
-# The repository's config names refined.toml relative to the checkout, so every copy names it in full.
+# A copy of the configuration in tmp_path names the committed refined file in full.
 ABSOLUTE_REFINED = (r"^refined = .*$", f'refined = "{REFINED}"')
 TT_ONLY = [(rf'^\[\[corners\]\]\nname = "{corner}"\n(?:.+\n)*\n', "") for corner in ("ss", "ff")]
 SL_30 = (r"^SL = 25\.0$", "SL = 30.0")
+R_26 = (r"^R = 25\.0$", "R = 26.0")
 
 
 def edit_section(text, section, old, new):
@@ -23,6 +26,21 @@ def edit_section(text, section, old, new):
     before, after = text.split(head)
     assert old in after.split("\n[")[0]
     return before + head + after.replace(old, new, 1)
+
+
+def refined_copy(path, keep=lambda full_name, corner: True, extra=None):
+    """The committed refined entries that `keep` passes, plus `extra`, written to `path`."""
+    data = tomllib.loads(REFINED.read_text())
+    data = {name: {corner: entry for corner, entry in tables.items() if keep(name, corner)}
+            for name, tables in data.items()}
+    data = {name: tables for name, tables in data.items() if tables}
+    data.update(extra or {})
+    path.write_text(refined.text(data, cli.REFINED_HEAD))
+    return path
+
+
+def tt_only(full_name, corner):
+    return corner == "tt"
 
 
 # DIGEST
@@ -35,17 +53,96 @@ def test_digest_is_stable(edited):
     assert inputs.digest(config.load(settings.source), INV, "tt") == first
 
 
-def test_digest_follows_configuration(edited):
+@pytest.mark.parametrize("changes", [
+    [(r"^cells = .*$", 'cells = ["INVx1", "NAND3xp33", "XOR2xp5"]')],
+    [(r"^flavours = .*$", 'flavours = ["R", "L"]')],
+    [(r"^seed = .*$", "# root of every draw\nseed = 20261219  # fixed")],
+    [(r"^seed = 20261219\n", ""), (r"^kit = ", "seed = 20261219\nkit = ")],
+    [(r"^NAND3xp33 = .*$", "NAND3xp33 = [1.44, 5.76, 30.0]")],
+    [(r"^vdd = 0\.63$", "vdd = 0.65")],
+    [(r"^temperature = 0$", "temperature = 5")],
+    [SL_30],
+    [(r'^SL = "SLVT"$', 'SL = "LVT"')],
+    [(r"^pair_share_floor_pct = .*$", "pair_share_floor_pct = 70.0")],
+], ids=["cells", "flavours", "comment", "key order", "other loads", "other corner vdd", "other corner temperature",
+        "other sigma0", "other vt", "report setting"])
+def test_digest_ignores_other_targets(edited, changes):
+    reference = edited(ABSOLUTE_REFINED)
+    before = inputs.settings(reference, INV, "tt"), inputs.digest(reference, INV, "tt")
+    changed = edited(ABSOLUTE_REFINED, *changes)
+    assert (inputs.settings(changed, INV, "tt"), inputs.digest(changed, INV, "tt")) == before
+
+
+@pytest.mark.parametrize("changes", [
+    [R_26],
+    [(r"^INVx1 = .*$", "INVx1 = [1.44, 5.76, 30.0]")],
+    [(r"^vdd = 0\.70$", "vdd = 0.71")],
+    [(r"^temperature = 25$", "temperature = 26")],
+    [(r'^model = "\$PDK_ROOT/asap7/models/ngspice/7nm_TT\.pm"$',
+      'model = "$PDK_ROOT/asap7/models/ngspice/./7nm_TT.pm"')],
+    [(r"^slews_ps = .*$", "slews_ps = [10.0, 40.0, 200.0]")],
+    [(r"^first_hold_ps = .*$", "first_hold_ps = 500.0")],
+    [(r"^limit_ps = 2\.0$", "limit_ps = 1.0")],
+    [(r"^rank_sigma = .*$", "rank_sigma = 5.0")],
+    [(r"^seed = .*$", "seed = 1")],
+    [(r"^\[variation\]$", "[variation]\nnew_setting = 1")],
+    [(r"\Z", "\n[extra]\nvalue = 1\n")],
+], ids=["own sigma0", "own loads", "own corner vdd", "own corner temperature", "own corner model",
+        "slews", "window", "nldm", "variation", "seed", "new key", "new section"])
+def test_digest_follows_own_inputs(edited, changes):
+    reference = edited(ABSOLUTE_REFINED)
+    settings, digest = inputs.settings(reference, INV, "tt"), inputs.digest(reference, INV, "tt")
+    changed = edited(ABSOLUTE_REFINED, *changes)
+    assert inputs.settings(changed, INV, "tt") != settings
+    assert inputs.digest(changed, INV, "tt") != digest
+
+
+def test_digest_follows_own_vt(edited):
+    reference = edited(ABSOLUTE_REFINED)
+    settings = inputs.settings(reference, INV, "tt")
+    changed = edited(ABSOLUTE_REFINED, (r'^R = "RVT"$', 'R = "LVT"'))
+    assert inputs.settings(changed, INV, "tt") != settings
+
+    # the LVT Liberty of the kit holds no R cell, so the digest cannot be taken at all
+    with pytest.raises(KitError, match=f"cell {INV} is in no kit Liberty"):
+        inputs.digest(changed, INV, "tt")
+
+
+def test_sigma0_stales_only_its_flavour(edited, tmp_path):
+    sl_name = INV.replace("_R", "_SL")
+    data = tomllib.loads(REFINED.read_text())
+    refined_copy(tmp_path / "refined.toml", extra={sl_name: data[INV]})
+    flavours = (r"^flavours = .*$", 'flavours = ["R", "SL"]')
+    reference = edited(flavours)
+    before = {name: inputs.digest(reference, name, "tt") for name in (INV, sl_name)}
+    assert before[INV] != before[sl_name]
+
+    changed = edited(flavours, SL_30)
+    assert inputs.digest(changed, INV, "tt") == before[INV]
+    assert inputs.digest(changed, sl_name, "tt") != before[sl_name]
+
+    changed = edited(flavours, R_26)
+    assert inputs.digest(changed, INV, "tt") != before[INV]
+    assert inputs.digest(changed, sl_name, "tt") == before[sl_name]
+
+
+def test_digest_ignores_refined_path(edited, tmp_path):
     before = inputs.digest(edited(ABSOLUTE_REFINED), INV, "tt")
-    after = inputs.digest(edited(ABSOLUTE_REFINED, SL_30), INV, "tt")
-    assert after != before
+    shutil.copy(REFINED, tmp_path / "refined.toml")
+    assert inputs.digest(edited(), INV, "tt") == before
+
+
+def test_digest_checks_refined_file(edited, tmp_path):
+    refined_copy(tmp_path / "refined.toml", extra={"XOR2xp5_ASAP7_75t_R": {"tt": {"slews_ps": [1, 2]}}})
+    with pytest.raises(config.ConfigError, match="XOR2xp5_ASAP7_75t_R is not a cell of 'cells' and 'flavours'"):
+        inputs.digest(edited(), INV, "tt")
 
 
 def test_digest_follows_own_refined_entry(edited, tmp_path):
     refined = tmp_path / "refined.toml"
     original = REFINED.read_text()
     refined.write_text(original)
-    settings = edited((r"^refined = .*$", f'refined = "{refined}"'))
+    settings = edited()
     before = {name: inputs.digest(settings, name, "tt") for name in (INV, NAND3)}
 
     # another cell, and the same cell at another corner
@@ -63,16 +160,22 @@ def test_digest_follows_own_refined_entry(edited, tmp_path):
     assert inputs.digest(settings, INV, "tt") != before[INV]
 
 
-def test_digest_follows_method_sources(edited, tmp_path, monkeypatch):
+@pytest.fixture
+def package(tmp_path, monkeypatch):
+    """A copy of the package standing in for it.
+
+    The digest names each source relative to the package's parent, so a copy of the
+    whole package stands in for it rather than one extra file outside the checkout.
+    """
+    copy = tmp_path / "checkout" / "irva"
+    shutil.copytree(inputs.PACKAGE, copy, ignore=shutil.ignore_patterns("__pycache__"))
+    monkeypatch.setattr(inputs, "PACKAGE", copy)
+    return copy
+
+
+def test_digest_follows_method_sources(edited, package):
     settings = edited(ABSOLUTE_REFINED)
     reference = inputs.digest(settings, INV, "tt")
-
-    # The digest names each source relative to the package's parent, so a copy of the
-    # whole package stands in for it rather than one extra file outside the checkout.
-    package = tmp_path / "checkout" / "irva"
-    shutil.copytree(inputs.PACKAGE, package, ignore=shutil.ignore_patterns("__pycache__"))
-    monkeypatch.setattr(inputs, "PACKAGE", package)
-    assert inputs.digest(settings, INV, "tt") == reference
 
     source = package / "nominal.py"
     source.write_text(source.read_text() + "\n# edited\n")
@@ -84,19 +187,19 @@ def test_digest_follows_method_sources(edited, tmp_path, monkeypatch):
     assert inputs.digest(settings, INV, "tt") not in (reference, edited_source)
 
 
-def test_digest_follows_extra_method_file(edited, tmp_path, monkeypatch):
+@pytest.mark.parametrize("name", ["method.py", "extra/method.py", "decks/extra.sp.j2"])
+def test_digest_follows_new_method_file(edited, package, name):
     settings = edited(ABSOLUTE_REFINED)
-    package = tmp_path / "checkout" / "irva"
-    shutil.copytree(inputs.PACKAGE, package, ignore=shutil.ignore_patterns("__pycache__"))
-    monkeypatch.setattr(inputs, "PACKAGE", package)
-    extra = package / "method.py"
-    real = inputs.method_files
-    monkeypatch.setattr(inputs, "method_files", lambda: real() + [extra])
+    reference = inputs.digest(settings, INV, "tt")
 
+    # found by the package's own discovery, never named here
+    extra = package / name
+    extra.parent.mkdir(exist_ok=True)
     extra.write_text("LIMIT = 1\n")
-    before = inputs.digest(settings, INV, "tt")
+    added = inputs.digest(settings, INV, "tt")
+    assert added != reference
     extra.write_text("LIMIT = 2\n")
-    assert inputs.digest(settings, INV, "tt") != before
+    assert inputs.digest(settings, INV, "tt") not in (reference, added)
 
 
 def test_digest_differs_by_corner_and_cell(edited):
@@ -117,8 +220,9 @@ def write_current(settings, folder):
 
 @pytest.fixture
 def committed(edited, tmp_path):
-    """Current fragments of both cells, a tt-only configuration and an empty pending list."""
-    settings = edited(ABSOLUTE_REFINED, *TT_ONLY)
+    """Current fragments of both cells, a tt-only configuration with its refined file and an empty pending list."""
+    refined_copy(tmp_path / "refined.toml", tt_only)
+    settings = edited(*TT_ONLY)
     folder = tmp_path / "committed"
     write_current(settings, folder)
     pending = tmp_path / "pending"
@@ -141,21 +245,22 @@ def test_stale_passes_current_fragments(committed, capsys):
 
 def test_stale_after_configuration_change(committed, edited, capsys):
     settings, folder, pending = committed
-    changed = edited(ABSOLUTE_REFINED, *TT_ONLY, SL_30)
+    changed = edited(*TT_ONLY, SL_30, (r"^cells = .*$", 'cells = ["INVx1", "NAND3xp33", "XOR2xp5"]'))
     assert changed.source == settings.source
+    pending.write_text("irva:liberty:XOR2xp5_ASAP7_75t_R/tt/present  not characterised yet\n")
+    assert stale(*committed) == 0
+    capsys.readouterr()
+
+    edited(*TT_ONLY, R_26)
     assert stale(*committed) != 0
     error = capsys.readouterr().err
     for cell in (INV, NAND3):
         assert f"{folder / 'tt' / cell}.lib: stale" in error
 
 
-def test_stale_after_refined_change(committed, edited, tmp_path, capsys):
+def test_stale_after_refined_change(committed, tmp_path, capsys):
     settings, folder, pending = committed
     refined = tmp_path / "refined.toml"
-    refined.write_text(REFINED.read_text())
-    changed = edited((r"^refined = .*$", f'refined = "{refined}"'), *TT_ONLY)
-
-    write_current(changed, folder)
     assert stale(*committed) == 0
     capsys.readouterr()
     refined.write_text(edit_section(refined.read_text(), f"{INV}.tt", "slews_ps = [10, 40, 100, 160]",
@@ -191,9 +296,10 @@ def test_missing_corner_needs_pending_rows(committed, edited, capsys):
     assert stale(*committed) == 0
 
 
-def test_fragment_of_unconfigured_cell(committed, edited, capsys):
+def test_fragment_of_unconfigured_cell(committed, edited, tmp_path, capsys):
     settings, folder, pending = committed
-    write_current(edited(ABSOLUTE_REFINED, *TT_ONLY, (r"^cells = .*$", 'cells = ["INVx1"]')), folder)
+    refined_copy(tmp_path / "refined.toml", lambda full_name, corner: full_name == INV and corner == "tt")
+    edited(*TT_ONLY, (r"^cells = .*$", 'cells = ["INVx1"]'))
     assert stale(*committed) != 0
     error = capsys.readouterr().err
     assert f"{folder / 'tt' / NAND3}.lib: committed fragment of a cell or corner that is not configured" in error

@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 import pytest
 
@@ -135,3 +136,45 @@ def test_sigma_of_kit_buffer(settings):
     sigmas = sorted(netlist.sigma_volts(settings.sigma0_volts("R"), settings.number("grid.lmin_nm"), t)
                     for t in cell.transistors)
     assert sigmas == pytest.approx([5.10310e-3] * 2 + [12.5e-3] * 2, rel=1e-5)
+
+
+# GARBLED KIT FILES
+
+@pytest.mark.parametrize("netlist_case, cdl_case, where, message", [
+    ("garbled_nfin", "pair", "garbled_nfin_R.sp:16", "nfin must be a positive whole number, not 'three'"),
+    ("garbled_value", "pair", "garbled_value_R.sp:5", "cannot read the number '2.1x4265'"),
+    ("zero_value", "pair", "zero_value_R.sp:5", "value 0 is not positive"),
+    ("pair", "garbled_nfin", "garbled_nfin_R.cdl:4", "nfin must be a positive whole number, not 'three'"),
+])
+def test_garbled_kit_file_names_file_and_line(edited, netlist_case, cdl_case, where, message):
+    settings = edited((r"^netlist = .*$", f'netlist = "{CASES}/{netlist_case}_{{flavour}}.sp"'),
+                      (r"^cdl = .*$", f'cdl = "{CASES}/{cdl_case}_{{flavour}}.cdl"'))
+    with pytest.raises(KitError, match=re.escape(f"{where}: {message}")):
+        netlist.read_cell(settings, "TWOx1", "R")
+
+
+@pytest.mark.parametrize("text, value", [("10.3626", 10.3626), ("0.00931856f", 0.00931856e-15), ("2e-08", 2e-08),
+                                         ("1.5MEG", 1.5e6), ("3k", 3e3)])
+def test_kit_numbers_read(text, value):
+    line = netlist.Line("r1 1 2 " + text, "kit.sp", 7)
+    assert netlist._number(text, line) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["2.1x4265", "1.0.0", "ten", "1e", ""])
+def test_kit_number_that_ngspice_would_cut(text):
+    line = netlist.Line("r1 1 2 " + text, "kit.sp", 7)
+    with pytest.raises(KitError, match=r"^kit\.sp:7: cannot read the number"):
+        netlist._number(text, line)
+
+
+def test_model_value_that_ngspice_would_cut(edited, settings, tmp_path):
+    from irva import kit
+
+    lines = Path(kit.model_file(settings, "tt")).read_text().splitlines()
+    number = next(index for index, line in enumerate(lines, 1) if index > 99 and " u0 " in line)
+    lines[number - 1] = lines[number - 1].replace("0.0252", "0.0x252")
+    copy = tmp_path / "7nm_TT.pm"
+    copy.write_text("\n".join(lines) + "\n")
+    changed = edited((r'^model = "\$PDK_ROOT/asap7/models/ngspice/7nm_TT\.pm"$', f'model = "{copy}"'))
+    with pytest.raises(KitError, match=re.escape(f"{copy}:{number}: cannot read the value '0.0x252' of parameter u0")):
+        kit.model_file(changed, "tt")

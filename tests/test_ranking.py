@@ -1,6 +1,6 @@
 import pytest
 
-from irva.ranking import Row, order, top_pair
+from irva.ranking import Row, all_device_sigma, order, pair_share, top_pair
 
 
 def row(name, spread):
@@ -47,3 +47,42 @@ def test_delay_and_transition_rank_apart():
     rows = [shifted("MM0", 9.0, 0.5), shifted("MM1", 1.0, 6.0), shifted("MM2", 4.0, 0.2), shifted("MM3", 0.3, 3.0)]
     assert top_pair(rows, "rise", "delay") == ("MM0", "MM2")
     assert top_pair(rows, "rise", "transition") == ("MM1", "MM3")
+
+
+# SHARE OF THE SAMPLED PAIR
+
+RANK_SIGMA = 6.0
+
+
+def ranking():
+    # fall delay spreads of 6, -12, 3 and 2.4 ps, by hand: the pair MM1, MM0 carries
+    # (144 + 36) / (144 + 36 + 9 + 5.76) and the others add (3 / 12)^2 + (2.4 / 12)^2 ps^2
+    return [row("MM0", 6.0), row("MM1", -12.0), row("MM2", 3.0), row("MM3", 2.4)]
+
+
+def test_share_by_hand():
+    share, others = pair_share(ranking(), ("MM1", "MM0"), "fall", "delay", RANK_SIGMA)
+    assert share == pytest.approx(180.0 / 194.76, rel=1e-12)
+    assert others == pytest.approx(0.1025, rel=1e-12)
+    assert all_device_sigma(1.3, others) == pytest.approx((1.69 + 0.1025) ** 0.5, rel=1e-12)
+
+
+@pytest.mark.parametrize("rows", [ranking(), list(reversed(ranking()))])
+def test_share_in_both_orders(rows):
+    strong, strong_others = pair_share(rows, ("MM0", "MM1"), "fall", "delay", RANK_SIGMA)
+    weak, weak_others = pair_share(rows, ("MM2", "MM3"), "fall", "delay", RANK_SIGMA)
+    assert strong == pytest.approx(180.0 / 194.76, rel=1e-12)
+    assert weak == pytest.approx(14.76 / 194.76, rel=1e-12)
+    assert weak_others == pytest.approx(1.25, rel=1e-12)
+    assert strong_others < weak_others
+
+
+@pytest.mark.parametrize("pair", [("MM0", "MM0"), ("MM0", "MM9"), ("MM0",)])
+def test_share_of_a_bad_pair(pair):
+    with pytest.raises(ValueError, match="not two ranked transistors"):
+        pair_share(ranking(), pair, "fall", "delay", RANK_SIGMA)
+
+
+def test_share_of_a_flat_ranking():
+    with pytest.raises(ValueError, match="share is undefined"):
+        pair_share([row("MM0", 0.0), row("MM1", 0.0)], ("MM0", "MM1"), "fall", "delay", RANK_SIGMA)

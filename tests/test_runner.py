@@ -1,13 +1,25 @@
 import dataclasses
+import hashlib
+import json
+import math
+import os
+import re
 from pathlib import Path
 
 import pytest
 
-from irva import decks, runner
+from irva import decks, ngspice, runner
+from irva.bench import Bench
+from irva.config import ConfigError
 from irva.runner import SimulationError
+
+from conftest import CASES
 
 SLEW = 40.0
 LOAD = 5.76
+IGNORED = ("version", "coremod", "capmod", "nseg")
+KIT_WARNINGS = [f"model {model}: unrecognized parameter ({name}) - ignored"
+                for model in ("nmos_rvt", "pmos_rvt") for name in IGNORED]
 
 
 @pytest.fixture
@@ -21,16 +33,31 @@ def nominal(inverter):
     return inverter.setup(inverter.arcs.states[0], SLEW, LOAD)
 
 
-def job(label, setup, hold, doublings=0):
-    return runner.Job(label, setup, hold, doublings, 0)
+def job(label, setup, hold, doublings=0, ignored=IGNORED):
+    return runner.Job(label, setup, hold, doublings, 0, ignored)
+
+
+def key_of(setup, hold):
+    return runner.digest(decks.transient(setup, hold))
 
 
 def cached(setup, hold):
-    return runner.cache_path(runner.digest(decks.transient(setup, hold))).exists()
+    return runner.cache_path(key_of(setup, hold)).exists()
 
 
 def leftovers(folder):
     return sorted(path.name for path in (folder / "build" / "cache").rglob("*.tmp"))
+
+
+def test_configured_ignore_list(settings, inverter):
+    assert tuple(settings.texts("ngspice.ignored_model_parameters")) == IGNORED
+    assert inverter.job(inverter.setup(inverter.arcs.states[0], SLEW, LOAD), 400.0).ignored == IGNORED
+
+
+def test_missing_ignore_list_is_named(edited):
+    settings = edited((r"^ignored_model_parameters = .*$", ""))
+    with pytest.raises(ConfigError, match="missing key 'ngspice.ignored_model_parameters'"):
+        Bench(settings, "INVx1", "R", "tt")
 
 
 # NGSPICE ERRORS
@@ -52,6 +79,48 @@ def test_ngspice_error_is_named_and_not_cached(folder, nominal, spoil):
     with pytest.raises(SimulationError, match="^broken deck: ngspice error"):
         runner.run([job("broken deck", setup, 400.0)], 1)
     assert not cached(setup, 400.0)
+
+
+def typo_model(setup, folder):
+    """A copy of the model file with u0 of nmos_rvt written uo."""
+    lines = Path(setup.model).read_text().splitlines(keepends=True)
+    start = next(index for index, line in enumerate(lines) if line.lower().startswith(".model nmos_rvt "))
+    end = next(index for index in range(start + 1, len(lines)) if lines[index].lower().startswith(".model"))
+    card = "".join(lines[start:end])
+    assert len(re.findall(r"\bu0(\s*=)", card)) == 1
+    path = folder / "typo.pm"
+    path.write_text("".join(lines[:start]) + re.sub(r"\bu0(\s*=)", r"uo\1", card) + "".join(lines[end:]))
+    return dataclasses.replace(setup, model=str(path)), start + 1
+
+
+def test_unrecognized_model_parameter_fails(folder, nominal):
+    setup, card_line = typo_model(nominal, folder)
+    kept = Path("build") / "runs" / "failed" / key_of(setup, 400.0) / "deck.sp"
+    with pytest.raises(SimulationError) as error:
+        runner.run([job("typo deck", setup, 400.0)], 1)
+    assert str(error.value) == (
+        f"typo deck: ngspice error in {kept}: {folder / 'typo.pm'} line {card_line}: model nmos_rvt: "
+        "unrecognized parameter (uo) - ignored, and uo is not in ngspice.ignored_model_parameters")
+    assert kept.is_file()
+    assert not cached(setup, 400.0)
+
+
+def test_unrecognized_model_parameter_on_the_list_is_a_warning(folder, nominal):
+    setup, _ = typo_model(nominal, folder)
+    outcome, = runner.run([job("typo deck", setup, 400.0, ignored=IGNORED + ("uo",))], 1)
+    assert outcome.warnings == KIT_WARNINGS[:4] + ["model nmos_rvt: unrecognized parameter (uo) - ignored"] \
+        + KIT_WARNINGS[4:]
+
+
+def test_unknown_instance_parameter_names_the_deck_line(folder, nominal):
+    text = nominal.cell.instrumented_text.replace("nfin=", "foo=2 nfin=", 1)
+    setup = dataclasses.replace(nominal, cell=dataclasses.replace(nominal.cell, instrumented_text=text))
+    deck = decks.transient(setup, 400.0)
+    line = next(number for number, card in enumerate(deck.splitlines(), 1) if " foo=2 " in card)
+    kept = Path("build") / "runs" / "failed" / runner.digest(deck) / "deck.sp"
+    with pytest.raises(SimulationError) as error:
+        runner.run([job("foo deck", setup, 400.0)], 1)
+    assert str(error.value) == f"foo deck: ngspice error in {kept}: {kept} line {line}: unknown parameter (foo)"
 
 
 # MEASURE FAILURES
@@ -79,6 +148,8 @@ def test_success_is_cached(folder, nominal):
     assert not first.cached and second.cached
     assert second.values == first.values
     assert second.digest == first.digest
+    assert first.warnings == second.warnings == KIT_WARNINGS
+    assert first.bad_entries == second.bad_entries == 0
     assert runner.cache_path(first.digest).is_file()
     assert leftovers(folder) == []
 
@@ -90,12 +161,119 @@ def test_two_workers_keep_order(folder, nominal):
     assert outcomes[1].values["delay_fall"] > outcomes[0].values["delay_fall"]
 
 
-def test_cache_write_is_atomic(folder):
+def test_entry_holds_both_digests(folder, nominal):
+    outcome = runner.run_job(job("cached deck", nominal, 400.0))
+    path = runner.cache_path(outcome.digest)
+    entry = json.loads(path.read_text())
+    assert set(entry) == {"deck_sha256", "entry_sha256", "label", "seconds", "values", "warnings"}
+    assert entry["deck_sha256"] == outcome.digest == path.stem
+    body = {name: value for name, value in entry.items() if name != "entry_sha256"}
+    assert entry["entry_sha256"] == hashlib.sha256(
+        json.dumps(body, sort_keys=True, separators=(",", ":")).encode()).hexdigest()
+    assert entry["values"] == outcome.values and entry["warnings"] == KIT_WARNINGS
+
+
+def test_cache_write_is_atomic(folder, monkeypatch):
     key = runner.digest("any deck")
-    runner.cache_write(key, {"values": {"delay_rise": 1e-11}, "seconds": 0.0, "label": "any"})
-    assert runner.cache_read(key)["values"] == {"delay_rise": 1e-11}
-    assert [path.name for path in runner.cache_path(key).parent.iterdir()] == [f"{key}.json"]
+    old = runner.cache_entry(key, "any", {"delay_rise": 1.25e-11}, [], 0.5)
+    runner.cache_write(key, old)
+
+    def interrupted(source, target):
+        raise OSError("interrupted between the write and the rename")
+
+    with monkeypatch.context() as patch, pytest.raises(OSError, match="interrupted"):
+        patch.setattr(os, "replace", interrupted)
+        runner.cache_write(key, runner.cache_entry(key, "any", {"delay_rise": 2.5e-11}, [], 0.5))
+    assert runner.cache_read(key, ["delay_rise"], ()) == old
     assert leftovers(folder) == []
+
+
+# CACHE ENTRIES CHECKED
+
+def reseal(entry):
+    body = {name: value for name, value in entry.items() if name != "entry_sha256"}
+    return {**body, "entry_sha256": hashlib.sha256(
+        json.dumps(body, sort_keys=True, separators=(",", ":")).encode()).hexdigest()}
+
+
+def edit(change, seal=True):
+    def spoil(text):
+        entry = json.loads(text)
+        change(entry)
+        return json.dumps(reseal(entry) if seal else entry)
+    return spoil
+
+
+def raised(entry):
+    entry["values"]["delay_fall"] *= 1.03
+
+
+def set_value(name, value):
+    def change(entry):
+        entry["values"][name] = value
+    return change
+
+
+SPOILED = {
+    "raised 3 % with its old hash": (edit(raised, seal=False), "entry digest does not match its contents"),
+    "truncated": (lambda text: text[:len(text) // 2], "not valid JSON"),
+    "empty object": (lambda text: "{}", "keys differ (missing deck_sha256, entry_sha256, label, seconds, "
+                                        "values, warnings, extra none)"),
+    "not an object": (lambda text: "[]", "not a JSON object"),
+    "extra key": (edit(lambda entry: entry.update(note="x")), "keys differ (missing none, extra note)"),
+    "wrong deck digest": (edit(lambda entry: entry.update(deck_sha256=runner.digest("another deck"))),
+                          "is not the file's key"),
+    "NaN value": (edit(set_value("delay_fall", math.nan)), "value delay_fall is nan, not a finite number"),
+    "infinite value": (edit(set_value("delay_rise", math.inf)), "value delay_rise is inf, not a finite number"),
+    "text value": (edit(set_value("delay_fall", "3.4e-11")), "value delay_fall is '3.4e-11'"),
+    "boolean value": (edit(set_value("final_rise", True)), "value final_rise is True"),
+    "missing measure": (edit(lambda entry: entry["values"].pop("charge_fall")),
+                        "measures differ from the deck's (missing charge_fall, extra none)"),
+    "extra measure": (edit(set_value("delay_other", 1e-11)),
+                      "measures differ from the deck's (missing none, extra delay_other)"),
+    "negative seconds": (edit(lambda entry: entry.update(seconds=-1.0)), "seconds is -1.0"),
+    "warnings not a list": (edit(lambda entry: entry.update(warnings="none")), "warnings are not a list"),
+    "parameter no longer ignored": (
+        edit(lambda entry: entry["warnings"].append("model nmos_rvt: unrecognized parameter (uo) - ignored")),
+        "ngspice ignored model parameter uo, which is no longer allowed"),
+}
+
+
+@pytest.mark.parametrize("name", SPOILED)
+def test_bad_entry_is_named_and_run_again(folder, nominal, capsys, name):
+    spoil, reason = SPOILED[name]
+    first = runner.run_job(job("checked deck", nominal, 400.0))
+    path = runner.cache_path(first.digest)
+    good = path.read_text()
+    path.write_text(spoil(good))
+    capsys.readouterr()
+
+    again = runner.run_job(job("checked deck", nominal, 400.0))
+    message = capsys.readouterr().err
+    assert f"checked deck: bad cache entry {path}: " in message and reason in message
+    assert not again.cached and again.bad_entries == 1
+    assert again.values == first.values and again.warnings == first.warnings
+    assert json.loads(path.read_text())["values"] == first.values
+
+    last = runner.run_job(job("checked deck", nominal, 400.0))
+    assert last.cached and last.bad_entries == 0 and last.values == first.values
+
+
+def test_bench_counts_warnings_and_bad_entries(folder, settings, capfd):
+    bench = Bench(settings, "INVx1", "R", "tt")
+    setup = bench.setup(bench.arcs.states[0], SLEW, LOAD)
+    bench.run([setup], [400.0], 1, "INVx1 tt nominal")
+    path = runner.cache_path(key_of(setup, 400.0))
+    path.write_text(edit(raised, seal=False)(path.read_text()))
+    capfd.readouterr()
+    bench.run([setup], [400.0], 1, "INVx1 tt nominal")
+    assert f"bad cache entry {path}: entry digest does not match its contents" in capfd.readouterr().err
+    bench.run([setup], [400.0], 1, "INVx1 tt nominal")
+
+    step = bench.stats["nominal"]
+    assert (step["decks"], step["cached"], step["bad_cache_entries"]) == (3, 1, 1)
+    assert step["warnings"] == 3 * len(KIT_WARNINGS)
+    assert step["warning_texts"] == {text: 3 for text in KIT_WARNINGS}
 
 
 # OUTPUT PARSING
@@ -108,30 +286,160 @@ delay_fall          =  3.431386e-11 targ=  7.931386e-11 trig=  4.500000e-11
 settle_fall         =   1.22810e-10
 charge_rise         =   -4.21269e-16 from=  2.00000e-11 to=  1.10000e-10
 """
+MEASURES = runner.expected_measures(None)
 
 
-def test_parse_output_reads_values():
+def case(name):
+    return (CASES / name).read_text()
+
+
+def test_read_log_values():
     expected = ["delay_fall", "settle_fall", "charge_rise", "transition_rise"]
-    values, missing, errors = runner.parse_output(LOG, expected)
-    assert values == {"delay_fall": 3.431386e-11, "settle_fall": 1.22810e-10, "charge_rise": -4.21269e-16}
-    assert missing == ["transition_rise"] and errors == []
+    log = ngspice.read_log(LOG, expected, IGNORED)
+    assert log.values == {"delay_fall": 3.431386e-11, "settle_fall": 1.22810e-10, "charge_rise": -4.21269e-16}
+    assert log.missing == ["transition_rise"] and log.problems == [] and log.warnings == []
 
 
-def test_parse_output_complete():
-    values, missing, _ = runner.parse_output(LOG.split("\n\n")[1], ["delay_fall", "settle_fall"])
-    assert values == {"delay_fall": 3.431386e-11, "settle_fall": 1.22810e-10}
-    assert missing == []
+def test_read_log_complete():
+    log = ngspice.read_log(LOG.split("\n\n")[1], ["delay_fall", "settle_fall"], IGNORED)
+    assert log.values == {"delay_fall": 3.431386e-11, "settle_fall": 1.22810e-10}
+    assert log.missing == []
 
 
-def test_parse_output_reports_missing():
-    _, missing, _ = runner.parse_output(LOG, ["delay_fall", "transition_rise", "final_rise"])
-    assert missing == ["transition_rise", "final_rise"]
+def test_read_log_reports_missing():
+    log = ngspice.read_log(LOG, ["delay_fall", "transition_rise", "final_rise"], IGNORED)
+    assert log.missing == ["transition_rise", "final_rise"]
 
 
-def test_parse_output_reports_errors():
+def test_failed_measure_outside_the_deck_fails():
+    log = ngspice.read_log(LOG, ["delay_fall", "settle_fall", "charge_rise"], IGNORED)
+    assert [problem.text for problem in log.problems] == [LOG.splitlines()[0], LOG.splitlines()[1].strip()]
+
+
+def test_read_log_reports_errors():
     text = LOG + "Error on line 74 or its substitute:\nrun simulation(s) aborted\n"
-    _, _, errors = runner.parse_output(text, ["delay_fall"])
-    assert errors == ["Error on line 74 or its substitute:", "run simulation(s) aborted"]
+    log = ngspice.read_log(text, ["delay_fall", "transition_rise"], IGNORED)
+    assert [problem.text for problem in log.problems] == ["Error on line 74 or its substitute:",
+                                                          "run simulation(s) aborted"]
+    assert not log.timestep
+
+
+def test_clean_log():
+    log = ngspice.read_log(case("ngspice_clean.log"), MEASURES, IGNORED)
+    assert log.problems == [] and log.missing == []
+    assert log.values["delay_fall"] == 1.005997e-11 and len(log.values) == 10
+    assert log.warnings == KIT_WARNINGS
+
+
+@pytest.mark.parametrize("left_out", IGNORED)
+def test_each_ignored_parameter_must_be_listed(left_out):
+    log = ngspice.read_log(case("ngspice_clean.log"), MEASURES, [name for name in IGNORED if name != left_out])
+    assert [(problem.text, problem.line) for problem in log.problems] == [
+        (f"model {model}: unrecognized parameter ({left_out}) - ignored, and {left_out} is not in "
+         "ngspice.ignored_model_parameters", line) for model, line in (("nmos_rvt", 99), ("pmos_rvt", 355))]
+
+
+def test_typo_log_fails():
+    log = ngspice.read_log(case("ngspice_uo.log"), MEASURES, IGNORED)
+    assert log.problems == [ngspice.Problem("model nmos_rvt: unrecognized parameter (uo) - ignored, and uo is not "
+                                            "in ngspice.ignored_model_parameters", 99, True)]
+    assert log.warnings == KIT_WARNINGS and len(log.values) == 10
+
+
+def test_other_warning_is_counted():
+    log = ngspice.read_log(case("ngspice_other_warning.log"), MEASURES, IGNORED)
+    assert log.problems == [] and log.missing == []
+    assert log.warnings == ["Warning: Value of resistor rshort is too small, set to 1.000000e-12"] + KIT_WARNINGS
+
+
+def test_unknown_warning_lines_are_counted():
+    text = case("ngspice_clean.log").replace(
+        "unrecognized parameter (capmod) - ignored\n",
+        "unrecognized parameter (capmod) - ignored\nparameter binning is off\n", 1)
+    text += "\nWarning: a message that this reader does not know\n"
+    log = ngspice.read_log(text, MEASURES, IGNORED)
+    assert log.problems == []
+    assert log.warnings == KIT_WARNINGS[:3] + ["model nmos_rvt: parameter binning is off"] + KIT_WARNINGS[3:] \
+        + ["Warning: a message that this reader does not know"]
+
+
+@pytest.mark.parametrize("line", ["Error: a message that this reader does not know",
+                                  "doAnalyses: TRAN:  Timestep too small; time = 1e-10",
+                                  "Fatal error: this: transmission line z0 must be given"])
+def test_unknown_error_line_fails(line):
+    log = ngspice.read_log(case("ngspice_clean.log") + line + "\n", MEASURES, IGNORED)
+    assert [problem.text for problem in log.problems] == [line]
+    assert log.timestep == ("Timestep" in line)
+
+
+def test_bad_option_log_fails():
+    log = ngspice.read_log(case("ngspice_bad_option.log"), MEASURES, IGNORED)
+    assert [problem.text for problem in log.problems] == ["Error: bad type given for option reltol --"]
+    assert len(log.values) == 10
+
+
+@pytest.mark.parametrize("value", ["nan", "-inf", "3.4x"])
+def test_measure_that_does_not_parse_fails(value):
+    text = case("ngspice_clean.log").replace("1.005997e-11", value, 1)
+    log = ngspice.read_log(text, MEASURES, IGNORED)
+    assert [problem.text for problem in log.problems] == [f"measure delay_fall reads '{value}'"]
+    assert "delay_fall" in log.missing
+
+
+def test_measure_printed_twice_fails():
+    text = case("ngspice_clean.log") + "delay_fall          =  1.105997e-11\n"
+    log = ngspice.read_log(text, MEASURES, IGNORED)
+    assert [problem.text for problem in log.problems] == [
+        "measure delay_fall printed twice, 1.005997e-11 and 1.105997e-11"]
+
+
+# WHERE A PROBLEM IS
+
+DECK = """\
+* a deck
+.include model.pm
+xdut a y cell
+vin a 0 pwl(0 0 1n 0.7)
+"""
+MODEL = """\
+* models
+.model nmos_rvt bsimcmg_va type=1
++ u0 = 0.02
+.model pmos_rvt bsimcmg_va type=-1
++ uo = 0.02
+"""
+
+
+@pytest.fixture
+def deck(tmp_path):
+    (tmp_path / "model.pm").write_text(MODEL)
+    (tmp_path / "deck.sp").write_text(DECK)
+    return tmp_path / "deck.sp"
+
+
+def test_instance_problem_names_the_deck_line(deck):
+    log = ngspice.read_log(case("ngspice_unknown_instance_parameter.log").replace("line 77", "line 3"),
+                           MEASURES, IGNORED)
+    assert ngspice.describe(log.problems, deck) == f"{deck} line 3: unknown parameter (foo)"
+
+
+def test_undefined_parameter_names_the_deck_line(deck):
+    log = ngspice.read_log(case("ngspice_undefined_parameter.log").replace("no. 77", "no. 3"), MEASURES, IGNORED)
+    assert ngspice.describe(log.problems, deck) == f"{deck} line 3: Undefined parameter [three]"
+
+
+def test_model_problem_names_the_model_line(deck):
+    log = ngspice.read_log(case("ngspice_uo.log").replace("on line 99", "on line 2"), MEASURES, IGNORED)
+    assert ngspice.describe(log.problems, deck) == (
+        f"{deck.parent / 'model.pm'} line 2: model nmos_rvt: unrecognized parameter (uo) - ignored, "
+        "and uo is not in ngspice.ignored_model_parameters")
+
+
+@pytest.mark.parametrize("quoted, where", [("uo", "model.pm"), ("pwl", "deck.sp"), ("zz", None)])
+def test_line_in_both_files_goes_by_the_quoted_name(deck, quoted, where):
+    problem = ngspice.Problem(f"unknown parameter ({quoted})", 4)
+    expected = f"{deck.parent / where} line 4" if where else f"line 4 of {deck} or {deck.parent / 'model.pm'}"
+    assert ngspice.locate(problem, deck) == expected
 
 
 # TIMESTEP TROUBLE
@@ -141,11 +449,11 @@ def troubled(times, monkeypatch):
     real = runner.run_ngspice
     steps = []
 
-    def run(text, folder, osdi, expected):
+    def run(text, folder, osdi, expected, ignored):
         steps.append(float(text.split(".tran ")[1].split("p")[0]))
         if len(steps) <= times:
             raise runner.TimestepTooSmall("doAnalyses: TRAN:  Timestep too small")
-        return real(text, folder, osdi, expected)
+        return real(text, folder, osdi, expected, ignored)
 
     monkeypatch.setattr(runner, "run_ngspice", run)
     return steps
@@ -153,14 +461,14 @@ def troubled(times, monkeypatch):
 
 def test_step_halves_on_timestep_trouble(folder, nominal, monkeypatch):
     steps = troubled(2, monkeypatch)
-    runner.run_job(runner.Job("troubled deck", nominal, 400.0, 0, 2))
+    runner.run_job(runner.Job("troubled deck", nominal, 400.0, 0, 2, IGNORED))
     assert steps == [nominal.step_ps, nominal.step_ps / 2, nominal.step_ps / 4]
 
 
 def test_timestep_trouble_past_the_halvings_fails(folder, nominal, monkeypatch):
     steps = troubled(3, monkeypatch)
     with pytest.raises(SimulationError, match="^troubled deck: .*Timestep too small after 2 step halvings"):
-        runner.run_job(runner.Job("troubled deck", nominal, 400.0, 0, 2))
+        runner.run_job(runner.Job("troubled deck", nominal, 400.0, 0, 2, IGNORED))
     assert len(steps) == 3
 
 

@@ -9,6 +9,12 @@ LOAD = 5.76
 RANK_SIGMA = 6.0
 
 
+def kit_setup(bench, plain, title):
+    """The zero-shift deck with the kit's own subcircuit in place of the instrumented one."""
+    kit_cell = dataclasses.replace(bench.cell, instrumented_text=bench.cell.kit_text)
+    return dataclasses.replace(plain, cell=kit_cell, title=title)
+
+
 @pytest.fixture(scope="module")
 def delays(inverter, settings, tmp_path_factory):
     """INVx1_R at tt: the kit netlist, and the instrumented one at zero and at +-6 sigma per transistor."""
@@ -18,8 +24,7 @@ def delays(inverter, settings, tmp_path_factory):
     lmin = settings.number("grid.lmin_nm")
 
     plain = bench.setup(state, SLEW, LOAD, role="zero shift")
-    kit_cell = dataclasses.replace(bench.cell, instrumented_text=bench.cell.kit_text)
-    setups = {"zero": plain, "kit": dataclasses.replace(plain, cell=kit_cell, title=plain.title + ", kit netlist")}
+    setups = {"zero": plain, "kit": kit_setup(bench, plain, plain.title + ", kit netlist")}
     for transistor in bench.cell.transistors:
         sigma = netlist.sigma_volts(sigma0, lmin, transistor)
         for sign, label in ((1, "plus"), (-1, "minus")):
@@ -38,7 +43,12 @@ def change(delays, transistor, label, edge):
 
 # ZERO SHIFT
 
-def test_kit_deck_differs(delays):
+def test_kit_deck_differs(inverter, delays):
+    # Under one title only the subcircuit can tell the two decks apart.
+    plain = inverter.setup(inverter.arcs.states[0], SLEW, LOAD, role="zero shift")
+    kit = kit_setup(inverter, plain, plain.title)
+    assert decks.transient(kit, inverter.first_hold) != decks.transient(plain, inverter.first_hold)
+    assert inverter.cell.kit_text != inverter.cell.instrumented_text
     assert delays["kit"].digest != delays["zero"].digest
 
 

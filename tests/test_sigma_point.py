@@ -1,9 +1,11 @@
+import json
 import math
+import re
 
 import numpy as np
 import pytest
 
-from irva import nominal, ranking, sampling
+from irva import characterise, nominal, ranking, reconstruction, runner, sampling
 
 # INVx1 at the smallest slew and largest load, where rise and fall sigma differ by about a fifth
 SLEW, LOAD = 10.0, 23.04
@@ -29,13 +31,14 @@ def point(settings, tmp_path_factory):
         results = sampling.reconstruct(bench, [(SLEW, LOAD)], measured, ranked, sampled, sigma_of,
                                        settings.number("variation.integral_span_sigma"),
                                        settings.count("variation.cdf_points"),
-                                       settings.number("variation.failure_sigmas"))
+                                       settings.number("variation.failure_sigmas"),
+                                       settings.number("variation.tail_probability"))
     finally:
         os.chdir(here)
     state = bench.arcs.states[0]
     where = nominal.key(state, SLEW, LOAD)
     return dict(measured=measured[where], ranked=ranked[where], sampled=sampled, results=results, where=where,
-                rank_sigma=rank_sigma, sigma_of=sigma_of)
+                rank_sigma=rank_sigma, sigma_of=sigma_of, folder=folder)
 
 
 def linear_sigma(point, edge):
@@ -99,3 +102,43 @@ def test_failure_probability_matches_sampling_the_surface(point):
     sampled = np.mean(surface(x, y) > result.t_max)
     assert result.failure_probability == pytest.approx(sampled, rel=0.1)
     assert 1e-4 < result.failure_probability < 1e-2
+
+
+# TRACED TO ITS DECKS
+
+@pytest.fixture(scope="module")
+def stored(point):
+    """The point's rankings, grids and reconstructions as the details file holds them."""
+    details = characterise.sigma_details({point["where"]: point["ranked"]}, point["sampled"], point["results"],
+                                         point["sigma_of"], point["rank_sigma"], [1e-3])
+    return json.loads(json.dumps(details))
+
+
+def stored_grid(stored, row):
+    return next(grid for grid in stored["grids"] if (grid["state"], grid["slew_ps"], grid["load_ff"], grid["pair"])
+                == (row["state"], row["slew_ps"], row["load_ff"], row["pair"]))
+
+
+def test_sigma_rebuilt_from_its_stored_grid(stored, settings):
+    assert len(stored["reconstruction"]) == 4
+    for row in stored["reconstruction"]:
+        grid = stored_grid(stored, row)
+        surface = reconstruction.Surface(grid["x_volts"], grid["y_volts"], grid["values"][f"{row['kind']}_{row['edge']}"])
+        sigma_x, sigma_y = (stored["sigma_of_volts"][name] for name in row["pair"])
+        _, sigma = reconstruction.moments(surface, sigma_x, sigma_y, settings.number("variation.integral_span_sigma"))
+        assert sigma == pytest.approx(row["sigma"], rel=1e-12)
+
+
+def test_grid_decks_named_by_their_digests(stored, point):
+    """Each stored digest finds its cache entry, whose title holds the grid's shifts and whose values the grid's."""
+    for grid in stored["grids"]:
+        assert len(grid["digests"]) == len(grid["x_volts"]) * len(grid["y_volts"])
+        for index, digest in enumerate(grid["digests"]):
+            i, j = divmod(index, len(grid["y_volts"]))
+            entry = json.loads((point["folder"] / runner.cache_path(digest)).read_text())
+            shifts = dict(re.findall(r"dvt_(\w+)=([-+0-9.]+)mV", entry["label"]))
+            assert float(shifts[grid["pair"][0]]) == pytest.approx(grid["x_volts"][i] * 1e3, abs=1e-3)
+            assert float(shifts[grid["pair"][1]]) == pytest.approx(grid["y_volts"][j] * 1e3, abs=1e-3)
+            for edge in ("rise", "fall"):
+                assert entry["values"][f"delay_{edge}"] * 1e12 == pytest.approx(grid["values"][f"delay_{edge}"][i][j],
+                                                                              rel=1e-12)

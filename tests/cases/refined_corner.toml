@@ -1,0 +1,3 @@
+[INVx1_ASAP7_75t_R.typical]
+slews_ps = [10, 40, 160]
+loads_ff = [1.44, 5.76, 23.04]

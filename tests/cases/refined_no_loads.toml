@@ -1,0 +1,2 @@
+[INVx1_ASAP7_75t_R.ff]
+slews_ps = [10, 40, 160]

@@ -1,0 +1,97 @@
+import json
+
+import pytest
+
+from irva import reports
+from irva.characterise import SIGMA_TABLES
+
+from conftest import CASES
+
+INV = "INVx1_ASAP7_75t_R"
+
+
+def made_up(share_of):
+    """The INVx1 case record with a reconstruction row behind every sigma entry; share_of(table, i, j) in 0..1."""
+    record = json.loads((CASES / f"{INV}_tt.json").read_text())
+    sigma = record["groups"][0]["sigma"]
+    states = {table: [["A|"] * len(sigma["loads_ff"]) for _ in sigma["slews_ps"]] for table in SIGMA_TABLES}
+    rows = []
+    for table, (kind, edge) in SIGMA_TABLES.items():
+        for i, slew in enumerate(sigma["slews_ps"]):
+            for j, load in enumerate(sigma["loads_ff"]):
+                rows.append({"state": "A|", "slew_ps": slew, "load_ff": load, "edge": edge, "kind": kind,
+                             "pair": ["MM0", "MM1"], "sigma": sigma[table][i][j], "pair_share": share_of(table, i, j),
+                             "all_device_sigma": sigma[table][i][j] * 1.1})
+    return record, {"sigma_states": [states], "reconstruction": rows}
+
+
+def test_every_entry_has_its_share():
+    record, details = made_up(lambda table, i, j: 0.9)
+    rows = reports.entry_rows(record, details)
+    assert len(rows) == 4 * 3 * 3
+    row = next(row for row in rows if row["table"] == "ocv_sigma_cell_fall" and row["slew_ps"] == 160
+               and row["load_ff"] == 1.44)
+    assert row["sigma_ps"] == 1.676423 and row["pair_share_pct"] == pytest.approx(90.0)
+    assert row["all_device_ps"] == pytest.approx(1.676423 * 1.1)
+
+
+def test_low_share_just_past_the_floor():
+    shares = {("ocv_sigma_fall_transition", 2, 0): 0.799, ("ocv_sigma_rise_transition", 1, 1): 0.80}
+    record, details = made_up(lambda table, i, j: shares.get((table, i, j), 0.95))
+    low = reports.low_share(reports.entry_rows(record, details), 80.0)
+    assert [(row["table"], row["slew_ps"], row["load_ff"]) for row in low] == [
+        ("ocv_sigma_fall_transition", 160, 1.44)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_low_share_smallest_first_in_both_orders(order):
+    shares = {("ocv_sigma_cell_rise", 0, 0): 0.61, ("ocv_sigma_cell_fall", 2, 2): 0.42}
+    record, details = made_up(lambda table, i, j: shares.get((table, i, j), 0.95))
+    details["reconstruction"] = details["reconstruction"][::order]
+    low = reports.low_share(reports.entry_rows(record, details), 80.0)
+    assert [row["pair_share_pct"] for row in low] == pytest.approx([42.0, 61.0])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_low_share_smallest_first_across_cells(order):
+    first, first_details = made_up(lambda table, i, j: 0.42 if (table, i, j) == ("ocv_sigma_cell_fall", 2, 2) else 0.95)
+    second, second_details = made_up(lambda table, i, j: 0.61 if (table, i, j) == ("ocv_sigma_cell_rise", 0, 0) else 0.95)
+    second["cell"] = "BUFx8_ASAP7_75t_R"
+    rows = reports.entry_rows(first, first_details) + reports.entry_rows(second, second_details)
+    low = reports.low_share(rows[::order], 80.0)
+    assert [(row["cell"], row["pair_share_pct"]) for row in low] == [(INV, pytest.approx(42.0)),
+                                                                   ("BUFx8_ASAP7_75t_R", pytest.approx(61.0))]
+
+
+# TAILS AT THE CHECK POINT
+
+def test_tail_columns():
+    row = {"state": "A|", "tails": [{"probability": 1e-9, "t_max": 52.5, "extension_share": 0.9},
+                                    {"probability": 1e-3, "t_max": 47.25, "extension_share": 1e-6}]}
+    columns = reports.tail_columns(row, [1e-3, 1e-9])
+    assert columns == {"t_max_0.001_ps": 47.25, "share_0.001": 1e-6, "t_max_1e-09_ps": 52.5, "share_1e-09": 0.9}
+    with pytest.raises(ValueError, match=r"no T_max at P = 1e-06 in the details of A\|"):
+        reports.tail_columns(row, [1e-3, 1e-6])
+
+
+def test_distribution_report_names_the_run():
+    row = {"cell": INV, "group": "A->Y", "table": "ocv_sigma_cell_rise", "state": "A|", "pair": "MM0/MM1",
+           "sigma_ps": 3.665, "t_max_0.001_ps": 50.75, "share_0.001": 6e-7}
+    text = reports.distribution_report("full-test", [row], (160.0, 1.44), [1e-3], "tt")
+    assert text.startswith("# Delay and transition distribution at the check point, run full-test\n")
+    assert "| INVx1_ASAP7_75t_R | A->Y | ocv_sigma_cell_rise | A\\| | MM0/MM1 | 3.665 | 50.75 | 6e-07 |" in text
+
+
+def test_missing_reconstruction_fails():
+    record, details = made_up(lambda table, i, j: 0.9)
+    details["reconstruction"] = [row for row in details["reconstruction"]
+                                 if not (row["kind"] == "transition" and row["slew_ps"] == 40)]
+    with pytest.raises(ValueError, match="no reconstruction of ocv_sigma_rise_transition at 40 ps"):
+        reports.entry_rows(record, details)
+
+
+def test_sigma_that_differs_from_its_reconstruction_fails():
+    record, details = made_up(lambda table, i, j: 0.9)
+    record["groups"][0]["sigma"]["ocv_sigma_cell_rise"][1][2] *= 1.001
+    with pytest.raises(ValueError, match="ocv_sigma_cell_rise at 40 ps, 23.04 fF differs"):
+        reports.entry_rows(record, details)

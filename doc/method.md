@@ -25,6 +25,10 @@ Where ngspice stops with "Timestep too small", the step is halved, at most twice
 
 Every deck carries, in comment lines under its title, the ngspice version, its `.spiceinit` and the SHA-256 of the model file, the OSDI library and the ngspice binary. The cache key is the SHA-256 of the whole deck text, so a change to any of them runs the deck again.
 
+A cache entry holds the deck's SHA-256, its measurements, the warnings that ngspice printed and the SHA-256 of all of these. Both digests, the set of measures and their finite values are checked on every read. An entry that fails a check is named on standard error and the deck is run again, so an edited or truncated entry is never used.
+
+ngspice prints every unrecognized parameter of a model card and carries on. The kit's cards hold four parameters that the OSDI build of BSIM-CMG does not know (`version`, `coremod`, `capmod`, `nseg`), listed in `ngspice.ignored_model_parameters`. Any other unrecognized or unknown parameter, and any value that did not parse, fails the deck with the file and line that ngspice names. ngspice reads a number up to its first stray character without a word (`2.1x4265` is 2.1 ohm), so every resistor and capacitor value, length and fin count of the kit netlist, and every parameter of the model file, is read by our own strict parser first, and a value that does not read whole stops the run with its file and line. The remaining warnings are counted per step and listed in the run report.
+
 Pin capacitance is the charge that the input source delivers over each edge, divided by the swing, averaged over every state and point that drives the pin. `max_capacitance` is the largest load measured and each input's `max_transition` the largest slew, so no lookup runs past our own tables.
 
 A corner's supply and temperature in `config/irva.toml` must equal the `nom_voltage` and `nom_temperature` of the kit Liberty whose header the library takes, or the run stops.
@@ -37,6 +41,14 @@ The grid is interpolated by a bicubic spline (scipy `RectBivariateSpline`) and e
 
 The `ocv_sigma` entry of a group is the reconstructed sigma of the slowest side state that the group allows at that point, by the nominal delay of the same edge.
 
+Requirement 3's distribution is kept for every state, point, edge and kind. The T_max sweep joins a uniform sweep of `cdf_points` points with the T_max at every decade of probability down to `tail_probability` (1e-9) on both sides, so it reaches P[T > T_max] of 1e-9 on the slow side and a CDF of 1e-9 on the fast side. The PDF is the derivative of the CDF on that sweep. T_max at a given failure probability is found by bisection on the integral itself. The sweeps are written to `build/char/<corner>/<cell>.sweep.csv` and plotted for every state at the check point.
+
+On a surface whose contours turn back along the search axis, the outer Gauss-Legendre rule runs across the square-root kink where a contour turns, and the CDF on the fast side is off by up to 3 % at 1e-4 against a fine midpoint rule (`tests/test_reconstruction.py`, listed on `signoff/pending`). Delay surfaces rise with every shift, so they have no such contour. The Liberty sigma comes from the moments over the whole surface and is not affected.
+
+## Share of the sampled pair
+
+The ranking runs give each transistor's linear sigma, its score over 12 (the span from -6 to +6 sigma). The pair's share of the linear variance is the sum of its two squared scores over the sum over every transistor, and the all-device estimate adds the other transistors' linear variance to the reconstructed sigma. Both stand beside every sigma in the reports, and every entry whose pair carries under 80 % is listed. The Liberty keeps the reconstruction of requirement 3. In run full-20261220 one entry is under 80 %: NAND3xp33 A->Y fall transition at 160 ps and 1.44 fF, where the pair (MM1, MM3) carries 59 % and the all-device estimate is 0.468 ps against 0.383 ps in the library.
+
 ## Tables between their points
 
 | Tables | Check | Limit | Refinement |
@@ -44,7 +56,7 @@ The `ocv_sigma` entry of a group is the reconstructed sigma of the slowest side 
 | NLDM, every corner | bilinear value against a direct run at every interval midpoint and cell centre | 5 % or 2 ps | `irva refine` adds the midpoint of each failing interval to its axis, at most 3 rounds |
 | `ocv_sigma`, tt | bilinear sigma against a direct reconstruction at the same points | 5 % or 0.667 ps | the same, at most 2 rounds |
 
-The sigma floor is the NLDM floor taken at 3 sigma. Transition sigma can pass through nearly zero where the input ramp sets the output slope, and there its relative error between points is large while its absolute error is small. In run full-20261219 the worst such midpoint was NAND3xp33's C->Y rise transition sigma at 100 ps and 1.44 fF, 0.217 ps direct against 0.645 ps between points (`reports/midpoints.csv`).
+The sigma floor is the NLDM floor taken at 3 sigma. Transition sigma can pass through nearly zero where the input ramp sets the output slope, and there its relative error between points is large while its absolute error is small. In run full-20261220 the worst such midpoint was NAND3xp33's C->Y rise transition sigma at 100 ps and 1.44 fF, 0.217 ps direct against 0.645 ps between points (`reports/midpoints.csv`).
 
 ## Limits of this release
 
