@@ -34,7 +34,9 @@ characterise: venv
 
 library: venv
 	rm -rf build/fragments
-	$(IRVA) library --fresh $$($(IRVA) list cells) --fragments build/fragments --committed lib --out build/lib
+	$(IRVA) library --run $(RUN) --fresh $$($(IRVA) list cells) --fragments build/fragments --committed lib \
+	  --out build/lib
+	$(IRVA) readback --fresh $$($(IRVA) list cells)
 	rm -rf lib && cp -r build/fragments lib
 
 signoff:
@@ -53,7 +55,11 @@ check: venv
 	$(IRVA) stale --committed lib && \
 	$(IRVA) list targets --ci | while read cell flavour corner; do \
 	  $(IRVA) characterise $$cell --flavour $$flavour --corner $$corner --run $(CI_RUN) --jobs $(JOBS) || exit 1; done && \
-	$(IRVA) library --fresh $$($(IRVA) list cells --ci) --fragments build/fragments --committed lib --out build/lib && \
+	$(IRVA) list states --ci | while IFS=$$'\t' read cell flavour state; do \
+	  $(IRVA) check-point $$cell --flavour $$flavour --state "$$state" --run $(CI_RUN) --jobs $(JOBS) || exit 1; done && \
+	$(IRVA) library --run $(CI_RUN) --fresh $$($(IRVA) list cells --ci) --fragments build/fragments --committed lib \
+	  --out build/lib && \
+	$(IRVA) readback --fresh $$($(IRVA) list cells --ci) && \
 	signoff run signoff/irva.toml; \
 	status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; \

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any code existed, and a second reading of the plan and specification added cases 13 and 14. Cases 15 to 21 were found in the first slice's code by running it as a new user would, by running copies of the code with one line changed, and by an all-device Monte Carlo of our own decks. Each row names the failing case, its severity, the fix (or the reason for none), and the test or run that covers it. A part that is not built yet names the row of ``signoff/pending`` that holds it.
+The plan was reviewed before any code existed, and a second reading of the plan and specification added cases 13 and 14. Cases 15 to 21 were found in the first slice's code by running it as a new user would, by running copies of the code with one line changed, and by an all-device Monte Carlo of our own decks. Cases 22 to 26 were found while the Monte Carlo comparison and the planted faults were built. Each row names the failing case, its severity, the fix (or the reason for none), and the test or run that covers it. A part that is not built yet names the row of ``signoff/pending`` that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed before any code existed, and a second reading of the plan 
      - The transition sigma took the pair ranked by delay (BUFx8: the output stage sets the output slew).
      - high
      - Delay and transition are ranked separately from the same runs, and a transition pair that differs gets its own grid.
-     - ``tests/test_ranking.py`` and the ranking tables in ``reports/ranking/``. At NAND3xp33's check point the fall-transition pair (MM1, MM3) differs from the fall-delay pair (MM0, MM3), see ``reports/run.md``. The BUFx8 ranking test is not built yet: ``irva:liberty:BUFx8_ASAP7_75t_R/tt/present``.
+     - ``tests/test_ranking.py::test_bufx8_transition_pair_is_the_output_stage``, which ranks BUFx8_R at its check point (160 ps, 11.52 fF) with ngspice: the rise-transition pair is (MM1, MM2) with the 24-fin output pmos first, while the rise-delay pair is (MM2, MM1) with the first-stage nmos first. The ranking tables in ``reports/ranking/`` cover every point. At NAND3xp33's check point the fall-transition pair (MM1, MM3) differs from the fall-delay pair (MM0, MM3), see ``reports/run.md``.
    * - 3
      - Fingers ranked as devices (two of BUFx8's eight output fingers), and one ranking reused at every load.
      - high
@@ -31,12 +31,12 @@ The plan was reviewed before any code existed, and a second reading of the plan 
      - The library gate could not see a transposed table or swapped edges.
      - high
      - A read-back gate compares every written ``ocv_sigma`` entry, by edge, slew and load, with its record within 0.1 %, through liberty-parser and through OpenSTA with POCV on. The check point is off the diagonal (160 ps, smallest load).
-     - ``tests/test_readback.py`` (transposed table, swapped edges, an entry 0.105 % off) and the read-back of every tt library in ``make check``. The planted fault that swaps edges in the writer is not written yet: ``unbuilt:fault:edges-swapped``.
+     - ``tests/test_readback.py`` (transposed table, swapped edges, an entry 0.105 % off), the read-back of every tt library in ``make check`` (``irva readback``), and the ``[[fault]]`` ``edges-swapped`` of ``signoff/irva.toml``: ``tests/faults/edges_swapped.patch`` puts each rise sigma table under the fall name in a copy, and ``irva readback`` fails there.
    * - 5
      - Per-arc 95 % intervals drop correct groups by chance.
      - medium
-     - Joint intervals over the run's comparisons, 200 samples, a spawned stream per arc.
-     - Not built yet: ``unbuilt:montecarlo`` and ``unbuilt:sigma-gates``.
+     - 200 samples a mode, a stream per cell, state, mode and pair spawned from the seed with a key taken from their names, a studentized bootstrap interval with a fixed seed, each interval at 1 - 0.05/m over the run's m comparisons with the plain 95 % interval and the count outside it printed beside the expected count, and a paired gate that holds the surface at every two-device draw to that draw's deck.
+     - ``tests/test_intervals.py`` (coverage 0.9335 at 95 % on a lognormal of shape 0.3 at 200 samples, printed with the percentile interval's 0.9070), ``tests/test_sigmagates.py`` (a doubled sigma caught at m = 68 while the correct arcs pass, and the paired gate just past and inside 5 % and 2 ps), and run full-20261220-mc (68 comparisons, none outside its joint interval, 2 outside the plain 95 % interval against 3.4 expected, ``reports/montecarlo.md``). At the joint level the interval covers less than it claims: ``miss:joint-interval-coverage``.
    * - 6
      - The failure probability was cut off at the grid's edge (1e-9 came out 4x low).
      - high
@@ -46,7 +46,7 @@ The plan was reviewed before any code existed, and a second reading of the plan 
      - An unsquared sigma in the exponent would be invisible in sigma units.
      - medium
      - The integral works in volts, and the closed-form test uses sigmas of 14.4 and 10.2 mV.
-     - ``tests/test_reconstruction.py`` and ``tests/test_sigma_point.py`` (sigma against a hand estimate from the grid slopes, within 3 %). The planted fault is not written yet: ``unbuilt:fault:sigma-unsquared``.
+     - ``tests/test_reconstruction.py`` and ``tests/test_sigma_point.py`` (sigma against a hand estimate from the grid slopes, within 3 %), and the ``[[fault]]`` entries ``sigma-unsquared-closed-form`` (the closed-form tests fail in a copy with ``tests/faults/sigma_unsquared.patch``) and ``sigma-unsquared-agreement`` (two-device agreement fails on INVx1_R).
    * - 8
      - A miss found after the lock could not be listed.
      - medium
@@ -56,7 +56,7 @@ The plan was reviewed before any code existed, and a second reading of the plan 
      - The CI sample built a library that was not the product.
      - medium
      - CI writes its sample afresh and merges it with the committed fragments of the other cells, and the merged header says which are which. ``[[rebuilt]]`` holds the fresh fragments to the committed ones. OpenSTA reads every merged library and every committed fragment.
-     - ``make check`` (``irva library``, ``irva stale`` and signoff's ``rebuilt``). In this release the sample holds both cells.
+     - ``make check`` (``irva library``, ``irva stale`` and signoff's ``rebuilt``). The sample holds INVx1_R and BUFx8_R whole, and the single side states AOI22xp5_R A1 (A2=1, B1=1, B2=0) and NAND3xp33_R A (B=1, C=1) at the check point, all of them gated together.
    * - 10
      - NLDM refinement was not budgeted and would fill CI.
      - high
@@ -66,12 +66,12 @@ The plan was reviewed before any code existed, and a second reading of the plan 
      - The deck cost came from a window too short for the slow corner.
      - medium
      - Each deck's hold is 1.5 times the settling time of our own nominal run at that point, doubled at most twice on a failed measure, and the step is halved at most twice where ngspice gives up on its timestep.
-     - The slow-corner probe (ss, 160 ps, 23.04 fF, top transistor at +6 sigma) with its time in ``reports/run.md``.
+     - The slow-corner probe (ss, 160 ps, largest load, top transistor at +6 sigma) with its time in ``reports/run.md``, and the timing of a two-copy Monte Carlo deck against two one-copy decks for every cell beside it, which kept one copy a deck.
    * - 12
      - The budget left out corners and the fault copies.
      - high
      - Decks and wall time are counted per step, and ``.ci/run`` prints its own time and core count.
-     - ``reports/run.md`` (decks and time of the full run) and the time printed by ``.ci/run``. The fault copies are not built yet: ``unbuilt:fault:*``.
+     - ``reports/run.md`` (decks and time of the full run) and the time printed by ``.ci/run``, which includes the six fault copies of ``signoff run``. Each fault's command remakes only the check point of its cell, or only the Liberty of INVx1, from the cache.
    * - 13
      - Committed sigma tables can be stale while CI passes: a changed ``sigma0_mV`` of a flavour outside the CI sample would ship old sigma.
      - high
@@ -117,3 +117,28 @@ The plan was reviewed before any code existed, and a second reading of the plan 
      - low
      - Off a terminal, a step prints its deck count and then a line for every tenth of it.
      - ``tests/test_progress.py``.
+   * - 22
+     - At the joint level of 1 - 0.05/m the studentized bootstrap interval covers less than it claims on a skewed sample, so the run's joint 95 % holds at about 90 %.
+     - medium
+     - No fix in this release. BCa and the percentile interval cover less at 95 % already (0.923 and 0.907 against 0.9335).
+     - ``tests/test_intervals.py::test_coverage_at_the_joint_level`` (0.60 % of 2000 trials miss at m = 16 against 0.31 % allowed), an expected failure listed as ``miss:joint-interval-coverage``.
+   * - 23
+     - The worst row of a gate was picked by its error in ps, so a passing 2.9 ps on 60 ps was printed ahead of a failing 2.1 ps on 30 ps, and a cell's miss named its first failure instead of its worst.
+     - low
+     - The worst row is the one furthest past its own limit, the larger of the ps and percent limits, in the midpoint gates, the sigma gates and ``reports/montecarlo.md``.
+     - ``tests/test_gates.py``, ``tests/test_sigmagates.py`` and ``tests/test_reports.py``, each with unequal errors in both orders.
+   * - 24
+     - A planted fault could stop the gates with an error instead of a miss: the least sensitive pair of AOI22xp5 gives 200 equal two-device samples, which have no interval, and a heavily shifted inverter gives a negative delay, which the record check refused.
+     - medium
+     - A sample that does not vary fails its gate with that reason, and a negative delay is a measurement like any other. A record with a zero direct run or a negative sigma still fails with its file named.
+     - ``tests/test_sigmagates.py`` (equal two-device samples, equal all-device samples, a negative direct delay) and the ``least-sensitive`` and ``fin-scaling-agreement`` faults.
+   * - 25
+     - The inverted fin scaling cannot reach the gates on BUFx8: its 24-fin transistors get a sigma of 122 mV, so the ranking's -6 sigma deck holds the output nmos on and its measures fail.
+     - low
+     - None needed: the check point run refuses the fault with the deck named, and the same patch is also planted on INVx1 (3 fins), where two-device agreement, the library gate and the paired gate all fail.
+     - The ``[[fault]]`` entries ``fin-scaling`` (BUFx8_R, the command prints the failed measure) and ``fin-scaling-agreement`` (INVx1_R).
+   * - 26
+     - A Monte Carlo record could hold another sample count than the configuration's, and a garbled record deeper than its top level crashed without naming its file.
+     - low
+     - The sigma gates check every key, count and number of every record, and its sample count against ``montecarlo.montecarlo_samples``, before use.
+     - ``tests/test_sigmagates.py`` (14 garbled records, each failing with its file named, and a record of 200 samples against a configuration of 199).

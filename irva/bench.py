@@ -1,3 +1,4 @@
+import dataclasses
 import time
 from dataclasses import dataclass
 
@@ -49,15 +50,33 @@ class Bench:
         if missing or self.arcs.output not in self.cell.ports:
             raise kit.KitError(f"{self.name}: pins of the netlist and the kit Liberty differ")
 
-    def setup(self, state, slew, load, shifts=(), role="nominal", base=None):
+    def restrict(self, state_name):
+        """Keep one side state, in every group that allows it."""
+        known = [state.name for state in self.arcs.states]
+        if state_name not in known:
+            raise kit.KitError(f"{self.name} has no side state {state_name} (states: {'; '.join(known)})")
+        groups = [dataclasses.replace(group, states=[state for state in group.states if state.name == state_name])
+                  for group in self.arcs.groups if state_name in [state.name for state in group.states]]
+        self.arcs = dataclasses.replace(self.arcs, groups=groups)
+
+    def setup(self, state, slew, load, shifts=(), role="nominal", base=None, draws=()):
         shifted = " ".join(f"{name}={value * 1e3:+.3f}mV" for name, value in shifts) or "no shift"
+        if draws:
+            shifted = "drawn " + " ".join(f"{draw.transistor}={draw.z:+.4f}" for draw in draws)
         title = (f"{self.name} {self.corner_name} {role} {state.name} slew {slew:g} ps load {load:g} fF, {shifted}")
         return decks.Setup(
             title=title, cell=self.cell, corner=self.corner, model=self.model, osdi=self.osdi,
             thresholds=self.thresholds, pin=state.pin, output=self.arcs.output, side=state.side,
             output_on_rise=state.output_on_rise, slew_ps=float(slew), load_ff=float(load),
             shifts=tuple(shifts), delay_before_ps=self.delay_before, step_ps=self.step_after(base, slew),
-            settle_pct=self.settle_pct)
+            settle_pct=self.settle_pct, draws=tuple(draws),
+            sigma0_volts=self.config.sigma0_volts(self.cell.flavour) if draws else 0.0,
+            lmin_nm=self.config.number("grid.lmin_nm") if draws else 0.0)
+
+    def draw(self, transistor, z):
+        """A standard normal draw that the deck turns into volts with its own area law."""
+        found = self.cell.transistor(transistor)
+        return decks.Draw(found.name, found.parameter, float(z), found.length_text, tuple(found.nfin_texts))
 
     def job(self, setup, hold):
         return runner.Job(setup.title, setup, hold, self.doublings, self.halvings, self.ignored_parameters)
@@ -76,6 +95,8 @@ class Bench:
         # the source delivers charge to a rising input, so its current is negative there
         values["capacitance_rise"] = -raw["charge_rise"] / self.vdd * 1e15
         values["capacitance_fall"] = raw["charge_fall"] / self.vdd * 1e15
+        for draw, name in zip(setup.draws, decks.shift_measures(setup)):
+            values[f"shift_{draw.transistor}"] = raw[name]
         return Measurement(values, outcome.digest, outcome.hold_ps, outcome.cached, outcome.seconds)
 
     def step_after(self, nominal, slew):

@@ -1,17 +1,11 @@
 import json
 from pathlib import Path
 
-from . import distributions, files, interpolation, kit, nominal, ranking, refined, sampling
+from . import checkpoint, distributions, files, interpolation, kit, nominal, ranking, refined, sampling
 from .bench import KINDS, Bench
 from .decks import EDGES
-from .nominal import key
+from .nominal import SIGMA_TABLES, key
 
-SIGMA_TABLES = {
-    "ocv_sigma_cell_rise": ("delay", "rise"),
-    "ocv_sigma_cell_fall": ("delay", "fall"),
-    "ocv_sigma_rise_transition": ("transition", "rise"),
-    "ocv_sigma_fall_transition": ("transition", "fall"),
-}
 
 
 def refined_grid(config, full_name, corner):
@@ -126,7 +120,27 @@ def characterise(config, cell, flavour, corner, workers, run_name):
                      sigma_midpoints=sigma_midpoints(bench, measured, results, sigma_slews, sigma_loads,
                                                      config.number("sigma_midpoints.limit_pct"),
                                                      config.number("sigma_midpoints.limit_ps")))
+        library = checkpoint.library_entries(record, extra["sigma_states"], *checkpoint.point(config, bench.name))
+        extra["checkpoint"] = checkpoint.build(config, bench, bench.arcs.states, run_name, "cell", measured, ranked,
+                                               sampled, results, sigma_of,
+                                               checkpoint.corners(sigma_slews, sigma_loads), library, workers)
     return record, extra
+
+
+def check_state(config, cell, flavour, state_name, workers, run_name):
+    """Ranking, grid, reconstruction, Monte Carlo and unseen points of one side state at the check point."""
+    corner = config.text("grid.sigma_corner")
+    config.check_target(cell, flavour, corner)
+    bench = Bench(config, cell, flavour, corner)
+    own = [group.name for group in bench.arcs.groups if [state.name for state in group.states] == [state_name]]
+    bench.restrict(state_name)
+    here = checkpoint.point(config, bench.name)
+    measured = nominal.measure(bench, [here], workers)
+    sigma_of, ranked, sampled, results = run_sigma(bench, config, [here], measured, workers)
+    state = bench.arcs.states[0]
+    library = checkpoint.own_entries(own, state, results, *here)
+    return bench, checkpoint.build(config, bench, [state], run_name, "state", measured, ranked, sampled, results,
+                                   sigma_of, [here], library, workers)
 
 
 def write_record(record, path):
@@ -218,18 +232,12 @@ def details(extra):
     return out
 
 
-def check_point(config, full_name):
-    cell, _ = kit.split_name(full_name)
-    return (config.numbers("grid.slews_ps")[config.count("check_point.slew_index")],
-            config.loads(cell)[config.count("check_point.load_index")])
-
-
 def write_distributions(config, extra, folder):
     """Requirement 3's sweeps of every entry, and plots of every state at the check point."""
     bench = extra["bench"]
     sweep = distributions.write_sweeps(extra["results"], Path(folder) / f"{bench.name}.sweep.csv",
                                        config.number("variation.tail_probability"))
-    slew, load = check_point(config, bench.name)
+    slew, load = checkpoint.point(config, bench.name)
     plots = distributions.plot_check_point(bench.name, bench.corner_name, [state.name for state in bench.arcs.states],
                                            slew, load, extra["results"], Path(folder) / "plots")
     return sweep, plots

@@ -5,8 +5,8 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import (characterise, config as configuration, gates, inputs, kit, liberty, library, nominal, probe,
-               refined, reports, runner)
+from . import (characterise, checkpoint, config as configuration, gates, inputs, kit, liberty, library, nominal,
+               probe, refined, reports, runner, sigmagates)
 from .bench import Bench
 from .config import ConfigError
 from .gates import PendingError
@@ -69,8 +69,42 @@ def command_characterise(arguments):
     if "results" in extra:
         sweep, plots = characterise.write_distributions(config, extra, out)
         print(f"{record['cell']} {arguments.corner}: distributions in {sweep}, {len(plots)} plots in {plots[0].parent}")
+        where = checkpoint.path(arguments.out, arguments.corner, record["cell"])
+        characterise.write_record(extra["checkpoint"], where)
+        print(f"{record['cell']} {arguments.corner}: Monte Carlo and unseen points in {where}")
     print(f"{record['cell']} {arguments.corner}: {details['decks']['total']} decks, "
           f"{details['decks']['cached']} cached, {details['wall_seconds']:.0f} s")
+
+
+def command_check_point(arguments):
+    config = _config(arguments)
+    start = time.perf_counter()
+    bench, record = characterise.check_state(config, arguments.cell, arguments.flavour, arguments.state,
+                                             arguments.jobs, arguments.run)
+    where = checkpoint.path(arguments.out, bench.corner_name, bench.name, arguments.state)
+    characterise.write_record(record, where)
+    decks = sum(step["decks"] for step in bench.stats.values())
+    cached = sum(step["cached"] for step in bench.stats.values())
+    print(f"{bench.name} {arguments.state}: {decks} decks, {cached} cached, {time.perf_counter() - start:.0f} s, "
+          f"written to {where}")
+
+
+# SIGMA GATES
+
+def command_gates(arguments):
+    config = _config(arguments)
+    folder = Path(arguments.char) / config.text("grid.sigma_corner")
+    records = sigmagates.load(folder, arguments.run)
+    summary, rows, misses = sigmagates.evaluate(records, sigmagates.limits(config))
+    Path(arguments.report).parent.mkdir(parents=True, exist_ok=True)
+    Path(arguments.report).write_text(json.dumps({"run": arguments.run, "summary": summary, "rows": rows,
+                                                  "misses": [vars(miss) | {"row": miss.row} for miss in misses]},
+                                                 indent=1) + "\n")
+    print("\n".join(sigmagates.lines(summary, rows)))
+    selected = [miss for miss in misses if not arguments.cells or miss.cell in arguments.cells]
+    for miss in selected:
+        print(f"miss      {miss.row}: {miss.gate}: {miss.figure}")
+    return 1 if selected else 0
 
 
 # LISTS AND STALENESS
@@ -90,6 +124,26 @@ def _targets(config, ci):
     return cells
 
 
+def _ci_states(config):
+    """The single side states of the CI sample, as (cell, flavour, state)."""
+    path = Path(arguments_ci_path(config))
+    if not path.is_file():
+        raise ConfigError(f"{path}: CI sample not found")
+    sample = configuration.Config(tomllib.loads(path.read_text()), path)
+    known = {kit.cell_name(cell, flavour): (cell, flavour) for flavour in config.texts("flavours")
+             for cell in config.texts("cells")}
+    out = []
+    for index, entry in enumerate(sample.value("states", list)):
+        if not isinstance(entry, dict) or set(entry) != {"cell", "state"} \
+                or not all(isinstance(value, str) and value for value in entry.values()):
+            raise ConfigError(f"{path}: states[{index}] must hold exactly 'cell' and 'state', both names")
+        full_name = entry["cell"]
+        if full_name not in known:
+            raise ConfigError(f"{path}: states[{index}]: {full_name} is not configured in {config.source}")
+        out.append((*known[full_name], entry["state"]))
+    return out
+
+
 def arguments_ci_path(config):
     return Path(config.source).parent / "ci.toml"
 
@@ -97,7 +151,10 @@ def arguments_ci_path(config):
 def command_list(arguments):
     config = _config(arguments)
     cells = _targets(config, arguments.ci)
-    if arguments.what == "cells":
+    if arguments.what == "states":
+        for cell, flavour, state in _ci_states(config):
+            print(f"{cell}\t{flavour}\t{state}")
+    elif arguments.what == "cells":
         print(" ".join(kit.cell_name(cell, flavour) for cell, flavour in cells))
     else:
         for cell, flavour in cells:
@@ -138,9 +195,16 @@ def command_stale(arguments):
 
 def command_library(arguments):
     config = _config(arguments)
+    records = sigmagates.load(Path(arguments.char) / config.text("grid.sigma_corner"), arguments.run)
+    summary, rows, sigma_misses = sigmagates.evaluate(records, sigmagates.limits(config))
+    print("\n".join(sigmagates.lines(summary, rows)))
+    Path(arguments.sigma_report).parent.mkdir(parents=True, exist_ok=True)
+    Path(arguments.sigma_report).write_text(json.dumps(
+        {"run": arguments.run, "summary": summary, "rows": rows,
+         "misses": [vars(miss) | {"row": miss.row} for miss in sigma_misses]}, indent=1) + "\n")
     lines, misses, unlisted, problems = library.build(
         config, arguments.char, arguments.fresh, arguments.fragments, arguments.committed, arguments.out,
-        arguments.pending, arguments.report)
+        arguments.pending, arguments.report, sigma_misses)
     print("\n".join(lines))
     for miss in misses:
         print(f"miss      {miss.row}: {miss.gate}: {miss.figure}")
@@ -151,6 +215,28 @@ def command_library(arguments):
     return 1 if unlisted or problems else 0
 
 
+def command_readback(arguments):
+    config = _config(arguments)
+    corner = config.text("grid.sigma_corner")
+    if arguments.lib:
+        lines, problems = library.read_back_file(config, arguments.char, arguments.fresh, arguments.lib)
+    else:
+        report = Path(arguments.report)
+        if not report.is_file():
+            raise ValueError(f"{report}: no library report; run irva library first")
+        left_out = {miss["cell"] for miss in json.loads(report.read_text())["misses"] if miss["corner"] == corner}
+        lines, problems = library.read_back(config, arguments.char, arguments.fresh, arguments.out, left_out)
+    print("\n".join(lines))
+    for problem in problems:
+        print(f"irva: {problem}", file=sys.stderr)
+    return 1 if problems else 0
+
+
+def command_fragment(arguments):
+    config = _config(arguments)
+    print(f"written {library.fragment(config, arguments.char, arguments.cell, arguments.out)}")
+
+
 # PROBE AND REPORT
 
 def command_probe(arguments):
@@ -158,19 +244,25 @@ def command_probe(arguments):
     rows = []
     for cell, flavour in _targets(config, False):
         rows += probe.slow_corner_probe(config, cell, flavour, arguments.corner, arguments.jobs)
+    timing = []
+    for cell, flavour in _targets(config, False):
+        timing.append(probe.copies_timing(config, cell, flavour, arguments.repeats, arguments.jobs))
+        print(f"{timing[-1]['cell']} copies: one-copy deck {timing[-1]['one_copy_s']:.3f} s, two-copy deck "
+              f"{timing[-1]['two_copy_deck_s']:.3f} s, ratio to two one-copy decks {timing[-1]['ratio']:.2f}")
     for row in rows:
         row["run"] = arguments.run
         print(f"{row['cell']} {row['corner']} {row['state']}: {row['transistor']} at {row['shift_mV']:+.1f} mV, "
               f"delay_{row['edge']} {row['nominal_delay_ps']:.2f} -> {row['shifted_delay_ps']:.2f} ps, "
               f"{row['ngspice_seconds']:.2f} s")
     Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(arguments.out).write_text(json.dumps(rows, indent=1) + "\n")
+    Path(arguments.out).write_text(json.dumps({"run": arguments.run, "slow_corner": rows,
+                                               "copies": timing}, indent=1) + "\n")
 
 
 def command_report(arguments):
     config = _config(arguments)
     path = reports.run_report(config, arguments.run, arguments.char, arguments.gates, arguments.signoff,
-                              arguments.probe, arguments.out)
+                              arguments.probe, arguments.out, arguments.sigma)
     print(f"written {path}")
 
 
@@ -195,6 +287,23 @@ def main(argv=None):
     command.add_argument("--run", required=True, help="name of the run, written into every output")
     command.add_argument("--out", default="build/char")
 
+    command = commands.add_parser("check-point", help="one side state at the check point: sampling, Monte Carlo, "
+                                                     "unseen points")
+    command.add_argument("cell", help="kit cell name without the flavour suffix (AOI22xp5)")
+    command.add_argument("--flavour", required=True, choices=["R", "L", "SL"])
+    command.add_argument("--state", required=True, help="side state as the reports name it (A1|A2=1,B1=1,B2=0)")
+    command.add_argument("--run", required=True)
+    command.add_argument("--jobs", type=int, default=runner.default_workers())
+    command.add_argument("--out", default="build/char")
+    command.set_defaults(function=command_check_point)
+
+    command = commands.add_parser("gates", help="sigma gates over every check point record of a run")
+    command.add_argument("--run", required=True)
+    command.add_argument("--char", default="build/char")
+    command.add_argument("--cells", nargs="*", default=[], help="fail only on misses of these full cell names")
+    command.add_argument("--report", default="build/gates/sigma.json")
+    command.set_defaults(function=command_gates)
+
     command = commands.add_parser("library", help="own gates, fragments, merged libraries and read-back")
     command.add_argument("--char", default="build/char")
     command.add_argument("--fresh", nargs="*", default=[], help="full cell names characterised in this build")
@@ -203,10 +312,26 @@ def main(argv=None):
     command.add_argument("--out", default="build/lib")
     command.add_argument("--pending", default="signoff/pending")
     command.add_argument("--report", default="build/gates/library.json")
+    command.add_argument("--run", required=True, help="run whose check point records the sigma gates judge")
+    command.add_argument("--sigma-report", default="build/gates/sigma.json")
     command.set_defaults(function=command_library)
 
+    command = commands.add_parser("readback", help="ocv_sigma entries of the fresh cells read back from build/lib")
+    command.add_argument("--char", default="build/char")
+    command.add_argument("--fresh", nargs="*", default=[])
+    command.add_argument("--out", default="build/lib")
+    command.add_argument("--report", default="build/gates/library.json")
+    command.add_argument("--lib", help="one Liberty file holding the fresh cells, read instead of build/lib")
+    command.set_defaults(function=command_readback)
+
+    command = commands.add_parser("fragment", help="write one cell's sigma-corner fragment from its record")
+    command.add_argument("cell", help="full cell name (INVx1_ASAP7_75t_R)")
+    command.add_argument("--char", default="build/char")
+    command.add_argument("--out", required=True)
+    command.set_defaults(function=command_fragment)
+
     command = commands.add_parser("list", help="configured cells, or cell, flavour and corner targets")
-    command.add_argument("what", choices=["cells", "targets"])
+    command.add_argument("what", choices=["cells", "targets", "states"])
     command.add_argument("--ci", action="store_true", help="only the CI sample of config/ci.toml")
     command.set_defaults(function=command_list)
 
@@ -219,6 +344,7 @@ def main(argv=None):
     command.add_argument("--run", required=True)
     command.add_argument("--corner", default="ss")
     command.add_argument("--jobs", type=int, default=runner.default_workers())
+    command.add_argument("--repeats", type=int, default=5)
     command.add_argument("--out", default="build/probe.json")
     command.set_defaults(function=command_probe)
 
@@ -228,6 +354,7 @@ def main(argv=None):
     command.add_argument("--gates", default="build/gates/library.json")
     command.add_argument("--signoff", default="build/signoff/irva/report.json")
     command.add_argument("--probe", default="build/probe.json")
+    command.add_argument("--sigma", default="build/gates/sigma.json")
     command.add_argument("--out", default="reports")
     command.set_defaults(function=command_report)
 

@@ -20,12 +20,13 @@ class Miss:
         return f"irva:liberty:{self.cell}/{self.corner}/present"
 
 
-def worst(rows):
-    """The failing row with the largest error in ps; None when every row passes."""
+def worst(rows, limit_pct, limit_ps):
+    """The failing row furthest past its limit, the larger of limit_ps and limit_pct of the direct value; None
+    when every row passes."""
     failing = [row for row in rows if not row["passes"]]
     if not failing:
         return None
-    return max(failing, key=lambda row: (abs(row["error_ps"]), abs(row["error_pct"])))
+    return max(failing, key=lambda row: abs(row["error_ps"]) / max(limit_ps, limit_pct / 100.0 * abs(row["direct"])))
 
 
 def describe(row, unit="ps"):
@@ -34,8 +35,11 @@ def describe(row, unit="ps"):
             f"({row['error_pct']:+.1f} %, {row['error_ps']:+.3f} {unit})")
 
 
-def midpoint_misses(details, with_sigma):
-    """Own midpoint gates of one record: NLDM at every corner, sigma where it was built."""
+def midpoint_misses(details, with_sigma, limits):
+    """Own midpoint gates of one record: NLDM at every corner, sigma where it was built.
+
+    limits holds (limit_pct, limit_ps) under "midpoints" and "sigma_midpoints".
+    """
     if with_sigma and not details.get("sigma_midpoints"):
         raise ValueError(f"{details.get('cell')} {details.get('corner')}: sigma tables without a sigma midpoint check")
     misses = []
@@ -44,7 +48,8 @@ def midpoint_misses(details, with_sigma):
             raise ValueError(f"{details.get('cell')} {details.get('corner')}: details lack '{key}'")
         failing = [row for row in details[key] if not row["passes"]]
         if failing:
-            figure = f"{len(failing)} of {len(details[key])} midpoints miss, worst {describe(worst(details[key]))}"
+            figure = (f"{len(failing)} of {len(details[key])} midpoints miss, worst "
+                      f"{describe(worst(details[key], *limits[key]))}")
             misses.append(Miss(details["cell"], details["corner"], gate, figure))
     if not details["midpoints"]:
         raise ValueError(f"{details['cell']} {details['corner']}: no NLDM midpoint was checked")

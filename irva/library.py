@@ -20,8 +20,11 @@ def opensta_reads(path):
     return problems
 
 
-def build(config, char, fresh, fragments, committed, out, pending_path, report):
-    """Fragments of the fresh cells that pass the own gates, merged with committed ones, then read back."""
+def build(config, char, fresh, fragments, committed, out, pending_path, report, sigma_misses=()):
+    """Fragments of the fresh cells that pass the own gates, merged with committed ones, then read back.
+
+    A cell with a sigma gate miss is left out of the sigma corner's library, fresh or committed.
+    """
     pending = gates.read_pending(pending_path)
     flavours = config.texts("flavours")
     cells = config.texts("cells")
@@ -31,12 +34,19 @@ def build(config, char, fresh, fragments, committed, out, pending_path, report):
     if unknown:
         raise ValueError(f"fresh cells {sorted(unknown)} are not configured")
 
+    limits = {"midpoints": (config.number("nldm.limit_pct"), config.number("nldm.limit_ps")),
+              "sigma_midpoints": (config.number("sigma_midpoints.limit_pct"), config.number("sigma_midpoints.limit_ps"))}
     misses, unlisted, problems, lines = [], [], [], []
     for flavour in flavours:
         for corner in corners:
             paths, fresh_here, records = [], [], []
             for cell in cells:
                 full_name = kit.cell_name(cell, flavour)
+                failed = [miss for miss in sigma_misses if miss.cell == full_name and miss.corner == corner]
+                if failed:
+                    misses += failed
+                    lines += [f"left out  {full_name} {corner}: {miss.gate}: {miss.figure}" for miss in failed]
+                    continue
                 if full_name in fresh:
                     record_path = Path(char) / corner / f"{full_name}.json"
                     details_path = Path(char) / corner / f"{full_name}.details.json"
@@ -45,7 +55,7 @@ def build(config, char, fresh, fragments, committed, out, pending_path, report):
                     details = json.loads(details_path.read_text())
                     record = liberty.load_record(record_path)
                     with_sigma = any(group["sigma"] is not None for group in record["groups"])
-                    found = gates.midpoint_misses(details, with_sigma)
+                    found = gates.midpoint_misses(details, with_sigma, limits)
                     if found:
                         misses += found
                         lines += [f"left out  {full_name} {corner}: {miss.gate}: {miss.figure}" for miss in found]
@@ -80,13 +90,6 @@ def build(config, char, fresh, fragments, committed, out, pending_path, report):
                 problems.append(f"{library_path}: OpenSTA: {problem}")
             if corner != sigma_corner and "ocv_sigma" in library_path.read_text():
                 problems.append(f"{library_path}: carries ocv_sigma at {corner}, where no sigma is gated yet")
-            if corner == sigma_corner and records:
-                for reading in readback.gate(library_path, records):
-                    lines.append(f"read-back {library_path.name} by {reading.summary()}")
-                    if not reading.passed:
-                        problems.append(f"read-back by {reading.reader} fails: "
-                                        + "; ".join(reading.problems[:5] + [str(row) for row in reading.rows
-                                                                          if not row.passes][:5]))
 
     for miss in misses:
         if not gates.listed(pending, miss.row):
@@ -96,3 +99,54 @@ def build(config, char, fresh, fragments, committed, out, pending_path, report):
         "misses": [vars(miss) | {"row": miss.row} for miss in misses],
         "unlisted": [miss.row for miss in unlisted], "problems": problems, "lines": lines}, indent=1) + "\n")
     return lines, misses, unlisted, problems
+
+
+def read_back(config, char, fresh, out, left_out):
+    """Every ocv_sigma entry of the fresh cells, read back from the merged sigma-corner libraries."""
+    corner = config.text("grid.sigma_corner")
+    lines, problems = [], []
+    for flavour in config.texts("flavours"):
+        cells = []
+        for cell in config.texts("cells"):
+            full_name = kit.cell_name(cell, flavour)
+            if full_name not in fresh:
+                continue
+            if full_name in left_out:
+                lines.append(f"not read  {full_name} {corner}: left out of the library by a gate")
+                continue
+            cells.append(full_name)
+        if cells:
+            found, failed = read_back_file(config, char, cells, Path(out) / corner
+                                           / f"{liberty.library_name(flavour, corner)}.lib")
+            lines += found
+            problems += failed
+    return lines, problems
+
+
+def read_back_file(config, char, cells, library_path):
+    """The sigma-corner records of the named cells against one Liberty file that holds them."""
+    corner = config.text("grid.sigma_corner")
+    records = []
+    for full_name in cells:
+        record_path = Path(char) / corner / f"{full_name}.json"
+        if not record_path.is_file():
+            raise ValueError(f"{record_path}: no record of fresh cell {full_name}")
+        records.append(liberty.load_record(record_path))
+    if not Path(library_path).is_file():
+        raise ValueError(f"{library_path}: no library to read back")
+    lines, problems = [], []
+    for reading in readback.gate(library_path, records):
+        lines.append(f"read-back {Path(library_path).name} by {reading.summary()}")
+        if not reading.passed:
+            problems.append(f"read-back by {reading.reader} fails: "
+                            + "; ".join(reading.problems[:5] + [str(row) for row in reading.rows
+                                                              if not row.passes][:5]))
+    return lines, problems
+
+
+def fragment(config, char, full_name, path):
+    """The sigma-corner fragment of one cell, written from its record."""
+    record_path = Path(char) / config.text("grid.sigma_corner") / f"{full_name}.json"
+    if not record_path.is_file():
+        raise ValueError(f"{record_path}: no record of {full_name}")
+    return liberty.write_fragment(config, liberty.load_record(record_path), Path(path))

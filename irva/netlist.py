@@ -23,6 +23,8 @@ class Finger:
     model: str
     length_m: float
     nfin: int
+    length_text: str = ""  # as written in the kit netlist, for the deck's own area law
+    nfin_text: str = ""
 
 
 @dataclass
@@ -35,6 +37,8 @@ class Transistor:
     length_nm: float
     nfin: int
     fingers: list = field(default_factory=list)
+    length_text: str = ""
+    nfin_texts: list = field(default_factory=list)
 
     @property
     def parameter(self):
@@ -180,7 +184,8 @@ def read_fingers(block, cell):
         fingers.append(Finger(
             name=words[0], drain=words[1], gate=words[2], source=words[3], bulk=words[4],
             model=words[5], polarity=_polarity(words[5], line),
-            length_m=_number(parameters["l"], line), nfin=_count(parameters["nfin"], line)))
+            length_m=_number(parameters["l"], line), nfin=_count(parameters["nfin"], line),
+            length_text=parameters["l"], nfin_text=parameters["nfin"]))
     if not fingers:
         raise KitError(f"{cell}: no transistors in the kit netlist")
     return fingers
@@ -309,7 +314,8 @@ def read_cell(config, cell, flavour):
         transistors.append(Transistor(
             name=names[key], polarity=polarity, gate=back.get(gate, gate),
             drain=back.get(ends[0], ends[0]), source=back.get(ends[1], ends[1]),
-            length_nm=length * 1e9, nfin=key[4], fingers=[f.name for f in members]))
+            length_nm=length * 1e9, nfin=key[4], fingers=[f.name for f in members],
+            length_text=members[0].length_text, nfin_texts=[f.nfin_text for f in members]))
     transistors.sort(key=lambda t: _natural(t.name))
 
     helpers = [name for name in blocks if name.startswith(f"PM_{full_name}%")]

@@ -9,6 +9,7 @@ TABLES = {
     "rise_transition": ("transition", "rise"),
     "fall_transition": ("transition", "fall"),
 }
+SIGMA_TABLES = {f"ocv_sigma_{name}": kind_edge for name, kind_edge in TABLES.items()}
 
 
 @dataclass

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pandas
 
-from . import files, kit
+from . import files, intervals, kit
 from .characterise import SIGMA_TABLES
 
 
@@ -24,7 +24,7 @@ def _markdown(frame, digits=4):
     return "\n".join(lines)
 
 
-CHECK_POINT_COLUMNS = ["cell", "group", "table", "state", "pair", "nominal_ps", "mean_ps", "sigma_ps",
+CHECK_POINT_COLUMNS = ["cell", "load_ff", "group", "table", "state", "pair", "nominal_ps", "mean_ps", "sigma_ps",
                        "pair_share_pct", "all_device_ps", "p_fail", "extension_share", "decks"]
 
 
@@ -86,7 +86,7 @@ def check_point_rows(config, record, details):
             if abs(row["sigma"] - sigma[table][i][j]) > 1e-12 * max(1.0, abs(row["sigma"])):
                 raise ValueError(f"{record['cell']}: {table} at the check point differs from its reconstruction")
             rows.append({
-                "cell": record["cell"], "group": group_name(group),
+                "cell": record["cell"], "load_ff": load, "group": group_name(group),
                 "table": table, "state": state, "pair": "/".join(row["pair"]),
                 "nominal_ps": row["nominal"], "mean_ps": row["mean"], "sigma_ps": row["sigma"],
                 "pair_share_pct": 100.0 * row["pair_share"], "all_device_ps": row["all_device_sigma"],
@@ -109,7 +109,7 @@ def tail_columns(row, probabilities):
     return columns
 
 
-def run_report(config, run, char, gates_path, signoff_report, probe_path, out):
+def run_report(config, run, char, gates_path, signoff_report, probe_path, out, sigma_path):
     out = Path(out)
     (out / "ranking").mkdir(parents=True, exist_ok=True)
     corners = [corner["name"] for corner in config.corners()]
@@ -169,7 +169,17 @@ def run_report(config, run, char, gates_path, signoff_report, probe_path, out):
     if any(value is None for value in medians.values()):
         raise ValueError(f"{signoff_report}: no kit median for every corner ({medians})")
     gate_report = _read(gates_path)
-    probes = _read(probe_path)
+    probe = _read(probe_path)
+    if probe.get("run") != run:
+        raise ValueError(f"{probe_path}: written by run {probe.get('run')}, not {run}")
+    probes, copies = probe["slow_corner"], probe["copies"]
+    sigma_report = _read(sigma_path)
+    if sigma_report.get("run") != run:
+        raise ValueError(f"{sigma_path}: written by run {sigma_report.get('run')}, not {run}")
+    montecarlo_text, montecarlo_table = montecarlo_report(run, sigma_report, config.number("montecarlo.confidence"),
+                                                          config.number("montecarlo.t_max_sigmas"))
+    files.write_atomic(out / "montecarlo.md", montecarlo_text)
+    pandas.DataFrame(montecarlo_table).to_csv(out / "montecarlo.csv", index=False, float_format="%.6g")
 
     steps_frame = pandas.DataFrame(steps)
     steps_frame.to_csv(out / "steps.csv", index=False, float_format="%.6g")
@@ -190,7 +200,7 @@ def run_report(config, run, char, gates_path, signoff_report, probe_path, out):
             "(figure `kit_median_error_<corner>_plain_pct` of its `report.json`).", "",
             _markdown(pandas.DataFrame([{"corner": corner, "median_pct": medians[corner]} for corner in corners])),
             "",
-            f"## Sigma at the check point ({check_at[0]:g} ps, {check_at[1]:g} fF)", "",
+            f"## Sigma at the check point ({check_at[0]:g} ps with each cell's smallest load)", "",
             "Each `ocv_sigma` entry at the check point, the side state and transistor pair behind it, and the "
             "decks it took (ranking of every transistor plus the grids of that point). The failure probability "
             "is P[T > t_max] at t_max = mean + 3 sigma of the reconstruction (1.35e-3 for a Gaussian), and "
@@ -218,6 +228,16 @@ def run_report(config, run, char, gates_path, signoff_report, probe_path, out):
             _markdown(pandas.DataFrame(probes)[["cell", "state", "transistor", "shift_mV", "edge",
                                                  "nominal_delay_ps", "shifted_delay_ps", "hold_ps",
                                                  "ngspice_seconds"]]), "",
+            "## One copy a deck", "",
+            "A Monte Carlo deck of each cell at the check point, run alone and as one of two copies in one "
+            f"transient, {copies[0]['repeats']} times each while no other deck of the run is in flight (median "
+            "ngspice seconds, "
+            "fresh runs, never from the cache). A ratio under 1 means that the two-copy deck is cheaper.", "",
+            _markdown(pandas.DataFrame(copies)[["cell", "state", "one_copy_s", "two_one_copy_decks_s",
+                                                "two_copy_deck_s", "ratio"]]), "",
+            "## Monte Carlo", "",
+            f"Sigma gates and both methods side by side are in `montecarlo.md`: "
+            f"{len(montecarlo_table)} comparisons, {len(sigma_report['misses'])} misses.", "",
             "## ngspice warnings", "",
             "Every warning that ngspice printed in the decks of this run, with the number of decks that printed "
             "it. An unrecognized model parameter stands here only where `ngspice.ignored_model_parameters` lists "
@@ -233,8 +253,9 @@ def run_report(config, run, char, gates_path, signoff_report, probe_path, out):
     files.write_atomic(out / "README.md", "\n".join([
         "# Reports", "",
         f"Every file in this folder was written by `irva report` (`irva/reports.py`) from the run named `{run}`. "
-        "`run.md` explains the figures, `distribution.md` gives the tails at the check point, and the CSV files "
-        "hold the full tables behind them.", ""]))
+        "`run.md` explains the figures, `distribution.md` gives the tails at the check point, `montecarlo.md` "
+        "sets the reconstruction beside the Monte Carlo with every sigma gate's figure, and the CSV files hold the "
+        "full tables behind them.", ""]))
     files.write_atomic(out / "distribution.md",
                        distribution_report(run, check_rows, check_at, config.numbers("reports.failure_probabilities"),
                                            config.text("grid.sigma_corner")))
@@ -243,13 +264,14 @@ def run_report(config, run, char, gates_path, signoff_report, probe_path, out):
 
 def distribution_report(run, check_rows, check_at, probabilities, corner):
     """T_max of every arc and edge at the check point at each failure probability, from the run's records."""
-    columns = ["cell", "group", "table", "state", "pair", "sigma_ps"]
+    columns = ["cell", "load_ff", "group", "table", "state", "pair", "sigma_ps"]
     for probability in probabilities:
         columns += [f"t_max_{probability:g}_ps", f"share_{probability:g}"]
     frame = pandas.DataFrame(check_rows)[columns]
     return "\n".join([
         f"# Delay and transition distribution at the check point, run {run}", "",
-        f"Every figure comes from the run named `{run}` at {corner}, {check_at[0]:g} ps and {check_at[1]:g} fF, "
+        f"Every figure comes from the run named `{run}` at {corner}, {check_at[0]:g} ps and each cell's smallest "
+        "load (`load_ff`), "
         "and this file was written by `irva report` from the records under `build/char`. "
         "For each arc and table, T_max is the time that the output exceeds with the given probability, "
         "P[T > T_max], found on the reconstructed distribution of requirement 3 (equations 1 to 3 of "
@@ -259,3 +281,95 @@ def distribution_report(run, check_rows, check_at, probabilities, corner):
         "The CDF, the PDF and P[T > T_max] over the whole T_max sweep of every entry are written by "
         f"`irva characterise` to `build/char/{corner}/<cell>.sweep.csv`, and plotted for every side state at "
         f"the check point in `build/char/{corner}/plots/`.", ""])
+
+
+# MONTE CARLO AND SIGMA GATES
+
+MONTECARLO_COLUMNS = ["cell", "state", "kind", "edge", "pair", "reconstructed_ps", "two_device_ps",
+                      "two_device_95", "two_device_joint", "all_device_ps", "all_device_95", "all_device_joint",
+                      "t_max_ps", "p_reconstructed", "p_two_device", "p_two_device_95", "p_all_device",
+                      "p_all_device_95", "decks_reconstructed", "decks_two_device", "decks_all_device", "agreement"]
+
+
+def _span(pair, digits=4):
+    if pair is None:
+        return "undefined"
+    return f"[{pair[0]:.{digits}g}, {pair[1]:.{digits}g}]"
+
+
+def montecarlo_rows(report, confidence):
+    """Both methods side by side for every state, kind and edge of a run's sigma gate report."""
+    rows = []
+    for row in report["rows"]["agreement"]:
+        samples = row["samples"]
+        two = intervals.proportion_interval(row["two_device_above"], samples, confidence)
+        every = intervals.proportion_interval(row["all_device_above"], samples, confidence)
+        rows.append({
+            "cell": row["cell"], "state": row["state"], "kind": row["kind"], "edge": row["edge"],
+            "pair": "/".join(row["pair"]), "reconstructed_ps": row["reconstructed"],
+            "two_device_ps": row["two_device"], "two_device_95": _span(row["two_device_plain"]),
+            "two_device_joint": _span(row["two_device_joint"]), "all_device_ps": row["all_device"],
+            "all_device_95": _span(row["all_device_plain"]), "all_device_joint": _span(row["all_device_joint"]),
+            "t_max_ps": row["t_max"], "p_reconstructed": row["probability"],
+            "p_two_device": two.share, "p_two_device_95": _span([two.lower, two.upper], 3),
+            "p_all_device": every.share, "p_all_device_95": _span([every.lower, every.upper], 3),
+            "decks_reconstructed": row["decks"], "decks_two_device": row["two_device_decks"],
+            "decks_all_device": row["all_device_decks"], "agreement": "pass" if row["passes"] else "FAIL",
+        })
+    return rows
+
+
+def montecarlo_report(run, report, confidence, t_max_sigmas):
+    summary = report["summary"]
+    rows = montecarlo_rows(report, confidence)
+    library = pandas.DataFrame(report["rows"]["library"])
+    unseen = pandas.DataFrame(report["rows"]["unseen"])
+    paired = pandas.DataFrame(report["rows"]["paired"])
+    # worst is furthest past the allowed error of 5 % or 2 ps, which need not be the largest in ps
+    worst_unseen = (unseen.sort_values("excess", ascending=False, kind="stable")
+                    .groupby("cell").head(1)[["cell", "state", "kind", "edge", "slew_ps", "load_ff", "sigmas",
+                                              "surface", "direct", "error_ps", "error_pct", "excess"]])
+    worst_paired = (paired.sort_values("worst_excess", ascending=False, kind="stable")
+                    .groupby("cell").head(1)[["cell", "state", "measure", "worst_surface", "worst_direct",
+                                              "worst_error_ps", "worst_error_pct", "worst_excess"]])
+    counts = {name: (sum(not row["passes"] for row in report["rows"][name]), len(report["rows"][name]))
+              for name in ("agreement", "library", "unseen", "paired")}
+    misses = report["misses"]
+    text = [
+        f"# Monte Carlo at the check point, run {run}", "",
+        f"Every figure below comes from the run named `{run}`. It was written by `irva report` from "
+        "`build/gates/sigma.json`, which `irva library` wrote from the check point records of that run.", "",
+        f"Both methods are shown for every side state, kind and edge. The reconstruction's sigma comes from the "
+        f"7x7 grid of the top pair. The Monte Carlo sigmas come from {rows[0]['decks_two_device'] if rows else 0} "
+        "decks a mode, drawn from a stream of their own. Two-device samples draw the pair, and all-device samples "
+        "draw every transistor. Each interval is a studentized bootstrap with a fixed seed. "
+        f"T_max is the reconstruction's mean plus {t_max_sigmas:g} sigma. The Monte Carlo failure probabilities are "
+        f"the share of samples above it, with a Clopper-Pearson {100 * confidence:g} % interval.", "",
+        "## Gates", "",
+        _markdown(pandas.DataFrame([
+            {"gate": "two-device agreement", "passes": f"{counts['agreement'][1] - counts['agreement'][0]} of "
+             f"{counts['agreement'][1]}", "rule": f"inside the joint interval at {100 * summary['joint_level']:.4f} % "
+             f"({summary['comparisons']} comparisons)"},
+            {"gate": "library against all devices", "passes": f"{counts['library'][1] - counts['library'][0]} of "
+             f"{counts['library'][1]}", "rule": "entry in [lower / sqrt(2), upper] of the all-device joint interval"},
+            {"gate": "unseen points, off-grid", "passes": f"{counts['unseen'][1] - counts['unseen'][0]} of "
+             f"{counts['unseen'][1]}", "rule": "within 5 % or 2 ps of the direct run"},
+            {"gate": "unseen points, paired", "passes": f"{counts['paired'][1] - counts['paired'][0]} of "
+             f"{counts['paired'][1]}", "rule": "every two-device draw within 5 % or 2 ps"},
+        ])), "",
+        f"{summary['outside_plain']} reconstructed sigmas lie outside their plain {100 * summary['confidence']:g} % "
+        f"interval, against {summary['expected_outside_plain']:.1f} expected by chance.", "",
+        "The volts that the decks applied, read back from each deck, differ from the Python area law's by at most "
+        f"{max((row['law_difference_sigma'] for row in report['rows']['agreement']), default=float('nan')):.2g} "
+        "sigma over every draw of the run; ngspice prints them to six digits.", "",
+        "Misses: " + ("none." if not misses else ""), *[f"- `{miss['row']}`: {miss['gate']}: {miss['figure']}"
+                                                          for miss in misses], "",
+        "## Both methods", "",
+        _markdown(pandas.DataFrame(rows)[MONTECARLO_COLUMNS]) if rows else "No state was compared.", "",
+        "## Library against all devices", "",
+        _markdown(library[["cell", "group", "table", "state", "entry", "lower", "upper", "all_device", "passes"]])
+        if len(library) else "No library entry was compared.", "",
+        "## Unseen points, worst of each cell", "",
+        _markdown(worst_unseen) if len(unseen) else "No off-grid run.", "",
+        _markdown(worst_paired) if len(paired) else "No paired comparison.", ""]
+    return "\n".join(text), rows

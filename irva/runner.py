@@ -174,7 +174,7 @@ def expected_measures(setup):
     names = []
     for edge in decks.EDGES:
         names += [f"delay_{edge}", f"transition_{edge}", f"settle_{edge}", f"final_{edge}", f"charge_{edge}"]
-    return names
+    return names + decks.shift_measures(setup)
 
 
 def settled(setup, values):

@@ -33,3 +33,18 @@ def edited(tmp_path):
         path.write_text(text)
         return config.load(path)
     return edit
+
+
+# MEASURED FIGURES
+# A figure that a test measures (interval coverage, joint level) is printed after every run, passed or not.
+def pytest_terminal_summary(terminalreporter):
+    found = []
+    for reports in terminalreporter.stats.values():
+        for report in reports:
+            if getattr(report, "when", None) != "call":
+                continue
+            found += [f"{report.nodeid}: {name}: {value}" for name, value in getattr(report, "user_properties", [])]
+    if found:
+        terminalreporter.write_sep("-", "measured figures")
+        for line in found:
+            terminalreporter.write_line(line)

@@ -130,7 +130,7 @@ class NoBench:
 
 @pytest.mark.parametrize("cell, flavour, corner, message", [
     ("INVx1", "L", "tt", "'L' is not in 'flavours' (R)"),
-    ("XOR2xp5", "R", "tt", "'XOR2xp5' is not in 'cells' (INVx1, NAND3xp33)"),
+    ("XOR2xp5", "R", "tt", "'XOR2xp5' is not in 'cells' (INVx1, NAND3xp33, AOI22xp5, BUFx8)"),
     ("INVx1", "R", "typical", "'typical' is not in 'corners' (tt, ss, ff)"),
 ])
 @pytest.mark.parametrize("command", ["characterise", "refine"])

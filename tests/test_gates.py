@@ -18,45 +18,55 @@ def details(midpoints, sigma_midpoints=()):
 
 # WORST ROW
 
+LIMITS = {"midpoints": (5.0, 2.0), "sigma_midpoints": (5.0, 0.667)}
+
+
 def test_worst_picks_larger_error():
     small, large = row(2.5, False), row(-4.0, False)
-    assert gates.worst([small, large, row(9.0, True)]) is large
-    assert gates.worst([large, small, row(9.0, True)]) is large
+    assert gates.worst([small, large, row(9.0, True)], 5.0, 2.0) is large
+    assert gates.worst([large, small, row(9.0, True)], 5.0, 2.0) is large
+
+
+def test_worst_is_furthest_past_its_limit():
+    # 3.1 ps on 60 ps is 1.03 times its 3 ps limit, 2.1 ps on 30 ps is 1.05 times its 2 ps limit
+    wide, narrow = row(3.1, False, direct=60.0), row(2.1, False, direct=30.0)
+    assert gates.worst([wide, narrow], 5.0, 2.0) is narrow
+    assert gates.worst([narrow, wide], 5.0, 2.0) is narrow
 
 
 def test_worst_none_when_all_pass():
-    assert gates.worst([row(0.1, True), row(-0.2, True)]) is None
+    assert gates.worst([row(0.1, True), row(-0.2, True)], 5.0, 2.0) is None
 
 
 # MIDPOINT MISSES
 
 def test_failing_midpoint_is_a_miss():
-    misses = gates.midpoint_misses(details([row(0.1, True), row(3.0, False)]), False)
+    misses = gates.midpoint_misses(details([row(0.1, True), row(3.0, False)]), False, LIMITS)
     assert [(miss.gate, miss.cell, miss.corner) for miss in misses] == [("NLDM midpoint", CELL, "tt")]
     assert misses[0].row == f"irva:liberty:{CELL}/tt/present"
     assert misses[0].figure.startswith("1 of 2 midpoints miss")
 
 
 def test_failing_sigma_midpoint_is_a_miss():
-    misses = gates.midpoint_misses(details([row(0.1, True)], [row(0.5, False)]), True)
+    misses = gates.midpoint_misses(details([row(0.1, True)], [row(0.5, False)]), True, LIMITS)
     assert [miss.gate for miss in misses] == ["sigma midpoint"]
 
 
 def test_passing_midpoints_give_no_miss():
-    assert gates.midpoint_misses(details([row(0.1, True), row(-0.1, True)], [row(0.01, True)]), True) == []
+    assert gates.midpoint_misses(details([row(0.1, True), row(-0.1, True)], [row(0.01, True)]), True, LIMITS) == []
 
 
 def test_details_without_rows():
     with pytest.raises(ValueError, match="no NLDM midpoint"):
-        gates.midpoint_misses(details([]), False)
+        gates.midpoint_misses(details([]), False, LIMITS)
     with pytest.raises(ValueError, match="sigma_midpoints"):
-        gates.midpoint_misses({"cell": CELL, "corner": "tt", "midpoints": [row(0.1, True)]}, False)
+        gates.midpoint_misses({"cell": CELL, "corner": "tt", "midpoints": [row(0.1, True)]}, False, LIMITS)
 
 
 def test_sigma_tables_need_their_midpoints():
     with pytest.raises(ValueError, match="without a sigma midpoint check"):
-        gates.midpoint_misses(details([row(0.1, True)], []), True)
-    assert gates.midpoint_misses(details([row(0.1, True)], []), False) == []
+        gates.midpoint_misses(details([row(0.1, True)], []), True, LIMITS)
+    assert gates.midpoint_misses(details([row(0.1, True)], []), False, LIMITS) == []
 
 
 # PENDING LIST

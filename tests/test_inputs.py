@@ -17,6 +17,7 @@ NAND3 = "NAND3xp33_ASAP7_75t_R"
 ABSOLUTE_REFINED = (r"^refined = .*$", f'refined = "{REFINED}"')
 TT_ONLY = [(rf'^\[\[corners\]\]\nname = "{corner}"\n(?:.+\n)*\n', "") for corner in ("ss", "ff")]
 SL_30 = (r"^SL = 25\.0$", "SL = 30.0")
+TWO_CELLS = (r"^cells = .*$", 'cells = ["INVx1", "NAND3xp33"]')
 R_26 = (r"^R = 25\.0$", "R = 26.0")
 
 
@@ -40,7 +41,7 @@ def refined_copy(path, keep=lambda full_name, corner: True, extra=None):
 
 
 def tt_only(full_name, corner):
-    return corner == "tt"
+    return corner == "tt" and full_name.startswith(("INVx1_", "NAND3xp33_"))
 
 
 # DIGEST
@@ -54,7 +55,7 @@ def test_digest_is_stable(edited):
 
 
 @pytest.mark.parametrize("changes", [
-    [(r"^cells = .*$", 'cells = ["INVx1", "NAND3xp33", "XOR2xp5"]')],
+    [(r"^cells = .*$", 'cells = ["INVx1", "NAND3xp33", "AOI22xp5", "BUFx8", "XOR2xp5"]')],
     [(r"^flavours = .*$", 'flavours = ["R", "L"]')],
     [(r"^seed = .*$", "# root of every draw\nseed = 20261219  # fixed")],
     [(r"^seed = 20261219\n", ""), (r"^kit = ", "seed = 20261219\nkit = ")],
@@ -222,7 +223,7 @@ def write_current(settings, folder):
 def committed(edited, tmp_path):
     """Current fragments of both cells, a tt-only configuration with its refined file and an empty pending list."""
     refined_copy(tmp_path / "refined.toml", tt_only)
-    settings = edited(*TT_ONLY)
+    settings = edited(*TT_ONLY, TWO_CELLS)
     folder = tmp_path / "committed"
     write_current(settings, folder)
     pending = tmp_path / "pending"
@@ -251,7 +252,7 @@ def test_stale_after_configuration_change(committed, edited, capsys):
     assert stale(*committed) == 0
     capsys.readouterr()
 
-    edited(*TT_ONLY, R_26)
+    edited(*TT_ONLY, R_26, TWO_CELLS)
     assert stale(*committed) != 0
     error = capsys.readouterr().err
     for cell in (INV, NAND3):
@@ -284,7 +285,9 @@ def test_missing_fragment_needs_pending_row(committed, capsys):
 
 def test_missing_corner_needs_pending_rows(committed, edited, capsys):
     settings, folder, pending = committed
-    write_current(edited(ABSOLUTE_REFINED), folder)
+    refined_copy(Path(settings.source).with_name("refined.toml"),
+                 lambda full_name, corner: full_name.startswith(("INVx1_", "NAND3xp33_")))
+    write_current(edited(TWO_CELLS), folder)
     assert stale(*committed) != 0
     error = capsys.readouterr().err
     for cell in (INV, NAND3):

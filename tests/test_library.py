@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from irva import characterise, cli, library, liberty
+from irva import characterise, cli, library, liberty, sigmagates
+from irva.gates import Miss
 from irva.nominal import MidpointRow
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -11,6 +12,10 @@ CASES = ROOT / "tests" / "cases"
 INV = "INVx1_ASAP7_75t_R"
 NAND3 = "NAND3xp33_ASAP7_75t_R"
 TT_ONLY = [(rf'^\[\[corners\]\]\nname = "{corner}"\n(?:.+\n)*\n', "") for corner in ("ss", "ff")]
+TWO_CELLS = (r"^cells = .*$", 'cells = ["INVx1", "NAND3xp33"]')
+SUMMARY = {"comparisons": 8, "joint_level": 0.99375, "confidence": 0.95, "outside_plain": 0,
+           "expected_outside_plain": 0.4}
+NO_ROWS = {"agreement": [], "library": [], "unseen": [], "paired": []}
 DIGEST = "5e" * 32
 
 
@@ -25,9 +30,18 @@ def write_details(folder, cell, midpoints):
 
 
 @pytest.fixture
-def setup(edited, tmp_path):
+def sigma_gates(monkeypatch):
+    """The sigma gates of the CLI, replaced by a fixed outcome; they have their own tests."""
+    outcome = {"misses": []}
+    monkeypatch.setattr(sigmagates, "load", lambda folder, run: [])
+    monkeypatch.setattr(sigmagates, "evaluate", lambda records, limits: (SUMMARY, NO_ROWS, outcome["misses"]))
+    return outcome
+
+
+@pytest.fixture
+def setup(edited, tmp_path, sigma_gates):
     """Records and passing details of both cells at tt, a tt-only configuration and an empty pending list."""
-    settings = edited(*TT_ONLY)
+    settings = edited(*TT_ONLY, TWO_CELLS)
     char = tmp_path / "char"
     for cell in (INV, NAND3):
         record = liberty.load_record(CASES / f"{cell}_tt.json")
@@ -47,10 +61,11 @@ def build(setup, tmp_path):
 
 def run_cli(setup, tmp_path):
     settings, char, pending = setup
-    return cli.main(["--config", settings.source, "library", "--char", str(char), "--fresh", INV, NAND3,
+    return cli.main(["--config", settings.source, "library", "--run", "test", "--char", str(char), "--fresh", INV, NAND3,
                      "--fragments", str(tmp_path / "fragments"), "--committed", str(tmp_path / "committed"),
                      "--out", str(tmp_path / "out"), "--pending", str(pending),
-                     "--report", str(tmp_path / "gates" / "library.json")])
+                     "--report", str(tmp_path / "gates" / "library.json"),
+                     "--sigma-report", str(tmp_path / "gates" / "sigma.json")])
 
 
 def merged(tmp_path):
@@ -67,6 +82,8 @@ def test_passing_cells_are_merged(setup, tmp_path):
         assert liberty.fragment_inputs(fragment) == DIGEST
         assert f"cell ({cell})" in merged(tmp_path)
     assert library.opensta_reads(tmp_path / "out" / "tt" / "irva_asap7_R_tt.lib") == []
+    lines, problems = library.read_back(setup[0], setup[1], [INV, NAND3], tmp_path / "out", set())
+    assert problems == []
     readings = [line for line in lines if line.startswith("read-back")]
     assert len(readings) == 2
     assert all(": PASS," in line for line in readings)
@@ -121,3 +138,73 @@ def test_missing_record(setup, tmp_path, capsys):
         build(setup, tmp_path)
     assert run_cli(setup, tmp_path) != 0
     assert NAND3 in capsys.readouterr().err
+
+
+# SIGMA GATE MISSES
+
+def test_sigma_miss_is_left_out_and_must_be_listed(setup, tmp_path, capsys, sigma_gates):
+    settings, char, pending = setup
+    figure = "1 miss, first A| delay_rise: reconstructed 7.2 ps outside the two-device interval [3.2, 4.3] ps"
+    sigma_gates["misses"] = [Miss(INV, "tt", "two-device agreement", figure)]
+
+    assert run_cli(setup, tmp_path) != 0
+    output = capsys.readouterr()
+    row = f"irva:liberty:{INV}/tt/present"
+    assert f"miss      {row}: two-device agreement: {figure}" in output.out
+    assert f"left out  {INV} tt: two-device agreement" in output.out
+    assert f"{row} is left out but not listed" in output.err
+    assert f"cell ({INV})" not in merged(tmp_path) and f"cell ({NAND3})" in merged(tmp_path)
+    report = json.loads((tmp_path / "gates" / "sigma.json").read_text())
+    assert report["misses"][0]["row"] == row
+
+    pending.write_text(f"{row}  two-device agreement misses by 2.9 ps\n")
+    assert run_cli(setup, tmp_path) == 0
+    lines, problems = library.read_back(settings, char, [INV, NAND3], tmp_path / "out", {INV})
+    assert problems == [] and f"not read  {INV} tt: left out of the library by a gate" in lines
+
+
+def test_sigma_miss_of_a_committed_cell(setup, tmp_path, sigma_gates):
+    settings, char, pending = setup
+    build(setup, tmp_path)
+    committed = tmp_path / "fragments"
+    sigma_gates["misses"] = [Miss(NAND3, "tt", "library against all devices", "entry 0.1 ps below 0.3 ps")]
+    lines, misses, unlisted, problems = library.build(settings, char, [INV], tmp_path / "new", committed,
+                                                      tmp_path / "out", pending, tmp_path / "gates" / "library.json",
+                                                      sigma_gates["misses"])
+    assert [miss.row for miss in unlisted] == [f"irva:liberty:{NAND3}/tt/present"]
+    assert f"cell ({NAND3})" not in merged(tmp_path)
+
+
+def test_read_back_needs_the_library(setup, tmp_path):
+    settings, char, pending = setup
+    with pytest.raises(ValueError, match="no library to read back"):
+        library.read_back(settings, char, [INV], tmp_path / "nowhere", set())
+
+
+# ONE FRAGMENT
+
+def test_fragment_reads_back(setup, tmp_path):
+    settings, char, pending = setup
+    path = library.fragment(settings, char, INV, tmp_path / "one" / f"{INV}.lib")
+    lines, problems = library.read_back_file(settings, char, [INV], path)
+    assert problems == [] and len([line for line in lines if line.startswith("read-back")]) == 2
+
+
+def test_fragment_with_swapped_edges_fails(setup, tmp_path):
+    settings, char, pending = setup
+    path = library.fragment(settings, char, INV, tmp_path / "one" / f"{INV}.lib")
+    record_path = char / "tt" / f"{INV}.json"
+    record = json.loads(record_path.read_text())
+    sigma = record["groups"][0]["sigma"]
+    sigma["ocv_sigma_cell_rise"], sigma["ocv_sigma_cell_fall"] = sigma["ocv_sigma_cell_fall"], sigma["ocv_sigma_cell_rise"]
+    record_path.write_text(json.dumps(record))
+    lines, problems = library.read_back_file(settings, char, [INV], path)
+    assert len(problems) == 2 and all("ocv_sigma_cell" in problem for problem in problems)
+
+
+def test_fragment_needs_its_record(setup, tmp_path):
+    settings, char, pending = setup
+    with pytest.raises(ValueError, match=f"no record of {NAND3}"):
+        library.fragment(settings, tmp_path / "elsewhere", NAND3, tmp_path / "one.lib")
+    with pytest.raises(ValueError, match="no library to read back"):
+        library.read_back_file(settings, char, [INV], tmp_path / "one.lib")

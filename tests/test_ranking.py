@@ -1,6 +1,8 @@
 import pytest
 
-from irva.ranking import Row, all_device_sigma, order, pair_share, top_pair
+from irva import checkpoint, nominal
+from irva.bench import Bench
+from irva.ranking import Row, all_device_sigma, order, pair_share, rank, sigmas, top_pair
 
 
 def row(name, spread):
@@ -86,3 +88,24 @@ def test_share_of_a_bad_pair(pair):
 def test_share_of_a_flat_ranking():
     with pytest.raises(ValueError, match="share is undefined"):
         pair_share([row("MM0", 0.0), row("MM1", 0.0)], ("MM0", "MM1"), "fall", "delay", RANK_SIGMA)
+
+
+# BUFx8: OUTPUT STAGE SETS THE SLEW
+
+def test_bufx8_transition_pair_is_the_output_stage(settings):
+    bench = Bench(settings, "BUFx8", "R", "tt")
+    output_stage = {transistor.polarity: transistor.name for transistor in bench.cell.transistors
+                    if transistor.drain == "Y" or transistor.source == "Y"}
+    assert sorted(transistor.nfin for transistor in bench.cell.transistors
+                  if transistor.name in output_stage.values()) == [24, 24]
+    here = checkpoint.point(settings, bench.name)
+    measured = nominal.measure(bench, [here], 2)
+    sigma_of = sigmas(bench, settings.sigma0_volts("R"), settings.number("grid.lmin_nm"))
+    ranked = rank(bench, [here], measured, sigma_of, settings.number("variation.rank_sigma"), 2)
+    pairs = ranked[nominal.key(bench.arcs.states[0], *here)]["pairs"]
+    print(f"BUFx8_R at {here[0]:g} ps, {here[1]:g} fF: "
+          + ", ".join(f"{kind} {edge} {pair}" for (edge, kind), pair in sorted(pairs.items())))
+
+    # the pull-up drives the rising output and ranks first for its slew, the pull-down the falling one
+    assert pairs[("rise", "transition")][0] == output_stage["p"]
+    assert pairs[("fall", "transition")][0] == output_stage["n"]

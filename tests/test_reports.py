@@ -75,11 +75,11 @@ def test_tail_columns():
 
 
 def test_distribution_report_names_the_run():
-    row = {"cell": INV, "group": "A->Y", "table": "ocv_sigma_cell_rise", "state": "A|", "pair": "MM0/MM1",
-           "sigma_ps": 3.665, "t_max_0.001_ps": 50.75, "share_0.001": 6e-7}
+    row = {"cell": INV, "load_ff": 1.44, "group": "A->Y", "table": "ocv_sigma_cell_rise", "state": "A|",
+           "pair": "MM0/MM1", "sigma_ps": 3.665, "t_max_0.001_ps": 50.75, "share_0.001": 6e-7}
     text = reports.distribution_report("full-test", [row], (160.0, 1.44), [1e-3], "tt")
     assert text.startswith("# Delay and transition distribution at the check point, run full-test\n")
-    assert "| INVx1_ASAP7_75t_R | A->Y | ocv_sigma_cell_rise | A\\| | MM0/MM1 | 3.665 | 50.75 | 6e-07 |" in text
+    assert "| INVx1_ASAP7_75t_R | 1.44 | A->Y | ocv_sigma_cell_rise | A\\| | MM0/MM1 | 3.665 | 50.75 | 6e-07 |" in text
 
 
 def test_missing_reconstruction_fails():
@@ -95,3 +95,56 @@ def test_sigma_that_differs_from_its_reconstruction_fails():
     record["groups"][0]["sigma"]["ocv_sigma_cell_rise"][1][2] *= 1.001
     with pytest.raises(ValueError, match="ocv_sigma_cell_rise at 40 ps, 23.04 fF differs"):
         reports.entry_rows(record, details)
+
+
+# MONTE CARLO REPORT
+
+def agreement_row(cell="INVx1_ASAP7_75t_R", above=(31, 40)):
+    return {"cell": cell, "state": "A|", "edge": "rise", "kind": "delay", "pair": ["MM0", "MM1"],
+            "reconstructed": 3.7, "mean": 35.0, "t_max": 38.7, "probability": 0.158, "decks": 65,
+            "two_device": 3.6, "two_device_plain": [3.3, 4.1], "two_device_joint": [3.2, 4.3],
+            "two_device_above": above[0], "all_device": 3.8, "all_device_plain": [3.4, 4.3],
+            "all_device_joint": [3.3, 4.5], "all_device_above": above[1], "samples": 200,
+            "two_device_decks": 200, "all_device_decks": 200, "law_difference_sigma": 3e-6,
+            "inside_plain": True, "passes": True}
+
+
+def unseen_row(cell, error, direct):
+    return {"cell": cell, "state": "A|", "kind": "delay", "edge": "rise", "slew_ps": 160.0, "load_ff": 1.44,
+            "sigmas": [5.0, 5.0], "surface": direct + error, "direct": direct, "error_ps": error,
+            "error_pct": 100.0 * error / direct, "excess": abs(error) / max(2.0, 0.05 * direct),
+            "passes": abs(error) <= max(2.0, 0.05 * direct)}
+
+
+def paired_row(cell, error, direct):
+    return {"cell": cell, "state": "A|", "measure": "delay_rise", "worst_surface": direct + error,
+            "worst_direct": direct, "worst_error_ps": error, "worst_error_pct": 100.0 * error / direct,
+            "worst_excess": abs(error) / max(2.0, 0.05 * direct), "passes": abs(error) <= max(2.0, 0.05 * direct)}
+
+
+def sigma_report(unseen, paired):
+    return {"run": "test", "summary": {"comparisons": 4, "joint_level": 0.9875, "confidence": 0.95,
+                                       "outside_plain": 0, "expected_outside_plain": 0.2},
+            "rows": {"agreement": [agreement_row()], "library": [], "unseen": unseen, "paired": paired},
+            "misses": []}
+
+
+def test_montecarlo_failure_probability_by_hand():
+    row = reports.montecarlo_rows(sigma_report([], []), 0.95)[0]
+    assert row["p_two_device"] == pytest.approx(31 / 200) and row["p_all_device"] == pytest.approx(40 / 200)
+    # Clopper-Pearson at 31 of 200, from the beta quantiles
+    assert row["p_two_device_95"] == "[0.108, 0.213]"  # beta.ppf(0.025, 31, 170), beta.ppf(0.975, 32, 169)
+    assert row["decks_two_device"] == 200 and row["decks_reconstructed"] == 65
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_montecarlo_report_worst_is_furthest_past_its_limit(order):
+    # 2.9 ps on 60 ps passes (4.8 %), 2.1 ps on 30 ps fails
+    unseen = [unseen_row(INV, 2.9, 60.0), unseen_row(INV, -2.1, 30.0)][::order]
+    paired = [paired_row(INV, 2.9, 60.0), paired_row("BUFx8_ASAP7_75t_R", 0.5, 30.0),
+              paired_row(INV, -2.1, 30.0)][::order]
+    text, _ = reports.montecarlo_report("test", sigma_report(unseen, paired), 0.95, 1.0)
+    lines = [line for line in text.splitlines() if line.startswith(f"| {INV} |")]
+    assert any("| -2.1 |" in line and "| 30 |" in line for line in lines)
+    assert not any("| 2.9 |" in line for line in lines)
+    assert "run test" in text

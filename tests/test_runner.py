@@ -1,3 +1,4 @@
+from types import SimpleNamespace
 import dataclasses
 import hashlib
 import json
@@ -286,7 +287,7 @@ delay_fall          =  3.431386e-11 targ=  7.931386e-11 trig=  4.500000e-11
 settle_fall         =   1.22810e-10
 charge_rise         =   -4.21269e-16 from=  2.00000e-11 to=  1.10000e-10
 """
-MEASURES = runner.expected_measures(None)
+MEASURES = runner.expected_measures(SimpleNamespace(draws=()))
 
 
 def case(name):

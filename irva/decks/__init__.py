@@ -34,6 +34,16 @@ class Thresholds:
 
 
 @dataclass(frozen=True)
+class Draw:
+    """A standard normal draw for one transistor, with its length and finger fin counts as the kit writes them."""
+    transistor: str
+    parameter: str
+    z: float
+    length: str
+    nfins: tuple
+
+
+@dataclass(frozen=True)
 class Setup:
     """Everything a transient deck depends on but the hold time."""
     title: str
@@ -52,6 +62,9 @@ class Setup:
     delay_before_ps: float
     step_ps: float
     settle_pct: float
+    draws: tuple = ()
+    sigma0_volts: float = 0.0
+    lmin_nm: float = 0.0
 
 
 def other(edge):
@@ -96,6 +109,12 @@ def transient(setup, hold_ps):
     ]
     known = {transistor.parameter for transistor in cell.transistors}
     unknown = [name for name, _ in setup.shifts if name not in known]
+    unknown += [draw.parameter for draw in setup.draws if draw.parameter not in known]
+    shared = {name for name, _ in setup.shifts} & {draw.parameter for draw in setup.draws}
+    if shared:
+        raise ValueError(f"{cell.name}: {', '.join(sorted(shared))} both shifted and drawn")
+    if setup.draws and not (setup.sigma0_volts > 0 and setup.lmin_nm > 0):
+        raise ValueError(f"{cell.name}: drawn thresholds need a positive sigma0 and minimum length")
     if unknown:
         # ngspice ignores an unknown subcircuit parameter without a word
         raise ValueError(f"{cell.name} has no threshold parameter {', '.join(unknown)}")
@@ -113,6 +132,10 @@ def transient(setup, hold_ps):
         cell=cell.name,
         nodes=nodes,
         shifts=[(name, _number(value)) for name, value in setup.shifts],
+        draws=[dict(name=draw.transistor.lower(), parameter=draw.parameter, z=_number(draw.z), length=draw.length,
+                    nfins="+".join(draw.nfins)) for draw in setup.draws],
+        sigma0=_number(setup.sigma0_volts),
+        lmin=_number(setup.lmin_nm * 1e-9),
         side=list(setup.side),
         pin=setup.pin,
         output=setup.output,
@@ -123,6 +146,11 @@ def transient(setup, hold_ps):
         step_ps=_number(setup.step_ps),
         edges=edges,
     )
+
+
+def shift_measures(setup):
+    """Names of the measures that read back each drawn shift in volts."""
+    return [f"shift_{draw.transistor.lower()}" for draw in setup.draws]
 
 
 def _number(value):

@@ -9,7 +9,17 @@
 .param vdd={{ vdd }}
 
 {{ subcircuit }}
-xdut {{ nodes | join(' ') }} {{ cell }}{% for name, value in shifts %} {{ name }}={{ value }}{% endfor %}
+{% if draws %}
+
+* THRESHOLD DRAWS
+* the deck's own area law: sigma = sigma0 * sqrt(lmin * 1 fin / (l * nfin)), nfin summed over the fingers
+.param sigma0={{ sigma0 }} lmin={{ lmin }}
+{% for draw in draws %}
+.param z_{{ draw.name }}={{ draw.z }} l_{{ draw.name }}={{ draw.length }} nfin_{{ draw.name }}={{ '{' }}{{ draw.nfins }}{{ '}' }}
+.param mc_{{ draw.name }}={{ '{' }}z_{{ draw.name }}*sigma0*sqrt(lmin*1/(l_{{ draw.name }}*nfin_{{ draw.name }})){{ '}' }}
+{% endfor %}
+{% endif %}
+xdut {{ nodes | join(' ') }} {{ cell }}{% for name, value in shifts %} {{ name }}={{ value }}{% endfor %}{% for draw in draws %} {{ draw.parameter }}={{ '{' }}mc_{{ draw.name }}{{ '}' }}{% endfor %}
 
 
 * SUPPLIES AND SIDE INPUTS
@@ -34,6 +44,9 @@ cload {{ output }} 0 {{ load_ff }}f
 .measure tran settle_{{ edge.output }} when v({{ output }})={vdd*{{ edge.settle_at }}} {{ edge.output }}=1
 .measure tran final_{{ edge.output }} find v({{ output }}) at={{ '{' }}{{ edge.window_end }}{{ '}' }}
 .measure tran charge_{{ edge.input }} integ i(vin) from={{ '{' }}{{ edge.window_start }}{{ '}' }} to={{ '{' }}{{ edge.window_end }}{{ '}' }}
+{% endfor %}
+{% for draw in draws %}
+.measure tran shift_{{ draw.name }} param='mc_{{ draw.name }}'
 {% endfor %}
 
 .end

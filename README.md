@@ -2,7 +2,7 @@
 
 Irva characterises how random threshold variation moves the delay and output transition of ASAP7 standard cells, and writes the result as Liberty: NLDM tables at the kit's three corners, and `ocv_sigma` tables at the typical corner. It follows the probability-domain method of "Variability-Aware Static Latch Modeling" (Sections 2.2 to 3.1). Each transistor gets a threshold shift in series with its gate, the transistors are ranked by the change in delay from -6 to +6 sigma, the two most sensitive ones are swept on a uniform 7x7 grid, and the two-dimensional Gaussian is integrated over the bicubic surface. Every number comes from our own ngspice runs on the kit's extracted netlists and BSIM-CMG models.
 
-The cells characterised so far are INVx1 and NAND3xp33 in the R flavour. The open items of the specification are listed in `signoff/pending`.
+The cells characterised so far are INVx1, NAND3xp33, AOI22xp5 and BUFx8 in the R flavour. At the check point of every side state, a Monte Carlo run of 200 samples with two devices drawn and another with every device drawn tells how far each sigma can be trusted, and the sigma gates leave out any cell that misses. The open items of the specification are listed in `signoff/pending`.
 
 ## Set-up and use
 
@@ -11,7 +11,7 @@ A fresh machine needs the ASAP7 kit in `$PDK_ROOT`, OpenROAD-flow-scripts in `$F
 | Command | What it does |
 |---|---|
 | `make` | Characterises every configured cell at every corner, writes the fragments under `lib/`, merges the libraries under `build/lib/`, runs `signoff`, and writes the reports under `reports/` |
-| `make check` | The test command: pytest, the staleness check of `lib/`, the CI sample of `config/ci.toml` written afresh, the own gates, `signoff run signoff/irva.toml`, and the pending list |
+| `make check` | The test command: pytest, the staleness check of `lib/`, the CI sample of `config/ci.toml` written afresh, the own gates, the read-back, `signoff run signoff/irva.toml` with its planted faults, and the pending list |
 
 `make refine` searches the NLDM and sigma indices and rewrites `config/refined.toml`, which is committed. `JOBS=N` sets the number of ngspice workers (default: the core count).
 
@@ -19,7 +19,18 @@ The Python packages are numpy, scipy, pandas, matplotlib, liberty-parser, sympy,
 
 ## Sign-off
 
-`signoff` is the sign-off tool that the project needs. It reads `signoff/irva.toml`, which includes the locked `signoff/irva.limits.toml`, re-simulates every cell of every library with ngspice, and compares the kit median error. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
+`signoff` is the sign-off tool that the project needs. It reads `signoff/irva.toml`, which includes the locked `signoff/irva.limits.toml`, re-simulates every cell of every library with ngspice, compares the kit median error, holds the fresh fragments of the CI sample to the committed ones, and plants the faults of `tests/faults/` in copies of the project. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
+
+## CI sample
+
+`config/ci.toml` names the cells that `make check` writes afresh at every corner (INVx1_R and BUFx8_R, with sigma, Monte Carlo and unseen points at tt) and the single side states whose ranking, grid, Monte Carlo and unseen points run afresh at the check point (AOI22xp5_R A1 with A2=1, B1=1, B2=0, and NAND3xp33_R A with B=1, C=1). The libraries under `build/lib` merge the fresh fragments with the committed ones of the other cells, and each library's header comment says which is which. The sigma gates judge every check point record of the CI run together.
+
+| Planted fault (`tests/faults/`) | Caught by |
+|---|---|
+| fin scaling inverted in the Python area law | the failed ranking deck at -6 sigma on BUFx8_R, whose 24-fin transistors get 122 mV, and two-device agreement, the library gate and the paired gate on INVx1_R |
+| sigma unsquared in the Gaussian's exponent | the closed-form tests of `tests/test_reconstruction.py`, and two-device agreement on INVx1_R |
+| ranking keeps the least sensitive pair | library against all devices on AOI22xp5_R |
+| rise and fall swapped in the Liberty writer | the read-back of `irva readback` |
 
 ## Where a sigma entry comes from
 
@@ -32,6 +43,8 @@ The Python packages are numpy, scipy, pandas, matplotlib, liberty-parser, sympy,
 | `reconstruction` | per state, point, edge and kind: the pair, mean, sigma, the pair's share of the linear variance, the all-device estimate, and T_max at each failure probability of `reports.failure_probabilities` with its share from beyond the grid |
 | `nominal` | every nominal value with the SHA-256 of its deck |
 | `steps` | decks run and cached, bad cache entries, and every warning that ngspice printed |
+
+`<cell>.checkpoint.json` holds the Monte Carlo at the check point: the draws, the volts that each deck applied, every measured value and deck digest, the surface at every two-device draw, and the off-grid runs. `build/gates/sigma.json` holds every gate's figures, and `reports/montecarlo.md` sets both methods side by side.
 
 `<cell>.sweep.csv` holds the CDF, the PDF and P[T > T_max] of every entry over a T_max sweep that reaches 1e-9 on both sides, and `plots/` holds them plotted for every side state at the check point. The measurements of each deck are kept in the cache under `build/cache/` by the SHA-256 of the deck's text, and a deck names its cell, corner, side state, slew, load and threshold shifts in its title line. A cache entry carries the SHA-256 of its deck and of its own contents, and both are checked on every read, so an entry that was edited or cut short is named and run again. The committed fragments carry the digest of the configuration that the cell, flavour and corner read, their refined indices, the sources and deck templates, the kit files, the ngspice version and the numeric packages that made them, so `make check` fails when `lib/` is older than its inputs.
 
@@ -46,4 +59,4 @@ The Python packages are numpy, scipy, pandas, matplotlib, liberty-parser, sympy,
 | `lib/` | committed Liberty fragments, one a cell and corner, generated by `make` |
 | `reports/` | short reports of the full run |
 | `doc/` | method notes and the design review table |
-| `tests/` | pytest files, with `cases/` for inputs we wrote |
+| `tests/` | pytest files, with `cases/` for inputs we wrote and `faults/` for the planted faults |

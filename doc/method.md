@@ -47,7 +47,39 @@ On a surface whose contours turn back along the search axis, the outer Gauss-Leg
 
 ## Share of the sampled pair
 
-The ranking runs give each transistor's linear sigma, its score over 12 (the span from -6 to +6 sigma). The pair's share of the linear variance is the sum of its two squared scores over the sum over every transistor, and the all-device estimate adds the other transistors' linear variance to the reconstructed sigma. Both stand beside every sigma in the reports, and every entry whose pair carries under 80 % is listed. The Liberty keeps the reconstruction of requirement 3. In run full-20261220 one entry is under 80 %: NAND3xp33 A->Y fall transition at 160 ps and 1.44 fF, where the pair (MM1, MM3) carries 59 % and the all-device estimate is 0.468 ps against 0.383 ps in the library.
+The ranking runs give each transistor's linear sigma, its score over 12 (the span from -6 to +6 sigma). The pair's share of the linear variance is the sum of its two squared scores over the sum over every transistor, and the all-device estimate adds the other transistors' linear variance to the reconstructed sigma. Both stand beside every sigma in the reports, and every entry whose pair carries under 80 % is listed. The Liberty keeps the reconstruction of requirement 3. In run full-20261220-mc 18 of 756 entries are under 80 %, 16 of them transition entries of AOI22xp5. The lowest is NAND3xp33 A->Y fall transition at 160 ps and 1.44 fF, where the pair (MM1, MM3) carries 59 % and the all-device estimate is 0.468 ps against 0.383 ps in the library. Every entry under 80 % at the check point still lies inside the library gate's bounds against the all-device Monte Carlo (`reports/montecarlo.md`).
+
+## Monte Carlo at the check point
+
+Requirement 4 runs at the check point, the largest slew with the smallest load of the cell's configured grid (160 ps and 1.44 fF for INVx1, NAND3xp33 and AOI22xp5, 160 ps and 11.52 fF for BUFx8), for every side state. Each mode takes 200 samples, and each sample is one deck that measures both edges, delay and transition.
+
+- Two-device samples draw the two transistors of one sampled pair, and the others stay at zero. A state with several pairs (delay and transition, rise and fall) gets 200 samples a pair.
+- All-device samples draw every transistor of the cell.
+- The draws are standard normal numbers from numpy's PCG64. Each cell, state, mode and pair has a stream of its own, spawned from `seed` with a key taken from those names, so adding a cell moves no other cell's draws.
+- The deck turns the draws into volts with its own SPICE expression of the area law, from each transistor's `l` and its fin counts summed over the fingers as the kit netlist writes them (`nfin_mm3={3+3+3+3+3+3+3+3}`). The grid path uses the Python law. The two share no code, and each deck reads its applied shifts back through `.measure ... param`, so the reports can print the largest difference between the two laws.
+
+A deck holds one copy of the cell. `irva probe` times a Monte Carlo deck of every cell alone and as one of two copies in one transient (`reports/run.md`). In run full-20261220-mc two copies cost 0.78, 0.74, 0.95 and 0.92 times two decks for INVx1, NAND3xp33, AOI22xp5 and BUFx8. The saving is largest where a deck is cheapest, because there it is mostly ngspice's start-up, and the ratio moves by about 0.1 from one invocation to the next on this machine. AOI22xp5 and BUFx8 carry 9,400 of the run's 11,800 Monte Carlo decks. We keep one copy a deck, so each sample stands alone in the cache.
+
+The reconstruction's failure probability is compared with the Monte Carlo's at T_max = mean + 1 sigma of the reconstruction (`montecarlo.t_max_sigmas`), where 200 samples can resolve it. The Monte Carlo share above T_max carries a Clopper-Pearson interval.
+
+## Intervals
+
+The interval of each Monte Carlo sigma is a studentized bootstrap on the log of the variance, with the standard error of each resample taken from its fourth moment, and a fixed seed per cell, state, mode and measure. On a lognormal of shape 0.3 (skewness 0.95, like a delay) at 200 samples and 95 %, 2000 seeded trials gave a coverage of 0.9335, against 0.9070 for a plain percentile interval and 0.923 for BCa (`tests/test_intervals.py` prints the first two). BCa also moves its upper end so far into the tail at the joint level that 100,000 resamples cannot reach it, while the studentized ends stay at the nominal tails.
+
+The library claims agreement for every arc at once, so each interval is taken at 1 - 0.05/m, where m counts the run's comparisons (every state of every check point record of the run, times delay and transition, rise and fall). Each plain 95 % interval is printed beside it, with the count outside and the count expected. At the joint level the interval still under-covers on skewed samples: at m = 16 it misses a lognormal's sigma in 0.60 % of 2000 trials against 0.31 % allowed, mostly above its upper end. This stands on `signoff/pending` as `miss:joint-interval-coverage`. A single far outlier among the 200 samples also widens the upper end a great deal (one value 12 sigma out gives an upper end 4.3 times sigma), so a sigma that is too high is harder to catch than one that is too low.
+
+## Sigma gates
+
+| Gate | Passes when |
+|---|---|
+| Two-device agreement | the reconstructed sigma lies inside the joint interval of the two-device Monte Carlo sigma of the same pair |
+| Library against all devices | each `ocv_sigma` entry at the check point lies between the lower end of the all-device joint interval over sqrt(2) and its upper end |
+| Unseen points, off-grid | the surface of each sampled pair at 8 threshold pairs between the grid lines, (+-5, +-5), (-1, 3), (1, -3), (3, 1) and (-3, -1) sigma, is within 5 % or 2 ps of a direct run, at the four corners of the sigma grid (the check point is one of them) |
+| Unseen points, paired | the surface at every two-device draw, in volts of the Python law, is within 5 % or 2 ps of that draw's deck, whose volts come from the SPICE law |
+
+The paired gate is free of sampling noise, so it catches a difference between the two area laws that the agreement gate could lose in its interval. The worst of each unseen-point gate is the point with the largest error over its allowed error.
+
+`irva library` evaluates the gates over every check point record of its run, writes `build/gates/sigma.json`, and leaves a cell with a failing gate out of that corner's library. Its presence row must then stand on `signoff/pending`. `irva gates` prints the same table and exits with 1 on a miss, and the planted faults use it. For a single side state (`irva check-point`), the ranking, grid, reconstruction, Monte Carlo and off-grid runs are made at the check point only, and the library gate compares the reconstruction of the state with the entries of the `when` groups that hold it alone.
 
 ## Tables between their points
 
@@ -56,10 +88,10 @@ The ranking runs give each transistor's linear sigma, its score over 12 (the spa
 | NLDM, every corner | bilinear value against a direct run at every interval midpoint and cell centre | 5 % or 2 ps | `irva refine` adds the midpoint of each failing interval to its axis, at most 3 rounds |
 | `ocv_sigma`, tt | bilinear sigma against a direct reconstruction at the same points | 5 % or 0.667 ps | the same, at most 2 rounds |
 
-The sigma floor is the NLDM floor taken at 3 sigma. Transition sigma can pass through nearly zero where the input ramp sets the output slope, and there its relative error between points is large while its absolute error is small. In run full-20261220 the worst such midpoint was NAND3xp33's C->Y rise transition sigma at 100 ps and 1.44 fF, 0.217 ps direct against 0.645 ps between points (`reports/midpoints.csv`).
+The sigma floor is the NLDM floor taken at 3 sigma. Transition sigma can pass through nearly zero where the input ramp sets the output slope, and there its relative error between points is large while its absolute error is small. In run full-20261220-mc the largest relative error of such a midpoint was 373 % (INVx1's A->Y fall transition sigma at 100 ps and 3.6 fF, 0.31 ps off), and the largest absolute one 0.43 ps (NAND3xp33's C->Y rise transition sigma at 100 ps and 1.44 fF, `reports/midpoints.csv`).
 
 ## Limits of this release
 
 - Sigma is built at tt only. The ss and ff libraries carry NLDM tables alone.
-- Monte Carlo, the sigma gates against it, the off-grid check of the surface, head room and the temperature and supply sweep are not built yet, and stand on `signoff/pending`.
+- Head room and the temperature and supply sweep are not built yet, and stand on `signoff/pending`.
 - Leakage and internal power are not characterised, so the written cells carry no `leakage_power` or `internal_power` group.

@@ -1,24 +1,92 @@
-# Delay and transition distribution at the check point, run full-20261220
+# Delay and transition distribution at the check point, run full-20261220-mc
 
-Every figure comes from the run named `full-20261220` at tt, 160 ps and 1.44 fF, and this file was written by `irva report` from the records under `build/char`. For each arc and table, T_max is the time that the output exceeds with the given probability, P[T > T_max], found on the reconstructed distribution of requirement 3 (equations 1 to 3 of "Variability-Aware Static Latch Modeling", Section 3.1). Each `share` is the part of that probability that comes from the linear extension beyond the 6-sigma grid.
+Every figure comes from the run named `full-20261220-mc` at tt, 160 ps and each cell's smallest load (`load_ff`), and this file was written by `irva report` from the records under `build/char`. For each arc and table, T_max is the time that the output exceeds with the given probability, P[T > T_max], found on the reconstructed distribution of requirement 3 (equations 1 to 3 of "Variability-Aware Static Latch Modeling", Section 3.1). Each `share` is the part of that probability that comes from the linear extension beyond the 6-sigma grid.
 
-| cell | group | table | state | pair | sigma_ps | t_max_0.001_ps | share_0.001 | t_max_1e-06_ps | share_1e-06 | t_max_1e-09_ps | share_1e-09 |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| INVx1_ASAP7_75t_R | A->Y | ocv_sigma_cell_rise | A\| | MM0/MM1 | 3.665 | 51.022 | 1.0014e-06 | 57.526 | 0.00098666 | 62.486 | 0.92844 |
-| INVx1_ASAP7_75t_R | A->Y | ocv_sigma_cell_fall | A\| | MM0/MM1 | 3.7589 | 46.989 | 9.9483e-07 | 53.577 | 0.0009866 | 58.582 | 0.9472 |
-| INVx1_ASAP7_75t_R | A->Y | ocv_sigma_rise_transition | A\| | MM0/MM1 | 0.78388 | 46.949 | 1.902e-06 | 47.473 | 0.00066073 | 47.616 | 0.057718 |
-| INVx1_ASAP7_75t_R | A->Y | ocv_sigma_fall_transition | A\| | MM0/MM1 | 0.3385 | 39.429 | 1.9005e-06 | 39.711 | 0.00057172 | 39.767 | 0.058558 |
-| NAND3xp33_ASAP7_75t_R | A->Y | ocv_sigma_cell_rise | A\|B=1,C=1 | MM0/MM3 | 4.6538 | 64.848 | 9.9095e-07 | 73.043 | 0.00098661 | 79.263 | 0.98273 |
-| NAND3xp33_ASAP7_75t_R | A->Y | ocv_sigma_cell_fall | A\|B=1,C=1 | MM0/MM3 | 3.821 | 63.397 | 9.9851e-07 | 70.056 | 0.00098664 | 75.107 | 0.96145 |
-| NAND3xp33_ASAP7_75t_R | A->Y | ocv_sigma_rise_transition | A\|B=1,C=1 | MM0/MM3 | 0.64783 | 55.877 | 1.825e-06 | 56.128 | 0.00021278 | 56.14 | 0.11933 |
-| NAND3xp33_ASAP7_75t_R | A->Y | ocv_sigma_fall_transition | A\|B=1,C=1 | MM1/MM3 | 0.38314 | 61.679 | 1.23e-06 | 62.34 | 0.00075699 | 62.905 | 0.13405 |
-| NAND3xp33_ASAP7_75t_R | B->Y | ocv_sigma_cell_rise | B\|A=1,C=1 | MM1/MM4 | 4.6741 | 67.267 | 9.907e-07 | 75.477 | 0.0009866 | 81.698 | 0.98182 |
-| NAND3xp33_ASAP7_75t_R | B->Y | ocv_sigma_cell_fall | B\|A=1,C=1 | MM1/MM4 | 3.9521 | 59.939 | 9.9269e-07 | 66.762 | 0.00098665 | 71.906 | 0.98636 |
-| NAND3xp33_ASAP7_75t_R | B->Y | ocv_sigma_rise_transition | B\|A=1,C=1 | MM1/MM4 | 0.62753 | 56.984 | 1.8355e-06 | 57.234 | 0.00096108 | 57.269 | 0.52233 |
-| NAND3xp33_ASAP7_75t_R | B->Y | ocv_sigma_fall_transition | B\|A=1,C=1 | MM0/MM2 | 0.25277 | 55.784 | 1.9732e-06 | 56.518 | 0.001747 | 57.247 | 0.22583 |
-| NAND3xp33_ASAP7_75t_R | C->Y | ocv_sigma_cell_rise | C\|A=1,B=1 | MM2/MM5 | 4.6999 | 69.566 | 9.9045e-07 | 77.806 | 0.00098664 | 84.042 | 0.98538 |
-| NAND3xp33_ASAP7_75t_R | C->Y | ocv_sigma_cell_fall | C\|A=1,B=1 | MM0/MM2 | 4.0354 | 54.811 | 9.9411e-07 | 61.699 | 0.00098664 | 66.872 | 0.83059 |
-| NAND3xp33_ASAP7_75t_R | C->Y | ocv_sigma_rise_transition | C\|A=1,B=1 | MM2/MM5 | 0.57571 | 57.945 | 1.8387e-06 | 58.139 | 0.0011392 | 58.293 | 0.7624 |
-| NAND3xp33_ASAP7_75t_R | C->Y | ocv_sigma_fall_transition | C\|A=1,B=1 | MM0/MM1 | 0.32776 | 50.189 | 1.9732e-06 | 51.201 | 0.0014973 | 52.186 | 0.22659 |
+| cell | load_ff | group | table | state | pair | sigma_ps | t_max_0.001_ps | share_0.001 | t_max_1e-06_ps | share_1e-06 | t_max_1e-09_ps | share_1e-09 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| INVx1_ASAP7_75t_R | 1.44 | A->Y | ocv_sigma_cell_rise | A\| | MM0/MM1 | 3.665 | 51.022 | 1.0014e-06 | 57.526 | 0.00098666 | 62.486 | 0.92844 |
+| INVx1_ASAP7_75t_R | 1.44 | A->Y | ocv_sigma_cell_fall | A\| | MM0/MM1 | 3.7589 | 46.989 | 9.9483e-07 | 53.577 | 0.0009866 | 58.582 | 0.9472 |
+| INVx1_ASAP7_75t_R | 1.44 | A->Y | ocv_sigma_rise_transition | A\| | MM0/MM1 | 0.78388 | 46.949 | 1.902e-06 | 47.473 | 0.00066073 | 47.616 | 0.057718 |
+| INVx1_ASAP7_75t_R | 1.44 | A->Y | ocv_sigma_fall_transition | A\| | MM0/MM1 | 0.3385 | 39.429 | 1.9005e-06 | 39.711 | 0.00057172 | 39.767 | 0.058558 |
+| NAND3xp33_ASAP7_75t_R | 1.44 | A->Y | ocv_sigma_cell_rise | A\|B=1,C=1 | MM0/MM3 | 4.6538 | 64.848 | 9.9095e-07 | 73.043 | 0.00098661 | 79.263 | 0.98273 |
+| NAND3xp33_ASAP7_75t_R | 1.44 | A->Y | ocv_sigma_cell_fall | A\|B=1,C=1 | MM0/MM3 | 3.821 | 63.397 | 9.9851e-07 | 70.056 | 0.00098664 | 75.107 | 0.96145 |
+| NAND3xp33_ASAP7_75t_R | 1.44 | A->Y | ocv_sigma_rise_transition | A\|B=1,C=1 | MM0/MM3 | 0.64783 | 55.877 | 1.825e-06 | 56.128 | 0.00021278 | 56.14 | 0.11933 |
+| NAND3xp33_ASAP7_75t_R | 1.44 | A->Y | ocv_sigma_fall_transition | A\|B=1,C=1 | MM1/MM3 | 0.38314 | 61.679 | 1.23e-06 | 62.34 | 0.00075699 | 62.905 | 0.13405 |
+| NAND3xp33_ASAP7_75t_R | 1.44 | B->Y | ocv_sigma_cell_rise | B\|A=1,C=1 | MM1/MM4 | 4.6741 | 67.267 | 9.907e-07 | 75.477 | 0.0009866 | 81.698 | 0.98182 |
+| NAND3xp33_ASAP7_75t_R | 1.44 | B->Y | ocv_sigma_cell_fall | B\|A=1,C=1 | MM1/MM4 | 3.9521 | 59.939 | 9.9269e-07 | 66.762 | 0.00098665 | 71.906 | 0.98636 |
+| NAND3xp33_ASAP7_75t_R | 1.44 | B->Y | ocv_sigma_rise_transition | B\|A=1,C=1 | MM1/MM4 | 0.62753 | 56.984 | 1.8355e-06 | 57.234 | 0.00096108 | 57.269 | 0.52233 |
+| NAND3xp33_ASAP7_75t_R | 1.44 | B->Y | ocv_sigma_fall_transition | B\|A=1,C=1 | MM0/MM2 | 0.25277 | 55.784 | 1.9732e-06 | 56.518 | 0.001747 | 57.247 | 0.22583 |
+| NAND3xp33_ASAP7_75t_R | 1.44 | C->Y | ocv_sigma_cell_rise | C\|A=1,B=1 | MM2/MM5 | 4.6999 | 69.566 | 9.9045e-07 | 77.806 | 0.00098664 | 84.042 | 0.98538 |
+| NAND3xp33_ASAP7_75t_R | 1.44 | C->Y | ocv_sigma_cell_fall | C\|A=1,B=1 | MM0/MM2 | 4.0354 | 54.811 | 9.9411e-07 | 61.699 | 0.00098664 | 66.872 | 0.83059 |
+| NAND3xp33_ASAP7_75t_R | 1.44 | C->Y | ocv_sigma_rise_transition | C\|A=1,B=1 | MM2/MM5 | 0.57571 | 57.945 | 1.8387e-06 | 58.139 | 0.0011392 | 58.293 | 0.7624 |
+| NAND3xp33_ASAP7_75t_R | 1.44 | C->Y | ocv_sigma_fall_transition | C\|A=1,B=1 | MM0/MM1 | 0.32776 | 50.189 | 1.9732e-06 | 51.201 | 0.0014973 | 52.186 | 0.22659 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A1->Y when (A2 * B1 * !B2) | ocv_sigma_cell_rise | A1\|A2=1,B1=1,B2=0 | MM2/MM8 | 3.7963 | 59.745 | 9.9398e-07 | 66.452 | 0.00098662 | 71.537 | 0.97392 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A1->Y when (A2 * B1 * !B2) | ocv_sigma_cell_fall | A1\|A2=1,B1=1,B2=0 | MM2/MM8 | 3.8762 | 53.157 | 9.9143e-07 | 59.884 | 0.00098662 | 64.968 | 0.973 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A1->Y when (A2 * B1 * !B2) | ocv_sigma_rise_transition | A1\|A2=1,B1=1,B2=0 | MM5/MM8 | 0.51614 | 56.985 | 1.024e-06 | 58.325 | 0.00098665 | 59.575 | 0.50478 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A1->Y when (A2 * B1 * !B2) | ocv_sigma_fall_transition | A1\|A2=1,B1=1,B2=0 | MM5/MM6 | 0.21039 | 45.923 | 1.0803e-06 | 46.674 | 0.00098684 | 47.424 | 0.61641 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A1->Y when (A2 * !B1 * B2) | ocv_sigma_cell_rise | A1\|A2=1,B1=0,B2=1 | MM2/MM4 | 3.8265 | 61.978 | 9.9819e-07 | 68.742 | 0.00098666 | 73.861 | 0.77552 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A1->Y when (A2 * !B1 * B2) | ocv_sigma_cell_fall | A1\|A2=1,B1=0,B2=1 | MM2/MM8 | 3.8797 | 53.645 | 9.9137e-07 | 60.374 | 0.00098664 | 65.458 | 0.9735 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A1->Y when (A2 * !B1 * B2) | ocv_sigma_rise_transition | A1\|A2=1,B1=0,B2=1 | MM4/MM8 | 0.54408 | 58.155 | 1.0095e-06 | 59.605 | 0.00098666 | 60.96 | 0.54827 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A1->Y when (A2 * !B1 * B2) | ocv_sigma_fall_transition | A1\|A2=1,B1=0,B2=1 | MM4/MM6 | 0.23601 | 48.204 | 1.0445e-06 | 49.03 | 0.0009867 | 49.847 | 0.66382 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A1->Y when (A2 * !B1 * !B2) | ocv_sigma_cell_rise | A1\|A2=1,B1=0,B2=0 | MM2/MM8 | 3.8083 | 58.422 | 9.9347e-07 | 65.132 | 0.00098663 | 70.216 | 0.97375 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A1->Y when (A2 * !B1 * !B2) | ocv_sigma_cell_fall | A1\|A2=1,B1=0,B2=0 | MM2/MM8 | 3.8755 | 54.386 | 9.9146e-07 | 61.115 | 0.00098663 | 66.201 | 0.97365 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A1->Y when (A2 * !B1 * !B2) | ocv_sigma_rise_transition | A1\|A2=1,B1=0,B2=0 | MM2/MM8 | 0.43625 | 52.804 | 1.711e-06 | 52.931 | 0.00089107 | 52.97 | 0.59773 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A1->Y when (A2 * !B1 * !B2) | ocv_sigma_fall_transition | A1\|A2=1,B1=0,B2=0 | MM5/MM6 | 0.22145 | 46.347 | 1.0398e-06 | 47.149 | 0.00098672 | 47.948 | 0.71572 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A1->Y | ocv_sigma_cell_rise | A1\|A2=1,B1=0,B2=1 | MM2/MM4 | 3.8265 | 61.978 | 9.9819e-07 | 68.742 | 0.00098666 | 73.861 | 0.77552 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A1->Y | ocv_sigma_cell_fall | A1\|A2=1,B1=0,B2=0 | MM2/MM8 | 3.8755 | 54.386 | 9.9146e-07 | 61.115 | 0.00098663 | 66.201 | 0.97365 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A1->Y | ocv_sigma_rise_transition | A1\|A2=1,B1=0,B2=1 | MM4/MM8 | 0.54408 | 58.155 | 1.0095e-06 | 59.605 | 0.00098666 | 60.96 | 0.54827 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A1->Y | ocv_sigma_fall_transition | A1\|A2=1,B1=0,B2=0 | MM5/MM6 | 0.22145 | 46.347 | 1.0398e-06 | 47.149 | 0.00098672 | 47.948 | 0.71572 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A2->Y when (A1 * B1 * !B2) | ocv_sigma_cell_rise | A2\|A1=1,B1=1,B2=0 | MM3/MM6 | 3.7945 | 57.866 | 9.9404e-07 | 64.579 | 0.00098663 | 69.676 | 0.98063 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A2->Y when (A1 * B1 * !B2) | ocv_sigma_cell_fall | A2\|A1=1,B1=1,B2=0 | MM3/MM6 | 3.7925 | 59.241 | 9.9355e-07 | 65.861 | 0.00098663 | 70.881 | 0.95262 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A2->Y when (A1 * B1 * !B2) | ocv_sigma_rise_transition | A2\|A1=1,B1=1,B2=0 | MM5/MM6 | 0.4854 | 55.813 | 1.0244e-06 | 57.066 | 0.00098669 | 58.244 | 0.48599 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A2->Y when (A1 * B1 * !B2) | ocv_sigma_fall_transition | A2\|A1=1,B1=1,B2=0 | MM6/MM8 | 0.30066 | 52.5 | 1.6966e-06 | 53.079 | 0.0007893 | 53.566 | 0.099016 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A2->Y when (A1 * !B1 * B2) | ocv_sigma_cell_rise | A2\|A1=1,B1=0,B2=1 | MM3/MM4 | 3.8228 | 60.186 | 9.9655e-07 | 66.954 | 0.00098663 | 72.083 | 0.79273 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A2->Y when (A1 * !B1 * B2) | ocv_sigma_cell_fall | A2\|A1=1,B1=0,B2=1 | MM3/MM6 | 3.799 | 59.931 | 9.9327e-07 | 66.558 | 0.00098664 | 71.581 | 0.95414 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A2->Y when (A1 * !B1 * B2) | ocv_sigma_rise_transition | A2\|A1=1,B1=0,B2=1 | MM4/MM6 | 0.51116 | 56.96 | 1.01e-06 | 58.334 | 0.00098666 | 59.61 | 0.53289 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A2->Y when (A1 * !B1 * B2) | ocv_sigma_fall_transition | A2\|A1=1,B1=0,B2=1 | MM3/MM8 | 0.31446 | 54.957 | 1.6439e-06 | 55.567 | 0.00082524 | 56.081 | 0.11561 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A2->Y when (A1 * !B1 * !B2) | ocv_sigma_cell_rise | A2\|A1=1,B1=0,B2=0 | MM3/MM6 | 3.8055 | 56.662 | 9.935e-07 | 63.376 | 0.0009866 | 68.472 | 0.97995 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A2->Y when (A1 * !B1 * !B2) | ocv_sigma_cell_fall | A2\|A1=1,B1=0,B2=0 | MM3/MM6 | 3.7938 | 60.703 | 9.9352e-07 | 67.327 | 0.00098665 | 72.351 | 0.9533 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A2->Y when (A1 * !B1 * !B2) | ocv_sigma_rise_transition | A2\|A1=1,B1=0,B2=0 | MM3/MM6 | 0.4286 | 51.933 | 1.1669e-06 | 52.043 | 0.00087478 | 52.08 | 0.55337 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A2->Y when (A1 * !B1 * !B2) | ocv_sigma_fall_transition | A2\|A1=1,B1=0,B2=0 | MM3/MM8 | 0.32936 | 52.952 | 1.7043e-06 | 53.547 | 0.00072504 | 54.048 | 0.093584 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A2->Y | ocv_sigma_cell_rise | A2\|A1=1,B1=0,B2=1 | MM3/MM4 | 3.8228 | 60.186 | 9.9655e-07 | 66.954 | 0.00098663 | 72.083 | 0.79273 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A2->Y | ocv_sigma_cell_fall | A2\|A1=1,B1=0,B2=0 | MM3/MM6 | 3.7938 | 60.703 | 9.9352e-07 | 67.327 | 0.00098665 | 72.351 | 0.9533 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A2->Y | ocv_sigma_rise_transition | A2\|A1=1,B1=0,B2=1 | MM4/MM6 | 0.51116 | 56.96 | 1.01e-06 | 58.334 | 0.00098666 | 59.61 | 0.53289 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A2->Y | ocv_sigma_fall_transition | A2\|A1=1,B1=0,B2=0 | MM3/MM8 | 0.32936 | 52.952 | 1.7043e-06 | 53.547 | 0.00072504 | 54.048 | 0.093584 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | B1->Y when (A1 * !A2 * B2) | ocv_sigma_cell_rise | B1\|A1=1,A2=0,B2=1 | MM4/MM9 | 3.6892 | 64.941 | 9.9932e-07 | 71.465 | 0.00098663 | 76.436 | 0.932 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | B1->Y when (A1 * !A2 * B2) | ocv_sigma_cell_fall | B1\|A1=1,A2=0,B2=1 | MM4/MM9 | 3.8676 | 50.977 | 9.9165e-07 | 57.702 | 0.00098662 | 62.791 | 0.97732 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | B1->Y when (A1 * !A2 * B2) | ocv_sigma_rise_transition | B1\|A1=1,A2=0,B2=1 | MM4/MM9 | 0.72136 | 63.164 | 1.8245e-06 | 63.613 | 0.00031654 | 63.73 | 0.032765 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | B1->Y when (A1 * !A2 * B2) | ocv_sigma_fall_transition | B1\|A1=1,A2=0,B2=1 | MM4/MM7 | 0.1899 | 44.281 | 1.0513e-06 | 44.925 | 0.00098667 | 45.579 | 0.61014 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | B1->Y when (!A1 * A2 * B2) | ocv_sigma_cell_rise | B1\|A1=0,A2=1,B2=1 | MM4/MM9 | 3.721 | 67.438 | 9.9712e-07 | 73.997 | 0.00098664 | 78.987 | 0.94006 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | B1->Y when (!A1 * A2 * B2) | ocv_sigma_cell_fall | B1\|A1=0,A2=1,B2=1 | MM4/MM9 | 3.8713 | 51.463 | 9.9156e-07 | 58.19 | 0.00098662 | 63.281 | 0.97767 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | B1->Y when (!A1 * A2 * B2) | ocv_sigma_rise_transition | B1\|A1=0,A2=1,B2=1 | MM2/MM9 | 0.63413 | 64.427 | 1.5291e-06 | 65.529 | 0.00073138 | 66.442 | 0.11302 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | B1->Y when (!A1 * A2 * B2) | ocv_sigma_fall_transition | B1\|A1=0,A2=1,B2=1 | MM6/MM7 | 0.19481 | 46.558 | 1.0067e-06 | 47.291 | 0.00098664 | 48.031 | 0.72217 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | B1->Y when (!A1 * !A2 * B2) | ocv_sigma_cell_rise | B1\|A1=0,A2=0,B2=1 | MM4/MM9 | 3.709 | 59.627 | 9.9786e-07 | 66.17 | 0.00098665 | 71.149 | 0.93495 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | B1->Y when (!A1 * !A2 * B2) | ocv_sigma_cell_fall | B1\|A1=0,A2=0,B2=1 | MM4/MM9 | 3.8493 | 50.942 | 9.9213e-07 | 57.661 | 0.00098664 | 62.75 | 0.97721 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | B1->Y when (!A1 * !A2 * B2) | ocv_sigma_rise_transition | B1\|A1=0,A2=0,B2=1 | MM4/MM9 | 0.6816 | 55.9 | 1.9031e-06 | 56.35 | 0.00059401 | 56.472 | 0.047913 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | B1->Y when (!A1 * !A2 * B2) | ocv_sigma_fall_transition | B1\|A1=0,A2=0,B2=1 | MM4/MM7 | 0.20078 | 44.328 | 1.0662e-06 | 44.971 | 0.0009867 | 45.624 | 0.55572 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | B1->Y | ocv_sigma_cell_rise | B1\|A1=0,A2=1,B2=1 | MM4/MM9 | 3.721 | 67.438 | 9.9712e-07 | 73.997 | 0.00098664 | 78.987 | 0.94006 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | B1->Y | ocv_sigma_cell_fall | B1\|A1=0,A2=1,B2=1 | MM4/MM9 | 3.8713 | 51.463 | 9.9156e-07 | 58.19 | 0.00098662 | 63.281 | 0.97767 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | B1->Y | ocv_sigma_rise_transition | B1\|A1=0,A2=1,B2=1 | MM2/MM9 | 0.63413 | 64.427 | 1.5291e-06 | 65.529 | 0.00073138 | 66.442 | 0.11302 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | B1->Y | ocv_sigma_fall_transition | B1\|A1=0,A2=1,B2=1 | MM6/MM7 | 0.19481 | 46.558 | 1.0067e-06 | 47.291 | 0.00098664 | 48.031 | 0.72217 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | B2->Y when (A1 * !A2 * B1) | ocv_sigma_cell_rise | B2\|A1=1,A2=0,B1=1 | MM5/MM7 | 3.6824 | 62.724 | 9.9972e-07 | 69.237 | 0.00098664 | 74.205 | 0.93113 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | B2->Y when (A1 * !A2 * B1) | ocv_sigma_cell_fall | B2\|A1=1,A2=0,B1=1 | MM5/MM7 | 3.7766 | 56.57 | 9.9405e-07 | 63.171 | 0.00098665 | 68.185 | 0.95009 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | B2->Y when (A1 * !A2 * B1) | ocv_sigma_rise_transition | B2\|A1=1,A2=0,B1=1 | MM5/MM7 | 0.71502 | 62.018 | 1.8495e-06 | 62.466 | 0.00033602 | 62.566 | 0.048863 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | B2->Y when (A1 * !A2 * B1) | ocv_sigma_fall_transition | B2\|A1=1,A2=0,B1=1 | MM5/MM9 | 0.30341 | 50.735 | 1.808e-06 | 51.291 | 0.00068351 | 51.758 | 0.072052 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | B2->Y when (!A1 * A2 * B1) | ocv_sigma_cell_rise | B2\|A1=0,A2=1,B1=1 | MM5/MM7 | 3.7162 | 65.346 | 9.9731e-07 | 71.898 | 0.00098663 | 76.887 | 0.94086 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | B2->Y when (!A1 * A2 * B1) | ocv_sigma_cell_fall | B2\|A1=0,A2=1,B1=1 | MM5/MM7 | 3.7843 | 57.268 | 9.9375e-07 | 63.877 | 0.00098662 | 68.894 | 0.95153 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | B2->Y when (!A1 * A2 * B1) | ocv_sigma_rise_transition | B2\|A1=0,A2=1,B1=1 | MM2/MM7 | 0.62297 | 63.227 | 1.5662e-06 | 64.298 | 0.00070546 | 65.184 | 0.10397 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | B2->Y when (!A1 * A2 * B1) | ocv_sigma_fall_transition | B2\|A1=0,A2=1,B1=1 | MM5/MM9 | 0.31816 | 53.261 | 1.765e-06 | 53.863 | 0.00070572 | 54.355 | 0.081387 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | B2->Y when (!A1 * !A2 * B1) | ocv_sigma_cell_rise | B2\|A1=0,A2=0,B1=1 | MM5/MM7 | 3.7031 | 57.646 | 9.9809e-07 | 64.177 | 0.00098661 | 69.152 | 0.93397 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | B2->Y when (!A1 * !A2 * B1) | ocv_sigma_cell_fall | B2\|A1=0,A2=0,B1=1 | MM5/MM7 | 3.7539 | 56.538 | 9.9512e-07 | 63.125 | 0.00098661 | 68.132 | 0.94791 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | B2->Y when (!A1 * !A2 * B1) | ocv_sigma_rise_transition | B2\|A1=0,A2=0,B1=1 | MM5/MM7 | 0.67508 | 54.965 | 1.908e-06 | 55.416 | 0.00066937 | 55.522 | 0.099886 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | B2->Y when (!A1 * !A2 * B1) | ocv_sigma_fall_transition | B2\|A1=0,A2=0,B1=1 | MM5/MM9 | 0.33186 | 50.787 | 1.8551e-06 | 51.357 | 0.00057765 | 51.83 | 0.055637 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | B2->Y | ocv_sigma_cell_rise | B2\|A1=0,A2=1,B1=1 | MM5/MM7 | 3.7162 | 65.346 | 9.9731e-07 | 71.898 | 0.00098663 | 76.887 | 0.94086 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | B2->Y | ocv_sigma_cell_fall | B2\|A1=0,A2=1,B1=1 | MM5/MM7 | 3.7843 | 57.268 | 9.9375e-07 | 63.877 | 0.00098662 | 68.894 | 0.95153 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | B2->Y | ocv_sigma_rise_transition | B2\|A1=0,A2=1,B1=1 | MM2/MM7 | 0.62297 | 63.227 | 1.5662e-06 | 64.298 | 0.00070546 | 65.184 | 0.10397 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | B2->Y | ocv_sigma_fall_transition | B2\|A1=0,A2=1,B1=1 | MM5/MM9 | 0.31816 | 53.261 | 1.765e-06 | 53.863 | 0.00070572 | 54.355 | 0.081387 |
+| BUFx8_ASAP7_75t_R | 11.52 | A->Y | ocv_sigma_cell_rise | A\| | MM1/MM2 | 3.4071 | 75.844 | 9.917e-07 | 81.684 | 0.00098665 | 86.087 | 0.79999 |
+| BUFx8_ASAP7_75t_R | 11.52 | A->Y | ocv_sigma_cell_fall | A\| | MM0/MM3 | 3.3673 | 81.238 | 9.9308e-07 | 87.05 | 0.00098664 | 91.439 | 0.76411 |
+| BUFx8_ASAP7_75t_R | 11.52 | A->Y | ocv_sigma_rise_transition | A\| | MM1/MM2 | 0.11168 | 25.011 | 9.9603e-07 | 25.232 | 0.00098666 | 25.439 | 0.60741 |
+| BUFx8_ASAP7_75t_R | 11.52 | A->Y | ocv_sigma_fall_transition | A\| | MM0/MM3 | 0.078539 | 23.591 | 1.0785e-06 | 23.751 | 0.00097964 | 23.891 | 0.26932 |
 
 The CDF, the PDF and P[T > T_max] over the whole T_max sweep of every entry are written by `irva characterise` to `build/char/tt/<cell>.sweep.csv`, and plotted for every side state at the check point in `build/char/tt/plots/`.
