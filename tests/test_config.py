@@ -152,3 +152,25 @@ def test_listed_target_passes(settings):
     for cell in ("INVx1", "NAND3xp33"):
         for corner in ("tt", "ss", "ff"):
             settings.check_target(cell, "R", corner)
+
+
+# CI SAMPLE STATES
+
+@pytest.mark.parametrize("entry, message", [
+    ('cell = "XOR2xp5_ASAP7_75t_R"\nstate = "A|B=0"', r"states\[0\]: XOR2xp5_ASAP7_75t_R is not configured"),
+    ('cell = "AOI22xp5_ASAP7_75t_R"', r"states\[0\] must hold exactly 'cell' and 'state'"),
+    ('cell = "AOI22xp5_ASAP7_75t_R"\nstate = ""', r"states\[0\] must hold exactly 'cell' and 'state', both names"),
+])
+def test_ci_state_of_an_unconfigured_or_garbled_entry(edited, tmp_path, capsys, entry, message):
+    settings = edited()
+    (tmp_path / "ci.toml").write_text(f'fresh = ["INVx1_ASAP7_75t_R"]\n\n[[states]]\n{entry}\n')
+    assert cli.main(["--config", settings.source, "list", "states", "--ci"]) == 2
+    assert re.search(rf"ci.toml: {message}", capsys.readouterr().err)
+
+
+def test_ci_states_listed(edited, tmp_path, capsys):
+    settings = edited()
+    (tmp_path / "ci.toml").write_text('fresh = ["INVx1_ASAP7_75t_R"]\n\n[[states]]\ncell = "AOI22xp5_ASAP7_75t_R"\n'
+                                      'state = "A1|A2=1,B1=1,B2=0"\n')
+    assert cli.main(["--config", settings.source, "list", "states", "--ci"]) == 0
+    assert capsys.readouterr().out == "AOI22xp5\tR\tA1|A2=1,B1=1,B2=0\n"

@@ -628,3 +628,11 @@ def test_negative_direct_delay_is_a_measurement(settings):
     record["unseen"][0].update(surface=-29.0)
     summary, rows, misses = evaluate(settings, record)
     assert not rows["unseen"][0]["passes"] and [miss.gate for miss in misses] == ["unseen points"]
+
+
+def test_load_accepts_a_negative_delay(tmp_path):
+    record = build()
+    record["unseen"][0].update(direct=-26.8, surface=-26.5)
+    write(tmp_path / "char" / "tt", record)
+    [(path, data)] = sigmagates.load(tmp_path / "char" / "tt", RUN)
+    assert data["unseen"][0]["direct"] == -26.8
