@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any code existed, and a second reading of the plan and specification added cases 13 and 14. Cases 15 to 21 were found in the first slice's code by running it as a new user would, by running copies of the code with one line changed, and by an all-device Monte Carlo of our own decks. Cases 22 to 26 were found while the Monte Carlo comparison and the planted faults were built. Each row names the failing case, its severity, the fix (or the reason for none), and the test or run that covers it. A part that is not built yet names the row of ``signoff/pending`` that holds it.
+The plan was reviewed before any code existed, and a second reading of the plan and specification added cases 13 and 14. Cases 15 to 21 were found in the first slice's code by running it as a new user would, by running copies of the code with one line changed, and by an all-device Monte Carlo of our own decks. Cases 22 to 27 were found while the Monte Carlo comparison and the planted faults were built and timed. Each row names the failing case, its severity, the fix (or the reason for none), and the test or run that covers it. A part that is not built yet names the row of ``signoff/pending`` that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,8 @@ The plan was reviewed before any code existed, and a second reading of the plan 
      - low
      - The sigma gates check every key, count and number of every record, and its sample count against ``montecarlo.montecarlo_samples``, before use.
      - ``tests/test_sigmagates.py`` (14 garbled records, each failing with its file named, and a record of 200 samples against a configuration of 199).
+   * - 27
+     - A step served from the cache still started a pool of workers, each importing the numeric packages, and the pool's default size was the host's core count rather than the cores the process may use. On 2 allowed cores of 8, a cached check point of INVx1 took 50 s, and the fault copies of a clean-clone CI run took 1909 s.
+     - medium
+     - Decks in the cache are read in the main process and only the others go to the pool, whose default size is the count of cores that the process may run on. The same cached check point takes 4 s.
+     - ``tests/test_runner.py`` (a cached step with the pool forbidden, cached and new decks in one step keeping their order, and the default size under a one-core affinity) and the time printed by ``.ci/run``.

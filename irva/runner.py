@@ -264,22 +264,46 @@ def _keep(folder, key):
     return target
 
 
+def cached(job):
+    """The outcome of a job whose first deck is in the cache; None sends it to a worker."""
+    text = decks.transient(job.setup, job.hold_ps)
+    key = digest(text)
+    try:
+        entry = cache_read(key, expected_measures(job.setup), job.ignored)
+    except BadEntry:
+        # the worker names the entry and runs the deck again
+        return None
+    if entry is None:
+        return None
+    return Outcome(job.label, entry["values"], key, job.hold_ps, True, entry["seconds"], entry["warnings"], 0)
+
+
 def run(jobs, workers, what="decks"):
-    """Run every job on a pool of workers, one folder each; fails on the first failed deck."""
+    """Run every job on a pool of workers, one folder each; fails on the first failed deck.
+
+    Jobs already in the cache are read here, so a step served from the cache starts no pool.
+    """
     if workers < 1:
         raise ValueError("workers must be at least 1")
     outcomes = [None] * len(jobs)
     if not jobs:
         return outcomes
     progress = Progress(sys.stderr, what, len(jobs))
-    context = multiprocessing.get_context("spawn")
-    queue = context.Queue()
-    for index in range(workers):
-        queue.put(index)
-    with context.Pool(workers, initializer=_start_worker, initargs=(queue, os.getpid())) as pool:
-        for index, outcome in pool.imap_unordered(_indexed, list(enumerate(jobs)), chunksize=4):
-            outcomes[index] = outcome
-            progress.advance(outcome.cached)
+    for index, job in enumerate(jobs):
+        outcomes[index] = cached(job)
+        if outcomes[index] is not None:
+            progress.advance(True)
+    left = [(index, job) for index, job in enumerate(jobs) if outcomes[index] is None]
+    if left:
+        context = multiprocessing.get_context("spawn")
+        queue = context.Queue()
+        for index in range(workers):
+            queue.put(index)
+        with context.Pool(min(workers, len(left)), initializer=_start_worker,
+                          initargs=(queue, os.getpid())) as pool:
+            for index, outcome in pool.imap_unordered(_indexed, left, chunksize=4):
+                outcomes[index] = outcome
+                progress.advance(outcome.cached)
     progress.close()
     return outcomes
 
@@ -324,4 +348,5 @@ def _indexed(item):
 
 
 def default_workers():
-    return os.cpu_count() or 1
+    """The cores that this process may run on, as nproc counts them."""
+    return len(os.sched_getaffinity(0))

@@ -155,6 +155,35 @@ def test_success_is_cached(folder, nominal):
     assert leftovers(folder) == []
 
 
+def test_cached_step_starts_no_pool(folder, nominal, monkeypatch):
+    setups = [nominal, dataclasses.replace(nominal, load_ff=2 * LOAD)]
+    first = runner.run([job(f"deck {index}", setup, 400.0) for index, setup in enumerate(setups)], 2)
+
+    def no_pool(method):
+        raise AssertionError("a pool was started for decks in the cache")
+    monkeypatch.setattr(runner.multiprocessing, "get_context", no_pool)
+    second = runner.run([job(f"deck {index}", setup, 400.0) for index, setup in enumerate(setups)], 2)
+    assert [outcome.cached for outcome in second] == [True, True]
+    assert [outcome.values for outcome in second] == [outcome.values for outcome in first]
+
+
+def test_cached_and_new_decks_keep_order(folder, nominal):
+    setups = [nominal, dataclasses.replace(nominal, load_ff=2 * LOAD)]
+    runner.run([job("deck 1", setups[1], 400.0)], 1)
+    outcomes = runner.run([job(f"deck {index}", setup, 400.0) for index, setup in enumerate(setups)], 2)
+    assert [(outcome.label, outcome.cached) for outcome in outcomes] == [("deck 0", False), ("deck 1", True)]
+
+
+def test_default_workers_follow_the_cores_allowed():
+    allowed = os.sched_getaffinity(0)
+    try:
+        os.sched_setaffinity(0, {min(allowed)})
+        assert runner.default_workers() == 1
+    finally:
+        os.sched_setaffinity(0, allowed)
+    assert runner.default_workers() == len(allowed)
+
+
 def test_two_workers_keep_order(folder, nominal):
     setups = [nominal, dataclasses.replace(nominal, load_ff=2 * LOAD)]
     outcomes = runner.run([job(f"deck {index}", setup, 400.0) for index, setup in enumerate(setups)], 2)

@@ -25,6 +25,8 @@ Where ngspice stops with "Timestep too small", the step is halved, at most twice
 
 Every deck carries, in comment lines under its title, the ngspice version, its `.spiceinit` and the SHA-256 of the model file, the OSDI library and the ngspice binary. The cache key is the SHA-256 of the whole deck text, so a change to any of them runs the deck again.
 
+Each step renders its decks and reads the cache in the main process first, and only the decks that are not there go to the pool of workers, so a step served from the cache starts no worker. The pool's size defaults to the cores that the process may run on, as `nproc` counts them.
+
 A cache entry holds the deck's SHA-256, its measurements, the warnings that ngspice printed and the SHA-256 of all of these. Both digests, the set of measures and their finite values are checked on every read. An entry that fails a check is named on standard error and the deck is run again, so an edited or truncated entry is never used.
 
 ngspice prints every unrecognized parameter of a model card and carries on. The kit's cards hold four parameters that the OSDI build of BSIM-CMG does not know (`version`, `coremod`, `capmod`, `nseg`), listed in `ngspice.ignored_model_parameters`. Any other unrecognized or unknown parameter, and any value that did not parse, fails the deck with the file and line that ngspice names. ngspice reads a number up to its first stray character without a word (`2.1x4265` is 2.1 ohm), so every resistor and capacitor value, length and fin count of the kit netlist, and every parameter of the model file, is read by our own strict parser first, and a value that does not read whole stops the run with its file and line. The remaining warnings are counted per step and listed in the run report.
@@ -58,7 +60,7 @@ Requirement 4 runs at the check point, the largest slew with the smallest load o
 - The draws are standard normal numbers from numpy's PCG64. Each cell, state, mode and pair has a stream of its own, spawned from `seed` with a key taken from those names, so adding a cell moves no other cell's draws.
 - The deck turns the draws into volts with its own SPICE expression of the area law, from each transistor's `l` and its fin counts summed over the fingers as the kit netlist writes them (`nfin_mm3={3+3+3+3+3+3+3+3}`). The grid path uses the Python law. The two share no code, and each deck reads its applied shifts back through `.measure ... param`, so the reports can print the largest difference between the two laws.
 
-A deck holds one copy of the cell. `irva probe` times a Monte Carlo deck of every cell alone and as one of two copies in one transient (`reports/run.md`). In run full-20261220-mc two copies cost 0.78, 0.74, 0.95 and 0.92 times two decks for INVx1, NAND3xp33, AOI22xp5 and BUFx8. The saving is largest where a deck is cheapest, because there it is mostly ngspice's start-up, and the ratio moves by about 0.1 from one invocation to the next on this machine. AOI22xp5 and BUFx8 carry 9,400 of the run's 11,800 Monte Carlo decks. We keep one copy a deck, so each sample stands alone in the cache.
+A deck holds one copy of the cell. `irva probe` times a Monte Carlo deck of every cell alone and as one of two copies in one transient (`reports/run.md`). In run full-20261220-mc two copies cost 0.79, 0.92, 0.69 and 1.07 times two decks for INVx1, NAND3xp33, AOI22xp5 and BUFx8, but the one-copy decks took 1.5 to 2 times as long as on an idle machine, so other work was running, and earlier invocations of the same run gave ratios from 0.72 to 1.08 for the same cells. These figures do not show a steady saving on AOI22xp5 and BUFx8, which carry 9,400 of the run's 11,800 Monte Carlo decks. We keep one copy a deck, so each sample stands alone in the cache, until a quieter measurement says otherwise.
 
 The reconstruction's failure probability is compared with the Monte Carlo's at T_max = mean + 1 sigma of the reconstruction (`montecarlo.t_max_sigmas`), where 200 samples can resolve it. The Monte Carlo share above T_max carries a Clopper-Pearson interval.
 
