@@ -20,13 +20,17 @@ class Miss:
         return f"irva:liberty:{self.cell}/{self.corner}/present"
 
 
+def excess(value, direct, limit_pct, limit_ps):
+    """Error over the allowed error, the larger of limit_ps and limit_pct of the direct run; a pass is at most 1."""
+    return abs(value - direct) / max(limit_ps, limit_pct / 100.0 * abs(direct))
+
+
 def worst(rows, limit_pct, limit_ps):
-    """The failing row furthest past its limit, the larger of limit_ps and limit_pct of the direct value; None
-    when every row passes."""
+    """The failing row furthest past its limit; None when every row passes."""
     failing = [row for row in rows if not row["passes"]]
     if not failing:
         return None
-    return max(failing, key=lambda row: abs(row["error_ps"]) / max(limit_ps, limit_pct / 100.0 * abs(row["direct"])))
+    return max(failing, key=lambda row: excess(row["interpolated"], row["direct"], limit_pct, limit_ps))
 
 
 def describe(row, unit="ps"):

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pandas
 
-from . import files, intervals, kit
+from . import checkpoint, files, intervals, kit
 from .characterise import SIGMA_TABLES
 
 
@@ -71,9 +71,7 @@ def low_share(rows, floor_pct):
 
 def check_point_rows(config, record, details):
     """Sigma of every group at the Monte Carlo check point, with the state and pair behind it."""
-    cell, _ = kit.split_name(record["cell"])
-    slew = config.numbers("grid.slews_ps")[config.count("check_point.slew_index")]
-    load = config.loads(cell)[config.count("check_point.load_index")]
+    slew, load = checkpoint.point(config, record["cell"])
     probabilities = config.numbers("reports.failure_probabilities")
     reconstruction = _reconstruction(details)
     rows = []

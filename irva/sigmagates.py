@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import intervals
-from .gates import Miss
+from .gates import Miss, excess
 from .montecarlo import MEASURES
 
 GATES = ("two-device agreement", "library against all devices", "unseen points")
@@ -182,11 +182,6 @@ def _two_device_entry(state, measure):
         if measure in entry["paired"]:
             return entry
     raise ValueError(f"no two-device samples for {measure}")
-
-
-def excess(value, direct, limit_pct, limit_ps):
-    """Error over the allowed error, the larger of limit_ps and limit_pct of the direct run; a pass is at most 1."""
-    return abs(value - direct) / max(limit_ps, limit_pct / 100.0 * abs(direct))
 
 
 def evaluate(records, settings):

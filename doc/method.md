@@ -60,7 +60,7 @@ Requirement 4 runs at the check point, the largest slew with the smallest load o
 - The draws are standard normal numbers from numpy's PCG64. Each cell, state, mode and pair has a stream of its own, spawned from `seed` with a key taken from those names, so adding a cell moves no other cell's draws.
 - The deck turns the draws into volts with its own SPICE expression of the area law, from each transistor's `l` and its fin counts summed over the fingers as the kit netlist writes them (`nfin_mm3={3+3+3+3+3+3+3+3}`). The grid path uses the Python law. The two share no code, and each deck reads its applied shifts back through `.measure ... param`, so the reports can print the largest difference between the two laws.
 
-A deck holds one copy of the cell. `irva probe` times a Monte Carlo deck of every cell alone and as one of two copies in one transient (`reports/run.md`). In run full-20261220-mc two copies cost 0.79, 0.92, 0.69 and 1.07 times two decks for INVx1, NAND3xp33, AOI22xp5 and BUFx8, but the one-copy decks took 1.5 to 2 times as long as on an idle machine, so other work was running, and earlier invocations of the same run gave ratios from 0.72 to 1.08 for the same cells. These figures do not show a steady saving on AOI22xp5 and BUFx8, which carry 9,400 of the run's 11,800 Monte Carlo decks. We keep one copy a deck, so each sample stands alone in the cache, until a quieter measurement says otherwise.
+A deck holds one copy of the cell. `irva probe` times a Monte Carlo deck of every cell alone and as one of two copies in one transient (`reports/run.md`). In run full-20261220-mc two copies cost 0.80, 0.94, 0.95 and 1.03 times two decks for INVx1, NAND3xp33, AOI22xp5 and BUFx8. The saving is largest where a deck is cheapest, because there it is mostly ngspice's start-up, and earlier invocations of the same run, some on a busy machine, gave ratios from 0.69 to 1.08 for the same cells. AOI22xp5 and BUFx8 carry 9,400 of the run's 11,800 Monte Carlo decks and gain 5 % at most, so we keep one copy a deck, and each sample stands alone in the cache.
 
 The reconstruction's failure probability is compared with the Monte Carlo's at T_max = mean + 1 sigma of the reconstruction (`montecarlo.t_max_sigmas`), where 200 samples can resolve it. The Monte Carlo share above T_max carries a Clopper-Pearson interval.
 

@@ -258,10 +258,10 @@ A Monte Carlo deck of each cell at the check point, run alone and as one of two 
 
 | cell | state | one_copy_s | two_one_copy_decks_s | two_copy_deck_s | ratio |
 |---|---|---|---|---|---|
-| INVx1_ASAP7_75t_R | A\| | 0.07868 | 0.1574 | 0.1246 | 0.7918 |
-| NAND3xp33_ASAP7_75t_R | A\|B=1,C=1 | 0.172 | 0.344 | 0.3166 | 0.9205 |
-| AOI22xp5_ASAP7_75t_R | A1\|A2=1,B1=1,B2=0 | 0.2355 | 0.4711 | 0.3261 | 0.6922 |
-| BUFx8_ASAP7_75t_R | A\| | 0.5785 | 1.157 | 1.236 | 1.068 |
+| INVx1_ASAP7_75t_R | A\| | 0.03933 | 0.07866 | 0.06255 | 0.7952 |
+| NAND3xp33_ASAP7_75t_R | A\|B=1,C=1 | 0.09151 | 0.183 | 0.1715 | 0.9373 |
+| AOI22xp5_ASAP7_75t_R | A1\|A2=1,B1=1,B2=0 | 0.1126 | 0.2253 | 0.2142 | 0.9506 |
+| BUFx8_ASAP7_75t_R | A\| | 0.2993 | 0.5986 | 0.6137 | 1.025 |
 
 ## Monte Carlo
 
@@ -289,8 +289,8 @@ A benchmark of this run, not a test: ngspice seconds summed over decks run (cach
 
 | step | decks | cached | ngspice_s | wall_s | efficiency |
 |---|---|---|---|---|---|
-| grid | 44247 | 44247 | 0 | 47.78 | 0 |
-| montecarlo | 11800 | 11800 | 0 | 7.547 | 0 |
-| nominal | 2187 | 2187 | 0 | 46.35 | 0 |
-| offgrid | 1168 | 1168 | 0 | 0.5193 | 0 |
-| ranking | 6000 | 6000 | 0 | 5.164 | 0 |
+| grid | 44247 | 44247 | 0 | 31.69 | 0 |
+| montecarlo | 11800 | 11800 | 0 | 10.03 | 0 |
+| nominal | 2187 | 2187 | 0 | 45.1 | 0 |
+| offgrid | 1168 | 1168 | 0 | 0.9112 | 0 |
+| ranking | 6000 | 6000 | 0 | 4.255 | 0 |
