@@ -44,6 +44,7 @@ signoff:
 
 reports: venv
 	$(IRVA) report --run $(RUN)
+	$(IRVA) histograms --run $(RUN)
 
 probe: venv
 	$(IRVA) probe --run $(RUN) --jobs $(JOBS)

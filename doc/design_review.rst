@@ -36,7 +36,7 @@ The plan was reviewed before any code existed, and a second reading of the plan 
      - Per-arc 95 % intervals drop correct groups by chance.
      - medium
      - 200 samples a mode, a stream per cell, state, mode and pair spawned from the seed with a key taken from their names, a studentized bootstrap interval with a fixed seed, each interval at 1 - 0.05/m over the run's m comparisons with the plain 95 % interval and the count outside it printed beside the expected count, and a paired gate that holds the surface at every two-device draw to that draw's deck.
-     - ``tests/test_intervals.py`` (coverage 0.9335 at 95 % on a lognormal of shape 0.3 at 200 samples, printed with the percentile interval's 0.9070), ``tests/test_sigmagates.py`` (a doubled sigma caught at m = 68 while the correct arcs pass, and the paired gate just past and inside 5 % and 2 ps), and run full-20261220-mc (68 comparisons, none outside its joint interval, 2 outside the plain 95 % interval against 3.4 expected, ``reports/montecarlo.md``). At the joint level the interval covers less than it claims: ``miss:joint-interval-coverage``.
+     - ``tests/test_intervals.py`` (coverage 0.9335 at 95 % on a lognormal of shape 0.3 at 200 samples, printed with the percentile interval's 0.9070), ``tests/test_sigmagates.py`` (a doubled sigma caught at m = 68 while the correct arcs pass, and the paired gate just past and inside 5 % and 2 ps), and run full-20261220-r6 (108 comparisons, none outside its joint interval, 2 outside the plain 95 % interval against 5.4 expected, ``reports/montecarlo.md``). At the joint level the interval covers less than it claims: ``miss:joint-interval-coverage``.
    * - 6
      - The failure probability was cut off at the grid's edge (1e-9 came out 4x low).
      - high
@@ -147,3 +147,8 @@ The plan was reviewed before any code existed, and a second reading of the plan 
      - medium
      - Decks in the cache are read in the main process and only the others go to the pool, whose default size is the count of cores that the process may run on. The same cached check point takes 4 s.
      - ``tests/test_runner.py`` (a cached step with the pool forbidden, cached and new decks in one step keeping their order, and the default size under a one-core affinity) and the time printed by ``.ci/run``.
+   * - 28
+     - A group that allows several side states took its transition tables from the state with the largest delay. Where two states' delays cross, the transition table jumps between states: XOR2xp5_R's ``non_unate`` A->Y default group at ff (in the kit's ff Liberty only) gave a fall transition of 16.4 ps at 160 ps and 1.98 fF against 43.3 ps for the other state, so ``irva refine`` ran three rounds to a 17 x 10 grid and the midpoints still missed by up to 89 %. Between the jump's two sides, the bilinear value was neither state's transition.
+     - high
+     - Each table takes the slowest state in its own kind: delay tables the largest nominal delay, transition tables the largest nominal transition, and each ``ocv_sigma`` entry the sigma of its table's state. The refined grids of AOI22xp5, MAJIxp5 and XOR2xp5 were searched again with this rule.
+     - ``tests/test_nominal.py::test_each_table_takes_the_slowest_state_of_its_kind`` (both orders) and ``::test_a_default_group_whose_delays_cross_keeps_a_smooth_transition_table``, and the midpoint report of the full run.

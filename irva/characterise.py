@@ -32,7 +32,7 @@ def sigma_tables(bench, measured, results, slews, loads):
 
 
 def _sigma_at(group, measured, results, edge, kind, slew, load):
-    state = nominal.slowest_state(group, measured, edge, slew, load)
+    state = nominal.slowest_state(group, measured, kind, edge, slew, load)
     return results[(key(state, slew, load), edge, kind)].sigma
 
 
@@ -40,9 +40,9 @@ def sigma_states(bench, measured, slews, loads):
     """The side state behind every sigma entry of every group."""
     out = []
     for group in bench.arcs.groups:
-        out.append({table: [[nominal.slowest_state(group, measured, edge, slew, load).name for load in loads]
+        out.append({table: [[nominal.slowest_state(group, measured, kind, edge, slew, load).name for load in loads]
                             for slew in slews]
-                    for table, (_, edge) in SIGMA_TABLES.items()})
+                    for table, (kind, edge) in SIGMA_TABLES.items()})
     return out
 
 
@@ -52,7 +52,7 @@ def sigma_midpoints(bench, measured, results, slews, loads, limit_pct, limit_ps)
     for group, entry in zip(bench.arcs.groups, built):
         for table, (kind, edge) in SIGMA_TABLES.items():
             for axis, i, j, slew, load in interpolation.midpoints(slews, loads):
-                state = nominal.slowest_state(group, measured, edge, slew, load)
+                state = nominal.slowest_state(group, measured, kind, edge, slew, load)
                 direct = results[(key(state, slew, load), edge, kind)].sigma
                 interpolated = interpolation.bilinear(slews, loads, entry[table], slew, load)
                 rows.append(nominal.MidpointRow(group.name, table, axis, i, j, slew, load, direct, interpolated,

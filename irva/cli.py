@@ -5,11 +5,12 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import (characterise, checkpoint, config as configuration, gates, inputs, kit, liberty, library, nominal,
-               probe, refined, reports, runner, sigmagates)
+from . import (characterise, checkpoint, config as configuration, gates, histograms, inputs, kit, liberty, library,
+               nominal, ledger, probe, refined, reports, runner, sigmagates)
 from .bench import Bench
 from .config import ConfigError
 from .gates import PendingError
+from .histograms import HistogramError
 from .kit import KitError
 from .liberty import LibertyError
 from .runner import SimulationError
@@ -54,6 +55,11 @@ def _list(values):
 
 # CHARACTERISE
 
+def _efficiency(ngspice_seconds, wall_seconds, workers):
+    """ngspice core-seconds over wall seconds times workers; a step with no wall time has none."""
+    return f"{ngspice_seconds / (wall_seconds * workers):.2f}" if wall_seconds > 0 else "n/a"
+
+
 def command_characterise(arguments):
     config = _config(arguments)
     start = time.perf_counter()
@@ -66,6 +72,13 @@ def command_characterise(arguments):
     details["wall_seconds"] = time.perf_counter() - start
     details["workers"] = arguments.jobs
     characterise.write_record(details, out / f"{record['cell']}.details.json")
+    ledger.append(ledger.path(arguments.out, arguments.corner, record["cell"]),
+                  ledger.entry(arguments.run, arguments.jobs, details["steps"]))
+    for step, figures in sorted(details["steps"].items()):
+        print(f"{record['cell']} {arguments.corner} {step}: {figures['decks'] - figures['cached']} decks run, "
+              f"{figures['cached']} cached, {figures['wall_seconds']:.1f} s wall, "
+              f"{figures['ngspice_seconds']:.1f} ngspice s, parallel efficiency "
+              f"{_efficiency(figures['ngspice_seconds'], figures['wall_seconds'], arguments.jobs)}")
     if "results" in extra:
         sweep, plots = characterise.write_distributions(config, extra, out)
         print(f"{record['cell']} {arguments.corner}: distributions in {sweep}, {len(plots)} plots in {plots[0].parent}")
@@ -266,6 +279,16 @@ def command_report(arguments):
     print(f"written {path}")
 
 
+def command_histograms(arguments):
+    config = _config(arguments)
+    summary = histograms.write(arguments.signoff, [corner["name"] for corner in config.corners()], arguments.run,
+                               arguments.out)
+    for row in summary:
+        print(f"{row['flavour']} {row['corner']}: {row['entries']} entries, median |error| "
+              f"{row['median_abs_pct']:.3f} %, worst {row['worst_pct']:+.2f} % ({row['worst']}), "
+              f"{Path(arguments.out) / row['plot']}")
+
+
 # ENTRY
 
 def main(argv=None):
@@ -358,10 +381,17 @@ def main(argv=None):
     command.add_argument("--out", default="reports")
     command.set_defaults(function=command_report)
 
+    command = commands.add_parser("histograms", help="kit error histograms from signoff's reference tables")
+    command.add_argument("--run", required=True)
+    command.add_argument("--signoff", default="build/signoff/irva", help="signoff's out folder")
+    command.add_argument("--out", default="reports")
+    command.set_defaults(function=command_histograms)
+
     arguments = parser.parse_args(argv)
     try:
         status = arguments.function(arguments)
-    except (ConfigError, KitError, SimulationError, LibertyError, PendingError, ValueError, FileNotFoundError) as error:
+    except (ConfigError, KitError, SimulationError, LibertyError, PendingError, HistogramError, ValueError,
+            FileNotFoundError) as error:
         print(f"irva: {error}", file=sys.stderr)
         return 2
     return status or 0

@@ -54,20 +54,25 @@ def grid_points(slews, loads):
     return [(slew, load) for slew in slews for load in loads]
 
 
-def slowest_state(group, measured, edge, slew, load):
-    """The slowest side state that a group allows at a point, by the nominal delay of that edge."""
+def slowest_state(group, measured, kind, edge, slew, load):
+    """The slowest side state that a group allows at a point, in the table's own kind: the largest nominal
+    delay for a delay table and the largest nominal transition for a transition table. Taking the transition
+    of the slowest-delay state instead makes a table that jumps where two states' delays cross (design review
+    case 28). Ties keep the first state of the group."""
+    if kind not in ("delay", "transition"):
+        raise ValueError(f"{group.name}: no table kind {kind!r}")
     slowest = None
     for state in group.states:
-        delay = measured[key(state, slew, load)].values[f"delay_{edge}"]
-        if slowest is None or delay > slowest[0]:
-            slowest = (delay, state)
+        value = measured[key(state, slew, load)].values[f"{kind}_{edge}"]
+        if slowest is None or value > slowest[0]:
+            slowest = (value, state)
     return slowest[1]
 
 
 def group_value(group, measured, table, slew, load):
-    """A group's entry, taken from its slowest state."""
+    """A group's entry, taken from its slowest state in the table's kind."""
     kind, edge = TABLES[table]
-    state = slowest_state(group, measured, edge, slew, load)
+    state = slowest_state(group, measured, kind, edge, slew, load)
     return measured[key(state, slew, load)].values[f"{kind}_{edge}"], state
 
 

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pandas
 
-from . import checkpoint, files, intervals, kit
+from . import checkpoint, files, gates, intervals, kit, ledger
 from .characterise import SIGMA_TABLES
 
 
@@ -107,6 +107,56 @@ def tail_columns(row, probabilities):
     return columns
 
 
+def worst_midpoint(rows, limit_pct, limit_ps):
+    """The midpoint furthest past its limit, by the gates' own excess rule, failing or not."""
+    if not rows:
+        raise ValueError("no midpoint rows to pick the worst from")
+    return max(rows, key=lambda row: gates.excess(row["interpolated"], row["direct"], limit_pct, limit_ps))
+
+
+def midpoint_tables(cell, corner, kind, rows, limit_pct, limit_ps):
+    """One row a table (group and table name) with its worst midpoint after refinement."""
+    by_table = {}
+    for row in rows:
+        for field in ("group", "table", "slew_ps", "load_ff", "direct", "interpolated", "error_pct", "error_ps",
+                      "passes"):
+            if field not in row:
+                raise ValueError(f"{cell} {corner}: a {kind} midpoint row lacks '{field}'")
+        by_table.setdefault((row["group"], row["table"]), []).append(row)
+    out = []
+    for (group, table), found in by_table.items():
+        worst = worst_midpoint(found, limit_pct, limit_ps)
+        out.append({"cell": cell, "corner": corner, "kind": kind, "group": group, "table": table,
+                    "midpoints": len(found), "missing": sum(not row["passes"] for row in found),
+                    "worst_slew_ps": worst["slew_ps"], "worst_load_ff": worst["load_ff"],
+                    "worst_pct": worst["error_pct"], "worst_ps": worst["error_ps"],
+                    "excess": gates.excess(worst["interpolated"], worst["direct"], limit_pct, limit_ps)})
+    return out
+
+
+def midpoint_report(run, grids, table_rows, limits):
+    frame = pandas.DataFrame(table_rows)
+    missing = frame[frame.missing > 0]
+    text = [f"# Midpoints of run {run}", "",
+            f"Written by `irva report` (`irva/reports.py`) from the records of the run named `{run}`. For every "
+            "table of every cell and corner, the bilinear value at the middle of every interval, in both axes and "
+            "at the centre of each cell, against a direct run at that point, on the refined grid that "
+            "`config/refined.toml` commits. The worst is the midpoint furthest past its limit (error over the "
+            "larger of the two allowances). Limits: NLDM "
+            f"{limits['NLDM'][0]:g} % or {limits['NLDM'][1]:g} ps, sigma {limits['sigma'][0]:g} % or "
+            f"{limits['sigma'][1]:g} ps. An excess above 1 is a miss.", "",
+            f"{len(frame)} tables, {int(frame.midpoints.sum())} midpoints, {len(missing)} tables with a miss.", "",
+            "## Refined indices", "",
+            _markdown(pandas.DataFrame(grids)), "",
+            "## Worst midpoint of each table", "",
+            _markdown(frame), ""]
+    return "\n".join(text)
+
+
+def _axis(values):
+    return "[" + ", ".join(f"{value:.6g}" for value in values) + "]"
+
+
 def run_report(config, run, char, gates_path, signoff_report, probe_path, out, sigma_path):
     out = Path(out)
     (out / "ranking").mkdir(parents=True, exist_ok=True)
@@ -116,6 +166,10 @@ def run_report(config, run, char, gates_path, signoff_report, probe_path, out, s
 
     steps, midpoints, check_rows, ranking_rows, entries = [], [], [], [], []
     warnings = {}
+    worker_counts = set()
+    table_rows, grids = [], []
+    limits = {"NLDM": (config.number("nldm.limit_pct"), config.number("nldm.limit_ps")),
+              "sigma": (config.number("sigma_midpoints.limit_pct"), config.number("sigma_midpoints.limit_ps"))}
     check_at = None
     for name in names:
         for corner in corners:
@@ -123,22 +177,24 @@ def run_report(config, run, char, gates_path, signoff_report, probe_path, out, s
             details = _read(Path(char) / corner / f"{name}.details.json")
             if record["run"] != run:
                 raise ValueError(f"{name} {corner}: record is of run {record['run']}, not {run}")
-            workers = details["workers"]
-            for step, figures in details["steps"].items():
-                run_seconds = figures["ngspice_seconds"]
-                steps.append({"cell": name, "corner": corner, "step": step, "decks": figures["decks"],
-                              "cached": figures["cached"], "ngspice_s": run_seconds,
-                              "wall_s": figures["wall_seconds"],
-                              "efficiency": run_seconds / (figures["wall_seconds"] * workers)
-                              if figures["wall_seconds"] > 0 else float("nan")})
+            invocations = ledger.read(ledger.path(char, corner, name), run)
+            worker_counts.update(line["workers"] for line in invocations)
+            for step, total in sorted(ledger.totals(invocations).items()):
+                steps.append({"cell": name, "corner": corner, "step": step, **total})
             for kind, rows in (("NLDM", details["midpoints"]), ("sigma", details["sigma_midpoints"])):
                 if rows:
-                    worst = max(rows, key=lambda row: abs(row["error_pct"]))
+                    worst = worst_midpoint(rows, *limits[kind])
                     midpoints.append({"cell": name, "corner": corner, "tables": kind, "midpoints": len(rows),
                                       "missing": sum(not row["passes"] for row in rows),
                                       "worst": f"{worst['group']} {worst['table']} at {worst['slew_ps']:.4g} ps "
                                                f"{worst['load_ff']:.4g} fF",
                                       "worst_pct": worst["error_pct"], "worst_ps": worst["error_ps"]})
+                    table_rows += midpoint_tables(name, corner, kind, rows, *limits[kind])
+            sigma_grid = record["groups"][0].get("sigma") if corner == sigma_corner else None
+            grids.append({"cell": name, "corner": corner, "slews_ps": _axis(record["slews_ps"]),
+                          "loads_ff": _axis(record["loads_ff"]),
+                          "sigma_slews_ps": _axis(sigma_grid["slews_ps"]) if sigma_grid else "",
+                          "sigma_loads_ff": _axis(sigma_grid["loads_ff"]) if sigma_grid else ""})
             for step, figures in details["steps"].items():
                 if "warning_texts" not in figures:
                     raise ValueError(f"{name} {corner}: step {step} of its details lists no ngspice warnings")
@@ -182,13 +238,16 @@ def run_report(config, run, char, gates_path, signoff_report, probe_path, out, s
     steps_frame = pandas.DataFrame(steps)
     steps_frame.to_csv(out / "steps.csv", index=False, float_format="%.6g")
     pandas.DataFrame(midpoints).to_csv(out / "midpoints.csv", index=False, float_format="%.6g")
+    files.write_atomic(out / "midpoints.md", midpoint_report(run, grids, table_rows, limits))
     pandas.DataFrame(check_rows).to_csv(out / "check_point.csv", index=False, float_format="%.6g")
     pandas.DataFrame(entries).to_csv(out / "sigma_entries.csv", index=False, float_format="%.6g")
     floor = config.number("reports.pair_share_floor_pct")
     low = low_share(entries, floor)
 
-    totals = steps_frame.groupby("step")[["decks", "cached", "ngspice_s", "wall_s"]].sum().reset_index()
-    totals["efficiency"] = totals.ngspice_s / (totals.wall_s * workers)
+    totals = steps_frame.groupby("step")[["decks_run", "cached", "ngspice_s", "wall_s", "worker_s"]].sum()
+    totals["efficiency"] = totals.ngspice_s / totals.worker_s
+    totals = totals.drop(columns="worker_s").reset_index()
+    workers = " or ".join(str(count) for count in sorted(worker_counts))
     text = [f"# Run {run}", "",
             f"Every figure below comes from the run named `{run}`, with {workers} ngspice workers. "
             "It was written by `irva report` from the records under `build/char`, the gate report of "
@@ -215,7 +274,9 @@ def run_report(config, run, char, gates_path, signoff_report, probe_path, out, s
             _markdown(pandas.DataFrame(ranking_rows)), "",
             "## Midpoints", "",
             "Worst error of the bilinear value against a direct run at the middle of every interval and the "
-            "centre of every cell; NLDM limit 5 % or 2 ps, sigma limit 5 % or 0.667 ps.", "",
+            f"centre of every cell, per cell and corner. NLDM limit {limits['NLDM'][0]:g} % or "
+            f"{limits['NLDM'][1]:g} ps, sigma limit {limits['sigma'][0]:g} % or {limits['sigma'][1]:g} ps. "
+            "`midpoints.md` gives the worst of every table and the refined indices.", "",
             _markdown(pandas.DataFrame(midpoints)), "",
             "## Gates of `irva library`", "",
             "\n".join(f"- {line}" for line in gate_report["lines"] if line.startswith(("read-back", "left out")))
@@ -243,17 +304,22 @@ def run_report(config, run, char, gates_path, signoff_report, probe_path, out, s
             _markdown(pandas.DataFrame([{"warning": text, "decks": count} for text, count in sorted(warnings.items())]))
             if warnings else "ngspice printed no warning.", "",
             "## Decks and time", "",
-            "A benchmark of this run, not a test: ngspice seconds summed over decks run (cached decks count "
-            "zero), wall seconds of each step, and parallel efficiency (ngspice seconds over wall seconds times "
-            "workers).", "",
+            "A benchmark of this run, not a test. It sums every invocation of `irva characterise` under the "
+            "run's name (the lines of `build/char/CORNER/CELL.steps.jsonl`), so the invocation that ran the "
+            "decks counts as well as any later one that the cache served. Decks run and decks cached, ngspice "
+            "seconds summed over the decks run (a cached deck counts zero), wall seconds of each step, and the "
+            "parallel efficiency: ngspice seconds over the sum of wall seconds times workers. The decks of "
+            "`irva refine`, which runs outside `make`, are not counted here; a later step finds them cached.", "",
             _markdown(totals), ""]
     files.write_atomic(out / "run.md", "\n".join(text))
     files.write_atomic(out / "README.md", "\n".join([
         "# Reports", "",
-        f"Every file in this folder was written by `irva report` (`irva/reports.py`) from the run named `{run}`. "
-        "`run.md` explains the figures, `distribution.md` gives the tails at the check point, `montecarlo.md` "
-        "sets the reconstruction beside the Monte Carlo with every sigma gate's figure, and the CSV files hold the "
-        "full tables behind them.", ""]))
+        f"Every file in this folder comes from the run named `{run}`. `irva report` (`irva/reports.py`) wrote "
+        "all but the kit error files. `run.md` explains the figures, `midpoints.md` gives the worst midpoint of "
+        "every table, `distribution.md` gives the tails at the check point, `montecarlo.md` sets the "
+        "reconstruction beside the Monte Carlo with every sigma gate's figure, and the CSV files hold the full "
+        "tables behind them. `irva histograms` (`irva/histograms.py`) wrote `kit_error.md` and its plots from "
+        "signoff's reference tables.", ""]))
     files.write_atomic(out / "distribution.md",
                        distribution_report(run, check_rows, check_at, config.numbers("reports.failure_probabilities"),
                                            config.text("grid.sigma_corner")))

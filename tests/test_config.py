@@ -130,7 +130,7 @@ class NoBench:
 
 @pytest.mark.parametrize("cell, flavour, corner, message", [
     ("INVx1", "L", "tt", "'L' is not in 'flavours' (R)"),
-    ("XOR2xp5", "R", "tt", "'XOR2xp5' is not in 'cells' (INVx1, NAND3xp33, AOI22xp5, BUFx8)"),
+    ("NOR2xp33", "R", "tt", "'NOR2xp33' is not in 'cells' (INVx1, NAND3xp33, AOI22xp5, XOR2xp5, MAJIxp5, BUFx8)"),
     ("INVx1", "R", "typical", "'typical' is not in 'corners' (tt, ss, ff)"),
 ])
 @pytest.mark.parametrize("command", ["characterise", "refine"])
@@ -157,7 +157,7 @@ def test_listed_target_passes(settings):
 # CI SAMPLE STATES
 
 @pytest.mark.parametrize("entry, message", [
-    ('cell = "XOR2xp5_ASAP7_75t_R"\nstate = "A|B=0"', r"states\[0\]: XOR2xp5_ASAP7_75t_R is not configured"),
+    ('cell = "NOR2xp33_ASAP7_75t_R"\nstate = "A|B=0"', r"states\[0\]: NOR2xp33_ASAP7_75t_R is not configured"),
     ('cell = "AOI22xp5_ASAP7_75t_R"', r"states\[0\] must hold exactly 'cell' and 'state'"),
     ('cell = "AOI22xp5_ASAP7_75t_R"\nstate = ""', r"states\[0\] must hold exactly 'cell' and 'state', both names"),
 ])

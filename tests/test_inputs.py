@@ -55,7 +55,7 @@ def test_digest_is_stable(edited):
 
 
 @pytest.mark.parametrize("changes", [
-    [(r"^cells = .*$", 'cells = ["INVx1", "NAND3xp33", "AOI22xp5", "BUFx8", "XOR2xp5"]')],
+    [(r"^cells = .*$", 'cells = ["INVx1", "NAND3xp33", "AOI22xp5", "XOR2xp5", "MAJIxp5", "BUFx8", "NOR2xp33"]')],
     [(r"^flavours = .*$", 'flavours = ["R", "L"]')],
     [(r"^seed = .*$", "# root of every draw\nseed = 20261219  # fixed")],
     [(r"^seed = 20261219\n", ""), (r"^kit = ", "seed = 20261219\nkit = ")],
@@ -134,8 +134,8 @@ def test_digest_ignores_refined_path(edited, tmp_path):
 
 
 def test_digest_checks_refined_file(edited, tmp_path):
-    refined_copy(tmp_path / "refined.toml", extra={"XOR2xp5_ASAP7_75t_R": {"tt": {"slews_ps": [1, 2]}}})
-    with pytest.raises(config.ConfigError, match="XOR2xp5_ASAP7_75t_R is not a cell of 'cells' and 'flavours'"):
+    refined_copy(tmp_path / "refined.toml", extra={"NOR2xp33_ASAP7_75t_R": {"tt": {"slews_ps": [1, 2]}}})
+    with pytest.raises(config.ConfigError, match="NOR2xp33_ASAP7_75t_R is not a cell of 'cells' and 'flavours'"):
         inputs.digest(edited(), INV, "tt")
 
 
@@ -246,9 +246,9 @@ def test_stale_passes_current_fragments(committed, capsys):
 
 def test_stale_after_configuration_change(committed, edited, capsys):
     settings, folder, pending = committed
-    changed = edited(*TT_ONLY, SL_30, (r"^cells = .*$", 'cells = ["INVx1", "NAND3xp33", "XOR2xp5"]'))
+    changed = edited(*TT_ONLY, SL_30, (r"^cells = .*$", 'cells = ["INVx1", "NAND3xp33", "NOR2xp33"]'))
     assert changed.source == settings.source
-    pending.write_text("irva:liberty:XOR2xp5_ASAP7_75t_R/tt/present  not characterised yet\n")
+    pending.write_text("irva:liberty:NOR2xp33_ASAP7_75t_R/tt/present  not characterised yet\n")
     assert stale(*committed) == 0
     capsys.readouterr()
 

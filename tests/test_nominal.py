@@ -48,24 +48,51 @@ def synthetic(states, points, function):
 def test_slowest_state_in_either_order(order):
     measured = {nominal.key(HIGH, 40.0, 5.76): result(delay_fall=31.0, transition_fall=40.0),
                 nominal.key(LOW, 40.0, 5.76): result(delay_fall=24.0, transition_fall=52.0)}
-    assert nominal.slowest_state(group_of(*order), measured, "fall", 40.0, 5.76) is HIGH
+    assert nominal.slowest_state(group_of(*order), measured, "delay", "fall", 40.0, 5.76) is HIGH
+    assert nominal.slowest_state(group_of(*order), measured, "transition", "fall", 40.0, 5.76) is LOW
 
 
 def test_slowest_state_follows_the_edge():
     measured = {nominal.key(HIGH, 40.0, 5.76): result(delay_fall=31.0, delay_rise=20.0),
                 nominal.key(LOW, 40.0, 5.76): result(delay_fall=24.0, delay_rise=26.0)}
     group = group_of(HIGH, LOW)
-    assert nominal.slowest_state(group, measured, "fall", 40.0, 5.76) is HIGH
-    assert nominal.slowest_state(group, measured, "rise", 40.0, 5.76) is LOW
+    assert nominal.slowest_state(group, measured, "delay", "fall", 40.0, 5.76) is HIGH
+    assert nominal.slowest_state(group, measured, "delay", "rise", 40.0, 5.76) is LOW
+
+
+def test_slowest_state_of_no_kind_fails():
+    measured = {nominal.key(HIGH, 40.0, 5.76): result(delay_fall=31.0)}
+    with pytest.raises(ValueError, match="no table kind 'slew'"):
+        nominal.slowest_state(group_of(HIGH), measured, "slew", "fall", 40.0, 5.76)
 
 
 @pytest.mark.parametrize("order", [(HIGH, LOW), (LOW, HIGH)])
-def test_transition_comes_from_the_slowest_delay(order):
+def test_each_table_takes_the_slowest_state_of_its_kind(order):
     measured = {nominal.key(HIGH, 40.0, 5.76): result(delay_fall=31.0, transition_fall=40.0),
                 nominal.key(LOW, 40.0, 5.76): result(delay_fall=24.0, transition_fall=52.0)}
     group = group_of(*order)
     assert nominal.group_value(group, measured, "cell_fall", 40.0, 5.76) == (31.0, HIGH)
-    assert nominal.group_value(group, measured, "fall_transition", 40.0, 5.76) == (40.0, HIGH)
+    assert nominal.group_value(group, measured, "fall_transition", 40.0, 5.76) == (52.0, LOW)
+
+
+def test_a_default_group_whose_delays_cross_keeps_a_smooth_transition_table():
+    """XOR2xp5's non_unate default group at ff (design review case 28): the two states' delays cross while
+    one state's transition is always the larger, about 2.6 times the other's. Taken from the slowest-delay
+    state, the transition table jumps between the two and misses its midpoints; taken as the larger
+    transition, it is the smooth surface of one state and passes."""
+    points = nominal.all_points(SLEWS, LOADS)
+    measured = {}
+    for slew, load in points:
+        base = surface(slew, load)
+        cross = 0.05 * (slew - 85.0)              # HIGH's delay is the larger above 85 ps only
+        measured[nominal.key(HIGH, slew, load)] = result(delay_rise=base + cross, delay_fall=base + cross,
+                                                         transition_rise=0.5 * base, transition_fall=0.4 * base)
+        measured[nominal.key(LOW, slew, load)] = result(delay_rise=base, delay_fall=base,
+                                                        transition_rise=1.3 * base, transition_fall=1.05 * base)
+    group = Group("Y", "A", "non_unate", "combinational", None, [HIGH, LOW])
+    rows = nominal.midpoint_check(bench_of(group), measured, SLEWS, LOADS, 5.0, 2.0)
+    transition = [row for row in rows if row.table.endswith("transition")]
+    assert transition and all(row.passes for row in transition)
 
 
 # MIDPOINT CHECK
@@ -181,3 +208,10 @@ def test_pin_without_charge_fails(rise, fall, edge):
                 nominal.key(LOW, 40.0, 5.76): charge(rise, fall)}
     with pytest.raises(ValueError, match=f"pin A draws no charge on a {edge} input"):
         nominal.capacitance(bench_of(group_of(HIGH, LOW)), measured)
+
+
+def test_a_tie_keeps_the_first_state_of_the_group():
+    measured = {nominal.key(HIGH, 40.0, 5.76): result(delay_fall=31.0),
+                nominal.key(LOW, 40.0, 5.76): result(delay_fall=31.0)}
+    assert nominal.slowest_state(group_of(HIGH, LOW), measured, "delay", "fall", 40.0, 5.76) is HIGH
+    assert nominal.slowest_state(group_of(LOW, HIGH), measured, "delay", "fall", 40.0, 5.76) is LOW

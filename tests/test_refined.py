@@ -66,7 +66,7 @@ TT = f"{INV}.tt"
     ("nan", f"{TT}.slews_ps[1] must be finite, not nan"),
     ("inf", f"{TT}.slews_ps[2] must be finite, not inf"),
     ("nokit", "INVx1_nokit_R is not a cell of 'cells' and 'flavours' in {config}"),
-    ("unconfigured", "XOR2xp5_ASAP7_75t_R is not a cell of 'cells' and 'flavours' in {config}"),
+    ("unconfigured", "NOR2xp33_ASAP7_75t_R is not a cell of 'cells' and 'flavours' in {config}"),
     ("flavour", "INVx1_ASAP7_75t_L is not a cell of 'cells' and 'flavours' in {config}"),
     ("corner", f"{INV}.typical names no corner of 'corners' in {{config}}"),
     ("key", f"{TT}.slew_ps is not a key of a refined entry "
@@ -185,9 +185,9 @@ def test_refine_adds_missing_entry(edited, tmp_path, monkeypatch, searched):
 
 def test_refine_checks_other_entries_first(edited, tmp_path, searched, capsys):
     path = tmp_path / "refined.toml"
-    original = REFINED.read_text().replace("[1.44, 5.76, 23.04]\nslews_ps = [10, 40, 160]",
-                                           "[1.44, 5.76, 23.04]\nslews_ps = [10, 40, true]")
-    assert REFINED.read_text().count("[1.44, 5.76, 23.04]\nslews_ps = [10, 40, 160]") == 1
+    entry = f"[{NAND3}.ss]\nloads_ff = [1.44, 5.76, 23.04]\nslews_ps = [10, 40, 160]"
+    original = REFINED.read_text().replace(entry, entry.replace("160]", "true]"))
+    assert REFINED.read_text().count(entry) == 1
     path.write_text(original)
     settings = edited()
 

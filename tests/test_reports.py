@@ -148,3 +148,62 @@ def test_montecarlo_report_worst_is_furthest_past_its_limit(order):
     assert any("| -2.1 |" in line and "| 30 |" in line for line in lines)
     assert not any("| 2.9 |" in line for line in lines)
     assert "run test" in text
+
+
+# MIDPOINT REPORT
+
+def _midpoint(table, interpolated, direct, group="A->Y", slew=25.0, load=3.6):
+    error_ps = interpolated - direct
+    return {"group": group, "table": table, "axis": "slew", "slew_ps": slew, "load_ff": load, "direct": direct,
+            "interpolated": interpolated, "error_ps": error_ps, "error_pct": 100 * error_ps / direct,
+            "passes": abs(error_ps) <= max(2.0, 0.05 * direct)}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_midpoint_is_furthest_past_its_limit_in_both_orders(order):
+    # 3 ps on 10 ps is 1.5 past the 2 ps floor; 6 ps on 200 ps is 0.6 of 5 %: the larger in ps is not the worst
+    rows = [_midpoint("cell_rise", 13.0, 10.0), _midpoint("cell_rise", 206.0, 200.0, slew=100.0)][::order]
+    worst = reports.worst_midpoint(rows, 5.0, 2.0)
+    assert worst["direct"] == 10.0
+
+
+def test_midpoint_tables_one_row_a_table():
+    rows = [_midpoint("cell_rise", 10.5, 10.0), _midpoint("cell_rise", 13.0, 10.0, slew=100.0),
+            _midpoint("cell_fall", 41.0, 40.0), _midpoint("cell_fall", 40.5, 40.0, group="B->Y")]
+    out = {(row["group"], row["table"]): row for row in reports.midpoint_tables("C", "tt", "NLDM", rows, 5.0, 2.0)}
+    assert len(out) == 3
+    rise = out[("A->Y", "cell_rise")]
+    assert rise["midpoints"] == 2 and rise["missing"] == 1
+    assert rise["worst_slew_ps"] == 100.0 and rise["worst_ps"] == pytest.approx(3.0)
+    assert rise["excess"] == pytest.approx(1.5)
+    assert out[("A->Y", "cell_fall")]["excess"] == pytest.approx(0.5)
+
+
+def test_midpoint_row_without_a_field_fails():
+    row = _midpoint("cell_rise", 10.5, 10.0)
+    del row["direct"]
+    with pytest.raises(ValueError, match="lacks 'direct'"):
+        reports.midpoint_tables("C", "tt", "NLDM", [row], 5.0, 2.0)
+    with pytest.raises(ValueError, match="no midpoint rows"):
+        reports.worst_midpoint([], 5.0, 2.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_midpoint_measures_from_the_direct_run(order):
+    # 8 ps past 100 ps direct is 1.6 of 5 %; 3.1 ps past 10 ps is 1.55 of the 2 ps floor
+    rows = [_midpoint("cell_rise", 108.0, 100.0), _midpoint("cell_rise", 13.1, 10.0, slew=100.0)][::order]
+    assert reports.worst_midpoint(rows, 5.0, 2.0)["direct"] == 100.0
+
+
+def test_midpoint_tables_count_only_misses_and_give_the_percent():
+    (row,) = reports.midpoint_tables("C", "tt", "NLDM", [_midpoint("cell_rise", 13.0, 10.0)], 5.0, 2.0)
+    assert row["missing"] == 1 and row["worst_pct"] == pytest.approx(30.0)
+    (row,) = reports.midpoint_tables("C", "tt", "NLDM", [_midpoint("cell_rise", 10.5, 10.0)], 5.0, 2.0)
+    assert row["missing"] == 0
+
+
+def test_midpoint_row_without_its_verdict_fails():
+    row = _midpoint("cell_rise", 10.5, 10.0)
+    del row["passes"]
+    with pytest.raises(ValueError, match="lacks 'passes'"):
+        reports.midpoint_tables("C", "tt", "NLDM", [row], 5.0, 2.0)

@@ -1,4 +1,4 @@
-[XOR2xp5_ASAP7_75t_R.tt]
+[NOR2xp33_ASAP7_75t_R.tt]
 slews_ps = [10, 40, 160]
 loads_ff = [1.44, 5.76, 23.04]
 sigma_loads_ff = [1.44, 5.76, 23.04]

@@ -1,0 +1,234 @@
+"""Kit error histograms: the relative error of every delay and transition entry of the written library
+against the kit's own tables, as signoff read them (`models/reference.CORNER.csv`, one row an entry, with
+our value and the kit's), checked against signoff's median in its `report.json`."""
+import csv
+import json
+import math
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy  # noqa: E402
+
+from . import files  # noqa: E402
+
+COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+# signoff's CSV prints six significant digits; a median of |error| read from it agrees with
+# signoff's own figure to well under this
+MEDIAN_AGREEMENT_PCT = 0.01
+
+
+class HistogramError(Exception):
+    pass
+
+
+def read_reference(path):
+    """Every row of one reference CSV, checked; a missing or garbled file stops with its file and line."""
+    path = Path(path)
+    if not path.is_file():
+        raise HistogramError(f"{path}: signoff's reference table not found; run signoff's reference check first")
+    rows = []
+    with path.open(newline="") as stream:
+        reader = csv.reader(stream)
+        header = next(reader, None)
+        if header is None or tuple(header) != COLUMNS:
+            raise HistogramError(f"{path}:1: header must be {','.join(COLUMNS)}, not {header}")
+        for number, fields in enumerate(reader, start=2):
+            if len(fields) != len(COLUMNS):
+                raise HistogramError(f"{path}:{number}: {len(fields)} fields, not {len(COLUMNS)}")
+            row = dict(zip(COLUMNS, fields))
+            if row["table"] not in TABLES:
+                raise HistogramError(f"{path}:{number}: table {row['table']!r} is not a delay or transition table")
+            for name in ("own_ps", "kit_ps"):
+                try:
+                    row[name] = float(row[name])
+                except ValueError:
+                    raise HistogramError(f"{path}:{number}: {name} {row[name]!r} is not a number") from None
+                if not math.isfinite(row[name]) or row[name] <= 0:
+                    raise HistogramError(f"{path}:{number}: {name} must be a positive time, not {row[name]}")
+            rows.append(row)
+    if not rows:
+        raise HistogramError(f"{path}: no entries")
+    return rows
+
+
+def flavour_of(cell):
+    """The flavour is the cell name's last part, as in INVx1_ASAP7_75t_R."""
+    parts = cell.rsplit("_", 1)
+    if len(parts) != 2 or not parts[1]:
+        raise HistogramError(f"{cell}: no flavour suffix in the cell name")
+    return parts[1]
+
+
+def errors_pct(rows):
+    """Signed relative error of our entry against the kit's: 100 (own - kit) / kit."""
+    return numpy.array([100.0 * (row["own_ps"] - row["kit_ps"]) / row["kit_ps"] for row in rows])
+
+
+def signoff_median(report_path, corner):
+    """signoff's kit median of one corner, from its report.json."""
+    report = read_report(report_path)
+    name = f"kit_median_error_{corner}_plain_pct"
+    figures = report.get("figures")
+    value = figures.get(name) if isinstance(figures, dict) else None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise HistogramError(f"{report_path}: figure {name} is missing or not a number ({value!r})")
+    return float(value)
+
+
+def read_report(report_path):
+    report_path = Path(report_path)
+    if not report_path.is_file():
+        raise HistogramError(f"{report_path}: signoff's report not found")
+    try:
+        report = json.loads(report_path.read_text())
+    except json.JSONDecodeError as error:
+        raise HistogramError(f"{report_path}:{error.lineno}: not JSON ({error.msg})") from error
+    if not isinstance(report, dict):
+        raise HistogramError(f"{report_path}: not a report")
+    return report
+
+
+def simulated(report_path, corner):
+    """signoff's own ngspice runs of the library's delay and slew entries at one corner, from the arcs items
+    of report.json: (cell, item name, table value, ngspice values). Each item gives one ngspice value a side
+    state that the group allows."""
+    report = read_report(report_path)
+    arcs = report.get("checks", {}).get("arcs")
+    if not isinstance(arcs, dict) or not isinstance(arcs.get("items"), list):
+        raise HistogramError(f"{report_path}: no arcs check with items; run signoff's arcs check first")
+    out = []
+    for item in arcs["items"]:
+        name = item.get("name", "") if isinstance(item, dict) else ""
+        parts = name.split("/")
+        if len(parts) < 4 or parts[1] != corner or parts[2] not in ("delay", "slew"):
+            continue
+        table, values = item.get("table_ps"), item.get("ngspice_ps")
+        if (isinstance(table, bool) or not isinstance(table, (int, float)) or not isinstance(values, list)
+                or not values or any(isinstance(v, bool) or not isinstance(v, (int, float)) or v <= 0
+                                     for v in values)):
+            raise HistogramError(f"{report_path}: arcs item {name} lacks a table_ps and a list of ngspice_ps")
+        out.append((parts[0], name, float(table), [float(value) for value in values]))
+    if not out:
+        raise HistogramError(f"{report_path}: no delay or slew item of the arcs check at corner {corner}")
+    return out
+
+
+def check_median(errors, figure, where):
+    """The median of |error| over the CSV must be signoff's figure, or the two read different tables."""
+    median = float(numpy.median(numpy.abs(errors)))
+    if abs(median - figure) > MEDIAN_AGREEMENT_PCT:
+        raise HistogramError(f"{where}: median |error| of the CSV is {median:.4f} %, signoff's figure is "
+                             f"{figure:.4f} %; they differ by more than {MEDIAN_AGREEMENT_PCT} %")
+    return median
+
+
+def single_state(items):
+    """Relative errors of the table against signoff's ngspice where the item has one side state (all its
+    ngspice values equal); the count of items that span several side states is returned beside them."""
+    errors, spanning = [], 0
+    for _, _, table, values in items:
+        if max(values) - min(values) > 1e-9 * max(values):
+            spanning += 1
+            continue
+        errors.append(100.0 * (table - values[0]) / values[0])
+    return numpy.array(errors), spanning
+
+
+def label(run, flavour, corner, count, median):
+    return (f"{flavour} {corner}: {count} entries against the kit\n"
+            f"median |error| {median:.2f} % (signoff)   run {run}")
+
+
+def _bins(errors):
+    low, high = math.floor(errors.min()) - 0.5, math.ceil(errors.max()) + 0.5
+    return numpy.linspace(low, high, int(round((high - low) * 2)) + 1)
+
+
+def plot(path, run, flavour, corner, errors, median, simulated_errors, spanning):
+    figure, (left, right) = plt.subplots(1, 2, figsize=(10.0, 4.0))
+    left.hist(errors, bins=_bins(errors), color="0.4", edgecolor="white")
+    left.axvline(0.0, color="black", linewidth=0.8)
+    left.set_xlabel("100 (ours - kit) / kit [%]")
+    left.set_ylabel("delay and transition entries")
+    left.set_title(label(run, flavour, corner, len(errors), median), fontsize=9)
+    if len(simulated_errors):
+        right.hist(simulated_errors, bins=_bins(simulated_errors), color="0.6", edgecolor="white")
+        simulated_median = float(numpy.median(numpy.abs(simulated_errors)))
+        right.set_title(f"{flavour} {corner}: {len(simulated_errors)} entries against signoff's ngspice\n"
+                        f"median |error| {simulated_median:.2f} %; {spanning} items of several side states "
+                        "left out", fontsize=9)
+    else:
+        right.set_title(f"{flavour} {corner}: no single-state item in signoff's arcs check", fontsize=9)
+    right.axvline(0.0, color="black", linewidth=0.8)
+    right.set_xlabel("100 (table - ngspice) / ngspice [%]")
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
+def write(signoff_folder, corners, run, out):
+    """One PNG a flavour and corner under out, and kit_error.md beside them; returns the summary rows."""
+    signoff_folder, out = Path(signoff_folder), Path(out)
+    report_path = signoff_folder / "report.json"
+    summary = []
+    for corner in corners:
+        csv_path = signoff_folder / "models" / f"reference.{corner}.csv"
+        rows = read_reference(csv_path)
+        figure = signoff_median(report_path, corner)
+        check_median(errors_pct(rows), figure, csv_path)
+        items = simulated(report_path, corner)
+        flavours = sorted({flavour_of(row["cell"]) for row in rows})
+        for flavour in flavours:
+            chosen = [row for row in rows if flavour_of(row["cell"]) == flavour]
+            errors = errors_pct(chosen)
+            # one flavour in the corner's CSV: its median is signoff's figure, checked above
+            median = figure if len(flavours) == 1 else float(numpy.median(numpy.abs(errors)))
+            simulated_errors, spanning = single_state([item for item in items if flavour_of(item[0]) == flavour])
+            png = out / f"kit_error_{flavour}_{corner}.png"
+            plot(png, run, flavour, corner, errors, median, simulated_errors, spanning)
+            worst = max(range(len(chosen)), key=lambda i: abs(errors[i]))
+            summary.append({"flavour": flavour, "corner": corner, "entries": len(chosen),
+                            "cells": len({row["cell"] for row in chosen}), "median_abs_pct": median,
+                            "mean_pct": float(errors.mean()), "p95_abs_pct": float(numpy.percentile(abs(errors), 95)),
+                            "worst_pct": float(errors[worst]),
+                            "worst": f"{chosen[worst]['cell']} {chosen[worst]['arc']} {chosen[worst]['table']} "
+                                     f"[{chosen[worst]['index']}]",
+                            "simulated": len(simulated_errors), "spanning": spanning,
+                            "simulated_median_abs_pct": float(numpy.median(numpy.abs(simulated_errors)))
+                            if len(simulated_errors) else float("nan"),
+                            "plot": png.name})
+    files.write_atomic(out / "kit_error.md", markdown(run, summary))
+    return summary
+
+
+def markdown(run, summary):
+    lines = [f"# Kit error of run {run}", "",
+             f"Written by `irva histograms` (`irva/histograms.py`) from signoff's `models/reference.CORNER.csv` "
+             f"and `report.json` of the run named `{run}`.", "",
+             "- Left panel of each plot: every delay and transition entry of the written library beside the kit's "
+             "value at the same index, as signoff read both, as 100 (ours - kit) / kit. Where a corner's CSV "
+             "holds one flavour, the median of |error| printed is signoff's figure "
+             "`kit_median_error_CORNER_plain_pct`; with several, each flavour's median is taken over its own rows. "
+             "The median over the whole CSV must agree with signoff's figure within "
+             f"{MEDIAN_AGREEMENT_PCT} %, or no plot is written. The kit's tables are the kit's own "
+             "characterisation, so this is a distance from the kit; signoff's bar for the plain ASAP7 median is "
+             "25 %.",
+             "- Right panel: the table value of each delay and slew item of signoff's arcs check against "
+             "signoff's own ngspice run at that point (`table_ps` and `ngspice_ps`), for items with one side state. "
+             "Items whose group allows several side states give several ngspice values and are left out, "
+             "counted in the column `spanning`.", "",
+             "| flavour | corner | cells | entries | median_abs_pct | mean_pct | p95_abs_pct | worst_pct | worst | "
+             "simulated | spanning | simulated_median_abs_pct | plot |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for row in summary:
+        lines.append(f"| {row['flavour']} | {row['corner']} | {row['cells']} | {row['entries']} | "
+                     f"{row['median_abs_pct']:.3f} | {row['mean_pct']:+.3f} | {row['p95_abs_pct']:.3f} | "
+                     f"{row['worst_pct']:+.2f} | {row['worst']} | {row['simulated']} | {row['spanning']} | "
+                     f"{row['simulated_median_abs_pct']:.3f} | ![{row['plot']}]({row['plot']}) |")
+    lines.append("")
+    return "\n".join(lines)

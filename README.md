@@ -2,7 +2,7 @@
 
 Irva characterises how random threshold variation moves the delay and output transition of ASAP7 standard cells, and writes the result as Liberty: NLDM tables at the kit's three corners, and `ocv_sigma` tables at the typical corner. It follows the probability-domain method of "Variability-Aware Static Latch Modeling" (Sections 2.2 to 3.1). Each transistor gets a threshold shift in series with its gate, the transistors are ranked by the change in delay from -6 to +6 sigma, the two most sensitive ones are swept on a uniform 7x7 grid, and the two-dimensional Gaussian is integrated over the bicubic surface. Every number comes from our own ngspice runs on the kit's extracted netlists and BSIM-CMG models.
 
-The cells characterised so far are INVx1, NAND3xp33, AOI22xp5 and BUFx8 in the R flavour. At the check point of every side state, a Monte Carlo run of 200 samples with two devices drawn and another with every device drawn tells how far each sigma can be trusted, and the sigma gates leave out any cell that misses. The open items of the specification are listed in `signoff/pending`.
+The cells characterised so far are INVx1, NAND3xp33, AOI22xp5, XOR2xp5, MAJIxp5 and BUFx8 in the R flavour. At the check point of every side state, a Monte Carlo run of 200 samples with two devices drawn and another with every device drawn tells how far each sigma can be trusted, and the sigma gates leave out any cell that misses. The open items of the specification are listed in `signoff/pending`.
 
 ## Set-up and use
 
@@ -10,7 +10,7 @@ A fresh machine needs the ASAP7 kit in `$PDK_ROOT`, OpenROAD-flow-scripts in `$F
 
 | Command | What it does |
 |---|---|
-| `make` | Characterises every configured cell at every corner, writes the fragments under `lib/`, merges the libraries under `build/lib/`, runs `signoff`, and writes the reports under `reports/` |
+| `make` | Characterises every configured cell at every corner, writes the fragments under `lib/`, merges the libraries under `build/lib/`, runs `signoff`, and writes the reports under `reports/`, the kit error histograms among them |
 | `make check` | The test command: pytest, the staleness check of `lib/`, the CI sample of `config/ci.toml` written afresh, the own gates, the read-back, `signoff run signoff/irva.toml` with its planted faults, and the pending list |
 
 `make refine` searches the NLDM and sigma indices and rewrites `config/refined.toml`, which is committed. `JOBS=N` sets the number of ngspice workers (default: the core count).
@@ -23,7 +23,7 @@ The Python packages are numpy, scipy, pandas, matplotlib, liberty-parser, sympy,
 
 ## CI sample
 
-`config/ci.toml` names the cells that `make check` writes afresh at every corner (INVx1_R and BUFx8_R, with sigma, Monte Carlo and unseen points at tt) and the single side states whose ranking, grid, Monte Carlo and unseen points run afresh at the check point (AOI22xp5_R A1 with A2=1, B1=1, B2=0, and NAND3xp33_R A with B=1, C=1). The libraries under `build/lib` merge the fresh fragments with the committed ones of the other cells, and each library's header comment says which is which. The sigma gates judge every check point record of the CI run together.
+`config/ci.toml` names the cells that `make check` writes afresh at every corner (INVx1_R and BUFx8_R, with sigma, Monte Carlo and unseen points at tt) and the single side states whose ranking, grid, Monte Carlo and unseen points run afresh at the check point: AOI22xp5_R A1 with A2=1, B1=1, B2=0; NAND3xp33_R A with B=1, C=1; XOR2xp5_R A with B=0 (positive unate) and B with A=1 (negative unate); and MAJIxp5_R A with B=1, C=0. The libraries under `build/lib` merge the fresh fragments with the committed ones of the other cells, and each library's header comment says which is which. The sigma gates judge every check point record of the CI run together.
 
 | Planted fault (`tests/faults/`) | Caught by |
 |---|---|
@@ -44,6 +44,8 @@ The Python packages are numpy, scipy, pandas, matplotlib, liberty-parser, sympy,
 | `nominal` | every nominal value with the SHA-256 of its deck |
 | `steps` | decks run and cached, bad cache entries, and every warning that ngspice printed |
 
+`<cell>.steps.jsonl` beside them gains one line at each invocation of `irva characterise`: the run's name, the workers, and each step's decks, cached decks, ngspice seconds and wall seconds. The benchmark of `reports/run.md` sums the lines of its run, so the invocation that ran the decks counts even where a later one was served from the cache.
+
 `<cell>.checkpoint.json` holds the Monte Carlo at the check point: the draws, the volts that each deck applied, every measured value and deck digest, the surface at every two-device draw, and the off-grid runs. `build/gates/sigma.json` holds every gate's figures, and `reports/montecarlo.md` sets both methods side by side.
 
 `<cell>.sweep.csv` holds the CDF, the PDF and P[T > T_max] of every entry over a T_max sweep that reaches 1e-9 on both sides, and `plots/` holds them plotted for every side state at the check point. The measurements of each deck are kept in the cache under `build/cache/` by the SHA-256 of the deck's text, and a deck names its cell, corner, side state, slew, load and threshold shifts in its title line. A cache entry carries the SHA-256 of its deck and of its own contents, and both are checked on every read, so an entry that was edited or cut short is named and run again. The committed fragments carry the digest of the configuration that the cell, flavour and corner read, their refined indices, the sources and deck templates, the kit files, the ngspice version and the numeric packages that made them, so `make check` fails when `lib/` is older than its inputs.
@@ -57,6 +59,6 @@ The Python packages are numpy, scipy, pandas, matplotlib, liberty-parser, sympy,
 | `signoff/` | `irva.toml`, and the locked `irva.limits.toml` and `pending` |
 | `sta/` | Tcl for the OpenSTA read-back |
 | `lib/` | committed Liberty fragments, one a cell and corner, generated by `make` |
-| `reports/` | short reports of the full run |
+| `reports/` | short reports of the full run: `run.md` (with the benchmark of every step), `midpoints.md` (the worst midpoint of every table), `montecarlo.md`, `distribution.md`, and `kit_error.md` with one kit error histogram a flavour and corner |
 | `doc/` | method notes and the design review table |
 | `tests/` | pytest files, with `cases/` for inputs we wrote and `faults/` for the planted faults |

@@ -41,7 +41,7 @@ At every point of the sigma grid, each transistor alone is set to -6 and +6 of i
 
 The grid is interpolated by a bicubic spline (scipy `RectBivariateSpline`) and extended linearly beyond the grid from the last interval. Equations 1 to 3 of Section 3.1 are integrated in volts over plus and minus 8 sigma. The failure probability is found by locating, along each line of a Gauss-Legendre rule, every crossing of T_max on the spline, so no cell of a mesh is counted whole. Each failure probability is printed with the share that lies beyond the 6-sigma grid.
 
-The `ocv_sigma` entry of a group is the reconstructed sigma of the slowest side state that the group allows at that point, by the nominal delay of the same edge.
+A group whose `when` allows several side states (the kit's default groups of AOI22xp5 and MAJIxp5, and XOR2xp5's `non_unate` default groups, which the kit's Liberty has at ff only) takes each table from the slowest of them at that point, in the table's own kind: a delay table from the state with the largest nominal delay of that output edge, and a transition table from the state with the largest nominal transition. Each `ocv_sigma` entry is the reconstructed sigma of the same state as its table. A transition taken from the slowest-delay state jumps where two states' delays cross: XOR2xp5's A->Y default group at ff gave a fall transition of 16.4 ps at 160 ps and 1.98 fF (state A|B=0, whose delay was larger there) beside 43.3 ps for A|B=1, and three rounds of refinement could not bring the table within its midpoint limit (design review case 28). The kit's own ff default group of XOR2xp5 is a copy of its `when B` group, faster in delay than `when !B`, so it is no guide here.
 
 Requirement 3's distribution is kept for every state, point, edge and kind. The T_max sweep joins a uniform sweep of `cdf_points` points with the T_max at every decade of probability down to `tail_probability` (1e-9) on both sides, so it reaches P[T > T_max] of 1e-9 on the slow side and a CDF of 1e-9 on the fast side. The PDF is the derivative of the CDF on that sweep. T_max at a given failure probability is found by bisection on the integral itself. The sweeps are written to `build/char/<corner>/<cell>.sweep.csv` and plotted for every state at the check point.
 
@@ -49,18 +49,18 @@ On a surface whose contours turn back along the search axis, the outer Gauss-Leg
 
 ## Share of the sampled pair
 
-The ranking runs give each transistor's linear sigma, its score over 12 (the span from -6 to +6 sigma). The pair's share of the linear variance is the sum of its two squared scores over the sum over every transistor, and the all-device estimate adds the other transistors' linear variance to the reconstructed sigma. Both stand beside every sigma in the reports, and every entry whose pair carries under 80 % is listed. The Liberty keeps the reconstruction of requirement 3. In run full-20261220-mc 18 of 756 entries are under 80 %, 16 of them transition entries of AOI22xp5. The lowest is NAND3xp33 A->Y fall transition at 160 ps and 1.44 fF, where the pair (MM1, MM3) carries 59 % and the all-device estimate is 0.468 ps against 0.383 ps in the library. Every entry under 80 % at the check point still lies inside the library gate's bounds against the all-device Monte Carlo (`reports/montecarlo.md`).
+The ranking runs give each transistor's linear sigma, its score over 12 (the span from -6 to +6 sigma). The pair's share of the linear variance is the sum of its two squared scores over the sum over every transistor, and the all-device estimate adds the other transistors' linear variance to the reconstructed sigma. Both stand beside every sigma in the reports, and every entry whose pair carries under 80 % is listed. The Liberty keeps the reconstruction of requirement 3. In run full-20261220-r6 28 of 1224 entries are under 80 %. 16 of them are transition entries of AOI22xp5 and 9 are transition entries of MAJIxp5 at 160 ps and 1.44 fF, at 67 to 78 %. The lowest is NAND3xp33 A->Y fall transition at 160 ps and 1.44 fF, where the pair (MM1, MM3) carries 59 % and the all-device estimate is 0.468 ps against 0.383 ps in the library. Every entry under 80 % at the check point still lies inside the library gate's bounds against the all-device Monte Carlo (`reports/montecarlo.md`).
 
 ## Monte Carlo at the check point
 
-Requirement 4 runs at the check point, the largest slew with the smallest load of the cell's configured grid (160 ps and 1.44 fF for INVx1, NAND3xp33 and AOI22xp5, 160 ps and 11.52 fF for BUFx8), for every side state. Each mode takes 200 samples, and each sample is one deck that measures both edges, delay and transition.
+Requirement 4 runs at the check point, the largest slew with the smallest load of the cell's configured grid (160 ps and 1.44 fF for INVx1, NAND3xp33, AOI22xp5, XOR2xp5 and MAJIxp5, 160 ps and 11.52 fF for BUFx8), for every side state. Each mode takes 200 samples, and each sample is one deck that measures both edges, delay and transition.
 
 - Two-device samples draw the two transistors of one sampled pair, and the others stay at zero. A state with several pairs (delay and transition, rise and fall) gets 200 samples a pair.
 - All-device samples draw every transistor of the cell.
 - The draws are standard normal numbers from numpy's PCG64. Each cell, state, mode and pair has a stream of its own, spawned from `seed` with a key taken from those names, so adding a cell moves no other cell's draws.
 - The deck turns the draws into volts with its own SPICE expression of the area law, from each transistor's `l` and its fin counts summed over the fingers as the kit netlist writes them (`nfin_mm3={3+3+3+3+3+3+3+3}`). The grid path uses the Python law. The two share no code, and each deck reads its applied shifts back through `.measure ... param`, so the reports can print the largest difference between the two laws.
 
-A deck holds one copy of the cell. `irva probe` times a Monte Carlo deck of every cell alone and as one of two copies in one transient (`reports/run.md`). In run full-20261220-mc two copies cost 0.80, 0.94, 0.95 and 1.03 times two decks for INVx1, NAND3xp33, AOI22xp5 and BUFx8. The saving is largest where a deck is cheapest, because there it is mostly ngspice's start-up, and earlier invocations of the same run, some on a busy machine, gave ratios from 0.69 to 1.08 for the same cells. AOI22xp5 and BUFx8 carry 9,400 of the run's 11,800 Monte Carlo decks and gain 5 % at most, so we keep one copy a deck, and each sample stands alone in the cache.
+A deck holds one copy of the cell. `irva probe` times a Monte Carlo deck of every cell alone and as one of two copies in one transient (`reports/run.md`). In run full-20261220-r6 two copies cost 0.84, 1.04, 0.98, 0.84, 0.99 and 1.00 times two decks for INVx1, NAND3xp33, AOI22xp5, XOR2xp5, MAJIxp5 and BUFx8. The earlier run full-20261220-mc gave 0.69 to 1.08 for the first four cells over several invocations, some on a busy machine. AOI22xp5, MAJIxp5 and BUFx8 carry 12,000 of the run's 16,200 Monte Carlo decks and gain 2 % at most, so we keep one copy a deck, and each sample stands alone in the cache.
 
 The reconstruction's failure probability is compared with the Monte Carlo's at T_max = mean + 1 sigma of the reconstruction (`montecarlo.t_max_sigmas`), where 200 samples can resolve it. The Monte Carlo share above T_max carries a Clopper-Pearson interval.
 
@@ -90,7 +90,15 @@ The paired gate is free of sampling noise, so it catches a difference between th
 | NLDM, every corner | bilinear value against a direct run at every interval midpoint and cell centre | 5 % or 2 ps | `irva refine` adds the midpoint of each failing interval to its axis, at most 3 rounds |
 | `ocv_sigma`, tt | bilinear sigma against a direct reconstruction at the same points | 5 % or 0.667 ps | the same, at most 2 rounds |
 
-The sigma floor is the NLDM floor taken at 3 sigma. Transition sigma can pass through nearly zero where the input ramp sets the output slope, and there its relative error between points is large while its absolute error is small. In run full-20261220-mc the largest relative error of such a midpoint was 373 % (INVx1's A->Y fall transition sigma at 100 ps and 3.6 fF, 0.31 ps off), and the largest absolute one 0.43 ps (NAND3xp33's C->Y rise transition sigma at 100 ps and 1.44 fF, `reports/midpoints.csv`).
+The sigma floor is the NLDM floor taken at 3 sigma. Transition sigma can pass through nearly zero where the input ramp sets the output slope, and there its relative error between points is large while its absolute error is small. In run full-20261220-r6 the largest relative error of such a midpoint was 373 % (INVx1's A->Y fall transition sigma at 100 ps and 3.6 fF, 0.31 ps off), and the largest absolute one 0.62 ps (NAND3xp33's A->Y rise transition sigma at 160 ps and 3.6 fF, `reports/midpoints.md`).
+
+## Kit error histograms
+
+`irva histograms` plots, for each flavour and corner, the relative error 100 (ours - kit) / kit of every delay and transition entry of the written library against the kit's table at the same index. Both values come from signoff's `models/reference.CORNER.csv`, so the kit's tables are read once, by signoff, and our code does no interpolation of its own. The median of |error| over the CSV must agree with signoff's `kit_median_error_CORNER_plain_pct` within 0.01 %, which is the rounding of the CSV's six digits, or no plot is written. The second panel of each plot sets every single-state delay and slew item of signoff's arcs check against signoff's own ngspice run at that point. The plots and `reports/kit_error.md` name the run.
+
+## Benchmark
+
+Each invocation of `irva characterise` appends the cost of its steps to `build/char/CORNER/CELL.steps.jsonl`, and `reports/run.md` sums them for the run: decks run, decks cached, ngspice seconds, wall seconds, and the parallel efficiency, which is ngspice seconds over the sum of wall seconds times workers. A run served from the cache thus keeps the figures of the invocation that ran its decks. The decks of `irva refine` are outside this table, and a later step finds them in the cache. In run full-20261220-r6 the steps ran 72,914 decks, and its three invocations took 4,001 s of step wall time. The efficiency was 0.91 for the grid and the Monte Carlo, 0.88 for the ranking, 0.76 for the off-grid runs and 0.24 for the nominal decks, whose steps are short and wait on their slowest deck. The invocations that ran decks shared the cores with `irva refine`.
 
 ## Limits of this release
 
