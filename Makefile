@@ -9,10 +9,10 @@ JOBS ?= $(shell nproc)
 RUN ?= full-$(shell date -u +%Y%m%d)
 CI_RUN ?= ci
 
-.PHONY: all check test venv refine characterise library signoff reports probe stale clean
+.PHONY: all check test venv refine characterise library signoff paths reports probe stale clean
 
 all: venv
-	$(MAKE) characterise library signoff probe reports RUN=$(RUN)
+	$(MAKE) characterise library signoff paths probe reports RUN=$(RUN)
 
 # ENVIRONMENT
 venv: $(VENV)/.installed
@@ -42,6 +42,10 @@ library: venv
 signoff:
 	signoff run signoff/irva.toml
 
+paths: venv
+	$(IRVA) paths --corners $$($(IRVA) list corners)
+	$(IRVA) path-sigma --corner tt --run $(RUN) --jobs $(JOBS)
+
 reports: venv
 	$(IRVA) report --run $(RUN)
 	$(IRVA) histograms --run $(RUN)
@@ -52,16 +56,19 @@ probe: venv
 # TEST COMMAND
 check: venv
 	@start=$$(date +%s); \
-	$(BIN)/python -m pytest -q -rxX -p no:cacheprovider && \
-	$(IRVA) stale --committed lib && \
-	$(IRVA) list targets --ci | while read cell flavour corner; do \
-	  $(IRVA) characterise $$cell --flavour $$flavour --corner $$corner --run $(CI_RUN) --jobs $(JOBS) || exit 1; done && \
-	$(IRVA) list states --ci | while IFS=$$'\t' read cell flavour state; do \
-	  $(IRVA) check-point $$cell --flavour $$flavour --state "$$state" --run $(CI_RUN) --jobs $(JOBS) || exit 1; done && \
-	$(IRVA) library --run $(CI_RUN) --fresh $$($(IRVA) list cells --ci) --fragments build/fragments --committed lib \
+	step() { local name=$$1 begin=$$(date +%s); shift; "$$@"; local result=$$?; \
+	  echo "== step $$name: $$(( $$(date +%s) - begin )) s, status $$result"; return $$result; }; \
+	step pytest $(BIN)/python -m pytest -q -rxX -p no:cacheprovider && \
+	step stale $(IRVA) stale --committed lib && \
+	step characterise bash -o pipefail -c '$(IRVA) list targets --ci | while read cell flavour corner; do \
+	  $(IRVA) characterise $$cell --flavour $$flavour --corner $$corner --run $(CI_RUN) --jobs $(JOBS) || exit 1; done' && \
+	step check-point bash -o pipefail -c '$(IRVA) list states --ci | while IFS=$$'"'"'\t'"'"' read cell flavour state; do \
+	  $(IRVA) check-point $$cell --flavour $$flavour --state "$$state" --run $(CI_RUN) --jobs $(JOBS) || exit 1; done' && \
+	step library $(IRVA) library --run $(CI_RUN) --fresh $$($(IRVA) list cells --ci) --fragments build/fragments --committed lib \
 	  --out build/lib && \
-	$(IRVA) readback --fresh $$($(IRVA) list cells --ci) && \
-	signoff run signoff/irva.toml; \
+	step readback $(IRVA) readback --fresh $$($(IRVA) list cells --ci) && \
+	step paths $(IRVA) paths --corners $$($(IRVA) list corners) && \
+	step signoff signoff run signoff/irva.toml; \
 	status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	echo "make check: status $$status, $$(( $$(date +%s) - start )) s on $$(nproc) cores"; \

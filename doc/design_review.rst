@@ -152,3 +152,13 @@ The plan was reviewed before any code existed, and a second reading of the plan 
      - high
      - Each table takes the slowest state in its own kind: delay tables the largest nominal delay, transition tables the largest nominal transition, and each ``ocv_sigma`` entry the sigma of its table's state. The refined grids of AOI22xp5, MAJIxp5 and XOR2xp5 were searched again with this rule.
      - ``tests/test_nominal.py::test_each_table_takes_the_slowest_state_of_its_kind`` (both orders) and ``::test_a_default_group_whose_delays_cross_keeps_a_smooth_transition_table``, and the midpoint report of the full run.
+   * - 29
+     - Yosys's ``abc -liberty`` cannot map any design onto a library of the six cell kinds. ABC needs a two-input AND or NAND among its gates or supergates, and none of INVx1, NAND3xp33, AOI22xp5, XOR2xp5, MAJIxp5 and BUFx8 gives one without a tied input. On a four-bit adder with an AOI22, a NAND3 and a wide fan-out net, the default ``&nf`` script stops on an assertion (``Nf_ManCutMatch``), ``map`` stops with "Could not match both phases of AIG node", and ``amap`` exits with status B.
+     - high
+     - None in the flow yet: the specification's mapping check cannot pass on the specification's cell list, which the lock holds. It stays on ``signoff/pending`` as ``unbuilt:yosys-map``, and the timed paths run on the hand-written chain alone.
+     - A probe run of Yosys 0.69 on ``build/lib/tt/irva_asap7_R_tt.lib`` with the three scripts; no test, because the check it would guard is not built.
+   * - 30
+     - OpenSTA merges into an output pin's slew the slew of every arc that ends there, including arcs from pins that ``set_case_analysis`` holds constant and arcs whose ``when`` the constants make false. On the chain at tt the NAND3xp33 output slew rose from 11.95 ps (its table at the switching input) to 12.92 ps, and the positive-unate XOR2xp5 output from 12.6 ps to 20.9 ps, so OpenSTA's path is later than a sum along the path's own arcs.
+     - medium
+     - ``sta/paths.tcl`` disables the arcs from every pin tied to a constant, which a tied pin cannot drive. The merge across ``when`` groups of one pin is OpenSTA's and stays, so the timed path carries it as pessimism, and the hand sum takes each stage's input slew from OpenSTA.
+     - ``tests/test_paths.py::test_one_path_against_a_hand_sum_of_table_lookups`` (each stage's delay within 0.1 % of a bilinear lookup of the committed tables) and the timed paths of ``make check`` (OpenSTA 6 to 9 % later than ngspice at every corner).

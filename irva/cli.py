@@ -5,12 +5,13 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import (characterise, checkpoint, config as configuration, gates, histograms, inputs, kit, liberty, library,
-               nominal, ledger, probe, refined, reports, runner, sigmagates)
+from . import (characterise, checkpoint, config as configuration, files, gates, histograms, inputs, kit, liberty,
+               library, nominal, ledger, paths, probe, refined, reports, runner, sigmagates)
 from .bench import Bench
 from .config import ConfigError
 from .gates import PendingError
 from .histograms import HistogramError
+from .paths import PathError
 from .kit import KitError
 from .liberty import LibertyError
 from .runner import SimulationError
@@ -169,6 +170,8 @@ def command_list(arguments):
             print(f"{cell}\t{flavour}\t{state}")
     elif arguments.what == "cells":
         print(" ".join(kit.cell_name(cell, flavour) for cell, flavour in cells))
+    elif arguments.what == "corners":
+        print(" ".join(corner["name"] for corner in config.corners()))
     else:
         for cell, flavour in cells:
             for corner in config.corners():
@@ -279,6 +282,39 @@ def command_report(arguments):
     print(f"written {path}")
 
 
+def command_paths(arguments):
+    config = _config(arguments)
+    status = 0
+    for corner in arguments.corners:
+        start = time.perf_counter()
+        library = Path(arguments.lib.format(corner=corner))
+        report = paths.check(config, corner, library)
+        paths.write_report(report, Path(arguments.out) / f"{corner}.json")
+        for row in report["rows"]:
+            print(f"{'pass' if row['passes'] else 'MISS'}  {paths.describe(row, corner)}")
+        worst = report["worst"]
+        print(f"timed paths {corner}: {len(report['rows'])} path ends, worst {paths.describe(worst, corner)}, "
+              f"limit {report['limit_pct']:g} %, {time.perf_counter() - start:.0f} s")
+        if not all(row["passes"] for row in report["rows"]):
+            status = 1
+    return status
+
+
+def command_path_sigma(arguments):
+    config = _config(arguments)
+    start = time.perf_counter()
+    library = Path(arguments.lib.format(corner=arguments.corner))
+    result = paths.path_sigma(config, arguments.corner, library, arguments.run, arguments.jobs)
+    paths.write_report(result, Path(arguments.out) / f"sigma_{arguments.corner}.json")
+    files.write_atomic(Path(arguments.report), paths.sigma_report(result))
+    for row in result["rows"]:
+        print(f"path sigma {arguments.corner} {row['launch']} launch to {row['end']}: OpenSTA {row['sta_sigma_ps']:.3f} ps, "
+              f"Monte Carlo {row['montecarlo_sigma_ps']:.3f} ps in [{row['interval_ps'][0]:.3f}, "
+              f"{row['interval_ps'][1]:.3f}], {'inside' if row['inside'] else 'OUTSIDE'}")
+    print(f"path sigma {arguments.corner}: {result['decks']} decks, {result['cached']} cached, "
+          f"{time.perf_counter() - start:.0f} s")
+
+
 def command_histograms(arguments):
     config = _config(arguments)
     summary = histograms.write(arguments.signoff, [corner["name"] for corner in config.corners()], arguments.run,
@@ -354,7 +390,7 @@ def main(argv=None):
     command.set_defaults(function=command_fragment)
 
     command = commands.add_parser("list", help="configured cells, or cell, flavour and corner targets")
-    command.add_argument("what", choices=["cells", "targets", "states"])
+    command.add_argument("what", choices=["cells", "targets", "states", "corners"])
     command.add_argument("--ci", action="store_true", help="only the CI sample of config/ci.toml")
     command.set_defaults(function=command_list)
 
@@ -381,6 +417,21 @@ def main(argv=None):
     command.add_argument("--out", default="reports")
     command.set_defaults(function=command_report)
 
+    command = commands.add_parser("paths", help="whole timed paths, OpenSTA against ngspice")
+    command.add_argument("--corners", nargs="+", required=True)
+    command.add_argument("--lib", default="build/lib/{corner}/irva_asap7_R_{corner}.lib")
+    command.add_argument("--out", default="build/paths")
+    command.set_defaults(function=command_paths)
+
+    command = commands.add_parser("path-sigma", help="OpenSTA's path sigma beside a Monte Carlo of the chain")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--run", required=True)
+    command.add_argument("--lib", default="build/lib/{corner}/irva_asap7_R_{corner}.lib")
+    command.add_argument("--out", default="build/paths")
+    command.add_argument("--report", default="reports/path_sigma.md")
+    command.add_argument("--jobs", type=int, default=runner.default_workers())
+    command.set_defaults(function=command_path_sigma)
+
     command = commands.add_parser("histograms", help="kit error histograms from signoff's reference tables")
     command.add_argument("--run", required=True)
     command.add_argument("--signoff", default="build/signoff/irva", help="signoff's out folder")
@@ -390,7 +441,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         status = arguments.function(arguments)
-    except (ConfigError, KitError, SimulationError, LibertyError, PendingError, HistogramError, ValueError,
+    except (ConfigError, KitError, SimulationError, LibertyError, PendingError, HistogramError, PathError, ValueError,
             FileNotFoundError) as error:
         print(f"irva: {error}", file=sys.stderr)
         return 2

@@ -1,6 +1,3 @@
-"""Kit error histograms: the relative error of every delay and transition entry of the written library
-against the kit's own tables, as signoff read them (`models/reference.CORNER.csv`, one row an entry, with
-our value and the kit's), checked against signoff's median in its `report.json`."""
 import csv
 import json
 import math

@@ -1,5 +1,3 @@
-"""The cost of each invocation of `irva characterise`, kept line by line so that a run's benchmark
-counts the invocation that ran its decks, not only the last one, which the cache may have served."""
 import json
 from pathlib import Path
 

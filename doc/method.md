@@ -92,13 +92,23 @@ The paired gate is free of sampling noise, so it catches a difference between th
 
 The sigma floor is the NLDM floor taken at 3 sigma. Transition sigma can pass through nearly zero where the input ramp sets the output slope, and there its relative error between points is large while its absolute error is small. In run full-20261220-r6 the largest relative error of such a midpoint was 373 % (INVx1's A->Y fall transition sigma at 100 ps and 3.6 fF, 0.31 ps off), and the largest absolute one 0.62 ps (NAND3xp33's A->Y rise transition sigma at 160 ps and 3.6 fF, `reports/midpoints.md`).
 
+## Timed paths
+
+A chain in `tests/cases/chain.v` exercises every arc type that we write: INVx1 and NAND3xp33 (negative unate), AOI22xp5 at A1 with A2 = 1, B1 = 1, B2 = 0, XOR2xp5 in both senses (B = 0, then B = 1), MAJIxp5 at A with B = 1, C = 0, and BUFx8 (positive unate) driving 5.76 fF. The side inputs are ports held at 1 and 0 (`paths.cases`), and the input ramp is 40 ps. `irva paths` runs OpenSTA on each merged library through `sta/paths.tcl`, which sets the constants, the input slew and the load, disables the arcs of tied pins, and reports the five longest paths from a rising and from a falling input. Nets carry no wire capacitance, so each stage's load is the input capacitance of its fan-out, which OpenSTA takes from the upper end of each pin's capacitance range on a max path.
+
+The same netlist runs in ngspice on the kit's transistors (the same subcircuits as the cell decks, with every shift at zero), with the input up at t1 and down at t2 and the same ramp and load. Each path end's arrival is measured from the input's 50 % to the end's 50 % on the edge that OpenSTA reports, after its own launch. The bound is the specification's: OpenSTA within 10 % of ngspice at every path end, launch and corner, and a miss fails `make check` with the path, corner, both arrivals and the error. One path is also summed by hand in `tests/test_paths.py`, stage by stage from the committed tables.
+
+On the merged libraries of run full-20261220-r6, OpenSTA is later than ngspice at every corner, by 7.7 and 8.0 % at tt, 6.2 and 6.4 % at ss and 8.3 and 9.0 % at ff (falling and rising launch). Part of it is OpenSTA's own: it merges into each output's slew the slew of the other `when` group of the same pin (design review case 30). The rest has not been split by stage yet.
+
+`irva path-sigma`, which runs in `make` and not in CI, sets OpenSTA's path sigma at tt beside a Monte Carlo of the whole chain. In POCV mode OpenSTA reports each arrival as its mean plus the quantile (3) times its sigma, combined from the stages' `ocv_sigma` tables, so the path sigma is the difference over 3. The Monte Carlo draws every one of the chain's transistors by the area law from a stream keyed by the chain's name and corner, runs 200 samples of one deck each, and gives the studentized bootstrap interval of the arrival's sigma at 95 %. `reports/path_sigma.md` names the run. The comparison is a measurement, not a gate, and a path sigma outside the interval goes on `signoff/pending` as a `miss:` row with both figures.
+
 ## Kit error histograms
 
 `irva histograms` plots, for each flavour and corner, the relative error 100 (ours - kit) / kit of every delay and transition entry of the written library against the kit's table at the same index. Both values come from signoff's `models/reference.CORNER.csv`, so the kit's tables are read once, by signoff, and our code does no interpolation of its own. The median of |error| over the CSV must agree with signoff's `kit_median_error_CORNER_plain_pct` within 0.01 %, which is the rounding of the CSV's six digits, or no plot is written. The second panel of each plot sets every single-state delay and slew item of signoff's arcs check against signoff's own ngspice run at that point. The plots and `reports/kit_error.md` name the run.
 
 ## Benchmark
 
-Each invocation of `irva characterise` appends the cost of its steps to `build/char/CORNER/CELL.steps.jsonl`, and `reports/run.md` sums them for the run: decks run, decks cached, ngspice seconds, wall seconds, and the parallel efficiency, which is ngspice seconds over the sum of wall seconds times workers. A run served from the cache thus keeps the figures of the invocation that ran its decks. The decks of `irva refine` are outside this table, and a later step finds them in the cache. In run full-20261220-r6 the steps ran 72,914 decks, and its three invocations took 4,001 s of step wall time. The efficiency was 0.91 for the grid and the Monte Carlo, 0.88 for the ranking, 0.76 for the off-grid runs and 0.24 for the nominal decks, whose steps are short and wait on their slowest deck. The invocations that ran decks shared the cores with `irva refine`.
+Each invocation of `irva characterise` appends the cost of its steps to `build/char/CORNER/CELL.steps.jsonl`, and `reports/run.md` sums them for the run: decks run, decks cached, ngspice seconds, wall seconds, and the parallel efficiency, which is ngspice seconds over the sum of wall seconds times workers. A run served from the cache thus keeps the figures of the invocation that ran its decks. The decks of `irva refine` are outside this table, and a later step finds them in the cache. In run full-20261220-r6 the steps ran 72,914 decks, and its five invocations took 4,255 s of step wall time. The efficiency was 0.88 for the grid, 0.89 for the Monte Carlo, 0.86 for the ranking, 0.75 for the off-grid runs and 0.17 for the nominal decks, whose steps are short and wait on their slowest deck. Three of the invocations were served from the cache, and their wall time (reading records, writing plots) counts against the efficiency. The invocations that ran decks shared the cores with `irva refine`.
 
 ## Limits of this release
 

@@ -1,6 +1,6 @@
 # Run full-20261220-r6
 
-Every figure below comes from the run named `full-20261220-r6`, with 5 or 8 ngspice workers. It was written by `irva report` from the records under `build/char`, the gate report of `irva library`, signoff's `report.json` and the probe of `irva probe`.
+Every figure below comes from the run named `full-20261220-r6`, with 5 or 6 or 8 ngspice workers. It was written by `irva report` from the records under `build/char`, the gate report of `irva library`, signoff's `report.json` and the probe of `irva probe`.
 
 ## Kit median error
 
@@ -415,8 +415,8 @@ A benchmark of this run, not a test. It sums every invocation of `irva character
 
 | step | decks_run | cached | ngspice_s | wall_s | efficiency |
 |---|---|---|---|---|---|
-| grid | 43022 | 147833 | 1.059e+04 | 2290 | 0.9094 |
-| montecarlo | 20200 | 32800 | 4934 | 893.8 | 0.911 |
-| nominal | 1892 | 7129 | 539 | 347 | 0.2407 |
-| offgrid | 1952 | 3184 | 507.5 | 109.9 | 0.7648 |
-| ranking | 5848 | 22152 | 1621 | 360.6 | 0.8835 |
+| grid | 43022 | 294441 | 1.059e+04 | 2348 | 0.8828 |
+| montecarlo | 20200 | 74000 | 4934 | 911.7 | 0.8932 |
+| nominal | 1892 | 13963 | 539 | 513.1 | 0.1666 |
+| offgrid | 1952 | 7152 | 507.5 | 111.5 | 0.7541 |
+| ranking | 5848 | 44152 | 1621 | 369.8 | 0.8575 |
