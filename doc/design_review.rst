@@ -156,7 +156,7 @@ The plan was reviewed before any code existed, and a second reading of the plan 
      - Yosys's ``abc -liberty`` cannot map any design onto a library of the six cell kinds. ABC needs a two-input AND or NAND among its gates or supergates, and none of INVx1, NAND3xp33, AOI22xp5, XOR2xp5, MAJIxp5 and BUFx8 gives one without a tied input. On a four-bit adder with an AOI22, a NAND3 and a wide fan-out net, the default ``&nf`` script stops on an assertion (``Nf_ManCutMatch``), ``map`` stops with "Could not match both phases of AIG node", and ``amap`` exits with status B.
      - high
      - None in the flow yet: the specification's mapping check cannot pass on the specification's cell list, which the lock holds. It stays on ``signoff/pending`` as ``unbuilt:yosys-map``, and the timed paths run on the hand-written chain alone.
-     - A probe run of Yosys 0.69 on ``build/lib/tt/irva_asap7_R_tt.lib`` with the three scripts; no test, because the check it would guard is not built.
+     - ``tests/test_mapping.py::test_every_cell_kind_maps``, a strict expected failure that maps ``tests/cases/adder.v`` (a four-bit adder with a NAND3, an AOI22 and a 16-wide fan-out) onto the committed tt library, and ``::test_the_design_synthesises_on_yosys_own_gates``, which shows that the design itself is sound. The ``map`` and ``amap`` scripts ran once outside the tests, on ``build/lib/tt/irva_asap7_R_tt.lib``, with the failures quoted here.
    * - 30
      - OpenSTA merges into an output pin's slew the slew of every arc that ends there, including arcs from pins that ``set_case_analysis`` holds constant and arcs whose ``when`` the constants make false. On the chain at tt the NAND3xp33 output slew rose from 11.95 ps (its table at the switching input) to 12.92 ps, and the positive-unate XOR2xp5 output from 12.6 ps to 20.9 ps, so OpenSTA's path is later than a sum along the path's own arcs.
      - medium

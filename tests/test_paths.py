@@ -1,4 +1,3 @@
-"""Timed paths: the netlist reader, OpenSTA's output, the comparison with ngspice, and one path summed by hand."""
 import glob
 import math
 import re

@@ -34,7 +34,7 @@ The Python packages are numpy, scipy, pandas, matplotlib, liberty-parser, sympy,
 
 ## Timed paths
 
-`irva paths --corners tt ss ff` times the chain of `tests/cases/chain.v` with OpenSTA on each merged library under `build/lib` and runs the same chain in ngspice on the kit's transistors, with the input slew, load and constant side inputs of `[paths]` in `config/irva.toml`. Every path end of both launch edges must arrive within 10 % of ngspice, or the command exits with 1 and names the path, corner, both arrival times and the error. `build/paths/CORNER.json` holds every row. In `make`, `irva path-sigma` also sets OpenSTA's POCV path sigma at tt beside a 200-sample Monte Carlo of the chain in ngspice (`reports/path_sigma.md`). The mapping of a small design by Yosys is not built, because ABC cannot map onto the six cell kinds (design review case 29).
+`irva paths --corners tt ss ff` times the chain of `tests/cases/chain.v` with OpenSTA on each merged library under `build/lib` and runs the same chain in ngspice on the kit's transistors, with the input slew, load and constant side inputs of `[paths]` in `config/irva.toml`. Every path end of both launch edges must arrive within 10 % of ngspice, or the command exits with 1 and names the path, corner, both arrival times and the error. `build/paths/CORNER.json` holds every row. In `make`, `irva path-sigma` also sets OpenSTA's POCV path sigma at tt beside a 200-sample Monte Carlo of the chain in ngspice (`reports/path_sigma.md`). The mapping of a small design by Yosys is not built, because ABC cannot map onto the six cell kinds (design review case 29); `tests/test_mapping.py` keeps the case as a strict expected failure.
 
 ## Where a sigma entry comes from
 
