@@ -1,13 +1,6 @@
-proc irva_fail { message } {
-  puts "irva error [string map {"\n" " "} $message]"
-  exit 1
-}
-
-if { ![info exists ::env(IRVA_PATH_PLAN)] } {
-  irva_fail "IRVA_PATH_PLAN is not set"
-}
+source [file join [file dirname [info script]] plan.tcl]
 # The plan sets liberty_files, netlist_file, top_module, input_port, slew, loads, cases and path_count.
-source $::env(IRVA_PATH_PLAN)
+irva_plan IRVA_PATH_PLAN
 
 # LIBRARY AND NETLIST
 sta::set_pocv_mode normal

@@ -1,13 +1,6 @@
-proc irva_fail { message } {
-  puts "irva error [string map {"\n" " "} $message]"
-  exit 1
-}
-
-if { ![info exists ::env(IRVA_READBACK_PLAN)] } {
-  irva_fail "IRVA_READBACK_PLAN is not set"
-}
+source [file join [file dirname [info script]] plan.tcl]
 # The plan sets liberty_file, netlist_file, top_module and checks.
-source $::env(IRVA_READBACK_PLAN)
+irva_plan IRVA_READBACK_PLAN
 
 # LIBRARY AND NETLIST
 if { [catch { read_liberty $liberty_file } message] } {
