@@ -9,9 +9,9 @@ KINDS = ("delay", "transition")
 
 @dataclass
 class Measurement:
-    """One deck's figures in ps and fF, with the deck that made them."""
+    """One measurement's figures in ps and fF, with the SHA-256 of each deck that made them (EDGES order)."""
     values: dict
-    digest: str
+    digests: tuple
     hold_ps: float
     cached: bool
     seconds: float
@@ -82,22 +82,19 @@ class Bench:
         return runner.Job(setup.title, setup, hold, self.doublings, self.halvings, self.ignored_parameters)
 
     def convert(self, setup, outcome):
-        t1, t2, _, _ = decks.timeline(setup, outcome.hold_ps)
+        t1, _, _ = decks.timeline(setup, outcome.hold_ps)
         raw = outcome.values
-        first = setup.output_on_rise
-        second = decks.other(first)
         values = {}
         for edge in decks.EDGES:
             values[f"delay_{edge}"] = raw[f"delay_{edge}"] * 1e12
             values[f"transition_{edge}"] = raw[f"transition_{edge}"] * 1e12 / self.thresholds.slew_derate
-        values[f"settle_{first}"] = raw[f"settle_{first}"] * 1e12 - t1
-        values[f"settle_{second}"] = raw[f"settle_{second}"] * 1e12 - t2
+            values[f"settle_{edge}"] = raw[f"settle_{edge}"] * 1e12 - t1
         # the source delivers charge to a rising input, so its current is negative there
         values["capacitance_rise"] = -raw["charge_rise"] / self.vdd * 1e15
         values["capacitance_fall"] = raw["charge_fall"] / self.vdd * 1e15
         for draw, name in zip(setup.draws, decks.shift_measures(setup)):
             values[f"shift_{draw.transistor}"] = raw[name]
-        return Measurement(values, outcome.digest, outcome.hold_ps, outcome.cached, outcome.seconds)
+        return Measurement(values, outcome.digests, outcome.hold_ps, outcome.cached, outcome.seconds)
 
     def step_after(self, nominal, slew):
         """Nominal decks take the fixed step; later decks one scaled to the point's fastest edge."""
@@ -118,13 +115,13 @@ class Bench:
         step = self.stats.setdefault(what.split()[-1], {"decks": 0, "cached": 0, "bad_cache_entries": 0,
                                                         "warnings": 0, "warning_texts": {},
                                                         "ngspice_seconds": 0.0, "wall_seconds": 0.0})
-        step["decks"] += len(outcomes)
-        step["cached"] += sum(outcome.cached for outcome in outcomes)
+        step["decks"] += sum(outcome.decks for outcome in outcomes)
+        step["cached"] += sum(outcome.cached_decks for outcome in outcomes)
         step["bad_cache_entries"] += sum(outcome.bad_entries for outcome in outcomes)
         for outcome in outcomes:
             step["warnings"] += len(outcome.warnings)
             for text in outcome.warnings:
                 step["warning_texts"][text] = step["warning_texts"].get(text, 0) + 1
-        step["ngspice_seconds"] += sum(outcome.seconds for outcome in outcomes if not outcome.cached)
+        step["ngspice_seconds"] += sum(outcome.fresh_seconds for outcome in outcomes)
         step["wall_seconds"] += time.perf_counter() - start
         return [self.convert(setup, outcome) for setup, outcome in zip(setups, outcomes)]

@@ -3,7 +3,7 @@ from pathlib import Path
 
 from . import checkpoint, distributions, files, interpolation, kit, nominal, ranking, refined, sampling
 from .bench import KINDS, Bench
-from .decks import EDGES
+from .decks import EDGES, count as count_decks
 from .nominal import SIGMA_TABLES, key
 
 
@@ -207,7 +207,7 @@ def sigma_details(ranked, sampled, results, sigma_of, rank_sigma, probabilities)
             "pair_share": share, "all_device_sigma": ranking.all_device_sigma(result.sigma, others),
             "tails": distributions.tails(result.distribution, probabilities),
             "decks": ranked[point]["decks"]
-            + sum(len(grid["digests"]) for (where, _), grid in sampled.items() if where == point),
+            + sum(count_decks(grid["digests"]) for (where, _), grid in sampled.items() if where == point),
         })
     return out
 
@@ -222,7 +222,7 @@ def details(extra):
         "steps": bench.stats,
         "decks": {"total": sum(step["decks"] for step in bench.stats.values()),
                   "cached": sum(step["cached"] for step in bench.stats.values())},
-        "nominal": [{"state": state, "slew_ps": slew, "load_ff": load, "digest": record.digest, **record.values}
+        "nominal": [{"state": state, "slew_ps": slew, "load_ff": load, "digests": list(record.digests), **record.values}
                     for (state, slew, load), record in sorted(extra["measured"].items())],
     }
     if "results" in extra:

@@ -51,7 +51,7 @@ def sample(bench, states, slew, load, nominal, ranked, seed, samples, workers):
             "transistors": list(names), "z": z.tolist(),
             "values": {name: [run.values[name] for run in runs] for name in MEASURES},
             "deck_volts": {name: [run.values[f"shift_{name}"] for run in runs] for name in names},
-            "digests": [run.digest for run in runs],
+            "digests": [list(run.digests) for run in runs],
         }
         state = out.setdefault(state_name, {"two_device": [], "all_device": None})
         if mode == "two_device":
@@ -113,7 +113,7 @@ def offgrid_rows(runs, ranked, sampled_surfaces):
                 surface = sampled_surfaces[(point, pair)][name]
                 rows.append({"state": state, "slew_ps": slew, "load_ff": load, "edge": edge, "kind": kind,
                              "pair": list(pair), "sigmas": list(sigmas), "volts": list(volts),
-                             "surface": float(surface(*volts)), "direct": run.values[name], "digest": run.digest})
+                             "surface": float(surface(*volts)), "direct": run.values[name], "digests": list(run.digests)})
     return rows
 
 

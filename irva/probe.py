@@ -28,7 +28,7 @@ def slow_corner_probe(config, cell, flavour, corner, workers):
             "transistor": top, "shift_mV": shift * 1e3, "edge": edge,
             "nominal_delay_ps": base.values[f"delay_{edge}"], "shifted_delay_ps": result.values[f"delay_{edge}"],
             "hold_ps": result.hold_ps, "ngspice_seconds": result.seconds, "cached": result.cached,
-            "digest": result.digest,
+            "digests": list(result.digests),
         })
     return rows
 
@@ -58,7 +58,8 @@ def two_copies(text, output):
 
 
 def copies_timing(config, cell, flavour, repeats, workers):
-    """ngspice time of a two-copy Monte Carlo deck against two one-copy decks, fresh runs only."""
+    """ngspice time of a two-copy Monte Carlo deck against two one-copy decks, fresh runs only, for the deck of
+    the rising input."""
     corner = config.text("grid.sigma_corner")
     bench = Bench(config, cell, flavour, corner)
     here = checkpoint.point(config, bench.name)
@@ -69,9 +70,9 @@ def copies_timing(config, cell, flavour, repeats, workers):
     draws = [bench.draw(name, 1.0) for name in names]
     setup = bench.setup(state, *here, (), "copies probe", base, draws)
     hold = bench.hold_after(base)
-    one = decks.transient(setup, hold)
+    one = decks.transient(setup, hold, "rise")
     two = two_copies(one, bench.arcs.output)
-    expected = runner.expected_measures(setup)
+    expected = runner.expected_measures(setup, "rise")
     doubled = expected + [f"copy2_{name}" for name in expected if name.startswith(("delay_", "transition_"))]
 
     folder = runner.BUILD / "runs" / "copies"

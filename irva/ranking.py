@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 from . import netlist
 from .bench import KINDS
-from .decks import EDGES
+from .decks import EDGES, count as count_decks
 from .nominal import key
 
 
@@ -61,8 +61,9 @@ def rank(bench, points, nominal, sigma_of, rank_sigma, workers):
             rows = [Row(t.name, sigma_of[t.name], measured[(point, t.name, -1)].values,
                         measured[(point, t.name, 1)].values) for t in bench.cell.transistors]
             pairs = {(edge, kind): top_pair(rows, edge, kind) for edge in EDGES for kind in KINDS}
-            digests = [measured[(point, t.name, sign)].digest for t in bench.cell.transistors for sign in (-1, 1)]
-            out[point] = {"rows": rows, "pairs": pairs, "decks": len(digests), "digests": digests}
+            digests = [list(measured[(point, t.name, sign)].digests) for t in bench.cell.transistors
+                       for sign in (-1, 1)]
+            out[point] = {"rows": rows, "pairs": pairs, "decks": count_decks(digests), "digests": digests}
     return out
 
 

@@ -40,8 +40,8 @@ class BadEntry(Exception):
 
 @dataclass
 class Job:
-    """One deck to run: its setup, first hold time, how often the window may double and the step halve, and
-    the model parameters that ngspice may ignore."""
+    """One measurement: a deck for each input edge, with the setup, first hold time, how often the window may
+    double and the step halve, and the model parameters that ngspice may ignore."""
     label: str
     setup: decks.Setup
     hold_ps: float
@@ -52,14 +52,21 @@ class Job:
 
 @dataclass
 class Outcome:
+    """The measures of both decks of a job; digests holds the SHA-256 of each deck in EDGES order."""
     label: str
     values: dict
-    digest: str
+    digests: tuple
     hold_ps: float
     cached: bool
     seconds: float
     warnings: list = field(default_factory=list)
     bad_entries: int = 0
+    cached_decks: int = 0
+    fresh_seconds: float = 0.0  # ngspice seconds of the decks run now
+
+    @property
+    def decks(self):
+        return len(self.digests)
 
 
 def digest(text):
@@ -170,22 +177,30 @@ def run_ngspice(text, folder, osdi, expected, ignored):
     return output.values, output.warnings, seconds
 
 
-def expected_measures(setup):
-    names = []
-    for edge in decks.EDGES:
-        names += [f"delay_{edge}", f"transition_{edge}", f"settle_{edge}", f"final_{edge}", f"charge_{edge}"]
+def expected_measures(setup, input_edge):
+    output = decks.output_edge(setup, input_edge)
+    names = [f"delay_{output}", f"transition_{output}", f"settle_{output}", f"final_{output}",
+             f"charge_{input_edge}"]
     return names + decks.shift_measures(setup)
 
 
-def settled(setup, values):
+def settled(setup, values, input_edge):
     """The output must reach its rail within the window, else the window was short."""
     vdd = setup.corner["vdd"]
-    limit = setup.settle_pct / 100.0 * vdd
-    for edge in decks.EDGES:
-        rail = vdd if edge == "rise" else 0.0
-        if abs(values[f"final_{edge}"] - rail) > limit:
-            return False
-    return True
+    output = decks.output_edge(setup, input_edge)
+    rail = vdd if output == "rise" else 0.0
+    return abs(values[f"final_{output}"] - rail) <= setup.settle_pct / 100.0 * vdd
+
+
+def merge(label, parts):
+    """One job's values from its decks; a drawn shift that both decks read back must agree."""
+    values = {}
+    for part in parts:
+        for name, value in part.items():
+            if name in values and values[name] != value:
+                raise SimulationError(f"{label}: the decks read back {name} as {values[name]!r} and {value!r}")
+            values[name] = value
+    return values
 
 
 # WORKERS
@@ -213,43 +228,57 @@ def run_job(job):
 
 def _run_windows(job, setup, refused):
     folder = _worker_folder or BUILD / "runs" / f"p{os.getpid()}" / "worker0"
-    expected = expected_measures(setup)
     hold = job.hold_ps
     reasons = []
     for attempt in range(job.doublings + 1):
-        text = decks.transient(setup, hold)
-        key = digest(text)
-        try:
-            entry = cache_read(key, expected, job.ignored)
-        except BadEntry as error:
-            sys.stderr.write(f"{job.label}: bad cache entry {error}; running the deck again\n")
-            sys.stderr.flush()
-            refused.append(key)
-            entry = None
-        if entry is not None:
-            return Outcome(job.label, entry["values"], key, hold, True, entry["seconds"], entry["warnings"],
-                           len(refused))
-        try:
-            values, warnings, seconds = run_ngspice(text, folder, setup.osdi, expected, job.ignored)
-            if not settled(setup, values):
-                raise MeasureFailed("output not settled at the end of the window")
-        except MeasureFailed as error:
-            reasons.append(f"hold {hold:g} ps: {error}")
-            _keep(folder, key)
+        parts, digests, warnings, seconds, fresh, from_cache, short = [], [], [], 0.0, 0.0, 0, None
+        for edge in decks.EDGES:
+            text = decks.transient(setup, hold, edge)
+            key = digest(text)
+            expected = expected_measures(setup, edge)
+            digests.append(key)
+            try:
+                entry = cache_read(key, expected, job.ignored)
+            except BadEntry as error:
+                sys.stderr.write(f"{job.label}: bad cache entry {error}; running the deck again\n")
+                sys.stderr.flush()
+                refused.append(key)
+                entry = None
+            if entry is not None:
+                parts.append(entry["values"])
+                warnings += entry["warnings"]
+                seconds += entry["seconds"]
+                from_cache += 1
+                continue
+            try:
+                values, found, elapsed = run_ngspice(text, folder, setup.osdi, expected, job.ignored)
+                if not settled(setup, values, edge):
+                    raise MeasureFailed("output not settled at the end of the window")
+            except MeasureFailed as error:
+                short = f"hold {hold:g} ps, input {edge}: {error}"
+                _keep(folder, key)
+                break
+            except TimestepTooSmall:
+                _keep(folder, key)
+                raise
+            except NgspiceError as error:
+                kept = _keep(folder, key)
+                raise SimulationError(f"{job.label}: ngspice error in {kept}/deck.sp: "
+                                      f"{ngspice.describe(error.problems, kept / 'deck.sp')}") from None
+            except SimulationError as error:
+                kept = _keep(folder, key)
+                raise SimulationError(f"{job.label}: ngspice error in {kept}/deck.sp: {error}") from None
+            cache_write(key, cache_entry(key, f"{job.label}, input {edge}", values, found, elapsed))
+            parts.append(values)
+            warnings += found
+            seconds += elapsed
+            fresh += elapsed
+        if short is not None:
+            reasons.append(short)
             hold *= 2.0
             continue
-        except TimestepTooSmall:
-            _keep(folder, key)
-            raise
-        except NgspiceError as error:
-            kept = _keep(folder, key)
-            raise SimulationError(f"{job.label}: ngspice error in {kept}/deck.sp: "
-                                  f"{ngspice.describe(error.problems, kept / 'deck.sp')}") from None
-        except SimulationError as error:
-            kept = _keep(folder, key)
-            raise SimulationError(f"{job.label}: ngspice error in {kept}/deck.sp: {error}") from None
-        cache_write(key, cache_entry(key, job.label, values, warnings, seconds))
-        return Outcome(job.label, values, key, hold, False, seconds, warnings, len(refused))
+        return Outcome(job.label, merge(job.label, parts), tuple(digests), hold, from_cache == len(digests),
+                       seconds, warnings, len(refused), from_cache, fresh)
     kept = BUILD / "runs" / "failed" / key
     raise SimulationError(f"{job.label}: measure failed after {job.doublings} window doublings "
                           f"({'; '.join(reasons)}); deck kept in {kept}/deck.sp")
@@ -265,17 +294,23 @@ def _keep(folder, key):
 
 
 def cached(job):
-    """The outcome of a job whose first deck is in the cache; None sends it to a worker."""
-    text = decks.transient(job.setup, job.hold_ps)
-    key = digest(text)
-    try:
-        entry = cache_read(key, expected_measures(job.setup), job.ignored)
-    except BadEntry:
-        # the worker names the entry and runs the deck again
-        return None
-    if entry is None:
-        return None
-    return Outcome(job.label, entry["values"], key, job.hold_ps, True, entry["seconds"], entry["warnings"], 0)
+    """The outcome of a job whose decks at the first hold are all in the cache; None sends it to a worker."""
+    parts, digests, warnings, seconds = [], [], [], 0.0
+    for edge in decks.EDGES:
+        key = digest(decks.transient(job.setup, job.hold_ps, edge))
+        try:
+            entry = cache_read(key, expected_measures(job.setup, edge), job.ignored)
+        except BadEntry:
+            # the worker names the entry and runs the deck again
+            return None
+        if entry is None:
+            return None
+        parts.append(entry["values"])
+        digests.append(key)
+        warnings += entry["warnings"]
+        seconds += entry["seconds"]
+    return Outcome(job.label, merge(job.label, parts), tuple(digests), job.hold_ps, True, seconds, warnings, 0,
+                   len(digests))
 
 
 def run(jobs, workers, what="decks"):
@@ -288,11 +323,11 @@ def run(jobs, workers, what="decks"):
     outcomes = [None] * len(jobs)
     if not jobs:
         return outcomes
-    progress = Progress(sys.stderr, what, len(jobs))
+    progress = Progress(sys.stderr, what, len(jobs) * len(decks.EDGES))
     for index, job in enumerate(jobs):
         outcomes[index] = cached(job)
         if outcomes[index] is not None:
-            progress.advance(True)
+            _advance(progress, outcomes[index])
     left = [(index, job) for index, job in enumerate(jobs) if outcomes[index] is None]
     if left:
         context = multiprocessing.get_context("spawn")
@@ -303,9 +338,14 @@ def run(jobs, workers, what="decks"):
                           initargs=(queue, os.getpid())) as pool:
             for index, outcome in pool.imap_unordered(_indexed, left, chunksize=4):
                 outcomes[index] = outcome
-                progress.advance(outcome.cached)
+                _advance(progress, outcome)
     progress.close()
     return outcomes
+
+
+def _advance(progress, outcome):
+    for deck in range(outcome.decks):
+        progress.advance(deck < outcome.cached_decks)
 
 
 class Progress:

@@ -4,7 +4,7 @@ import numpy as np
 
 from . import reconstruction
 from .bench import KINDS
-from .decks import EDGES
+from .decks import EDGES, count as count_decks
 from .nominal import key
 from .ranking import natural
 
@@ -57,7 +57,7 @@ def grids(bench, points, nominal, ranked, sigma_of, grid_points, span_sigma, wor
                 name = f"{kind}_{edge}"
                 values[name] = np.array([[measured[(point, pair, i, j)].values[name] for j in range(len(y))]
                                          for i in range(len(x))])
-        digests = [measured[(point, pair, i, j)].digest for i in range(len(x)) for j in range(len(y))]
+        digests = [list(measured[(point, pair, i, j)].digests) for i in range(len(x)) for j in range(len(y))]
         out[(point, pair)] = {"x": x, "y": y, "values": values, "digests": digests}
     return out
 
@@ -80,7 +80,7 @@ def reconstruct(bench, points, nominal, ranked, sampled, sigma_of, integral_span
                     centre = nominal[point].values[name]
                     t_max = distribution.mean + failure_sigmas * distribution.sigma
                     probability, share = distribution.failure_probability(t_max)
-                    decks = ranked[point]["decks"] + len(grid["digests"])
+                    decks = ranked[point]["decks"] + count_decks(grid["digests"])
                     out[(point, edge, kind)] = Result(pair, centre, distribution.mean, distribution.sigma, t_max,
                                                       float(probability), float(share), decks, distribution)
     return out

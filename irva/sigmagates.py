@@ -1,12 +1,14 @@
 import hashlib
 import json
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from . import intervals
+from .decks import EDGES, count as count_decks
 from .gates import Miss, excess
 from .montecarlo import MEASURES
 
@@ -32,6 +34,7 @@ def limits(config):
 
 # CHECK POINT RECORDS
 
+SHA256 = re.compile(r"^[0-9a-f]{64}$")
 RECORD_KEYS = {"cell", "corner", "run", "scope", "slew_ps", "load_ff", "samples", "states", "unseen", "library",
                "t_max_sigmas"}
 STATE_KEYS = {"reconstruction", "two_device", "all_device", "law_difference_sigma"}
@@ -40,7 +43,7 @@ ALL_DEVICE_KEYS = {"transistors", "z", "values", "deck_volts", "digests"}
 TWO_DEVICE_KEYS = ALL_DEVICE_KEYS | {"paired"}
 LIBRARY_KEYS = {"group", "table", "state", "measure", "entry"}
 UNSEEN_KEYS = {"state", "slew_ps", "load_ff", "edge", "kind", "pair", "sigmas", "volts", "surface", "direct",
-               "digest"}
+               "digests"}
 
 
 def load(folder, run):
@@ -97,6 +100,8 @@ def check(data, path):
             if not isinstance(entry["values"], dict) or not isinstance(entry["digests"], list) \
                     or len(entry["digests"]) != samples:
                 raise ValueError(f"{where}: {mode} needs values and {samples} digests")
+            for digests in entry["digests"]:
+                _deck_digests(digests, f"{where}: {mode}")
             for measure in MEASURES:
                 _samples(entry["values"].get(measure), samples, f"{where}: {measure}")
             if mode == "two_device":
@@ -131,6 +136,7 @@ def check(data, path):
         if not isinstance(row["sigmas"], list) or len(row["sigmas"]) != 2:
             raise ValueError(f"{where}: sigmas must be a pair")
         _numbers([row["slew_ps"], row["load_ff"], row["surface"], row["direct"], *row["sigmas"]], where)
+        _deck_digests(row["digests"], where)
         # a delay can be negative where a shift moves the switching point past the input's midpoint
         if row["direct"] == 0:
             raise ValueError(f"{where}: direct run of {row['direct']!r} ps, so it has no relative error")
@@ -140,6 +146,13 @@ def _keys(node, keys, where):
     if not isinstance(node, dict) or set(node) != keys:
         found = set(node) if isinstance(node, dict) else set()
         raise ValueError(f"{where}: keys differ (missing {sorted(keys - found)}, extra {sorted(found - keys)})")
+
+
+def _deck_digests(digests, where):
+    """One SHA-256 a deck, a deck for each input edge."""
+    if not isinstance(digests, list) or len(digests) != len(EDGES) \
+            or not all(isinstance(text, str) and SHA256.match(text) for text in digests):
+        raise ValueError(f"{where}: {digests!r} is not a SHA-256 for each of the {len(EDGES)} decks")
 
 
 def _finite(value):
@@ -220,7 +233,8 @@ def evaluate(records, settings):
                     "all_device_joint": _ends(all_wide),
                     "all_device_above": int(np.sum(np.asarray(every) > t_max)),
                     "samples": data["samples"],
-                    "two_device_decks": len(entry["digests"]), "all_device_decks": len(state["all_device"]["digests"]),
+                    "two_device_decks": count_decks(entry["digests"]),
+                    "all_device_decks": count_decks(state["all_device"]["digests"]),
                     "law_difference_sigma": state["law_difference_sigma"],
                 }
                 row["inside_plain"] = plain is not None and bool(plain.lower <= recon["sigma"] <= plain.upper)

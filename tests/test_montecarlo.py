@@ -64,7 +64,7 @@ class FakeBench:
         for index, drawn in enumerate(setups):
             values = {measure: 30.0 + offset + sum(z for _, z in drawn) for offset, measure in enumerate(MEASURES)}
             values |= {f"shift_{name}": 0.01 * z for name, z in drawn}
-            out.append(SimpleNamespace(values=values, digest=f"{index:064x}"))
+            out.append(SimpleNamespace(values=values, digests=(f"{index:064x}", f"{index + 1:064x}")))
         return out
 
 

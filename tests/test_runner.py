@@ -38,12 +38,17 @@ def job(label, setup, hold, doublings=0, ignored=IGNORED):
     return runner.Job(label, setup, hold, doublings, 0, ignored)
 
 
-def key_of(setup, hold):
-    return runner.digest(decks.transient(setup, hold))
+def key_of(setup, hold, edge="rise"):
+    return runner.digest(decks.transient(setup, hold, edge))
 
 
 def cached(setup, hold):
-    return runner.cache_path(key_of(setup, hold)).exists()
+    """Both decks of the measurement are in the cache."""
+    return all(runner.cache_path(key_of(setup, hold, edge)).exists() for edge in decks.EDGES)
+
+
+def none_cached(setup, hold):
+    return not any(runner.cache_path(key_of(setup, hold, edge)).exists() for edge in decks.EDGES)
 
 
 def leftovers(folder):
@@ -79,7 +84,7 @@ def test_ngspice_error_is_named_and_not_cached(folder, nominal, spoil):
     setup = spoil(nominal, folder)
     with pytest.raises(SimulationError, match="^broken deck: ngspice error"):
         runner.run([job("broken deck", setup, 400.0)], 1)
-    assert not cached(setup, 400.0)
+    assert none_cached(setup, 400.0)
 
 
 def typo_model(setup, folder):
@@ -103,20 +108,20 @@ def test_unrecognized_model_parameter_fails(folder, nominal):
         f"typo deck: ngspice error in {kept}: {folder / 'typo.pm'} line {card_line}: model nmos_rvt: "
         "unrecognized parameter (uo) - ignored, and uo is not in ngspice.ignored_model_parameters")
     assert kept.is_file()
-    assert not cached(setup, 400.0)
+    assert none_cached(setup, 400.0)
 
 
 def test_unrecognized_model_parameter_on_the_list_is_a_warning(folder, nominal):
     setup, _ = typo_model(nominal, folder)
     outcome, = runner.run([job("typo deck", setup, 400.0, ignored=IGNORED + ("uo",))], 1)
-    assert outcome.warnings == KIT_WARNINGS[:4] + ["model nmos_rvt: unrecognized parameter (uo) - ignored"] \
-        + KIT_WARNINGS[4:]
+    one_deck = KIT_WARNINGS[:4] + ["model nmos_rvt: unrecognized parameter (uo) - ignored"] + KIT_WARNINGS[4:]
+    assert outcome.warnings == one_deck + one_deck
 
 
 def test_unknown_instance_parameter_names_the_deck_line(folder, nominal):
     text = nominal.cell.instrumented_text.replace("nfin=", "foo=2 nfin=", 1)
     setup = dataclasses.replace(nominal, cell=dataclasses.replace(nominal.cell, instrumented_text=text))
-    deck = decks.transient(setup, 400.0)
+    deck = decks.transient(setup, 400.0, "rise")
     line = next(number for number, card in enumerate(deck.splitlines(), 1) if " foo=2 " in card)
     kept = Path("build") / "runs" / "failed" / runner.digest(deck) / "deck.sp"
     with pytest.raises(SimulationError) as error:
@@ -131,13 +136,13 @@ def test_failed_measure_is_named_and_not_cached(folder, nominal, change, hold):
     setup = dataclasses.replace(nominal, **change)
     with pytest.raises(SimulationError, match="^short deck: measure failed after 0 window doublings"):
         runner.run([job("short deck", setup, hold)], 1)
-    assert not cached(setup, hold)
+    assert none_cached(setup, hold)
 
 
 def test_window_doubles(folder, nominal):
     outcome, = runner.run([job("doubling deck", nominal, 50.0, doublings=2)], 1)
     assert outcome.hold_ps == 100.0
-    assert not cached(nominal, 50.0)
+    assert none_cached(nominal, 50.0)
     assert cached(nominal, 100.0)
 
 
@@ -147,12 +152,39 @@ def test_success_is_cached(folder, nominal):
     first, = runner.run([job("cached deck", nominal, 400.0)], 1)
     second, = runner.run([job("cached deck", nominal, 400.0)], 1)
     assert not first.cached and second.cached
+    assert (first.cached_decks, second.cached_decks) == (0, 2)
     assert second.values == first.values
-    assert second.digest == first.digest
-    assert first.warnings == second.warnings == KIT_WARNINGS
+    assert second.digests == first.digests == tuple(key_of(nominal, 400.0, edge) for edge in decks.EDGES)
+    assert first.warnings == second.warnings == KIT_WARNINGS + KIT_WARNINGS
     assert first.bad_entries == second.bad_entries == 0
-    assert runner.cache_path(first.digest).is_file()
+    assert first.fresh_seconds > 0 and second.fresh_seconds == 0
+    assert all(runner.cache_path(key).is_file() for key in first.digests)
     assert leftovers(folder) == []
+
+
+def test_one_deck_cached_runs_only_the_other(folder, nominal):
+    first, = runner.run([job("half deck", nominal, 400.0)], 1)
+    runner.cache_path(first.digests[1]).unlink()
+    again, = runner.run([job("half deck", nominal, 400.0)], 1)
+    assert not again.cached and again.cached_decks == 1 and again.values == first.values
+
+
+def test_each_edge_has_its_own_deck(nominal):
+    rise, fall = (decks.transient(nominal, 400.0, edge) for edge in decks.EDGES)
+    assert "vin A 0 pwl(0 0 {t1} 0 {t1+ramp} {vdd})" in rise
+    assert "vin A 0 pwl(0 {vdd} {t1} {vdd} {t1+ramp} 0)" in fall
+    assert ".measure tran delay_fall " in rise and ".measure tran delay_rise " not in rise
+    assert ".measure tran delay_rise " in fall and ".measure tran delay_fall " not in fall
+    with pytest.raises(ValueError, match="no input edge 'both'"):
+        decks.transient(nominal, 400.0, "both")
+
+
+def test_decks_that_read_back_different_shifts_fail():
+    with pytest.raises(SimulationError, match="read back shift_mm0 as 0.01 and 0.02"):
+        runner.merge("drawn deck", [{"delay_fall": 1e-11, "shift_mm0": 0.01}, {"delay_rise": 1e-11, "shift_mm0": 0.02}])
+    assert runner.merge("drawn deck", [{"delay_fall": 1e-11, "shift_mm0": 0.01},
+                                       {"delay_rise": 2e-11, "shift_mm0": 0.01}]) == {
+        "delay_fall": 1e-11, "delay_rise": 2e-11, "shift_mm0": 0.01}
 
 
 def test_cached_step_starts_no_pool(folder, nominal, monkeypatch):
@@ -193,14 +225,18 @@ def test_two_workers_keep_order(folder, nominal):
 
 def test_entry_holds_both_digests(folder, nominal):
     outcome = runner.run_job(job("cached deck", nominal, 400.0))
-    path = runner.cache_path(outcome.digest)
-    entry = json.loads(path.read_text())
-    assert set(entry) == {"deck_sha256", "entry_sha256", "label", "seconds", "values", "warnings"}
-    assert entry["deck_sha256"] == outcome.digest == path.stem
-    body = {name: value for name, value in entry.items() if name != "entry_sha256"}
-    assert entry["entry_sha256"] == hashlib.sha256(
-        json.dumps(body, sort_keys=True, separators=(",", ":")).encode()).hexdigest()
-    assert entry["values"] == outcome.values and entry["warnings"] == KIT_WARNINGS
+    for edge, key in zip(decks.EDGES, outcome.digests):
+        path = runner.cache_path(key)
+        entry = json.loads(path.read_text())
+        assert set(entry) == {"deck_sha256", "entry_sha256", "label", "seconds", "values", "warnings"}
+        assert entry["deck_sha256"] == key == path.stem
+        assert entry["label"] == f"cached deck, input {edge}"
+        body = {name: value for name, value in entry.items() if name != "entry_sha256"}
+        assert entry["entry_sha256"] == hashlib.sha256(
+            json.dumps(body, sort_keys=True, separators=(",", ":")).encode()).hexdigest()
+        assert set(entry["values"]) == set(runner.expected_measures(nominal, edge))
+        assert entry["values"] == {name: outcome.values[name] for name in entry["values"]}
+        assert entry["warnings"] == KIT_WARNINGS
 
 
 def test_cache_write_is_atomic(folder, monkeypatch):
@@ -269,11 +305,15 @@ SPOILED = {
 }
 
 
+# INVx1's output rises on a falling input, so these measures live in the deck of the falling input
+IN_FALL_DECK = {"infinite value", "boolean value", "missing measure"}
+
+
 @pytest.mark.parametrize("name", SPOILED)
 def test_bad_entry_is_named_and_run_again(folder, nominal, capsys, name):
     spoil, reason = SPOILED[name]
     first = runner.run_job(job("checked deck", nominal, 400.0))
-    path = runner.cache_path(first.digest)
+    path = runner.cache_path(first.digests[decks.EDGES.index("fall" if name in IN_FALL_DECK else "rise")])
     good = path.read_text()
     path.write_text(spoil(good))
     capsys.readouterr()
@@ -281,9 +321,10 @@ def test_bad_entry_is_named_and_run_again(folder, nominal, capsys, name):
     again = runner.run_job(job("checked deck", nominal, 400.0))
     message = capsys.readouterr().err
     assert f"checked deck: bad cache entry {path}: " in message and reason in message
-    assert not again.cached and again.bad_entries == 1
+    assert not again.cached and again.bad_entries == 1 and again.cached_decks == 1
     assert again.values == first.values and again.warnings == first.warnings
-    assert json.loads(path.read_text())["values"] == first.values
+    stored = json.loads(path.read_text())["values"]
+    assert stored == {name: first.values[name] for name in stored}
 
     last = runner.run_job(job("checked deck", nominal, 400.0))
     assert last.cached and last.bad_entries == 0 and last.values == first.values
@@ -301,9 +342,9 @@ def test_bench_counts_warnings_and_bad_entries(folder, settings, capfd):
     bench.run([setup], [400.0], 1, "INVx1 tt nominal")
 
     step = bench.stats["nominal"]
-    assert (step["decks"], step["cached"], step["bad_cache_entries"]) == (3, 1, 1)
-    assert step["warnings"] == 3 * len(KIT_WARNINGS)
-    assert step["warning_texts"] == {text: 3 for text in KIT_WARNINGS}
+    assert (step["decks"], step["cached"], step["bad_cache_entries"]) == (6, 3, 1)
+    assert step["warnings"] == 6 * len(KIT_WARNINGS)
+    assert step["warning_texts"] == {text: 6 for text in KIT_WARNINGS}
 
 
 # OUTPUT PARSING
@@ -316,7 +357,8 @@ delay_fall          =  3.431386e-11 targ=  7.931386e-11 trig=  4.500000e-11
 settle_fall         =   1.22810e-10
 charge_rise         =   -4.21269e-16 from=  2.00000e-11 to=  1.10000e-10
 """
-MEASURES = runner.expected_measures(SimpleNamespace(draws=()))
+INVERTER = SimpleNamespace(draws=(), output_on_rise="fall")
+MEASURES = runner.expected_measures(INVERTER, "rise") + runner.expected_measures(INVERTER, "fall")
 
 
 def case(name):
@@ -492,7 +534,8 @@ def troubled(times, monkeypatch):
 def test_step_halves_on_timestep_trouble(folder, nominal, monkeypatch):
     steps = troubled(2, monkeypatch)
     runner.run_job(runner.Job("troubled deck", nominal, 400.0, 0, 2, IGNORED))
-    assert steps == [nominal.step_ps, nominal.step_ps / 2, nominal.step_ps / 4]
+    # the job starts again at each halving, so the deck of the falling input runs once, at the last step
+    assert steps == [nominal.step_ps, nominal.step_ps / 2, nominal.step_ps / 4, nominal.step_ps / 4]
 
 
 def test_timestep_trouble_past_the_halvings_fails(folder, nominal, monkeypatch):
@@ -505,4 +548,4 @@ def test_timestep_trouble_past_the_halvings_fails(folder, nominal, monkeypatch):
 def test_unknown_shift_parameter_is_refused(nominal):
     setup = dataclasses.replace(nominal, shifts=(("dvt_MMX", 0.1),))
     with pytest.raises(ValueError, match="no threshold parameter dvt_MMX"):
-        decks.transient(setup, 400.0)
+        decks.transient(setup, 400.0, "rise")

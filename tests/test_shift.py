@@ -47,9 +47,10 @@ def test_kit_deck_differs(inverter, delays):
     # Under one title only the subcircuit can tell the two decks apart.
     plain = inverter.setup(inverter.arcs.states[0], SLEW, LOAD, role="zero shift")
     kit = kit_setup(inverter, plain, plain.title)
-    assert decks.transient(kit, inverter.first_hold) != decks.transient(plain, inverter.first_hold)
+    for edge in decks.EDGES:
+        assert decks.transient(kit, inverter.first_hold, edge) != decks.transient(plain, inverter.first_hold, edge)
     assert inverter.cell.kit_text != inverter.cell.instrumented_text
-    assert delays["kit"].digest != delays["zero"].digest
+    assert set(delays["kit"].digests).isdisjoint(delays["zero"].digests)
 
 
 @pytest.mark.parametrize("edge", decks.EDGES)

@@ -133,12 +133,14 @@ def test_grid_decks_named_by_their_digests(stored, point):
     """Each stored digest finds its cache entry, whose title holds the grid's shifts and whose values the grid's."""
     for grid in stored["grids"]:
         assert len(grid["digests"]) == len(grid["x_volts"]) * len(grid["y_volts"])
-        for index, digest in enumerate(grid["digests"]):
+        for index, digests in enumerate(grid["digests"]):
             i, j = divmod(index, len(grid["y_volts"]))
-            entry = json.loads((point["folder"] / runner.cache_path(digest)).read_text())
-            shifts = dict(re.findall(r"dvt_(\w+)=([-+0-9.]+)mV", entry["label"]))
-            assert float(shifts[grid["pair"][0]]) == pytest.approx(grid["x_volts"][i] * 1e3, abs=1e-3)
-            assert float(shifts[grid["pair"][1]]) == pytest.approx(grid["y_volts"][j] * 1e3, abs=1e-3)
-            for edge in ("rise", "fall"):
+            assert len(digests) == 2
+            for digest in digests:
+                entry = json.loads((point["folder"] / runner.cache_path(digest)).read_text())
+                shifts = dict(re.findall(r"dvt_(\w+)=([-+0-9.]+)mV", entry["label"]))
+                assert float(shifts[grid["pair"][0]]) == pytest.approx(grid["x_volts"][i] * 1e3, abs=1e-3)
+                assert float(shifts[grid["pair"][1]]) == pytest.approx(grid["y_volts"][j] * 1e3, abs=1e-3)
+                edge = next(edge for edge in ("rise", "fall") if f"delay_{edge}" in entry["values"])
                 assert entry["values"][f"delay_{edge}"] * 1e12 == pytest.approx(grid["values"][f"delay_{edge}"][i][j],
                                                                               rel=1e-12)

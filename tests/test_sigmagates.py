@@ -44,7 +44,7 @@ def mode_entry(generator, transistors, scale, samples):
     return {"transistors": list(transistors), "z": z.tolist(),
             "values": values, "deck_volts": {name: (z[:, column] * 0.014).tolist()
                                              for column, name in enumerate(transistors)},
-            "digests": [f"{index:064x}" for index in range(samples)]}
+            "digests": [[f"{index:064x}", f"{index + samples:064x}"] for index in range(samples)]}
 
 
 def state_record(seed, cell, name, samples=SAMPLES):
@@ -69,7 +69,7 @@ def unseen_row(state, measure, direct, surface, sigmas=(-5.0, -5.0)):
     return {"state": state, "slew_ps": 160.0, "load_ff": 1.44, "edge": edge, "kind": kind,
             "pair": list(next(pair for pair, measures in PAIRS.items() if measure in measures)),
             "sigmas": list(sigmas), "volts": [sigma * 0.014 for sigma in sigmas], "surface": surface,
-            "direct": direct, "digest": "ab" * 32}
+            "direct": direct, "digests": ["ab" * 32, "cd" * 32]}
 
 
 def build(states=(STATE,), cell=CELL, run=RUN, seed=SEED):
@@ -503,9 +503,19 @@ def negative_sigma(record):
     record["states"][STATE]["reconstruction"]["delay_rise"]["sigma"] = -0.1
 
 
+def one_deck_digest(record):
+    record["states"][STATE]["all_device"]["digests"][5] = ["ab" * 32]
+
+
+def short_digest(record):
+    record["unseen"][0]["digests"][1] = "cd" * 31
+
+
 @pytest.mark.parametrize("garble, message", [
     (unseen_direct_zero, r"unseen\[1\]: direct run of 0.0 ps, so it has no relative error"),
     (negative_sigma, "reconstruction delay_rise has sigma -0.1"),
+    (one_deck_digest, r"all_device: \['abab.*'\] is not a SHA-256 for each of the 2 decks"),
+    (short_digest, r"unseen\[0\]: \['abab.*', 'cdcd.*'\] is not a SHA-256 for each of the 2 decks"),
     (missing_key, r"missing \['library'\]"),
     (extra_key, r"extra \['notes'\]"),
     (drop_value, "transition_fall holds 199 samples, not 200"),

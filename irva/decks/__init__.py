@@ -71,9 +71,10 @@ def other(edge):
     return "fall" if edge == "rise" else "rise"
 
 
-def _edge(setup, input_edge, output_edge, start, end):
+def _edge(setup, input_edge):
     thresholds = setup.thresholds
-    if output_edge == "rise":
+    output = output_edge(setup, input_edge)
+    if output == "rise":
         slew_from, slew_to = thresholds.slew_lower_rise, thresholds.slew_upper_rise
         settle_at = 1.0 - setup.settle_pct / 100.0
         output_mid = thresholds.output_rise
@@ -82,31 +83,35 @@ def _edge(setup, input_edge, output_edge, start, end):
         settle_at = setup.settle_pct / 100.0
         output_mid = thresholds.output_fall
     input_mid = thresholds.input_rise if input_edge == "rise" else thresholds.input_fall
-    return dict(input=input_edge, output=output_edge, input_mid=_share(input_mid), output_mid=_share(output_mid),
-                slew_from=_share(slew_from), slew_to=_share(slew_to), settle_at=f"{settle_at:.6g}",
-                window_start=start, window_end=end)
+    return dict(input=input_edge, output=output, input_mid=_share(input_mid), output_mid=_share(output_mid),
+                slew_from=_share(slew_from), slew_to=_share(slew_to), settle_at=f"{settle_at:.6g}")
 
 
 def _share(percent):
     return f"{percent / 100.0:.6g}"
 
 
+def output_edge(setup, input_edge):
+    return setup.output_on_rise if input_edge == "rise" else other(setup.output_on_rise)
+
+
 def timeline(setup, hold_ps):
+    """Start of the input ramp, end of the window and the ramp's full-swing time, in ps."""
     ramp = setup.thresholds.ramp_ps(setup.slew_ps)
     t1 = setup.delay_before_ps
     t2 = t1 + ramp + hold_ps
-    t3 = t2 + ramp + hold_ps
-    return t1, t2, t3, ramp
+    return t1, t2, ramp
 
 
-def transient(setup, hold_ps):
-    t1, t2, t3, ramp = timeline(setup, hold_ps)
+def transient(setup, hold_ps, input_edge):
+    """The deck of one input edge. Each edge starts from the DC operating point of its own deck, because a cell
+    that switched a few hundred ps before still holds charge on floating internal nodes: AOI22xp5's output rise
+    after a falling edge read 0.48 % fast with a hold of 400 ps and still 0.22 % fast after 4.8 ns."""
+    if input_edge not in EDGES:
+        raise ValueError(f"no input edge {input_edge!r}")
+    t1, t2, ramp = timeline(setup, hold_ps)
     cell = setup.cell
     nodes = list(cell.ports)
-    edges = [
-        _edge(setup, "rise", setup.output_on_rise, "t1", "t2"),
-        _edge(setup, "fall", other(setup.output_on_rise), "t2", "t3"),
-    ]
     known = {transistor.parameter for transistor in cell.transistors}
     unknown = [name for name, _ in setup.shifts if name not in known]
     unknown += [draw.parameter for draw in setup.draws if draw.parameter not in known]
@@ -118,9 +123,10 @@ def transient(setup, hold_ps):
     if unknown:
         # ngspice ignores an unknown subcircuit parameter without a word
         raise ValueError(f"{cell.name} has no threshold parameter {', '.join(unknown)}")
+    low, high = "0", "{vdd}"
     template = ENVIRONMENT.get_template("transient.sp.j2")
     return template.render(
-        title=setup.title,
+        title=f"{setup.title}, input {input_edge}",
         simulator=ngspice.version(),
         spiceinit=ngspice.spiceinit(setup.osdi).strip().replace("\n", "; "),
         hashes=[("model", kit.file_hash(setup.model)), ("osdi", kit.file_hash(setup.osdi)),
@@ -141,11 +147,18 @@ def transient(setup, hold_ps):
         output=setup.output,
         slew_ps=_number(setup.slew_ps),
         load_ff=_number(setup.load_ff),
-        t1_ps=_number(t1), t2_ps=_number(t2), t3_ps=_number(t3), ramp_ps=_number(ramp),
-        stop_ps=_number(t3 + 2 * setup.step_ps),
+        t1_ps=_number(t1), t2_ps=_number(t2), ramp_ps=_number(ramp),
+        start_level=low if input_edge == "rise" else high,
+        end_level=high if input_edge == "rise" else low,
+        stop_ps=_number(t2 + 2 * setup.step_ps),
         step_ps=_number(setup.step_ps),
-        edges=edges,
+        edge=_edge(setup, input_edge),
     )
+
+
+def count(digests):
+    """Decks behind a list of measurements, each a list of deck digests."""
+    return sum(len(pair) for pair in digests)
 
 
 def shift_measures(setup):

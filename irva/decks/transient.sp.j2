@@ -30,21 +30,19 @@ v{{ pin }} {{ pin }} 0 {{ '{vdd}' if level else '0' }}
 {% endfor %}
 
 * STIMULUS
-* straight ramp, 10 to 90 % in {{ slew_ps }} ps, up at t1 and down at t2
-.param t1={{ t1_ps }}p t2={{ t2_ps }}p t3={{ t3_ps }}p ramp={{ ramp_ps }}p
-vin {{ pin }} 0 pwl(0 0 {t1} 0 {t1+ramp} {vdd} {t2} {vdd} {t2+ramp} 0)
+* one input edge from the DC operating point, a straight ramp with 10 to 90 % in {{ slew_ps }} ps
+.param t1={{ t1_ps }}p t2={{ t2_ps }}p ramp={{ ramp_ps }}p
+vin {{ pin }} 0 pwl(0 {{ start_level }} {t1} {{ start_level }} {t1+ramp} {{ end_level }})
 cload {{ output }} 0 {{ load_ff }}f
 
 .tran {{ step_ps }}p {{ stop_ps }}p 0 {{ step_ps }}p
-{% for edge in edges %}
 
 * INPUT {{ edge.input | upper }}, OUTPUT {{ edge.output | upper }}
 .measure tran delay_{{ edge.output }} trig v({{ pin }}) val={vdd*{{ edge.input_mid }}} {{ edge.input }}=1 targ v({{ output }}) val={vdd*{{ edge.output_mid }}} {{ edge.output }}=1
 .measure tran transition_{{ edge.output }} trig v({{ output }}) val={vdd*{{ edge.slew_from }}} {{ edge.output }}=1 targ v({{ output }}) val={vdd*{{ edge.slew_to }}} {{ edge.output }}=1
 .measure tran settle_{{ edge.output }} when v({{ output }})={vdd*{{ edge.settle_at }}} {{ edge.output }}=1
-.measure tran final_{{ edge.output }} find v({{ output }}) at={{ '{' }}{{ edge.window_end }}{{ '}' }}
-.measure tran charge_{{ edge.input }} integ i(vin) from={{ '{' }}{{ edge.window_start }}{{ '}' }} to={{ '{' }}{{ edge.window_end }}{{ '}' }}
-{% endfor %}
+.measure tran final_{{ edge.output }} find v({{ output }}) at={t2}
+.measure tran charge_{{ edge.input }} integ i(vin) from={t1} to={t2}
 {% for draw in draws %}
 .measure tran shift_{{ draw.name }} param='mc_{{ draw.name }}'
 {% endfor %}
