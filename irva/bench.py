@@ -17,6 +17,15 @@ class Measurement:
     seconds: float
 
 
+def capacitance_spans(thresholds, input_edge):
+    """Share of the swing over which each partial charge of the input is taken: the input's own transition,
+    and from the start of its ramp to its delay threshold."""
+    lower, upper = decks.input_span(thresholds, input_edge)
+    middle = thresholds.input_rise if input_edge == "rise" else thresholds.input_fall
+    return {"transition": (decks.ramp_share(upper, input_edge) - decks.ramp_share(lower, input_edge)) / 100.0,
+            "threshold": decks.ramp_share(middle, input_edge) / 100.0}
+
+
 class Bench:
     """A cell at one corner, ready to make decks."""
 
@@ -90,8 +99,10 @@ class Bench:
             values[f"transition_{edge}"] = raw[f"transition_{edge}"] * 1e12 / self.thresholds.slew_derate
             values[f"settle_{edge}"] = raw[f"settle_{edge}"] * 1e12 - t1
         # the source delivers charge to a rising input, so its current is negative there
-        values["capacitance_rise"] = -raw["charge_rise"] / self.vdd * 1e15
-        values["capacitance_fall"] = raw["charge_fall"] / self.vdd * 1e15
+        for edge, sign in (("rise", -1.0), ("fall", 1.0)):
+            values[f"capacitance_{edge}"] = sign * raw[f"charge_{edge}"] / self.vdd * 1e15
+            for span, swing in capacitance_spans(self.thresholds, edge).items():
+                values[f"capacitance_{edge}_{span}"] = sign * raw[f"charge_{edge}_{span}"] / (swing * self.vdd) * 1e15
         for draw, name in zip(setup.draws, decks.shift_measures(setup)):
             values[f"shift_{draw.transistor}"] = raw[name]
         return Measurement(values, outcome.digests, outcome.hold_ps, outcome.cached, outcome.seconds)

@@ -1,3 +1,4 @@
+import ast
 import hashlib
 import importlib.metadata
 import json
@@ -6,12 +7,59 @@ from pathlib import Path
 from . import kit, ngspice, refined
 
 PACKAGE = Path(__file__).parent
+ROOTS = ("characterise", "liberty")  # measure a cell and write its fragment
 
 
 def method_files():
-    """Every source and deck template of the package, in a fixed order."""
-    files = sorted(PACKAGE.rglob("*.py")) + sorted(PACKAGE.rglob("*.j2"))
-    return [path for path in files if "__pycache__" not in path.parts]
+    """The sources that shape a fragment, in a fixed order: the modules that characterise and liberty import,
+    directly or through each other, and the deck templates that those modules name. A report, a check or a
+    new module outside this set leaves the committed fragments current."""
+    found, waiting = {}, list(ROOTS)
+    while waiting:
+        name = waiting.pop()
+        if name in found:
+            continue
+        path = module_path(name)
+        found[name] = path
+        waiting += sorted(package_imports(path, name))
+    sources = sorted(found.values())
+    texts = "".join(path.read_text() for path in sources)
+    templates = [path for path in sorted(PACKAGE.rglob("*.j2")) if path.name in texts]
+    return sources + templates
+
+
+def module_path(name):
+    path = PACKAGE.joinpath(*name.split("."))
+    if path.with_suffix(".py").is_file():
+        return path.with_suffix(".py")
+    if (path / "__init__.py").is_file():
+        return path / "__init__.py"
+    raise ValueError(f"{PACKAGE}: no module {name}")
+
+
+def package_imports(path, name):
+    """Names of the package's own modules that one module imports."""
+    own = name.split(".") if path.name == "__init__.py" else name.split(".")[:-1]
+    out = set()
+    for node in ast.walk(ast.parse(path.read_text(), str(path))):
+        if not isinstance(node, ast.ImportFrom) or node.level == 0:
+            continue
+        base = own[:len(own) - (node.level - 1)] if node.level > 1 else own
+        parent = base + (node.module.split(".") if node.module else [])
+        found = [".".join(parent)] if node.module and _exists(".".join(parent)) else []
+        found += [".".join(parent + [alias.name]) for alias in node.names if _exists(".".join(parent + [alias.name]))]
+        if not found:
+            raise ValueError(f"{path}:{node.lineno}: no module {'.'.join(parent)}")
+        out.update(found)
+    return out
+
+
+def _exists(name):
+    try:
+        module_path(name)
+    except ValueError:
+        return False
+    return True
 
 
 def settings(config, full_name, corner):

@@ -180,7 +180,7 @@ def run_ngspice(text, folder, osdi, expected, ignored):
 def expected_measures(setup, input_edge):
     output = decks.output_edge(setup, input_edge)
     names = [f"delay_{output}", f"transition_{output}", f"settle_{output}", f"final_{output}",
-             f"charge_{input_edge}"]
+             f"charge_{input_edge}", f"charge_{input_edge}_transition", f"charge_{input_edge}_threshold"]
     return names + decks.shift_measures(setup)
 
 

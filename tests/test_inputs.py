@@ -188,19 +188,57 @@ def test_digest_follows_method_sources(edited, package):
     assert inputs.digest(settings, INV, "tt") not in (reference, edited_source)
 
 
-@pytest.mark.parametrize("name", ["method.py", "extra/method.py", "decks/extra.sp.j2"])
-def test_digest_follows_new_method_file(edited, package, name):
+@pytest.mark.parametrize("name, importer", [("method.py", "from . import method"),
+                                            ("extra/method.py", "from .extra import method"),
+                                            ("extra/__init__.py", "from .extra import LIMIT")])
+def test_digest_follows_a_new_module_once_imported(edited, package, name, importer):
     settings = edited(ABSOLUTE_REFINED)
     reference = inputs.digest(settings, INV, "tt")
 
-    # found by the package's own discovery, never named here
     extra = package / name
     extra.parent.mkdir(exist_ok=True)
     extra.write_text("LIMIT = 1\n")
-    added = inputs.digest(settings, INV, "tt")
-    assert added != reference
+    assert inputs.digest(settings, INV, "tt") == reference
+
+    # found through the imports of the modules that write a fragment, never named here
+    nominal = package / "nominal.py"
+    nominal.write_text(importer + "\n" + nominal.read_text())
+    imported = inputs.digest(settings, INV, "tt")
+    assert imported != reference
     extra.write_text("LIMIT = 2\n")
-    assert inputs.digest(settings, INV, "tt") not in (reference, added)
+    assert inputs.digest(settings, INV, "tt") not in (reference, imported)
+
+
+@pytest.mark.parametrize("name", ["paths.py", "reports.py", "cli.py", "decks/path.sp.j2"])
+def test_digest_ignores_sources_that_shape_no_table(edited, package, name):
+    settings = edited(ABSOLUTE_REFINED)
+    reference = inputs.digest(settings, INV, "tt")
+    source = package / name
+    source.write_text(source.read_text() + "\n")
+    assert inputs.digest(settings, INV, "tt") == reference
+
+
+def test_digest_follows_a_template_once_named(edited, package):
+    settings = edited(ABSOLUTE_REFINED)
+    reference = inputs.digest(settings, INV, "tt")
+    (package / "decks" / "extra.sp.j2").write_text("* extra\n")
+    assert inputs.digest(settings, INV, "tt") == reference
+    runner = package / "runner.py"
+    runner.write_text(runner.read_text() + '\nEXTRA = "extra.sp.j2"\n')
+    assert inputs.digest(settings, INV, "tt") != reference
+
+
+def test_method_files_of_the_package():
+    names = {path.relative_to(inputs.PACKAGE).as_posix() for path in inputs.method_files()}
+    assert {"nominal.py", "liberty.py", "decks/__init__.py", "decks/transient.sp.j2", "runner.py"} <= names
+    assert names.isdisjoint({"paths.py", "reports.py", "cli.py", "histograms.py", "decks/path.sp.j2", "inputs.py"})
+
+
+def test_an_import_of_a_missing_module_fails(package):
+    nominal = package / "nominal.py"
+    nominal.write_text("from .nosuch import LIMIT\n" + nominal.read_text())
+    with pytest.raises(ValueError, match="no module nosuch"):
+        inputs.method_files()
 
 
 def test_digest_differs_by_corner_and_cell(edited):

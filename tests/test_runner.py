@@ -357,8 +357,9 @@ delay_fall          =  3.431386e-11 targ=  7.931386e-11 trig=  4.500000e-11
 settle_fall         =   1.22810e-10
 charge_rise         =   -4.21269e-16 from=  2.00000e-11 to=  1.10000e-10
 """
-INVERTER = SimpleNamespace(draws=(), output_on_rise="fall")
-MEASURES = runner.expected_measures(INVERTER, "rise") + runner.expected_measures(INVERTER, "fall")
+# the measures that the logs of tests/cases hold, which came from a deck of both edges
+MEASURES = [f"{name}_{edge}" for edge in ("fall", "rise") for name in ("delay", "transition", "settle", "final")] \
+    + ["charge_rise", "charge_fall"]
 
 
 def case(name):

@@ -83,8 +83,23 @@ def _edge(setup, input_edge):
         settle_at = setup.settle_pct / 100.0
         output_mid = thresholds.output_fall
     input_mid = thresholds.input_rise if input_edge == "rise" else thresholds.input_fall
+    lower, upper = input_span(thresholds, input_edge)
     return dict(input=input_edge, output=output, input_mid=_share(input_mid), output_mid=_share(output_mid),
-                slew_from=_share(slew_from), slew_to=_share(slew_to), settle_at=f"{settle_at:.6g}")
+                slew_from=_share(slew_from), slew_to=_share(slew_to), settle_at=f"{settle_at:.6g}",
+                transition_from=_share(ramp_share(lower, input_edge)), transition_to=_share(ramp_share(upper, input_edge)),
+                threshold_at=_share(ramp_share(input_mid, input_edge)))
+
+
+def input_span(thresholds, input_edge):
+    """The input's own slew thresholds in percent of the swing, in the order that the ramp crosses them."""
+    if input_edge == "rise":
+        return thresholds.slew_lower_rise, thresholds.slew_upper_rise
+    return thresholds.slew_upper_fall, thresholds.slew_lower_fall
+
+
+def ramp_share(level_pct, input_edge):
+    """Percent of the ramp's full-swing time at which the input crosses a level given in percent of vdd."""
+    return level_pct if input_edge == "rise" else 100.0 - level_pct
 
 
 def _share(percent):

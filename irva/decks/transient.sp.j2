@@ -43,6 +43,8 @@ cload {{ output }} 0 {{ load_ff }}f
 .measure tran settle_{{ edge.output }} when v({{ output }})={vdd*{{ edge.settle_at }}} {{ edge.output }}=1
 .measure tran final_{{ edge.output }} find v({{ output }}) at={t2}
 .measure tran charge_{{ edge.input }} integ i(vin) from={t1} to={t2}
+.measure tran charge_{{ edge.input }}_transition integ i(vin) from={t1+ramp*{{ edge.transition_from }}} to={t1+ramp*{{ edge.transition_to }}}
+.measure tran charge_{{ edge.input }}_threshold integ i(vin) from={t1} to={t1+ramp*{{ edge.threshold_at }}}
 {% for draw in draws %}
 .measure tran shift_{{ draw.name }} param='mc_{{ draw.name }}'
 {% endfor %}
