@@ -65,11 +65,12 @@ def _exists(name):
 def settings(config, full_name, corner):
     """The configuration that one cell, flavour and corner read, as sorted JSON."""
     # Every section and key counts unless it is taken out here, so a new method setting stales every
-    # fragment. The lists of cells and flavours, the other targets' entries and the report settings
-    # stay out, so adding a cell or a flavour leaves the committed fragments current.
+    # fragment. The lists of cells and flavours, the other targets' entries, the report settings and the
+    # timed-path cases stay out, so adding a cell, a flavour or a path case leaves the committed fragments
+    # current.
     cell, flavour = kit.split_name(full_name)
     shared = {name: value for name, value in config.data.items()
-              if name not in ("cells", "flavours", "refined", "reports", "sigma0_mV", "flavour_vt", "corners")}
+              if name not in ("cells", "flavours", "refined", "reports", "paths", "sigma0_mV", "flavour_vt", "corners")}
     shared["grid"] = {**config.value("grid", dict), "loads_fF": {cell: config.loads(cell)}}
     shared["sigma0_mV"] = {flavour: config.number(f"sigma0_mV.{flavour}")}
     shared["flavour_vt"] = {flavour: config.text(f"flavour_vt.{flavour}")}

@@ -65,8 +65,9 @@ def test_digest_is_stable(edited):
     [SL_30],
     [(r'^SL = "SLVT"$', 'SL = "LVT"')],
     [(r"^pair_share_floor_pct = .*$", "pair_share_floor_pct = 70.0")],
+    [(r"^path_count = .*$", "path_count = 3")],
 ], ids=["cells", "flavours", "comment", "key order", "other loads", "other corner vdd", "other corner temperature",
-        "other sigma0", "other vt", "report setting"])
+        "other sigma0", "other vt", "report setting", "path setting"])
 def test_digest_ignores_other_targets(edited, changes):
     reference = edited(ABSOLUTE_REFINED)
     before = inputs.settings(reference, INV, "tt"), inputs.digest(reference, INV, "tt")
