@@ -42,9 +42,12 @@ library: venv
 signoff:
 	signoff run signoff/irva.toml
 
+# a timed-path miss still lets path-sigma write its report; the target fails after both
 paths: venv
-	$(IRVA) paths --corners $$($(IRVA) list corners)
-	$(IRVA) path-sigma --corner tt --run $(RUN) --jobs $(JOBS)
+	status=0; \
+	$(IRVA) paths --corners $$($(IRVA) list corners) --run $(RUN) --report reports/paths.md || status=$$?; \
+	$(IRVA) path-sigma --corner tt --run $(RUN) --jobs $(JOBS) || status=$$?; \
+	exit $$status
 
 reports: venv
 	$(IRVA) report --run $(RUN)

@@ -1,4 +1,5 @@
 import argparse
+import glob
 import json
 import sys
 import time
@@ -282,37 +283,76 @@ def command_report(arguments):
     print(f"written {path}")
 
 
+def _libraries(patterns, corner):
+    """Liberty files of one corner: each pattern takes {corner}, and a pattern with a wildcard must match."""
+    found = []
+    for pattern in patterns:
+        text = pattern.format(corner=corner)
+        if glob.has_magic(text):
+            matches = sorted(glob.glob(text))
+            if not matches:
+                raise FileNotFoundError(f"{text}: no Liberty file matches")
+            found += [Path(match) for match in matches]
+        else:
+            found.append(Path(text))
+    for path in found:
+        if not path.is_file():
+            raise FileNotFoundError(f"{path}: Liberty file not found")
+    return found
+
+
 def command_paths(arguments):
     config = _config(arguments)
-    status = 0
+    if arguments.report and not arguments.run:
+        raise ValueError("--report needs --run, the name of the run it is written in")
+    status, reports = 0, []
     for corner in arguments.corners:
         start = time.perf_counter()
-        library = Path(arguments.lib.format(corner=corner))
-        report = paths.check(config, corner, library)
+        report = paths.check(config, corner, _libraries(arguments.lib, corner))
         paths.write_report(report, Path(arguments.out) / f"{corner}.json")
+        reports.append(report)
         for row in report["rows"]:
             print(f"{'pass' if row['passes'] else 'MISS'}  {paths.describe(row, corner)}")
-        worst = report["worst"]
-        print(f"timed paths {corner}: {len(report['rows'])} path ends, worst {paths.describe(worst, corner)}, "
-              f"limit {report['limit_pct']:g} %, {time.perf_counter() - start:.0f} s")
+        for case in report["cases"]:
+            print(f"timed paths {corner} {case['case']}: worst {paths.describe(case['worst'], corner)}")
+        print(f"timed paths {corner}: {len(report['rows'])} path ends in {len(report['cases'])} cases, worst "
+              f"{paths.describe(report['worst'], corner)}, limit {report['limit_pct']:g} %, "
+              f"{time.perf_counter() - start:.0f} s")
         if not all(row["passes"] for row in report["rows"]):
             status = 1
+    if arguments.report:
+        files.write_atomic(Path(arguments.report), paths.paths_report(reports, arguments.run))
+        print(f"written {arguments.report}")
+    for report in reports:
+        for row in report["rows"]:
+            if not row["passes"]:
+                print(f"irva: timed path past {report['limit_pct']:g} %: {paths.describe(row, report['corner'])}",
+                      file=sys.stderr)
     return status
 
 
 def command_path_sigma(arguments):
     config = _config(arguments)
+    pending = gates.read_pending(arguments.pending)
     start = time.perf_counter()
-    library = Path(arguments.lib.format(corner=arguments.corner))
-    result = paths.path_sigma(config, arguments.corner, library, arguments.run, arguments.jobs)
+    result = paths.path_sigma(config, arguments.corner, _libraries(arguments.lib, arguments.corner), arguments.run,
+                              arguments.jobs)
     paths.write_report(result, Path(arguments.out) / f"sigma_{arguments.corner}.json")
     files.write_atomic(Path(arguments.report), paths.sigma_report(result))
-    for row in result["rows"]:
-        print(f"path sigma {arguments.corner} {row['launch']} launch to {row['end']}: OpenSTA {row['sta_sigma_ps']:.3f} ps, "
-              f"Monte Carlo {row['montecarlo_sigma_ps']:.3f} ps in [{row['interval_ps'][0]:.3f}, "
-              f"{row['interval_ps'][1]:.3f}], {'inside' if row['inside'] else 'OUTSIDE'}")
-    print(f"path sigma {arguments.corner}: {result['decks']} decks, {result['cached']} cached, "
-          f"{time.perf_counter() - start:.0f} s")
+    for case in result["cases"]:
+        for row in case["rows"]:
+            print(f"path sigma {arguments.corner} {case['case']} {row['launch']} launch to {row['end']}: OpenSTA "
+                  f"{row['sta_sigma_ps']:.3f} ps, Monte Carlo {row['montecarlo_sigma_ps']:.3f} ps in "
+                  f"[{row['interval_ps'][0]:.3f}, {row['interval_ps'][1]:.3f}], "
+                  f"{'inside' if row['inside'] else 'OUTSIDE'}")
+        print(f"path sigma {arguments.corner} {case['case']}: {case['decks']} decks, {case['cached']} cached")
+    print(f"path sigma {arguments.corner}: {time.perf_counter() - start:.0f} s")
+    unlisted, remove = paths.sigma_pending(result, pending)
+    for key in remove:
+        print(f"irva: {key} is on {arguments.pending}, but no end needs it now; remove the row", file=sys.stderr)
+    for key, row in unlisted:
+        print(f"irva: {key} is not listed in {arguments.pending}: {paths.sigma_reason(result, row)}", file=sys.stderr)
+    return 1 if unlisted else 0
 
 
 def command_histograms(arguments):
@@ -419,14 +459,18 @@ def main(argv=None):
 
     command = commands.add_parser("paths", help="whole timed paths, OpenSTA against ngspice")
     command.add_argument("--corners", nargs="+", required=True)
-    command.add_argument("--lib", default="build/lib/{corner}/irva_asap7_R_{corner}.lib")
+    command.add_argument("--lib", nargs="+", default=["build/lib/{corner}/irva_asap7_R_{corner}.lib"],
+                         help="Liberty files, each with {corner} and wildcards allowed ('lib/{corner}/*.lib')")
     command.add_argument("--out", default="build/paths")
+    command.add_argument("--run", help="name of the run, written into the report")
+    command.add_argument("--report", help="write every end of every case and corner here (reports/paths.md)")
     command.set_defaults(function=command_paths)
 
-    command = commands.add_parser("path-sigma", help="OpenSTA's path sigma beside a Monte Carlo of the chain")
+    command = commands.add_parser("path-sigma", help="OpenSTA's path sigma beside a Monte Carlo of every path case")
     command.add_argument("--corner", default="tt")
     command.add_argument("--run", required=True)
-    command.add_argument("--lib", default="build/lib/{corner}/irva_asap7_R_{corner}.lib")
+    command.add_argument("--lib", nargs="+", default=["build/lib/{corner}/irva_asap7_R_{corner}.lib"])
+    command.add_argument("--pending", default="signoff/pending")
     command.add_argument("--out", default="build/paths")
     command.add_argument("--report", default="reports/path_sigma.md")
     command.add_argument("--jobs", type=int, default=runner.default_workers())

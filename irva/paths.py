@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import files, header, intervals, kit, montecarlo, netlist, ngspice, runner, sigmagates
+from . import files, gates, header, intervals, kit, montecarlo, netlist, ngspice, runner, sigmagates
 from .decks import ENVIRONMENT, _number
 
 SCRIPT = Path(__file__).resolve().parent.parent / "sta" / "paths.tcl"
@@ -21,6 +21,8 @@ QUANTILE_LINE = re.compile(rf"^irva quantile ({NUMBER})$")
 PATH_LINE = re.compile(rf"^irva path (rise|fall) (\d+) (\S+) ([\^v]) ({NUMBER})$")
 POINT_LINE = re.compile(rf"^irva point (rise|fall) (\d+) (\S+) ({NUMBER}) ({NUMBER}) ({NUMBER})$")
 NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
+CASE_KEYS = ("netlist", "top", "input", "loads_ff", "constants")
+SIGMA_ROW = "miss:path-sigma-"
 
 
 class PathError(Exception):
@@ -133,7 +135,7 @@ def plan_text(libraries, netlist_path, design, settings):
     for item in libraries + [Path(netlist_path).resolve()]:
         if re.search(r"[{}\s]", str(item)):
             raise PathError(f"path {item} cannot be passed to Tcl")
-    cases = " ".join(f"{{{port} {level}}}" for port, level in settings["cases"])
+    cases = " ".join(f"{{{port} {level}}}" for port, level in settings["constants"])
     loads = " ".join(f"{{{port} {load!r}}}" for port, load in settings["loads"])
     return ("set liberty_files {" + " ".join(f"{{{library}}}" for library in libraries) + "}\n"
             f"set netlist_file {{{Path(netlist_path).resolve()}}}\n"
@@ -296,7 +298,7 @@ def deck(config, design, corner_name, ends, settings, hold_ps, step_ps, draws=No
         model=model, temperature=_number(corner["temperature"]), vdd=_number(corner["vdd"]),
         subcircuits=[cells[name].instrumented_text.rstrip() for name in sorted(cells)],
         top=design.top, instances=instances,
-        cases=[(_node(port), level) for port, level in settings["cases"]],
+        cases=[(_node(port), level) for port, level in settings["constants"]],
         input=_node(settings["input"]), slew_ps=_number(settings["slew_ps"]),
         loads=[(_node(port), _number(load)) for port, load in settings["loads"]],
         t1_ps=_number(t1), t2_ps=_number(t2), t3_ps=_number(t3), ramp_ps=_number(ramp),
@@ -352,63 +354,193 @@ def simulate(config, design, corner_name, ends, settings, draws=None, label="no 
                     f"({'; '.join(reasons)}); deck in {folder}/deck.sp")
 
 
+# CASES
+
+def settings_of(config):
+    """Every path case of [paths] in the order written, each with the shared settings."""
+    shared = {"slew_ps": config.number("paths.slew_ps"), "path_count": config.count("paths.path_count"),
+              "limit_pct": config.number("paths.limit_pct"), "first_hold_ps": config.number("paths.first_hold_ps")}
+    for key, value in shared.items():
+        if value <= 0:
+            raise PathError(f"{config.source}: 'paths.{key}' must be positive, not {value!r}")
+    table = config.value("paths.cases", dict)
+    if not table:
+        raise PathError(f"{config.source}: 'paths.cases' holds no case")
+    cases = []
+    for name, entry in table.items():
+        key = f"paths.cases.{name}"
+        if not NAME.match(name):
+            raise PathError(f"{config.source}: case name '{key}' is not a plain name")
+        if not isinstance(entry, dict):
+            raise PathError(f"{config.source}: '{key}' is not a table")
+        unknown = sorted(set(entry) - set(CASE_KEYS))
+        if unknown:
+            raise PathError(f"{config.source}: unknown key '{key}.{unknown[0]}' (a case holds {', '.join(CASE_KEYS)})")
+        ports = {}
+        for part in ("loads_ff", "constants"):
+            values = config.value(f"{key}.{part}", dict)
+            for port in values:
+                if not NAME.match(port):
+                    raise PathError(f"{config.source}: port '{key}.{part}.{port}' is not a plain name")
+            ports[part] = {port: config.number(f"{key}.{part}.{port}") for port in values}
+        for port, load in ports["loads_ff"].items():
+            if load < 0:
+                raise PathError(f"{config.source}: '{key}.loads_ff.{port}' must not be negative, not {load!r}")
+        for port, level in ports["constants"].items():
+            if level not in (0, 1):
+                raise PathError(f"{config.source}: '{key}.constants.{port}' must be 0 or 1, not {level!r}")
+        cases.append(shared | {"name": name, "key": key, "source": config.source,
+                               "netlist": config.text(f"{key}.netlist"), "top": config.text(f"{key}.top"),
+                               "input": config.text(f"{key}.input"),
+                               "loads": sorted(ports["loads_ff"].items()),
+                               "constants": sorted((port, int(level)) for port, level in ports["constants"].items())})
+    return cases
+
+
+def design_of(case):
+    """The case's netlist, with its input, constants and loads held against the ports."""
+    design = read_verilog(case["netlist"], case["top"])
+    where, key = case["source"], case["key"]
+    if case["input"] not in design.inputs:
+        raise PathError(f"{where}: '{key}.input' is {case['input']}, which is no input of {design.source}")
+    held = {port for port, _ in case["constants"]}
+    for port in sorted(held):
+        if port not in design.inputs or port == case["input"]:
+            raise PathError(f"{where}: '{key}.constants.{port}' is no side input of {design.source}")
+    for port in design.inputs:
+        if port != case["input"] and port not in held:
+            raise PathError(f"{where}: input {port} of {design.source} is neither '{key}.input' nor held in "
+                            f"'{key}.constants'")
+    loaded = {port for port, _ in case["loads"]}
+    for port in sorted(loaded - set(design.outputs)):
+        raise PathError(f"{where}: '{key}.loads_ff.{port}' is no output of {design.source}")
+    for port in design.outputs:
+        if port not in loaded:
+            raise PathError(f"{where}: output {port} of {design.source} has no load in '{key}.loads_ff'")
+    return design
+
+
+def check_ends(ends, design, source):
+    """Exactly one path to every output of the design from each launch edge."""
+    for launch in ("rise", "fall"):
+        found = [end.end for end in ends if end.launch == launch]
+        for end in found:
+            if end not in design.outputs:
+                raise PathError(f"{source}: the {launch} launch ends at {end}, which is no output of {design.top}")
+            if found.count(end) > 1:
+                raise PathError(f"{source}: the {launch} launch reaches {end} more than once")
+        missing = [port for port in design.outputs if port not in found]
+        if missing:
+            raise PathError(f"{source}: no {launch}-launched path to {', '.join(missing)} "
+                            f"(paths.path_count is the most ends a launch)")
+
+
+def timed_ends(case, libraries):
+    design = design_of(case)
+    source = f"sta {case['name']} on {', '.join(Path(library).name for library in libraries)}"
+    ends = parse_sta(run_sta(libraries, case["netlist"], design, case), source)
+    check_ends(ends, design, source)
+    return design, ends
+
+
 # COMPARISON
 
-def compare(ends, simulated, limit_pct):
-    """Every path end beside its ngspice arrival; the worst is the largest |error| in percent."""
+def compare(case, ends, simulated, limit_pct):
+    """Every path end of a case beside its ngspice arrival, and the worst of them."""
     rows = []
     for end in ends:
         key = (end.launch, end.index)
         if key not in simulated:
-            raise PathError(f"no ngspice arrival for the {end.launch} path {end.index} to {end.end}")
+            raise PathError(f"{case}: no ngspice arrival for the {end.launch} launch to {end.end}")
         spice = simulated[key]
         if not math.isfinite(spice) or spice <= 0:
-            raise PathError(f"ngspice arrival {spice} of the {end.launch} path {end.index} is not a positive time")
+            raise PathError(f"{case}: ngspice arrival {spice} of the {end.launch} launch to {end.end} is not a "
+                            f"positive time")
         error = 100.0 * (end.arrival_ps - spice) / spice
-        rows.append({"launch": end.launch, "index": end.index, "end": end.end, "edge": end.edge,
+        rows.append({"case": case, "launch": end.launch, "index": end.index, "end": end.end, "edge": end.edge,
                      "stages": sum(1 for point in end.points if "/" in point[0]) // 2,
                      "sta_ps": end.arrival_ps, "ngspice_ps": spice, "error_pct": error,
                      "passes": abs(error) <= limit_pct})
+    return rows, worst_of(rows)
+
+
+def worst_of(rows):
+    """The row of the largest |error|; the first of equal ones."""
     if not rows:
         raise PathError("no path to compare")
-    worst = max(rows, key=lambda row: abs(row["error_pct"]))
-    return rows, worst
+    return max(rows, key=lambda row: abs(row["error_pct"]))
 
 
 def describe(row, corner):
-    return (f"{corner} {row['launch']} launch, path {row['index']} to {row['end']} ({row['edge']}): OpenSTA "
+    return (f"{row['case']} {corner} {row['launch']} launch to {row['end']} ({row['edge']}): OpenSTA "
             f"{row['sta_ps']:.2f} ps, ngspice {row['ngspice_ps']:.2f} ps, {row['error_pct']:+.2f} %")
 
 
-def settings_of(config):
-    loads = config.value("paths.loads_ff", dict)
-    cases = config.value("paths.cases", dict)
-    for table, name in ((loads, "paths.loads_ff"), (cases, "paths.cases")):
-        for port, value in table.items():
-            if isinstance(value, bool) or not isinstance(value, (int, float)):
-                raise PathError(f"{config.source}: {name}.{port} must be a number, not {value!r}")
-    for port, level in cases.items():
-        if level not in (0, 1):
-            raise PathError(f"{config.source}: paths.cases.{port} must be 0 or 1, not {level!r}")
-    return {"netlist": config.text("paths.netlist"), "top": config.text("paths.top"),
-            "input": config.text("paths.input"), "slew_ps": config.number("paths.slew_ps"),
-            "loads": sorted(loads.items()), "cases": sorted(cases.items()),
-            "path_count": config.count("paths.path_count"), "limit_pct": config.number("paths.limit_pct"),
-            "first_hold_ps": config.number("paths.first_hold_ps")}
+def check(config, corner_name, libraries):
+    """Every case at one corner, every end of both launches."""
+    found = []
+    for case in settings_of(config):
+        design, ends = timed_ends(case, libraries)
+        simulated, _ = simulate(config, design, corner_name, ends, case)
+        rows, _ = compare(case["name"], ends, simulated, case["limit_pct"])
+        found.append((case, rows))
+    return corner_report(corner_name, libraries, found, config.number("paths.limit_pct"))
 
 
-def check(config, corner_name, library):
-    settings = settings_of(config)
-    design = read_verilog(settings["netlist"], settings["top"])
-    ends = parse_sta(run_sta([library], settings["netlist"], design, settings), f"sta {library}")
-    simulated, _ = simulate(config, design, corner_name, ends, settings)
-    rows, worst = compare(ends, simulated, settings["limit_pct"])
-    return {"corner": corner_name, "library": str(library), "netlist": settings["netlist"], "rows": rows,
-            "worst": worst, "limit_pct": settings["limit_pct"]}
+def corner_report(corner_name, libraries, found, limit_pct):
+    """Rows of every case at one corner, with the worst of each case and the worst of them all."""
+    cases = [{"case": case["name"], "netlist": case["netlist"], "top": case["top"], "worst": worst_of(rows)}
+             for case, rows in found]
+    rows = [row for _, case_rows in found for row in case_rows]
+    return {"corner": corner_name, "libraries": [str(library) for library in libraries], "cases": cases,
+            "rows": rows, "worst": worst_of(rows), "limit_pct": limit_pct}
 
 
 def write_report(report, path):
     files.write_atomic(Path(path), json.dumps(report, indent=1, sort_keys=True))
+
+
+def paths_report(reports, run):
+    """Every end of every case at every corner and launch, OpenSTA beside ngspice."""
+    if not reports:
+        raise PathError("no corner to report")
+    limit = reports[0]["limit_pct"]
+    names = list(dict.fromkeys(case["case"] for report in reports for case in report["cases"]))
+    lines = [f"# Timed paths of run {run}", "",
+             f"Written by `irva paths --report` (`irva/paths.py`) in the run named `{run}`. Each case's netlist is "
+             "timed by OpenSTA on the Liberty files below and run in ngspice on the kit's transistors, "
+             f"and every end of both launch edges must arrive within {limit:g} % of ngspice. The error is OpenSTA "
+             "over ngspice, less one.", "",
+             "| corner | libraries |", "|---|---|"]
+    for report in reports:
+        lines.append(f"| {report['corner']} | {', '.join(f'`{library}`' for library in report['libraries'])} |")
+    lines += ["", "## Worst end", "",
+              "| case | corner | launch | end | edge | sta_ps | ngspice_ps | error_pct | within |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for name in names:
+        for report in reports:
+            for case in report["cases"]:
+                if case["case"] == name:
+                    lines.append(_report_line(case["worst"], report["corner"]))
+    lines += ["", "## Every end", "",
+              "| case | corner | launch | end | edge | stages | sta_ps | ngspice_ps | error_pct | within |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for name in names:
+        for report in reports:
+            for row in sorted((row for row in report["rows"] if row["case"] == name),
+                              key=lambda row: (row["launch"], row["end"])):
+                lines.append(_report_line(row, report["corner"], stages=True))
+    misses = [(report["corner"], row) for report in reports for row in report["rows"] if not row["passes"]]
+    lines += ["", f"{len(misses)} of {sum(len(report['rows']) for report in reports)} ends miss {limit:g} %."
+              if misses else f"Every end is within {limit:g} %.", ""]
+    return "\n".join(lines)
+
+
+def _report_line(row, corner, stages=False):
+    return (f"| {row['case']} | {corner} | {row['launch']} | {row['end']} | {row['edge']} | "
+            + (f"{row['stages']} | " if stages else "")
+            + f"{row['sta_ps']:.2f} | {row['ngspice_ps']:.2f} | {row['error_pct']:+.2f} | "
+            f"{'yes' if row['passes'] else 'no'} |")
 
 
 # PATH SIGMA
@@ -417,7 +549,7 @@ def sigma_row(end, values, interval):
     """OpenSTA's path sigma beside the Monte Carlo sample of the same path end and its interval."""
     values = np.asarray(values, dtype=float)
     if len(values) < 2 or not np.all(np.isfinite(values)):
-        raise PathError(f"the {end.launch} path {end.index} has no usable Monte Carlo sample")
+        raise PathError(f"the {end.launch} launch to {end.end} has no usable Monte Carlo sample")
     return {"launch": end.launch, "index": end.index, "end": end.end, "edge": end.edge,
             "sta_mean_ps": end.arrival_ps, "sta_sigma_ps": end.sigma_ps,
             "montecarlo_mean_ps": float(values.mean()), "montecarlo_sigma_ps": float(values.std(ddof=1)),
@@ -429,12 +561,10 @@ def _simulate_job(job):
     return simulate(*job)
 
 
-def path_sigma(config, corner_name, library, run, workers):
-    """OpenSTA's path sigma from the ocv_sigma tables beside a Monte Carlo of the whole chain in ngspice: every
-    transistor of every instance drawn by the area law, one deck a sample, and the bootstrap interval."""
-    settings = settings_of(config)
-    design = read_verilog(settings["netlist"], settings["top"])
-    ends = parse_sta(run_sta([library], settings["netlist"], design, settings), f"sta {library}")
+def case_sigma(config, corner_name, libraries, case, workers):
+    """OpenSTA's path sigma of one case beside a Monte Carlo of its whole netlist in ngspice: every transistor of
+    every instance drawn by the area law, one deck a sample, and the bootstrap interval of every end."""
+    design, ends = timed_ends(case, libraries)
     cells = cells_of(config, design)
     names = [(instance.name, transistor.name) for instance in design.instances
              for transistor in cells[instance.cell].transistors]
@@ -444,7 +574,7 @@ def path_sigma(config, corner_name, library, run, workers):
         (samples, len(names)))
     arrivals = {(end.launch, end.index): [] for end in ends}
     cached = 0
-    jobs = [(config, design, corner_name, ends, settings, dict(zip(names, row)), f"montecarlo all_device {index}")
+    jobs = [(config, design, corner_name, ends, case, dict(zip(names, row)), f"montecarlo all_device {index}")
             for index, row in enumerate(draws)]
     # one folder a worker process, named by its pid; results come back in sample order
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers,
@@ -459,28 +589,62 @@ def path_sigma(config, corner_name, library, run, workers):
     for end in ends:
         values = np.array(arrivals[(end.launch, end.index)])
         interval = intervals.sigma_interval(values, level, resamples,
-                                            sigmagates._seed(seed, design.top, corner_name, end.launch, str(end.index)))
+                                            sigmagates._seed(seed, design.top, corner_name, end.launch, end.end))
         rows.append(sigma_row(end, values, interval))
-    return {"run": run, "corner": corner_name, "library": str(library), "samples": samples,
-            "transistors": len(names), "decks": samples, "cached": cached, "level": level, "rows": rows}
+    return {"case": case["name"], "netlist": case["netlist"], "transistors": len(names), "decks": samples,
+            "cached": cached, "rows": sorted(rows, key=lambda row: (row["launch"], row["end"]))}
+
+
+def path_sigma(config, corner_name, libraries, run, workers):
+    cases = [case_sigma(config, corner_name, libraries, case, workers) for case in settings_of(config)]
+    return {"run": run, "corner": corner_name, "libraries": [str(library) for library in libraries],
+            "samples": config.count("montecarlo.montecarlo_samples"), "level": config.number("montecarlo.confidence"),
+            "cases": cases}
+
+
+def sigma_key(case, row):
+    return f"{SIGMA_ROW}{case}-{row['launch']}-{row['end']}"
+
+
+def sigma_reason(result, row):
+    return (f"OpenSTA's path sigma {row['sta_sigma_ps']:.3f} ps at {result['corner']} lies outside the Monte Carlo "
+            f"interval [{row['interval_ps'][0]:.3f}, {row['interval_ps'][1]:.3f}] ps (sigma "
+            f"{row['montecarlo_sigma_ps']:.3f} ps, {result['samples']} samples, every device drawn) in run "
+            f"{result['run']}")
+
+
+def sigma_pending(result, pending):
+    """Ends outside their interval with no row on the pending list, and path-sigma rows that no such end needs."""
+    outside = [(sigma_key(case["case"], row), row) for case in result["cases"] for row in case["rows"]
+               if not row["inside"]]
+    unlisted = [(key, row) for key, row in outside if not gates.listed(pending, key)]
+    needed = {key for key, _ in outside}
+    remove = [key for key in pending
+              if key.startswith(SIGMA_ROW) and not any(gates.listed({key: ""}, found) for found in needed)]
+    return unlisted, remove
 
 
 def sigma_report(result):
+    names = ", ".join(f"`{case['netlist']}`" for case in result["cases"])
     lines = [f"# Path sigma of run {result['run']}", "",
-             f"Written by `irva path-sigma` (`irva/paths.py`) in the run named `{result['run']}`. The chain of "
-             "`tests/cases/chain.v` at corner "
-             f"{result['corner']}: OpenSTA's path sigma in POCV mode, combined from the `ocv_sigma` tables of "
-             f"`{Path(result['library']).name}`, beside a Monte Carlo of the whole chain in ngspice with every one "
-             f"of its {result['transistors']} transistors drawn by the area law, {result['samples']} samples of one "
-             f"deck each ({result['cached']} served from the cache), and the studentized bootstrap interval of the "
-             f"Monte Carlo sigma at {100 * result['level']:g} %. This is a measurement, not a gate.", "",
-             "| launch | end | edge | sta_mean_ps | sta_sigma_ps | montecarlo_mean_ps | montecarlo_sigma_ps | "
-             "interval_ps | inside |",
-             "|---|---|---|---|---|---|---|---|---|"]
-    for row in result["rows"]:
-        lines.append(f"| {row['launch']} | {row['end']} | {row['edge']} | {row['sta_mean_ps']:.2f} | "
-                     f"{row['sta_sigma_ps']:.3f} | {row['montecarlo_mean_ps']:.2f} | {row['montecarlo_sigma_ps']:.3f} | "
-                     f"[{row['interval_ps'][0]:.3f}, {row['interval_ps'][1]:.3f}] | "
-                     f"{'yes' if row['inside'] else 'no'} |")
+             f"Written by `irva path-sigma` (`irva/paths.py`) in the run named `{result['run']}`. The cases {names} "
+             f"at corner {result['corner']}: OpenSTA's path sigma in POCV mode, combined from the `ocv_sigma` tables "
+             f"of {', '.join(f'`{Path(library).name}`' for library in result['libraries'])}, beside a Monte Carlo "
+             f"of each whole netlist in ngspice with every transistor drawn by the area law, {result['samples']} "
+             f"samples of one deck each, and the studentized bootstrap interval of the Monte Carlo sigma at "
+             f"{100 * result['level']:g} %. An end outside its interval stands on `signoff/pending` as "
+             f"`{SIGMA_ROW}CASE-LAUNCH-END`.", "",
+             "| case | transistors | decks | cached |", "|---|---|---|---|"]
+    for case in result["cases"]:
+        lines.append(f"| {case['case']} | {case['transistors']} | {case['decks']} | {case['cached']} |")
+    lines += ["", "| case | launch | end | edge | sta_mean_ps | sta_sigma_ps | montecarlo_mean_ps | "
+              "montecarlo_sigma_ps | interval_ps | inside |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for case in result["cases"]:
+        for row in case["rows"]:
+            lines.append(f"| {case['case']} | {row['launch']} | {row['end']} | {row['edge']} | "
+                         f"{row['sta_mean_ps']:.2f} | {row['sta_sigma_ps']:.3f} | {row['montecarlo_mean_ps']:.2f} | "
+                         f"{row['montecarlo_sigma_ps']:.3f} | [{row['interval_ps'][0]:.3f}, "
+                         f"{row['interval_ps'][1]:.3f}] | {'yes' if row['inside'] else 'no'} |")
     lines.append("")
     return "\n".join(lines)

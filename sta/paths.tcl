@@ -36,9 +36,10 @@ foreach load $loads {
 # PATHS
 # in POCV mode an arrival is its mean plus the quantile times its sigma
 puts "irva quantile [sta::pocv_quantile]"
+# one path an end, the latest, because ngspice measures the end and not a path
 foreach launch {rise fall} {
   set ends [find_timing_paths -unconstrained -${launch}_from [get_ports $input_port] \
-              -group_path_count $path_count -endpoint_path_count $path_count]
+              -group_path_count $path_count -endpoint_path_count 1]
   set index 0
   foreach path_end $ends {
     set edge [$path_end end_transition]

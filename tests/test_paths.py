@@ -8,17 +8,34 @@ import pytest
 from liberty.parser import parse_liberty
 
 from conftest import CASES
-from irva import config, paths
+from irva import cli, config, paths
 from irva.paths import PathEnd, PathError
 
 ROOT = Path(__file__).parent.parent
 CHAIN = CASES / "chain.v"
+FANOUT = CASES / "fanout.v"
 STA_OUTPUT = CASES / "sta_paths_tt.txt"
+STA_FANOUT = CASES / "sta_paths_fanout_tt.txt"
 
 
 @pytest.fixture(scope="module")
-def settings():
-    return paths.settings_of(config.load(ROOT / "config" / "irva.toml"))
+def cases():
+    return {case["name"]: case for case in paths.settings_of(config.load(ROOT / "config" / "irva.toml"))}
+
+
+@pytest.fixture(scope="module")
+def settings(cases):
+    return cases["chain"]
+
+
+def configured(tmp_path, old, new):
+    """A copy of the run configuration with one piece of text replaced."""
+    text = (ROOT / "config" / "irva.toml").read_text()
+    assert old in text, old
+    path = tmp_path / "irva.toml"
+    path.write_text(text.replace(old, new, 1).replace('refined = "refined.toml"',
+                                                      f'refined = "{ROOT / "config" / "refined.toml"}"'))
+    return config.load(path)
 
 
 def end_of(launch, index, arrival, end="out", edge="fall"):
@@ -91,7 +108,7 @@ def test_garbled_sta_output_fails(change, message):
 
 @pytest.mark.parametrize("sta, passes", [(110.01, False), (109.99, True), (89.99, False), (90.01, True)])
 def test_a_path_just_past_the_limit_fails(sta, passes):
-    rows, worst = paths.compare([end_of("rise", 0, sta)], {("rise", 0): 100.0}, 10.0)
+    rows, worst = paths.compare("chain", [end_of("rise", 0, sta)], {("rise", 0): 100.0}, 10.0)
     assert rows[0]["passes"] is passes
     assert worst["error_pct"] == pytest.approx(sta - 100.0)
 
@@ -99,26 +116,18 @@ def test_a_path_just_past_the_limit_fails(sta, passes):
 @pytest.mark.parametrize("order", [1, -1])
 def test_the_worst_is_the_largest_error_in_both_orders(order):
     ends = [end_of("rise", 0, 91.0), end_of("fall", 0, 108.0)][::order]
-    rows, worst = paths.compare(ends, {("rise", 0): 100.0, ("fall", 0): 100.0}, 10.0)
+    rows, worst = paths.compare("chain", ends, {("rise", 0): 100.0, ("fall", 0): 100.0}, 10.0)
     assert worst["launch"] == "rise" and worst["error_pct"] == pytest.approx(-9.0)
 
 
 @pytest.mark.parametrize("simulated, message", [
-    ({}, "no ngspice arrival for the rise path 0"),
+    ({}, "chain: no ngspice arrival for the rise launch to out"),
     ({("rise", 0): 0.0}, "is not a positive time"),
     ({("rise", 0): float("nan")}, "is not a positive time"),
 ])
 def test_a_missing_or_garbled_ngspice_arrival_fails(simulated, message):
     with pytest.raises(PathError, match=message):
-        paths.compare([end_of("rise", 0, 100.0)], simulated, 10.0)
-
-
-def test_a_garbled_case_value_fails(tmp_path):
-    path = tmp_path / "irva.toml"
-    path.write_text((ROOT / "config" / "irva.toml").read_text().replace("s1 = 1", "s1 = 2")
-                    .replace('refined = "refined.toml"', f'refined = "{ROOT / "config" / "refined.toml"}"'))
-    with pytest.raises(PathError, match="paths.cases.s1 must be 0 or 1"):
-        paths.settings_of(config.load(path))
+        paths.compare("chain", [end_of("rise", 0, 100.0)], simulated, 10.0)
 
 
 # DECK
@@ -251,27 +260,13 @@ def test_arrival_with_sigma_in_ps_and_the_path_sigma():
 
 
 def test_a_path_exactly_at_the_limit_passes():
-    rows, _ = paths.compare([end_of("rise", 0, 110.0)], {("rise", 0): 100.0}, 10.0)
+    rows, _ = paths.compare("chain", [end_of("rise", 0, 110.0)], {("rise", 0): 100.0}, 10.0)
     assert rows[0]["passes"] is True
 
 
 def test_no_path_fails():
     with pytest.raises(PathError, match="no path to compare"):
-        paths.compare([], {}, 10.0)
-
-
-@pytest.mark.parametrize("old, new, message", [
-    ("s1 = 1", "s1 = true", "paths.cases.s1 must be a number"),
-    ("out = 5.76", 'out = "5.76"', "paths.loads_ff.out must be a number"),
-])
-def test_a_setting_that_is_no_number_fails(tmp_path, old, new, message):
-    path = tmp_path / "irva.toml"
-    text = (ROOT / "config" / "irva.toml").read_text()
-    assert old in text
-    path.write_text(text.replace(old, new).replace('refined = "refined.toml"',
-                                                   f'refined = "{ROOT / "config" / "refined.toml"}"'))
-    with pytest.raises(PathError, match=message):
-        paths.settings_of(config.load(path))
+        paths.compare("chain", [], {}, 10.0)
 
 
 def test_deck_windows_hold_each_half(settings):
@@ -298,20 +293,168 @@ def test_drawn_deck_carries_the_area_law_of_each_instance(settings):
                    {("u9", "MM0"): 1.0}, "drawn")
 
 
-def test_live_sta_matches_the_committed_output(settings):
-    """`sta_paths_tt.txt` is `paths.run_sta` on the merged tt library of the run that wrote `lib/`. The same
-    Tcl on the committed tt fragments must give the same paths, so a change to the constants, the disabled
-    arcs, the input slew or POCV mode in `sta/paths.tcl` shows here. A new `lib/` needs the file written again."""
+@pytest.mark.parametrize("name, kept", [("chain", STA_OUTPUT), ("fanout", STA_FANOUT)])
+def test_live_sta_matches_the_committed_output(cases, name, kept):
+    """`sta_paths_tt.txt` is `paths.run_sta` on the merged tt library of the run that wrote `lib/`, and
+    `sta_paths_fanout_tt.txt` the same on the committed tt fragments. The same Tcl on the committed tt fragments
+    must give the same paths, so a change to the constants, the disabled arcs, the input slew or POCV mode in
+    `sta/paths.tcl` shows here. A new `lib/` needs both files written again."""
     files = sorted(glob.glob(str(ROOT / "lib" / "tt" / "*.lib")))
-    design = paths.read_verilog(CHAIN, "chain")
-    live = paths.parse_sta(paths.run_sta(files, CHAIN, design, settings), "sta")
-    kept = paths.parse_sta(STA_OUTPUT.read_text(), "case")
+    case = cases[name]
+    design = paths.design_of(case)
+    live = paths.parse_sta(paths.run_sta(files, case["netlist"], design, case), "sta")
+    kept = paths.parse_sta(kept.read_text(), "case")
     assert [(end.launch, end.end, end.edge, [point[0] for point in end.points]) for end in live] == \
         [(end.launch, end.end, end.edge, [point[0] for point in end.points]) for end in kept]
     for found, expected in zip(live, kept):
         assert found.with_sigma_ps == pytest.approx(expected.with_sigma_ps, abs=1e-3)
         assert [point[1:] for point in found.points] == [pytest.approx(point[1:], abs=1e-3)
                                                          for point in expected.points]
+
+# FAN-OUT CASE
+
+def test_fanout_reads_every_instance():
+    design = paths.read_verilog(FANOUT, "fanout")
+    assert design.inputs == ("in", "s1", "s0") and design.outputs == ("y1", "y2", "y3", "y4")
+    assert len(design.instances) == 19
+    kinds = [instance.cell.split("_")[0] for instance in design.instances]
+    assert {kind: kinds.count(kind) for kind in set(kinds)} == {
+        "INVx1": 5, "NAND3xp33": 4, "AOI22xp5": 2, "XOR2xp5": 4, "MAJIxp5": 3, "BUFx8": 1}
+    receivers = {}
+    for instance in design.instances:
+        for pin, net in instance.pins:
+            if pin != "Y":
+                receivers[net] = receivers.get(net, 0) + 1
+    assert (receivers["n1"], receivers["n2"], receivers["n5"]) == (3, 2, 4)
+    # XOR2xp5 B held by a port at 0 and 1, and through an inverter at 1 and 0
+    assert [dict(instance.pins)["B"] for instance in design.instances
+            if instance.cell.startswith("XOR2")] == ["s0", "k1", "s1", "k0"]
+
+
+def test_fanout_sta_output_reaches_every_output_once(cases):
+    design = paths.design_of(cases["fanout"])
+    ends = paths.parse_sta(STA_FANOUT.read_text(), "case")
+    paths.check_ends(ends, design, "case")
+    assert sorted((end.launch, end.end, end.edge) for end in ends) == [
+        ("fall", "y1", "rise"), ("fall", "y2", "rise"), ("fall", "y3", "fall"), ("fall", "y4", "fall"),
+        ("rise", "y1", "fall"), ("rise", "y2", "fall"), ("rise", "y3", "rise"), ("rise", "y4", "rise")]
+    # reconvergence: the latest path to y3 runs through u13, whose other input comes from u12
+    y3 = next(end for end in ends if end.launch == "rise" and end.end == "y3")
+    assert [point[0] for point in y3.points][-5:-1] == ["u13/B", "u13/Y", "u15/A", "u15/Y"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: re.sub(r"irva (path|point) rise 2 .*\n", "", text), "no rise-launched path to y1"),
+    (lambda text: text.replace("irva path fall 3 y1 ", "irva path fall 3 y2 ", 1)
+     .replace("irva point fall 3 y1 ", "irva point fall 3 y2 "), "the fall launch reaches y2 more than once"),
+    (lambda text: text.replace("irva path fall 3 y1 ", "irva path fall 3 n5 ", 1)
+     .replace("irva point fall 3 y1 ", "irva point fall 3 n5 "), "ends at n5, which is no output of fanout"),
+])
+def test_an_output_missed_or_reached_twice_fails(cases, change, message):
+    design = paths.design_of(cases["fanout"])
+    ends = paths.parse_sta(change(STA_FANOUT.read_text()), "case")
+    with pytest.raises(PathError, match=message):
+        paths.check_ends(ends, design, "case")
+
+
+# CASES IN THE CONFIGURATION
+
+def test_every_case_in_the_order_written(cases):
+    assert list(cases) == ["chain", "fanout"]
+    fanout = cases["fanout"]
+    assert fanout["loads"] == [("y1", 23.04), ("y2", 2.88), ("y3", 1.44), ("y4", 5.76)]
+    assert fanout["constants"] == [("s0", 0), ("s1", 1)]
+    assert fanout["slew_ps"] == cases["chain"]["slew_ps"] == 40.0 and fanout["limit_pct"] == 10.0
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('netlist = "tests/cases/fanout.v"\n', "", "missing key 'paths.cases.fanout.netlist'"),
+    ('top = "fanout"', 'tops = "fanout"', "unknown key 'paths.cases.fanout.tops'"),
+    ("y3 = 1.44", 'y3 = "1.44"', "'paths.cases.fanout.loads_ff.y3' must be a number"),
+    ("y3 = 1.44", "y3 = -1.44", "'paths.cases.fanout.loads_ff.y3' must not be negative"),
+    ("constants = { s1 = 1, s0 = 0 }\n\n", "constants = { s1 = 2, s0 = 0 }\n\n",
+     "'paths.cases.chain.constants.s1' must be 0 or 1"),
+    ("constants = { s1 = 1, s0 = 0 }\n\n", "constants = { s1 = true, s0 = 0 }\n\n",
+     "'paths.cases.chain.constants.s1' must be a number"),
+    ("[paths.cases.chain]\n", "[paths.cases.chain]\nloads = 1\n", "unknown key 'paths.cases.chain.loads'"),
+    ("[paths.cases.fanout]", "[paths.cases.fan-out]", "case name 'paths.cases.fan-out' is not a plain name"),
+    ("slew_ps = 40.0", "slew_ps = 0.0", "'paths.slew_ps' must be positive"),
+])
+def test_a_missing_or_garbled_case_entry_fails_naming_the_key(tmp_path, old, new, message):
+    with pytest.raises((PathError, config.ConfigError), match=re.escape(message)):
+        paths.settings_of(configured(tmp_path, old, new))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('input = "in"\nloads_ff = { y1', 'input = "s1"\nloads_ff = { y1',
+     "'paths.cases.fanout.constants.s1' is no side input"),
+    ('input = "in"\nloads_ff = { y1', 'input = "y1"\nloads_ff = { y1',
+     "'paths.cases.fanout.input' is y1, which is no input"),
+    ("y4 = 5.76 }", "y4 = 5.76, y5 = 1.0 }", "'paths.cases.fanout.loads_ff.y5' is no output"),
+    (", y4 = 5.76 }", " }", "output y4 of tests/cases/fanout.v has no load in 'paths.cases.fanout.loads_ff'"),
+    ("constants = { s1 = 1, s0 = 0 }\n", "constants = { s1 = 1 }\n",
+     "input s0 of tests/cases/chain.v is neither 'paths.cases.chain.input' nor held"),
+])
+def test_a_case_that_disagrees_with_its_netlist_fails(tmp_path, old, new, message):
+    case = paths.settings_of(configured(tmp_path, old, new))
+    with pytest.raises(PathError, match=re.escape(message)):
+        for entry in case:
+            paths.design_of(entry)
+
+
+def test_no_case_fails(tmp_path):
+    text = (ROOT / "config" / "irva.toml").read_text()
+    text = text[:text.index("# a chain of every arc type")] + "[paths.cases]\n"
+    path = tmp_path / "irva.toml"
+    path.write_text(text)
+    with pytest.raises(PathError, match="'paths.cases' holds no case"):
+        paths.settings_of(config.load(path))
+
+
+# WORST OF A CASE AND OF A CORNER
+
+def rows_of(case, *errors):
+    return [{"case": case, "launch": "rise", "index": index, "end": f"y{index}", "edge": "fall", "stages": 3,
+             "sta_ps": 100.0 + error, "ngspice_ps": 100.0, "error_pct": error, "passes": abs(error) <= 10.0}
+            for index, error in enumerate(errors)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_worst_of_each_case_and_of_the_corner_in_both_orders(order):
+    found = [({"name": "chain", "netlist": "chain.v", "top": "chain"}, rows_of("chain", 4.0, -7.5)[::order]),
+             ({"name": "fanout", "netlist": "fanout.v", "top": "fanout"}, rows_of("fanout", 7.0, -3.0)[::order])]
+    report = paths.corner_report("tt", ["a.lib"], found[::order], 10.0)
+    worst = {case["case"]: case["worst"]["error_pct"] for case in report["cases"]}
+    assert worst == {"chain": -7.5, "fanout": 7.0}
+    assert report["worst"]["case"] == "chain" and report["worst"]["error_pct"] == -7.5
+    assert len(report["rows"]) == 4
+
+
+def test_the_first_of_equal_errors_is_the_worst():
+    rows = rows_of("chain", 5.0, -5.0)
+    assert paths.worst_of(rows) is rows[0] and paths.worst_of(rows[::-1]) is rows[1]
+
+
+# REPORT
+
+def test_the_report_names_the_run_and_every_end():
+    rows = rows_of("chain", 4.0) + rows_of("fanout", -2.0, 10.01)
+    found = [({"name": "chain", "netlist": "c.v", "top": "chain"}, rows[:1]),
+             ({"name": "fanout", "netlist": "f.v", "top": "fanout"}, rows[1:])]
+    text = paths.paths_report([paths.corner_report("tt", ["lib/tt/a.lib"], found, 10.0)], "full-test")
+    lines = text.splitlines()
+    assert lines[0] == "# Timed paths of run full-test"
+    assert "`irva paths --report` (`irva/paths.py`)" in text and "`full-test`" in text
+    assert "| tt | `lib/tt/a.lib` |" in lines
+    assert "| fanout | tt | rise | y1 | fall | 110.01 | 100.00 | +10.01 | no |" in lines
+    assert "| chain | tt | rise | y0 | fall | 3 | 104.00 | 100.00 | +4.00 | yes |" in lines
+    assert "| fanout | tt | rise | y1 | fall | 3 | 110.01 | 100.00 | +10.01 | no |" in lines
+    assert lines[-1] == "1 of 3 ends miss 10 %."
+
+
+def test_a_report_of_no_corner_fails():
+    with pytest.raises(PathError, match="no corner to report"):
+        paths.paths_report([], "full-test")
 
 
 # PATH SIGMA
@@ -330,3 +473,58 @@ def test_path_sigma_of_an_unusable_sample_fails(values):
     end = PathEnd("rise", 0, "out", "fall", 100.0, (), 103.0, 1.0)
     with pytest.raises(PathError, match="no usable Monte Carlo sample"):
         paths.sigma_row(end, values, SimpleNamespace(lower=0.5, upper=1.5))
+
+
+def sigma_result(*insides):
+    rows = [{"launch": "rise", "index": index, "end": f"y{index}", "edge": "fall", "sta_mean_ps": 100.0,
+             "sta_sigma_ps": 2.0, "montecarlo_mean_ps": 95.0, "montecarlo_sigma_ps": 2.5,
+             "interval_ps": [2.2, 2.9], "inside": inside} for index, inside in enumerate(insides)]
+    return {"run": "full-test", "corner": "tt", "samples": 200, "cases": [{"case": "fanout", "rows": rows}]}
+
+
+def test_an_outside_end_without_its_row_fails():
+    unlisted, remove = paths.sigma_pending(sigma_result(True, False), {"miss:joint-interval-coverage": "x"})
+    assert [key for key, _ in unlisted] == ["miss:path-sigma-fanout-rise-y1"] and remove == []
+    reason = paths.sigma_reason(sigma_result(False), unlisted[0][1])
+    assert "2.000 ps at tt" in reason and "[2.200, 2.900] ps" in reason and "full-test" in reason
+
+
+@pytest.mark.parametrize("row", ["miss:path-sigma-fanout-rise-y1", "miss:path-sigma-fanout-*"])
+def test_an_outside_end_with_its_row_passes(row):
+    assert paths.sigma_pending(sigma_result(True, False), {row: "figures"}) == ([], [])
+
+
+def test_a_row_of_an_inside_end_is_reported_for_removal():
+    pending = {"miss:path-sigma-fanout-rise-y0": "old figures", "miss:path-sigma-fanout-rise-y1": "figures",
+               "miss:path-sigma-chain-rise-out": "old figures"}
+    unlisted, remove = paths.sigma_pending(sigma_result(True, False), pending)
+    assert unlisted == [] and remove == ["miss:path-sigma-fanout-rise-y0", "miss:path-sigma-chain-rise-out"]
+
+
+def test_the_sigma_report_holds_every_case():
+    result = sigma_result(True, False) | {"libraries": ["lib/tt/a.lib"], "level": 0.95}
+    result["cases"][0] |= {"netlist": "tests/cases/fanout.v", "transistors": 150, "decks": 200, "cached": 0}
+    text = paths.sigma_report(result)
+    assert text.startswith("# Path sigma of run full-test\n")
+    assert "| fanout | rise | y1 | fall | 100.00 | 2.000 | 95.00 | 2.500 | [2.200, 2.900] | no |" in text
+
+
+@pytest.mark.parametrize("row, status", [("", 1), ("miss:path-sigma-fanout-rise-y1  figures\n", 0)])
+def test_path_sigma_fails_on_an_outside_end_without_its_row(tmp_path, monkeypatch, capsys, row, status):
+    pending = tmp_path / "pending"
+    pending.write_text("# open items\n" + row)
+    result = sigma_result(True, False) | {"libraries": ["a.lib"], "level": 0.95}
+    result["cases"][0] |= {"netlist": "tests/cases/fanout.v", "transistors": 150, "decks": 200, "cached": 0}
+    monkeypatch.setattr(paths, "path_sigma", lambda *arguments: result)
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "a.lib").write_text("library (a) {}\n")
+    assert cli.main(["path-sigma", "--run", "full-test", "--lib", str(tmp_path / "{corner}" / "*.lib"),
+                     "--pending", str(pending), "--out", str(tmp_path / "out"),
+                     "--report", str(tmp_path / "path_sigma.md")]) == status
+    assert ("miss:path-sigma-fanout-rise-y1 is not listed" in capsys.readouterr().err) is bool(status)
+    assert (tmp_path / "path_sigma.md").read_text().startswith("# Path sigma of run full-test")
+
+
+def test_a_library_pattern_that_matches_nothing_fails(tmp_path, capsys):
+    assert cli.main(["paths", "--corners", "tt", "--lib", str(tmp_path / "{corner}" / "*.lib")]) == 2
+    assert f"{tmp_path}/tt/*.lib: no Liberty file matches" in capsys.readouterr().err

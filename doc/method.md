@@ -94,13 +94,35 @@ The sigma floor is the NLDM floor taken at 3 sigma. Transition sigma can pass th
 
 ## Timed paths
 
-A chain in `tests/cases/chain.v` exercises every arc type that we write: INVx1 and NAND3xp33 (negative unate), AOI22xp5 at A1 with A2 = 1, B1 = 1, B2 = 0, XOR2xp5 in both senses (B = 0, then B = 1), MAJIxp5 at A with B = 1, C = 0, and BUFx8 (positive unate) driving 5.76 fF. The side inputs are ports held at 1 and 0 (`paths.cases`), and the input ramp is 40 ps. `irva paths` runs OpenSTA on each merged library through `sta/paths.tcl`, which sets the constants, the input slew and the load, disables the arcs of tied pins, and reports the five longest paths from a rising and from a falling input. Nets carry no wire capacitance, so each stage's load is the input capacitance of its fan-out, which OpenSTA takes from the upper end of each pin's capacitance range on a max path.
+We time two netlists of our own, the path cases of `[paths]`. Each has one switching input with a 40 ps ramp, side inputs held at 1 and 0 by ports (`constants`), and a lumped load on every output (`loads_ff`).
 
-The same netlist runs in ngspice on the kit's transistors (the same subcircuits as the cell decks, with every shift at zero), with the input up at t1 and down at t2 and the same ramp and load. Each path end's arrival is measured from the input's 50 % to the end's 50 % on the edge that OpenSTA reports, after its own launch. The bound is the specification's: OpenSTA within 10 % of ngspice at every path end, launch and corner, and a miss fails `make check` with the path, corner, both arrivals and the error. One path is also summed by hand in `tests/test_paths.py`, stage by stage from the committed tables.
+| Case | Cells | What it exercises |
+|---|---|---|
+| `chain` (`tests/cases/chain.v`) | 7 in series | every arc type that we write: INVx1 and NAND3xp33 (negative unate), AOI22xp5 at A1 with A2 = 1, B1 = 1, B2 = 0, XOR2xp5 in both senses (B = 0, then B = 1), MAJIxp5 at A with B = 1, C = 0, and BUFx8 (positive unate) driving 5.76 fF |
+| `fanout` (`tests/cases/fanout.v`) | 19, four outputs | nets with 2, 3 and 4 receivers, two reconvergences at MAJIxp5 (u6, u13) and two at NAND3xp33 (u9, u15), XOR2xp5 with B held at 0 and 1 by ports (u3, u8) and through an INVx1 of a port (u7, u11), every cell kind on a timed path, BUFx8 driving 23.04 fF |
 
-On the merged libraries of run full-20261220-r6, OpenSTA is later than ngspice at every corner, by 7.7 and 8.0 % at tt, 6.2 and 6.4 % at ss and 8.3 and 9.0 % at ff (falling and rising launch). Part of it is OpenSTA's own: it merges into each output's slew the slew of the other `when` group of the same pin (design review case 30). The rest has not been split by stage yet.
+`irva paths` runs OpenSTA on each merged library through `sta/paths.tcl`, which sets the constants, the input slew and the loads, disables the arcs of pins tied to a constant port, and reports for a rising and for a falling input the latest path to every end. A case whose outputs are not all reached from both launches fails. Nets carry no wire capacitance, so each stage's load is the input capacitance of its fan-out, which OpenSTA takes from the upper end of each pin's capacitance range on a max path. The arcs of an XOR2xp5 whose B comes through an inverter stay enabled, as they would in a real design. Only the constant that OpenSTA propagates holds them.
 
-`irva path-sigma`, which runs in `make` and not in CI, sets OpenSTA's path sigma at tt beside a Monte Carlo of the whole chain. In POCV mode OpenSTA reports each arrival as its mean plus the quantile (3) times its sigma, combined from the stages' `ocv_sigma` tables, so the path sigma is the difference over 3. The Monte Carlo draws every one of the chain's transistors by the area law from a stream keyed by the chain's name and corner, runs 200 samples of one deck each, and gives the studentized bootstrap interval of the arrival's sigma at 95 %. `reports/path_sigma.md` names the run. The comparison is a measurement, not a gate, and a path sigma outside the interval goes on `signoff/pending` as a `miss:` row with both figures.
+The same netlist runs in ngspice on the kit's transistors (the same subcircuits as the cell decks, with every shift at zero), with the input up at t1 and down at t2 and the same ramp and loads. Each end's arrival is measured from the input's 50 % to the end's 50 % on the edge that OpenSTA reports, after its own launch. The bound is the specification's: OpenSTA within 10 % of ngspice at every end of every case, launch and corner. A miss fails `make check` with the case, corner, launch, end, both arrivals and the error, and is never put on `signoff/pending`. In `make` the command also writes `reports/paths.md`. One path of the chain is also summed by hand in `tests/test_paths.py`, stage by stage from the committed tables.
+
+On the merged libraries of run full-20261220-r6, OpenSTA is later than ngspice on the chain at every corner, by 7.7 and 8.0 % at tt, 6.2 and 6.4 % at ss and 8.3 and 9.0 % at ff (falling and rising launch). Part of it is OpenSTA's own: it merges into each output's slew the slew of the other `when` group of the same pin (design review case 30). The rest has not been split by stage yet.
+
+The fan-out case, timed on the committed fragments of the same run, is later than ngspice at every end and misses 10 % at four of its eight ends at every corner:
+
+| Launch | End | tt | ss | ff |
+|---|---|---|---|---|
+| rise | y1 | +2.68 % | +1.55 % | +3.26 % |
+| rise | y2 | +14.95 % | +14.85 % | +15.63 % |
+| rise | y3 | +24.73 % | +24.51 % | +24.80 % |
+| rise | y4 | +4.65 % | +3.75 % | +5.11 % |
+| fall | y1 | +2.67 % | +1.23 % | +3.47 % |
+| fall | y2 | +4.64 % | +3.40 % | +5.44 % |
+| fall | y3 | +10.80 % | +10.20 % | +10.62 % |
+| fall | y4 | +13.49 % | +12.60 % | +13.83 % |
+
+Each of the four misses lies behind a reconvergent NAND3xp33 or MAJIxp5 whose two switching inputs move towards the controlling value (both falling). Such a gate switches on its earlier input, but OpenSTA takes the later one at every pin, so the error adds the skew between the two branches. y3 on the rising launch meets this at u15, y2 at u9, y3 on the falling launch at u13, and y4 on the falling launch at u16. The other four ends stay within 5.5 %. That part of the error does not depend on the library, while the rest will move with the capacitance convention and the handling of false `when` arcs.
+
+`irva path-sigma`, which runs in `make` and not in CI, sets OpenSTA's path sigma at tt beside a Monte Carlo of each whole case. In POCV mode OpenSTA reports each arrival as its mean plus the quantile (3) times its sigma, combined from the stages' `ocv_sigma` tables, so the path sigma is the difference over 3. The Monte Carlo draws every transistor of the netlist by the area law from a stream keyed by the case's top module and corner, runs 200 samples of one deck each, and gives the studentized bootstrap interval of each end's sigma at 95 %. `reports/path_sigma.md` names the run. The comparison is a measurement, not a gate. An end whose OpenSTA sigma lies outside its interval must stand on `signoff/pending` as `miss:path-sigma-CASE-LAUNCH-END` with both figures, or the command fails, and a row whose end has come inside is printed for removal. On the committed tt fragments of run full-20261220-r6, both chain ends are inside. Four of the eight fan-out ends are outside: y1 on both launches, where OpenSTA's sigma is low (1.998 against 2.356 ps and 1.912 against 2.262 ps, the correlation between stages of design review case 16), and y2 and y3 on the rising launch, where it is high (2.032 against 1.772 ps and 2.087 against 1.749 ps) behind the same reconvergent gates.
 
 ## Kit error histograms
 
