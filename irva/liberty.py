@@ -12,7 +12,8 @@ GENERATOR = "irva liberty"
 NLDM_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 SIGMA_TABLES = ("ocv_sigma_cell_rise", "ocv_sigma_cell_fall", "ocv_sigma_rise_transition", "ocv_sigma_fall_transition")
 CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
-CAPACITANCE_RANGES = ("rise_capacitance_range", "fall_capacitance_range")
+MEASURED_CAPACITANCES = tuple(f"{convention}_{edge}" for convention in ("whole", "transition", "threshold")
+                              for edge in ("rise", "fall"))
 KIT_PIN_ATTRIBUTES = ("direction", "function", "related_power_pin", "related_ground_pin")
 QUOTED = ("function",)
 GROUP_HEAD = re.compile(r"\s*(?:/\*.*?\*/\s*)*(\w+)\s*\(\s*\"?([^)\"]*?)\"?\s*\)\s*\{", re.DOTALL)
@@ -62,12 +63,15 @@ def check_record(record, source="record"):
             if key not in values:
                 raise LibertyError(f"{name}: pin {pin} has no {key}")
             _finite(values[key], f"{name} pin {pin} {key}")
-        for key in CAPACITANCE_RANGES:
-            if key in values:
-                if not isinstance(values[key], list) or len(values[key]) != 2:
-                    raise LibertyError(f"{name}: pin {pin} {key} must hold two numbers")
-                for value in values[key]:
-                    _finite(value, f"{name} pin {pin} {key}")
+        measured = values.get("measured")
+        if not isinstance(measured, dict) or sorted(measured) != sorted(MEASURED_CAPACITANCES):
+            raise LibertyError(f"{name}: pin {pin} needs the measured capacitance of every convention "
+                               f"({', '.join(MEASURED_CAPACITANCES)})")
+        for key, figures in measured.items():
+            if not isinstance(figures, list) or len(figures) != 3:
+                raise LibertyError(f"{name}: pin {pin} measured {key} must hold its mean, least and greatest value")
+            for value in figures:
+                _finite(value, f"{name} pin {pin} measured {key}")
     if not record["groups"]:
         raise LibertyError(f"{name}: record has no timing groups")
     with_sigma = {group.get("sigma") is not None for group in record["groups"]}
@@ -296,10 +300,6 @@ def cell_lines(config, record):
             lines.append(f"      max_transition : {_number(max(record['slews_ps']))};")
             for attribute in CAPACITANCES:
                 lines.append(f"      {attribute} : {_number(values[attribute])};")
-            for attribute in CAPACITANCE_RANGES:
-                if attribute in values:
-                    low, high = values[attribute]
-                    lines.append(f"      {attribute} ({_number(low)}, {_number(high)});")
         if name == cell_arcs.output:
             lines.append(f"      max_capacitance : {_number(record['max_capacitance'])};")
             for group in cell_arcs.groups:

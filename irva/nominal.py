@@ -137,26 +137,39 @@ def refine(bench, slews, loads, rounds, limit_pct, limit_ps, workers):
     return slews, loads
 
 
+# charge windows of an input edge: the whole swing, the input's own transition, and up to its delay threshold
+CONVENTIONS = {"whole": "", "transition": "_transition", "threshold": "_threshold"}
+EDGES = ("rise", "fall")
+
+
 def capacitance(bench, measured):
-    """Charge over swing on each input, over every side state and point that drives it."""
+    """Capacitance of each input from the charge that its source delivers, over every side state and point that
+    drives the pin.
+
+    rise_ and fall_capacitance take the charge up to the input's delay threshold over that part of the swing,
+    the mean for each edge. Measured against receivers inside paths, it matched the load that a driver sees at
+    its own 50 % point within about 1 %, where the charge over the whole swing read 24 to 29 % high, because the
+    receiver's Miller charge arrives after that point (design review finding 15). capacitance keeps the charge
+    over the whole swing, the larger edge's mean. Every convention's mean, least and greatest value go in
+    'measured' for the reports."""
     pins = {}
     for (state_name, _, _), record in measured.items():
         pin = state_name.split("|")[0]
-        entry = pins.setdefault(pin, {"rise": [], "fall": []})
-        entry["rise"].append(record.values["capacitance_rise"])
-        entry["fall"].append(record.values["capacitance_fall"])
+        entry = pins.setdefault(pin, {})
+        for convention, suffix in CONVENTIONS.items():
+            for edge in EDGES:
+                entry.setdefault(f"{convention}_{edge}", []).append(record.values[f"capacitance_{edge}{suffix}"])
     out = {}
     for pin, entry in pins.items():
-        for edge in ("rise", "fall"):
-            if min(entry[edge]) <= 0:
-                raise ValueError(f"{bench.name}: pin {pin} draws no charge on a {edge} input")
-        rise = sum(entry["rise"]) / len(entry["rise"])
-        fall = sum(entry["fall"]) / len(entry["fall"])
+        for name, values in entry.items():
+            if min(values) <= 0:
+                convention, edge = name.split("_")
+                raise ValueError(f"{bench.name}: pin {pin} draws no charge on a {edge} input ({convention} swing)")
+        mean = {name: sum(values) / len(values) for name, values in entry.items()}
         out[pin] = {
-            "capacitance": max(rise, fall),
-            "rise_capacitance": rise,
-            "fall_capacitance": fall,
-            "rise_capacitance_range": (min(entry["rise"]), max(entry["rise"])),
-            "fall_capacitance_range": (min(entry["fall"]), max(entry["fall"])),
+            "capacitance": max(mean["whole_rise"], mean["whole_fall"]),
+            "rise_capacitance": mean["threshold_rise"],
+            "fall_capacitance": mean["threshold_fall"],
+            "measured": {name: [mean[name], min(values), max(values)] for name, values in sorted(entry.items())},
         }
     return out

@@ -21,12 +21,15 @@ TWO_CELLS = (r"^cells = .*$", 'cells = ["INVx1", "NAND3xp33"]')
 R_26 = (r"^R = 25\.0$", "R = 26.0")
 
 
-def edit_section(text, section, old, new):
-    """Replace the first `old` after a section head of the refined file."""
+def edit_section(text, section, key, new):
+    """Give `key` of one section of the refined file the value `new`, which must differ from the old one."""
     head = f"[{section}]\n"
     before, after = text.split(head)
-    assert old in after.split("\n[")[0]
-    return before + head + after.replace(old, new, 1)
+    body, rest = (after.split("\n[", 1) + [""])[:2]
+    line = next(line for line in body.splitlines() if line.startswith(f"{key} = "))
+    assert tomllib.loads(line)[key] != tomllib.loads(f"{key} = {new}")[key]
+    body = body.replace(line, f"{key} = {new}", 1)
+    return before + head + body + ("\n[" + rest if rest else "")
 
 
 def refined_copy(path, keep=lambda full_name, corner: True, extra=None):
@@ -148,17 +151,14 @@ def test_digest_follows_own_refined_entry(edited, tmp_path):
     before = {name: inputs.digest(settings, name, "tt") for name in (INV, NAND3)}
 
     # another cell, and the same cell at another corner
-    refined.write_text(edit_section(original, f"{NAND3}.tt", "slews_ps = [10, 40, 100, 160]",
-                                    "slews_ps = [10, 40, 120, 160]"))
+    refined.write_text(edit_section(original, f"{NAND3}.tt", "slews_ps", "[10, 40, 120, 160]"))
     assert inputs.digest(settings, INV, "tt") == before[INV]
     assert inputs.digest(settings, NAND3, "tt") != before[NAND3]
-    refined.write_text(edit_section(original, f"{INV}.ss", "loads_ff = [1.44, 3.6, 5.76, 23.04]",
-                                    "loads_ff = [1.44, 3.6, 7.2, 23.04]"))
+    refined.write_text(edit_section(original, f"{INV}.ss", "loads_ff", "[1.44, 3.6, 7.2, 23.04]"))
     assert inputs.digest(settings, INV, "tt") == before[INV]
 
     # own entry
-    refined.write_text(edit_section(original, f"{INV}.tt", "slews_ps = [10, 40, 100, 160]",
-                                    "slews_ps = [10, 40, 120, 160]"))
+    refined.write_text(edit_section(original, f"{INV}.tt", "slews_ps", "[10, 40, 120, 160]"))
     assert inputs.digest(settings, INV, "tt") != before[INV]
 
 
@@ -303,8 +303,7 @@ def test_stale_after_refined_change(committed, tmp_path, capsys):
     refined = tmp_path / "refined.toml"
     assert stale(*committed) == 0
     capsys.readouterr()
-    refined.write_text(edit_section(refined.read_text(), f"{INV}.tt", "slews_ps = [10, 40, 100, 160]",
-                                    "slews_ps = [10, 40, 120, 160]"))
+    refined.write_text(edit_section(refined.read_text(), f"{INV}.tt", "slews_ps", "[10, 40, 120, 160]"))
     assert stale(*committed) != 0
     error = capsys.readouterr().err
     assert f"{folder / 'tt' / INV}.lib: stale" in error

@@ -78,7 +78,8 @@ def test_fragment_round_trip(settings, tmp_path):
         pin = cell.get_group("pin", pin_name)
         for attribute in liberty.CAPACITANCES:
             assert pin[attribute] == pytest.approx(values[attribute], rel=1e-9)
-        assert pin["rise_capacitance_range"] == pytest.approx(values["rise_capacitance_range"], rel=1e-9)
+        # OpenSTA would take a range's upper end on a max path instead of the mean (design review finding 15)
+        assert pin.get("rise_capacitance_range") is None and pin.get("fall_capacitance_range") is None
         assert pin["max_transition"] == pytest.approx(max(record["slews_ps"]))
     output = cell.get_group("pin", "Y")
     assert output["max_capacitance"] == pytest.approx(record["max_capacitance"])

@@ -181,32 +181,57 @@ def test_refine_stops_after_its_rounds(monkeypatch):
 
 # INPUT CAPACITANCE
 
-def charge(rise, fall):
-    return result(capacitance_rise=rise, capacitance_fall=fall)
+def charge(rise, fall, threshold=(None, None), transition=(None, None)):
+    """Capacitance of each edge over the whole swing, up to the delay threshold and over the input's transition."""
+    rise_threshold, fall_threshold = (value if value is not None else whole * 0.75
+                                      for value, whole in zip(threshold, (rise, fall)))
+    rise_transition, fall_transition = (value if value is not None else whole * 0.85
+                                        for value, whole in zip(transition, (rise, fall)))
+    return result(capacitance_rise=rise, capacitance_fall=fall,
+                  capacitance_rise_threshold=rise_threshold, capacitance_fall_threshold=fall_threshold,
+                  capacitance_rise_transition=rise_transition, capacitance_fall_transition=fall_transition)
 
 
-def test_capacitance_averages_each_edge():
+def test_capacitance_of_each_edge_is_the_mean_charge_up_to_the_threshold():
     other = State("B", (("A", 1), ("C", 1)), "fall")
-    measured = {nominal.key(HIGH, 10.0, 1.44): charge(0.50, 0.40),
-                nominal.key(LOW, 160.0, 23.04): charge(0.60, 0.80),
-                nominal.key(other, 10.0, 1.44): charge(0.30, 0.20)}
+    measured = {nominal.key(HIGH, 10.0, 1.44): charge(0.50, 0.40, threshold=(0.36, 0.33)),
+                nominal.key(LOW, 160.0, 23.04): charge(0.60, 0.80, threshold=(0.40, 0.29)),
+                nominal.key(other, 10.0, 1.44): charge(0.30, 0.20, threshold=(0.22, 0.15))}
     pins = nominal.capacitance(bench_of(group_of(HIGH, LOW)), measured)
     assert sorted(pins) == ["A", "B"]
-    assert pins["A"]["rise_capacitance"] == pytest.approx(0.55)
-    assert pins["A"]["fall_capacitance"] == pytest.approx(0.60)
+    assert pins["A"]["rise_capacitance"] == pytest.approx(0.38)
+    assert pins["A"]["fall_capacitance"] == pytest.approx(0.31)
+    # the whole swing, the larger edge's mean
     assert pins["A"]["capacitance"] == pytest.approx(0.60)
-    assert pins["A"]["rise_capacitance_range"] == (0.50, 0.60)
-    assert pins["A"]["fall_capacitance_range"] == (0.40, 0.80)
-    assert pins["B"]["rise_capacitance"] == pytest.approx(0.30)
-    assert pins["B"]["fall_capacitance"] == pytest.approx(0.20)
+    assert pins["A"]["measured"]["whole_rise"] == pytest.approx([0.55, 0.50, 0.60])
+    assert pins["A"]["measured"]["whole_fall"] == pytest.approx([0.60, 0.40, 0.80])
+    assert pins["A"]["measured"]["threshold_fall"] == pytest.approx([0.31, 0.29, 0.33])
+    assert pins["A"]["measured"]["transition_rise"] == pytest.approx([0.4675, 0.425, 0.51])
+    assert pins["B"]["rise_capacitance"] == pytest.approx(0.22)
+    assert pins["B"]["fall_capacitance"] == pytest.approx(0.15)
     assert pins["B"]["capacitance"] == pytest.approx(0.30)
+    assert "rise_capacitance_range" not in pins["A"]
 
 
-@pytest.mark.parametrize("rise, fall, edge", [(0.0, 0.4, "rise"), (0.5, -0.1, "fall")])
-def test_pin_without_charge_fails(rise, fall, edge):
+@pytest.mark.parametrize("first, second", [((0.5, 0.7), (0.6, 0.8)), ((0.6, 0.8), (0.5, 0.7))])
+def test_whole_swing_takes_the_larger_edge_in_either_order(first, second):
+    measured = {nominal.key(HIGH, 10.0, 1.44): charge(*first), nominal.key(LOW, 40.0, 5.76): charge(*second)}
+    assert nominal.capacitance(bench_of(group_of(HIGH, LOW)), measured)["A"]["capacitance"] == pytest.approx(0.75)
+    swapped = {key: charge(value.values["capacitance_fall"], value.values["capacitance_rise"])
+               for key, value in measured.items()}
+    assert nominal.capacitance(bench_of(group_of(HIGH, LOW)), swapped)["A"]["capacitance"] == pytest.approx(0.75)
+
+
+@pytest.mark.parametrize("values, edge, convention", [
+    (dict(rise=0.0, fall=0.4), "rise", "whole"),
+    (dict(rise=0.5, fall=-0.1), "fall", "whole"),
+    (dict(rise=0.5, fall=0.4, threshold=(0.0, 0.3)), "rise", "threshold"),
+    (dict(rise=0.5, fall=0.4, transition=(0.4, -0.01)), "fall", "transition"),
+])
+def test_pin_without_charge_fails(values, edge, convention):
     measured = {nominal.key(HIGH, 10.0, 1.44): charge(0.5, 0.4),
-                nominal.key(LOW, 40.0, 5.76): charge(rise, fall)}
-    with pytest.raises(ValueError, match=f"pin A draws no charge on a {edge} input"):
+                nominal.key(LOW, 40.0, 5.76): charge(**values)}
+    with pytest.raises(ValueError, match=rf"pin A draws no charge on a {edge} input \({convention} swing\)"):
         nominal.capacitance(bench_of(group_of(HIGH, LOW)), measured)
 
 

@@ -114,7 +114,7 @@ def test_relative_path_follows_configuration(edited, tmp_path, monkeypatch):
         refined.read(settings)
     shutil.copy(REFINED, tmp_path / "refined.toml")
     monkeypatch.chdir(tmp_path.parent)
-    assert refined.read(settings)[INV]["tt"]["loads_ff"] == [1.44, 3.6, 5.76, 23.04]
+    assert refined.read(settings)[INV]["tt"]["loads_ff"] == pytest.approx([1.44, 3.6, 5.76, 23.04])
 
 
 # MISSING ENTRY
@@ -153,14 +153,16 @@ def searched(monkeypatch):
     """Refine without ngspice: the search returns the committed NAND3xp33 tt indices."""
     calls = []
 
+    committed = tomllib.loads(REFINED.read_text())[NAND3]["tt"]
+
     def search(bench, slews, loads, rounds, limit_pct, limit_ps, workers):
         calls.append(bench.name)
-        return [10.0, 40.0, 100.0, 160.0], [1.44, 3.6, 5.76, 23.04]
+        return committed["slews_ps"], committed["loads_ff"]
 
     monkeypatch.setattr(cli, "Bench", StubBench)
     monkeypatch.setattr(nominal, "refine", search)
-    monkeypatch.setattr(characterise, "refine_sigma", lambda settings, bench, workers: ([10.0, 40.0, 160.0],
-                                                                                       [1.44, 5.76, 23.04]))
+    monkeypatch.setattr(characterise, "refine_sigma", lambda settings, bench, workers: (committed["sigma_slews_ps"],
+                                                                                       committed["sigma_loads_ff"]))
     return calls
 
 
