@@ -33,7 +33,11 @@ A cache entry holds the deck's SHA-256, its measurements, the warnings that ngsp
 
 ngspice prints every unrecognized parameter of a model card and carries on. The kit's cards hold four parameters that the OSDI build of BSIM-CMG does not know (`version`, `coremod`, `capmod`, `nseg`), listed in `ngspice.ignored_model_parameters`. Any other unrecognized or unknown parameter, and any value that did not parse, fails the deck with the file and line that ngspice names. ngspice reads a number up to its first stray character without a word (`2.1x4265` is 2.1 ohm), so every resistor and capacitor value, length and fin count of the kit netlist, and every parameter of the model file, is read by our own strict parser first, and a value that does not read whole stops the run with its file and line. The remaining warnings are counted per step and listed in the run report.
 
-Pin capacitance is the charge that the input source delivers over each edge, divided by the swing, averaged over every state and point that drives the pin. `max_capacitance` is the largest load measured and each input's `max_transition` the largest slew, so no lookup runs past our own tables.
+Each deck integrates the current of its input source over three windows: the whole edge, the input's own transition (10 to 90 %), and from the start of the ramp to the input's delay threshold (50 %). Each charge over the swing it covers is a capacitance. `rise_capacitance` and `fall_capacitance` take the charge up to the delay threshold, the mean of that edge over every state and point that drives the pin, and the pin has no capacitance range. `capacitance` keeps the charge over the whole swing, the larger edge's mean. `max_capacitance` is the largest load measured and each input's `max_transition` the largest slew, so no lookup runs past our own tables.
+
+The convention was chosen by measurement (`reports/capacitance.md`, written by `tools/capacitance_study.py`). A driver (INVx1_R, and NAND3xp33_R) drove one to four real receivers of every kind and input pin in ngspice, and the lumped load that gave the same driver delay was found. Against that load, the charge up to the delay threshold, taken on a ramp of the path's own slew, read within 0.6 to 0.8 % rms at tt, ss and ff. The charge over the whole swing read 24 to 29 % high and the charge over the input's transition 6 to 7 % high, because a receiver takes its Miller charge after its input has passed 50 %, which is after the driver's delay is over. OpenSTA loads a driver with the sum of its receivers' pin capacitances and takes the upper end of a range on a max path, so the whole swing made every driver 10 to 11 % slow on average and up to 28 % slow, about 1 to 2 ps a stage (design review finding 15). With the new mean the driver's delay is off by +0.6 to +0.8 % on average and by -7.5 to +8.3 % at worst (XOR2xp5's B pin, whose two side states differ by up to 23 %).
+
+No lumped capacitor matches both the delay and the output transition of a driver with real receivers: the load that matches the transition is 15 % larger on average, because the late Miller charge stretches the top of the swing. So the new convention makes a driver's output slew up to 38 % fast in the worst fan-out cases, and the next stage up to 7.5 ps optimistic. Over a driver and its next stage the error is -1.1 to +0.1 % on average (rms 2.1 to 2.8 %) against +4.6 to +5.2 % (rms 5.7 to 6.3 %) with the whole swing. signoff's own check of the pin capacitance, charge over the whole swing within a factor of 1.35, still applies to the written library.
 
 A corner's supply and temperature in `config/irva.toml` must equal the `nom_voltage` and `nom_temperature` of the kit Liberty whose header the library takes, or the run stops.
 
