@@ -313,6 +313,9 @@ def command_paths(arguments):
         reports.append(report)
         for row in report["rows"]:
             print(f"{'pass' if row['passes'] else 'MISS'}  {paths.describe(row, corner)}")
+            for switch in row["switches"]:
+                inputs = ", ".join(f"{pin} at {time:.2f} ps" for pin, _, time in switch["inputs"])
+                print(f"      {switch['instance']} switched by {switch['pin']} ({inputs} after the input)")
         for case in report["cases"]:
             print(f"timed paths {corner} {case['case']}: worst {paths.describe(case['worst'], corner)}")
         print(f"timed paths {corner}: {len(report['rows'])} path ends in {len(report['cases'])} cases, worst "

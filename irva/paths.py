@@ -10,8 +10,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+import sympy
+from liberty.types import parse_boolean_function
 
-from . import files, gates, header, intervals, kit, montecarlo, netlist, ngspice, runner, sigmagates
+from . import arcs, files, gates, header, intervals, kit, montecarlo, netlist, ngspice, runner, sigmagates
 from .decks import ENVIRONMENT, _number
 
 SCRIPT = Path(__file__).resolve().parent.parent / "sta" / "paths.tcl"
@@ -55,6 +57,65 @@ class PathEnd:
     points: tuple        # (pin, arrival_ps, rise slew_ps, fall slew_ps) from the start
     with_sigma_ps: float  # arrival that OpenSTA reports in POCV mode, mean plus its quantile times sigma
     sigma_ps: float
+
+    @property
+    def pins(self):
+        return tuple(point[0] for point in self.points)
+
+
+@dataclass(frozen=True)
+class Function:
+    """The kit's function of a cell's one output."""
+    cell: str
+    inputs: tuple
+    output: str
+    expression: object
+
+    def value(self, levels):
+        symbols = {pin: sympy.Symbol(pin) for pin in self.inputs}
+        return int(arcs._evaluate(self.expression, symbols, levels))
+
+
+@dataclass(frozen=True)
+class Logic:
+    """Every net's level before and after each launch edge, and the instance that drives each net."""
+    functions: dict      # cell -> Function
+    drivers: dict        # net -> Instance
+    input: str
+    levels: dict         # input level -> {net: level}
+
+    def before(self, launch):
+        return self.levels[0 if launch == "rise" else 1]
+
+    def after(self, launch):
+        return self.levels[1 if launch == "rise" else 0]
+
+
+@dataclass(frozen=True)
+class Launch:
+    """What the deck of one input edge measures."""
+    edge: str
+    ends: tuple          # (end, edge) of every end that the edge reaches
+    nets: tuple          # (net, level after the edge) of every net on a listed path, the input and ends among them
+
+
+@dataclass(frozen=True)
+class Switch:
+    """An instance on a switching path with more than one switching input."""
+    instance: str
+    pin: str
+    inputs: tuple        # (pin, net, crossing ps after the input's own) in crossing order
+
+
+@dataclass(frozen=True)
+class Timed:
+    """One end of one launch: OpenSTA's path along the switching path and its worst path, both listed."""
+    launch: str
+    end: str
+    path: PathEnd
+    worst: PathEnd
+    listed: int
+    switches: tuple
 
 
 # NETLIST
@@ -144,7 +205,8 @@ def plan_text(libraries, netlist_path, design, settings):
             f"set slew {settings['slew_ps']!r}\n"
             f"set loads {{{loads}}}\n"
             f"set cases {{{cases}}}\n"
-            f"set path_count {settings['path_count']}\n")
+            f"set path_count {settings['path_count']}\n"
+            f"set group_count {settings['path_count'] * len(design.outputs)}\n")
 
 
 def run_sta(libraries, netlist_path, design, settings):
@@ -188,6 +250,8 @@ def parse_sta(text, source):
             arrival = float(seconds) * 1e12
             if not math.isfinite(arrival) or arrival <= 0:
                 raise PathError(f"{where}: arrival {seconds} is not a positive time")
+            if (launch, int(index)) in ends:
+                raise PathError(f"{where}: path {launch} {index} is reported twice")
             ends[(launch, int(index))] = (end, EDGE[edge], arrival)  # POCV arrival
             continue
         match = POINT_LINE.match(line)
@@ -240,9 +304,25 @@ def cells_of(config, design):
     return cells
 
 
-def deck(config, design, corner_name, ends, settings, hold_ps, step_ps, draws=None, label="no shift"):
-    """One transient with the input up at t1 and down at t2, measuring every path end of both launches.
-    draws maps (instance, transistor) to a standard normal number that the deck turns into volts."""
+def measure_names(launch):
+    """Measure names of a launch's deck: the arrival of every end, the last crossing and final level of every
+    net. ngspice folds names to lower case, so two nets that differ only in case fail."""
+    names, seen = {}, {}
+    for kind, nets in (("arrival", [end for end, _ in launch.ends]), ("cross", [net for net, _ in launch.nets]),
+                       ("final", [net for net, _ in launch.nets])):
+        for net in nets:
+            name = f"{kind}_{_node(net).lower()}"
+            if name in seen and seen[name] != net:
+                raise PathError(f"nets {seen[name]} and {net} have the same name in ngspice")
+            seen[name] = net
+            names[(kind, net)] = name
+    return names
+
+
+def deck(config, design, corner_name, launch, settings, hold_ps, step_ps, draws=None, label="no shift"):
+    """One transient from the DC operating point with the input ramped once at t1, measuring every end and every
+    net on a listed path of one launch. draws maps (instance, transistor) to a standard normal number that the
+    deck turns into volts."""
     draws = draws or {}
     corner = config.corner(corner_name)
     cells = cells_of(config, design)
@@ -253,7 +333,6 @@ def deck(config, design, corner_name, ends, settings, hold_ps, step_ps, draws=No
     ramp = thresholds.ramp_ps(settings["slew_ps"])
     t1 = config.number("window.delay_before_ps")
     t2 = t1 + ramp + hold_ps
-    t3 = t2 + ramp + hold_ps
     instances, draw_lines = [], []
     for instance in design.instances:
         cell = cells[instance.cell]
@@ -279,18 +358,18 @@ def deck(config, design, corner_name, ends, settings, hold_ps, step_ps, draws=No
         instances.append({"name": instance.name, "nodes": nodes, "cell": cell.name, "draws": drawn})
     if len(draw_lines) != len(draws):
         raise PathError(f"{design.top}: {len(draws) - len(draw_lines)} drawn transistors are not in the netlist")
-    measures = []
-    for end in ends:
-        after, settled_at = ("t1", "t2") if end.launch == "rise" else ("t2", "t3")
-        measures.append({"name": measure_name(end), "launch": end.launch, "edge": end.edge, "end": _node(end.end),
-                         "after": after, "settled_at": settled_at,
-                         "input_mid": _number((thresholds.input_rise if end.launch == "rise"
-                                               else thresholds.input_fall) / 100.0),
-                         "output_mid": _number((thresholds.output_rise if end.edge == "rise"
-                                                else thresholds.output_fall) / 100.0)})
+
+    names = measure_names(launch)
+    middle = {"rise": _number(thresholds.output_rise / 100.0), "fall": _number(thresholds.output_fall / 100.0)}
+    input_mid = _number((thresholds.input_rise if launch.edge == "rise" else thresholds.input_fall) / 100.0)
+    arrivals = [{"name": names[("arrival", end)], "end": end, "edge": edge, "mid": middle[edge]}
+                for end, edge in launch.ends]
+    crossings = [{"name": names[("cross", net)], "final": names[("final", net)], "net": net,
+                  "mid": input_mid if net == settings["input"] else middle["rise" if level else "fall"]}
+                 for net, level in launch.nets]
     model, osdi = kit.model_file(config, corner_name), kit.osdi_file(config)
     return ENVIRONMENT.get_template("path.sp.j2").render(
-        title=f"{design.top} {corner_name} path, slew {settings['slew_ps']:g} ps, {label}",
+        title=f"{design.top} {corner_name} path, {launch.edge} launch, slew {settings['slew_ps']:g} ps, {label}",
         simulator=ngspice.version(),
         spiceinit=ngspice.spiceinit(osdi).strip().replace("\n", "; "),
         hashes=[("model", kit.file_hash(model)), ("osdi", kit.file_hash(osdi)),
@@ -299,24 +378,34 @@ def deck(config, design, corner_name, ends, settings, hold_ps, step_ps, draws=No
         subcircuits=[cells[name].instrumented_text.rstrip() for name in sorted(cells)],
         top=design.top, instances=instances,
         cases=[(_node(port), level) for port, level in settings["constants"]],
-        input=_node(settings["input"]), slew_ps=_number(settings["slew_ps"]),
+        input=_node(settings["input"]), slew_ps=_number(settings["slew_ps"]), launch=launch.edge,
+        start_level="0" if launch.edge == "rise" else "{vdd}", end_level="{vdd}" if launch.edge == "rise" else "0",
         loads=[(_node(port), _number(load)) for port, load in settings["loads"]],
-        t1_ps=_number(t1), t2_ps=_number(t2), t3_ps=_number(t3), ramp_ps=_number(ramp),
-        step_ps=_number(step_ps), stop_ps=_number(t3 + 2 * step_ps), measures=measures, draws=draw_lines,
+        t1_ps=_number(t1), t2_ps=_number(t2), ramp_ps=_number(ramp),
+        step_ps=_number(step_ps), stop_ps=_number(t2 + 2 * step_ps), input_mid=input_mid,
+        arrivals=arrivals, crossings=crossings, draws=draw_lines,
         sigma0=_number(config.sigma0_volts(flavours.pop()) if draws else 0.0),
         lmin=_number(config.number("grid.lmin_nm") * 1e-9))
 
 
-def measure_name(end):
-    return f"arrival_{end.launch}_{end.index}"
+def simulate(config, design, corner_name, launches, settings, draws=None, label="no shift"):
+    """ngspice arrival of every end and last crossing of every listed net in ps, keyed by launch and net, from
+    the cache where a deck ran before, and how many of the decks were cached. Each launch runs in a deck of its
+    own with the same draws."""
+    arrivals, crossings, cached = {}, {}, 0
+    for launch in launches:
+        found, was_cached = simulate_launch(config, design, corner_name, launch, settings, draws, label)
+        for (kind, net), value in found.items():
+            (arrivals if kind == "arrival" else crossings)[(launch.edge, net)] = value
+        cached += was_cached
+    return arrivals, crossings, cached
 
 
-def simulate(config, design, corner_name, ends, settings, draws=None, label="no shift"):
-    """ngspice arrival of every path end in ps, from the cache where the deck ran before, and whether the
-    deck was cached."""
+def simulate_launch(config, design, corner_name, launch, settings, draws, label):
     osdi = kit.osdi_file(config)
     ignored = tuple(config.texts("ngspice.ignored_model_parameters"))
-    expected = [measure_name(end) for end in ends] + [f"final_{measure_name(end)}" for end in ends]
+    names = measure_names(launch)
+    expected = list(names.values())
     hold = settings["first_hold_ps"]
     step = config.number("window.max_step_ps")
     vdd = config.corner(corner_name)["vdd"]
@@ -324,7 +413,7 @@ def simulate(config, design, corner_name, ends, settings, draws=None, label="no 
     folder = runner.BUILD / "runs" / f"p{os.getpid()}" / "paths"
     reasons = []
     for _ in range(config.count("window.window_doublings") + 1):
-        text = deck(config, design, corner_name, ends, settings, hold, step, draws, label)
+        text = deck(config, design, corner_name, launch, settings, hold, step, draws, label)
         key = runner.digest(text)
         try:
             entry = runner.cache_read(key, expected, ignored)
@@ -340,18 +429,206 @@ def simulate(config, design, corner_name, ends, settings, draws=None, label="no 
                 hold *= 2.0
                 continue
             except runner.SimulationError as error:
-                raise PathError(f"{design.top} {corner_name}: ngspice failed on {folder}/deck.sp: {error}") from None
-            unsettled = [end for end in ends
-                         if abs(values[f"final_{measure_name(end)}"] - (vdd if end.edge == "rise" else 0.0)) > limit]
+                raise PathError(f"{design.top} {corner_name} {launch.edge} launch: ngspice failed on "
+                                f"{folder}/deck.sp: {error}") from None
+            unsettled = [net for net, level in launch.nets
+                         if abs(values[names[("final", net)]] - (vdd if level else 0.0)) > limit]
             if unsettled:
-                reasons.append(f"hold {hold:g} ps: {unsettled[0].end} not settled")
+                reasons.append(f"hold {hold:g} ps: {unsettled[0]} not settled")
                 hold *= 2.0
                 continue
-            runner.cache_write(key, runner.cache_entry(key, f"{design.top} {corner_name} path", values, warnings,
-                                                       seconds))
-        return {(end.launch, end.index): values[measure_name(end)] * 1e12 for end in ends}, entry is not None
-    raise PathError(f"{design.top} {corner_name}: measure failed after the window doublings "
+            runner.cache_write(key, runner.cache_entry(key, f"{design.top} {corner_name} {launch.edge} path", values,
+                                                       warnings, seconds))
+        found = {(kind, net): values[name] * 1e12 for (kind, net), name in names.items() if kind != "final"}
+        return found, entry is not None
+    raise PathError(f"{design.top} {corner_name} {launch.edge} launch: measure failed after the window doublings "
                     f"({'; '.join(reasons)}); deck in {folder}/deck.sp")
+
+
+# LOGIC
+
+def functions_of(config, design, corner_name):
+    """The kit's function of every cell kind that the design instantiates."""
+    functions = {}
+    for instance in design.instances:
+        if instance.cell in functions:
+            continue
+        try:
+            found = arcs.read_arcs(config, instance.cell, corner_name)
+        except kit.KitError as error:
+            raise PathError(f"{design.source}: instance {instance.name}: {error}") from error
+        functions[instance.cell] = Function(instance.cell, tuple(found.inputs), found.output,
+                                            parse_boolean_function(found.function))
+    return functions
+
+
+def drivers_of(design, functions):
+    """The instance that drives each net; a net driven twice, or a pin that the function does not name, fails."""
+    drivers = {}
+    for instance in design.instances:
+        function = functions[instance.cell]
+        pins = dict(instance.pins)
+        unknown = sorted(set(pins) - set(function.inputs) - {function.output})
+        missing = [pin for pin in function.inputs + (function.output,) if pin not in pins]
+        if unknown or missing:
+            raise PathError(f"{design.source}: instance {instance.name} of {instance.cell} does not connect "
+                            f"{', '.join(missing) or 'none'} and names {', '.join(unknown) or 'no other pin'}")
+        net = pins[function.output]
+        if net in drivers or net in design.inputs:
+            raise PathError(f"{design.source}: net {net} has more than one driver")
+        drivers[net] = instance
+    return drivers
+
+
+def levels_of(design, functions, drivers, known):
+    """The level of every net from the levels of the ports, each cell evaluated by its kit function."""
+    levels = dict(known)
+    pending = list(design.instances)
+    while pending:
+        waiting = []
+        for instance in pending:
+            function, pins = functions[instance.cell], dict(instance.pins)
+            if all(pins[pin] in levels for pin in function.inputs):
+                levels[pins[function.output]] = function.value({pin: levels[pins[pin]] for pin in function.inputs})
+            else:
+                waiting.append(instance)
+        if len(waiting) == len(pending):
+            names = ", ".join(instance.name for instance in waiting)
+            raise PathError(f"{design.source}: instances {names} have an input that no port or cell drives")
+        pending = waiting
+    return levels
+
+
+def logic_of(design, functions, constants, input_port):
+    """The level of every net with the input low and high; a net whose cone holds only constants keeps its
+    level in both."""
+    drivers = drivers_of(design, functions)
+    levels = {level: levels_of(design, functions, drivers, dict(constants) | {input_port: level})
+              for level in (0, 1)}
+    return Logic(functions, drivers, input_port, levels)
+
+
+def net_of(design, pin):
+    """The net of a path point: a port's own, or the one that an instance pin connects."""
+    if "/" not in pin:
+        if pin not in design.inputs and pin not in design.outputs:
+            raise PathError(f"{design.source}: OpenSTA names port {pin}, which {design.top} does not have")
+        return pin
+    name, port = pin.split("/", 1)
+    for instance in design.instances:
+        if instance.name == name:
+            pins = dict(instance.pins)
+            if port in pins:
+                return pins[port]
+    raise PathError(f"{design.source}: OpenSTA names pin {pin}, which {design.top} does not have")
+
+
+def launches_of(design, ends, logic, source):
+    """The ends and listed nets of each launch, with the level that the cells' functions give each of them after
+    the edge. An end whose level does not change, or changes against OpenSTA's edge, fails."""
+    launches = []
+    for edge in ("rise", "fall"):
+        before, after = logic.before(edge), logic.after(edge)
+        reached, nets = {}, {}
+        for path in ends:
+            if path.launch != edge:
+                continue
+            if before[path.end] == after[path.end]:
+                raise PathError(f"{source}: the {edge} launch leaves {path.end} at {after[path.end]}, yet OpenSTA "
+                                f"times path {edge} {path.index} to it")
+            if path.edge != ("rise" if after[path.end] else "fall"):
+                raise PathError(f"{source}: OpenSTA's path {edge} {path.index} ends in a {path.edge} at "
+                                f"{path.end}, but the cells' functions take it to {after[path.end]}")
+            reached[path.end] = path.edge
+            for pin in path.pins:
+                net = net_of(design, pin)
+                nets[net] = after[net]
+        launches.append(Launch(edge, tuple(sorted(reached.items())), tuple(sorted(nets.items()))))
+    return launches
+
+
+# SWITCHING PATHS
+
+def route(pins):
+    """A path named by its port and the input pin of every instance on it."""
+    return " > ".join([pins[0], *pins[1:-1:2], pins[-1]])
+
+
+def switching_path(logic, launch, end, crossings, source):
+    """The pins from the input port to an end along which ngspice switches the end, and every instance on it
+    that had more than one switching input. At each instance the inputs start at their levels before the launch
+    and take their final levels in the order of their last crossings; the input whose crossing sets the output
+    to its final level for the last time is the one that switches it."""
+    before, after = logic.before(launch), logic.after(launch)
+    pins, switches, net = [end], [], end
+    while net != logic.input:
+        instance = logic.drivers.get(net)
+        if instance is None:
+            raise PathError(f"{source}: net {net} on the way back from {end} has no driver")
+        function, connected = logic.functions[instance.cell], dict(instance.pins)
+        state, moving = {}, []
+        for pin in function.inputs:
+            incoming = connected[pin]
+            state[pin] = before[incoming]
+            if incoming in crossings:
+                moving.append((crossings[incoming], function.inputs.index(pin), pin))
+            elif before[incoming] != after[incoming]:
+                raise PathError(f"{source}: the {launch} launch to {end}: net {incoming} at {instance.name}/{pin} "
+                                f"switches but has no ngspice crossing, so the switching path is undecided")
+        moving.sort()
+        values = [function.value(state)]
+        for _, _, pin in moving:
+            state[pin] = after[connected[pin]]
+            values.append(function.value(state))
+        final = values[-1]
+        setting = [number for number in range(1, len(values)) if values[number - 1] != final == values[number]]
+        if not setting:
+            raise PathError(f"{source}: the {launch} launch to {end}: no input switches {instance.name}/"
+                            f"{function.output} (net {net})")
+        pin = moving[setting[-1] - 1][2]
+        if len(moving) > 1:
+            start = crossings[logic.input]
+            switches.append(Switch(instance.name, pin, tuple((name, connected[name], time - start)
+                                                             for time, _, name in moving)))
+        pins += [f"{instance.name}/{function.output}", f"{instance.name}/{pin}"]
+        net = connected[pin]
+    pins.append(net)
+    return tuple(reversed(pins)), tuple(reversed(switches))
+
+
+def latest(paths):
+    """OpenSTA's latest path by its own arrival (mean plus the quantile times sigma); the first of equal ones."""
+    if not paths:
+        raise PathError("no path to choose from")
+    return max(paths, key=lambda path: path.with_sigma_ps)
+
+
+def listed_path(ends, launch, end, pins, cap, source):
+    """OpenSTA's path along the given pins, the latest where several arcs give the same pins."""
+    listed = [path for path in ends if path.launch == launch and path.end == end]
+    found = [path for path in listed if path.pins == pins]
+    if found:
+        return latest(found)
+    if len(listed) >= cap:
+        raise PathError(f"{source}: the {launch} launch to {end} switches along {route(pins)}, which is not among "
+                        f"the {len(listed)} paths that OpenSTA lists at paths.path_count = {cap}, so the end is "
+                        f"undecided")
+    raise PathError(f"{source}: the {launch} launch to {end} switches along {route(pins)}, which is not among the "
+                    f"{len(listed)} paths that OpenSTA lists to it")
+
+
+def switching_ends(ends, logic, crossings, cap, source):
+    """Every end of both launches with OpenSTA's path along its switching path and OpenSTA's worst path."""
+    timed = []
+    for launch, end in sorted({(path.launch, path.end) for path in ends}):
+        own = {net: time for (edge, net), time in crossings.items() if edge == launch}
+        if logic.input not in own:
+            raise PathError(f"{source}: no ngspice crossing of the input {logic.input} on the {launch} launch")
+        pins, switches = switching_path(logic, launch, end, own, source)
+        listed = [path for path in ends if path.launch == launch and path.end == end]
+        timed.append(Timed(launch, end, listed_path(ends, launch, end, pins, cap, source), latest(listed),
+                           len(listed), switches))
+    return timed
 
 
 # CASES
@@ -420,47 +697,60 @@ def design_of(case):
     return design
 
 
-def check_ends(ends, design, source):
-    """Exactly one path to every output of the design from each launch edge."""
+def check_ends(ends, design, cap, source):
+    """A path to every output of the design from each launch edge, and no more than paths.path_count to one."""
     for launch in ("rise", "fall"):
         found = [end.end for end in ends if end.launch == launch]
-        for end in found:
+        for end in dict.fromkeys(found):
             if end not in design.outputs:
                 raise PathError(f"{source}: the {launch} launch ends at {end}, which is no output of {design.top}")
-            if found.count(end) > 1:
-                raise PathError(f"{source}: the {launch} launch reaches {end} more than once")
+            if found.count(end) > cap:
+                raise PathError(f"{source}: the {launch} launch reaches {end} by {found.count(end)} paths, more than "
+                                f"paths.path_count = {cap}")
         missing = [port for port in design.outputs if port not in found]
         if missing:
-            raise PathError(f"{source}: no {launch}-launched path to {', '.join(missing)} "
-                            f"(paths.path_count is the most ends a launch)")
+            raise PathError(f"{source}: no {launch}-launched path to {', '.join(missing)}")
 
 
 def timed_ends(case, libraries):
     design = design_of(case)
     source = f"sta {case['name']} on {', '.join(Path(library).name for library in libraries)}"
     ends = parse_sta(run_sta(libraries, case["netlist"], design, case), source)
-    check_ends(ends, design, source)
-    return design, ends
+    check_ends(ends, design, case["path_count"], source)
+    return design, ends, source
+
+
+def timed_case(config, corner_name, case, libraries):
+    """OpenSTA's paths of a case, the levels of its nets and what each launch's deck measures."""
+    design, ends, source = timed_ends(case, libraries)
+    logic = logic_of(design, functions_of(config, design, corner_name), case["constants"], case["input"])
+    return design, ends, logic, launches_of(design, ends, logic, source), source
 
 
 # COMPARISON
 
-def compare(case, ends, simulated, limit_pct):
-    """Every path end of a case beside its ngspice arrival, and the worst of them."""
+def compare(case, timed, arrivals, limit_pct):
+    """Every end of a case: OpenSTA along the path that switches it in ngspice, and OpenSTA's worst path to it,
+    each beside the ngspice arrival; the worst row by the first."""
     rows = []
-    for end in ends:
-        key = (end.launch, end.index)
-        if key not in simulated:
-            raise PathError(f"{case}: no ngspice arrival for the {end.launch} launch to {end.end}")
-        spice = simulated[key]
+    for item in timed:
+        key = (item.launch, item.end)
+        if key not in arrivals:
+            raise PathError(f"{case}: no ngspice arrival for the {item.launch} launch to {item.end}")
+        spice = arrivals[key]
         if not math.isfinite(spice) or spice <= 0:
-            raise PathError(f"{case}: ngspice arrival {spice} of the {end.launch} launch to {end.end} is not a "
+            raise PathError(f"{case}: ngspice arrival {spice} of the {item.launch} launch to {item.end} is not a "
                             f"positive time")
-        error = 100.0 * (end.arrival_ps - spice) / spice
-        rows.append({"case": case, "launch": end.launch, "index": end.index, "end": end.end, "edge": end.edge,
-                     "stages": sum(1 for point in end.points if "/" in point[0]) // 2,
-                     "sta_ps": end.arrival_ps, "ngspice_ps": spice, "error_pct": error,
-                     "passes": abs(error) <= limit_pct})
+        error = 100.0 * (item.path.arrival_ps - spice) / spice
+        rows.append({"case": case, "launch": item.launch, "index": item.path.index, "end": item.end,
+                     "edge": item.path.edge, "stages": (len(item.path.pins) - 2) // 2, "path": list(item.path.pins),
+                     "sta_ps": item.path.arrival_ps, "ngspice_ps": spice, "error_pct": error,
+                     "passes": abs(error) <= limit_pct, "listed": item.listed,
+                     "worst_index": item.worst.index, "worst_path": list(item.worst.pins),
+                     "worst_sta_ps": item.worst.arrival_ps,
+                     "worst_error_pct": 100.0 * (item.worst.arrival_ps - spice) / spice,
+                     "switches": [{"instance": switch.instance, "pin": switch.pin,
+                                   "inputs": [list(entry) for entry in switch.inputs]} for switch in item.switches]})
     return rows, worst_of(rows)
 
 
@@ -473,16 +763,18 @@ def worst_of(rows):
 
 def describe(row, corner):
     return (f"{row['case']} {corner} {row['launch']} launch to {row['end']} ({row['edge']}): OpenSTA "
-            f"{row['sta_ps']:.2f} ps, ngspice {row['ngspice_ps']:.2f} ps, {row['error_pct']:+.2f} %")
+            f"{row['sta_ps']:.2f} ps along the switching path, ngspice {row['ngspice_ps']:.2f} ps, "
+            f"{row['error_pct']:+.2f} % (worst path {row['worst_sta_ps']:.2f} ps, {row['worst_error_pct']:+.2f} %)")
 
 
 def check(config, corner_name, libraries):
     """Every case at one corner, every end of both launches."""
     found = []
     for case in settings_of(config):
-        design, ends = timed_ends(case, libraries)
-        simulated, _ = simulate(config, design, corner_name, ends, case)
-        rows, _ = compare(case["name"], ends, simulated, case["limit_pct"])
+        design, ends, logic, launches, source = timed_case(config, corner_name, case, libraries)
+        arrivals, crossings, _ = simulate(config, design, corner_name, launches, case)
+        timed = switching_ends(ends, logic, crossings, case["path_count"], source)
+        rows, _ = compare(case["name"], timed, arrivals, case["limit_pct"])
         found.append((case, rows))
     return corner_report(corner_name, libraries, found, config.number("paths.limit_pct"))
 
@@ -508,10 +800,13 @@ def paths_report(reports, run):
     names = list(dict.fromkeys(case["case"] for report in reports for case in report["cases"]))
     lines = [f"# Timed paths of run {run}", "",
              f"Written by `irva paths --report` (`irva/paths.py`) in the run named `{run}`. Each case's netlist is "
-             "timed by OpenSTA on the Liberty files below and run in ngspice on the kit's transistors, "
-             f"and every end of both launch edges must arrive within {limit:g} % of ngspice. The error is OpenSTA "
-             "over ngspice, less one.", "",
-             "| corner | libraries |", "|---|---|"]
+             "timed by OpenSTA on the Liberty files below and run in ngspice on the kit's transistors, one deck a "
+             "launch edge. The error is OpenSTA over ngspice, less one.", "",
+             f"`sta_ps` and `error_pct` are OpenSTA's arrival along the path that switches the end in ngspice, and "
+             f"every end of both launch edges must lie within {limit:g} % of ngspice on it. `worst_sta_ps` and "
+             "`worst_error_pct` are OpenSTA's worst path to the end, which takes the later input of a reconvergent "
+             "gate where the gate switches on the earlier one. They are given for information and are not judged.",
+             "", "| corner | libraries |", "|---|---|"]
     for report in reports:
         lines.append(f"| {report['corner']} | {', '.join(f'`{library}`' for library in report['libraries'])} |")
     lines += ["", "## Worst end", "",
@@ -523,13 +818,27 @@ def paths_report(reports, run):
                 if case["case"] == name:
                     lines.append(_report_line(case["worst"], report["corner"]))
     lines += ["", "## Every end", "",
-              "| case | corner | launch | end | edge | stages | sta_ps | ngspice_ps | error_pct | within |",
-              "|---|---|---|---|---|---|---|---|---|---|"]
+              "| case | corner | launch | end | edge | stages | sta_ps | ngspice_ps | error_pct | within | "
+              "worst_sta_ps | worst_error_pct |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    switches = []
     for name in names:
         for report in reports:
             for row in sorted((row for row in report["rows"] if row["case"] == name),
                               key=lambda row: (row["launch"], row["end"])):
-                lines.append(_report_line(row, report["corner"], stages=True))
+                lines.append(_report_line(row, report["corner"], stages=True)
+                             + f" {row['worst_sta_ps']:.2f} | {row['worst_error_pct']:+.2f} |")
+                switches += [(report["corner"], row, switch) for switch in row["switches"]]
+    lines += ["", "## Gates with more than one switching input", ""]
+    if switches:
+        lines += ["Each input is given with its last 50 % crossing in ngspice, in ps after the input port's.", "",
+                  "| case | corner | launch | end | instance | switched by | inputs |", "|---|---|---|---|---|---|---|"]
+        for corner, row, switch in switches:
+            inputs = ", ".join(f"{pin} ({net}) {time:.2f}" for pin, net, time in switch["inputs"])
+            lines.append(f"| {row['case']} | {corner} | {row['launch']} | {row['end']} | {switch['instance']} | "
+                         f"{switch['pin']} | {inputs} |")
+    else:
+        lines.append("No switching path passes a gate with more than one switching input.")
     misses = [(report["corner"], row) for report in reports for row in report["rows"] if not row["passes"]]
     lines += ["", f"{len(misses)} of {sum(len(report['rows']) for report in reports)} ends miss {limit:g} %."
               if misses else f"Every end is within {limit:g} %.", ""]
@@ -550,7 +859,7 @@ def sigma_row(end, values, interval):
     values = np.asarray(values, dtype=float)
     if len(values) < 2 or not np.all(np.isfinite(values)):
         raise PathError(f"the {end.launch} launch to {end.end} has no usable Monte Carlo sample")
-    return {"launch": end.launch, "index": end.index, "end": end.end, "edge": end.edge,
+    return {"launch": end.launch, "index": end.index, "end": end.end, "edge": end.edge, "path": list(end.pins),
             "sta_mean_ps": end.arrival_ps, "sta_sigma_ps": end.sigma_ps,
             "montecarlo_mean_ps": float(values.mean()), "montecarlo_sigma_ps": float(values.std(ddof=1)),
             "interval_ps": [interval.lower, interval.upper],
@@ -562,9 +871,12 @@ def _simulate_job(job):
 
 
 def case_sigma(config, corner_name, libraries, case, workers):
-    """OpenSTA's path sigma of one case beside a Monte Carlo of its whole netlist in ngspice: every transistor of
-    every instance drawn by the area law, one deck a sample, and the bootstrap interval of every end."""
-    design, ends = timed_ends(case, libraries)
+    """OpenSTA's path sigma of one case, along the path that switches each end in the nominal decks, beside a
+    Monte Carlo of its whole netlist in ngspice: every transistor of every instance drawn by the area law, both
+    launch decks of a sample with the same draws, and the bootstrap interval of every end."""
+    design, ends, logic, launches, source = timed_case(config, corner_name, case, libraries)
+    _, crossings, _ = simulate(config, design, corner_name, launches, case)
+    timed = switching_ends(ends, logic, crossings, case["path_count"], source)
     cells = cells_of(config, design)
     names = [(instance.name, transistor.name) for instance in design.instances
              for transistor in cells[instance.cell].transistors]
@@ -572,27 +884,32 @@ def case_sigma(config, corner_name, libraries, case, workers):
     seed = config.count("seed")
     draws = montecarlo.stream(seed, design.top, corner_name, "path", "all_device").standard_normal(
         (samples, len(names)))
-    arrivals = {(end.launch, end.index): [] for end in ends}
+    arrivals = {(item.launch, item.end): [] for item in timed}
     cached = 0
-    jobs = [(config, design, corner_name, ends, case, dict(zip(names, row)), f"montecarlo all_device {index}")
+    jobs = [(config, design, corner_name, launches, case, dict(zip(names, row)), f"montecarlo all_device {index}")
             for index, row in enumerate(draws)]
     # one folder a worker process, named by its pid; results come back in sample order
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers,
                                                 mp_context=multiprocessing.get_context("spawn")) as pool:
-        for found, was_cached in pool.map(_simulate_job, jobs):
-            cached += was_cached
-            for key, value in found.items():
-                arrivals[key].append(value)
-    level = config.number("montecarlo.confidence")
-    resamples = config.count("montecarlo.bootstrap_resamples")
+        for found, _, decks_cached in pool.map(_simulate_job, jobs):
+            cached += decks_cached
+            for key in arrivals:
+                arrivals[key].append(found[key])
+    rows = sigma_rows(timed, arrivals, config.number("montecarlo.confidence"),
+                      config.count("montecarlo.bootstrap_resamples"), seed, design.top, corner_name)
+    return {"case": case["name"], "netlist": case["netlist"], "transistors": len(names),
+            "decks": samples * len(launches), "cached": cached, "rows": rows}
+
+
+def sigma_rows(timed, arrivals, level, resamples, seed, top, corner_name):
+    """OpenSTA's sigma along the switching path of every end beside the Monte Carlo sample of that end."""
     rows = []
-    for end in ends:
-        values = np.array(arrivals[(end.launch, end.index)])
+    for item in timed:
+        values = np.array(arrivals[(item.launch, item.end)])
         interval = intervals.sigma_interval(values, level, resamples,
-                                            sigmagates._seed(seed, design.top, corner_name, end.launch, end.end))
-        rows.append(sigma_row(end, values, interval))
-    return {"case": case["name"], "netlist": case["netlist"], "transistors": len(names), "decks": samples,
-            "cached": cached, "rows": sorted(rows, key=lambda row: (row["launch"], row["end"]))}
+                                            sigmagates._seed(seed, top, corner_name, item.launch, item.end))
+        rows.append(sigma_row(item.path, values, interval))
+    return sorted(rows, key=lambda row: (row["launch"], row["end"]))
 
 
 def path_sigma(config, corner_name, libraries, run, workers):
@@ -628,11 +945,12 @@ def sigma_report(result):
     names = ", ".join(f"`{case['netlist']}`" for case in result["cases"])
     lines = [f"# Path sigma of run {result['run']}", "",
              f"Written by `irva path-sigma` (`irva/paths.py`) in the run named `{result['run']}`. The cases {names} "
-             f"at corner {result['corner']}: OpenSTA's path sigma in POCV mode, combined from the `ocv_sigma` tables "
+             f"at corner {result['corner']}: OpenSTA's path sigma in POCV mode along the path that switches each "
+             f"end in the nominal ngspice decks, combined from the `ocv_sigma` tables "
              f"of {', '.join(f'`{Path(library).name}`' for library in result['libraries'])}, beside a Monte Carlo "
              f"of each whole netlist in ngspice with every transistor drawn by the area law, {result['samples']} "
-             f"samples of one deck each, and the studentized bootstrap interval of the Monte Carlo sigma at "
-             f"{100 * result['level']:g} %. An end outside its interval stands on `signoff/pending` as "
+             f"samples of one deck a launch edge each, and the studentized bootstrap interval of the Monte Carlo "
+             f"sigma at {100 * result['level']:g} %. An end outside its interval stands on `signoff/pending` as "
              f"`{SIGMA_ROW}CASE-LAUNCH-END`.", "",
              "| case | transistors | decks | cached |", "|---|---|---|---|"]
     for case in result["cases"]:

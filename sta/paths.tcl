@@ -1,5 +1,6 @@
 source [file join [file dirname [info script]] plan.tcl]
-# The plan sets liberty_files, netlist_file, top_module, input_port, slew, loads, cases and path_count.
+# The plan sets liberty_files, netlist_file, top_module, input_port, slew, loads, cases, path_count
+# and group_count.
 irva_plan IRVA_PATH_PLAN
 
 # LIBRARY AND NETLIST
@@ -18,28 +19,37 @@ if { [catch { link_design $top_module } message] } {
 
 # STIMULUS AND LOADS
 # no parasitics are read, so each net carries only the pin capacitance of its fan-out
-# A pin tied to a constant never switches, yet OpenSTA still merges the slew of its arcs into the
-# output's, so its arcs are disabled as well.
 foreach case $cases {
-  set port [lindex $case 0]
-  set_case_analysis [lindex $case 1] [get_ports $port]
-  foreach pin [get_pins -quiet -of_objects [get_nets $port]] {
-    set name [get_full_name $pin]
-    set_disable_timing -from [file tail $name] [get_cells [file dirname $name]]
-  }
+  set_case_analysis [lindex $case 1] [get_ports [lindex $case 0]]
 }
 set_input_transition $slew [get_ports $input_port]
 foreach load $loads {
   set_load [lindex $load 1] [get_ports [lindex $load 0]]
 }
 
+# DEAD ARCS
+# The delay calculator of OpenSTA 3.1.0 merges into an output's slew the slews of timing groups that the
+# constants rule out (a false `when`, or the arcs of a tied pin). Every edge that OpenSTA's constant propagation
+# marks as disabled is disabled here for the delay calculator too, except a non_unate group whose arcs the
+# constants rule out only in part.
+foreach instance [get_cells *] {
+  foreach edge [concat {*}[get_timing_edges -of_objects $instance]] {
+    if { ![$edge is_disabled_constant] } { continue }
+    if { [$edge sense] == "non_unate" } {
+      set from_value [sta::pin_sim_logic_value [get_property $edge from_pin]]
+      if { $from_value != "0" && $from_value != "1" } { continue }
+    }
+    set_disable_timing $edge
+  }
+}
+
 # PATHS
 # in POCV mode an arrival is its mean plus the quantile times its sigma
 puts "irva quantile [sta::pocv_quantile]"
-# one path an end, the latest, because ngspice measures the end and not a path
+# every distinct path to every end, because ngspice decides which of them switches the end
 foreach launch {rise fall} {
   set ends [find_timing_paths -unconstrained -${launch}_from [get_ports $input_port] \
-              -group_path_count $path_count -endpoint_path_count 1]
+              -group_path_count $group_count -endpoint_path_count $path_count -unique_paths_to_endpoint]
   set index 0
   foreach path_end $ends {
     set edge [$path_end end_transition]

@@ -4,16 +4,18 @@ import re
 from types import SimpleNamespace
 from pathlib import Path
 
+import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
 from conftest import CASES
-from irva import cli, config, paths
-from irva.paths import PathEnd, PathError
+from irva import cli, config, paths, runner
+from irva.paths import PathEnd, PathError, Timed
 
 ROOT = Path(__file__).parent.parent
 CHAIN = CASES / "chain.v"
 FANOUT = CASES / "fanout.v"
+SWITCHING = CASES / "switching.v"
 STA_OUTPUT = CASES / "sta_paths_tt.txt"
 STA_FANOUT = CASES / "sta_paths_fanout_tt.txt"
 
@@ -38,9 +40,31 @@ def configured(tmp_path, old, new):
     return config.load(path)
 
 
-def end_of(launch, index, arrival, end="out", edge="fall"):
-    return PathEnd(launch, index, end, edge, arrival, (("in", 0.0), ("u1/A", 0.0), ("u1/Y", arrival / 2),
-                                                     (end, arrival)), arrival, 1.0)
+def end_of(launch, index, arrival, end="out", edge="fall", through="u1", with_sigma=None, sigma=1.0):
+    return PathEnd(launch, index, end, edge, arrival, (("in", 0.0), (f"{through}/A", 0.0),
+                                                     (f"{through}/Y", arrival / 2), (end, arrival)),
+                   arrival if with_sigma is None else with_sigma, sigma)
+
+
+def timed_of(launch, arrival, worst=None, end="out"):
+    path = end_of(launch, 0, arrival, end)
+    other = path if worst is None else end_of(launch, 1, worst, end, through="u2")
+    return Timed(launch, end, path, other, 1 if worst is None else 2, ())
+
+
+@pytest.fixture(scope="module")
+def settings_file():
+    return config.load(ROOT / "config" / "irva.toml")
+
+
+@pytest.fixture(scope="module")
+def chain(settings_file, settings):
+    """The chain with the launches of the committed OpenSTA output."""
+    design = paths.read_verilog(CHAIN, "chain")
+    ends = paths.parse_sta(STA_OUTPUT.read_text(), "case")
+    logic = paths.logic_of(design, paths.functions_of(settings_file, design, "tt"), settings["constants"],
+                           settings["input"])
+    return design, {launch.edge: launch for launch in paths.launches_of(design, ends, logic, "case")}
 
 
 # NETLIST
@@ -85,7 +109,7 @@ def test_sta_output_gives_both_launches():
     assert [(end.launch, end.end, end.edge) for end in ends] == [("fall", "out", "rise"), ("rise", "out", "fall")]
     rise = ends[1]
     # the arrival is the mean at the last point; OpenSTA's own arrival in POCV mode adds its sigma
-    assert rise.arrival_ps == pytest.approx(127.928505)
+    assert rise.arrival_ps == pytest.approx(125.388199)
     assert rise.with_sigma_ps > rise.arrival_ps
     assert len(rise.points) == 16
     assert rise.points[3] == ("u2/A", pytest.approx(14.526154), pytest.approx(14.046391), pytest.approx(12.523209))
@@ -106,43 +130,67 @@ def test_garbled_sta_output_fails(change, message):
 
 # COMPARISON
 
-@pytest.mark.parametrize("sta, passes", [(110.01, False), (109.99, True), (89.99, False), (90.01, True)])
-def test_a_path_just_past_the_limit_fails(sta, passes):
-    rows, worst = paths.compare("chain", [end_of("rise", 0, sta)], {("rise", 0): 100.0}, 10.0)
+@pytest.mark.parametrize("sta, worst, passes", [(110.01, 110.01, False), (109.99, 125.0, True),
+                                               (89.99, 95.0, False), (90.01, 80.0, True)])
+def test_an_end_just_past_the_limit_along_its_switching_path_fails(sta, worst, passes):
+    rows, found = paths.compare("fanout", [timed_of("rise", sta, worst)], {("rise", "out"): 100.0}, 10.0)
     assert rows[0]["passes"] is passes
-    assert worst["error_pct"] == pytest.approx(sta - 100.0)
+    assert found["error_pct"] == pytest.approx(sta - 100.0)
+    assert rows[0]["worst_error_pct"] == pytest.approx(worst - 100.0)
+    assert rows[0]["path"] == ["in", "u1/A", "u1/Y", "out"] and rows[0]["stages"] == 1
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_the_worst_is_the_largest_error_in_both_orders(order):
-    ends = [end_of("rise", 0, 91.0), end_of("fall", 0, 108.0)][::order]
-    rows, worst = paths.compare("chain", ends, {("rise", 0): 100.0, ("fall", 0): 100.0}, 10.0)
+    timed = [timed_of("rise", 91.0), timed_of("fall", 108.0, 130.0)][::order]
+    rows, worst = paths.compare("chain", timed, {("rise", "out"): 100.0, ("fall", "out"): 100.0}, 10.0)
     assert worst["launch"] == "rise" and worst["error_pct"] == pytest.approx(-9.0)
 
 
 @pytest.mark.parametrize("simulated, message", [
     ({}, "chain: no ngspice arrival for the rise launch to out"),
-    ({("rise", 0): 0.0}, "is not a positive time"),
-    ({("rise", 0): float("nan")}, "is not a positive time"),
+    ({("rise", "out"): 0.0}, "is not a positive time"),
+    ({("rise", "out"): float("nan")}, "is not a positive time"),
 ])
 def test_a_missing_or_garbled_ngspice_arrival_fails(simulated, message):
     with pytest.raises(PathError, match=message):
-        paths.compare("chain", [end_of("rise", 0, 100.0)], simulated, 10.0)
+        paths.compare("chain", [timed_of("rise", 100.0)], simulated, 10.0)
 
 
 # DECK
 
-def test_deck_ties_the_side_inputs_and_measures_each_launch_after_its_edge(settings):
-    design = paths.read_verilog(CHAIN, "chain")
-    ends = paths.parse_sta(STA_OUTPUT.read_text(), "case")
-    text = paths.deck(config.load(ROOT / "config" / "irva.toml"), design, "tt", ends, settings, 600.0, 1.0)
-    assert "vcase_s1 s1 0 {vdd}" in text and "vcase_s0 s0 0 0" in text
-    assert "cload_out out 0 5.76f" in text
-    assert re.search(r"measure tran arrival_rise_0 trig v\(in\) val=\{vdd\*0\.5\} rise=1 "
-                     r"targ v\(out\) val=\{vdd\*0\.5\} td=\{t1\} fall=1", text)
-    assert re.search(r"measure tran arrival_fall_0 trig v\(in\) val=\{vdd\*0\.5\} fall=1 "
-                     r"targ v\(out\) val=\{vdd\*0\.5\} td=\{t2\} rise=1", text)
-    assert "xu3 " in text and text.count(".subckt XOR2xp5_ASAP7_75t_R ") == 1
+def test_deck_ties_the_side_inputs_and_measures_each_launch_after_its_edge(settings_file, settings, chain):
+    design, launches = chain
+    rise = paths.deck(settings_file, design, "tt", launches["rise"], settings, 600.0, 1.0)
+    fall = paths.deck(settings_file, design, "tt", launches["fall"], settings, 600.0, 1.0)
+    assert "vcase_s1 s1 0 {vdd}" in rise and "vcase_s0 s0 0 0" in rise
+    assert "cload_out out 0 5.76f" in rise
+    assert re.search(r"measure tran arrival_out trig v\(in\) val=\{vdd\*0\.5\} rise=1 "
+                     r"targ v\(out\) val=\{vdd\*0\.5\} td=\{t1\} fall=LAST", rise)
+    assert re.search(r"measure tran arrival_out trig v\(in\) val=\{vdd\*0\.5\} fall=1 "
+                     r"targ v\(out\) val=\{vdd\*0\.5\} td=\{t1\} rise=LAST", fall)
+    assert "xu3 " in rise and rise.count(".subckt XOR2xp5_ASAP7_75t_R ") == 1
+
+
+def test_each_launch_deck_ramps_once_from_its_own_level(settings_file, settings, chain):
+    design, launches = chain
+    for edge, start, end in (("rise", "0", "{vdd}"), ("fall", "{vdd}", "0")):
+        text = paths.deck(settings_file, design, "tt", launches[edge], settings, 600.0, 1.0)
+        assert re.findall(r"^vin .*$", text, re.M) == [f"vin in 0 pwl(0 {start} {{t1}} {start} {{t1+ramp}} {end})"]
+        other = "fall" if edge == "rise" else "rise"
+        assert f" {other}=1 " not in text and text.count(f" {edge}=1 ") == 1
+        assert f", {edge} launch, " in text.splitlines()[0]
+
+
+def test_each_deck_measures_the_last_crossing_of_every_listed_net(settings_file, settings, chain):
+    design, launches = chain
+    text = paths.deck(settings_file, design, "tt", launches["rise"], settings, 600.0, 1.0)
+    nets = ["in", "n1", "n2", "n3", "n4", "n5", "n6", "out"]
+    assert [net for net, _ in launches["rise"].nets] == sorted(nets)
+    for net in nets:
+        assert f".measure tran cross_{net} when v({net})={{vdd*0.5}} td={{t1}} cross=LAST" in text
+        assert f".measure tran final_{net} find v({net}) at={{t2}}" in text
+    assert "cross_s1" not in text and "cross_s0" not in text
 
 
 # ONE PATH BY HAND
@@ -188,7 +236,7 @@ def _bilinear(table, slew, load):
 def test_one_path_against_a_hand_sum_of_table_lookups(settings):
     """The rise-launched path at tt through the committed fragments, stage by stage: each delay looked up
     bilinearly at the slew that OpenSTA reports at the stage's input pin and the summed capacitance of its
-    fan-out. OpenSTA merges slews over every arc into a pin, so the slews are taken from it, not summed here."""
+    fan-out."""
     files = sorted(glob.glob(str(ROOT / "lib" / "tt" / "*.lib")))
     design = paths.read_verilog(CHAIN, "chain")
     output = paths.run_sta(files, CHAIN, design, settings)
@@ -222,6 +270,41 @@ def test_one_path_against_a_hand_sum_of_table_lookups(settings):
     assert not math.isclose(ends["fall"].arrival_ps, arrival, rel_tol=2e-2)
 
 
+def test_dead_when_groups_leave_the_output_slew_to_the_live_group(settings):
+    """u4 holds B at 0 through s0, so only the `!B` group of A->Y is live. OpenSTA's slew at u4/Y on each launch
+    must be a bilinear lookup of that group's transition table at the slew of u4/A and the load of u5/A."""
+    files = sorted(glob.glob(str(ROOT / "lib" / "tt" / "*.lib")))
+    design = paths.read_verilog(CHAIN, "chain")
+    ends = {end.launch: end for end in paths.parse_sta(paths.run_sta(files, CHAIN, design, settings), "sta")}
+    timing, caps = _tables(files)
+    live = timing[("XOR2xp5_ASAP7_75t_R", "A", "!B")]
+    for launch, edge in (("rise", "fall"), ("fall", "rise")):
+        points = {point[0]: point for point in ends[launch].points}
+        column = 2 if edge == "rise" else 3
+        load = caps[("XOR2xp5_ASAP7_75t_R", "A")][0 if edge == "rise" else 1]
+        expected = _bilinear(live[f"{edge}_transition"], points["u4/A"][column], load)
+        assert points["u4/Y"][column] == pytest.approx(expected, abs=0.01), launch
+
+
+def test_a_non_unate_group_that_the_constants_rule_out_in_part_stays(tmp_path, settings):
+    """XOR2xp5 with A->Y as one non_unate group without `when`, made from the committed fragment. With B held,
+    OpenSTA marks the edge disabled by a constant because one of its senses cannot occur, yet the path runs
+    through it."""
+    files = sorted(glob.glob(str(ROOT / "lib" / "tt" / "*.lib")))
+    original = next(name for name in files if Path(name).name == "XOR2xp5_ASAP7_75t_R.lib")
+    groups = Path(original).read_text().split("      timing () {\n")
+    assert [re.search(r'when : "(.*)"', group).group(1) for group in groups[1:]] == ["!B", "B", "!A", "A"]
+    merged = groups[1].replace("timing_sense : positive_unate;", "timing_sense : non_unate;")
+    merged = merged.replace('        when : "!B";\n', "")
+    variant = tmp_path / "XOR2xp5_ASAP7_75t_R.lib"
+    variant.write_text("      timing () {\n".join([groups[0], merged] + groups[3:]))
+    files = [str(variant) if name == original else name for name in files]
+    design = paths.read_verilog(CHAIN, "chain")
+    ends = paths.parse_sta(paths.run_sta(files, CHAIN, design, settings), "sta")
+    assert [(end.launch, end.end) for end in ends] == [("fall", "out"), ("rise", "out")]
+    assert all({"u4/A", "u4/Y", "u5/A", "u5/Y"} <= set(end.pins) for end in ends)
+
+
 # MORE NETLIST, OUTPUT AND SETTINGS CASES
 
 @pytest.mark.parametrize("change, message", [
@@ -239,11 +322,15 @@ def test_more_garbled_netlists_fail(tmp_path, change, message):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace("1.3374529261866996e-10", "1e999"), "is not a positive time"),
+    (lambda text: text.replace("1.3104713147971125e-10", "1e999"), "is not a positive time"),
     (lambda text: re.sub(r"irva point rise 0 .*\n", "", text), "path rise 0 has no points"),
-    (lambda text: text.replace("1.3374529261866996e-10", "1.0e-10"), "beyond its arrival with sigma"),
-    (lambda text: text.replace("irva point rise 0 out 127.928505", "irva point rise 0 out 0.000000"),
+    (lambda text: text.replace("1.3104713147971125e-10", "1.0e-10"), "beyond its arrival with sigma"),
+    (lambda text: text.replace("irva point rise 0 out 125.388199", "irva point rise 0 out 0.000000"),
      "arrives at 0.0 ps"),
+    (lambda text: text.replace("irva path rise 0 out v 1.3104713147971125e-10", "irva path rise 0 out v"),
+     r"case:2: unexpected OpenSTA output: irva path rise 0 out v$"),
+    (lambda text: text.replace("irva path fall 0 out ^", "irva path rise 0 out ^"), "case:19: path rise 0 is "
+     "reported twice"),
     (lambda text: text.replace("irva quantile 3.0\n", ""), "no POCV quantile line"),
     (lambda text: text.replace("irva quantile 3.0", "irva quantile 0"), "quantile 0.0 is not positive"),
 ])
@@ -254,13 +341,13 @@ def test_more_garbled_sta_output_fails(change, message):
 
 def test_arrival_with_sigma_in_ps_and_the_path_sigma():
     rise = paths.parse_sta(STA_OUTPUT.read_text(), "case")[1]
-    assert rise.with_sigma_ps == pytest.approx(133.74529261866996)
-    # hand figure: (133.745293 - 127.928505) / 3
-    assert rise.sigma_ps == pytest.approx(1.938929, rel=1e-5)
+    assert rise.with_sigma_ps == pytest.approx(131.04713147971125)
+    # hand figure: (131.047131 - 125.388199) / 3
+    assert rise.sigma_ps == pytest.approx(1.886311, rel=1e-5)
 
 
 def test_a_path_exactly_at_the_limit_passes():
-    rows, _ = paths.compare("chain", [end_of("rise", 0, 110.0)], {("rise", 0): 100.0}, 10.0)
+    rows, _ = paths.compare("chain", [timed_of("rise", 110.0)], {("rise", "out"): 100.0}, 10.0)
     assert rows[0]["passes"] is True
 
 
@@ -269,36 +356,32 @@ def test_no_path_fails():
         paths.compare("chain", [], {}, 10.0)
 
 
-def test_deck_windows_hold_each_half(settings):
-    design = paths.read_verilog(CHAIN, "chain")
-    ends = paths.parse_sta(STA_OUTPUT.read_text(), "case")
-    text = paths.deck(config.load(ROOT / "config" / "irva.toml"), design, "tt", ends, settings, 600.0, 1.0)
-    t1, t2, t3, ramp = map(float, re.search(r"\.param t1=(\S+)p t2=(\S+)p t3=(\S+)p ramp=(\S+)p", text).groups())
-    assert t2 - t1 == pytest.approx(ramp + 600.0) and t3 - t2 == pytest.approx(ramp + 600.0)
-    assert "final_arrival_rise_0 find v(out) at={t2}" in text
-    assert "final_arrival_fall_0 find v(out) at={t3}" in text
+def test_deck_window_holds_after_the_ramp(settings_file, settings, chain):
+    design, launches = chain
+    text = paths.deck(settings_file, design, "tt", launches["fall"], settings, 600.0, 1.0)
+    t1, t2, ramp = map(float, re.search(r"\.param t1=(\S+)p t2=(\S+)p ramp=(\S+)p", text).groups())
+    assert t2 - t1 == pytest.approx(ramp + 600.0)
+    assert re.search(r"^\.tran 1p (\S+)p ", text, re.M).group(1) == f"{t2 + 2:g}"
+    assert "final_out find v(out) at={t2}" in text
 
 
-def test_drawn_deck_carries_the_area_law_of_each_instance(settings):
-    design = paths.read_verilog(CHAIN, "chain")
-    ends = paths.parse_sta(STA_OUTPUT.read_text(), "case")
+def test_drawn_deck_carries_the_area_law_of_each_instance(settings_file, settings, chain):
+    design, launches = chain
     draws = {("u1", "MM0"): 1.5, ("u7", "MM1"): -0.25}
-    text = paths.deck(config.load(ROOT / "config" / "irva.toml"), design, "tt", ends, settings, 600.0, 1.0,
-                      draws, "drawn")
+    text = paths.deck(settings_file, design, "tt", launches["rise"], settings, 600.0, 1.0, draws, "drawn")
     assert ".param z_u1_mm0=1.5 " in text and ".param z_u7_mm1=-0.25 " in text
     assert re.search(r"^xu1 .* INVx1_ASAP7_75t_R dvt_MM0=\{mc_u1_mm0\}$", text, re.M)
     assert ".param sigma0=0.025 lmin=2e-08" in text
     with pytest.raises(PathError, match="1 drawn transistors are not in the netlist"):
-        paths.deck(config.load(ROOT / "config" / "irva.toml"), design, "tt", ends, settings, 600.0, 1.0,
-                   {("u9", "MM0"): 1.0}, "drawn")
+        paths.deck(settings_file, design, "tt", launches["rise"], settings, 600.0, 1.0, {("u9", "MM0"): 1.0},
+                   "drawn")
 
 
 @pytest.mark.parametrize("name, kept", [("chain", STA_OUTPUT), ("fanout", STA_FANOUT)])
 def test_live_sta_matches_the_committed_output(cases, name, kept):
-    """`sta_paths_tt.txt` is `paths.run_sta` on the merged tt library of the run that wrote `lib/`, and
-    `sta_paths_fanout_tt.txt` the same on the committed tt fragments. The same Tcl on the committed tt fragments
-    must give the same paths, so a change to the constants, the disabled arcs, the input slew or POCV mode in
-    `sta/paths.tcl` shows here. A new `lib/` needs both files written again."""
+    """`sta_paths_tt.txt` and `sta_paths_fanout_tt.txt` are `paths.run_sta` on the committed tt fragments. The
+    same Tcl must give the same paths, so a change to the constants, the disabled arcs, the input slew, the paths
+    listed or POCV mode in `sta/paths.tcl` shows here. A new `lib/` needs both files written again."""
     files = sorted(glob.glob(str(ROOT / "lib" / "tt" / "*.lib")))
     case = cases[name]
     design = paths.design_of(case)
@@ -310,6 +393,177 @@ def test_live_sta_matches_the_committed_output(cases, name, kept):
         assert found.with_sigma_ps == pytest.approx(expected.with_sigma_ps, abs=1e-3)
         assert [point[1:] for point in found.points] == [pytest.approx(point[1:], abs=1e-3)
                                                          for point in expected.points]
+
+# SWITCHING PATHS
+
+@pytest.fixture(scope="module")
+def switching(settings_file):
+    design = paths.read_verilog(SWITCHING, "switching")
+    return design, paths.logic_of(design, paths.functions_of(settings_file, design, "tt"), [("s1", 1)], "in")
+
+
+@pytest.mark.parametrize("a, b, pin", [(60.0, 70.0, "A"), (70.0, 60.0, "B")])
+def test_a_nand_whose_inputs_fall_switches_on_the_earlier_one(switching, a, b, pin):
+    _, logic = switching
+    pins, switches = paths.switching_path(logic, "rise", "y", {"in": 45.0, "a": a, "b": b}, "case")
+    driver = {"A": "ua", "B": "ub"}[pin]
+    assert pins == ("in", f"{driver}/A", f"{driver}/Y", f"uy/{pin}", "uy/Y", "y")
+    assert [(switch.instance, switch.pin) for switch in switches] == [("uy", pin)]
+    assert sorted(switches[0].inputs) == [("A", "a", a - 45.0), ("B", "b", b - 45.0)]
+
+
+@pytest.mark.parametrize("a, b, pin", [(60.0, 70.0, "B"), (70.0, 60.0, "A")])
+def test_a_nand_whose_inputs_rise_switches_on_the_later_one(switching, a, b, pin):
+    _, logic = switching
+    pins, _ = paths.switching_path(logic, "fall", "y", {"in": 45.0, "a": a, "b": b}, "case")
+    assert pins[-3:] == (f"uy/{pin}", "uy/Y", "y")
+
+
+@pytest.mark.parametrize("times, pin", [({"a": 60.0, "d": 70.0, "b": 80.0}, "C"),
+                                        ({"a": 60.0, "b": 70.0, "d": 80.0}, "A")])
+def test_a_glitching_sequence_switches_on_the_input_that_sets_the_output_last(switching, times, pin):
+    """uz (MAJIxp5) starts at 1 with A = 0, B = 1, C = 0 on a falling launch. A rising takes it to 0, B falling
+    after it takes it back to 1, and C rising takes it to 0 again, so C switches it. With C before B the output
+    stays at 0 from A on."""
+    _, logic = switching
+    pins, switches = paths.switching_path(logic, "fall", "z", {"in": 45.0} | times, "case")
+    assert pins[-3:] == (f"uz/{pin}", "uz/Y", "z")
+    assert [entry[0] for entry in switches[0].inputs] == [{"a": "A", "d": "B", "b": "C"}[net] for net in times]
+
+
+def test_a_switching_input_without_a_crossing_fails(switching):
+    _, logic = switching
+    with pytest.raises(PathError, match="case: the rise launch to y: net b at uy/B switches but has no ngspice "
+                                        "crossing, so the switching path is undecided"):
+        paths.switching_path(logic, "rise", "y", {"in": 45.0, "a": 60.0}, "case")
+
+
+def listed(launch, index, driver, pin, with_sigma, end="y"):
+    points = tuple((name, 10.0 * number, 20.0, 20.0) for number, name in
+                   enumerate(["in", f"{driver}/A", f"{driver}/Y", f"uy/{pin}", "uy/Y", end]))
+    return PathEnd(launch, index, end, "rise", 40.0 + with_sigma / 10.0, points, with_sigma, 1.0)
+
+
+def test_an_end_switches_along_its_listed_path_beside_the_worst(switching):
+    _, logic = switching
+    ends = [listed("rise", 0, "ub", "B", 60.0), listed("rise", 1, "ua", "A", 55.0)]
+    crossings = {("rise", "in"): 45.0, ("rise", "a"): 60.0, ("rise", "b"): 70.0}
+    [timed] = paths.switching_ends(ends, logic, crossings, 5, "case")
+    assert (timed.path.index, timed.worst.index, timed.listed) == (1, 0, 2)
+
+
+@pytest.mark.parametrize("cap, message", [
+    (1, r"case: the rise launch to y switches along in > ua/A > uy/A > y, which is not among the 1 paths that "
+        r"OpenSTA lists at paths.path_count = 1, so the end is undecided"),
+    (2, r"case: the rise launch to y switches along in > ua/A > uy/A > y, which is not among the 1 paths that "
+        r"OpenSTA lists to it$"),
+])
+def test_an_end_whose_switching_path_is_not_listed_fails(switching, cap, message):
+    _, logic = switching
+    crossings = {("rise", "in"): 45.0, ("rise", "a"): 60.0, ("rise", "b"): 70.0}
+    with pytest.raises(PathError, match=message):
+        paths.switching_ends([listed("rise", 0, "ub", "B", 60.0)], logic, crossings, cap, "case")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_latest_path_is_opensta_own_arrival_in_both_orders(order):
+    # the later mean carries the smaller sigma, so a choice by the mean would pick the other one
+    early, late = end_of("rise", 0, 98.0, with_sigma=104.0), end_of("rise", 1, 97.0, with_sigma=105.0)
+    assert paths.latest([early, late][::order]) is late
+    same = [end_of("rise", 0, 98.0, with_sigma=104.0), end_of("rise", 1, 98.0, with_sigma=104.0)]
+    assert paths.latest(same).index == 0 and paths.latest(same[::-1]).index == 1
+
+
+def test_levels_before_the_launch_hold_a_constant_through_a_cell(settings_file, cases):
+    case = cases["fanout"]
+    design = paths.design_of(case)
+    logic = paths.logic_of(design, paths.functions_of(settings_file, design, "tt"), case["constants"], "in")
+    for launch in ("rise", "fall"):
+        assert (logic.before(launch)["k1"], logic.before(launch)["k0"]) == (1, 0)
+        assert (logic.after(launch)["k1"], logic.after(launch)["k0"]) == (1, 0)
+    assert (logic.before("rise")["in"], logic.before("rise")["n1"]) == (0, 1)
+    assert (logic.before("fall")["in"], logic.before("fall")["n1"]) == (1, 0)
+    ends = paths.parse_sta(STA_FANOUT.read_text(), "case")
+    edges = {(launch.edge, end): edge for launch in paths.launches_of(design, ends, logic, "case")
+             for end, edge in launch.ends}
+    assert edges == {(end.launch, end.end): end.edge for end in ends}
+
+
+def test_an_end_against_the_level_of_the_cells_fails(settings_file, cases):
+    case = cases["fanout"]
+    design = paths.design_of(case)
+    logic = paths.logic_of(design, paths.functions_of(settings_file, design, "tt"), case["constants"], "in")
+    ends = paths.parse_sta(STA_FANOUT.read_text().replace("irva path rise 5 y1 v", "irva path rise 5 y1 ^"), "case")
+    with pytest.raises(PathError, match="case: OpenSTA's path rise 5 ends in a rise at y1, but the cells' "
+                                        "functions take it to 0"):
+        paths.launches_of(design, ends, logic, "case")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("INVx1_ASAP7_75t_R ub (.A(in), .Y(b));", "INVx1_ASAP7_75t_R ub (.A(in), .Y(a));",
+     "switching.v: net a has more than one driver"),
+    ("INVx1_ASAP7_75t_R ub (.A(in), .Y(b));", "INVx1_ASAP7_75t_R ub (.A(w), .Y(b));",
+     "switching.v: instances ub, uy, uz have an input that no port or cell drives"),
+    (".C(s1), .Y(y)", ".Y(y)", "switching.v: instance uy of NAND3xp33_ASAP7_75t_R does not connect C"),
+])
+def test_a_netlist_that_cannot_be_evaluated_fails(tmp_path, settings_file, old, new, message):
+    text = SWITCHING.read_text()
+    assert old in text
+    path = tmp_path / "switching.v"
+    path.write_text(text.replace(old, new))
+    design = paths.read_verilog(path, "switching")
+    with pytest.raises(PathError, match=re.escape(message)):
+        paths.logic_of(design, paths.functions_of(settings_file, design, "tt"), [("s1", 1)], "in")
+
+
+# NGSPICE RUNS
+
+def fake_ngspice(launches, broken=None):
+    """A stand-in for ngspice that answers every measure of a launch deck, each launch with its own arrival."""
+    runs = []
+
+    def run(text, folder, osdi, expected, ignored):
+        edge = "rise" if ", rise launch, " in text.splitlines()[0] else "fall"
+        runs.append(text)
+        if broken == "cross":
+            raise runner.MeasureFailed("measure failed: cross_n4")
+        levels = dict(launches[edge].nets)
+        values = {}
+        for name in expected:
+            kind, net = name.split("_", 1)
+            values[name] = {"arrival": 1e-10 if edge == "rise" else 2e-10, "cross": 5e-11,
+                            "final": 0.35 if broken == "settle" and net == "n3" else 0.7 * levels[net]}[kind]
+        return values, [], 0.1
+    return run, runs
+
+
+def test_simulate_runs_one_deck_a_launch_and_returns_both(tmp_path, monkeypatch, settings_file, settings, chain):
+    design, launches = chain
+    run, runs = fake_ngspice(launches)
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(runner, "run_ngspice", run)
+    arrivals, crossings, cached = paths.simulate(settings_file, design, "tt", list(launches.values()), settings)
+    assert arrivals == {("rise", "out"): pytest.approx(100.0), ("fall", "out"): pytest.approx(200.0)}
+    assert crossings[("rise", "n4")] == pytest.approx(50.0) and len(crossings) == 16
+    assert len(runs) == 2 and cached == 0
+    assert [text.count("\nvin ") for text in runs] == [1, 1]
+
+
+@pytest.mark.parametrize("broken, message", [
+    ("cross", r"chain tt rise launch: measure failed after the window doublings \(hold 600 ps: measure failed: "
+              r"cross_n4; hold 1200 ps: .*; hold 2400 ps: .*\)"),
+    ("settle", r"chain tt rise launch: measure failed after the window doublings \(hold 600 ps: n3 not settled"),
+])
+def test_a_net_that_does_not_cross_or_settle_fails_the_deck(tmp_path, monkeypatch, settings_file, settings, chain,
+                                                          broken, message):
+    design, launches = chain
+    run, runs = fake_ngspice(launches, broken)
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(runner, "run_ngspice", run)
+    with pytest.raises(PathError, match=message):
+        paths.simulate(settings_file, design, "tt", [launches["rise"]], settings)
+    assert len(runs) == 3
+
 
 # FAN-OUT CASE
 
@@ -331,30 +585,34 @@ def test_fanout_reads_every_instance():
             if instance.cell.startswith("XOR2")] == ["s0", "k1", "s1", "k0"]
 
 
-def test_fanout_sta_output_reaches_every_output_once(cases):
+def test_fanout_sta_output_lists_every_distinct_path_to_every_output(cases):
     design = paths.design_of(cases["fanout"])
     ends = paths.parse_sta(STA_FANOUT.read_text(), "case")
-    paths.check_ends(ends, design, "case")
-    assert sorted((end.launch, end.end, end.edge) for end in ends) == [
+    paths.check_ends(ends, design, cases["fanout"]["path_count"], "case")
+    assert sorted({(end.launch, end.end, end.edge) for end in ends}) == [
         ("fall", "y1", "rise"), ("fall", "y2", "rise"), ("fall", "y3", "fall"), ("fall", "y4", "fall"),
         ("rise", "y1", "fall"), ("rise", "y2", "fall"), ("rise", "y3", "rise"), ("rise", "y4", "rise")]
-    # reconvergence: the latest path to y3 runs through u13, whose other input comes from u12
-    y3 = next(end for end in ends if end.launch == "rise" and end.end == "y3")
-    assert [point[0] for point in y3.points][-5:-1] == ["u13/B", "u13/Y", "u15/A", "u15/Y"]
+    counts = {(end.launch, end.end): sum(1 for other in ends if (other.launch, other.end) == (end.launch, end.end))
+              for end in ends}
+    assert counts == {(launch, end): count for launch in ("rise", "fall")
+                      for end, count in (("y1", 1), ("y2", 4), ("y3", 4), ("y4", 2))}
+    # reconvergence: OpenSTA's latest path to y3 runs through u13/B into u15/A, and u15/B is listed as well
+    y3 = [end for end in ends if end.launch == "rise" and end.end == "y3"]
+    assert paths.latest(y3).pins[-5:-1] == ("u13/B", "u13/Y", "u15/A", "u15/Y")
+    assert any("u15/B" in end.pins for end in y3)
 
 
-@pytest.mark.parametrize("change, message", [
-    (lambda text: re.sub(r"irva (path|point) rise 2 .*\n", "", text), "no rise-launched path to y1"),
-    (lambda text: text.replace("irva path fall 3 y1 ", "irva path fall 3 y2 ", 1)
-     .replace("irva point fall 3 y1 ", "irva point fall 3 y2 "), "the fall launch reaches y2 more than once"),
-    (lambda text: text.replace("irva path fall 3 y1 ", "irva path fall 3 n5 ", 1)
-     .replace("irva point fall 3 y1 ", "irva point fall 3 n5 "), "ends at n5, which is no output of fanout"),
+@pytest.mark.parametrize("change, cap, message", [
+    (lambda text: re.sub(r"irva (path|point) rise 5 .*\n", "", text), 5, "no rise-launched path to y1"),
+    (lambda text: text, 1, "the rise launch reaches y4 by 2 paths, more than paths.path_count = 1"),
+    (lambda text: text.replace("irva path fall 8 y1 ", "irva path fall 8 n5 ", 1)
+     .replace("irva point fall 8 y1 ", "irva point fall 8 n5 "), 5, "ends at n5, which is no output of fanout"),
 ])
-def test_an_output_missed_or_reached_twice_fails(cases, change, message):
+def test_an_output_missed_or_reached_by_too_many_paths_fails(cases, change, cap, message):
     design = paths.design_of(cases["fanout"])
     ends = paths.parse_sta(change(STA_FANOUT.read_text()), "case")
     with pytest.raises(PathError, match=message):
-        paths.check_ends(ends, design, "case")
+        paths.check_ends(ends, design, cap, "case")
 
 
 # CASES IN THE CONFIGURATION
@@ -415,7 +673,8 @@ def test_no_case_fails(tmp_path):
 
 def rows_of(case, *errors):
     return [{"case": case, "launch": "rise", "index": index, "end": f"y{index}", "edge": "fall", "stages": 3,
-             "sta_ps": 100.0 + error, "ngspice_ps": 100.0, "error_pct": error, "passes": abs(error) <= 10.0}
+             "sta_ps": 100.0 + error, "ngspice_ps": 100.0, "error_pct": error, "passes": abs(error) <= 10.0,
+             "worst_sta_ps": 105.0 + error, "worst_error_pct": 5.0 + error, "switches": []}
             for index, error in enumerate(errors)]
 
 
@@ -439,6 +698,7 @@ def test_the_first_of_equal_errors_is_the_worst():
 
 def test_the_report_names_the_run_and_every_end():
     rows = rows_of("chain", 4.0) + rows_of("fanout", -2.0, 10.01)
+    rows[2]["switches"] = [{"instance": "u15", "pin": "B", "inputs": [["B", "n11", 74.69], ["A", "n13", 77.47]]}]
     found = [({"name": "chain", "netlist": "c.v", "top": "chain"}, rows[:1]),
              ({"name": "fanout", "netlist": "f.v", "top": "fanout"}, rows[1:])]
     text = paths.paths_report([paths.corner_report("tt", ["lib/tt/a.lib"], found, 10.0)], "full-test")
@@ -447,8 +707,11 @@ def test_the_report_names_the_run_and_every_end():
     assert "`irva paths --report` (`irva/paths.py`)" in text and "`full-test`" in text
     assert "| tt | `lib/tt/a.lib` |" in lines
     assert "| fanout | tt | rise | y1 | fall | 110.01 | 100.00 | +10.01 | no |" in lines
-    assert "| chain | tt | rise | y0 | fall | 3 | 104.00 | 100.00 | +4.00 | yes |" in lines
-    assert "| fanout | tt | rise | y1 | fall | 3 | 110.01 | 100.00 | +10.01 | no |" in lines
+    assert "| chain | tt | rise | y0 | fall | 3 | 104.00 | 100.00 | +4.00 | yes | 109.00 | +9.00 |" in lines
+    assert "| fanout | tt | rise | y1 | fall | 3 | 110.01 | 100.00 | +10.01 | no | 115.01 | +15.01 |" in lines
+    assert "| fanout | tt | rise | y1 | u15 | B | B (n11) 74.69, A (n13) 77.47 |" in lines
+    assert "`sta_ps` and `error_pct` are OpenSTA's arrival along the path that switches the end" in text
+    assert "given for information and are not judged" in text
     assert lines[-1] == "1 of 3 ends miss 10 %."
 
 
@@ -473,6 +736,16 @@ def test_path_sigma_of_an_unusable_sample_fails(values):
     end = PathEnd("rise", 0, "out", "fall", 100.0, (), 103.0, 1.0)
     with pytest.raises(PathError, match="no usable Monte Carlo sample"):
         paths.sigma_row(end, values, SimpleNamespace(lower=0.5, upper=1.5))
+
+
+def test_path_sigma_is_taken_along_the_switching_path():
+    switching = end_of("rise", 1, 100.0, end="y3", with_sigma=103.0, sigma=1.0)
+    worst = end_of("rise", 0, 110.0, end="y3", through="u2", with_sigma=125.0, sigma=5.0)
+    values = 100.0 + np.random.default_rng(5).standard_normal(200)
+    [row] = paths.sigma_rows([Timed("rise", "y3", switching, worst, 2, ())], {("rise", "y3"): values}, 0.95, 400, 5,
+                             "fanout", "tt")
+    assert row["sta_sigma_ps"] == 1.0 and row["sta_mean_ps"] == 100.0 and row["index"] == 1 and row["inside"]
+    assert row["path"] == ["in", "u1/A", "u1/Y", "y3"]
 
 
 def sigma_result(*insides):

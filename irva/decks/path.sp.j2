@@ -36,9 +36,9 @@ vcase_{{ net }} {{ net }} 0 {{ '{vdd}' if level else '0' }}
 {% endfor %}
 
 * STIMULUS AND LOADS
-* straight ramp, 10 to 90 % in {{ slew_ps }} ps, up at t1 and down at t2
-.param t1={{ t1_ps }}p t2={{ t2_ps }}p t3={{ t3_ps }}p ramp={{ ramp_ps }}p
-vin {{ input }} 0 pwl(0 0 {t1} 0 {t1+ramp} {vdd} {t2} {vdd} {t2+ramp} 0)
+* one {{ launch }} edge from the DC operating point, a straight ramp with 10 to 90 % in {{ slew_ps }} ps
+.param t1={{ t1_ps }}p t2={{ t2_ps }}p ramp={{ ramp_ps }}p
+vin {{ input }} 0 pwl(0 {{ start_level }} {t1} {{ start_level }} {t1+ramp} {{ end_level }})
 {% for net, load in loads %}
 cload_{{ net }} {{ net }} 0 {{ load }}f
 {% endfor %}
@@ -46,9 +46,14 @@ cload_{{ net }} {{ net }} 0 {{ load }}f
 .tran {{ step_ps }}p {{ stop_ps }}p 0 {{ step_ps }}p
 
 * ARRIVAL AT EVERY PATH END, FROM THE INPUT'S THRESHOLD
-{% for measure in measures %}
-.measure tran {{ measure.name }} trig v({{ input }}) val={vdd*{{ measure.input_mid }}} {{ measure.launch }}=1 targ v({{ measure.end }}) val={vdd*{{ measure.output_mid }}} td={{ '{' }}{{ measure.after }}{{ '}' }} {{ measure.edge }}=1
-.measure tran final_{{ measure.name }} find v({{ measure.end }}) at={{ '{' }}{{ measure.settled_at }}{{ '}' }}
+{% for measure in arrivals %}
+.measure tran {{ measure.name }} trig v({{ input }}) val={vdd*{{ input_mid }}} {{ launch }}=1 targ v({{ measure.end }}) val={vdd*{{ measure.mid }}} td={t1} {{ measure.edge }}=LAST
+{% endfor %}
+
+* LAST CROSSING AND FINAL LEVEL OF EVERY NET ON A LISTED PATH
+{% for measure in crossings %}
+.measure tran {{ measure.name }} when v({{ measure.net }})={vdd*{{ measure.mid }}} td={t1} cross=LAST
+.measure tran {{ measure.final }} find v({{ measure.net }}) at={t2}
 {% endfor %}
 
 .end

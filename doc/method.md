@@ -101,30 +101,50 @@ We time two netlists of our own, the path cases of `[paths]`. Each has one switc
 | Case | Cells | What it exercises |
 |---|---|---|
 | `chain` (`tests/cases/chain.v`) | 7 in series | every arc type that we write: INVx1 and NAND3xp33 (negative unate), AOI22xp5 at A1 with A2 = 1, B1 = 1, B2 = 0, XOR2xp5 in both senses (B = 0, then B = 1), MAJIxp5 at A with B = 1, C = 0, and BUFx8 (positive unate) driving 5.76 fF |
-| `fanout` (`tests/cases/fanout.v`) | 19, four outputs | nets with 2, 3 and 4 receivers, two reconvergences at MAJIxp5 (u6, u13) and two at NAND3xp33 (u9, u15), XOR2xp5 with B held at 0 and 1 by ports (u3, u8) and through an INVx1 of a port (u7, u11), every cell kind on a timed path, BUFx8 driving 23.04 fF |
+| `fanout` (`tests/cases/fanout.v`) | 19, four outputs | nets with 2, 3 and 4 receivers, two reconvergences at MAJIxp5 (u6, u13) and two at NAND3xp33 (u9, u15), plus the NAND3xp33 u16 whose two inputs both switch, XOR2xp5 with B held at 0 and 1 by ports (u3, u8) and through an INVx1 of a port (u7, u11), every cell kind on a timed path, BUFx8 driving 23.04 fF |
 
-`irva paths` runs OpenSTA on each merged library through `sta/paths.tcl`, which sets the constants, the input slew and the loads, disables the arcs of pins tied to a constant port, and reports for a rising and for a falling input the latest path to every end. A case whose outputs are not all reached from both launches fails. Nets carry no wire capacitance, so each stage's load is the input capacitance of its fan-out, which OpenSTA takes from the upper end of each pin's capacitance range on a max path. The arcs of an XOR2xp5 whose B comes through an inverter stay enabled, as they would in a real design. Only the constant that OpenSTA propagates holds them.
+### OpenSTA
 
-The same netlist runs in ngspice on the kit's transistors (the same subcircuits as the cell decks, with every shift at zero), with the input up at t1 and down at t2 and the same ramp and loads. Each end's arrival is measured from the input's 50 % to the end's 50 % on the edge that OpenSTA reports, after its own launch. The bound is the specification's: OpenSTA within 10 % of ngspice at every end of every case, launch and corner. A miss fails `make check` with the case, corner, launch, end, both arrivals and the error, and is never put on `signoff/pending`. In `make` the command also writes `reports/paths.md`. One path of the chain is also summed by hand in `tests/test_paths.py`, stage by stage from the committed tables.
+`irva paths` runs OpenSTA on each merged library through `sta/paths.tcl`, which sets the constants, the input slew and the loads, and lists for a rising and for a falling input every distinct path to every end (`-unique_paths_to_endpoint`), with its points. `paths.path_count` is the most paths listed to one end. A case whose outputs are not all reached from both launches fails, and so does an end with more paths than the cap. Nets carry no wire capacitance, so each stage's load is the input capacitance of its fan-out, which OpenSTA takes from the upper end of each pin's capacitance range on a max path.
 
-On the merged libraries of run full-20261220-r6, OpenSTA is later than ngspice on the chain at every corner, by 7.7 and 8.0 % at tt, 6.2 and 6.4 % at ss and 8.3 and 9.0 % at ff (falling and rising launch). Part of it is OpenSTA's own: it merges into each output's slew the slew of the other `when` group of the same pin (design review case 30). The rest has not been split by stage yet.
+The delay calculator of OpenSTA 3.1.0 merges into an output's slew the slews of every timing group of the pin, also those whose `when` the constants make false and those of a pin tied to a constant (design review case 30). At u4/Y of the chain on the rising launch at tt, the falling slew read 20.93 ps, and 12.64 ps once only the live `!B` group is left. After the constants and loads are set, the script therefore disables every timing edge that OpenSTA's own constant propagation marks as disabled by a constant. A `non_unate` group is kept unless its from-pin is constant, because the mark is also set when the constants rule out only one of its senses. Our libraries write only unate groups. With this, every stage's delay and slew on the chain at tt equal a bilinear lookup of its live group's table to 0.001 ps on both launches, and the earlier `set_disable_timing -from` of the tied pins is no longer needed, since the outputs are the same with or without it at all three corners on both cases. Constants that reach a pin only through a cell (the XOR2xp5 of u7 and u11) are covered in the same way.
 
-The fan-out case, timed on the committed fragments of the same run, is later than ngspice at every end and misses 10 % at four of its eight ends at every corner:
+### ngspice
 
-| Launch | End | tt | ss | ff |
-|---|---|---|---|---|
-| rise | y1 | +2.68 % | +1.55 % | +3.26 % |
-| rise | y2 | +14.95 % | +14.85 % | +15.63 % |
-| rise | y3 | +24.73 % | +24.51 % | +24.80 % |
-| rise | y4 | +4.65 % | +3.75 % | +5.11 % |
-| fall | y1 | +2.67 % | +1.23 % | +3.47 % |
-| fall | y2 | +4.64 % | +3.40 % | +5.44 % |
-| fall | y3 | +10.80 % | +10.20 % | +10.62 % |
-| fall | y4 | +13.49 % | +12.60 % | +13.83 % |
+The same netlist runs in ngspice on the kit's transistors (the same subcircuits as the cell decks, with every shift at zero), with the same ramp and loads. Each launch edge has a deck of its own that starts from the DC operating point, with the input at 0 for a rising launch and at vdd for a falling one, and ramps once at t1. This is the rule of the cell decks, for the same reason: floating internal nodes keep the charge of an earlier edge for nanoseconds. Each end's arrival is measured from the input's 50 % to the end's last 50 % crossing in the direction that OpenSTA reports. The deck also measures the last 50 % crossing after t1, and the final level, of every net on any path that OpenSTA lists for that launch. A net that does not cross, or does not settle within 2 % of the rail that the cells' functions give it, doubles the hold as for the cell decks and fails the command after the last doubling.
 
-Each of the four misses lies behind a reconvergent NAND3xp33 or MAJIxp5 whose two switching inputs move towards the controlling value (both falling). Such a gate switches on its earlier input, but OpenSTA takes the later one at every pin, so the error adds the skew between the two branches. y3 on the rising launch meets this at u15, y2 at u9, y3 on the falling launch at u13, and y4 on the falling launch at u16. The other four ends stay within 5.5 %. That part of the error does not depend on the library, while the rest will move with the capacitance convention and the handling of false `when` arcs.
+### Switching path
 
-`irva path-sigma`, which runs in `make` and not in CI, sets OpenSTA's path sigma at tt beside a Monte Carlo of each whole case. In POCV mode OpenSTA reports each arrival as its mean plus the quantile (3) times its sigma, combined from the stages' `ocv_sigma` tables, so the path sigma is the difference over 3. The Monte Carlo draws every transistor of the netlist by the area law from a stream keyed by the case's top module and corner, runs 200 samples of one deck each, and gives the studentized bootstrap interval of each end's sigma at 95 %. `reports/path_sigma.md` names the run. The comparison is a measurement, not a gate. An end whose OpenSTA sigma lies outside its interval must stand on `signoff/pending` as `miss:path-sigma-CASE-LAUNCH-END` with both figures, or the command fails, and a row whose end has come inside is printed for removal. On the committed tt fragments of run full-20261220-r6, both chain ends are inside. Four of the eight fan-out ends are outside: y1 on both launches, where OpenSTA's sigma is low (1.998 against 2.356 ps and 1.912 against 2.262 ps, the correlation between stages of design review case 16), and y2 and y3 on the rising launch, where it is high (2.032 against 1.772 ps and 2.087 against 1.749 ps) behind the same reconvergent gates.
+A gate whose inputs both switch takes its delay from one of them. When both move to the controlling value the gate switches on the earlier input, but OpenSTA's max analysis takes the later one, so OpenSTA's worst path to an end need not be the path that switches it. We compare each end along the path that switches it in ngspice, found backwards from the end:
+
+- Every net gets its level before and after the launch from the kit's `function` strings of the cells, evaluated from the constants and the input's level. A net whose cone holds only constants keeps its level.
+- At the instance that drives a net, the inputs start at their levels before the launch. The inputs with a crossing are set to their final levels one at a time in the order of their last crossings, and the input whose crossing sets the output to its final level for the last time switches it. An input whose level changes but which has no crossing fails the case.
+- The search follows that input's net to its driver, and so on to the input port.
+
+The pins of the switching path must match a path that OpenSTA lists to the end, or the command fails. Where several listed paths have the same pins (two live timing groups of one arc), the latest by OpenSTA's own arrival is taken. An end that has as many listed paths as `paths.path_count` and none along its switching path is undecided and fails with the end named.
+
+### Gate and report
+
+The bound is the specification's: OpenSTA along the switching path within 10 % of ngspice at every end of every case, launch and corner. A miss fails `make check` with the case, corner, launch, end, both arrivals and the error, and is never put on `signoff/pending`. `build/paths/CORNER.json` and, in `make`, `reports/paths.md` also keep OpenSTA's worst path to each end with its own error, which is not judged and shows the size of STA's reconvergence pessimism, and every gate on a switching path with more than one switching input, with the input that switched it. One path of the chain is also summed by hand in `tests/test_paths.py`, stage by stage from the committed tables.
+
+The figures below come from `irva paths --corners tt ss ff --lib 'lib/{corner}/*.lib'` on the committed fragments of run full-20261220-r6, in percent of ngspice:
+
+| Case | Launch | End | tt | ss | ff | Worst path tt | Worst path ss | Worst path ff |
+|---|---|---|---|---|---|---|---|---|
+| chain | rise | out | +5.89 | +4.63 | +8.68 | +5.89 | +4.63 | +8.68 |
+| chain | fall | out | +6.30 | +5.03 | +7.30 | +6.30 | +5.03 | +7.30 |
+| fanout | rise | y1 | +2.68 | +1.55 | +3.26 | +2.68 | +1.55 | +3.26 |
+| fanout | rise | y2 | +14.80 | +14.34 | +15.06 | +14.94 | +14.34 | +15.26 |
+| fanout | rise | y3 | +10.90 | +10.85 | +13.32 | +20.84 | +21.10 | +24.76 |
+| fanout | rise | y4 | +4.62 | +3.73 | +5.11 | +4.62 | +3.73 | +5.11 |
+| fanout | fall | y1 | +2.48 | +1.09 | +3.28 | +2.48 | +1.09 | +3.28 |
+| fanout | fall | y2 | +4.19 | +3.17 | +4.98 | +4.19 | +3.17 | +4.98 |
+| fanout | fall | y3 | +5.07 | +3.89 | +6.09 | +9.78 | +9.36 | +10.01 |
+| fanout | fall | y4 | +8.77 | +8.82 | +8.34 | +13.17 | +12.37 | +13.47 |
+
+The reconvergent gates switch on the same input at every corner. On the rising launch, u6 switches on B (the later of two rising inputs), u9 on B and u15 on B (the earlier of two falling inputs), and u16 on B (the later of two rising inputs). On the falling launch, u9 switches on A and u15 on B (the later of two rising inputs), and u16 on A (the earlier of two falling inputs). Along the switching path, fall y3 and fall y4 come inside 10 %, while rise y2 and rise y3 still miss at every corner. On both, the two falling inputs of a NAND3xp33 (u9 for y2, u15 for y3) cross within 0.9 to 4.3 ps of each other. Two parallel pull-ups that turn on together raise the output faster than one, and a table of one switching input does not model that.
+
+`irva path-sigma`, which runs in `make` and not in CI, sets OpenSTA's path sigma at tt beside a Monte Carlo of each whole case. In POCV mode OpenSTA reports each arrival as its mean plus the quantile (3) times its sigma, combined from the stages' `ocv_sigma` tables, so the path sigma is the difference over 3. The sigma of each end is taken along its switching path, found from the nominal decks of the case. The Monte Carlo draws every transistor of the netlist by the area law from a stream keyed by the case's top module and corner, runs 200 samples with both launch decks of a sample on the same draws, and gives the studentized bootstrap interval of each end's sigma at 95 %. `reports/path_sigma.md` names the run. The comparison is a measurement, not a gate. An end whose OpenSTA sigma lies outside its interval must stand on `signoff/pending` as `miss:path-sigma-CASE-LAUNCH-END` with both figures, or the command fails, and a row whose end has come inside is printed for removal. On the committed tt fragments of run full-20261220-r6, before the dead groups were disabled and with the worst path and the two-edge deck, both chain ends were inside. Four of the eight fan-out ends were outside: y1 on both launches, where OpenSTA's sigma was low (1.998 against 2.356 ps and 1.912 against 2.262 ps, the correlation between stages of design review case 16), and y2 and y3 on the rising launch, where it was high (2.032 against 1.772 ps and 2.087 against 1.749 ps) behind the same reconvergent gates. These figures will be replaced by those of the next full run.
 
 ## Kit error histograms
 
