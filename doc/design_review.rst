@@ -162,3 +162,13 @@ The plan was reviewed before any code existed, and a second reading of the plan 
      - medium
      - ``sta/paths.tcl`` disables the arcs from every pin tied to a constant, which a tied pin cannot drive. The merge across ``when`` groups of one pin is OpenSTA's and stays, so the timed path carries it as pessimism, and the hand sum takes each stage's input slew from OpenSTA.
      - ``tests/test_paths.py::test_one_path_against_a_hand_sum_of_table_lookups`` (each stage's delay within 0.1 % of a bilinear lookup of the committed tables) and the timed paths of ``make check`` (OpenSTA 6 to 9 % later than ngspice at every corner).
+   * - 31
+     - Second edges started before the cell had settled (design review finding 14). A deck ramped the input up and then down and started the second edge once the output was within 2 % of its rail. BUFx8_R's falling output at 10 ps and 184.32 fF started 1.6 % short of its rail and read 106.79 ps against 108.79 ps from the DC operating point. A tighter rule on the output alone does not cure it: floating internal nodes keep the first edge's charge, so AOI22xp5_R's rising output after a falling input at 160 ps and 1.44 fF read 0.48 % fast after a hold of 400 ps and still 0.22 % fast after 4.8 ns, and XOR2xp5_R with B = 1 read 0.12 % fast after 2.4 ns with its output settled to 0.001 %.
+     - medium
+     - Each input edge has a deck of its own and starts from its DC operating point. A measurement takes two decks, each cached by its own text, and a record keeps the SHA-256 of both. The two decks cost 0.91 to 1.25 times the old one.
+     - ``tests/test_settle.py``: every edge of every state at the slowest points of BUFx8_R and XOR2xp5_R (largest load, 10 and 160 ps, tt and ss) within 0.1 % of a reference deck of the edge alone with a 3 ns hold, which the test writes without the product's template, and a control in which a falling input 412.5 ps after a rising one reads BUFx8_R's delay more than 1 % short. A copy whose decks put an earlier opposite edge before each measured one fails it. The full run's library comes from these decks.
+   * - 32
+     - The inputs digest of a fragment hashed every source of the package and every section of the configuration but a few, so a new report, a path case or any edit to the timed-path code made every committed fragment stale (design review finding 21), and a cold full run is hours of decks.
+     - medium
+     - The digest covers the modules that ``irva/characterise.py`` and ``irva/liberty.py`` import, directly or through each other, found from their import statements, and the deck templates that those modules name. ``[paths]`` stays out of the configuration's part, like the report settings.
+     - ``tests/test_inputs.py``: edits to ``paths.py``, ``reports.py``, ``cli.py`` and ``decks/path.sp.j2`` and a change of ``paths.path_count`` keep the digest, a new module changes it once ``nominal.py`` imports it, a template changes it once a module of the set names it, and an import of a missing module fails.

@@ -196,8 +196,8 @@ def test_each_deck_measures_the_last_crossing_of_every_listed_net(settings_file,
 # ONE PATH BY HAND
 
 def _tables(files):
-    """(cell, related pin, when) -> tables, and (cell, pin) -> the upper ends of the rise and fall capacitance
-    ranges, read independently of the product's own reader."""
+    """(cell, related pin, when) -> tables, and (cell, pin) -> the rise and fall capacitance that a max path takes,
+    read independently of the product's own reader."""
     timing, caps = {}, {}
     for name in files:
         text = re.sub(r"/\*.*?\*/", "", Path(name).read_text(), flags=re.S)
@@ -207,9 +207,10 @@ def _tables(files):
             for pin in cell.get_groups("pin"):
                 pin_name = pin.args[0].strip('"')
                 if str(pin["direction"]).strip('"') == "input":
-                    # a max path takes the upper end of each capacitance range
-                    caps[(cell_name, pin_name)] = (float(pin["rise_capacitance_range"][1]),
-                                                   float(pin["fall_capacitance_range"][1]))
+                    # a max path takes the upper end of a capacitance range where the pin has one
+                    caps[(cell_name, pin_name)] = tuple(
+                        float(pin[f"{edge}_capacitance_range"][1]) if pin.get(f"{edge}_capacitance_range")
+                        else float(pin[f"{edge}_capacitance"]) for edge in ("rise", "fall"))
                 for group in pin.get_groups("timing"):
                     when = group.get("when")
                     key = (cell_name, str(group["related_pin"]).strip('"'), str(when).strip('"') if when else None)
