@@ -41,7 +41,7 @@ The Python packages are numpy, scipy, pandas, matplotlib, liberty-parser, sympy,
 | `chain` | `tests/cases/chain.v` | one cell of each kind in series, every arc type that we write |
 | `fanout` | `tests/cases/fanout.v` | 19 cells with fan-out of 2, 3 and 4, reconvergence at MAJIxp5 and NAND3xp33, and XOR2xp5 held in both senses by ports and through inverters, driving four outputs |
 
-Every end of both launch edges must arrive within 10 % of ngspice, or the command exits with 1 and names the case, corner, launch, end, both arrival times and the error. A timed-path miss is never put on `signoff/pending`. `build/paths/CORNER.json` holds every row of every case, and in `make` the same command writes `reports/paths.md`. `--lib` takes several Liberty files with wildcards (`--lib 'lib/{corner}/*.lib'` times the committed fragments without a merge).
+OpenSTA lists every distinct path to every end, after disabling the timing groups whose `when` the constants make false. ngspice runs one deck a launch edge from the DC operating point and measures the last crossing of every net on those paths. Each end is compared along the path that switches it in ngspice: at a gate whose inputs both switch, the input whose crossing sets the output to its final level, found from the kit's `function` strings. Every end of both launch edges must arrive within 10 % of ngspice along that path, or the command exits with 1 and names the case, corner, launch, end, both arrival times and the error. OpenSTA's worst path to each end is printed beside it and not judged, because at a reconvergent gate whose inputs both move to the controlling value it takes the later input while the gate switches on the earlier one. A timed-path miss is never put on `signoff/pending`. `build/paths/CORNER.json` holds every row of every case, and in `make` the same command writes `reports/paths.md`. `--lib` takes several Liberty files with wildcards (`--lib 'lib/{corner}/*.lib'` times the committed fragments without a merge).
 
 In `make`, `irva path-sigma` also sets OpenSTA's POCV path sigma at tt beside a 200-sample Monte Carlo of each case in ngspice (`reports/path_sigma.md`). Every end whose OpenSTA sigma lies outside the Monte Carlo interval must have a row `miss:path-sigma-CASE-LAUNCH-END` on `signoff/pending`, or the command fails. A row whose end has come inside is printed for removal. The mapping of a small design by Yosys is not built, because ABC cannot map onto the six cell kinds (design review case 29). `tests/test_mapping.py` keeps the case as a strict expected failure.
 
@@ -52,16 +52,16 @@ In `make`, `irva path-sigma` also sets OpenSTA's POCV path sigma at tt beside a 
 | Key | Contents |
 |---|---|
 | `ranking` | every transistor at every point and side state, its delay and transition at -6 and +6 sigma, and its score |
-| `grids` | every 7x7 grid of a sampled pair, its axes in volts, its values per kind and edge, and the SHA-256 of each of its 49 decks |
+| `grids` | every 7x7 grid of a sampled pair, its axes in volts, its values per kind and edge, and the SHA-256 of the two decks (one an input edge) of each of its 49 points |
 | `reconstruction` | per state, point, edge and kind: the pair, mean, sigma, the pair's share of the linear variance, the all-device estimate, and T_max at each failure probability of `reports.failure_probabilities` with its share from beyond the grid |
-| `nominal` | every nominal value with the SHA-256 of its deck |
+| `nominal` | every nominal value with the SHA-256 of its two decks |
 | `steps` | decks run and cached, bad cache entries, and every warning that ngspice printed |
 
 `<cell>.steps.jsonl` beside them gains one line at each invocation of `irva characterise`: the run's name, the workers, and each step's decks, cached decks, ngspice seconds and wall seconds. The benchmark of `reports/run.md` sums the lines of its run, so the invocation that ran the decks counts even where a later one was served from the cache.
 
 `<cell>.checkpoint.json` holds the Monte Carlo at the check point: the draws, the volts that each deck applied, every measured value and deck digest, the surface at every two-device draw, and the off-grid runs. `build/gates/sigma.json` holds every gate's figures, and `reports/montecarlo.md` sets both methods side by side.
 
-`<cell>.sweep.csv` holds the CDF, the PDF and P[T > T_max] of every entry over a T_max sweep that reaches 1e-9 on both sides, and `plots/` holds them plotted for every side state at the check point. The measurements of each deck are kept in the cache under `build/cache/` by the SHA-256 of the deck's text, and a deck names its cell, corner, side state, slew, load and threshold shifts in its title line. A cache entry carries the SHA-256 of its deck and of its own contents, and both are checked on every read, so an entry that was edited or cut short is named and run again. The committed fragments carry the digest of the configuration that the cell, flavour and corner read, their refined indices, the sources and deck templates, the kit files, the ngspice version and the numeric packages that made them, so `make check` fails when `lib/` is older than its inputs.
+`<cell>.sweep.csv` holds the CDF, the PDF and P[T > T_max] of every entry over a T_max sweep that reaches 1e-9 on both sides, and `plots/` holds them plotted for every side state at the check point. The measurements of each deck are kept in the cache under `build/cache/` by the SHA-256 of the deck's text, and a deck names its cell, corner, side state, slew, load, threshold shifts and input edge in its title line. A cache entry carries the SHA-256 of its deck and of its own contents, and both are checked on every read, so an entry that was edited or cut short is named and run again. The committed fragments carry the digest of the configuration that the cell, flavour and corner read (without the report settings and the timed-path cases), their refined indices, the sources that characterise a cell and write its fragment (the modules that `irva/characterise.py` and `irva/liberty.py` import, and the deck templates they name), the kit files, the ngspice version and the numeric packages that made them, so `make check` fails when `lib/` is older than its inputs.
 
 ## Layout
 
@@ -71,6 +71,7 @@ In `make`, `irva path-sigma` also sets OpenSTA's POCV path sigma at tt beside a 
 | `config/` | `irva.toml` (every input of a run), `refined.toml` (generated by `irva refine`, named relative to `irva.toml`), `ci.toml` (the CI sample) |
 | `signoff/` | `irva.toml`, and the locked `irva.limits.toml` and `pending` |
 | `sta/` | Tcl for the OpenSTA read-back and the timed paths |
+| `tools/` | `capacitance_study.py`, the measurement that chose the pin capacitance convention (`reports/capacitance.md`) |
 | `lib/` | committed Liberty fragments, one a cell and corner, generated by `make` |
 | `reports/` | short reports of the full run: `run.md` (with the benchmark of every step), `midpoints.md` (the worst midpoint of every table), `montecarlo.md`, `distribution.md`, `kit_error.md` with one kit error histogram a flavour and corner, `paths.md` and `path_sigma.md` |
 | `doc/` | method notes and the design review table |
