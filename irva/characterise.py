@@ -95,7 +95,7 @@ def characterise(config, cell, flavour, corner, workers, run_name):
         "cell": bench.name, "corner": corner, "run": run_name,
         "slews_ps": slews, "loads_ff": loads,
         "max_capacitance": max(loads),
-        "pins": nominal.capacitance(bench, measured),
+        "pins": nominal.capacitance(bench, measured, config.number("capacitance.whole_swing_ratio")),
         "groups": [],
     }
     for entry in built:

@@ -181,6 +181,9 @@ def test_refine_stops_after_its_rounds(monkeypatch):
 
 # INPUT CAPACITANCE
 
+RATIO = 1.33
+
+
 def charge(rise, fall, threshold=(None, None), transition=(None, None)):
     """Capacitance of each edge over the whole swing, up to the delay threshold and over the input's transition."""
     rise_threshold, fall_threshold = (value if value is not None else whole * 0.75
@@ -194,32 +197,50 @@ def charge(rise, fall, threshold=(None, None), transition=(None, None)):
 
 def test_capacitance_of_each_edge_is_the_mean_charge_up_to_the_threshold():
     other = State("B", (("A", 1), ("C", 1)), "fall")
-    measured = {nominal.key(HIGH, 10.0, 1.44): charge(0.50, 0.40, threshold=(0.36, 0.33)),
-                nominal.key(LOW, 160.0, 23.04): charge(0.60, 0.80, threshold=(0.40, 0.29)),
-                nominal.key(other, 10.0, 1.44): charge(0.30, 0.20, threshold=(0.22, 0.15))}
-    pins = nominal.capacitance(bench_of(group_of(HIGH, LOW)), measured)
+    measured = {nominal.key(HIGH, 10.0, 1.44): charge(0.50, 0.40, threshold=(0.47, 0.64)),
+                nominal.key(LOW, 160.0, 23.04): charge(0.60, 0.80, threshold=(0.49, 0.62)),
+                nominal.key(other, 10.0, 1.44): charge(0.30, 0.20, threshold=(0.24, 0.16))}
+    pins = nominal.capacitance(bench_of(group_of(HIGH, LOW)), measured, RATIO)
     assert sorted(pins) == ["A", "B"]
-    assert pins["A"]["rise_capacitance"] == pytest.approx(0.38)
-    assert pins["A"]["fall_capacitance"] == pytest.approx(0.31)
+    assert pins["A"]["rise_capacitance"] == pytest.approx(0.48)
+    assert pins["A"]["fall_capacitance"] == pytest.approx(0.63)
     # the whole swing, the larger edge's mean
     assert pins["A"]["capacitance"] == pytest.approx(0.60)
     assert pins["A"]["measured"]["whole_rise"] == pytest.approx([0.55, 0.50, 0.60])
     assert pins["A"]["measured"]["whole_fall"] == pytest.approx([0.60, 0.40, 0.80])
-    assert pins["A"]["measured"]["threshold_fall"] == pytest.approx([0.31, 0.29, 0.33])
+    assert pins["A"]["measured"]["threshold_fall"] == pytest.approx([0.63, 0.62, 0.64])
     assert pins["A"]["measured"]["transition_rise"] == pytest.approx([0.4675, 0.425, 0.51])
-    assert pins["B"]["rise_capacitance"] == pytest.approx(0.22)
-    assert pins["B"]["fall_capacitance"] == pytest.approx(0.15)
+    assert pins["B"]["rise_capacitance"] == pytest.approx(0.24)
+    assert pins["B"]["fall_capacitance"] == pytest.approx(0.16)
     assert pins["B"]["capacitance"] == pytest.approx(0.30)
     assert "rise_capacitance_range" not in pins["A"]
+
+
+@pytest.mark.parametrize("threshold, expected", [(0.452, 0.452), (0.450, 0.6 / 1.33), (0.30, 0.6 / 1.33)])
+def test_threshold_charge_stays_inside_the_whole_swing_ratio(threshold, expected):
+    # the largest whole-swing charge of the edge over the ratio is 0.6 / 1.33 = 0.4511
+    measured = {nominal.key(HIGH, 10.0, 1.44): charge(0.50, 0.40, threshold=(threshold, 0.35)),
+                nominal.key(LOW, 160.0, 23.04): charge(0.60, 0.45, threshold=(threshold, 0.35))}
+    for order in (measured, dict(reversed(list(measured.items())))):
+        pins = nominal.capacitance(bench_of(group_of(HIGH, LOW)), order, RATIO)
+        assert pins["A"]["rise_capacitance"] == pytest.approx(expected)
+        assert pins["A"]["fall_capacitance"] == pytest.approx(0.35)
+        assert pins["A"]["measured"]["threshold_rise"][0] == pytest.approx(threshold)
+
+
+def test_whole_swing_ratio_below_one_fails():
+    measured = {nominal.key(HIGH, 10.0, 1.44): charge(0.50, 0.40)}
+    with pytest.raises(ValueError, match="whole_swing_ratio 0.9 must be at least 1"):
+        nominal.capacitance(bench_of(group_of(HIGH, LOW)), measured, 0.9)
 
 
 @pytest.mark.parametrize("first, second", [((0.5, 0.7), (0.6, 0.8)), ((0.6, 0.8), (0.5, 0.7))])
 def test_whole_swing_takes_the_larger_edge_in_either_order(first, second):
     measured = {nominal.key(HIGH, 10.0, 1.44): charge(*first), nominal.key(LOW, 40.0, 5.76): charge(*second)}
-    assert nominal.capacitance(bench_of(group_of(HIGH, LOW)), measured)["A"]["capacitance"] == pytest.approx(0.75)
+    assert nominal.capacitance(bench_of(group_of(HIGH, LOW)), measured, RATIO)["A"]["capacitance"] == pytest.approx(0.75)
     swapped = {key: charge(value.values["capacitance_fall"], value.values["capacitance_rise"])
                for key, value in measured.items()}
-    assert nominal.capacitance(bench_of(group_of(HIGH, LOW)), swapped)["A"]["capacitance"] == pytest.approx(0.75)
+    assert nominal.capacitance(bench_of(group_of(HIGH, LOW)), swapped, RATIO)["A"]["capacitance"] == pytest.approx(0.75)
 
 
 @pytest.mark.parametrize("values, edge, convention", [
@@ -232,7 +253,7 @@ def test_pin_without_charge_fails(values, edge, convention):
     measured = {nominal.key(HIGH, 10.0, 1.44): charge(0.5, 0.4),
                 nominal.key(LOW, 40.0, 5.76): charge(**values)}
     with pytest.raises(ValueError, match=rf"pin A draws no charge on a {edge} input \({convention} swing\)"):
-        nominal.capacitance(bench_of(group_of(HIGH, LOW)), measured)
+        nominal.capacitance(bench_of(group_of(HIGH, LOW)), measured, RATIO)
 
 
 def test_a_tie_keeps_the_first_state_of_the_group():
