@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any code existed, and a second reading of the plan and specification added cases 13 and 14. Cases 15 to 21 were found in the first slice's code by running it as a new user would, by running copies of the code with one line changed, and by an all-device Monte Carlo of our own decks. Cases 22 to 27 were found while the Monte Carlo comparison and the planted faults were built and timed. Each row names the failing case, its severity, the fix (or the reason for none), and the test or run that covers it. A part that is not built yet names the row of ``signoff/pending`` that holds it.
+The plan was reviewed before any code existed, and a second reading of the plan and specification added cases 13 and 14. Cases 15 to 21 were found in the first slice's code by running it as a new user would, by running copies of the code with one line changed, and by an all-device Monte Carlo of our own decks. Cases 22 to 27 were found while the Monte Carlo comparison and the planted faults were built and timed. Cases 31 to 34 are findings 14, 21, 15 and 16 of the reviews of the first landings, and cases 35 to 38 were found while they were repaired. Each row names the failing case, its severity, the fix (or the reason for none), and the test or run that covers it. A part that is not built yet names the row of ``signoff/pending`` that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -160,8 +160,8 @@ The plan was reviewed before any code existed, and a second reading of the plan 
    * - 30
      - OpenSTA merges into an output pin's slew the slew of every arc that ends there, including arcs from pins that ``set_case_analysis`` holds constant and arcs whose ``when`` the constants make false. On the chain at tt the NAND3xp33 output slew rose from 11.95 ps (its table at the switching input) to 12.92 ps, and the positive-unate XOR2xp5 output from 12.6 ps to 20.9 ps, so OpenSTA's path is later than a sum along the path's own arcs.
      - medium
-     - ``sta/paths.tcl`` disables the arcs from every pin tied to a constant, which a tied pin cannot drive. The merge across ``when`` groups of one pin is OpenSTA's and stays, so the timed path carries it as pessimism, and the hand sum takes each stage's input slew from OpenSTA.
-     - ``tests/test_paths.py::test_one_path_against_a_hand_sum_of_table_lookups`` (each stage's delay within 0.1 % of a bilinear lookup of the committed tables) and the timed paths of ``make check`` (OpenSTA 6 to 9 % later than ngspice at every corner).
+     - No OpenSTA setting or Liberty form changes this in OpenSTA 3.1.0, whose delay calculator does not consult the constant propagation when it merges slews. ``sta/paths.tcl`` therefore disables, after the constants and loads are set, every timing edge that OpenSTA's own constant propagation marks as disabled by a constant, except a ``non_unate`` group whose from-pin is not constant. The earlier disabling of the arcs from tied pins is then no longer needed. At u4/Y of the chain the falling slew went from 20.93 ps to 12.64 ps, the live group's own table.
+     - ``tests/test_paths.py`` (OpenSTA's slew at u4/Y of the chain equal to a bilinear lookup of the live group within 0.01 ps, a ``non_unate`` group kept, and the hand sum of one path's table lookups) and the timed paths of ``make check``.
    * - 31
      - Second edges started before the cell had settled (design review finding 14). A deck ramped the input up and then down and started the second edge once the output was within 2 % of its rail. BUFx8_R's falling output at 10 ps and 184.32 fF started 1.6 % short of its rail and read 106.79 ps against 108.79 ps from the DC operating point. A tighter rule on the output alone does not cure it: floating internal nodes keep the first edge's charge, so AOI22xp5_R's rising output after a falling input at 160 ps and 1.44 fF read 0.48 % fast after a hold of 400 ps and still 0.22 % fast after 4.8 ns, and XOR2xp5_R with B = 1 read 0.12 % fast after 2.4 ns with its output settled to 0.001 %.
      - medium
@@ -172,3 +172,33 @@ The plan was reviewed before any code existed, and a second reading of the plan 
      - medium
      - The digest covers the modules that ``irva/characterise.py`` and ``irva/liberty.py`` import, directly or through each other, found from their import statements, and the deck templates that those modules name. ``[paths]`` stays out of the configuration's part, like the report settings.
      - ``tests/test_inputs.py``: edits to ``paths.py``, ``reports.py``, ``cli.py`` and ``decks/path.sp.j2`` and a change of ``paths.path_count`` keep the digest, a new module changes it once ``nominal.py`` imports it, a template changes it once a module of the set names it, and an import of a missing module fails.
+   * - 33
+     - Timed paths through real fan-out ran 7 to 10.5 % slow (design review finding 15). A netlist of 16 cells with fan-out of 2 to 4 was later in OpenSTA than in ngspice at every end, and missed 10 % at ff. Each receiver's pin capacitance was its charge over the whole swing, but a receiver takes its Miller charge after its input passes 50 %, which is after the driver's delay is over. The dead ``when`` groups of case 30 added up to 30 % on the stage after an XOR2xp5.
+     - high
+     - The pin capacitance convention was chosen by a measurement of drivers with one to four real receivers of every kind in ngspice (``tools/capacitance_study.py``, ``reports/capacitance.md``): the charge up to the input's delay threshold matched the driver's effective load within 0.6 to 0.8 % rms, where the whole swing read 24 to 29 % high. ``rise_capacitance`` and ``fall_capacitance`` take its mean per edge, without a range, and never less than the whole swing over 1.33 (case 36). The dead groups are disabled (case 30). A fan-out case of our own (``tests/cases/fanout.v``: 19 cells, fan-out of 2 to 4 from real receivers, reconvergence at MAJIxp5 and NAND3xp33, XOR2xp5 held in both senses by ports and through cells, every kind) is timed beside the chain at every corner in ``make check``.
+     - The timed paths of ``make check`` on both cases, every end, both launches and three corners, and ``reports/paths.md`` of run full-20261220-r7, in which every end lies within -8.68 % (ss) and +8.50 % (ff) and the chain within -1.75 % and +3.16 %. ``tests/test_nominal.py`` (the convention, the floor just past and inside it, unequal values in both orders, a pin without charge in each window) and ``tests/test_capacitance_study.py``.
+   * - 34
+     - OpenSTA's POCV path sigma leaves out the correlation between stages, because a stage's threshold shift also moves its output slew and so the next stage's delay (design review finding 16). On a held-out nine-stage path at tt it was 2.42 ps against 2.98 ps [2.58, 3.34] from 100 all-device samples.
+     - medium
+     - None in the library. ``irva path-sigma`` sets OpenSTA's path sigma along each end's switching path beside a 200-sample all-device Monte Carlo of each whole case, and an end outside its interval must stand on ``signoff/pending`` as a ``miss:path-sigma-`` row with both figures, or the command fails.
+     - ``reports/path_sigma.md`` of run full-20261220-r7, the rows of ``signoff/pending``, and ``tests/test_paths.py`` (an outside end without a row fails, with a row passes, a row for an inside end is reported).
+   * - 35
+     - OpenSTA's worst path to an end need not be the path that switches it. At a reconvergent gate whose inputs both move to the controlling value, the gate switches on the earlier input while OpenSTA's max analysis takes the later one. On the fan-out case the worst path to y3 on the rising launch was 12.9 % (tt) to 17.0 % (ff) later than ngspice, an error of STA's and not of the library.
+     - high
+     - Every end is compared along the path that switches it in ngspice. OpenSTA lists every distinct path to each end, ngspice measures the last crossing of every net on them in a deck a launch, and at each gate the input whose crossing sets the output to its final level, by the kit's ``function`` strings, is followed back to the input. The listed path with those pins is judged, and OpenSTA's worst path is printed beside it. An end whose switching path is not among the listed ones, with the list at its cap, fails as undecided.
+     - ``tests/test_paths.py`` (a NAND whose two inputs fall or rise, in both orders, a glitching MAJIxp5, an unlisted switching path at and under the cap, a net without a crossing, pre-launch levels through a constant-driven cell, an end whose edge disagrees with the cells' functions) and ``reports/paths.md``, which lists every gate with more than one switching input and the input that switched it.
+   * - 36
+     - Pin capacitance up to the delay threshold lies more than 1.35 times below the charge over the whole swing on some pins, which sign-off's check of the pin capacitance does not accept. In a first build of run full-20261220-r7 INVx1_R's ``fall_capacitance`` at ss was 0.4242 fF against sign-off's 0.5731 to 0.574 fF, and NAND3xp33's A, AOI22xp5's B2 and MAJIxp5's A reached 1.33 to 1.46.
+     - medium
+     - ``rise_capacitance`` and ``fall_capacitance`` never go below the largest charge over the whole swing of that edge divided by ``capacitance.whole_swing_ratio`` (1.33). The floor also made the worst optimistic timed path 1 % less so (ss, falling launch to y1, -9.68 % to -8.68 %).
+     - signoff's arcs check of run full-20261220-r7 (874 of 874) and ``tests/test_nominal.py::test_threshold_charge_stays_inside_the_whole_swing_ratio`` (just inside, just past, far past, both orders of the states).
+   * - 37
+     - Two inputs of a reconvergent gate that switch within a few ps of each other (multi-input switching) drive the output faster than the tables of one switching input say. On the rising launch of the fan-out case the two falling inputs of NAND3xp33 u9 cross 0.9 ps apart, and the end y2 arrives in ngspice 7.7 % (tt), 6.4 % (ss) and 8.5 % (ff) before OpenSTA along its switching path. In scratch decks outside the project's runs, with the gate's other input held at its level before the launch, the same end on the fragments of run full-20261220-r6 read +8.3 % against +14.8 % with both inputs switching.
+     - medium
+     - None: NLDM tables have one switching input, like the kit's. The timed-path gate stays at 10 % and catches a larger error.
+     - The timed paths of ``make check``, with 1.5 % of room at ff, and ``reports/paths.md``.
+   * - 38
+     - No lumped load matches both the delay and the output slew of a driver with real receivers. The receivers' late Miller charge stretches the top of the driver's swing, so the load that matches the slew is 15 % above the one that matches the delay on average, and the capacitance up to the delay threshold makes a driver with four receivers switch up to 38 % too fast, so the next stage reads optimistic. On the fan-out case the falling launch to y1, behind a net with four receivers, reads 7.0 % (tt), 8.7 % (ss) and 5.8 % (ff) early.
+     - medium
+     - None in the NLDM library. The charge over the input's own transition, between the two, moved the worst end the other way, past 10 % at ff on y2, in a one-off estimate outside the project's runs (the study's mean capacitances written into copies of the fragments of run full-20261220-r6). A receiver model with separate capacitances before and after the threshold is not built.
+     - The timed paths of ``make check``, with 1.3 % of room at ss, and ``reports/capacitance.md`` (the two-stage error of each convention).

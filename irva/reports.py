@@ -314,15 +314,17 @@ def run_report(config, run, char, gates_path, signoff_report, probe_path, out, s
     files.write_atomic(out / "run.md", "\n".join(text))
     files.write_atomic(out / "README.md", "\n".join([
         "# Reports", "",
-        f"Every file in this folder comes from the run named `{run}`. `irva report` (`irva/reports.py`) wrote "
-        "all but the kit error files, `paths.md` and `path_sigma.md`. `run.md` explains the figures, "
+        f"Every file in this folder but `capacitance.md` comes from the run named `{run}`. `irva report` "
+        "(`irva/reports.py`) wrote all but the kit error files, `paths.md`, `path_sigma.md` and `capacitance.md`. "
+        "`run.md` explains the figures, "
         "`midpoints.md` gives the worst midpoint of every table, `distribution.md` gives the tails at the check "
         "point, `montecarlo.md` sets the "
         "reconstruction beside the Monte Carlo with every sigma gate's figure, and the CSV files hold the full "
         "tables behind them. `irva histograms` (`irva/histograms.py`) wrote `kit_error.md` and its plots from "
         "signoff's reference tables. `irva paths --report` (`irva/paths.py`) wrote `paths.md`, every end of "
         "every timed-path case against ngspice, and `irva path-sigma` wrote `path_sigma.md`, OpenSTA's path sigma "
-        "of each case beside its Monte Carlo.", ""]))
+        "of each case beside its Monte Carlo. `capacitance.md` comes from its own run, named in it, of "
+        "`tools/capacitance_study.py`, the measurement that chose the pin capacitance convention.", ""]))
     files.write_atomic(out / "distribution.md",
                        distribution_report(run, check_rows, check_at, config.numbers("reports.failure_probabilities"),
                                            config.text("grid.sigma_corner")))

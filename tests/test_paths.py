@@ -104,15 +104,25 @@ def test_a_missing_netlist_fails(tmp_path):
 
 # OPENSTA OUTPUT
 
+def kept_line(text, pattern):
+    """The numbers of the one line of a kept OpenSTA output that the pattern matches, read by a regular expression
+    rather than by the product's parser."""
+    found = re.findall(rf"^{pattern} ([-+0-9.e ]+)$", text, flags=re.M)
+    assert len(found) == 1, pattern
+    return [float(value) for value in found[0].split()]
+
+
 def test_sta_output_gives_both_launches():
-    ends = paths.parse_sta(STA_OUTPUT.read_text(), "case")
+    text = STA_OUTPUT.read_text()
+    ends = paths.parse_sta(text, "case")
     assert [(end.launch, end.end, end.edge) for end in ends] == [("fall", "out", "rise"), ("rise", "out", "fall")]
     rise = ends[1]
     # the arrival is the mean at the last point; OpenSTA's own arrival in POCV mode adds its sigma
-    assert rise.arrival_ps == pytest.approx(125.388199)
+    assert rise.arrival_ps == pytest.approx(kept_line(text, "irva point rise 0 out")[0])
+    assert rise.with_sigma_ps == pytest.approx(kept_line(text, r"irva path rise 0 out v")[0] * 1e12)
     assert rise.with_sigma_ps > rise.arrival_ps
     assert len(rise.points) == 16
-    assert rise.points[3] == ("u2/A", pytest.approx(14.526154), pytest.approx(14.046391), pytest.approx(12.523209))
+    assert rise.points[3] == ("u2/A", *[pytest.approx(value) for value in kept_line(text, "irva point rise 0 u2/A")])
 
 
 @pytest.mark.parametrize("change, message", [
@@ -322,13 +332,21 @@ def test_more_garbled_netlists_fail(tmp_path, change, message):
         paths.read_verilog(path, "chain")
 
 
+def rise_arrival(text):
+    return re.search(r"^irva path rise 0 out v (\S+)$", text, flags=re.M).group(1)
+
+
+def rise_mean(text):
+    return re.search(r"^irva point rise 0 out (\S+) ", text, flags=re.M).group(1)
+
+
 @pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace("1.3104713147971125e-10", "1e999"), "is not a positive time"),
+    (lambda text: text.replace(rise_arrival(text), "1e999"), "is not a positive time"),
     (lambda text: re.sub(r"irva point rise 0 .*\n", "", text), "path rise 0 has no points"),
-    (lambda text: text.replace("1.3104713147971125e-10", "1.0e-10"), "beyond its arrival with sigma"),
-    (lambda text: text.replace("irva point rise 0 out 125.388199", "irva point rise 0 out 0.000000"),
+    (lambda text: text.replace(rise_arrival(text), "1.0e-10"), "beyond its arrival with sigma"),
+    (lambda text: text.replace(f"irva point rise 0 out {rise_mean(text)}", "irva point rise 0 out 0.000000"),
      "arrives at 0.0 ps"),
-    (lambda text: text.replace("irva path rise 0 out v 1.3104713147971125e-10", "irva path rise 0 out v"),
+    (lambda text: text.replace(f"irva path rise 0 out v {rise_arrival(text)}", "irva path rise 0 out v"),
      r"case:2: unexpected OpenSTA output: irva path rise 0 out v$"),
     (lambda text: text.replace("irva path fall 0 out ^", "irva path rise 0 out ^"), "case:19: path rise 0 is "
      "reported twice"),
@@ -341,10 +359,14 @@ def test_more_garbled_sta_output_fails(change, message):
 
 
 def test_arrival_with_sigma_in_ps_and_the_path_sigma():
-    rise = paths.parse_sta(STA_OUTPUT.read_text(), "case")[1]
-    assert rise.with_sigma_ps == pytest.approx(131.04713147971125)
-    # hand figure: (131.047131 - 125.388199) / 3
-    assert rise.sigma_ps == pytest.approx(1.886311, rel=1e-5)
+    text = STA_OUTPUT.read_text()
+    rise = paths.parse_sta(text, "case")[1]
+    with_sigma, mean = float(rise_arrival(text)) * 1e12, float(rise_mean(text))
+    assert rise.with_sigma_ps == pytest.approx(with_sigma)
+    # by hand: the arrival with sigma less the mean, over the quantile of 3
+    assert "irva quantile 3.0" in text
+    assert rise.sigma_ps == pytest.approx((with_sigma - mean) / 3.0, rel=1e-9)
+    assert 0.5 < rise.sigma_ps < 5.0
 
 
 def test_a_path_exactly_at_the_limit_passes():
@@ -494,8 +516,10 @@ def test_an_end_against_the_level_of_the_cells_fails(settings_file, cases):
     case = cases["fanout"]
     design = paths.design_of(case)
     logic = paths.logic_of(design, paths.functions_of(settings_file, design, "tt"), case["constants"], "in")
-    ends = paths.parse_sta(STA_FANOUT.read_text().replace("irva path rise 5 y1 v", "irva path rise 5 y1 ^"), "case")
-    with pytest.raises(PathError, match="case: OpenSTA's path rise 5 ends in a rise at y1, but the cells' "
+    text = STA_FANOUT.read_text()
+    index = fanout_index(text, "rise", "y1")
+    ends = paths.parse_sta(text.replace(f"irva path rise {index} y1 v", f"irva path rise {index} y1 ^"), "case")
+    with pytest.raises(PathError, match=f"case: OpenSTA's path rise {index} ends in a rise at y1, but the cells' "
                                         "functions take it to 0"):
         paths.launches_of(design, ends, logic, "case")
 
@@ -603,11 +627,28 @@ def test_fanout_sta_output_lists_every_distinct_path_to_every_output(cases):
     assert any("u15/B" in end.pins for end in y3)
 
 
+def fanout_index(text, launch, end):
+    """The index of the one path that the kept fan-out output lists from a launch to an end."""
+    found = re.findall(rf"^irva path {launch} (\d+) {end} ", text, flags=re.M)
+    assert len(found) == 1, (launch, end, found)
+    return int(found[0])
+
+
+def without_y1(text):
+    index = fanout_index(text, "rise", "y1")
+    return re.sub(rf"irva (path|point) rise {index} .*\n", "", text)
+
+
+def y1_renamed(text):
+    index = fanout_index(text, "fall", "y1")
+    return text.replace(f"irva path fall {index} y1 ", f"irva path fall {index} n5 ", 1) \
+        .replace(f"irva point fall {index} y1 ", f"irva point fall {index} n5 ")
+
+
 @pytest.mark.parametrize("change, cap, message", [
-    (lambda text: re.sub(r"irva (path|point) rise 5 .*\n", "", text), 5, "no rise-launched path to y1"),
+    (without_y1, 5, "no rise-launched path to y1"),
     (lambda text: text, 1, "the rise launch reaches y4 by 2 paths, more than paths.path_count = 1"),
-    (lambda text: text.replace("irva path fall 8 y1 ", "irva path fall 8 n5 ", 1)
-     .replace("irva point fall 8 y1 ", "irva point fall 8 n5 "), 5, "ends at n5, which is no output of fanout"),
+    (y1_renamed, 5, "ends at n5, which is no output of fanout"),
 ])
 def test_an_output_missed_or_reached_by_too_many_paths_fails(cases, change, cap, message):
     design = paths.design_of(cases["fanout"])

@@ -33,11 +33,11 @@ A cache entry holds the deck's SHA-256, its measurements, the warnings that ngsp
 
 ngspice prints every unrecognized parameter of a model card and carries on. The kit's cards hold four parameters that the OSDI build of BSIM-CMG does not know (`version`, `coremod`, `capmod`, `nseg`), listed in `ngspice.ignored_model_parameters`. Any other unrecognized or unknown parameter, and any value that did not parse, fails the deck with the file and line that ngspice names. ngspice reads a number up to its first stray character without a word (`2.1x4265` is 2.1 ohm), so every resistor and capacitor value, length and fin count of the kit netlist, and every parameter of the model file, is read by our own strict parser first, and a value that does not read whole stops the run with its file and line. The remaining warnings are counted per step and listed in the run report.
 
-Each deck integrates the current of its input source over three windows: the whole edge, the input's own transition (10 to 90 %), and from the start of the ramp to the input's delay threshold (50 %). Each charge over the swing it covers is a capacitance. `rise_capacitance` and `fall_capacitance` take the charge up to the delay threshold, the mean of that edge over every state and point that drives the pin, and the pin has no capacitance range. `capacitance` keeps the charge over the whole swing, the larger edge's mean. `max_capacitance` is the largest load measured and each input's `max_transition` the largest slew, so no lookup runs past our own tables.
+Each deck integrates the current of its input source over three windows: the whole edge, the input's own transition (10 to 90 %), and from the start of the ramp to the input's delay threshold (50 %). Each charge over the swing it covers is a capacitance. `rise_capacitance` and `fall_capacitance` take the charge up to the delay threshold, the mean of that edge over every state and point that drives the pin, but never less than the largest charge over the whole swing of that edge divided by `capacitance.whole_swing_ratio` (1.33). The pin has no capacitance range. `capacitance` keeps the charge over the whole swing, the larger edge's mean. `max_capacitance` is the largest load measured and each input's `max_transition` the largest slew, so no lookup runs past our own tables.
 
 The convention was chosen by measurement (`reports/capacitance.md`, written by `tools/capacitance_study.py`). A driver (INVx1_R, and NAND3xp33_R) drove one to four real receivers of every kind and input pin in ngspice, and the lumped load that gave the same driver delay was found. Against that load, the charge up to the delay threshold, taken on a ramp of the path's own slew, read within 0.6 to 0.8 % rms at tt, ss and ff. The charge over the whole swing read 24 to 29 % high and the charge over the input's transition 6 to 7 % high, because a receiver takes its Miller charge after its input has passed 50 %, which is after the driver's delay is over. OpenSTA loads a driver with the sum of its receivers' pin capacitances and takes the upper end of a range on a max path, so the whole swing made every driver 10 to 11 % slow on average and up to 28 % slow, about 1 to 2 ps a stage (design review finding 15). With the new mean the driver's delay is off by +0.6 to +0.8 % on average and by -7.5 to +8.3 % at worst (XOR2xp5's B pin, whose two side states differ by up to 23 %).
 
-No lumped capacitor matches both the delay and the output transition of a driver with real receivers: the load that matches the transition is 15 % larger on average, because the late Miller charge stretches the top of the swing. So the new convention makes a driver's output slew up to 38 % fast in the worst fan-out cases, and the next stage up to 7.5 ps optimistic. Over a driver and its next stage the error is -1.1 to +0.1 % on average (rms 2.1 to 2.8 %) against +4.6 to +5.2 % (rms 5.7 to 6.3 %) with the whole swing. signoff's own check of the pin capacitance, charge over the whole swing within a factor of 1.35, still applies to the written library.
+No lumped capacitor matches both the delay and the output transition of a driver with real receivers: the load that matches the transition is 15 % larger on average, because the late Miller charge stretches the top of the swing. So the new convention makes a driver's output slew up to 38 % fast in the worst fan-out cases, and the next stage up to 7.5 ps optimistic. Over a driver and its next stage the error is -1.1 to +0.1 % on average (rms 2.1 to 2.8 %) against +4.6 to +5.2 % (rms 5.7 to 6.3 %) with the whole swing. signoff's own check of the pin capacitance, charge over the whole swing within a factor of 1.35, still applies to the written library, and the charge up to the threshold alone missed it: INVx1_R's `fall_capacitance` at ss was 0.4242 fF against signoff's 0.5731 to 0.574 fF, a factor of 1.353. The floor of 1.33 lifts the pins whose charge up to the threshold lies further below the whole swing, by up to 9 % (NAND3xp33's A on a rising input, whose ratio is 1.44 to 1.46 at every corner, and AOI22xp5's B2 and MAJIxp5's A at 1.33 to 1.40). On the timed paths of run full-20261220-r7 the floor moved the worst optimistic end, the fan-out case's falling launch to y1 at ss, from -9.68 % to the figure in the table below, and left the worst pessimistic end, the rising launch to y2 at ff, at +8.50 %.
 
 A corner's supply and temperature in `config/irva.toml` must equal the `nom_voltage` and `nom_temperature` of the kit Liberty whose header the library takes, or the run stops.
 
@@ -55,7 +55,7 @@ On a surface whose contours turn back along the search axis, the outer Gauss-Leg
 
 ## Share of the sampled pair
 
-The ranking runs give each transistor's linear sigma, its score over 12 (the span from -6 to +6 sigma). The pair's share of the linear variance is the sum of its two squared scores over the sum over every transistor, and the all-device estimate adds the other transistors' linear variance to the reconstructed sigma. Both stand beside every sigma in the reports, and every entry whose pair carries under 80 % is listed. The Liberty keeps the reconstruction of requirement 3. In run full-20261220-r6 28 of 1224 entries are under 80 %. 16 of them are transition entries of AOI22xp5 and 9 are transition entries of MAJIxp5 at 160 ps and 1.44 fF, at 67 to 78 %. The lowest is NAND3xp33 A->Y fall transition at 160 ps and 1.44 fF, where the pair (MM1, MM3) carries 59 % and the all-device estimate is 0.468 ps against 0.383 ps in the library. Every entry under 80 % at the check point still lies inside the library gate's bounds against the all-device Monte Carlo (`reports/montecarlo.md`).
+The ranking runs give each transistor's linear sigma, its score over 12 (the span from -6 to +6 sigma). The pair's share of the linear variance is the sum of its two squared scores over the sum over every transistor, and the all-device estimate adds the other transistors' linear variance to the reconstructed sigma. Both stand beside every sigma in the reports, and every entry whose pair carries under 80 % is listed. The Liberty keeps the reconstruction of requirement 3. In run full-20261220-r7, as in the run before it, 28 of 1224 entries are under 80 %. 16 of them are transition entries of AOI22xp5 and 9 are transition entries of MAJIxp5 at 160 ps and 1.44 fF, at 67 to 78 %. The lowest is NAND3xp33 A->Y fall transition at 160 ps and 1.44 fF, where the pair (MM1, MM3) carries 59 % and the all-device estimate is 0.468 ps against 0.383 ps in the library. Every entry under 80 % at the check point still lies inside the library gate's bounds against the all-device Monte Carlo (`reports/montecarlo.md`).
 
 ## Monte Carlo at the check point
 
@@ -66,7 +66,7 @@ Requirement 4 runs at the check point, the largest slew with the smallest load o
 - The draws are standard normal numbers from numpy's PCG64. Each cell, state, mode and pair has a stream of its own, spawned from `seed` with a key taken from those names, so adding a cell moves no other cell's draws.
 - The deck turns the draws into volts with its own SPICE expression of the area law, from each transistor's `l` and its fin counts summed over the fingers as the kit netlist writes them (`nfin_mm3={3+3+3+3+3+3+3+3}`). The grid path uses the Python law. The two share no code, and each deck reads its applied shifts back through `.measure ... param`, so the reports can print the largest difference between the two laws.
 
-A deck holds one copy of the cell. `irva probe` times a Monte Carlo deck of every cell alone and as one of two copies in one transient (`reports/run.md`). In run full-20261220-r6 two copies cost 0.84, 1.04, 0.98, 0.84, 0.99 and 1.00 times two decks for INVx1, NAND3xp33, AOI22xp5, XOR2xp5, MAJIxp5 and BUFx8. The earlier run full-20261220-mc gave 0.69 to 1.08 for the first four cells over several invocations, some on a busy machine. AOI22xp5, MAJIxp5 and BUFx8 carry 12,000 of the run's 16,200 Monte Carlo decks and gain 2 % at most, so we keep one copy a deck, and each sample stands alone in the cache.
+A deck holds one copy of the cell. `irva probe` times a Monte Carlo deck of every cell alone and as one of two copies in one transient (`reports/run.md`). In run full-20261220-r6, whose decks held both edges, two copies cost 0.84, 1.04, 0.98, 0.84, 0.99 and 1.00 times two decks for INVx1, NAND3xp33, AOI22xp5, XOR2xp5, MAJIxp5 and BUFx8, so we kept one copy a deck, and each sample stands alone in the cache. With a deck an input edge, run full-20261220-r7 measured 0.76, 0.88, 0.80, 0.89, 0.90 and 1.02 (5 repeats each, with no other run on the machine). By the plan's rule the Monte Carlo should then hold two copies a deck for the first five cells. It still holds one: the change alters every Monte Carlo deck, so it waits for the next full run and a quiet timing.
 
 The reconstruction's failure probability is compared with the Monte Carlo's at T_max = mean + 1 sigma of the reconstruction (`montecarlo.t_max_sigmas`), where 200 samples can resolve it. The Monte Carlo share above T_max carries a Clopper-Pearson interval.
 
@@ -96,7 +96,7 @@ The paired gate is free of sampling noise, so it catches a difference between th
 | NLDM, every corner | bilinear value against a direct run at every interval midpoint and cell centre | 5 % or 2 ps | `irva refine` adds the midpoint of each failing interval to its axis, at most 3 rounds |
 | `ocv_sigma`, tt | bilinear sigma against a direct reconstruction at the same points | 5 % or 0.667 ps | the same, at most 2 rounds |
 
-The sigma floor is the NLDM floor taken at 3 sigma. Transition sigma can pass through nearly zero where the input ramp sets the output slope, and there its relative error between points is large while its absolute error is small. In run full-20261220-r6 the largest relative error of such a midpoint was 373 % (INVx1's A->Y fall transition sigma at 100 ps and 3.6 fF, 0.31 ps off), and the largest absolute one 0.62 ps (NAND3xp33's A->Y rise transition sigma at 160 ps and 3.6 fF, `reports/midpoints.md`).
+The sigma floor is the NLDM floor taken at 3 sigma. Transition sigma can pass through nearly zero where the input ramp sets the output slope, and there its relative error between points is large while its absolute error is small. In run full-20261220-r7, as in the run before it, the largest relative error of such a midpoint was 373 % (INVx1's A->Y fall transition sigma at 100 ps and 3.6 fF, 0.31 ps off), and the largest absolute one 0.62 ps (NAND3xp33's A->Y rise transition sigma at 160 ps and 3.6 fF, `reports/midpoints.md`).
 
 ## Timed paths
 
@@ -109,7 +109,7 @@ We time two netlists of our own, the path cases of `[paths]`. Each has one switc
 
 ### OpenSTA
 
-`irva paths` runs OpenSTA on each merged library through `sta/paths.tcl`, which sets the constants, the input slew and the loads, and lists for a rising and for a falling input every distinct path to every end (`-unique_paths_to_endpoint`), with its points. `paths.path_count` is the most paths listed to one end. A case whose outputs are not all reached from both launches fails, and so does an end with more paths than the cap. Nets carry no wire capacitance, so each stage's load is the input capacitance of its fan-out, which OpenSTA takes from the upper end of each pin's capacitance range on a max path.
+`irva paths` runs OpenSTA on each merged library through `sta/paths.tcl`, which sets the constants, the input slew and the loads, and lists for a rising and for a falling input every distinct path to every end (`-unique_paths_to_endpoint`), with its points. `paths.path_count` is the most paths listed to one end. A case whose outputs are not all reached from both launches fails, and so does an end with more paths than the cap. Nets carry no wire capacitance, so each stage's load is the sum of its receivers' `rise_capacitance` or `fall_capacitance`. The pins carry no capacitance range, whose upper end OpenSTA would take on a max path.
 
 The delay calculator of OpenSTA 3.1.0 merges into an output's slew the slews of every timing group of the pin, also those whose `when` the constants make false and those of a pin tied to a constant (design review case 30). At u4/Y of the chain on the rising launch at tt, the falling slew read 20.93 ps, and 12.64 ps once only the live `!B` group is left. After the constants and loads are set, the script therefore disables every timing edge that OpenSTA's own constant propagation marks as disabled by a constant. A `non_unate` group is kept unless its from-pin is constant, because the mark is also set when the constants rule out only one of its senses. Our libraries write only unate groups. With this, every stage's delay and slew on the chain at tt equal a bilinear lookup of its live group's table to 0.001 ps on both launches, and the earlier `set_disable_timing -from` of the tied pins is no longer needed, since the outputs are the same with or without it at all three corners on both cases. Constants that reach a pin only through a cell (the XOR2xp5 of u7 and u11) are covered in the same way.
 
@@ -131,24 +131,29 @@ The pins of the switching path must match a path that OpenSTA lists to the end, 
 
 The bound is the specification's: OpenSTA along the switching path within 10 % of ngspice at every end of every case, launch and corner. A miss fails `make check` with the case, corner, launch, end, both arrivals and the error, and is never put on `signoff/pending`. `build/paths/CORNER.json` and, in `make`, `reports/paths.md` also keep OpenSTA's worst path to each end with its own error, which is not judged and shows the size of STA's reconvergence pessimism, and every gate on a switching path with more than one switching input, with the input that switched it. One path of the chain is also summed by hand in `tests/test_paths.py`, stage by stage from the committed tables.
 
-The figures below come from `irva paths --corners tt ss ff --lib 'lib/{corner}/*.lib'` on the committed fragments of run full-20261220-r6, in percent of ngspice:
+The figures below come from `irva paths` on the merged libraries of run full-20261220-r7 (`reports/paths.md`), in percent of ngspice:
 
 | Case | Launch | End | tt | ss | ff | Worst path tt | Worst path ss | Worst path ff |
 |---|---|---|---|---|---|---|---|---|
-| chain | rise | out | +5.89 | +4.63 | +8.68 | +5.89 | +4.63 | +8.68 |
-| chain | fall | out | +6.30 | +5.03 | +7.30 | +6.30 | +5.03 | +7.30 |
-| fanout | rise | y1 | +2.68 | +1.55 | +3.26 | +2.68 | +1.55 | +3.26 |
-| fanout | rise | y2 | +14.80 | +14.34 | +15.06 | +14.94 | +14.34 | +15.26 |
-| fanout | rise | y3 | +10.90 | +10.85 | +13.32 | +20.84 | +21.10 | +24.76 |
-| fanout | rise | y4 | +4.62 | +3.73 | +5.11 | +4.62 | +3.73 | +5.11 |
-| fanout | fall | y1 | +2.48 | +1.09 | +3.28 | +2.48 | +1.09 | +3.28 |
-| fanout | fall | y2 | +4.19 | +3.17 | +4.98 | +4.19 | +3.17 | +4.98 |
-| fanout | fall | y3 | +5.07 | +3.89 | +6.09 | +9.78 | +9.36 | +10.01 |
-| fanout | fall | y4 | +8.77 | +8.82 | +8.34 | +13.17 | +12.37 | +13.47 |
+| chain | rise | out | +0.26 | -1.28 | +3.16 | +0.26 | -1.28 | +3.16 |
+| chain | fall | out | +0.27 | -1.75 | +1.79 | +0.27 | -1.75 | +1.79 |
+| fanout | rise | y1 | -6.01 | -7.21 | -5.08 | -6.01 | -7.21 | -5.08 |
+| fanout | rise | y2 | +7.72 | +6.43 | +8.50 | +7.72 | +6.43 | +8.50 |
+| fanout | rise | y3 | +1.53 | +1.16 | +4.11 | +12.86 | +12.37 | +17.03 |
+| fanout | rise | y4 | -4.08 | -4.77 | -3.46 | -3.96 | -4.21 | -1.83 |
+| fanout | fall | y1 | -6.99 | -8.68 | -5.84 | -6.99 | -8.68 | -5.84 |
+| fanout | fall | y2 | -4.80 | -6.18 | -3.86 | -4.80 | -6.18 | -3.86 |
+| fanout | fall | y3 | -5.01 | -6.28 | -3.58 | +2.76 | +1.26 | +3.48 |
+| fanout | fall | y4 | +3.19 | +2.38 | +3.25 | +3.19 | +2.38 | +3.25 |
 
-The reconvergent gates switch on the same input at every corner. On the rising launch, u6 switches on B (the later of two rising inputs), u9 on B and u15 on B (the earlier of two falling inputs), and u16 on B (the later of two rising inputs). On the falling launch, u9 switches on A and u15 on B (the later of two rising inputs), and u16 on A (the earlier of two falling inputs). Along the switching path, fall y3 and fall y4 come inside 10 %, while rise y2 and rise y3 still miss at every corner. On both, the two falling inputs of a NAND3xp33 (u9 for y2, u15 for y3) cross within 0.9 to 4.3 ps of each other. Two parallel pull-ups that turn on together raise the output faster than one, and a table of one switching input does not model that.
+The reconvergent gates switch on the same input at every corner. On the rising launch, u6 switches on B (the later of two rising inputs), u9 on B and u15 on B (the earlier of two falling inputs), and u16 on B (the later of two rising inputs). On the falling launch, u9 switches on A and u15 on B (the later of two rising inputs), and u16 on A (the earlier of two falling inputs). Along the switching path every end lies within 10 %, while OpenSTA's worst path to y3 on the rising launch, through the later input of u15, reads 12.4 to 17.0 % late. Two ends come closest to the bound, for reasons that NLDM tables cannot carry:
 
-`irva path-sigma`, which runs in `make` and not in CI, sets OpenSTA's path sigma at tt beside a Monte Carlo of each whole case. In POCV mode OpenSTA reports each arrival as its mean plus the quantile (3) times its sigma, combined from the stages' `ocv_sigma` tables, so the path sigma is the difference over 3. The sigma of each end is taken along its switching path, found from the nominal decks of the case. The Monte Carlo draws every transistor of the netlist by the area law from a stream keyed by the case's top module and corner, runs 200 samples with both launch decks of a sample on the same draws, and gives the studentized bootstrap interval of each end's sigma at 95 %. `reports/path_sigma.md` names the run. The comparison is a measurement, not a gate. An end whose OpenSTA sigma lies outside its interval must stand on `signoff/pending` as `miss:path-sigma-CASE-LAUNCH-END` with both figures, or the command fails, and a row whose end has come inside is printed for removal. On the committed tt fragments of run full-20261220-r6, before the dead groups were disabled and with the worst path and the two-edge deck, both chain ends were inside. Four of the eight fan-out ends were outside: y1 on both launches, where OpenSTA's sigma was low (1.998 against 2.356 ps and 1.912 against 2.262 ps, the correlation between stages of design review case 16), and y2 and y3 on the rising launch, where it was high (2.032 against 1.772 ps and 2.087 against 1.749 ps) behind the same reconvergent gates. These figures will be replaced by those of the next full run.
+- The rising launch to y2 reads 6.4 to 8.5 % late. The two falling inputs of NAND3xp33 u9 cross 0.9 ps apart, and two pull-ups that turn on together raise the output faster than the table of one switching input says (design review case 37).
+- The falling launch to y1 reads 5.8 to 8.7 % early. Its inverter u5 drives four receivers, whose capacitance up to the delay threshold gives the right delay but too fast an output slew, so the BUFx8 after it reads early (design review case 38).
+
+The chain, whose stages each drive one receiver, lies within -1.75 and +3.16 %, against +6.2 to +9.0 % with the capacitance over the whole swing and the dead groups merged in run full-20261220-r6.
+
+`irva path-sigma`, which runs in `make` and not in CI, sets OpenSTA's path sigma at tt beside a Monte Carlo of each whole case. In POCV mode OpenSTA reports each arrival as its mean plus the quantile (3) times its sigma, combined from the stages' `ocv_sigma` tables, so the path sigma is the difference over 3. The sigma of each end is taken along its switching path, found from the nominal decks of the case. The Monte Carlo draws every transistor of the netlist by the area law from a stream keyed by the case's top module and corner, runs 200 samples with both launch decks of a sample on the same draws, and gives the studentized bootstrap interval of each end's sigma at 95 %. `reports/path_sigma.md` names the run. The comparison is a measurement, not a gate. An end whose OpenSTA sigma lies outside its interval must stand on `signoff/pending` as `miss:path-sigma-CASE-LAUNCH-END` with both figures, or the command fails, and a row whose end has come inside is printed for removal. In run full-20261220-r7 four of the ten ends were inside their intervals and six were outside, every one of them below: OpenSTA's sigma was 1.797 and 1.976 ps on the chain against 1.975 and 2.258 ps, and 1.756 to 2.845 ps against 2.262 to 3.138 ps on the fan-out case's y1 on both launches, y2 on the falling launch and y4 on the rising one. OpenSTA adds the stages' sigmas as independent, while a stage's threshold shift also moves its output slew and so the next stage's delay (design review case 34). The four ends inside are y2 and y3 on the rising launch and y3 and y4 on the falling one.
 
 ## Kit error histograms
 
@@ -156,7 +161,7 @@ The reconvergent gates switch on the same input at every corner. On the rising l
 
 ## Benchmark
 
-Each invocation of `irva characterise` appends the cost of its steps to `build/char/CORNER/CELL.steps.jsonl`, and `reports/run.md` sums them for the run: decks run, decks cached, ngspice seconds, wall seconds, and the parallel efficiency, which is ngspice seconds over the sum of wall seconds times workers. A run served from the cache thus keeps the figures of the invocation that ran its decks. The decks of `irva refine` are outside this table, and a later step finds them in the cache. In run full-20261220-r6 the steps ran 72,914 decks, and its five invocations took 4,255 s of step wall time. The efficiency was 0.88 for the grid, 0.89 for the Monte Carlo, 0.86 for the ranking, 0.75 for the off-grid runs and 0.17 for the nominal decks, whose steps are short and wait on their slowest deck. Three of the invocations were served from the cache, and their wall time (reading records, writing plots) counts against the efficiency. The invocations that ran decks shared the cores with `irva refine`.
+Each invocation of `irva characterise` appends the cost of its steps to `build/char/CORNER/CELL.steps.jsonl`, and `reports/run.md` sums them for the run: decks run, decks cached, ngspice seconds, wall seconds, and the parallel efficiency, which is ngspice seconds over the sum of wall seconds times workers. A run served from the cache thus keeps the figures of the invocation that ran its decks. The decks of `irva refine` are outside this table, and a later step finds them in the cache. In run full-20261220-r7 `irva refine` ran first and took 131 minutes on 6 workers, so the nominal, ranking and grid decks of the run came from the cache. The steps then ran 42,000 Monte Carlo decks (efficiency 0.92) and 4,016 off-grid decks (0.86), on 2 to 4 workers a cell while other cells were still being refined. A second invocation of every target, after the pin capacitance floor was added, was served from the cache, and its wall time counts against the efficiency of those steps.
 
 ## Limits of this release
 

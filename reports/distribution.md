@@ -1,6 +1,6 @@
-# Delay and transition distribution at the check point, run full-20261220-r6
+# Delay and transition distribution at the check point, run full-20261220-r7
 
-Every figure comes from the run named `full-20261220-r6` at tt, 160 ps and each cell's smallest load (`load_ff`), and this file was written by `irva report` from the records under `build/char`. For each arc and table, T_max is the time that the output exceeds with the given probability, P[T > T_max], found on the reconstructed distribution of requirement 3 (equations 1 to 3 of "Variability-Aware Static Latch Modeling", Section 3.1). Each `share` is the part of that probability that comes from the linear extension beyond the 6-sigma grid.
+Every figure comes from the run named `full-20261220-r7` at tt, 160 ps and each cell's smallest load (`load_ff`), and this file was written by `irva report` from the records under `build/char`. For each arc and table, T_max is the time that the output exceeds with the given probability, P[T > T_max], found on the reconstructed distribution of requirement 3 (equations 1 to 3 of "Variability-Aware Static Latch Modeling", Section 3.1). Each `share` is the part of that probability that comes from the linear extension beyond the 6-sigma grid.
 
 | cell | load_ff | group | table | state | pair | sigma_ps | t_max_0.001_ps | share_0.001 | t_max_1e-06_ps | share_1e-06 | t_max_1e-09_ps | share_1e-09 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -12,45 +12,45 @@ Every figure comes from the run named `full-20261220-r6` at tt, 160 ps and each 
 | NAND3xp33_ASAP7_75t_R | 1.44 | A->Y | ocv_sigma_cell_fall | A\|B=1,C=1 | MM0/MM3 | 3.821 | 63.397 | 9.9851e-07 | 70.056 | 0.00098664 | 75.107 | 0.96145 |
 | NAND3xp33_ASAP7_75t_R | 1.44 | A->Y | ocv_sigma_rise_transition | A\|B=1,C=1 | MM0/MM3 | 0.64783 | 55.877 | 1.825e-06 | 56.128 | 0.00021278 | 56.14 | 0.11933 |
 | NAND3xp33_ASAP7_75t_R | 1.44 | A->Y | ocv_sigma_fall_transition | A\|B=1,C=1 | MM1/MM3 | 0.38314 | 61.679 | 1.23e-06 | 62.34 | 0.00075699 | 62.905 | 0.13405 |
-| NAND3xp33_ASAP7_75t_R | 1.44 | B->Y | ocv_sigma_cell_rise | B\|A=1,C=1 | MM1/MM4 | 4.6741 | 67.267 | 9.907e-07 | 75.477 | 0.0009866 | 81.698 | 0.98182 |
+| NAND3xp33_ASAP7_75t_R | 1.44 | B->Y | ocv_sigma_cell_rise | B\|A=1,C=1 | MM1/MM4 | 4.6737 | 67.267 | 9.907e-07 | 75.476 | 0.00098662 | 81.697 | 0.98203 |
 | NAND3xp33_ASAP7_75t_R | 1.44 | B->Y | ocv_sigma_cell_fall | B\|A=1,C=1 | MM1/MM4 | 3.9521 | 59.939 | 9.9269e-07 | 66.762 | 0.00098665 | 71.906 | 0.98636 |
-| NAND3xp33_ASAP7_75t_R | 1.44 | B->Y | ocv_sigma_rise_transition | B\|A=1,C=1 | MM1/MM4 | 0.62753 | 56.984 | 1.8355e-06 | 57.234 | 0.00096108 | 57.269 | 0.52233 |
+| NAND3xp33_ASAP7_75t_R | 1.44 | B->Y | ocv_sigma_rise_transition | B\|A=1,C=1 | MM1/MM4 | 0.62761 | 56.973 | 1.8421e-06 | 57.225 | 0.0010125 | 57.265 | 0.54115 |
 | NAND3xp33_ASAP7_75t_R | 1.44 | B->Y | ocv_sigma_fall_transition | B\|A=1,C=1 | MM0/MM2 | 0.25277 | 55.784 | 1.9732e-06 | 56.518 | 0.001747 | 57.247 | 0.22583 |
 | NAND3xp33_ASAP7_75t_R | 1.44 | C->Y | ocv_sigma_cell_rise | C\|A=1,B=1 | MM2/MM5 | 4.6999 | 69.566 | 9.9045e-07 | 77.806 | 0.00098664 | 84.042 | 0.98538 |
 | NAND3xp33_ASAP7_75t_R | 1.44 | C->Y | ocv_sigma_cell_fall | C\|A=1,B=1 | MM0/MM2 | 4.0354 | 54.811 | 9.9411e-07 | 61.699 | 0.00098664 | 66.872 | 0.83059 |
 | NAND3xp33_ASAP7_75t_R | 1.44 | C->Y | ocv_sigma_rise_transition | C\|A=1,B=1 | MM2/MM5 | 0.57571 | 57.945 | 1.8387e-06 | 58.139 | 0.0011392 | 58.293 | 0.7624 |
 | NAND3xp33_ASAP7_75t_R | 1.44 | C->Y | ocv_sigma_fall_transition | C\|A=1,B=1 | MM0/MM1 | 0.32776 | 50.189 | 1.9732e-06 | 51.201 | 0.0014973 | 52.186 | 0.22659 |
-| AOI22xp5_ASAP7_75t_R | 1.44 | A1->Y when (A2 * B1 * !B2) | ocv_sigma_cell_rise | A1\|A2=1,B1=1,B2=0 | MM2/MM8 | 3.7963 | 59.745 | 9.9398e-07 | 66.452 | 0.00098662 | 71.537 | 0.97392 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A1->Y when (A2 * B1 * !B2) | ocv_sigma_cell_rise | A1\|A2=1,B1=1,B2=0 | MM2/MM5 | 3.8465 | 60.158 | 9.9649e-07 | 66.955 | 0.00098662 | 72.089 | 0.78579 |
 | AOI22xp5_ASAP7_75t_R | 1.44 | A1->Y when (A2 * B1 * !B2) | ocv_sigma_cell_fall | A1\|A2=1,B1=1,B2=0 | MM2/MM8 | 3.8762 | 53.157 | 9.9143e-07 | 59.884 | 0.00098662 | 64.968 | 0.973 |
-| AOI22xp5_ASAP7_75t_R | 1.44 | A1->Y when (A2 * B1 * !B2) | ocv_sigma_rise_transition | A1\|A2=1,B1=1,B2=0 | MM5/MM8 | 0.51614 | 56.985 | 1.024e-06 | 58.325 | 0.00098665 | 59.575 | 0.50478 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A1->Y when (A2 * B1 * !B2) | ocv_sigma_rise_transition | A1\|A2=1,B1=1,B2=0 | MM5/MM8 | 0.47721 | 56.504 | 1.0007e-06 | 57.841 | 0.00098662 | 59.095 | 0.59904 |
 | AOI22xp5_ASAP7_75t_R | 1.44 | A1->Y when (A2 * B1 * !B2) | ocv_sigma_fall_transition | A1\|A2=1,B1=1,B2=0 | MM5/MM6 | 0.21039 | 45.923 | 1.0803e-06 | 46.674 | 0.00098684 | 47.424 | 0.61641 |
-| AOI22xp5_ASAP7_75t_R | 1.44 | A1->Y when (A2 * !B1 * B2) | ocv_sigma_cell_rise | A1\|A2=1,B1=0,B2=1 | MM2/MM4 | 3.8265 | 61.978 | 9.9819e-07 | 68.742 | 0.00098666 | 73.861 | 0.77552 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A1->Y when (A2 * !B1 * B2) | ocv_sigma_cell_rise | A1\|A2=1,B1=0,B2=1 | MM2/MM4 | 3.8734 | 62.355 | 9.9856e-07 | 69.168 | 0.00098665 | 74.31 | 0.76491 |
 | AOI22xp5_ASAP7_75t_R | 1.44 | A1->Y when (A2 * !B1 * B2) | ocv_sigma_cell_fall | A1\|A2=1,B1=0,B2=1 | MM2/MM8 | 3.8797 | 53.645 | 9.9137e-07 | 60.374 | 0.00098664 | 65.458 | 0.9735 |
-| AOI22xp5_ASAP7_75t_R | 1.44 | A1->Y when (A2 * !B1 * B2) | ocv_sigma_rise_transition | A1\|A2=1,B1=0,B2=1 | MM4/MM8 | 0.54408 | 58.155 | 1.0095e-06 | 59.605 | 0.00098666 | 60.96 | 0.54827 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A1->Y when (A2 * !B1 * B2) | ocv_sigma_rise_transition | A1\|A2=1,B1=0,B2=1 | MM4/MM8 | 0.51042 | 57.698 | 9.9682e-07 | 59.153 | 0.00098662 | 60.508 | 0.63714 |
 | AOI22xp5_ASAP7_75t_R | 1.44 | A1->Y when (A2 * !B1 * B2) | ocv_sigma_fall_transition | A1\|A2=1,B1=0,B2=1 | MM4/MM6 | 0.23601 | 48.204 | 1.0445e-06 | 49.03 | 0.0009867 | 49.847 | 0.66382 |
-| AOI22xp5_ASAP7_75t_R | 1.44 | A1->Y when (A2 * !B1 * !B2) | ocv_sigma_cell_rise | A1\|A2=1,B1=0,B2=0 | MM2/MM8 | 3.8083 | 58.422 | 9.9347e-07 | 65.132 | 0.00098663 | 70.216 | 0.97375 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A1->Y when (A2 * !B1 * !B2) | ocv_sigma_cell_rise | A1\|A2=1,B1=0,B2=0 | MM2/MM8 | 3.8487 | 58.761 | 9.9251e-07 | 65.517 | 0.00098664 | 70.624 | 0.98229 |
 | AOI22xp5_ASAP7_75t_R | 1.44 | A1->Y when (A2 * !B1 * !B2) | ocv_sigma_cell_fall | A1\|A2=1,B1=0,B2=0 | MM2/MM8 | 3.8755 | 54.386 | 9.9146e-07 | 61.115 | 0.00098663 | 66.201 | 0.97365 |
-| AOI22xp5_ASAP7_75t_R | 1.44 | A1->Y when (A2 * !B1 * !B2) | ocv_sigma_rise_transition | A1\|A2=1,B1=0,B2=0 | MM2/MM8 | 0.43625 | 52.804 | 1.711e-06 | 52.931 | 0.00089107 | 52.97 | 0.59773 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A1->Y when (A2 * !B1 * !B2) | ocv_sigma_rise_transition | A1\|A2=1,B1=0,B2=0 | MM2/MM8 | 0.34553 | 52.125 | 9.8586e-07 | 52.211 | 0.0009085 | 52.273 | 0.42587 |
 | AOI22xp5_ASAP7_75t_R | 1.44 | A1->Y when (A2 * !B1 * !B2) | ocv_sigma_fall_transition | A1\|A2=1,B1=0,B2=0 | MM5/MM6 | 0.22145 | 46.347 | 1.0398e-06 | 47.149 | 0.00098672 | 47.948 | 0.71572 |
-| AOI22xp5_ASAP7_75t_R | 1.44 | A1->Y | ocv_sigma_cell_rise | A1\|A2=1,B1=0,B2=1 | MM2/MM4 | 3.8265 | 61.978 | 9.9819e-07 | 68.742 | 0.00098666 | 73.861 | 0.77552 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A1->Y | ocv_sigma_cell_rise | A1\|A2=1,B1=0,B2=1 | MM2/MM4 | 3.8734 | 62.355 | 9.9856e-07 | 69.168 | 0.00098665 | 74.31 | 0.76491 |
 | AOI22xp5_ASAP7_75t_R | 1.44 | A1->Y | ocv_sigma_cell_fall | A1\|A2=1,B1=0,B2=0 | MM2/MM8 | 3.8755 | 54.386 | 9.9146e-07 | 61.115 | 0.00098663 | 66.201 | 0.97365 |
-| AOI22xp5_ASAP7_75t_R | 1.44 | A1->Y | ocv_sigma_rise_transition | A1\|A2=1,B1=0,B2=1 | MM4/MM8 | 0.54408 | 58.155 | 1.0095e-06 | 59.605 | 0.00098666 | 60.96 | 0.54827 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A1->Y | ocv_sigma_rise_transition | A1\|A2=1,B1=0,B2=1 | MM4/MM8 | 0.51042 | 57.698 | 9.9682e-07 | 59.153 | 0.00098662 | 60.508 | 0.63714 |
 | AOI22xp5_ASAP7_75t_R | 1.44 | A1->Y | ocv_sigma_fall_transition | A1\|A2=1,B1=0,B2=1 | MM4/MM6 | 0.23601 | 48.204 | 1.0445e-06 | 49.03 | 0.0009867 | 49.847 | 0.66382 |
-| AOI22xp5_ASAP7_75t_R | 1.44 | A2->Y when (A1 * B1 * !B2) | ocv_sigma_cell_rise | A2\|A1=1,B1=1,B2=0 | MM3/MM6 | 3.7945 | 57.866 | 9.9404e-07 | 64.579 | 0.00098663 | 69.676 | 0.98063 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A2->Y when (A1 * B1 * !B2) | ocv_sigma_cell_rise | A2\|A1=1,B1=1,B2=0 | MM3/MM6 | 3.84 | 58.25 | 9.9292e-07 | 65.018 | 0.00098659 | 70.143 | 0.98645 |
 | AOI22xp5_ASAP7_75t_R | 1.44 | A2->Y when (A1 * B1 * !B2) | ocv_sigma_cell_fall | A2\|A1=1,B1=1,B2=0 | MM3/MM6 | 3.7925 | 59.241 | 9.9355e-07 | 65.861 | 0.00098663 | 70.881 | 0.95262 |
-| AOI22xp5_ASAP7_75t_R | 1.44 | A2->Y when (A1 * B1 * !B2) | ocv_sigma_rise_transition | A2\|A1=1,B1=1,B2=0 | MM5/MM6 | 0.4854 | 55.813 | 1.0244e-06 | 57.066 | 0.00098669 | 58.244 | 0.48599 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A2->Y when (A1 * B1 * !B2) | ocv_sigma_rise_transition | A2\|A1=1,B1=1,B2=0 | MM5/MM6 | 0.44812 | 55.32 | 9.9934e-07 | 56.571 | 0.00098664 | 57.749 | 0.5785 |
 | AOI22xp5_ASAP7_75t_R | 1.44 | A2->Y when (A1 * B1 * !B2) | ocv_sigma_fall_transition | A2\|A1=1,B1=1,B2=0 | MM6/MM8 | 0.30066 | 52.5 | 1.6966e-06 | 53.079 | 0.0007893 | 53.566 | 0.099016 |
-| AOI22xp5_ASAP7_75t_R | 1.44 | A2->Y when (A1 * !B1 * B2) | ocv_sigma_cell_rise | A2\|A1=1,B1=0,B2=1 | MM3/MM4 | 3.8228 | 60.186 | 9.9655e-07 | 66.954 | 0.00098663 | 72.083 | 0.79273 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A2->Y when (A1 * !B1 * B2) | ocv_sigma_cell_rise | A2\|A1=1,B1=0,B2=1 | MM3/MM4 | 3.8701 | 60.567 | 9.9686e-07 | 67.388 | 0.00098664 | 72.544 | 0.78165 |
 | AOI22xp5_ASAP7_75t_R | 1.44 | A2->Y when (A1 * !B1 * B2) | ocv_sigma_cell_fall | A2\|A1=1,B1=0,B2=1 | MM3/MM6 | 3.799 | 59.931 | 9.9327e-07 | 66.558 | 0.00098664 | 71.581 | 0.95414 |
-| AOI22xp5_ASAP7_75t_R | 1.44 | A2->Y when (A1 * !B1 * B2) | ocv_sigma_rise_transition | A2\|A1=1,B1=0,B2=1 | MM4/MM6 | 0.51116 | 56.96 | 1.01e-06 | 58.334 | 0.00098666 | 59.61 | 0.53289 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A2->Y when (A1 * !B1 * B2) | ocv_sigma_rise_transition | A2\|A1=1,B1=0,B2=1 | MM4/MM6 | 0.48214 | 56.496 | 9.9557e-07 | 57.86 | 0.00098664 | 59.146 | 0.62778 |
 | AOI22xp5_ASAP7_75t_R | 1.44 | A2->Y when (A1 * !B1 * B2) | ocv_sigma_fall_transition | A2\|A1=1,B1=0,B2=1 | MM3/MM8 | 0.31446 | 54.957 | 1.6439e-06 | 55.567 | 0.00082524 | 56.081 | 0.11561 |
-| AOI22xp5_ASAP7_75t_R | 1.44 | A2->Y when (A1 * !B1 * !B2) | ocv_sigma_cell_rise | A2\|A1=1,B1=0,B2=0 | MM3/MM6 | 3.8055 | 56.662 | 9.935e-07 | 63.376 | 0.0009866 | 68.472 | 0.97995 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A2->Y when (A1 * !B1 * !B2) | ocv_sigma_cell_rise | A2\|A1=1,B1=0,B2=0 | MM3/MM6 | 3.8462 | 57.007 | 9.9259e-07 | 63.772 | 0.00098659 | 68.892 | 0.9864 |
 | AOI22xp5_ASAP7_75t_R | 1.44 | A2->Y when (A1 * !B1 * !B2) | ocv_sigma_cell_fall | A2\|A1=1,B1=0,B2=0 | MM3/MM6 | 3.7938 | 60.703 | 9.9352e-07 | 67.327 | 0.00098665 | 72.351 | 0.9533 |
-| AOI22xp5_ASAP7_75t_R | 1.44 | A2->Y when (A1 * !B1 * !B2) | ocv_sigma_rise_transition | A2\|A1=1,B1=0,B2=0 | MM3/MM6 | 0.4286 | 51.933 | 1.1669e-06 | 52.043 | 0.00087478 | 52.08 | 0.55337 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A2->Y when (A1 * !B1 * !B2) | ocv_sigma_rise_transition | A2\|A1=1,B1=0,B2=0 | MM3/MM6 | 0.33624 | 51.23 | 9.2769e-07 | 51.329 | 0.00062776 | 51.395 | 0.23331 |
 | AOI22xp5_ASAP7_75t_R | 1.44 | A2->Y when (A1 * !B1 * !B2) | ocv_sigma_fall_transition | A2\|A1=1,B1=0,B2=0 | MM3/MM8 | 0.32936 | 52.952 | 1.7043e-06 | 53.547 | 0.00072504 | 54.048 | 0.093584 |
-| AOI22xp5_ASAP7_75t_R | 1.44 | A2->Y | ocv_sigma_cell_rise | A2\|A1=1,B1=0,B2=1 | MM3/MM4 | 3.8228 | 60.186 | 9.9655e-07 | 66.954 | 0.00098663 | 72.083 | 0.79273 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A2->Y | ocv_sigma_cell_rise | A2\|A1=1,B1=0,B2=1 | MM3/MM4 | 3.8701 | 60.567 | 9.9686e-07 | 67.388 | 0.00098664 | 72.544 | 0.78165 |
 | AOI22xp5_ASAP7_75t_R | 1.44 | A2->Y | ocv_sigma_cell_fall | A2\|A1=1,B1=0,B2=0 | MM3/MM6 | 3.7938 | 60.703 | 9.9352e-07 | 67.327 | 0.00098665 | 72.351 | 0.9533 |
-| AOI22xp5_ASAP7_75t_R | 1.44 | A2->Y | ocv_sigma_rise_transition | A2\|A1=1,B1=0,B2=1 | MM4/MM6 | 0.51116 | 56.96 | 1.01e-06 | 58.334 | 0.00098666 | 59.61 | 0.53289 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | A2->Y | ocv_sigma_rise_transition | A2\|A1=1,B1=0,B2=1 | MM4/MM6 | 0.48214 | 56.496 | 9.9557e-07 | 57.86 | 0.00098664 | 59.146 | 0.62778 |
 | AOI22xp5_ASAP7_75t_R | 1.44 | A2->Y | ocv_sigma_fall_transition | A2\|A1=1,B1=0,B2=1 | MM3/MM8 | 0.31446 | 54.957 | 1.6439e-06 | 55.567 | 0.00082524 | 56.081 | 0.11561 |
 | AOI22xp5_ASAP7_75t_R | 1.44 | B1->Y when (A1 * !A2 * B2) | ocv_sigma_cell_rise | B1\|A1=1,A2=0,B2=1 | MM4/MM9 | 3.6892 | 64.941 | 9.9932e-07 | 71.465 | 0.00098663 | 76.436 | 0.932 |
 | AOI22xp5_ASAP7_75t_R | 1.44 | B1->Y when (A1 * !A2 * B2) | ocv_sigma_cell_fall | B1\|A1=1,A2=0,B2=1 | MM4/MM9 | 3.8676 | 50.977 | 9.9165e-07 | 57.702 | 0.00098662 | 62.791 | 0.97732 |
@@ -60,9 +60,9 @@ Every figure comes from the run named `full-20261220-r6` at tt, 160 ps and each 
 | AOI22xp5_ASAP7_75t_R | 1.44 | B1->Y when (!A1 * A2 * B2) | ocv_sigma_cell_fall | B1\|A1=0,A2=1,B2=1 | MM4/MM9 | 3.8713 | 51.463 | 9.9156e-07 | 58.19 | 0.00098662 | 63.281 | 0.97767 |
 | AOI22xp5_ASAP7_75t_R | 1.44 | B1->Y when (!A1 * A2 * B2) | ocv_sigma_rise_transition | B1\|A1=0,A2=1,B2=1 | MM2/MM9 | 0.63413 | 64.427 | 1.5291e-06 | 65.529 | 0.00073138 | 66.442 | 0.11302 |
 | AOI22xp5_ASAP7_75t_R | 1.44 | B1->Y when (!A1 * A2 * B2) | ocv_sigma_fall_transition | B1\|A1=0,A2=1,B2=1 | MM6/MM7 | 0.19481 | 46.558 | 1.0067e-06 | 47.291 | 0.00098664 | 48.031 | 0.72217 |
-| AOI22xp5_ASAP7_75t_R | 1.44 | B1->Y when (!A1 * !A2 * B2) | ocv_sigma_cell_rise | B1\|A1=0,A2=0,B2=1 | MM4/MM9 | 3.709 | 59.627 | 9.9786e-07 | 66.17 | 0.00098665 | 71.149 | 0.93495 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | B1->Y when (!A1 * !A2 * B2) | ocv_sigma_cell_rise | B1\|A1=0,A2=0,B2=1 | MM4/MM9 | 3.709 | 59.627 | 9.9786e-07 | 66.17 | 0.00098665 | 71.15 | 0.93495 |
 | AOI22xp5_ASAP7_75t_R | 1.44 | B1->Y when (!A1 * !A2 * B2) | ocv_sigma_cell_fall | B1\|A1=0,A2=0,B2=1 | MM4/MM9 | 3.8493 | 50.942 | 9.9213e-07 | 57.661 | 0.00098664 | 62.75 | 0.97721 |
-| AOI22xp5_ASAP7_75t_R | 1.44 | B1->Y when (!A1 * !A2 * B2) | ocv_sigma_rise_transition | B1\|A1=0,A2=0,B2=1 | MM4/MM9 | 0.6816 | 55.9 | 1.9031e-06 | 56.35 | 0.00059401 | 56.472 | 0.047913 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | B1->Y when (!A1 * !A2 * B2) | ocv_sigma_rise_transition | B1\|A1=0,A2=0,B2=1 | MM4/MM9 | 0.6816 | 55.9 | 1.9032e-06 | 56.35 | 0.000594 | 56.472 | 0.047896 |
 | AOI22xp5_ASAP7_75t_R | 1.44 | B1->Y when (!A1 * !A2 * B2) | ocv_sigma_fall_transition | B1\|A1=0,A2=0,B2=1 | MM4/MM7 | 0.20078 | 44.328 | 1.0662e-06 | 44.971 | 0.0009867 | 45.624 | 0.55572 |
 | AOI22xp5_ASAP7_75t_R | 1.44 | B1->Y | ocv_sigma_cell_rise | B1\|A1=0,A2=1,B2=1 | MM4/MM9 | 3.721 | 67.438 | 9.9712e-07 | 73.997 | 0.00098664 | 78.987 | 0.94006 |
 | AOI22xp5_ASAP7_75t_R | 1.44 | B1->Y | ocv_sigma_cell_fall | B1\|A1=0,A2=1,B2=1 | MM4/MM9 | 3.8713 | 51.463 | 9.9156e-07 | 58.19 | 0.00098662 | 63.281 | 0.97767 |
@@ -78,63 +78,63 @@ Every figure comes from the run named `full-20261220-r6` at tt, 160 ps and each 
 | AOI22xp5_ASAP7_75t_R | 1.44 | B2->Y when (!A1 * A2 * B1) | ocv_sigma_fall_transition | B2\|A1=0,A2=1,B1=1 | MM5/MM9 | 0.31816 | 53.261 | 1.765e-06 | 53.863 | 0.00070572 | 54.355 | 0.081387 |
 | AOI22xp5_ASAP7_75t_R | 1.44 | B2->Y when (!A1 * !A2 * B1) | ocv_sigma_cell_rise | B2\|A1=0,A2=0,B1=1 | MM5/MM7 | 3.7031 | 57.646 | 9.9809e-07 | 64.177 | 0.00098661 | 69.152 | 0.93397 |
 | AOI22xp5_ASAP7_75t_R | 1.44 | B2->Y when (!A1 * !A2 * B1) | ocv_sigma_cell_fall | B2\|A1=0,A2=0,B1=1 | MM5/MM7 | 3.7539 | 56.538 | 9.9512e-07 | 63.125 | 0.00098661 | 68.132 | 0.94791 |
-| AOI22xp5_ASAP7_75t_R | 1.44 | B2->Y when (!A1 * !A2 * B1) | ocv_sigma_rise_transition | B2\|A1=0,A2=0,B1=1 | MM5/MM7 | 0.67508 | 54.965 | 1.908e-06 | 55.416 | 0.00066937 | 55.522 | 0.099886 |
+| AOI22xp5_ASAP7_75t_R | 1.44 | B2->Y when (!A1 * !A2 * B1) | ocv_sigma_rise_transition | B2\|A1=0,A2=0,B1=1 | MM5/MM7 | 0.67508 | 54.965 | 1.908e-06 | 55.416 | 0.00066938 | 55.522 | 0.099896 |
 | AOI22xp5_ASAP7_75t_R | 1.44 | B2->Y when (!A1 * !A2 * B1) | ocv_sigma_fall_transition | B2\|A1=0,A2=0,B1=1 | MM5/MM9 | 0.33186 | 50.787 | 1.8551e-06 | 51.357 | 0.00057765 | 51.83 | 0.055637 |
 | AOI22xp5_ASAP7_75t_R | 1.44 | B2->Y | ocv_sigma_cell_rise | B2\|A1=0,A2=1,B1=1 | MM5/MM7 | 3.7162 | 65.346 | 9.9731e-07 | 71.898 | 0.00098663 | 76.887 | 0.94086 |
 | AOI22xp5_ASAP7_75t_R | 1.44 | B2->Y | ocv_sigma_cell_fall | B2\|A1=0,A2=1,B1=1 | MM5/MM7 | 3.7843 | 57.268 | 9.9375e-07 | 63.877 | 0.00098662 | 68.894 | 0.95153 |
 | AOI22xp5_ASAP7_75t_R | 1.44 | B2->Y | ocv_sigma_rise_transition | B2\|A1=0,A2=1,B1=1 | MM2/MM7 | 0.62297 | 63.227 | 1.5662e-06 | 64.298 | 0.00070546 | 65.184 | 0.10397 |
 | AOI22xp5_ASAP7_75t_R | 1.44 | B2->Y | ocv_sigma_fall_transition | B2\|A1=0,A2=1,B1=1 | MM5/MM9 | 0.31816 | 53.261 | 1.765e-06 | 53.863 | 0.00070572 | 54.355 | 0.081387 |
 | XOR2xp5_ASAP7_75t_R | 1.44 | A->Y when !B | ocv_sigma_cell_rise | A\|B=0 | MM0/MM6 | 4.5669 | 70.882 | 1.034e-06 | 79.106 | 0.00098693 | 85.375 | 0.55091 |
-| XOR2xp5_ASAP7_75t_R | 1.44 | A->Y when !B | ocv_sigma_cell_fall | A\|B=0 | MM3/MM9 | 3.7094 | 57.414 | 1.0341e-06 | 64.212 | 0.00098695 | 69.401 | 0.52859 |
+| XOR2xp5_ASAP7_75t_R | 1.44 | A->Y when !B | ocv_sigma_cell_fall | A\|B=0 | MM3/MM9 | 3.7686 | 57.787 | 1.0316e-06 | 64.662 | 0.0009869 | 69.888 | 0.53397 |
 | XOR2xp5_ASAP7_75t_R | 1.44 | A->Y when !B | ocv_sigma_rise_transition | A\|B=0 | MM5/MM6 | 0.86385 | 37.713 | 1.8385e-06 | 39.88 | 0.0010317 | 41.792 | 0.28201 |
-| XOR2xp5_ASAP7_75t_R | 1.44 | A->Y when !B | ocv_sigma_fall_transition | A\|B=0 | MM0/MM9 | 0.32042 | 19.916 | 9.894e-07 | 20.886 | 0.00098664 | 21.796 | 0.87325 |
-| XOR2xp5_ASAP7_75t_R | 1.44 | A->Y when B | ocv_sigma_cell_rise | A\|B=1 | MM4/MM11 | 3.7849 | 60.246 | 9.9443e-07 | 66.935 | 0.00098664 | 72.009 | 0.96997 |
+| XOR2xp5_ASAP7_75t_R | 1.44 | A->Y when !B | ocv_sigma_fall_transition | A\|B=0 | MM0/MM9 | 0.32107 | 19.892 | 9.8875e-07 | 20.865 | 0.00098662 | 21.778 | 0.86392 |
+| XOR2xp5_ASAP7_75t_R | 1.44 | A->Y when B | ocv_sigma_cell_rise | A\|B=1 | MM4/MM6 | 3.8203 | 60.534 | 9.9788e-07 | 67.305 | 0.00098668 | 72.428 | 0.77238 |
 | XOR2xp5_ASAP7_75t_R | 1.44 | A->Y when B | ocv_sigma_cell_fall | A\|B=1 | MM4/MM11 | 3.8763 | 53.44 | 9.9144e-07 | 60.166 | 0.00098664 | 65.251 | 0.97251 |
-| XOR2xp5_ASAP7_75t_R | 1.44 | A->Y when B | ocv_sigma_rise_transition | A\|B=1 | MM6/MM11 | 0.56961 | 58.485 | 1.0238e-06 | 59.962 | 0.0009867 | 61.326 | 0.50572 |
+| XOR2xp5_ASAP7_75t_R | 1.44 | A->Y when B | ocv_sigma_rise_transition | A\|B=1 | MM6/MM11 | 0.54428 | 58.17 | 1.0063e-06 | 59.647 | 0.00098663 | 61.019 | 0.57245 |
 | XOR2xp5_ASAP7_75t_R | 1.44 | A->Y when B | ocv_sigma_fall_transition | A\|B=1 | MM6/MM10 | 0.21425 | 46.544 | 1.0429e-06 | 47.314 | 0.00098672 | 48.083 | 0.65983 |
 | XOR2xp5_ASAP7_75t_R | 1.44 | B->Y when !A | ocv_sigma_cell_rise | B\|A=0 | MM1/MM6 | 4.5546 | 67.892 | 1.0372e-06 | 76.135 | 0.00098699 | 82.434 | 0.54184 |
 | XOR2xp5_ASAP7_75t_R | 1.44 | B->Y when !A | ocv_sigma_cell_fall | B\|A=0 | MM1/MM2 | 3.535 | 59.699 | 1.12e-06 | 65.971 | 0.00098706 | 70.792 | 0.83744 |
 | XOR2xp5_ASAP7_75t_R | 1.44 | B->Y when !A | ocv_sigma_rise_transition | B\|A=0 | MM4/MM6 | 0.87423 | 38.195 | 1.8183e-06 | 40.403 | 0.0010277 | 42.352 | 0.28842 |
-| XOR2xp5_ASAP7_75t_R | 1.44 | B->Y when !A | ocv_sigma_fall_transition | B\|A=0 | MM1/MM9 | 0.27098 | 20.017 | 9.9505e-07 | 20.941 | 0.00098663 | 21.827 | 0.77537 |
-| XOR2xp5_ASAP7_75t_R | 1.44 | B->Y when A | ocv_sigma_cell_rise | B\|A=1 | MM5/MM10 | 3.7829 | 58.52 | 9.9445e-07 | 65.213 | 0.00098664 | 70.299 | 0.97648 |
+| XOR2xp5_ASAP7_75t_R | 1.44 | B->Y when !A | ocv_sigma_fall_transition | B\|A=0 | MM1/MM9 | 0.27098 | 20.017 | 9.9505e-07 | 20.941 | 0.00098664 | 21.827 | 0.77537 |
+| XOR2xp5_ASAP7_75t_R | 1.44 | B->Y when A | ocv_sigma_cell_rise | B\|A=1 | MM5/MM10 | 3.8143 | 58.777 | 9.936e-07 | 65.513 | 0.00098661 | 70.622 | 0.98407 |
 | XOR2xp5_ASAP7_75t_R | 1.44 | B->Y when A | ocv_sigma_cell_fall | B\|A=1 | MM5/MM10 | 3.793 | 59.709 | 9.9355e-07 | 66.329 | 0.00098662 | 71.351 | 0.95177 |
-| XOR2xp5_ASAP7_75t_R | 1.44 | B->Y when A | ocv_sigma_rise_transition | B\|A=1 | MM6/MM10 | 0.53844 | 57.286 | 1.0274e-06 | 58.667 | 0.00098668 | 59.95 | 0.48427 |
+| XOR2xp5_ASAP7_75t_R | 1.44 | B->Y when A | ocv_sigma_rise_transition | B\|A=1 | MM6/MM10 | 0.51326 | 56.986 | 1.0053e-06 | 58.364 | 0.00098667 | 59.647 | 0.55632 |
 | XOR2xp5_ASAP7_75t_R | 1.44 | B->Y when A | ocv_sigma_fall_transition | B\|A=1 | MM5/MM11 | 0.30685 | 53.174 | 1.71e-06 | 53.773 | 0.00076644 | 54.267 | 0.095297 |
 | MAJIxp5_ASAP7_75t_R | 1.44 | A->Y when (B * !C) | ocv_sigma_cell_rise | A\|B=1,C=0 | MM0/MM5 | 3.7218 | 65.898 | 9.9697e-07 | 72.455 | 0.00098662 | 77.448 | 0.9422 |
 | MAJIxp5_ASAP7_75t_R | 1.44 | A->Y when (B * !C) | ocv_sigma_cell_fall | A\|B=1,C=0 | MM0/MM5 | 3.7834 | 57.379 | 9.9379e-07 | 63.987 | 0.0009866 | 69.004 | 0.95147 |
 | MAJIxp5_ASAP7_75t_R | 1.44 | A->Y when (B * !C) | ocv_sigma_rise_transition | A\|B=1,C=0 | MM0/MM7 | 0.62184 | 63.693 | 1.5304e-06 | 64.778 | 0.00073168 | 65.677 | 0.11151 |
 | MAJIxp5_ASAP7_75t_R | 1.44 | A->Y when (B * !C) | ocv_sigma_fall_transition | A\|B=1,C=0 | MM1/MM5 | 0.3221 | 54.164 | 1.7551e-06 | 54.777 | 0.00072091 | 55.278 | 0.085562 |
-| MAJIxp5_ASAP7_75t_R | 1.44 | A->Y when (!B * C) | ocv_sigma_cell_rise | A\|B=0,C=1 | MM0/MM5 | 3.693 | 63.656 | 9.9893e-07 | 70.179 | 0.00098665 | 75.151 | 0.93234 |
+| MAJIxp5_ASAP7_75t_R | 1.44 | A->Y when (!B * C) | ocv_sigma_cell_rise | A\|B=0,C=1 | MM0/MM5 | 3.6958 | 63.812 | 9.9864e-07 | 70.339 | 0.00098661 | 75.313 | 0.9343 |
 | MAJIxp5_ASAP7_75t_R | 1.44 | A->Y when (!B * C) | ocv_sigma_cell_fall | A\|B=0,C=1 | MM0/MM5 | 3.8085 | 59.423 | 9.9295e-07 | 66.058 | 0.00098661 | 71.09 | 0.95809 |
-| MAJIxp5_ASAP7_75t_R | 1.44 | A->Y when (!B * C) | ocv_sigma_rise_transition | A\|B=0,C=1 | MM0/MM6 | 0.66058 | 66.16 | 1.6661e-06 | 67.301 | 0.00067366 | 68.231 | 0.089307 |
+| MAJIxp5_ASAP7_75t_R | 1.44 | A->Y when (!B * C) | ocv_sigma_rise_transition | A\|B=0,C=1 | MM0/MM6 | 0.66564 | 66.546 | 1.6501e-06 | 67.69 | 0.00067959 | 68.629 | 0.092291 |
 | MAJIxp5_ASAP7_75t_R | 1.44 | A->Y when (!B * C) | ocv_sigma_fall_transition | A\|B=0,C=1 | MM2/MM5 | 0.30456 | 52.164 | 1.6165e-06 | 52.737 | 0.00079143 | 53.22 | 0.11281 |
 | MAJIxp5_ASAP7_75t_R | 1.44 | A->Y | ocv_sigma_cell_rise | A\|B=1,C=0 | MM0/MM5 | 3.7218 | 65.898 | 9.9697e-07 | 72.455 | 0.00098662 | 77.448 | 0.9422 |
 | MAJIxp5_ASAP7_75t_R | 1.44 | A->Y | ocv_sigma_cell_fall | A\|B=0,C=1 | MM0/MM5 | 3.8085 | 59.423 | 9.9295e-07 | 66.058 | 0.00098661 | 71.09 | 0.95809 |
-| MAJIxp5_ASAP7_75t_R | 1.44 | A->Y | ocv_sigma_rise_transition | A\|B=0,C=1 | MM0/MM6 | 0.66058 | 66.16 | 1.6661e-06 | 67.301 | 0.00067366 | 68.231 | 0.089307 |
+| MAJIxp5_ASAP7_75t_R | 1.44 | A->Y | ocv_sigma_rise_transition | A\|B=0,C=1 | MM0/MM6 | 0.66564 | 66.546 | 1.6501e-06 | 67.69 | 0.00067959 | 68.629 | 0.092291 |
 | MAJIxp5_ASAP7_75t_R | 1.44 | A->Y | ocv_sigma_fall_transition | A\|B=1,C=0 | MM1/MM5 | 0.3221 | 54.164 | 1.7551e-06 | 54.777 | 0.00072091 | 55.278 | 0.085562 |
 | MAJIxp5_ASAP7_75t_R | 1.44 | B->Y when (A * !C) | ocv_sigma_cell_rise | B\|A=1,C=0 | MM1/MM8 | 3.7453 | 69.211 | 9.9373e-07 | 75.831 | 0.0009866 | 80.87 | 0.9746 |
 | MAJIxp5_ASAP7_75t_R | 1.44 | B->Y when (A * !C) | ocv_sigma_cell_fall | B\|A=1,C=0 | MM0/MM1 | 4.0181 | 54.269 | 9.9059e-07 | 61.161 | 0.00098662 | 66.346 | 0.89292 |
 | MAJIxp5_ASAP7_75t_R | 1.44 | B->Y when (A * !C) | ocv_sigma_rise_transition | B\|A=1,C=0 | MM8/MM9 | 0.58712 | 63.753 | 1.031e-06 | 64.829 | 0.00087954 | 65.737 | 0.22339 |
 | MAJIxp5_ASAP7_75t_R | 1.44 | B->Y when (A * !C) | ocv_sigma_fall_transition | B\|A=1,C=0 | MM0/MM3 | 0.15276 | 43.638 | 1.0815e-06 | 44.327 | 0.00098675 | 45.042 | 0.6598 |
-| MAJIxp5_ASAP7_75t_R | 1.44 | B->Y when (!A * C) | ocv_sigma_cell_rise | B\|A=0,C=1 | MM5/MM6 | 3.9221 | 60.217 | 9.9529e-07 | 67.115 | 0.00098664 | 72.328 | 0.80851 |
+| MAJIxp5_ASAP7_75t_R | 1.44 | B->Y when (!A * C) | ocv_sigma_cell_rise | B\|A=0,C=1 | MM5/MM6 | 4.0362 | 61.602 | 9.964e-07 | 68.566 | 0.00098662 | 73.808 | 0.77876 |
 | MAJIxp5_ASAP7_75t_R | 1.44 | B->Y when (!A * C) | ocv_sigma_cell_fall | B\|A=0,C=1 | MM3/MM6 | 3.828 | 62.303 | 9.9134e-07 | 68.989 | 0.00098664 | 74.061 | 0.96597 |
-| MAJIxp5_ASAP7_75t_R | 1.44 | B->Y when (!A * C) | ocv_sigma_rise_transition | B\|A=0,C=1 | MM5/MM6 | 0.48084 | 57.827 | 9.8821e-07 | 59.223 | 0.00098662 | 60.552 | 0.58495 |
+| MAJIxp5_ASAP7_75t_R | 1.44 | B->Y when (!A * C) | ocv_sigma_rise_transition | B\|A=0,C=1 | MM5/MM8 | 0.42466 | 56.435 | 1.0035e-06 | 57.85 | 0.00098662 | 59.212 | 0.73729 |
 | MAJIxp5_ASAP7_75t_R | 1.44 | B->Y when (!A * C) | ocv_sigma_fall_transition | B\|A=0,C=1 | MM4/MM5 | 0.26143 | 51.832 | 1.6278e-06 | 52.419 | 0.00099383 | 52.927 | 0.21042 |
 | MAJIxp5_ASAP7_75t_R | 1.44 | B->Y | ocv_sigma_cell_rise | B\|A=1,C=0 | MM1/MM8 | 3.7453 | 69.211 | 9.9373e-07 | 75.831 | 0.0009866 | 80.87 | 0.9746 |
 | MAJIxp5_ASAP7_75t_R | 1.44 | B->Y | ocv_sigma_cell_fall | B\|A=0,C=1 | MM3/MM6 | 3.828 | 62.303 | 9.9134e-07 | 68.989 | 0.00098664 | 74.061 | 0.96597 |
 | MAJIxp5_ASAP7_75t_R | 1.44 | B->Y | ocv_sigma_rise_transition | B\|A=1,C=0 | MM8/MM9 | 0.58712 | 63.753 | 1.031e-06 | 64.829 | 0.00087954 | 65.737 | 0.22339 |
 | MAJIxp5_ASAP7_75t_R | 1.44 | B->Y | ocv_sigma_fall_transition | B\|A=0,C=1 | MM4/MM5 | 0.26143 | 51.832 | 1.6278e-06 | 52.419 | 0.00099383 | 52.927 | 0.21042 |
-| MAJIxp5_ASAP7_75t_R | 1.44 | C->Y when (A * !B) | ocv_sigma_cell_rise | C\|A=1,B=0 | MM8/MM9 | 3.8452 | 62.221 | 9.989e-07 | 69.029 | 0.00098668 | 74.181 | 0.76775 |
+| MAJIxp5_ASAP7_75t_R | 1.44 | C->Y when (A * !B) | ocv_sigma_cell_rise | C\|A=1,B=0 | MM8/MM9 | 3.8864 | 62.526 | 9.9938e-07 | 69.384 | 0.00098669 | 74.562 | 0.74742 |
 | MAJIxp5_ASAP7_75t_R | 1.44 | C->Y when (A * !B) | ocv_sigma_cell_fall | C\|A=1,B=0 | MM0/MM2 | 4.0174 | 55.851 | 9.91e-07 | 62.722 | 0.00098662 | 67.885 | 0.88429 |
-| MAJIxp5_ASAP7_75t_R | 1.44 | C->Y when (A * !B) | ocv_sigma_rise_transition | C\|A=1,B=0 | MM0/MM8 | 0.52115 | 58.45 | 1.0598e-06 | 59.962 | 0.00098684 | 61.377 | 0.57955 |
+| MAJIxp5_ASAP7_75t_R | 1.44 | C->Y when (A * !B) | ocv_sigma_rise_transition | C\|A=1,B=0 | MM0/MM8 | 0.50963 | 58.14 | 1.0599e-06 | 59.658 | 0.00098685 | 61.069 | 0.57631 |
 | MAJIxp5_ASAP7_75t_R | 1.44 | C->Y when (A * !B) | ocv_sigma_fall_transition | C\|A=1,B=0 | MM0/MM2 | 0.15175 | 43.344 | 1.9733e-06 | 44.049 | 0.0011331 | 44.778 | 0.5891 |
-| MAJIxp5_ASAP7_75t_R | 1.44 | C->Y when (!A * B) | ocv_sigma_cell_rise | C\|A=0,B=1 | MM5/MM7 | 3.9188 | 62.204 | 9.9693e-07 | 69.066 | 0.00098664 | 74.238 | 0.79003 |
+| MAJIxp5_ASAP7_75t_R | 1.44 | C->Y when (!A * B) | ocv_sigma_cell_rise | C\|A=0,B=1 | MM5/MM7 | 4.0261 | 63.343 | 9.9804e-07 | 70.261 | 0.00098664 | 75.457 | 0.76247 |
 | MAJIxp5_ASAP7_75t_R | 1.44 | C->Y when (!A * B) | ocv_sigma_cell_fall | C\|A=0,B=1 | MM4/MM7 | 3.9366 | 55.07 | 9.9052e-07 | 61.871 | 0.00098662 | 67.001 | 0.98666 |
-| MAJIxp5_ASAP7_75t_R | 1.44 | C->Y when (!A * B) | ocv_sigma_rise_transition | C\|A=0,B=1 | MM4/MM5 | 0.43879 | 56.217 | 9.9229e-07 | 57.552 | 0.00098664 | 58.813 | 0.70019 |
+| MAJIxp5_ASAP7_75t_R | 1.44 | C->Y when (!A * B) | ocv_sigma_rise_transition | C\|A=0,B=1 | MM3/MM5 | 0.40339 | 54.906 | 1.0069e-06 | 56.26 | 0.00098662 | 57.55 | 0.73086 |
 | MAJIxp5_ASAP7_75t_R | 1.44 | C->Y when (!A * B) | ocv_sigma_fall_transition | C\|A=0,B=1 | MM3/MM5 | 0.2429 | 46.206 | 1.3126e-06 | 47.024 | 0.00098787 | 47.837 | 0.47877 |
-| MAJIxp5_ASAP7_75t_R | 1.44 | C->Y | ocv_sigma_cell_rise | C\|A=1,B=0 | MM8/MM9 | 3.8452 | 62.221 | 9.989e-07 | 69.029 | 0.00098668 | 74.181 | 0.76775 |
+| MAJIxp5_ASAP7_75t_R | 1.44 | C->Y | ocv_sigma_cell_rise | C\|A=0,B=1 | MM5/MM7 | 4.0261 | 63.343 | 9.9804e-07 | 70.261 | 0.00098664 | 75.457 | 0.76247 |
 | MAJIxp5_ASAP7_75t_R | 1.44 | C->Y | ocv_sigma_cell_fall | C\|A=1,B=0 | MM0/MM2 | 4.0174 | 55.851 | 9.91e-07 | 62.722 | 0.00098662 | 67.885 | 0.88429 |
-| MAJIxp5_ASAP7_75t_R | 1.44 | C->Y | ocv_sigma_rise_transition | C\|A=1,B=0 | MM0/MM8 | 0.52115 | 58.45 | 1.0598e-06 | 59.962 | 0.00098684 | 61.377 | 0.57955 |
+| MAJIxp5_ASAP7_75t_R | 1.44 | C->Y | ocv_sigma_rise_transition | C\|A=1,B=0 | MM0/MM8 | 0.50963 | 58.14 | 1.0599e-06 | 59.658 | 0.00098685 | 61.069 | 0.57631 |
 | MAJIxp5_ASAP7_75t_R | 1.44 | C->Y | ocv_sigma_fall_transition | C\|A=0,B=1 | MM3/MM5 | 0.2429 | 46.206 | 1.3126e-06 | 47.024 | 0.00098787 | 47.837 | 0.47877 |
 | BUFx8_ASAP7_75t_R | 11.52 | A->Y | ocv_sigma_cell_rise | A\| | MM1/MM2 | 3.4071 | 75.844 | 9.917e-07 | 81.684 | 0.00098665 | 86.087 | 0.79999 |
 | BUFx8_ASAP7_75t_R | 11.52 | A->Y | ocv_sigma_cell_fall | A\| | MM0/MM3 | 3.3673 | 81.238 | 9.9308e-07 | 87.05 | 0.00098664 | 91.439 | 0.76411 |

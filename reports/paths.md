@@ -14,47 +14,47 @@ Written by `irva paths --report` (`irva/paths.py`) in the run named `full-202612
 
 | case | corner | launch | end | edge | sta_ps | ngspice_ps | error_pct | within |
 |---|---|---|---|---|---|---|---|---|
-| chain | tt | rise | out | fall | 118.56 | 118.41 | +0.12 | yes |
-| chain | ss | fall | out | rise | 194.21 | 198.58 | -2.20 | yes |
-| chain | ff | rise | out | fall | 87.36 | 84.71 | +3.12 | yes |
+| chain | tt | fall | out | rise | 133.07 | 132.71 | +0.27 | yes |
+| chain | ss | fall | out | rise | 195.10 | 198.58 | -1.75 | yes |
+| chain | ff | rise | out | fall | 87.39 | 84.71 | +3.16 | yes |
 | fanout | tt | rise | y2 | fall | 91.77 | 85.19 | +7.72 | yes |
-| fanout | ss | fall | y1 | rise | 144.36 | 159.83 | -9.68 | yes |
+| fanout | ss | fall | y1 | rise | 145.96 | 159.83 | -8.68 | yes |
 | fanout | ff | rise | y2 | fall | 67.97 | 62.64 | +8.50 | yes |
 
 ## Every end
 
 | case | corner | launch | end | edge | stages | sta_ps | ngspice_ps | error_pct | within | worst_sta_ps | worst_error_pct |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| chain | tt | fall | out | rise | 7 | 132.72 | 132.71 | +0.01 | yes | 132.72 | +0.01 |
-| chain | tt | rise | out | fall | 7 | 118.56 | 118.41 | +0.12 | yes | 118.56 | +0.12 |
-| chain | ss | fall | out | rise | 7 | 194.21 | 198.58 | -2.20 | yes | 194.21 | -2.20 |
-| chain | ss | rise | out | fall | 7 | 175.28 | 178.20 | -1.64 | yes | 175.28 | -1.64 |
-| chain | ff | fall | out | rise | 7 | 97.13 | 95.59 | +1.61 | yes | 97.13 | +1.61 |
-| chain | ff | rise | out | fall | 7 | 87.36 | 84.71 | +3.12 | yes | 87.36 | +3.12 |
-| fanout | tt | fall | y1 | rise | 4 | 100.32 | 108.56 | -7.59 | yes | 100.32 | -7.59 |
-| fanout | tt | fall | y2 | rise | 5 | 111.86 | 118.19 | -5.36 | yes | 111.86 | -5.36 |
-| fanout | tt | fall | y3 | fall | 5 | 107.25 | 113.62 | -5.60 | yes | 116.13 | +2.21 |
-| fanout | tt | fall | y4 | fall | 5 | 127.78 | 124.15 | +2.92 | yes | 127.78 | +2.92 |
-| fanout | tt | rise | y1 | fall | 4 | 90.06 | 95.97 | -6.17 | yes | 90.06 | -6.17 |
+| chain | tt | fall | out | rise | 7 | 133.07 | 132.71 | +0.27 | yes | 133.07 | +0.27 |
+| chain | tt | rise | out | fall | 7 | 118.72 | 118.41 | +0.26 | yes | 118.72 | +0.26 |
+| chain | ss | fall | out | rise | 7 | 195.10 | 198.58 | -1.75 | yes | 195.10 | -1.75 |
+| chain | ss | rise | out | fall | 7 | 175.91 | 178.20 | -1.28 | yes | 175.91 | -1.28 |
+| chain | ff | fall | out | rise | 7 | 97.31 | 95.59 | +1.79 | yes | 97.31 | +1.79 |
+| chain | ff | rise | out | fall | 7 | 87.39 | 84.71 | +3.16 | yes | 87.39 | +3.16 |
+| fanout | tt | fall | y1 | rise | 4 | 100.98 | 108.56 | -6.99 | yes | 100.98 | -6.99 |
+| fanout | tt | fall | y2 | rise | 5 | 112.51 | 118.19 | -4.80 | yes | 112.51 | -4.80 |
+| fanout | tt | fall | y3 | fall | 5 | 107.93 | 113.62 | -5.01 | yes | 116.75 | +2.76 |
+| fanout | tt | fall | y4 | fall | 5 | 128.12 | 124.15 | +3.19 | yes | 128.12 | +3.19 |
+| fanout | tt | rise | y1 | fall | 4 | 90.20 | 95.97 | -6.01 | yes | 90.20 | -6.01 |
 | fanout | tt | rise | y2 | fall | 5 | 91.77 | 85.19 | +7.72 | yes | 91.77 | +7.72 |
-| fanout | tt | rise | y3 | rise | 5 | 88.90 | 87.71 | +1.36 | yes | 98.99 | +12.86 |
-| fanout | tt | rise | y4 | rise | 6 | 132.86 | 138.96 | -4.39 | yes | 132.86 | -4.39 |
-| fanout | ss | fall | y1 | rise | 4 | 144.36 | 159.83 | -9.68 | yes | 144.36 | -9.68 |
-| fanout | ss | fall | y2 | rise | 5 | 163.67 | 176.12 | -7.07 | yes | 163.67 | -7.07 |
-| fanout | ss | fall | y3 | fall | 5 | 156.68 | 169.11 | -7.35 | yes | 170.22 | +0.65 |
-| fanout | ss | fall | y4 | fall | 5 | 189.35 | 185.72 | +1.96 | yes | 189.35 | +1.96 |
-| fanout | ss | rise | y1 | fall | 4 | 130.04 | 140.96 | -7.75 | yes | 130.04 | -7.75 |
-| fanout | ss | rise | y2 | fall | 5 | 132.53 | 124.58 | +6.38 | yes | 132.53 | +6.38 |
-| fanout | ss | rise | y3 | rise | 5 | 129.15 | 128.38 | +0.60 | yes | 144.08 | +12.23 |
-| fanout | ss | rise | y4 | rise | 6 | 199.12 | 210.71 | -5.50 | yes | 200.63 | -4.78 |
-| fanout | ff | fall | y1 | rise | 4 | 74.77 | 79.77 | -6.27 | yes | 74.77 | -6.27 |
-| fanout | ff | fall | y2 | rise | 5 | 81.89 | 85.53 | -4.26 | yes | 81.89 | -4.26 |
-| fanout | ff | fall | y3 | fall | 5 | 79.43 | 82.72 | -3.98 | yes | 85.18 | +2.97 |
-| fanout | ff | fall | y4 | fall | 5 | 92.86 | 90.11 | +3.05 | yes | 92.86 | +3.05 |
-| fanout | ff | rise | y1 | fall | 4 | 66.96 | 70.56 | -5.11 | yes | 66.96 | -5.11 |
+| fanout | tt | rise | y3 | rise | 5 | 89.05 | 87.71 | +1.53 | yes | 98.99 | +12.86 |
+| fanout | tt | rise | y4 | rise | 6 | 133.29 | 138.96 | -4.08 | yes | 133.46 | -3.96 |
+| fanout | ss | fall | y1 | rise | 4 | 145.96 | 159.83 | -8.68 | yes | 145.96 | -8.68 |
+| fanout | ss | fall | y2 | rise | 5 | 165.23 | 176.12 | -6.18 | yes | 165.23 | -6.18 |
+| fanout | ss | fall | y3 | fall | 5 | 158.49 | 169.11 | -6.28 | yes | 171.25 | +1.26 |
+| fanout | ss | fall | y4 | fall | 5 | 190.14 | 185.72 | +2.38 | yes | 190.14 | +2.38 |
+| fanout | ss | rise | y1 | fall | 4 | 130.79 | 140.96 | -7.21 | yes | 130.79 | -7.21 |
+| fanout | ss | rise | y2 | fall | 5 | 132.59 | 124.58 | +6.43 | yes | 132.59 | +6.43 |
+| fanout | ss | rise | y3 | rise | 5 | 129.87 | 128.38 | +1.16 | yes | 144.27 | +12.37 |
+| fanout | ss | rise | y4 | rise | 6 | 200.65 | 210.71 | -4.77 | yes | 201.84 | -4.21 |
+| fanout | ff | fall | y1 | rise | 4 | 75.10 | 79.77 | -5.84 | yes | 75.10 | -5.84 |
+| fanout | ff | fall | y2 | rise | 5 | 82.23 | 85.53 | -3.86 | yes | 82.23 | -3.86 |
+| fanout | ff | fall | y3 | fall | 5 | 79.76 | 82.72 | -3.58 | yes | 85.60 | +3.48 |
+| fanout | ff | fall | y4 | fall | 5 | 93.04 | 90.11 | +3.25 | yes | 93.04 | +3.25 |
+| fanout | ff | rise | y1 | fall | 4 | 66.98 | 70.56 | -5.08 | yes | 66.98 | -5.08 |
 | fanout | ff | rise | y2 | fall | 5 | 67.97 | 62.64 | +8.50 | yes | 67.97 | +8.50 |
-| fanout | ff | rise | y3 | rise | 5 | 66.72 | 64.12 | +4.06 | yes | 75.04 | +17.02 |
-| fanout | ff | rise | y4 | rise | 6 | 95.33 | 98.82 | -3.54 | yes | 96.70 | -2.14 |
+| fanout | ff | rise | y3 | rise | 5 | 66.75 | 64.12 | +4.11 | yes | 75.04 | +17.03 |
+| fanout | ff | rise | y4 | rise | 6 | 95.40 | 98.82 | -3.46 | yes | 97.01 | -1.83 |
 
 ## Gates with more than one switching input
 
