@@ -160,6 +160,37 @@ def read_log(text, expected, ignored):
     return Log(values, missing, problems, warnings)
 
 
+# OPERATING POINT
+
+NODE_HEADER = re.compile(r"^Node\s+Voltage$")
+NODE_LINE = re.compile(r"^(\S+)\s+(\S+)$")
+
+
+def read_operating_point(text, source):
+    """Node voltages of an operating point that ngspice printed in batch mode, by node name."""
+    voltages, reading = {}, False
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not reading:
+            reading = bool(NODE_HEADER.match(line))
+            continue
+        if line.startswith("----"):
+            continue
+        if not line:
+            break
+        match = NODE_LINE.match(line)
+        try:
+            value = float(match.group(2)) if match else math.nan
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise ValueError(f"{source} line {number}: {line!r} is not a node and its voltage")
+        voltages[match.group(1)] = value
+    if not voltages:
+        raise ValueError(f"{source}: no node voltage of the operating point")
+    return voltages
+
+
 # WHERE A PROBLEM IS
 
 INCLUDE = re.compile(r"^\.(?:include|inc|lib)\s+(\S+)", re.IGNORECASE)

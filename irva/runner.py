@@ -28,6 +28,10 @@ class TimestepTooSmall(SimulationError):
     pass
 
 
+class OperatingPointOff(SimulationError):
+    pass
+
+
 class NgspiceError(SimulationError):
     def __init__(self, problems):
         super().__init__("; ".join(problem.text for problem in problems))
@@ -177,6 +181,43 @@ def run_ngspice(text, folder, osdi, expected, ignored):
     return output.values, output.warnings, seconds
 
 
+# ngspice's direct Newton iteration can stop far off the rails and take that point as converged: NAND2xp33_R at
+# tt with +150 mV on MM1 and both inputs high put its internal nodes at -3e17 V, and the transient then failed or
+# crawled. A node of a sound operating point lies within a few mV of the rails.
+RAIL_MARGIN = 0.5  # of vdd, beyond either rail
+
+
+def check_operating_point(text, folder, setup, ignored):
+    """Run the operating point of a transient deck, and refuse it where a node lies more than RAIL_MARGIN times
+    vdd beyond a rail."""
+    deck = decks.operating_point(text)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(ngspice.spiceinit(setup.osdi))
+    (folder / "deck.sp").write_text(deck)
+    with open(folder / "deck.log", "w") as log:
+        process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "deck.log").read_text(errors="replace")
+    output = ngspice.read_log(text, [], ignored)
+    if output.problems:
+        raise NgspiceError(output.problems)
+    if process.returncode != 0:
+        raise SimulationError(f"ngspice exited with {process.returncode} on the operating point")
+    node, value = farthest_off_rails(ngspice.read_operating_point(text, folder / "deck.log"), setup.corner["vdd"])
+    if value is not None:
+        raise OperatingPointOff(f"operating point off the rails, {node} at {value:.4g} V")
+
+
+def farthest_off_rails(voltages, vdd):
+    """The node farthest beyond the band of RAIL_MARGIN times vdd around the rails, or (None, None)."""
+    low, high = -RAIL_MARGIN * vdd, (1.0 + RAIL_MARGIN) * vdd
+    worst, excess = (None, None), 0.0
+    for node, value in voltages.items():
+        beyond = max(low - value, value - high)
+        if beyond > excess:
+            worst, excess = (node, value), beyond
+    return worst
+
+
 def expected_measures(setup, input_edge):
     output = decks.output_edge(setup, input_edge)
     names = [f"delay_{output}", f"transition_{output}", f"settle_{output}", f"final_{output}",
@@ -214,9 +255,21 @@ def _start_worker(queue, parent):
 
 
 def run_job(job):
-    """Run one deck, halving the step when ngspice's timestep control gives up."""
-    setup = job.setup
+    """Run one measurement, halving the step when ngspice's timestep control gives up. A deck whose operating
+    point lies off the rails runs again with the operating point found by gmin stepping alone."""
     refused = []
+    setup = job.setup
+    try:
+        return _run_halvings(job, setup, refused)
+    except OperatingPointOff as error:
+        first = str(error)
+    try:
+        return _run_halvings(job, dataclasses.replace(setup, gmin_stepping=True), refused)
+    except OperatingPointOff as error:
+        raise SimulationError(f"{job.label}: {first}, and with gmin stepping {error}") from None
+
+
+def _run_halvings(job, setup, refused):
     for halving in range(job.halvings + 1):
         try:
             return _run_windows(job, setup, refused)
@@ -250,6 +303,7 @@ def _run_windows(job, setup, refused):
                 seconds += entry["seconds"]
                 from_cache += 1
                 continue
+            _operating_point(job, text, folder / "operating_point", setup, key)
             try:
                 values, found, elapsed = run_ngspice(text, folder, setup.osdi, expected, job.ignored)
                 if not settled(setup, values, edge):
@@ -282,6 +336,22 @@ def _run_windows(job, setup, refused):
     kept = BUILD / "runs" / "failed" / key
     raise SimulationError(f"{job.label}: measure failed after {job.doublings} window doublings "
                           f"({'; '.join(reasons)}); deck kept in {kept}/deck.sp")
+
+
+def _operating_point(job, text, folder, setup, key):
+    """The operating point of a deck about to run; a failed one is kept with the deck's key."""
+    try:
+        check_operating_point(text, folder, setup, job.ignored)
+    except OperatingPointOff as error:
+        kept = _keep(folder, key)
+        raise OperatingPointOff(f"{error} in {kept}/deck.sp") from None
+    except NgspiceError as error:
+        kept = _keep(folder, key)
+        raise SimulationError(f"{job.label}: ngspice error in the operating point deck {kept}/deck.sp: "
+                              f"{ngspice.describe(error.problems, kept / 'deck.sp')}") from None
+    except (SimulationError, ValueError) as error:
+        kept = _keep(folder, key)
+        raise SimulationError(f"{job.label}: operating point deck {kept}/deck.sp: {error}") from None
 
 
 def _keep(folder, key):

@@ -105,7 +105,8 @@ def test_unrecognized_model_parameter_fails(folder, nominal):
     with pytest.raises(SimulationError) as error:
         runner.run([job("typo deck", setup, 400.0)], 1)
     assert str(error.value) == (
-        f"typo deck: ngspice error in {kept}: {folder / 'typo.pm'} line {card_line}: model nmos_rvt: "
+        f"typo deck: ngspice error in the operating point deck {kept}: {folder / 'typo.pm'} line {card_line}: "
+        "model nmos_rvt: "
         "unrecognized parameter (uo) - ignored, and uo is not in ngspice.ignored_model_parameters")
     assert kept.is_file()
     assert none_cached(setup, 400.0)
@@ -126,7 +127,8 @@ def test_unknown_instance_parameter_names_the_deck_line(folder, nominal):
     kept = Path("build") / "runs" / "failed" / runner.digest(deck) / "deck.sp"
     with pytest.raises(SimulationError) as error:
         runner.run([job("foo deck", setup, 400.0)], 1)
-    assert str(error.value) == f"foo deck: ngspice error in {kept}: {kept} line {line}: unknown parameter (foo)"
+    assert str(error.value) == (f"foo deck: ngspice error in the operating point deck {kept}: {kept} line {line}: "
+                                "unknown parameter (foo)")
 
 
 # MEASURE FAILURES
@@ -523,7 +525,7 @@ def troubled(times, monkeypatch):
     steps = []
 
     def run(text, folder, osdi, expected, ignored):
-        steps.append(float(text.split(".tran ")[1].split("p")[0]))
+        steps.append(float(text.split("\n.tran ")[1].split("p")[0]))
         if len(steps) <= times:
             raise runner.TimestepTooSmall("doAnalyses: TRAN:  Timestep too small")
         return real(text, folder, osdi, expected, ignored)
@@ -544,6 +546,100 @@ def test_timestep_trouble_past_the_halvings_fails(folder, nominal, monkeypatch):
     with pytest.raises(SimulationError, match="^troubled deck: .*Timestep too small after 2 step halvings"):
         runner.run_job(runner.Job("troubled deck", nominal, 400.0, 0, 2, IGNORED))
     assert len(steps) == 3
+
+
+# OPERATING POINT
+
+def off_rails(times, monkeypatch):
+    """Operating point stand-in that finds a node off the rails `times` times, then checks for real; it keeps
+    whether each deck asked for gmin stepping."""
+    real = runner.check_operating_point
+    asked = []
+
+    def check(text, folder, setup, ignored):
+        asked.append("\n.option noopiter\n" in text)
+        if len(asked) <= times:
+            raise runner.OperatingPointOff("operating point off the rails, xdut.n1 at -3e+17 V")
+        return real(text, folder, setup, ignored)
+
+    monkeypatch.setattr(runner, "check_operating_point", check)
+    return asked
+
+
+def test_operating_point_off_the_rails_runs_again_by_gmin_stepping(folder, nominal, monkeypatch):
+    asked = off_rails(1, monkeypatch)
+    outcome = runner.run_job(runner.Job("stepped deck", nominal, 400.0, 0, 2, IGNORED))
+    assert asked == [False, True, True]
+    stepped = dataclasses.replace(nominal, gmin_stepping=True)
+    assert outcome.digests == tuple(runner.digest(decks.transient(stepped, 400.0, edge)) for edge in decks.EDGES)
+
+
+def test_operating_point_off_the_rails_twice_fails(folder, nominal, monkeypatch):
+    asked = off_rails(2, monkeypatch)
+    with pytest.raises(SimulationError, match=r"^stepped deck: operating point off the rails, xdut.n1 at -3e\+17 V "
+                                              r"in .*, and with gmin stepping operating point off the rails"):
+        runner.run_job(runner.Job("stepped deck", nominal, 400.0, 0, 2, IGNORED))
+    assert asked == [False, True]
+
+
+def test_gmin_stepping_leaves_every_other_deck_as_it_was(nominal):
+    text = decks.transient(nominal, 400.0, "rise")
+    assert "noopiter" not in text
+    stepped = decks.transient(dataclasses.replace(nominal, gmin_stepping=True), 400.0, "rise")
+    assert stepped.replace("""* The direct Newton iteration settled this deck's operating point far off the rails, so gmin stepping finds it.
+.option noopiter
+""", "") == text
+
+
+def test_operating_point_deck_is_the_transient_without_its_analysis(nominal):
+    text = decks.transient(nominal, 400.0, "rise")
+    deck = decks.operating_point(text)
+    assert ".op" in deck.splitlines() and ".tran" not in deck and ".measure" not in deck
+    kept = [line for line in text.splitlines() if not line.startswith((".tran ", ".measure "))]
+    assert [line for line in deck.splitlines() if line != ".op"] == kept
+
+
+def test_operating_point_deck_needs_one_transient(nominal):
+    text = decks.transient(nominal, 400.0, "rise")
+    with pytest.raises(ValueError, match="one .tran line, not 2"):
+        decks.operating_point(text + ".tran 1p 2p\n")
+    with pytest.raises(ValueError, match="one .tran line, not 0"):
+        decks.operating_point(text.replace(".tran ", ".tra "))
+
+
+@pytest.mark.parametrize("value, off", [(1.0499, False), (1.0501, True), (-0.3499, False), (-0.3501, True)])
+def test_rail_margin_edges(value, off):
+    node, found = runner.farthest_off_rails({"a": 0.35, "b": value}, 0.7)
+    assert (node == "b") is off and (found == value if off else found is None)
+
+
+def test_node_exactly_at_the_band_edge_is_sound():
+    assert runner.farthest_off_rails({"a": 1.5, "b": -0.5}, 1.0) == (None, None)
+
+
+@pytest.mark.parametrize("voltages", [{"a": 2.0, "b": -3.0}, {"b": -3.0, "a": 2.0}])
+def test_farthest_node_off_the_rails_in_both_orders(voltages):
+    assert runner.farthest_off_rails(voltages, 0.7) == ("b", -3.0)
+
+
+def test_operating_point_log_is_read(tmp_path):
+    voltages = ngspice.read_operating_point(case("ngspice_operating_point.log"), "op.log")
+    assert voltages["y"] == pytest.approx(0.0, abs=1e-3) and voltages["vdd"] == 0.7
+    assert len(voltages) > 20
+
+
+def test_garbled_operating_point_line_is_named():
+    text = case("ngspice_operating_point.log")
+    lines = text.splitlines()
+    number = next(index for index, line in enumerate(lines, 1) if line.strip().startswith("vdd "))
+    lines[number - 1] = "\tvdd                              0.7x"
+    with pytest.raises(ValueError, match=f"^op.log line {number}: 'vdd                              0.7x'"):
+        ngspice.read_operating_point("\n".join(lines), "op.log")
+
+
+def test_operating_point_without_nodes_fails():
+    with pytest.raises(ValueError, match="^op.log: no node voltage"):
+        ngspice.read_operating_point("No. of Data Rows : 1\n", "op.log")
 
 
 def test_unknown_shift_parameter_is_refused(nominal):

@@ -65,6 +65,7 @@ class Setup:
     draws: tuple = ()
     sigma0_volts: float = 0.0
     lmin_nm: float = 0.0
+    gmin_stepping: bool = False  # operating point by gmin stepping only (.option noopiter)
 
 
 def other(edge):
@@ -167,8 +168,19 @@ def transient(setup, hold_ps, input_edge):
         end_level=high if input_edge == "rise" else low,
         stop_ps=_number(t2 + 2 * setup.step_ps),
         step_ps=_number(setup.step_ps),
+        gmin_stepping=setup.gmin_stepping,
         edge=_edge(setup, input_edge),
     )
+
+
+def operating_point(text):
+    """The operating point deck of a transient deck: the same circuit with .op for .tran and no measures."""
+    lines = text.splitlines()
+    analyses = [index for index, line in enumerate(lines) if line.startswith(".tran ")]
+    if len(analyses) != 1:
+        raise ValueError(f"a transient deck holds one .tran line, not {len(analyses)}")
+    lines[analyses[0]] = ".op"
+    return "\n".join(line for line in lines if not line.startswith(".measure ")) + "\n"
 
 
 def count(digests):

@@ -35,6 +35,10 @@ v{{ pin }} {{ pin }} 0 {{ '{vdd}' if level else '0' }}
 vin {{ pin }} 0 pwl(0 {{ start_level }} {t1} {{ start_level }} {t1+ramp} {{ end_level }})
 cload {{ output }} 0 {{ load_ff }}f
 
+{% if gmin_stepping %}
+* The direct Newton iteration settled this deck's operating point far off the rails, so gmin stepping finds it.
+.option noopiter
+{% endif %}
 .tran {{ step_ps }}p {{ stop_ps }}p 0 {{ step_ps }}p
 
 * INPUT {{ edge.input | upper }}, OUTPUT {{ edge.output | upper }}
