@@ -65,7 +65,7 @@ The plan was reviewed before any code existed, and a second reading of the plan 
    * - 11
      - The deck cost came from a window too short for the slow corner.
      - medium
-     - Each deck's hold is 1.5 times the settling time of our own nominal run at that point, doubled at most twice on a failed measure, and the step is halved at most twice where ngspice gives up on its timestep.
+     - Each deck's hold is 1.5 times the settling time of our own nominal run at that point, doubled at most three times on a failed measure, and the step is halved at most twice where ngspice gives up on its timestep.
      - The slow-corner probe (ss, 160 ps, largest load, top transistor at +6 sigma) with its time in ``reports/run.md``, and the timing of a two-copy Monte Carlo deck against two one-copy decks for every cell beside it, which kept one copy a deck.
    * - 12
      - The budget left out corners and the fault copies.

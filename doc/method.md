@@ -18,7 +18,7 @@ A measurement of one side state at one slew and load takes two decks, one for ea
 
 | Deck | Hold after the edge | Time step |
 |---|---|---|
-| nominal | 400 ps, doubled at most twice where a measure fails or the output has not settled to 2 % of its rail | 1 ps |
+| nominal | 400 ps, doubled at most three times where a measure fails or the output has not settled to 2 % of its rail | 1 ps |
 | ranking, grid, probe | 1.5 times the settling time of the nominal run at that point, doubled the same way | the faster of the point's input ramp and output transitions over 100, at least 1 ps |
 
 The decks of earlier runs ramped the input up and then down in one transient, and started the second edge once the output was within 2 % of its rail. That was not settled. BUFx8_R's output was still 1.6 % short of its rail at 10 ps and 184.32 fF, and the falling output's delay read 106.79 ps against 108.79 ps from the DC operating point (design review finding 14). A tighter rule on the output alone does not cure it, because floating internal nodes keep the charge of the first edge far longer than the output. At 160 ps and 1.44 fF, AOI22xp5_R's rising output after a falling input read 0.48 % fast with a hold of 400 ps, and still 0.22 % fast after 4.8 ns. XOR2xp5_R with B = 1 read 0.12 % fast after 2.4 ns, with its output settled to 0.001 %. A deck for each edge costs 0.91 to 1.25 times the two-edge deck on INVx1, AOI22xp5, XOR2xp5 and BUFx8 (one timing on a shared machine). `tests/test_settle.py` holds every edge at the slowest points of BUFx8_R and XOR2xp5_R (largest load, 10 and 160 ps, tt and ss) to a reference deck of the same edge alone with a 3 ns hold, which the test writes itself, within 0.1 %.
