@@ -139,8 +139,12 @@ def check_state(config, cell, flavour, state_name, workers, run_name):
     sigma_of, ranked, sampled, results = run_sigma(bench, config, [here], measured, workers)
     state = bench.arcs.states[0]
     library = checkpoint.own_entries(own, state, results, *here)
-    return bench, checkpoint.build(config, bench, [state], run_name, "state", measured, ranked, sampled, results,
-                                   sigma_of, [here], library, workers)
+    record = checkpoint.build(config, bench, [state], run_name, "state", measured, ranked, sampled, results,
+                              sigma_of, [here], library, workers)
+    extra = {"bench": bench, "measured": measured, "ranked": ranked, "sampled": sampled, "results": results,
+             "sigma_of": sigma_of, "rank_sigma": config.number("variation.rank_sigma"),
+             "probabilities": config.numbers("reports.failure_probabilities")}
+    return bench, record, extra
 
 
 def write_record(record, path):
@@ -197,6 +201,9 @@ def sigma_details(ranked, sampled, results, sigma_of, rank_sigma, probabilities)
 
     for ((state, slew, load), edge, kind), result in sorted(results.items()):
         point = (state, slew, load)
+        if (point, tuple(result.pair)) not in sampled:
+            raise ValueError(f"{state} at {slew:g} ps, {load:g} fF: no grid of {'/'.join(result.pair)} behind "
+                             f"the reconstruction of {kind}_{edge}")
         share, others = ranking.pair_share(ranked[point]["rows"], ranked[point]["pairs"][(edge, kind)], edge, kind,
                                            rank_sigma)
         out["reconstruction"].append({
@@ -212,23 +219,35 @@ def sigma_details(ranked, sampled, results, sigma_of, rank_sigma, probabilities)
     return out
 
 
-def details(extra):
-    """What the record's tables came from: midpoint checks, rankings, reconstructions, deck counts."""
-    bench = extra["bench"]
-    out = {
+def _runs(bench, measured):
+    return {
         "cell": bench.name, "corner": bench.corner_name,
-        "midpoints": [_row(row) for row in extra["midpoints"]],
-        "sigma_midpoints": [_row(row) for row in extra["sigma_midpoints"]],
         "steps": bench.stats,
         "decks": {"total": sum(step["decks"] for step in bench.stats.values()),
                   "cached": sum(step["cached"] for step in bench.stats.values())},
         "nominal": [{"state": state, "slew_ps": slew, "load_ff": load, "digests": list(record.digests), **record.values}
-                    for (state, slew, load), record in sorted(extra["measured"].items())],
+                    for (state, slew, load), record in sorted(measured.items())],
     }
+
+
+def details(extra):
+    """What the record's tables came from: midpoint checks, rankings, reconstructions, deck counts."""
+    out = _runs(extra["bench"], extra["measured"])
+    out.update(midpoints=[_row(row) for row in extra["midpoints"]],
+               sigma_midpoints=[_row(row) for row in extra["sigma_midpoints"]])
     if "results" in extra:
         out.update(sigma_details(extra["ranked"], extra["sampled"], extra["results"], extra["sigma_of"],
                                  extra["rank_sigma"], extra["probabilities"]))
         out["sigma_states"] = extra["sigma_states"]
+    return out
+
+
+def state_details(extra, state, run_name):
+    """What one side state's check point record came from: nominal runs, rankings, grids and reconstructions."""
+    out = _runs(extra["bench"], extra["measured"])
+    out.update(state=state, run=run_name)
+    out.update(sigma_details(extra["ranked"], extra["sampled"], extra["results"], extra["sigma_of"],
+                             extra["rank_sigma"], extra["probabilities"]))
     return out
 
 

@@ -113,3 +113,9 @@ def path(folder, corner, full_name, state=None):
     if state is None:
         return Path(folder) / corner / f"{full_name}.checkpoint.json"
     return Path(folder) / corner / "states" / f"{full_name}.{re.sub(r'[^A-Za-z0-9]+', '_', state)}.checkpoint.json"
+
+
+def details_path(record_path):
+    """The details file beside a check point record, named after it."""
+    record_path = Path(record_path)
+    return record_path.with_name(record_path.name.removesuffix(".checkpoint.json") + ".details.json")

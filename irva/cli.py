@@ -94,14 +94,16 @@ def command_characterise(arguments):
 def command_check_point(arguments):
     config = _config(arguments)
     start = time.perf_counter()
-    bench, record = characterise.check_state(config, arguments.cell, arguments.flavour, arguments.state,
-                                             arguments.jobs, arguments.run)
+    bench, record, extra = characterise.check_state(config, arguments.cell, arguments.flavour, arguments.state,
+                                                    arguments.jobs, arguments.run)
     where = checkpoint.path(arguments.out, bench.corner_name, bench.name, arguments.state)
+    details = characterise.state_details(extra, arguments.state, arguments.run)
+    details["wall_seconds"] = time.perf_counter() - start
+    details["workers"] = arguments.jobs
+    characterise.write_record(details, checkpoint.details_path(where))
     characterise.write_record(record, where)
-    decks = sum(step["decks"] for step in bench.stats.values())
-    cached = sum(step["cached"] for step in bench.stats.values())
-    print(f"{bench.name} {arguments.state}: {decks} decks, {cached} cached, {time.perf_counter() - start:.0f} s, "
-          f"written to {where}")
+    print(f"{bench.name} {arguments.state}: {details['decks']['total']} decks, {details['decks']['cached']} cached, "
+          f"{details['wall_seconds']:.0f} s, written to {where} and {checkpoint.details_path(where)}")
 
 
 # SIGMA GATES
@@ -193,6 +195,11 @@ def command_stale(arguments):
                 row = f"irva:liberty:{full_name}/{corner['name']}/present"
                 if not gates.listed(pending, row):
                     problems.append(f"{path}: no committed fragment, and {row} is not pending")
+                continue
+            try:
+                liberty.check_content(path)
+            except LibertyError as error:
+                problems.append(str(error))
                 continue
             if liberty.fragment_inputs(path) != inputs.digest(config, full_name, corner["name"]):
                 problems.append(f"{path}: stale; its inputs digest differs from this checkout's configuration, "

@@ -71,6 +71,11 @@ def build(config, char, fresh, fragments, committed, out, pending_path, report, 
                     lines.append(f"absent    {full_name} {corner}: no committed fragment")
                     misses.append(gates.Miss(full_name, corner, "absent", "not characterised yet"))
                     continue
+                try:
+                    liberty.check_content(path)
+                except liberty.LibertyError as error:
+                    problems.append(f"{error} (not merged)")
+                    continue
                 expected = inputs.digest(config, full_name, corner)
                 if liberty.fragment_inputs(path) != expected:
                     problems.append(f"{path}: committed fragment is stale (its inputs digest differs from "

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import intervals
+from . import checkpoint, intervals
 from .decks import EDGES, count as count_decks
 from .gates import Miss, excess
 from .montecarlo import MEASURES
@@ -59,6 +59,7 @@ def load(folder, run):
         if data["run"] != run:
             continue
         check(data, path)
+        check_details(data, path)
         found.append((path, data))
     if not found:
         raise ValueError(f"{folder}: no check point record of run {run}")
@@ -140,6 +141,69 @@ def check(data, path):
         # a delay can be negative where a shift moves the switching point past the input's midpoint
         if row["direct"] == 0:
             raise ValueError(f"{where}: direct run of {row['direct']!r} ps, so it has no relative error")
+
+
+GRID_KEYS = {"state", "slew_ps", "load_ff", "pair", "x_volts", "y_volts", "values", "digests"}
+
+
+def check_details(data, path):
+    """The details beside a record must hold the grid and reconstruction behind each of its sigmas."""
+    where = checkpoint.details_path(path)
+    if not where.is_file():
+        raise ValueError(f"{where}: no details beside {path}, so its sigmas cannot be traced to their decks")
+    try:
+        details = json.loads(where.read_text())
+    except ValueError as error:
+        raise ValueError(f"{where}: not valid JSON ({error})") from None
+    if not isinstance(details, dict) or not all(isinstance(details.get(name), list)
+                                                for name in ("grids", "reconstruction")):
+        raise ValueError(f"{where}: details need the lists 'grids' and 'reconstruction'")
+
+    for name, state in sorted(data["states"].items()):
+        for measure, recon in sorted(state["reconstruction"].items()):
+            kind, edge = measure.split("_")
+            label = f"{where}: {name} {measure} at {data['slew_ps']:g} ps, {data['load_ff']:g} fF"
+            rows = [row for row in details["reconstruction"] if _at(row, name, data)
+                    and (row.get("kind"), row.get("edge")) == (kind, edge)]
+            if len(rows) != 1:
+                raise ValueError(f"{label}: {len(rows)} reconstruction rows, not one")
+            if (rows[0].get("sigma"), rows[0].get("pair")) != (recon["sigma"], recon["pair"]):
+                raise ValueError(f"{label}: details hold sigma {rows[0].get('sigma')!r} of {rows[0].get('pair')!r}, "
+                                 f"the record {recon['sigma']!r} of {recon['pair']!r}")
+            grids = [grid for grid in details["grids"] if _at(grid, name, data) and grid.get("pair") == recon["pair"]]
+            if len(grids) != 1:
+                raise ValueError(f"{label}: {len(grids)} grids of {recon['pair']!r}, not one")
+            _grid(grids[0], f"{label}: grid of {recon['pair']!r}")
+
+
+def _at(row, state, data):
+    return isinstance(row, dict) and row.get("state") == state and all(
+        _finite(row.get(name)) and abs(row[name] - data[name]) <= 1e-9 * max(1.0, abs(data[name]))
+        for name in ("slew_ps", "load_ff"))
+
+
+def _grid(grid, where):
+    """Axes in volts, a value of each measure and a deck pair at every grid point."""
+    _keys(grid, GRID_KEYS, where)
+    axes = [grid["x_volts"], grid["y_volts"]]
+    for axis in axes:
+        if not isinstance(axis, list) or len(axis) < 2:
+            raise ValueError(f"{where}: axis {axis!r} needs two or more shifts")
+        _numbers(axis, where)
+        if any(second <= first for first, second in zip(axis, axis[1:])):
+            raise ValueError(f"{where}: axis {axis!r} does not increase")
+    rows, columns = (len(axis) for axis in axes)
+    _keys(grid["values"], set(MEASURES), f"{where}: values")
+    for measure, values in sorted(grid["values"].items()):
+        if not isinstance(values, list) or len(values) != rows \
+                or not all(isinstance(row, list) and len(row) == columns for row in values):
+            raise ValueError(f"{where}: {measure} is not {rows} rows of {columns} values")
+        _numbers([value for row in values for value in row], f"{where}: {measure}")
+    if not isinstance(grid["digests"], list) or len(grid["digests"]) != rows * columns:
+        count = len(grid["digests"]) if isinstance(grid["digests"], list) else 0
+        raise ValueError(f"{where}: {count} deck pairs, not one for each of the {rows * columns} grid points")
+    for index, digests in enumerate(grid["digests"]):
+        _deck_digests(digests, f"{where}: point {index}")
 
 
 def _keys(node, keys, where):

@@ -48,3 +48,42 @@ def pytest_terminal_summary(terminalreporter):
         terminalreporter.write_sep("-", "measured figures")
         for line in found:
             terminalreporter.write_line(line)
+
+
+# FRAGMENT EDITS
+# Hand edits of a written fragment, each left with its old content line.
+
+def delete_arc(text):
+    """The fragment without its last timing group."""
+    arcs = list(re.finditer(r"^( +)timing \(\) \{\n.*?^\1\}\n", text, re.DOTALL | re.MULTILINE))
+    assert arcs, "no timing group to delete"
+    return text[:arcs[-1].start()] + text[arcs[-1].end():]
+
+
+def divide_row(text):
+    """The fragment with the first row of its first cell_rise table divided by 10."""
+    match = re.search(r'cell_rise \(.*?values \( \\\n +"([^"]+)"', text, re.DOTALL)
+    row = ", ".join(f"{float(value) / 10:.7g}" for value in match.group(1).split(","))
+    return text[:match.start(1)] + row + text[match.end(1):]
+
+
+def drop_content(text):
+    edited, count = re.subn(r"^ \* content: .*\n", "", text, flags=re.MULTILINE)
+    assert count == 1
+    return edited
+
+
+def garble_content(text):
+    """The content line with its last hex digit cut, one short of a SHA-256."""
+    edited, count = re.subn(r"^( \* content: [0-9a-f]{63})[0-9a-f]$", r"\1", text, flags=re.MULTILINE)
+    assert count == 1
+    return edited
+
+
+def edit_fragment(path, edit):
+    path = Path(path)
+    text = path.read_text()
+    edited = edit(text)
+    assert edited != text
+    path.write_text(edited)
+    return path

@@ -7,6 +7,8 @@ import pytest
 from irva import cli, config, inputs, liberty, refined
 from irva.kit import KitError
 
+from conftest import delete_arc, divide_row, drop_content, edit_fragment, garble_content
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 REFINED = ROOT / "config" / "refined.toml"
@@ -281,6 +283,21 @@ def test_stale_passes_current_fragments(committed, capsys):
     output = capsys.readouterr()
     assert str(folder / "tt" / f"{INV}.lib") in output.out
     assert output.err == ""
+
+
+@pytest.mark.parametrize("edit, message", [
+    (delete_arc, ":7: content digest mismatch"),
+    (divide_row, ":7: content digest mismatch"),
+    (drop_content, ": fragment carries no content digest"),
+    (garble_content, ":7: garbled content digest"),
+])
+def test_stale_fails_an_edited_fragment(committed, capsys, edit, message):
+    settings, folder, pending = committed
+    path = edit_fragment(folder / "tt" / f"{NAND3}.lib", edit)
+    assert stale(*committed) != 0
+    output = capsys.readouterr()
+    assert f"irva: {path}{message}" in output.err
+    assert INV not in output.err and f"current   {folder / 'tt' / INV}.lib" in output.out
 
 
 def test_stale_after_configuration_change(committed, edited, capsys):

@@ -1,4 +1,6 @@
 import copy
+import hashlib
+import re
 from pathlib import Path
 
 import pytest
@@ -6,6 +8,8 @@ from liberty.parser import parse_liberty
 
 from irva import config, header, liberty
 from irva.liberty import LibertyError
+
+from conftest import delete_arc, divide_row, drop_content, edit_fragment, garble_content
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -163,8 +167,83 @@ def test_merge_refuses_other_corner(settings, tmp_path, fragments):
         liberty.merge(settings, fragments, [], tmp_path / "out.lib", "L", "tt")
 
 
+def restamp(path):
+    """Give an edited fragment the content line of its new text, as the writer would."""
+    data = path.read_bytes()
+    line = b" * content: " + liberty.content_digest(data).encode()
+    path.write_bytes(re.sub(rb"(?m)^ \* content: [0-9a-f]{64}$", line, data))
+
+
 def test_merge_refuses_changed_header(settings, tmp_path, fragments):
     text = fragments[1].read_text()
     fragments[1].write_text(text.replace("slew_derate_from_library : 1;", "slew_derate_from_library : 0.5;"))
+    restamp(fragments[1])
     with pytest.raises(LibertyError, match="slew_derate_from_library is 0.5"):
         liberty.merge(settings, fragments, [], tmp_path / "out.lib", "R", "tt")
+
+
+def test_merge_refuses_a_tampered_fragment(settings, tmp_path, fragments):
+    edit_fragment(fragments[0], delete_arc)
+    with pytest.raises(LibertyError, match=f"{re.escape(str(fragments[0]))}:7: content digest mismatch"):
+        liberty.merge(settings, fragments, [], tmp_path / "out.lib", "R", "tt")
+    assert not (tmp_path / "out.lib").exists()
+
+
+# CONTENT DIGEST
+
+def last_digit(text):
+    """One byte changed: the last digit of the first table row, raised by one."""
+    match = re.search(r'values \( \\\n +"[^"]*(\d)"', text)
+    return text[:match.start(1)] + str((int(match.group(1)) + 1) % 10) + text[match.end(1):]
+
+
+def other_run(text):
+    return text.replace(" * run: hand-nand3\n", " * run: hand-nand4\n", 1)
+
+
+def long_digest(text):
+    return re.sub(r"^( \* content: [0-9a-f]{64})$", r"\g<1>0", text, count=1, flags=re.MULTILINE)
+
+
+def upper_digest(text):
+    return re.sub(r"^ \* content: ([0-9a-f]{64})$", lambda match: match.group(0).upper().replace("CONTENT", "content"),
+                  text, count=1, flags=re.MULTILINE)
+
+
+def second_line(text):
+    return text + f" * content: {'0' * 64}\n"
+
+
+def below_comment(text):
+    line = re.search(r"^ \* content: .*\n", text, re.MULTILINE).group(0)
+    return drop_content(text).replace(" */\n", " */\n" + line, 1)
+
+
+def test_content_line_holds_the_digest_of_the_rest(settings, tmp_path):
+    path = liberty.write_fragment(settings, record_of(NAND3), tmp_path / f"{NAND3}.lib")
+    lines = path.read_bytes().splitlines(keepends=True)
+    assert lines[5].startswith(b" * inputs: ") and lines[7] == b" */\n"
+    digest = hashlib.sha256(b"".join(lines[:6] + lines[7:])).hexdigest()
+    assert lines[6] == f" * content: {digest}\n".encode()
+    assert liberty.check_content(path) == digest
+    assert liberty.fragment_inputs(path) == record_of(NAND3)["inputs"]
+
+
+@pytest.mark.parametrize("edit, message", [
+    (delete_arc, ":7: content digest mismatch"),
+    (divide_row, ":7: content digest mismatch"),
+    (last_digit, ":7: content digest mismatch"),
+    (other_run, ":7: content digest mismatch"),
+    (drop_content, ": fragment carries no content digest"),
+    (garble_content, ":7: garbled content digest ' \\* content: [0-9a-f]{63}'"),
+    (long_digest, ":7: garbled content digest"),
+    (upper_digest, ":7: garbled content digest"),
+    (second_line, r":\d+: a second content digest line \(the first is line 7\)"),
+    (below_comment, ":8: content digest lies outside the fragment's first comment"),
+])
+def test_edited_fragment_fails_its_content_digest(settings, tmp_path, edit, message):
+    path = liberty.write_fragment(settings, record_of(NAND3), tmp_path / f"{NAND3}.lib")
+    liberty.check_content(path)
+    edit_fragment(path, edit)
+    with pytest.raises(LibertyError, match=re.escape(str(path)) + message):
+        liberty.check_content(path)

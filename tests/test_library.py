@@ -3,9 +3,11 @@ from pathlib import Path
 
 import pytest
 
-from irva import characterise, cli, library, liberty, sigmagates
+from irva import characterise, cli, inputs, library, liberty, sigmagates
 from irva.gates import Miss
 from irva.nominal import MidpointRow
+
+from conftest import delete_arc, divide_row, drop_content, edit_fragment, garble_content
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -173,6 +175,46 @@ def test_sigma_miss_of_a_committed_cell(setup, tmp_path, sigma_gates):
                                                       sigma_gates["misses"])
     assert [miss.row for miss in unlisted] == [f"irva:liberty:{NAND3}/tt/present"]
     assert f"cell ({NAND3})" not in merged(tmp_path)
+
+
+# COMMITTED FRAGMENTS
+
+@pytest.fixture
+def committed(setup, tmp_path, monkeypatch):
+    """Both cells' fragments from a first build, which a second build that refreshes INVx1 alone takes as committed.
+
+    The records carry a made-up inputs digest; it stands in for this checkout's, so the fragments count as current.
+    """
+    build(setup, tmp_path)
+    monkeypatch.setattr(inputs, "digest", lambda config, full_name, corner: DIGEST)
+    return tmp_path / "fragments"
+
+
+def build_on(setup, tmp_path, committed):
+    settings, char, pending = setup
+    return library.build(settings, char, [INV], tmp_path / "new", committed, tmp_path / "out", pending,
+                         tmp_path / "gates" / "library.json")
+
+
+def test_unchanged_committed_fragment_is_merged(setup, tmp_path, committed):
+    lines, misses, unlisted, problems = build_on(setup, tmp_path, committed)
+    assert (misses, problems) == ([], [])
+    assert f"committed {NAND3} tt: {committed / 'tt' / NAND3}.lib" in lines
+    assert f"cell ({NAND3})" in merged(tmp_path)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (delete_arc, ":7: content digest mismatch"),
+    (divide_row, ":7: content digest mismatch"),
+    (drop_content, ": fragment carries no content digest"),
+    (garble_content, ":7: garbled content digest"),
+])
+def test_edited_committed_fragment_is_not_merged(setup, tmp_path, committed, edit, message):
+    path = edit_fragment(committed / "tt" / f"{NAND3}.lib", edit)
+    lines, misses, unlisted, problems = build_on(setup, tmp_path, committed)
+    assert len(problems) == 1
+    assert problems[0].startswith(f"{path}{message}") and problems[0].endswith("(not merged)")
+    assert f"cell ({NAND3})" not in merged(tmp_path) and f"cell ({INV})" in merged(tmp_path)
 
 
 def test_read_back_needs_the_library(setup, tmp_path):

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from irva import cli, intervals, sigmagates
+from irva import checkpoint, cli, intervals, sigmagates
 from irva.montecarlo import MEASURES
 from irva.nominal import SIGMA_TABLES
 
@@ -409,10 +409,33 @@ def test_count_outside_the_plain_interval(settings):
 
 # LOADING RECORDS
 
-def write(folder, record, name=None):
+GRID_POINTS = 7
+
+
+def details_of(record):
+    """Details whose grids and reconstructions match every sigma of the record."""
+    axis = [0.014 * (index - 3) for index in range(GRID_POINTS)]  # V, +-3 sigma of a 3-fin device
+    grids, reconstruction = [], []
+    for name, state in record["states"].items():
+        here = {"state": name, "slew_ps": record["slew_ps"], "load_ff": record["load_ff"]}
+        for pair in PAIRS:
+            values = {measure: [[SPREAD[measure][0] + i - j for j in range(GRID_POINTS)] for i in range(GRID_POINTS)]
+                      for measure in MEASURES}
+            digests = [[f"{2 * index:064x}", f"{2 * index + 1:064x}"] for index in range(GRID_POINTS ** 2)]
+            grids.append({**here, "pair": list(pair), "x_volts": axis, "y_volts": axis, "values": values,
+                          "digests": digests})
+        for measure, recon in state["reconstruction"].items():
+            kind, edge = measure.split("_")
+            reconstruction.append({**here, "kind": kind, "edge": edge, "pair": recon.get("pair"),
+                                   "sigma": recon.get("sigma")})
+    return {"cell": record["cell"], "corner": record["corner"], "grids": grids, "reconstruction": reconstruction}
+
+
+def write(folder, record, name=None, details=None):
     path = Path(folder) / (name or f"{record['cell']}.checkpoint.json")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(record))
+    checkpoint.details_path(path).write_text(json.dumps(details or details_of(record)))
     return path
 
 
@@ -646,3 +669,98 @@ def test_load_accepts_a_negative_delay(tmp_path):
     write(tmp_path / "char" / "tt", record)
     [(path, data)] = sigmagates.load(tmp_path / "char" / "tt", RUN)
     assert data["unseen"][0]["direct"] == -26.8
+
+
+# DETAILS BESIDE A RECORD
+
+def grid_of(details, pair=("MM1", "MM2")):
+    return next(grid for grid in details["grids"] if grid["pair"] == list(pair))
+
+
+def short_digest(details):
+    grid_of(details)["digests"][48][1] = "cd" * 31 + "c"
+
+
+def upper_digest(details):
+    grid_of(details)["digests"][0][0] = "AB" * 32
+
+
+def one_deck(details):
+    grid_of(details)["digests"][5].pop()
+
+
+def one_point_short(details):
+    grid_of(details)["digests"].pop()
+
+
+def no_grid(details):
+    details["grids"].remove(grid_of(details))
+
+
+def other_point(details):
+    grid_of(details)["load_ff"] = 1.44 * (1 + 1e-8)
+
+
+def short_row(details):
+    grid_of(details)["values"]["transition_fall"][6].pop()
+
+
+def nan_value(details):
+    grid_of(details)["values"]["delay_rise"][2][3] = math.nan
+
+
+def flat_axis(details):
+    grid_of(details)["y_volts"][4] = grid_of(details)["y_volts"][3]
+
+
+def other_sigma(details):
+    row = next(row for row in details["reconstruction"] if (row["kind"], row["edge"]) == ("transition", "fall"))
+    row["sigma"] *= 1 + 1e-12
+
+
+def without_digests(details):
+    del grid_of(details)["digests"]
+
+
+@pytest.mark.parametrize("garble, message", [
+    (short_digest, r"point 48: .* is not a SHA-256 for each of the 2 decks"),
+    (upper_digest, r"point 0: .* is not a SHA-256"),
+    (one_deck, r"point 5: .* is not a SHA-256 for each of the 2 decks"),
+    (one_point_short, "48 deck pairs, not one for each of the 49 grid points"),
+    (no_grid, r"0 grids of \['MM1', 'MM2'\], not one"),
+    (other_point, r"0 grids of \['MM1', 'MM2'\], not one"),
+    (short_row, "transition_fall is not 7 rows of 7 values"),
+    (nan_value, "delay_rise: nan is not a finite number"),
+    (flat_axis, "does not increase"),
+    (other_sigma, "transition_fall .*: details hold sigma"),
+    (without_digests, r"keys differ \(missing \['digests'\]"),
+])
+def test_load_garbled_details(tmp_path, garble, message):
+    record = build()
+    details = details_of(record)
+    garble(details)
+    path = write(tmp_path / "char" / "tt", record, details=details)
+    with pytest.raises(ValueError, match=f"{re.escape(str(checkpoint.details_path(path)))}: .*{message}"):
+        sigmagates.load(tmp_path / "char" / "tt", RUN)
+
+
+def test_load_matches_the_point_within_its_rounding(tmp_path):
+    record = build()
+    details = details_of(record)
+    for grid in details["grids"]:
+        grid["load_ff"] = 1.44 * (1 + 1e-10)
+    write(tmp_path / "char" / "tt", record, details=details)
+    assert len(sigmagates.load(tmp_path / "char" / "tt", RUN)) == 1
+
+
+def test_load_needs_the_details(tmp_path):
+    folder = tmp_path / "char" / "tt"
+    path = write(folder, build(states=("A=0",), cell=OTHER), f"states/{OTHER}.A_0.checkpoint.json")
+    assert sigmagates.load(folder, RUN)
+    details = folder / "states" / f"{OTHER}.A_0.details.json"
+    details.write_text(details.read_text()[:-30])
+    with pytest.raises(ValueError, match=f"{re.escape(str(details))}: not valid JSON"):
+        sigmagates.load(folder, RUN)
+    details.unlink()
+    with pytest.raises(ValueError, match=f"{re.escape(str(details))}: no details beside {re.escape(str(path))}"):
+        sigmagates.load(folder, RUN)

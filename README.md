@@ -59,9 +59,9 @@ In `make`, `irva path-sigma` also sets OpenSTA's POCV path sigma at tt beside a 
 
 `<cell>.steps.jsonl` beside them gains one line at each invocation of `irva characterise`: the run's name, the workers, and each step's decks, cached decks, ngspice seconds and wall seconds. The benchmark of `reports/run.md` sums the lines of its run, so the invocation that ran the decks counts even where a later one was served from the cache.
 
-`<cell>.checkpoint.json` holds the Monte Carlo at the check point: the draws, the volts that each deck applied, every measured value and deck digest, the surface at every two-device draw, and the off-grid runs. `build/gates/sigma.json` holds every gate's figures, and `reports/montecarlo.md` sets both methods side by side.
+`<cell>.checkpoint.json` holds the Monte Carlo at the check point: the draws, the volts that each deck applied, every measured value and deck digest, the surface at every two-device draw, and the off-grid runs. `build/gates/sigma.json` holds every gate's figures, and `reports/montecarlo.md` sets both methods side by side. `irva check-point` writes the record of one side state to `states/<cell>.<state>.checkpoint.json` and its nominal runs, ranking, grids and reconstruction, with the keys of the table above, to `states/<cell>.<state>.details.json` beside it (the state with every run of other characters replaced by `_`). The sigma gates read the details file beside every record, which is `<cell>.details.json` for a whole cell, and fail where a sigma of the record has no reconstruction of the same value or no grid with increasing axes in volts, a value of each kind and edge at every point, and a SHA-256 for each of its decks.
 
-`<cell>.sweep.csv` holds the CDF, the PDF and P[T > T_max] of every entry over a T_max sweep that reaches 1e-9 on both sides, and `plots/` holds them plotted for every side state at the check point. The measurements of each deck are kept in the cache under `build/cache/` by the SHA-256 of the deck's text, and a deck names its cell, corner, side state, slew, load, threshold shifts and input edge in its title line. A cache entry carries the SHA-256 of its deck and of its own contents, and both are checked on every read, so an entry that was edited or cut short is named and run again. The committed fragments carry the digest of the configuration that the cell, flavour and corner read (without the report settings and the timed-path cases), their refined indices, the sources that characterise a cell and write its fragment (the modules that `irva/characterise.py` and `irva/liberty.py` import, and the deck templates they name), the kit files, the ngspice version and the numeric packages that made them, so `make check` fails when `lib/` is older than its inputs.
+`<cell>.sweep.csv` holds the CDF, the PDF and P[T > T_max] of every entry over a T_max sweep that reaches 1e-9 on both sides, and `plots/` holds them plotted for every side state at the check point. The measurements of each deck are kept in the cache under `build/cache/` by the SHA-256 of the deck's text, and a deck names its cell, corner, side state, slew, load, threshold shifts and input edge in its title line. A cache entry carries the SHA-256 of its deck and of its own contents, and both are checked on every read, so an entry that was edited or cut short is named and run again. The committed fragments carry the digest of the configuration that the cell, flavour and corner read (without the report settings and the timed-path cases), their refined indices, the sources that characterise a cell and write its fragment (the modules that `irva/characterise.py` and `irva/liberty.py` import, and the deck templates they name), the kit files, the ngspice version and the numeric packages that made them, so `make check` fails when `lib/` is older than its inputs. The line ` * content: <SHA-256>` after the inputs digest holds the SHA-256 of the fragment's bytes with that line left out (`sed '/^ \* content:/d' FRAGMENT | sha256sum`). `irva stale`, `irva library` and every merge fail on a fragment whose content line is missing, garbled, repeated, outside the first comment or different, and name the file and line, so a fragment edited after it was written is never merged.
 
 ## Layout
 
