@@ -1,13 +1,16 @@
 import argparse
+import fcntl
 import glob
 import json
+import os
 import sys
+import tempfile
 import time
-import tomllib
+from contextlib import contextmanager
 from pathlib import Path
 
 from . import (characterise, checkpoint, config as configuration, files, gates, histograms, inputs, kit, liberty,
-               library, nominal, ledger, paths, probe, refined, reports, runner, sigmagates)
+               library, nominal, ledger, paths, probe, refined, reports, runner, sigmagates, validation)
 from .bench import Bench
 from .config import ConfigError
 from .gates import PendingError
@@ -23,8 +26,52 @@ REFINED_HEAD = (
 )
 
 
+class OutputError(Exception):
+    pass
+
+
 def _config(arguments):
-    return configuration.load(arguments.config)
+    return validation.validate(configuration.load(arguments.config))
+
+
+# OUTPUT FOLDERS
+
+def _writable(folder):
+    """Refuse an output folder that cannot be written, before any deck runs. A folder still to be made is
+    tried in its nearest existing parent, so that nothing is left behind."""
+    folder = Path(folder)
+    existing = folder
+    while not existing.exists() and existing != existing.parent:
+        existing = existing.parent
+    try:
+        if not existing.is_dir():
+            raise NotADirectoryError(f"{existing} is not a folder")
+        with tempfile.TemporaryFile(dir=existing):
+            pass
+    except OSError as error:
+        raise OutputError(f"{folder}: output folder cannot be written ({error.strerror or error})") from None
+
+
+@contextmanager
+def _claimed(folder, name):
+    """Hold name.lock in the output folder for the command's life, so that a second command writing the same
+    outputs there stops at once instead of running its decks beside the first."""
+    folder = Path(folder)
+    lock = folder / f"{name}.lock"
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        handle = os.open(lock, os.O_RDWR | os.O_CREAT, 0o644)
+    except OSError as error:
+        raise OutputError(f"{folder}: output folder cannot be written ({error.strerror or error})") from None
+    try:
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            raise OutputError(f"{folder}: in use by another irva command writing {name} there "
+                              f"(it holds {lock})") from None
+        yield
+    finally:
+        os.close(handle)
 
 
 # REFINE
@@ -34,6 +81,7 @@ def command_refine(arguments):
     flavour, corner = arguments.flavour, arguments.corner
     config.check_target(arguments.cell, flavour, corner)
     refined.read(config)
+    _writable(refined.path(config).parent)
 
     bench = Bench(config, arguments.cell, flavour, corner)
     slews = config.numbers("grid.slews_ps")
@@ -64,6 +112,15 @@ def _efficiency(ngspice_seconds, wall_seconds, workers):
 
 def command_characterise(arguments):
     config = _config(arguments)
+    config.check_target(arguments.cell, arguments.flavour, arguments.corner)
+    full_name = kit.cell_name(arguments.cell, arguments.flavour)
+    characterise.refined_grid(config, full_name, arguments.corner)
+    validation.check_point_on_grid(config, full_name, arguments.corner)
+    with _claimed(Path(arguments.out) / arguments.corner, full_name):
+        _characterise(config, arguments)
+
+
+def _characterise(config, arguments):
     start = time.perf_counter()
     record, extra = characterise.characterise(config, arguments.cell, arguments.flavour, arguments.corner,
                                               arguments.jobs, arguments.run)
@@ -93,6 +150,14 @@ def command_characterise(arguments):
 
 def command_check_point(arguments):
     config = _config(arguments)
+    corner = config.text("grid.sigma_corner")
+    config.check_target(arguments.cell, arguments.flavour, corner)
+    where = checkpoint.path(arguments.out, corner, kit.cell_name(arguments.cell, arguments.flavour), arguments.state)
+    with _claimed(where.parent, where.name.removesuffix(".checkpoint.json")):
+        _check_point(config, arguments)
+
+
+def _check_point(config, arguments):
     start = time.perf_counter()
     bench, record = characterise.check_state(config, arguments.cell, arguments.flavour, arguments.state,
                                              arguments.jobs, arguments.run)
@@ -130,7 +195,7 @@ def _targets(config, ci):
         path = Path(arguments_ci_path(config))
         if not path.is_file():
             raise ConfigError(f"{path}: CI sample not found")
-        sample = configuration.Config(tomllib.loads(path.read_text()), path).texts("fresh")
+        sample = validation.ci_sample(path).texts("fresh")
         known = {kit.cell_name(cell, flavour): (cell, flavour) for cell, flavour in cells}
         unknown = [name for name in sample if name not in known]
         if unknown:
@@ -144,7 +209,7 @@ def _ci_states(config):
     path = Path(arguments_ci_path(config))
     if not path.is_file():
         raise ConfigError(f"{path}: CI sample not found")
-    sample = configuration.Config(tomllib.loads(path.read_text()), path)
+    sample = validation.ci_sample(path)
     known = {kit.cell_name(cell, flavour): (cell, flavour) for flavour in config.texts("flavours")
              for cell in config.texts("cells")}
     out = []
@@ -212,6 +277,9 @@ def command_stale(arguments):
 
 def command_library(arguments):
     config = _config(arguments)
+    for folder in (arguments.out, arguments.fragments, Path(arguments.report).parent,
+                   Path(arguments.sigma_report).parent):
+        _writable(folder)
     records = sigmagates.load(Path(arguments.char) / config.text("grid.sigma_corner"), arguments.run)
     summary, rows, sigma_misses = sigmagates.evaluate(records, sigmagates.limits(config))
     print("\n".join(sigmagates.lines(summary, rows)))
@@ -251,6 +319,7 @@ def command_readback(arguments):
 
 def command_fragment(arguments):
     config = _config(arguments)
+    _writable(Path(arguments.out).parent)
     print(f"written {library.fragment(config, arguments.char, arguments.cell, arguments.out)}")
 
 
@@ -258,6 +327,7 @@ def command_fragment(arguments):
 
 def command_probe(arguments):
     config = _config(arguments)
+    _writable(Path(arguments.out).parent)
     rows = []
     for cell, flavour in _targets(config, False):
         rows += probe.slow_corner_probe(config, cell, flavour, arguments.corner, arguments.jobs)
@@ -278,6 +348,7 @@ def command_probe(arguments):
 
 def command_report(arguments):
     config = _config(arguments)
+    _writable(arguments.out)
     path = reports.run_report(config, arguments.run, arguments.char, arguments.gates, arguments.signoff,
                               arguments.probe, arguments.out, arguments.sigma)
     print(f"written {path}")
@@ -305,6 +376,9 @@ def command_paths(arguments):
     config = _config(arguments)
     if arguments.report and not arguments.run:
         raise ValueError("--report needs --run, the name of the run it is written in")
+    _writable(arguments.out)
+    if arguments.report:
+        _writable(Path(arguments.report).parent)
     status, reports = 0, []
     for corner in arguments.corners:
         start = time.perf_counter()
@@ -337,6 +411,8 @@ def command_paths(arguments):
 def command_path_sigma(arguments):
     config = _config(arguments)
     pending = gates.read_pending(arguments.pending)
+    _writable(arguments.out)
+    _writable(Path(arguments.report).parent)
     start = time.perf_counter()
     result = paths.path_sigma(config, arguments.corner, _libraries(arguments.lib, arguments.corner), arguments.run,
                               arguments.jobs)
@@ -360,6 +436,7 @@ def command_path_sigma(arguments):
 
 def command_histograms(arguments):
     config = _config(arguments)
+    _writable(arguments.out)
     summary = histograms.write(arguments.signoff, [corner["name"] for corner in config.corners()], arguments.run,
                                arguments.out)
     for row in summary:
@@ -489,7 +566,7 @@ def main(argv=None):
     try:
         status = arguments.function(arguments)
     except (ConfigError, KitError, SimulationError, LibertyError, PendingError, HistogramError, PathError, ValueError,
-            FileNotFoundError) as error:
+            FileNotFoundError, OutputError) as error:
         print(f"irva: {error}", file=sys.stderr)
         return 2
     return status or 0

@@ -1,13 +1,14 @@
 import re
+from pathlib import Path
 
 import pytest
 
-from irva import characterise, cli, config, kit, netlist
+from irva import characterise, cli, config, kit, netlist, validation
 from irva.bench import Bench
 from irva.config import ConfigError
 from irva.kit import KitError
 
-from conftest import CONFIG
+from conftest import CASES, CONFIG
 
 
 # MISSING KEYS
@@ -174,3 +175,310 @@ def test_ci_states_listed(edited, tmp_path, capsys):
                                       'state = "A1|A2=1,B1=1,B2=0"\n')
     assert cli.main(["--config", settings.source, "list", "states", "--ci"]) == 0
     assert capsys.readouterr().out == "AOI22xp5\tR\tA1|A2=1,B1=1,B2=0\n"
+
+
+# CHECKED AT COMMAND START
+# Each refusal must come from the command's first step: the bench is never built and the out folder never made.
+
+def refused(settings, tmp_path, monkeypatch, capsys, command="characterise"):
+    monkeypatch.setattr(characterise, "Bench", NoBench)
+    arguments = ["--config", settings.source, command, "INVx1", "--flavour", "R", "--run", "test",
+                 "--out", str(tmp_path / "char"), "--jobs", "1"]
+    arguments += ["--corner", "tt"] if command == "characterise" else ["--state", "A|"]
+    assert cli.main(arguments) == 2
+    assert not (tmp_path / "char").exists()
+    return capsys.readouterr().err
+
+
+def line(settings, pattern):
+    """Line number of the first line of the configuration that matches pattern."""
+    lines = Path(settings.source).read_text().splitlines()
+    return next(number for number, text in enumerate(lines, start=1) if re.match(pattern, text))
+
+
+def test_repository_config_validates(settings):
+    assert validation.validate(settings) is settings
+
+
+@pytest.mark.parametrize("command", ["characterise", "check-point"])
+@pytest.mark.parametrize("key, value, message", [
+    ("slew_index", "3", "= 3 is outside 'grid.slews_ps', which holds 3 points (indices 0 to 2)"),
+    ("slew_index", "-1", "= -1 is outside 'grid.slews_ps', which holds 3 points (indices 0 to 2)"),
+    ("load_index", "3", "= 3 is outside 'grid.loads_fF.INVx1', which holds 3 points (indices 0 to 2)"),
+    ("load_index", "-1", "= -1 is outside 'grid.loads_fF.INVx1', which holds 3 points (indices 0 to 2)"),
+    ("slew_index", "2.0", "must be a whole number, not 2.0"),
+    ("load_index", '"0"', "must be a whole number, not '0'"),
+])
+def test_check_point_index_outside_the_grid_is_refused(edited, tmp_path, monkeypatch, capsys, command, key, value,
+                                                        message):
+    settings = edited((rf"^{key} = .*$", f"{key} = {value}"))
+    assert refused(settings, tmp_path, monkeypatch, capsys, command) == \
+        f"irva: {settings.source}:{line(settings, f'^{key} ')}: 'check_point.{key}' {message}\n"
+
+
+@pytest.mark.parametrize("slew_index, load_index", [(0, 0), (2, 2), (0, 2), (2, 0)])
+def test_check_point_index_at_each_end_of_the_grid_passes(edited, slew_index, load_index):
+    validation.validate(edited((r"^slew_index = .*$", f"slew_index = {slew_index}"),
+                               (r"^load_index = .*$", f"load_index = {load_index}")))
+
+
+def test_missing_check_point_index_is_refused(edited, tmp_path, monkeypatch, capsys):
+    settings = edited((r"^load_index = .*\n", ""))
+    assert refused(settings, tmp_path, monkeypatch, capsys) == \
+        f"irva: {settings.source}:{line(settings, r'^\[check_point\]')}: missing key 'check_point.load_index'\n"
+
+
+@pytest.mark.parametrize("samples", [49, 201, 0])
+@pytest.mark.parametrize("command", ["characterise", "check-point"])
+def test_sample_count_outside_50_to_200_is_refused(edited, tmp_path, monkeypatch, capsys, command, samples):
+    settings = edited((r"^montecarlo_samples = .*$", f"montecarlo_samples = {samples}"))
+    assert refused(settings, tmp_path, monkeypatch, capsys, command) == \
+        f"irva: {settings.source}:{line(settings, '^montecarlo_samples')}: 'montecarlo.montecarlo_samples' = " \
+        f"{samples} is outside 50 to 200\n"
+
+
+@pytest.mark.parametrize("samples", [50, 200])
+def test_sample_count_at_50_and_200_passes(edited, samples):
+    validation.validate(edited((r"^montecarlo_samples = .*$", f"montecarlo_samples = {samples}")))
+
+
+def test_garbled_sample_count_is_refused(edited, tmp_path, monkeypatch, capsys):
+    settings = edited((r"^montecarlo_samples = .*$", 'montecarlo_samples = "200"'))
+    assert f"{settings.source}:{line(settings, '^montecarlo_samples')}: 'montecarlo.montecarlo_samples' must be a " \
+           "whole number" in refused(settings, tmp_path, monkeypatch, capsys)
+
+
+@pytest.mark.parametrize("pattern, text, key, message", [
+    (r"^slews_ps = .*$", "slews_ps = [10.0, 160.0, 40.0]", "grid.slews_ps", "40 follows 160"),
+    (r"^slews_ps = .*$", "slews_ps = [10.0, 40.0, 40.0]", "grid.slews_ps", "40 follows 40"),
+    (r"^BUFx8 = .*$", "BUFx8 = [46.08, 11.52, 184.32]", "grid.loads_fF.BUFx8", "11.52 follows 46.08"),
+    (r"^XOR2xp5 = .*$", "XOR2xp5 = [1.44, 23.04, 23.04]", "grid.loads_fF.XOR2xp5", "23.04 follows 23.04"),
+])
+def test_axis_out_of_order_is_refused(edited, tmp_path, monkeypatch, capsys, pattern, text, key, message):
+    settings = edited((pattern, text))
+    assert refused(settings, tmp_path, monkeypatch, capsys) == \
+        f"irva: {settings.source}:{line(settings, pattern)}: '{key}' must increase strictly, but {message}\n"
+
+
+def test_axis_just_increasing_passes(edited):
+    validation.validate(edited((r"^slews_ps = .*$", "slews_ps = [10.0, 40.0, 40.000001]")))
+
+
+# UNKNOWN KEYS
+
+HEADERS = sorted(set(re.findall(r"^(\[\[?[^\]]+\]\]?)$", CONFIG.read_text(), flags=re.MULTILINE)))
+
+
+@pytest.mark.parametrize("header", HEADERS)
+def test_unknown_key_in_every_section_is_refused(edited, tmp_path, monkeypatch, capsys, header):
+    settings = edited((rf"^{re.escape(header)}$", f"{header}\nconfidense = 0.9"))
+    table = header.strip("[]") + ("[0]" if header.startswith("[[") else "")
+    key = f"{table}.confidense"
+    if header == "[grid.loads_fF]":
+        message = "'grid.loads_fF.confidense' belongs to no cell of 'cells'"
+    else:
+        message = f"unknown key '{key}'"
+    assert refused(settings, tmp_path, monkeypatch, capsys) == \
+        f"irva: {settings.source}:{line(settings, '^confidense')}: {message}\n"
+
+
+@pytest.mark.parametrize("pattern, text, key, named", [
+    (r"^confidence = .*$", "confidence = 0.95\nconfidense = 0.95", "montecarlo.confidense", r"^confidense"),
+    (r"^seed = .*$", "seed = 20261219\nsed = 1", "sed", r"^sed"),
+    (r"^\[pvt\]$", "[pvts]\ntemperatures = [25]\n\n[pvt]", "pvts", r"^\[pvts\]"),
+    (r"^top = \"chain\"$", 'top = "chain"\ntopp = "chain"', "paths.cases.chain.topp", r"^topp"),
+    (r"^MAJIxp5 = .*$", "MAJIxp5 = [1.44, 5.76, 23.04]\nNOR2xp33 = [1.44, 5.76, 23.04]", "grid.loads_fF.NOR2xp33",
+     r"^NOR2xp33"),
+    (r"^vdd = 0\.63$", "vdd = 0.63\nvddd = 0.63", "corners[1].vddd", r"^vddd"),
+])
+def test_misspelt_key_is_named_with_its_line(edited, tmp_path, monkeypatch, capsys, pattern, text, key, named):
+    settings = edited((pattern, text))
+    number = line(settings, named)
+    message = f"'{key}' belongs to no cell of 'cells'" if "loads_fF" in key else f"unknown key '{key}'"
+    assert refused(settings, tmp_path, monkeypatch, capsys) == f"irva: {settings.source}:{number}: {message}\n"
+
+
+@pytest.mark.parametrize("pattern, text, named, message", [
+    (r"^sigma_corner = .*$", 'sigma_corner = "typical"', r"^sigma_corner",
+     "'grid.sigma_corner' = 'typical' names no corner of 'corners' (tt, ss, ff)"),
+    (r'^name = "ff"$', 'name = "tt"  # again', r'^name = "tt"  # again',
+     "'corners[2].name' repeats the corner name 'tt'"),
+    (r"^temperature = 100$", 'temperature = "hot"', r"^temperature = \"hot\"",
+     "'corners[1].temperature' must be a number, not 'hot'"),
+    (r"^supplies = .*$", "supplies = 0.7", r"^supplies", "'pvt.supplies' must be a non-empty list of numbers"),
+    (r"^constants = \{ s1 = 1", "constants = { s1 = 2", r"^constants = \{ s1 = 2",
+     "'paths.cases.chain.constants.s1' must be 0 or 1, not 2.0"),
+    (r"^R = 25\.0\n", "", r"^\[sigma0_mV\]", "missing key 'sigma0_mV.R'"),
+])
+def test_garbled_value_is_refused_at_command_start(edited, tmp_path, monkeypatch, capsys, pattern, text, named,
+                                                   message):
+    settings = edited((pattern, text))
+    assert refused(settings, tmp_path, monkeypatch, capsys) == \
+        f"irva: {settings.source}:{line(settings, named)}: {message}\n"
+
+
+def test_key_lines_follow_tables_and_arrays():
+    text = ('top = 1\n[a]\nb = [\n  [1, 2],\n  [3],\n]\nc = "x # [y]"  # note\n[[d]]\ne = 1\n[[d]]\ne = 2\n'
+            '[a.f]\n"g" = { h = 1 }\n')
+    lines = validation.key_lines(text)
+    assert lines == {"top": 1, "a": 2, "a.b": 3, "a.c": 7, "d": 8, "d[0]": 8, "d[0].e": 9, "d[1]": 10,
+                     "d[1].e": 11, "a.f": 12, "a.f.g": 13}
+
+
+# UNSEEN POINTS AGAINST THE GRID
+
+@pytest.mark.parametrize("command", ["characterise", "check-point"])
+@pytest.mark.parametrize("changes, message", [
+    ([(r"^span_sigma = .*$", "span_sigma = 5.0")], "'unseen.offgrid_sigmas[0]' = -5 lies outside the grid's +-5 "
+                                                  "sigma, with 'variation.span_sigma' = 5"),
+    ([(r"^grid_points = .*$", "grid_points = 13")], "'unseen.offgrid_sigmas[0]' = -5 lies on a grid line, with "
+                                                   "'variation.span_sigma' = 6"),
+])
+def test_offgrid_pairs_that_do_not_fit_the_grid_are_refused(edited, tmp_path, monkeypatch, capsys, command,
+                                                            changes, message):
+    settings = edited(*changes)
+    err = refused(settings, tmp_path, monkeypatch, capsys, command)
+    assert err.startswith(f"irva: {settings.source}:{line(settings, '^offgrid_sigmas')}: {message} at line "
+                          f"{line(settings, '^span_sigma')}")
+
+
+@pytest.mark.parametrize("pattern, text, message", [
+    (r"^grid_points = .*$", "grid_points = 1", "'variation.grid_points' = 1 must be at least 2"),
+    (r"^span_sigma = .*$", "span_sigma = 0.0", "'variation.span_sigma' = 0 must be positive"),
+    (r"^span_sigma = .*$", "span_sigma = -6.0", "'variation.span_sigma' = -6 must be positive"),
+])
+def test_sampled_grid_without_a_step_is_refused(edited, tmp_path, monkeypatch, capsys, pattern, text, message):
+    settings = edited((pattern, text))
+    assert refused(settings, tmp_path, monkeypatch, capsys) == \
+        f"irva: {settings.source}:{line(settings, pattern)}: {message}\n"
+
+
+@pytest.mark.parametrize("pattern, text", [
+    (r"^span_sigma = .*$", "span_sigma = 5.01"),   # just over the widest pair of 5 sigma
+    (r"^grid_points = .*$", "grid_points = 11"),   # a step of 1.2 sigma leaves every pair between two lines
+    (r"^grid_points = .*$", "grid_points = 2"),
+])
+def test_offgrid_pairs_inside_the_grid_pass(edited, pattern, text):
+    validation.validate(edited((pattern, text)))
+
+
+# CI SAMPLE
+
+@pytest.mark.parametrize("case, message", [
+    ("ci_unknown_key.toml", ":7: unknown key 'states[0].corner'"),
+    ("ci_misspelt_fresh.toml", ":1: unknown key 'frsh'"),
+    ("ci_garbled.toml", ": not valid TOML"),
+])
+@pytest.mark.parametrize("what", ["states", "cells"])
+def test_garbled_ci_sample_is_refused(edited, tmp_path, capsys, case, message, what):
+    settings = edited()
+    (tmp_path / "ci.toml").write_text((CASES / case).read_text())
+    assert cli.main(["--config", settings.source, "list", what, "--ci"]) == 2
+    err = capsys.readouterr().err
+    assert err.startswith(f"irva: {tmp_path / 'ci.toml'}{message}") and "Traceback" not in err
+
+
+# OUTPUT FOLDERS
+# Running as root, a folder without write permission is still written, so an unwritable folder is made here by a
+# file in its place or by a refusal from the system call.
+
+def deckless(monkeypatch):
+    """Every step that runs decks or writes results stops the test if it is reached."""
+    def reached(*arguments, **options):
+        raise AssertionError("a step ran before the output folder was checked")
+    monkeypatch.setattr(characterise, "Bench", NoBench)
+    for module, name in ((cli.probe, "slow_corner_probe"), (cli.paths, "check"), (cli.paths, "path_sigma"),
+                         (cli.histograms, "write"), (cli.reports, "run_report"), (cli.library, "build"),
+                         (cli.library, "fragment")):
+        monkeypatch.setattr(module, name, reached)
+
+
+def commands(settings, out, tmp_path):
+    (tmp_path / "tt").mkdir(exist_ok=True)
+    (tmp_path / "tt" / "a.lib").write_text("library (a) {}\n")
+    (tmp_path / "pending").write_text("# open items\n")
+    config = ["--config", settings.source]
+    return {
+        "characterise": config + ["characterise", "INVx1", "--flavour", "R", "--corner", "tt", "--run", "t",
+                                  "--out", str(out), "--jobs", "1"],
+        "check-point": config + ["check-point", "INVx1", "--flavour", "R", "--state", "A|", "--run", "t",
+                                 "--out", str(out), "--jobs", "1"],
+        "probe": config + ["probe", "--run", "t", "--out", str(out / "probe.json"), "--jobs", "1"],
+        "paths": config + ["paths", "--corners", "tt", "--lib", str(tmp_path / "{corner}" / "*.lib"),
+                           "--out", str(out)],
+        "path-sigma": config + ["path-sigma", "--run", "t", "--lib", str(tmp_path / "{corner}" / "*.lib"),
+                                "--pending", str(tmp_path / "pending"), "--out", str(out),
+                                "--report", str(tmp_path / "path_sigma.md"), "--jobs", "1"],
+        "report": config + ["report", "--run", "t", "--out", str(out)],
+        "histograms": config + ["histograms", "--run", "t", "--out", str(out)],
+        "library": config + ["library", "--run", "t", "--fragments", str(tmp_path / "fragments"),
+                             "--out", str(out)],
+        "fragment": config + ["fragment", "INVx1_ASAP7_75t_R", "--out", str(out / "INVx1_ASAP7_75t_R.lib")],
+    }
+
+
+@pytest.mark.parametrize("command", ["characterise", "check-point", "probe", "paths", "path-sigma", "report",
+                                     "histograms", "library", "fragment"])
+def test_out_folder_in_place_of_a_file_is_refused(settings, tmp_path, monkeypatch, capsys, command):
+    deckless(monkeypatch)
+    (tmp_path / "taken").write_text("a file, not a folder\n")
+    assert cli.main(commands(settings, tmp_path / "taken" / "char", tmp_path)[command]) == 2
+    err = capsys.readouterr().err
+    assert re.fullmatch(rf"irva: {re.escape(str(tmp_path / 'taken'))}\S*: output folder cannot be written "
+                        r"\(.+\)\n", err)
+    assert (tmp_path / "taken").read_text() == "a file, not a folder\n"
+
+
+@pytest.mark.parametrize("command", ["characterise", "check-point", "paths"])
+def test_out_folder_refused_by_the_system_is_refused(settings, tmp_path, monkeypatch, capsys, command):
+    deckless(monkeypatch)
+    out = tmp_path / "char"
+    out.mkdir()
+    opener = cli.os.open
+
+    def read_only(path, *arguments, **options):
+        if str(path).startswith(str(out)):
+            raise PermissionError(13, "Permission denied", str(path))
+        return opener(path, *arguments, **options)
+
+    monkeypatch.setattr(cli.os, "open", read_only)
+    assert cli.main(commands(settings, out, tmp_path)[command]) == 2
+    assert re.fullmatch(rf"irva: {re.escape(str(out))}\S*: output folder cannot be written \(Permission denied\)\n",
+                        capsys.readouterr().err)
+
+
+@pytest.mark.parametrize("command, folder, name", [
+    ("characterise", "tt", "INVx1_ASAP7_75t_R"),
+    ("check-point", "tt/states", "INVx1_ASAP7_75t_R.A_"),
+])
+def test_second_command_on_the_same_outputs_is_refused(settings, tmp_path, monkeypatch, capsys, command, folder,
+                                                       name):
+    import fcntl
+
+    deckless(monkeypatch)
+    out = tmp_path / "char"
+    (out / folder).mkdir(parents=True)
+    lock = out / folder / f"{name}.lock"
+    with lock.open("w") as held:
+        fcntl.flock(held, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        assert cli.main(commands(settings, out, tmp_path)[command]) == 2
+        assert capsys.readouterr().err == \
+            f"irva: {out / folder}: in use by another irva command writing {name} there (it holds {lock})\n"
+
+    # once the first command has ended, the same command gets past the lock to its first deck
+    with pytest.raises(AssertionError, match="a bench was built"):
+        cli.main(commands(settings, out, tmp_path)[command])
+
+
+def test_other_cell_in_a_folder_in_use_runs(settings, tmp_path, monkeypatch):
+    import fcntl
+
+    deckless(monkeypatch)
+    out = tmp_path / "char"
+    (out / "tt").mkdir(parents=True)
+    with (out / "tt" / "INVx1_ASAP7_75t_R.lock").open("w") as held:
+        fcntl.flock(held, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        arguments = commands(settings, out, tmp_path)["characterise"]
+        arguments[arguments.index("INVx1")] = "NAND3xp33"
+        with pytest.raises(AssertionError, match="a bench was built"):
+            cli.main(arguments)

@@ -14,7 +14,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from irva import config as configuration
-from irva import header, kit, netlist
+from irva import header, kit, netlist, validation
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "config" / "irva.toml"
@@ -789,7 +789,7 @@ def main(argv=None):
     if arguments.jobs < 1:
         parser.error("--jobs must be at least 1")
     try:
-        study = Study(configuration.load(CONFIG))
+        study = Study(validation.validate(configuration.load(CONFIG)))
         tally, analyses = {}, []
         for corner in CORNERS:
             stages = measure(study, corner, arguments.jobs, tally)
