@@ -3,7 +3,7 @@ import tomllib
 
 import pytest
 
-from irva import characterise, cli, config, files, kit, nominal, refined
+from irva import characterise, cli, config, files, kit, nominal, refined, validation
 from irva.config import ConfigError
 
 from conftest import CASES, CONFIG
@@ -226,3 +226,32 @@ def test_written_values_read_back(edited, tmp_path):
                   cli.REFINED_HEAD)
     assert refined.entry(settings, INV, "ff") == {"slews_ps": slews, "loads_ff": [1.44, 2.52, 3.06, 23.04]}
     assert refined.entry(settings, NAND3, "ff") == refined.entry(config.load(CONFIG), NAND3, "ff")
+
+
+# CHECK POINT ON THE SIGMA AXES
+
+@pytest.mark.parametrize("name, axis, value", [
+    ("sigma_slews_ps", [10.0, 40.0, 100.0], 160),
+    ("sigma_slews_ps", [10.0, 40.0, 159.999], 160),
+    ("sigma_loads_ff", [1.45, 5.76, 23.04], 1.44),
+])
+def test_check_point_off_the_sigma_axes_stops_characterise(edited, tmp_path, monkeypatch, capsys, name, axis,
+                                                           value):
+    data = tomllib.loads(REFINED.read_text())
+    data[INV]["tt"][name] = axis
+    path = tmp_path / "refined.toml"
+    path.write_text(refined.text(data, cli.REFINED_HEAD))
+    settings = edited()
+    monkeypatch.setattr(characterise, "Bench", NoBench)
+    out = tmp_path / "char"
+    assert cli.main(["--config", settings.source, "characterise", "INVx1", "--flavour", "R", "--corner", "tt",
+                     "--run", "test", "--out", str(out), "--jobs", "1"]) == 2
+    assert capsys.readouterr().err == (f"irva: {path}: the check point {value:g} of {settings.source} is not on "
+                                       f"{INV}.tt.{name} {axis}\n")
+    assert not out.exists()
+
+
+def test_check_point_on_the_sigma_axes_passes(settings):
+    for cell in settings.texts("cells"):
+        for corner in settings.corners():
+            validation.check_point_on_grid(settings, kit.cell_name(cell, "R"), corner["name"])
