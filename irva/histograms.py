@@ -1,6 +1,8 @@
 import csv
+import hashlib
 import json
 import math
+import re
 from pathlib import Path
 
 import matplotlib
@@ -168,18 +170,63 @@ def plot(path, run, flavour, corner, errors, median, simulated_errors, spanning)
     plt.close(figure)
 
 
-def write(signoff_folder, corners, run, out):
-    """One PNG a flavour and corner under out, and kit_error.md beside them; returns the summary rows."""
+def library_runs(report_path, root):
+    """Run of every cell in the merged irva libraries that signoff read, by library, from their headers. Input
+    paths in report.json are relative to root, the folder that signoff ran in."""
+    report = read_report(report_path)
+    inputs = report.get("inputs")
+    if not isinstance(inputs, dict):
+        raise HistogramError(f"{report_path}: no inputs of the run")
+    found = {}
+    for name, digest in sorted(inputs.items()):
+        path = Path(root) / name
+        if not name.endswith(".lib") or not path.is_file():
+            continue
+        data = path.read_bytes()
+        head = data.decode(errors="replace").split("*/", 1)[0]
+        if "cells written afresh in this build:" not in head:
+            continue
+        if hashlib.sha256(data).hexdigest() != digest:
+            raise HistogramError(f"{path}: changed since signoff read it; run signoff again")
+        found[path] = dict(re.findall(r"^\s*\*\s+(\S+) \(run ([^)]+)\)\s*$", head, flags=re.MULTILINE))
+    return found
+
+
+def check_run(report_path, root, run, corners):
+    """The run must be the run of every cell in the libraries that signoff read, at every corner, or the plots
+    would carry a name that their entries do not have."""
+    libraries = library_runs(report_path, root)
+    for corner in corners:
+        if not any(path.stem.endswith(f"_{corner}") and cells for path, cells in libraries.items()):
+            raise HistogramError(f"{report_path}: signoff read no merged irva library of corner {corner}")
+    runs = {path: sorted(set(cells.values())) for path, cells in libraries.items()}
+    named = sorted({value for values in runs.values() for value in values})
+    if run not in named:
+        raise HistogramError(f"{report_path}: no cell of run {run} in the libraries that signoff read "
+                             f"(runs {', '.join(named)})")
+    mixed = [f"{path} ({', '.join(values)})" for path, values in runs.items() if values != [run]]
+    if mixed:
+        raise HistogramError(f"{report_path}: the libraries that signoff read hold cells of other runs than "
+                             f"{run}: {'; '.join(mixed)}")
+
+
+def write(signoff_folder, corners, run, out, root="."):
+    """One PNG a flavour and corner under out, and kit_error.md beside them; returns the summary rows.
+    Every input is read and checked before the first file is written."""
     signoff_folder, out = Path(signoff_folder), Path(out)
     report_path = signoff_folder / "report.json"
-    summary = []
+    check_run(report_path, root, run, corners)
+    read = []
     for corner in corners:
         csv_path = signoff_folder / "models" / f"reference.{corner}.csv"
         rows = read_reference(csv_path)
         figure = signoff_median(report_path, corner)
         check_median(errors_pct(rows), figure, csv_path)
-        items = simulated(report_path, corner)
         flavours = sorted({flavour_of(row["cell"]) for row in rows})
+        read.append((corner, rows, figure, simulated(report_path, corner), flavours))
+
+    summary = []
+    for corner, rows, figure, items, flavours in read:
         for flavour in flavours:
             chosen = [row for row in rows if flavour_of(row["cell"]) == flavour]
             errors = errors_pct(chosen)

@@ -4,6 +4,7 @@ Hand figures of the case: errors 100 (own - kit) / kit are +10, -2, +4, -20 and 
 |error| is 4 %, signoff's figure in the case's report.json, and the worst is -20 % (NAND3xp33 fall_transition).
 Against ngspice, at tt, the single-state items give +2 % (INVx1) and -5 % (NAND3xp33); one item spans two
 side states and one is at ss."""
+import hashlib
 import json
 import shutil
 from pathlib import Path
@@ -11,7 +12,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from irva import histograms
+from irva import cli, histograms
 from irva.histograms import HistogramError
 
 CASE = Path(__file__).parent / "cases" / "signoff_models"
@@ -45,7 +46,7 @@ def test_errors_are_signed_ours_over_the_kit():
 
 
 def test_write_prints_signoffs_median_and_the_run(folder, tmp_path):
-    summary = histograms.write(folder, ["tt"], "run-x", tmp_path / "out")
+    summary = histograms.write(folder, ["tt"], "run-x", tmp_path / "out", folder)
     (row,) = summary
     assert row["median_abs_pct"] == pytest.approx(4.0)
     assert row["entries"] == 5 and row["cells"] == 2
@@ -65,7 +66,7 @@ def test_the_worst_is_the_largest_magnitude_in_both_orders(folder, tmp_path):
     # the -20 % row becomes -1 %, and the +10 % row the worst
     _edit_csv(folder, "fall_transition,1 1,16,20", "fall_transition,1 1,19.8,20")
     _figure(folder, 2.0)
-    (row,) = histograms.write(folder, ["tt"], "run-x", tmp_path / "out")
+    (row,) = histograms.write(folder, ["tt"], "run-x", tmp_path / "out", folder)
     assert row["worst_pct"] == pytest.approx(10.0)
     assert row["worst"].startswith("INVx1_ASAP7_75t_R A-Y cell_rise")
 
@@ -73,9 +74,9 @@ def test_the_worst_is_the_largest_magnitude_in_both_orders(folder, tmp_path):
 def test_a_median_just_past_the_agreement_fails(folder, tmp_path):
     _figure(folder, 4.0 + histograms.MEDIAN_AGREEMENT_PCT * 1.1)
     with pytest.raises(HistogramError, match="differ by more than"):
-        histograms.write(folder, ["tt"], "run-x", tmp_path / "out")
+        histograms.write(folder, ["tt"], "run-x", tmp_path / "out", folder)
     _figure(folder, 4.0 + histograms.MEDIAN_AGREEMENT_PCT * 0.9)
-    histograms.write(folder, ["tt"], "run-x", tmp_path / "out")
+    histograms.write(folder, ["tt"], "run-x", tmp_path / "out", folder)
 
 
 def test_a_garbled_value_fails_with_its_line(folder):
@@ -111,7 +112,7 @@ def test_a_wrong_header_fails(folder):
 def test_missing_inputs_fail(folder, tmp_path):
     (folder / "models" / "reference.tt.csv").unlink()
     with pytest.raises(HistogramError, match="reference table not found"):
-        histograms.write(folder, ["tt"], "run-x", tmp_path / "out")
+        histograms.write(folder, ["tt"], "run-x", tmp_path / "out", folder)
     with pytest.raises(HistogramError, match="report not found"):
         histograms.signoff_median(tmp_path / "none.json", "tt")
 
@@ -165,7 +166,7 @@ def test_each_flavour_takes_its_own_rows(folder, tmp_path):
     lines += [line.replace("_R,", "_L,") for line in lines[1:3]]   # +10 and -2 again, as flavour L
     path.write_text("\n".join(lines) + "\n")
     # all seven |errors| are 10, 2, 4, 20, 1, 10, 2: median 4
-    summary = {row["flavour"]: row for row in histograms.write(folder, ["tt"], "run-x", tmp_path / "out")}
+    summary = {row["flavour"]: row for row in histograms.write(folder, ["tt"], "run-x", tmp_path / "out", folder)}
     assert summary["L"]["median_abs_pct"] == pytest.approx(numpy.median([10.0, 2.0]))
     assert summary["R"]["median_abs_pct"] == pytest.approx(4.0)
     assert (tmp_path / "out" / "kit_error_L_tt.png").is_file()
@@ -178,7 +179,7 @@ def test_a_cell_without_a_flavour_fails():
 
 def test_a_figure_within_the_agreement_is_printed_as_signoffs(folder, tmp_path):
     _figure(folder, 4.005)
-    (row,) = histograms.write(folder, ["tt"], "run-x", tmp_path / "out")
+    (row,) = histograms.write(folder, ["tt"], "run-x", tmp_path / "out", folder)
     assert row["median_abs_pct"] == pytest.approx(4.005)
     # hand figures of the case: mean of +10, -2, +4, -20, +1 and the 95th percentile of their magnitudes
     assert row["mean_pct"] == pytest.approx(-1.4)
@@ -188,7 +189,7 @@ def test_a_figure_within_the_agreement_is_printed_as_signoffs(folder, tmp_path):
 def test_a_fixed_figure_just_past_the_agreement_fails(folder, tmp_path):
     _figure(folder, 4.015)
     with pytest.raises(HistogramError, match="differ by more than"):
-        histograms.write(folder, ["tt"], "run-x", tmp_path / "out")
+        histograms.write(folder, ["tt"], "run-x", tmp_path / "out", folder)
 
 
 def test_a_median_at_zero_agrees_with_a_zero_figure():
@@ -232,3 +233,95 @@ def test_a_spread_is_found_in_either_order():
 def test_an_empty_flavour_fails():
     with pytest.raises(HistogramError, match="no flavour"):
         histograms.flavour_of("INVx1_")
+
+
+# RUN
+# The run named must be the run of every cell in the merged libraries that signoff read (report.json's inputs,
+# relative to the folder that signoff ran in).
+
+LIBRARY = "lib/tt/irva_asap7_R_tt.lib"
+
+
+def _edit_library(folder, old, new, signed=True):
+    """Edit the case's merged library; signed records the new text in report.json as signoff would."""
+    path = folder / LIBRARY
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    if signed:
+        report = json.loads((folder / "report.json").read_text())
+        report["inputs"][LIBRARY] = hashlib.sha256(path.read_bytes()).hexdigest()
+        (folder / "report.json").write_text(json.dumps(report))
+
+
+def test_a_run_that_signoff_did_not_read_is_refused_and_nothing_written(folder, tmp_path):
+    with pytest.raises(HistogramError, match=r"report.json: no cell of run nosuchrun in the libraries that signoff "
+                                             r"read \(runs run-x\)"):
+        histograms.write(folder, ["tt"], "nosuchrun", tmp_path / "out", folder)
+    assert not (tmp_path / "out").exists()
+
+
+def test_cells_of_another_run_are_refused(folder, tmp_path):
+    _edit_library(folder, "NAND3xp33_ASAP7_75t_R (run run-x)", "NAND3xp33_ASAP7_75t_R (run run-y)")
+    for run in ("run-x", "run-y"):
+        with pytest.raises(HistogramError, match=rf"hold cells of other runs than {run}: .*{LIBRARY} "
+                                                 r"\(run-x, run-y\)"):
+            histograms.write(folder, ["tt"], run, tmp_path / "out", folder)
+    assert not (tmp_path / "out").exists()
+
+
+def test_a_library_changed_since_signoff_read_it_is_refused(folder, tmp_path):
+    _edit_library(folder, "INVx1_ASAP7_75t_R (run run-x)", "INVx1_ASAP7_75t_R (run run-x) ", signed=False)
+    with pytest.raises(HistogramError, match=f"{LIBRARY}: changed since signoff read it"):
+        histograms.write(folder, ["tt"], "run-x", tmp_path / "out", folder)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("(run run-x)\n * cells taken", "run-x\n * cells taken"),   # garbled: no cell with a run
+    ("cells written afresh in this build:", "cells:"),          # a fragment or another file, not a merged library
+])
+def test_no_merged_library_with_its_runs_is_refused(folder, tmp_path, old, new):
+    _edit_library(folder, "INVx1_ASAP7_75t_R (run run-x)\n * cells taken from committed fragments:\n"
+                          " *   NAND3xp33_ASAP7_75t_R (run run-x)",
+                  "INVx1_ASAP7_75t_R (run run-x)\n * cells taken from committed fragments:\n *   none")
+    _edit_library(folder, old, new)
+    with pytest.raises(HistogramError, match="signoff read no merged irva library of corner tt"):
+        histograms.write(folder, ["tt"], "run-x", tmp_path / "out", folder)
+
+
+def test_a_report_without_inputs_is_refused(folder, tmp_path):
+    report = json.loads((folder / "report.json").read_text())
+    del report["inputs"]
+    (folder / "report.json").write_text(json.dumps(report))
+    with pytest.raises(HistogramError, match="report.json: no inputs of the run"):
+        histograms.write(folder, ["tt"], "run-x", tmp_path / "out", folder)
+
+
+def test_a_later_corner_that_fails_leaves_nothing_written(folder, tmp_path):
+    # the ss library is in place and of the run, but signoff's ss table is missing
+    (folder / "lib" / "ss").mkdir()
+    ss = folder / "lib" / "ss" / "irva_asap7_R_ss.lib"
+    ss.write_text((folder / LIBRARY).read_text().replace("_tt", "_ss"))
+    report = json.loads((folder / "report.json").read_text())
+    report["inputs"]["lib/ss/irva_asap7_R_ss.lib"] = hashlib.sha256(ss.read_bytes()).hexdigest()
+    (folder / "report.json").write_text(json.dumps(report))
+    with pytest.raises(HistogramError, match="reference.ss.csv: signoff's reference table not found"):
+        histograms.write(folder, ["tt", "ss"], "run-x", tmp_path / "out", folder)
+    assert not (tmp_path / "out").exists()
+
+
+def test_command_refuses_a_run_it_cannot_find(folder, edited, tmp_path, monkeypatch, capsys):
+    settings = edited((r'^\[\[corners\]\]\nname = "ss"(.|\n)*?temperature = 0\n', ""))
+    out = tmp_path / "reports"
+    out.mkdir()
+    (out / "kit_error.md").write_text("# Kit error of run full-1\n")
+    monkeypatch.chdir(folder)
+    arguments = ["--config", settings.source, "histograms", "--signoff", str(folder), "--out", str(out)]
+    assert cli.main(arguments + ["--run", "nosuchrun"]) == 2
+    assert capsys.readouterr().err == (f"irva: {folder / 'report.json'}: no cell of run nosuchrun in the libraries "
+                                       "that signoff read (runs run-x)\n")
+    assert [path.name for path in out.iterdir()] == ["kit_error.md"]
+    assert (out / "kit_error.md").read_text() == "# Kit error of run full-1\n"
+
+    assert cli.main(arguments + ["--run", "run-x"]) == 0
+    assert (out / "kit_error.md").read_text().startswith("# Kit error of run run-x\n")
