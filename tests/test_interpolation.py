@@ -72,6 +72,9 @@ def test_nan_refused():
     (104.9, 100.0, True), (105.1, 100.0, False), (95.1, 100.0, True), (94.9, 100.0, False),
     # 2 ps is wider than 5 % of 10 ps
     (11.9, 10.0, True), (12.1, 10.0, False), (8.1, 10.0, True), (7.9, 10.0, False),
+    # exactly at each limit, and just past it
+    (12.0, 10.0, True), (8.0, 10.0, True), (12.000001, 10.0, False), (7.999999, 10.0, False),
+    (105.0, 100.0, True), (95.0, 100.0, True), (105.000001, 100.0, False), (94.999999, 100.0, False),
 ])
 def test_within_limits(value, reference, inside):
     assert within(value, reference, 5.0, 2.0) is inside

@@ -252,3 +252,32 @@ def test_deck_area_law_by_hand(inverter, settings, tmp_path, monkeypatch):
         print(f"{name}: deck {run.values[f'shift_{name}']:.6e} V, hand {hand:.6e} V")
         assert run.values[f"shift_{name}"] == pytest.approx(hand, rel=1e-5)
     assert math.isclose(kit_sigma("INVx1_ASAP7_75t_R", "MM0", 0.025, 20e-9), 0.025 / math.sqrt(3), rel_tol=1e-12)
+
+
+# LAW DIFFERENCE OF A CHECK POINT
+
+def law_entry(difference):
+    """Two draws of MM0 and MM1 whose deck volts leave the Python law by difference sigmas on one draw."""
+    z = [[0.5, -1.0], [1.2, 0.3]]
+    volts = {name: [row[column] * SIGMA_OF[name] for row in z] for column, name in enumerate(SIGMA_OF)}
+    volts["MM1"][1] += difference * SIGMA_OF["MM1"]
+    return {"transistors": list(SIGMA_OF), "z": z, "deck_volts": volts}
+
+
+@pytest.mark.parametrize("differences", [(0.01, 0.03, 0.02), (0.03, 0.01, 0.02), (0.02, 0.01, 0.03)])
+def test_check_point_law_difference_is_the_largest_of_its_modes(settings, monkeypatch, differences):
+    *pairs, all_device = differences
+    drawn = {"A": {"two_device": [law_entry(value) for value in pairs], "all_device": law_entry(all_device)}}
+    monkeypatch.setattr(montecarlo, "sample", lambda *arguments: drawn)
+    monkeypatch.setattr(montecarlo, "offgrid", lambda *arguments: [])
+    bench = SimpleNamespace(name="INVx1_ASAP7_75t_R", corner_name="tt")
+    state = SimpleNamespace(name="A")
+    slew, load = checkpoint.point(settings, bench.name)
+    here = key(state, slew, load)
+    distribution = SimpleNamespace(failure_probability=lambda t_max: (0.1, None))
+    results = {(here, *reversed(measure.split("_"))): SimpleNamespace(
+        sigma=1.0, mean=10.0, nominal=10.0, pair=("MM0", "MM1"), decks=1, distribution=distribution)
+        for measure in MEASURES}
+    record = checkpoint.build(settings, bench, [state], "test", "state", {}, {here: {"pairs": {}}}, {}, results,
+                              SIGMA_OF, [], [], 1)
+    assert record["states"]["A"]["law_difference_sigma"] == pytest.approx(0.03, rel=1e-9)
