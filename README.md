@@ -17,6 +17,12 @@ A fresh machine needs the ASAP7 kit in `$PDK_ROOT`, OpenROAD-flow-scripts in `$F
 
 The Python packages are numpy, scipy, pandas, matplotlib, liberty-parser, sympy, Jinja2 and pytest, all from PyPI, pinned in `pyproject.toml` because the inputs digest of every committed fragment names their versions.
 
+## Checked inputs
+
+Every command checks `config/irva.toml` before its first deck (`irva/validation.py`). An unknown or misspelt key in any table, a missing or garbled value, a slew or load list that does not increase strictly, a check point index outside the 3x3 grid, a `montecarlo_samples` outside 50 to 200, and off-grid pairs that do not lie between the lines of the sampled grid all stop the command with the file, line and key. `config/ci.toml` is held to its own keys in the same way.
+
+The output folder of a command must be writable before any deck runs. `irva characterise` and `irva check-point` hold a lock file (`CELL.lock`, or `CELL.STATE.lock` under `states/`) in their output folder while they run, so a second command on the same cell and folder stops at once, and other cells can still be written beside it. `irva histograms` takes only the run that every cell carries in the merged libraries that signoff's `report.json` lists, unchanged since signoff read them.
+
 ## Sign-off
 
 `signoff` is the sign-off tool that the project needs. It reads `signoff/irva.toml`, which includes the locked `signoff/irva.limits.toml`, re-simulates every cell of every library with ngspice, compares the kit median error, holds the fresh fragments of the CI sample to the committed ones, and plants the faults of `tests/faults/` in copies of the project. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
