@@ -80,6 +80,7 @@ def command_refine(arguments):
     config = _config(arguments)
     flavour, corner = arguments.flavour, arguments.corner
     config.check_target(arguments.cell, flavour, corner)
+    validation.require_loads(config, [arguments.cell])
     refined.read(config)
     _writable(refined.path(config).parent)
 
@@ -113,6 +114,7 @@ def _efficiency(ngspice_seconds, wall_seconds, workers):
 def command_characterise(arguments):
     config = _config(arguments)
     config.check_target(arguments.cell, arguments.flavour, arguments.corner)
+    validation.require_loads(config, [arguments.cell])
     full_name = kit.cell_name(arguments.cell, arguments.flavour)
     characterise.refined_grid(config, full_name, arguments.corner)
     validation.check_point_on_grid(config, full_name, arguments.corner)
@@ -152,6 +154,7 @@ def command_check_point(arguments):
     config = _config(arguments)
     corner = config.text("grid.sigma_corner")
     config.check_target(arguments.cell, arguments.flavour, corner)
+    validation.require_loads(config, [arguments.cell])
     where = checkpoint.path(arguments.out, corner, kit.cell_name(arguments.cell, arguments.flavour), arguments.state)
     with _claimed(where.parent, where.name.removesuffix(".checkpoint.json")):
         _check_point(config, arguments)
@@ -327,6 +330,7 @@ def command_fragment(arguments):
 
 def command_probe(arguments):
     config = _config(arguments)
+    validation.require_loads(config, config.texts("cells"))
     _writable(Path(arguments.out).parent)
     rows = []
     for cell, flavour in _targets(config, False):

@@ -203,16 +203,14 @@ def validate(config):
     for flavour in _read(config, "flavours", list[str]):
         _read(config, f"sigma0_mV.{flavour}", float)
         _read(config, f"flavour_vt.{flavour}", str)
-    cells = _read(config, "cells", list[str])
-    for name in _read(config, "grid.loads_fF", dict):
-        if name not in cells:
-            _refuse(config, f"grid.loads_fF.{name}", f"'grid.loads_fF.{name}' belongs to no cell of 'cells'")
 
     # grid and check point
+    # A cell may be listed before its loads are written, and loads may stay for a cell taken out of the list,
+    # so the loads present are checked here and a command asks for those of its own cells (require_loads).
     slews = _read(config, "grid.slews_ps", list[float])
     _increasing(config, "grid.slews_ps", slews)
     _index(config, "check_point.slew_index", "grid.slews_ps", slews)
-    for cell in cells:
+    for cell in _read(config, "grid.loads_fF", dict):
         key = f"grid.loads_fF.{cell}"
         loads = _read(config, key, list[float])
         _increasing(config, key, loads)
@@ -244,6 +242,11 @@ def validate(config):
     with _at(config):
         paths.settings_of(config)
     return config
+
+
+def require_loads(config, cells):
+    for cell in cells:
+        _read(config, f"grid.loads_fF.{cell}", list[float])
 
 
 def check_point_on_grid(config, full_name, corner):

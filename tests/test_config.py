@@ -275,7 +275,7 @@ def test_unknown_key_in_every_section_is_refused(edited, tmp_path, monkeypatch, 
     table = header.strip("[]") + ("[0]" if header.startswith("[[") else "")
     key = f"{table}.confidense"
     if header == "[grid.loads_fF]":
-        message = "'grid.loads_fF.confidense' belongs to no cell of 'cells'"
+        message = "'grid.loads_fF.confidense' must be a non-empty list of numbers"
     else:
         message = f"unknown key '{key}'"
     assert refused(settings, tmp_path, monkeypatch, capsys) == \
@@ -287,15 +287,37 @@ def test_unknown_key_in_every_section_is_refused(edited, tmp_path, monkeypatch, 
     (r"^seed = .*$", "seed = 20261219\nsed = 1", "sed", r"^sed"),
     (r"^\[pvt\]$", "[pvts]\ntemperatures = [25]\n\n[pvt]", "pvts", r"^\[pvts\]"),
     (r"^top = \"chain\"$", 'top = "chain"\ntopp = "chain"', "paths.cases.chain.topp", r"^topp"),
-    (r"^MAJIxp5 = .*$", "MAJIxp5 = [1.44, 5.76, 23.04]\nNOR2xp33 = [1.44, 5.76, 23.04]", "grid.loads_fF.NOR2xp33",
-     r"^NOR2xp33"),
     (r"^vdd = 0\.63$", "vdd = 0.63\nvddd = 0.63", "corners[1].vddd", r"^vddd"),
 ])
 def test_misspelt_key_is_named_with_its_line(edited, tmp_path, monkeypatch, capsys, pattern, text, key, named):
     settings = edited((pattern, text))
     number = line(settings, named)
-    message = f"'{key}' belongs to no cell of 'cells'" if "loads_fF" in key else f"unknown key '{key}'"
-    assert refused(settings, tmp_path, monkeypatch, capsys) == f"irva: {settings.source}:{number}: {message}\n"
+    assert refused(settings, tmp_path, monkeypatch, capsys) == \
+        f"irva: {settings.source}:{number}: unknown key '{key}'\n"
+
+
+@pytest.mark.parametrize("command", ["characterise", "check-point"])
+def test_loads_misspelt_for_the_cell_run_are_refused(edited, tmp_path, monkeypatch, capsys, command):
+    settings = edited((r"^INVx1 = ", "INVX1 = "))
+    assert refused(settings, tmp_path, monkeypatch, capsys, command) == \
+        f"irva: {settings.source}:{line(settings, r'^\[grid\.loads_fF\]')}: missing key 'grid.loads_fF.INVx1'\n"
+
+
+def test_loads_misspelt_for_any_listed_cell_stop_the_probe(edited, tmp_path, monkeypatch, capsys):
+    deckless(monkeypatch)
+    settings = edited((r"^MAJIxp5 = ", "MAJIxP5 = "))
+    assert cli.main(commands(settings, tmp_path / "out", tmp_path)["probe"]) == 2
+    assert capsys.readouterr().err == \
+        f"irva: {settings.source}:{line(settings, r'^\[grid\.loads_fF\]')}: missing key 'grid.loads_fF.MAJIxp5'\n"
+
+
+def test_loads_of_a_cell_out_of_the_list_are_still_checked(edited, tmp_path, monkeypatch, capsys):
+    kept = (r"^cells = .*$", 'cells = ["INVx1", "NAND3xp33"]')
+    validation.validate(edited(kept))
+    settings = edited(kept, (r"^MAJIxp5 = .*$", "MAJIxp5 = [1.44, 23.04, 5.76]"))
+    assert refused(settings, tmp_path, monkeypatch, capsys) == \
+        f"irva: {settings.source}:{line(settings, '^MAJIxp5')}: 'grid.loads_fF.MAJIxp5' must increase strictly, " \
+        "but 5.76 follows 23.04\n"
 
 
 @pytest.mark.parametrize("pattern, text, named, message", [
