@@ -1,4 +1,7 @@
+import os
 import re
+import subprocess
+from contextlib import contextmanager
 from pathlib import Path
 
 import pytest
@@ -401,8 +404,6 @@ def test_garbled_ci_sample_is_refused(edited, tmp_path, capsys, case, message, w
 
 
 # OUTPUT FOLDERS
-# Running as root, a folder without write permission is still written, so an unwritable folder is made here by a
-# file in its place or by a refusal from the system call.
 
 def deckless(monkeypatch):
     """Every step that runs decks or writes results stops the test if it is reached."""
@@ -449,6 +450,36 @@ def test_out_folder_in_place_of_a_file_is_refused(settings, tmp_path, monkeypatc
     assert re.fullmatch(rf"irva: {re.escape(str(tmp_path / 'taken'))}\S*: output folder cannot be written "
                         r"\(.+\)\n", err)
     assert (tmp_path / "taken").read_text() == "a file, not a folder\n"
+
+
+@contextmanager
+def unwritable(folder):
+    """A folder that this user cannot write: immutable for root, whom permissions do not stop, and without write
+    permission for anyone else."""
+    folder.mkdir(parents=True)
+    root = os.geteuid() == 0
+    if root:
+        subprocess.run(["chattr", "+i", str(folder)], check=True)
+    else:
+        folder.chmod(0o555)
+    try:
+        yield folder
+    finally:
+        if root:
+            subprocess.run(["chattr", "-i", str(folder)], check=True)
+        else:
+            folder.chmod(0o755)
+
+
+@pytest.mark.parametrize("command, inside", [("characterise", "tt"), ("check-point", "tt/states"), ("paths", "")])
+def test_read_only_out_folder_is_refused(settings, tmp_path, monkeypatch, capsys, command, inside):
+    deckless(monkeypatch)
+    out = tmp_path / "char"
+    with unwritable(out / inside):
+        assert cli.main(commands(settings, out, tmp_path)[command]) == 2
+        assert re.fullmatch(rf"irva: {re.escape(str(out / inside))}: output folder cannot be written \(.+\)\n",
+                            capsys.readouterr().err)
+        assert list((out / inside).iterdir()) == []
 
 
 @pytest.mark.parametrize("command", ["characterise", "check-point", "paths"])
