@@ -308,7 +308,8 @@ def command_paths(arguments):
     status, reports = 0, []
     for corner in arguments.corners:
         start = time.perf_counter()
-        report = paths.check(config, corner, _libraries(arguments.lib, corner))
+        report = paths.check(config, corner, _libraries(arguments.lib, corner), arguments.jobs,
+                             arguments.cases_only)
         paths.write_report(report, Path(arguments.out) / f"{corner}.json")
         reports.append(report)
         for row in report["rows"]:
@@ -316,11 +317,22 @@ def command_paths(arguments):
             for switch in row["switches"]:
                 inputs = ", ".join(f"{pin} at {time:.2f} ps" for pin, _, time in switch["inputs"])
                 print(f"      {switch['instance']} switched by {switch['pin']} ({inputs} after the input)")
+            if row.get("rerouted"):
+                print(f"      switches along {paths.route(row['path'])}, not the listed "
+                      f"{paths.route(row['listed_path'])}")
         for case in report["cases"]:
+            for launch, listing in case.get("listing", {}).items():
+                print(f"timed paths {corner} {case['case']} {launch} launch: {listing['kept']} longest sensitized "
+                      f"paths kept of {listing['examined']} distinct paths examined ({listing['listed']} listed), "
+                      f"{len(listing['false'])} false")
+                for pins in listing["false"]:
+                    print(f"      false: {paths.route(pins)}")
             print(f"timed paths {corner} {case['case']}: worst {paths.describe(case['worst'], corner)}")
         print(f"timed paths {corner}: {len(report['rows'])} path ends in {len(report['cases'])} cases, worst "
               f"{paths.describe(report['worst'], corner)}, limit {report['limit_pct']:g} %, "
               f"{time.perf_counter() - start:.0f} s")
+        if arguments.cases_only:
+            print(f"timed paths {corner}: mapped netlists not timed (--cases-only)")
         if not all(row["passes"] for row in report["rows"]):
             status = 1
     if arguments.report:
@@ -467,6 +479,10 @@ def main(argv=None):
     command.add_argument("--out", default="build/paths")
     command.add_argument("--run", help="name of the run, written into the report")
     command.add_argument("--report", help="write every end of every case and corner here (reports/paths.md)")
+    command.add_argument("--jobs", type=int, default=runner.default_workers(),
+                         help="ngspice runs at once for the paths of a mapped netlist")
+    command.add_argument("--cases-only", action="store_true",
+                         help="time the cases of [paths] alone, without the mapped netlist of each library")
     command.set_defaults(function=command_paths)
 
     command = commands.add_parser("path-sigma", help="OpenSTA's path sigma beside a Monte Carlo of every path case")

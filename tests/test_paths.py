@@ -1,6 +1,7 @@
 import glob
 import math
 import re
+import subprocess
 from types import SimpleNamespace
 from pathlib import Path
 
@@ -85,8 +86,8 @@ def test_chain_reads_every_instance():
 def test_a_garbled_netlist_fails_with_its_line(tmp_path, old, new, message):
     if message is None:
         path = tmp_path / "chain.v"
-        path.write_text(CHAIN.read_text().replace("endmodule", "  assign out2 = n1;\nendmodule"))
-        with pytest.raises(PathError, match=r"chain.v:12: cannot read statement"):
+        path.write_text(CHAIN.read_text().replace("endmodule", "  assign out2 = n1 & n2;\nendmodule"))
+        with pytest.raises(PathError, match=r"chain.v:12: cannot read assign 'assign out2 = n1 & n2'"):
             paths.read_verilog(path, "chain")
         return
     path = tmp_path / "chain.v"
@@ -321,7 +322,7 @@ def test_a_non_unate_group_that_the_constants_rule_out_in_part_stays(tmp_path, s
 @pytest.mark.parametrize("change, message", [
     (lambda text: "/* a\n   b */\n" + text.replace(".B(s1), .C(s1)", ".B(s1), s1"), r"chain.v:8: instance u2"),
     (lambda text: text.replace(".Y(out));", ".Y(out))"), r"chain.v:11: cannot read statement"),
-    (lambda text: text.replace("input in,", "input [1:0] in,"), r"port '\[1:0\] in' is not a plain scalar name"),
+    (lambda text: text.replace("input in,", "input [1:0] in,"), r"chain.v:5: instance u1 pin A connects 2 bits"),
     (lambda text: text.replace(".Y(n1))", ".Y(n1) x)"), r"chain.v:5: instance u1 connection"),
     (lambda text: "module chain (in, out);\n  input in;\n  output out;\nendmodule\n", "has no instances"),
 ])
@@ -843,3 +844,330 @@ def test_path_sigma_fails_on_an_outside_end_without_its_row(tmp_path, monkeypatc
 def test_a_library_pattern_that_matches_nothing_fails(tmp_path, capsys):
     assert cli.main(["paths", "--corners", "tt", "--lib", str(tmp_path / "{corner}" / "*.lib")]) == 2
     assert f"{tmp_path}/tt/*.lib: no Liberty file matches" in capsys.readouterr().err
+
+
+# YOSYS NETLISTS
+
+YOSYS_SOURCE = CASES / "yosys_small.v"
+YOSYS_SMALL = CASES / "yosys_small_mapped.v"
+
+
+def test_a_yosys_netlist_reads_escaped_names_assigns_and_constants():
+    design = paths.read_verilog(YOSYS_SMALL)
+    assert design.top == "small"
+    assert design.inputs == ("x", "t", "p[1]", "p[0]", "q[1]", "q[0]")
+    assert design.outputs == ("y[1]", "y[0]", "z", "w[2]", "w[1]", "w[0]")
+    stage = design.by_name["s1.u"]
+    assert dict(stage.pins) == {"A": "n1", "B": "p[0]", "C": "1'b1", "Y": "n2"}
+    # assign w = { y, 1'h0 } joins w[2] and w[1] to y and ties w[0] low
+    assert [design.net(port) for port in ("w[2]", "w[1]", "w[0]", "y[0]")] == ["y[1]", "y[0]", "1'b0", "y[0]"]
+    assert design.node("p[0]") == "p_0_" and design.node("1'b1") == "VDD" and design.element("s1.u") == "s1_u"
+    assert len(design.instances) == 7
+
+
+def test_the_committed_yosys_netlist_is_yosys_own_output(tmp_path):
+    """yosys_small_mapped.v is Yosys's write_verilog of yosys_small.v on the committed tt fragments; the same
+    script must give the same text below Yosys's version line."""
+    reads = " ".join(f"read_liberty -lib {name};" for name in sorted(glob.glob(str(ROOT / "lib" / "tt" / "*.lib"))))
+    written = tmp_path / "small.v"
+    result = subprocess.run(["yosys", "-q", "-p", f"{reads} read_verilog {YOSYS_SOURCE}; hierarchy -top small; "
+                             f"flatten; opt_clean; write_verilog -noattr {written}"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert written.read_text().splitlines()[1:] == YOSYS_SMALL.read_text().splitlines()[1:]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".C(1'h1)", ".C(1'hx)", r"small_mapped.v:25: constant 1'hx has an x or z bit"),
+    ("assign w = { y, 1'h0 };", "assign w = { y };", r"small_mapped.v:63: assign 'assign w = \{ y \}' joins 3 bits to 2"),
+    ("assign w = { y, 1'h0 };", "assign w = y & 3'h3;", r"small_mapped.v:63: cannot read assign .assign w = y & 3'h3."),
+    ("assign \\s1.b  = p[0];", "assign \\s1.b  = p[0];\n  assign \\s1.b  = p[1];", r"small_mapped.v:62: s1.b is assigned twice"),
+    ("assign \\s1.b  = p[0];", "assign x = p[0];", r"small_mapped.v:61: an assign drives input port x"),
+    (".B(p[0]),", ".B(p[2]),", r"small_mapped.v:25: bits \[2:2\] lie outside p \[1:0\]"),
+    (".B(p[0]),", ".B(p),", r"small_mapped.v:25: instance s1.u pin B connects 2 bits"),
+    (".B(p[0]),", ".B(),", r"small_mapped.v:25: instance s1.u leaves pin B open"),
+    (".B(p[0]),", ".B(n1[0]),", r"small_mapped.v:25: n1 is no vector"),
+    ("INVx1_ASAP7_75t_R u1 (", "INVx1_ASAP7_75t_R \\S1.U  (", "instances s1.u and S1.U have the same name in ngspice"),
+    ("  input x;\n", "  inout x;\n", r"small_mapped.v:4: cannot read statement 'inout x'"),
+    ("endmodule\n", "", "small_mapped.v: module small has no endmodule"),
+    ("endmodule\n", "endmodule\nmodule other (a);\n  input a;\nendmodule\n", "small_mapped.v: holds 2 modules, not one"),
+    ("  output z;\n", "", r"small_mapped.v:3: port z is declared neither input nor output"),
+    ("  wire s;\n", "  wire s;\n  wire \\p[1] ;\n", r"small_mapped.v:22: the escaped name p\[1\] reads like a bit of "
+                                                      r"the vector p"),
+])
+def test_a_garbled_yosys_netlist_fails_with_its_file_and_line(tmp_path, old, new, message):
+    text = YOSYS_SMALL.read_text()
+    assert old in text, old
+    path = tmp_path / "yosys_small_mapped.v"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(PathError, match=message):
+        paths.read_verilog(path)
+
+
+def test_a_net_named_like_a_supply_fails(tmp_path):
+    path = tmp_path / "yosys_small_mapped.v"
+    path.write_text(re.sub(r"\bm\b", "vdd", YOSYS_SMALL.read_text()))
+    with pytest.raises(PathError, match="small_mapped.v: net vdd would be the supply node vdd in ngspice"):
+        paths.read_verilog(path)
+
+
+# CONSTANTS THAT STOP A CASE
+
+@pytest.mark.parametrize("constants, message", [
+    ("{ s1 = 0, s0 = 0 }", "'paths.cases.chain.constants.s1' = 0 holds u2/Y (NAND3xp33_ASAP7_75t_R) at 1, so the "
+                           "fall launch from in stops at u2/A and reaches no output"),
+    ("{ s1 = 1, s0 = 1 }", "'paths.cases.chain.constants.s0' = 1 holds u3/Y (AOI22xp5_ASAP7_75t_R) at 0, so the "
+                           "fall launch from in stops at u3/A1 and reaches no output"),
+])
+def test_a_constant_that_stops_the_chain_is_named_with_its_file(tmp_path, constants, message):
+    settings_file = configured(tmp_path, "constants = { s1 = 1, s0 = 0 }\n\n", f"constants = {constants}\n\n")
+    case = paths.settings_of(settings_file)[0]
+    files = sorted(glob.glob(str(ROOT / "lib" / "tt" / "*.lib")))
+    with pytest.raises(PathError, match=re.escape(f"{tmp_path / 'irva.toml'}: {message}")):
+        paths.timed_case(settings_file, "tt", case, files)
+
+
+# MAPPED NETLISTS
+
+X_Y0 = ("x", "u1/A", "u1/Y", "s1.u/A", "s1.u/Y", "u2/A", "u2/Y", "y[0]")
+P0_Y0 = ("p[0]", "s1.u/B", "s1.u/Y", "u2/A", "u2/Y", "y[0]")
+X_Z = ("x", "uz/A", "uz/Y", "z")
+T_Z = ("t", "uz/C", "uz/Y", "z")
+P1_Y1 = ("p[1]", "u4/A", "u4/Y", "u5/A", "u5/Y", "y[1]")
+Q1_Y1 = ("q[1]", "u4/B", "u4/Y", "u5/A", "u5/Y", "y[1]")
+Q1_W2 = Q1_Y1[:-1] + ("w[2]",)
+Q0_Y1 = ("q[0]", "u5/B", "u5/Y", "y[1]")
+T_Y1 = ("t", "u5/C", "u5/Y", "y[1]")
+
+
+def listed_end(launch, index, pins, arrival, edge="rise"):
+    points = tuple((pin, arrival * number / (len(pins) - 1), 20.0, 20.0) for number, pin in enumerate(pins))
+    return PathEnd(launch, index, pins[-1], edge, arrival, points, arrival + 3.0, 1.0)
+
+
+@pytest.fixture(scope="module")
+def small(settings_file):
+    design = paths.read_verilog(YOSYS_SMALL)
+    functions = paths.functions_of(settings_file, design, "tt")
+    return design, functions, paths.drivers_of(design, functions)
+
+
+def mapped_keys(keep=5, listed=40, limit=4096):
+    return {"paths_per_launch": keep, "listed_paths": listed, "vector_limit": limit, "load_ff": 5.76}
+
+
+@pytest.mark.parametrize("pins, inputs, found, vector", [
+    (X_Y0, ("p[0]",), 1, (("p[0]", 1),)),
+    (Q0_Y1, ("t", "p[1]", "q[1]"), 4, (("t", 0), ("p[1]", 0), ("q[1]", 1))),
+])
+def test_a_path_with_a_known_count_of_vectors(small, pins, inputs, found, vector):
+    """x to y[0] needs p[0] = 1 at the NAND3 and nothing else. q[0] to y[1] needs the MAJIxp5's other inputs
+    unequal, m = p[1] ^ q[1] against t, which 4 of 8 vectors give."""
+    design, functions, drivers = small
+    result = paths.sensitize(design, functions, drivers, listed_end("rise", 0, pins, 100.0, "fall"), 4096, "case")
+    assert (result.inputs, result.found, result.vector) == (inputs, found, vector)
+
+
+@pytest.mark.parametrize("pins", [X_Z, T_Z])
+def test_a_false_path_has_no_vector(small, pins):
+    """s = !t, so uz never sees s and t both at 1, and from t its C pin moves with s."""
+    design, functions, drivers = small
+    assert paths.sensitize(design, functions, drivers, listed_end("rise", 0, pins, 100.0), 4096, "case") is None
+
+
+@pytest.mark.parametrize("edge, q1", [("rise", 1), ("fall", 0)])
+def test_the_vector_taken_gives_the_end_opensta_edge(small, edge, q1):
+    """p[1] rising through the XOR2xp5 rises m where q[1] = 0 and falls it where q[1] = 1, and the MAJIxp5
+    inverts, so OpenSTA's end edge decides q[1]."""
+    design, functions, drivers = small
+    result = paths.sensitize(design, functions, drivers, listed_end("rise", 0, P1_Y1, 100.0, edge), 4096, "case")
+    assert result.found == 4 and result.vector == (("t", 0), ("q[1]", q1), ("q[0]", 1))
+
+
+@pytest.mark.parametrize("limit, fails", [(7, True), (8, False)])
+def test_a_search_over_more_vectors_than_the_limit_fails(small, limit, fails):
+    design, functions, drivers = small
+    path = listed_end("rise", 3, Q0_Y1, 100.0)
+    if not fails:
+        assert paths.sensitize(design, functions, drivers, path, limit, "case").found == 4
+        return
+    with pytest.raises(PathError, match=re.escape(
+            "case: path rise 3 (q[0] > u5/B > y[1]) has 3 side inputs (t, p[1], q[1]), and their 8 vectors are more "
+            "than paths.mapped.vector_limit = 7")):
+        paths.sensitize(design, functions, drivers, path, limit, "case")
+
+
+def listing(order=1):
+    """Rise-launched paths with unequal arrivals, the longest of them false, and an alias of one output."""
+    ends = [listed_end("rise", 0, X_Z, 200.0), listed_end("rise", 1, Q1_Y1, 150.0), listed_end("rise", 2, Q1_W2, 150.0),
+            listed_end("rise", 3, P1_Y1, 140.0), listed_end("rise", 4, T_Z, 130.0), listed_end("rise", 5, Q0_Y1, 120.0),
+            listed_end("rise", 6, T_Y1, 110.0), listed_end("rise", 7, X_Y0, 100.0),
+            listed_end("fall", 0, P0_Y0, 90.0), listed_end("fall", 1, X_Y0, 95.0)]
+    return ends[::order]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_longest_sensitized_paths_are_kept_in_both_orders(small, order):
+    design, functions, _ = small
+    chosen = paths.longest_paths(design, functions, listing(order), mapped_keys(keep=3), "case")
+    kept, false, examined = chosen["rise"]
+    assert [item.path.pins for item in kept] == [Q1_Y1, P1_Y1, Q0_Y1]
+    assert [path.pins for path in false] == [X_Z, T_Z] and examined == 5
+    assert [item.path.pins for item in chosen["fall"][0]] == [X_Y0, P0_Y0]
+
+
+@pytest.mark.parametrize("listed, fails", [(2, True), (3, False)])
+def test_a_full_list_leaves_the_longest_undecided(small, listed, fails):
+    """Two false paths to a rising z fill a list of two, and both kept paths end falling and are shorter than
+    them, so a longer sensitized path to a rising end may lie beyond the list."""
+    design, functions, _ = small
+    ends = [listed_end("rise", 0, X_Z, 200.0, "rise"), listed_end("rise", 1, T_Z, 190.0, "rise"),
+            listed_end("rise", 2, Q1_Y1, 150.0, "fall"), listed_end("rise", 3, P1_Y1, 140.0, "fall"),
+            listed_end("fall", 0, Q1_Y1, 150.0, "fall"), listed_end("fall", 1, P1_Y1, 140.0, "fall")]
+    keys = mapped_keys(keep=2, listed=listed)
+    if not fails:
+        assert len(paths.longest_paths(design, functions, ends, keys, "case")["rise"][0]) == 2
+        return
+    with pytest.raises(PathError, match="case: the paths of the rise launch to a rise end fill OpenSTA's list of "
+                                        "paths.mapped.listed_paths = 2 before 2 sensitized paths are certain"):
+        paths.longest_paths(design, functions, ends, keys, "case")
+
+
+def test_a_launch_with_only_false_paths_fails(small):
+    design, functions, _ = small
+    ends = [listed_end("rise", 0, X_Z, 200.0), listed_end("fall", 0, X_Y0, 95.0)]
+    with pytest.raises(PathError, match="case: no path of the rise launch is sensitized by any vector"):
+        paths.longest_paths(design, functions, ends, mapped_keys(), "case")
+
+
+def test_a_mapped_deck_leaves_out_what_sees_only_ideal_sources(settings_file, small):
+    """x to y[0]: the XOR2xp5, MAJIxp5 and the false branch to z connect to it only through input ports, so the
+    deck holds three instances, and w[1] loads y[0]'s node."""
+    design, _, _ = small
+    launch = paths.Launch("rise", (("y[0]", "fall"),), (("n1", 0), ("n2", 1), ("x", 1), ("y[0]", 0)))
+    case = paths.shared_settings(settings_file) | {
+        "input": "x", "constants": [("t", 0), ("p[1]", 0), ("p[0]", 1), ("q[1]", 0), ("q[0]", 0)],
+        "loads": [(port, 5.76) for port in design.outputs]}
+    text = paths.deck(settings_file, design, "tt", launch, case, 600.0, 1.0)
+    assert re.findall(r"^x\w+ .*_ASAP7_75t_R$", text, re.M) == [
+        "xs1_u VSS VDD n1 p_0_ VDD n2 NAND3xp33_ASAP7_75t_R", "xu1 VSS VDD x n1 INVx1_ASAP7_75t_R",
+        "xu2 VSS VDD n2 y_0_ INVx1_ASAP7_75t_R"]
+    assert re.findall(r"^cload.*$", text, re.M) == ["cload_y_0_ y_0_ 0 5.76f", "cload_w_1_ y_0_ 0 5.76f"]
+    assert "vcase_p_0_ p_0_ 0 {vdd}" in text and "vcase_q_0_ q_0_ 0 0" in text
+    assert "targ v(y_0_) val={vdd*0.5} td={t1} fall=LAST" in text
+    assert ".subckt XOR2xp5_ASAP7_75t_R " not in text
+
+
+def merged(folder):
+    """The committed tt fragments as one library file."""
+    files = sorted(glob.glob(str(ROOT / "lib" / "tt" / "*.lib")))
+    libraries = [parse_liberty(re.sub(r"/\*.*?\*/", "", Path(name).read_text(), flags=re.S)) for name in files]
+    for other in libraries[1:]:
+        libraries[0].groups.extend(group for group in other.groups
+                                   if group.group_name in ("lu_table_template", "cell"))
+    path = Path(folder) / "irva_small_tt.lib"
+    path.write_text(str(libraries[0]))
+    return path
+
+
+def test_a_mapped_netlist_keeps_its_longest_paths_and_runs_each(tmp_path, monkeypatch, settings_file):
+    """The small netlist on the committed tt tables, with a stand-in for ngspice that puts each net's crossing
+    in path order. Six paths a launch are kept; on the falling launch the false path from t through us to z lies
+    among them and is skipped."""
+    library = merged(tmp_path)
+    (tmp_path / "map").mkdir()
+    (tmp_path / "map" / "irva_small_tt.v").write_text(YOSYS_SMALL.read_text())
+    simulated = []
+
+    def simulate(config, design, corner, launches, case, draws=None, label="no shift"):
+        simulated.append((case["input"], [launch.edge for launch in launches], dict(case["constants"])))
+        crossings = {(launch.edge, net): 10.0 * number for launch in launches
+                     for number, (net, _) in enumerate(sorted(launch.nets, key=lambda item: item[0] != case["input"]))}
+        return {(launch.edge, end): 100.0 for launch in launches for end, _ in launch.ends}, crossings, 0
+
+    monkeypatch.setattr(paths, "simulate", simulate)
+    keys = mapped_keys(keep=6) | {"netlist": str(tmp_path / "map" / "{library}.v")}
+    summary, rows = paths.mapped_case(settings_file, "tt", library, keys, paths.shared_settings(settings_file))
+    assert summary["name"] == "mapped-irva_small_tt" and summary["top"] == "small"
+    assert {launch: (entry["kept"], entry["false"]) for launch, entry in summary["listing"].items()} == {
+        "rise": (6, []), "fall": (6, [["t", "us/A", "us/Y", "uz/B", "uz/Y", "z"]])}
+    assert [(row["launch"], row["rank"], row["start"], row["end"]) for row in rows] == [
+        ("rise", 1, "q[1]", "y[1]"), ("rise", 2, "p[1]", "y[1]"), ("rise", 3, "q[0]", "y[1]"),
+        ("rise", 4, "t", "y[1]"), ("rise", 5, "p[0]", "y[0]"), ("rise", 6, "x", "y[0]"),
+        ("fall", 1, "q[1]", "y[1]"), ("fall", 2, "p[1]", "y[1]"), ("fall", 3, "q[0]", "y[1]"),
+        ("fall", 4, "t", "y[1]"), ("fall", 5, "x", "y[0]"), ("fall", 6, "p[0]", "y[0]")]
+    assert all(row["path"] == row["listed_path"] and not row["rerouted"] for row in rows)
+    assert len(simulated) == 12 and all(len(edges) == 1 for _, edges, _ in simulated)
+    # the x to y[0] path holds p[0] at 1 and every input outside its search at 0
+    assert simulated[5] == ("x", ["rise"], {"t": 0, "p[1]": 0, "p[0]": 1, "q[1]": 0, "q[0]": 0})
+    assert rows[5]["held"] == [["p[0]", 1]] and rows[5]["vectors"] == 1
+
+
+def test_a_missing_mapped_netlist_fails_naming_it(tmp_path, capsys):
+    settings = tmp_path / "irva.toml"
+    settings.write_text((ROOT / "config" / "irva.toml").read_text()
+                        .replace('netlist = "build/map/{library}.v"', f'netlist = "{tmp_path}/map/{{library}}.v"')
+                        .replace('refined = "refined.toml"', f'refined = "{ROOT / "config" / "refined.toml"}"'))
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "irva_asap7_R_tt.lib").write_text("library (irva_asap7_R_tt) {}\n")
+    assert cli.main(["--config", str(settings), "paths", "--corners", "tt", "--lib",
+                     str(tmp_path / "{corner}" / "irva_asap7_R_{corner}.lib")]) == 2
+    assert (f"{tmp_path}/map/irva_asap7_R_tt.v: mapped netlist of {tmp_path}/tt/irva_asap7_R_tt.lib not found"
+            in capsys.readouterr().err)
+
+
+def test_a_garbled_mapped_netlist_fails_naming_file_and_line(tmp_path, settings_file):
+    (tmp_path / "map").mkdir()
+    (tmp_path / "map" / "irva_small_tt.v").write_text(YOSYS_SMALL.read_text().replace(".Y(n1)", ".Y(n1) n2"))
+    keys = mapped_keys() | {"netlist": str(tmp_path / "map" / "{library}.v")}
+    with pytest.raises(PathError, match=re.escape(f"{tmp_path}/map/irva_small_tt.v:31: instance u1 connection "
+                                                  f"'.Y(n1) n2' is not .PIN(net)")):
+        paths.mapped_case(settings_file, "tt", tmp_path / "irva_small_tt.lib", keys,
+                          paths.shared_settings(settings_file))
+
+
+def test_the_mapped_settings_as_written(settings_file):
+    assert paths.mapped_settings(settings_file) == {"netlist": "build/map/{library}.v", "load_ff": 5.76,
+                                                    "paths_per_launch": 5, "listed_paths": 40, "vector_limit": 4096}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('netlist = "build/map/{library}.v"', 'netlist = "build/map/adder.v"', "'paths.mapped.netlist' must name the "
+                                                                          "library as {library}"),
+    ("paths_per_launch = 5", "paths_per_launch = 0", "'paths.mapped.paths_per_launch' must be positive"),
+    ("listed_paths = 40", "listed_paths = 4", "'paths.mapped.listed_paths' is below 'paths.mapped.paths_per_launch'"),
+    ("vector_limit = 4096", "vector_limits = 4096", "unknown key 'paths.mapped.vector_limits'"),
+    ("load_ff = 5.76 ", "load_ff = -5.76 ", "'paths.mapped.load_ff' must be positive"),
+])
+def test_a_garbled_mapped_entry_fails_naming_the_key(tmp_path, old, new, message):
+    with pytest.raises((PathError, config.ConfigError), match=re.escape(message)):
+        paths.mapped_settings(configured(tmp_path, old, new))
+
+
+def test_the_report_gives_every_mapped_path_apart_from_the_cases():
+    chain = rows_of("chain", 4.0)
+    mapped = rows_of("mapped-irva_asap7_R_tt", -3.0, 10.5)
+    for rank, row in enumerate(mapped, start=1):
+        row |= {"rank": rank, "start": "a[0]", "held": [["b[0]", 1], ["cin", 0]], "vectors": 2,
+                "path": ["a[0]", "u1/A", "u1/Y", row["end"]], "listed_path": ["a[0]", "u1/A", "u1/Y", row["end"]],
+                "rerouted": rank == 2}
+    mapped[1]["path"] = ["a[0]", "u2/A", "u2/Y", "y1"]
+    listing = {"rise": {"listed": 80, "examined": 7, "false": [["a[1]", "u9/A", "u9/Y", "y3"]], "kept": 5}}
+    found = [({"name": "chain", "netlist": "c.v", "top": "chain"}, chain),
+             ({"name": "mapped-irva_asap7_R_tt", "netlist": "build/map/irva_asap7_R_tt.v", "top": "adder",
+               "listing": listing}, mapped)]
+    lines = paths.paths_report([paths.corner_report("tt", ["a.lib"], found, 10.0)], "full-test").splitlines()
+    assert "| mapped-irva_asap7_R_tt | tt | rise | 80 | 7 | 1 | 5 |" in lines
+    assert ("| mapped-irva_asap7_R_tt | tt | rise | 2 | a[0] | y1 | fall | 3 | b[0]=1 cin=0 | 2 | 110.50 | 100.00 | "
+            "+10.50 | no |") in lines
+    assert "- mapped-irva_asap7_R_tt tt rise: a[1] > u9/A > y3" in lines
+    assert "- mapped-irva_asap7_R_tt tt rise path 2: listed a[0] > u1/A > y1, switched along a[0] > u2/A > y1" in lines
+    assert "| mapped-irva_asap7_R_tt | tt | rise | y1 | fall | 110.50 | 100.00 | +10.50 | no |" in lines
+    assert not any(line.startswith("| mapped-irva_asap7_R_tt | tt | rise | y0 | fall | 3 |") for line in lines)
+    assert lines[-1] == "1 of 3 ends miss 10 %."
+
+
+def test_a_report_without_the_mapped_netlists_says_so():
+    found = [({"name": "chain", "netlist": "c.v", "top": "chain"}, rows_of("chain", 4.0))]
+    report = paths.corner_report("tt", ["a.lib"], found, 10.0) | {"cases_only": True}
+    text = paths.paths_report([report], "full-test")
+    assert "The mapped netlists were not timed at tt (`--cases-only`)." in text and "## Mapped netlists" not in text

@@ -31,16 +31,16 @@ x{{ instance.name }} {{ instance.nodes | join(' ') }} {{ instance.cell }}{% for 
 * SUPPLIES AND CONSTANT INPUTS
 vvdd VDD 0 {vdd}
 vvss VSS 0 0
-{% for net, level in cases %}
-vcase_{{ net }} {{ net }} 0 {{ '{vdd}' if level else '0' }}
+{% for name, net, level in cases %}
+vcase_{{ name }} {{ net }} 0 {{ '{vdd}' if level else '0' }}
 {% endfor %}
 
 * STIMULUS AND LOADS
 * one {{ launch }} edge from the DC operating point, a straight ramp with 10 to 90 % in {{ slew_ps }} ps
 .param t1={{ t1_ps }}p t2={{ t2_ps }}p ramp={{ ramp_ps }}p
 vin {{ input }} 0 pwl(0 {{ start_level }} {t1} {{ start_level }} {t1+ramp} {{ end_level }})
-{% for net, load in loads %}
-cload_{{ net }} {{ net }} 0 {{ load }}f
+{% for name, net, load in loads %}
+cload_{{ name }} {{ net }} 0 {{ load }}f
 {% endfor %}
 
 .tran {{ step_ps }}p {{ stop_ps }}p 0 {{ step_ps }}p

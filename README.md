@@ -41,7 +41,9 @@ The Python packages are numpy, scipy, pandas, matplotlib, liberty-parser, sympy,
 | `chain` | `tests/cases/chain.v` | one cell of each kind in series, every arc type that we write |
 | `fanout` | `tests/cases/fanout.v` | 19 cells with fan-out of 2, 3 and 4, reconvergence at MAJIxp5 and NAND3xp33, and XOR2xp5 held in both senses by ports and through inverters, driving four outputs |
 
-OpenSTA lists every distinct path to every end, after disabling the timing groups whose `when` the constants make false. ngspice runs one deck a launch edge from the DC operating point and measures the last crossing of every net on those paths. Each end is compared along the path that switches it in ngspice: at a gate whose inputs both switch, the input whose crossing sets the output to its final level, found from the kit's `function` strings. Every end of both launch edges must arrive within 10 % of ngspice along that path, or the command exits with 1 and names the case, corner, launch, end, both arrival times and the error. OpenSTA's worst path to each end is printed beside it and not judged, because at a reconvergent gate whose inputs both move to the controlling value it takes the later input while the gate switches on the earlier one. A timed-path miss is never put on `signoff/pending`. `build/paths/CORNER.json` holds every row of every case, and in `make` the same command writes `reports/paths.md`. `--lib` takes several Liberty files with wildcards (`--lib 'lib/{corner}/*.lib'` times the committed fragments without a merge).
+OpenSTA lists every distinct path to every end, after disabling the timing groups whose `when` the constants make false. ngspice runs one deck a launch edge from the DC operating point and measures the last crossing of every net on those paths. Each end is compared along the path that switches it in ngspice: at a gate whose inputs both switch, the input whose crossing sets the output to its final level, found from the kit's `function` strings. Every end of both launch edges must arrive within 10 % of ngspice along that path, or the command exits with 1 and names the case, corner, launch, end, both arrival times and the error. OpenSTA's worst path to each end is printed beside it and not judged, because at a reconvergent gate whose inputs both move to the controlling value it takes the later input while the gate switches on the earlier one. A timed-path miss is never put on `signoff/pending`. `build/paths/CORNER.json` holds every row of every case, and in `make` the same command writes `reports/paths.md`. `--lib` takes several Liberty files with wildcards (`--lib 'lib/{corner}/*.lib' --cases-only` times the committed fragments without a merge).
+
+The same command times the netlist that Yosys mapped onto each library, `build/map/<library>.v`, which must exist. For each launch edge it keeps the five longest paths from any input that some vector of the other inputs sensitizes, found from the kit's `function` strings, and skips and lists the false ones. Each kept path runs in OpenSTA and ngspice with its start switching and the vector held, and its end must lie within 10 % like the configured cases (`[paths.mapped]`, `doc/method.md`).
 
 In `make`, `irva path-sigma` also sets OpenSTA's POCV path sigma at tt beside a 200-sample Monte Carlo of each case in ngspice (`reports/path_sigma.md`). Every end whose OpenSTA sigma lies outside the Monte Carlo interval must have a row `miss:path-sigma-CASE-LAUNCH-END` on `signoff/pending`, or the command fails. A row whose end has come inside is printed for removal. The mapping of a small design by Yosys is not built, because ABC cannot map onto the six cell kinds (design review case 29). `tests/test_mapping.py` keeps the case as a strict expected failure.
 

@@ -109,7 +109,7 @@ We time two netlists of our own, the path cases of `[paths]`. Each has one switc
 
 ### OpenSTA
 
-`irva paths` runs OpenSTA on each merged library through `sta/paths.tcl`, which sets the constants, the input slew and the loads, and lists for a rising and for a falling input every distinct path to every end (`-unique_paths_to_endpoint`), with its points. `paths.path_count` is the most paths listed to one end. A case whose outputs are not all reached from both launches fails, and so does an end with more paths than the cap. Nets carry no wire capacitance, so each stage's load is the sum of its receivers' `rise_capacitance` or `fall_capacitance`. The pins carry no capacitance range, whose upper end OpenSTA would take on a max path.
+`irva paths` runs OpenSTA on each merged library through `sta/paths.tcl`, which sets the constants, the input slew and the loads, and lists for a rising and for a falling input every distinct path to every end (`-unique_paths_to_endpoint`), with its points. `paths.path_count` is the most paths listed to one end. A case whose outputs are not all reached from both launches fails, and so does an end with more paths than the cap. Where a constant holds a cell's output so that the input's edge stops at that cell, the command fails and names the constants whose flip alone would free the output, with their keys and the configuration file. Nets carry no wire capacitance, so each stage's load is the sum of its receivers' `rise_capacitance` or `fall_capacitance`. The pins carry no capacitance range, whose upper end OpenSTA would take on a max path.
 
 The delay calculator of OpenSTA 3.1.0 merges into an output's slew the slews of every timing group of the pin, also those whose `when` the constants make false and those of a pin tied to a constant (design review case 30). At u4/Y of the chain on the rising launch at tt, the falling slew read 20.93 ps, and 12.64 ps once only the live `!B` group is left. After the constants and loads are set, the script therefore disables every timing edge that OpenSTA's own constant propagation marks as disabled by a constant. A `non_unate` group is kept unless its from-pin is constant, because the mark is also set when the constants rule out only one of its senses. Our libraries write only unate groups. With this, every stage's delay and slew on the chain at tt equal a bilinear lookup of its live group's table to 0.001 ps on both launches, and the earlier `set_disable_timing -from` of the tied pins is no longer needed, since the outputs are the same with or without it at all three corners on both cases. Constants that reach a pin only through a cell (the XOR2xp5 of u7 and u11) are covered in the same way.
 
@@ -127,9 +127,22 @@ A gate whose inputs both switch takes its delay from one of them. When both move
 
 The pins of the switching path must match a path that OpenSTA lists to the end, or the command fails. Where several listed paths have the same pins (two live timing groups of one arc), the latest by OpenSTA's own arrival is taken. An end that has as many listed paths as `paths.path_count` and none along its switching path is undecided and fails with the end named.
 
+### Mapped netlists
+
+The netlist that Yosys maps onto each merged library (`build/map/<library>.v`, after `paths.mapped.netlist`) is timed as well, on that library alone, since it was mapped onto that library and no other. A library whose mapped netlist is missing fails the command, which names the file. The reader takes Yosys's `write_verilog -noattr` output: vector ports and wires (one net a bit, named `a[0]` as OpenSTA names them), escaped names, constants on pins, which are tied to the supplies in ngspice, and `assign` statements, which join their two sides into one net. Anything else fails with the file and line. A net name that ngspice cannot take has every other character replaced by an underscore, and two names that ngspice would fold together fail.
+
+A mapped netlist has several inputs and outputs and no configured constants, so its paths are chosen by the command:
+
+- OpenSTA lists the longest paths from any input for each launch edge, without constants, with every input ramped at 40 ps and every output loaded with `paths.mapped.load_ff` (5.76 fF). OpenSTA 3.1.0 enumerates the paths to an end only with the end edge of that end's worst path, so each end edge is listed in turn, `paths.mapped.listed_paths` (40) paths each.
+- The listed paths are taken longest first by OpenSTA's own arrival. A path is taken once where several have the same pins, or end at ports that an assign joins (then at the port that names the net).
+- Each path is searched for a vector: every input in the fan-in of its side pins (the stage inputs off the path) takes every combination of levels, at most `paths.mapped.vector_limit` (4096) of them, or the command fails with the path named. The kit's `function` strings give every net its level before and after the launch edge. A vector sensitizes the path when every net on it switches and every side pin keeps its level. The first vector in counting order that gives the end OpenSTA's edge is taken, or the first of all where none does. A path that no vector sensitizes is false, skipped and listed in the report.
+- The first `paths.mapped.paths_per_launch` (5) sensitized paths of each launch edge are kept. Where one of OpenSTA's lists is full and its last path is longer than the last path kept, a longer path may lie beyond the list, so the choice is undecided and the command fails.
+
+Each kept path then runs as a case of its own. Its start switches, the inputs of its vector are held as found and every other input at 0, which the path does not see, and OpenSTA lists the paths from the start to the path's end under these constants. ngspice runs one deck, and the end is compared along the path that switches it, as for the configured cases. With every side pin steady, the cells' logic leaves no other route to the end, so an end that switches along another route in ngspice is reported as such and compared along that route. A deck holds only the instances joined to the measured nets through nets that no input or constant holds, because every other instance sees only ideal sources and cannot move a measured net. The decks of a mapped netlist run `--jobs` at a time. `--cases-only` leaves the mapped netlists out, and the report says so.
+
 ### Gate and report
 
-The bound is the specification's: OpenSTA along the switching path within 10 % of ngspice at every end of every case, launch and corner. A miss fails `make check` with the case, corner, launch, end, both arrivals and the error, and is never put on `signoff/pending`. `build/paths/CORNER.json` and, in `make`, `reports/paths.md` also keep OpenSTA's worst path to each end with its own error, which is not judged and shows the size of STA's reconvergence pessimism, and every gate on a switching path with more than one switching input, with the input that switched it. One path of the chain is also summed by hand in `tests/test_paths.py`, stage by stage from the committed tables.
+The bound is the specification's: OpenSTA along the switching path within 10 % of ngspice at every end of every case, launch and corner, and at the end of every kept path of each mapped netlist. A miss fails `make check` with the case, corner, launch, end, both arrivals and the error, and is never put on `signoff/pending`. `build/paths/CORNER.json` and, in `make`, `reports/paths.md` also keep OpenSTA's worst path to each end with its own error, which is not judged and shows the size of STA's reconvergence pessimism, and every gate on a switching path with more than one switching input, with the input that switched it. One path of the chain is also summed by hand in `tests/test_paths.py`, stage by stage from the committed tables.
 
 The figures below come from `irva paths` on the merged libraries of run full-20261220-r7 (`reports/paths.md`), in percent of ngspice:
 
