@@ -28,6 +28,7 @@ NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 CASE_KEYS = ("netlist", "top", "input", "loads_ff", "constants")
 MAPPED_KEYS = ("netlist", "load_ff", "paths_per_launch", "listed_paths", "vector_limit")
 SIGMA_ROW = "miss:path-sigma-"
+HELD_SEARCH = 12     # most constants whose levels are searched for one that frees a held cell
 
 
 class PathError(Exception):
@@ -1087,10 +1088,10 @@ def check_ends(ends, design, cap, source):
             raise PathError(f"{source}: no {launch}-launched path to {', '.join(missing)}")
 
 
-def held_ends(ends, design, logic, case, source):
+def held_ends(ends, design, logic, case):
     """A path that ends at an instance pin stops where the constants hold that instance's output. The
     constants in the fan-in of its other inputs whose flip alone frees the output are named, or all of them
-    where no single one does."""
+    where only several together do. Where no levels of them free it, the netlist itself holds the output."""
     for path in ends:
         if "/" not in path.end:
             continue
@@ -1105,20 +1106,26 @@ def held_ends(ends, design, logic, case, source):
         _, reached = _cone(logic.drivers, logic.functions,
                            [pins[other] for other in function.inputs if other != pin])
         held = [(port, level) for port, level in case["constants"] if design.net(port) in reached]
-        freeing = []
-        for port, level in held:
-            flipped = {other: 1 - value if other == port else value for other, value in case["constants"]}
-            levels = [levels_of(design, logic.functions, logic.drivers, flipped | {case["input"]: value})[output]
-                      for value in (0, 1)]
-            if levels[0] != levels[1]:
-                freeing.append((port, level))
-        held = freeing or held
+
+        def frees(changed):
+            levels = dict(case["constants"]) | changed
+            return len({levels_of(design, logic.functions, logic.drivers, levels | {case["input"]: value})[output]
+                        for value in (0, 1)}) == 2
+
+        freeing = [(port, level) for port, level in held if frees({port: 1 - level})]
+        # every set of levels, as far as HELD_SEARCH constants allow
+        if not freeing and len(held) <= HELD_SEARCH and not any(
+                frees(dict(zip([port for port, _ in held], levels)))
+                for levels in itertools.product((0, 1), repeat=len(held))):
+            held = []
         stop = (f"{name}/{function.output} ({instance.cell}) at {logic.levels[0][output]}, so the {path.launch} "
                 f"launch from {case['input']} stops at {path.end} and reaches no output")
         if not held:
-            raise PathError(f"{source}: the cells hold {stop}")
-        names = " and ".join(f"'{case['key']}.constants.{port}' = {level}" for port, level in held)
-        raise PathError(f"{case['source']}: {names} hold{'s' if len(held) == 1 else ''} {stop}")
+            raise PathError(f"{design.source}: no level of '{case['key']}.constants' frees {name}, and the netlist "
+                            f"holds {stop}")
+        named = freeing or held
+        names = " and ".join(f"'{case['key']}.constants.{port}' = {level}" for port, level in named)
+        raise PathError(f"{case['source']}: {names} hold{'s' if len(named) == 1 else ''} {stop}")
 
 
 def timed_case(config, corner_name, case, libraries):
@@ -1127,7 +1134,7 @@ def timed_case(config, corner_name, case, libraries):
     logic = logic_of(design, functions_of(config, design, corner_name), case["constants"], case["input"])
     source = f"sta {case['name']} on {', '.join(Path(library).name for library in libraries)}"
     ends = parse_sta(run_sta(libraries, case["netlist"], design, case), source)
-    held_ends(ends, design, logic, case, source)
+    held_ends(ends, design, logic, case)
     check_ends(ends, design, case["path_count"], source)
     return design, ends, logic, launches_of(design, ends, logic, source), source
 

@@ -531,6 +531,7 @@ def test_an_end_against_the_level_of_the_cells_fails(settings_file, cases):
     ("INVx1_ASAP7_75t_R ub (.A(in), .Y(b));", "INVx1_ASAP7_75t_R ub (.A(w), .Y(b));",
      "switching.v: instances ub, uy, uz have an input that no port or cell drives"),
     (".C(s1), .Y(y)", ".Y(y)", "switching.v: instance uy of NAND3xp33_ASAP7_75t_R does not connect C"),
+    (".C(s1), .Y(y)", ".C(s1), .Y(1'b0)", "switching.v: instance uy drives the constant 1'b0"),
 ])
 def test_a_netlist_that_cannot_be_evaluated_fails(tmp_path, settings_file, old, new, message):
     text = SWITCHING.read_text()
@@ -878,9 +879,11 @@ def test_the_committed_yosys_netlist_is_yosys_own_output(tmp_path):
 
 @pytest.mark.parametrize("old, new, message", [
     (".C(1'h1)", ".C(1'hx)", r"small_mapped.v:25: constant 1'hx has an x or z bit"),
-    ("assign w = { y, 1'h0 };", "assign w = { y };", r"small_mapped.v:63: assign 'assign w = \{ y \}' joins 3 bits to 2"),
+    ("assign w = { y, 1'h0 };", "assign w = { y };",
+     r"small_mapped.v:63: assign 'assign w = \{ y \}' joins 3 bits to 2"),
     ("assign w = { y, 1'h0 };", "assign w = y & 3'h3;", r"small_mapped.v:63: cannot read assign .assign w = y & 3'h3."),
-    ("assign \\s1.b  = p[0];", "assign \\s1.b  = p[0];\n  assign \\s1.b  = p[1];", r"small_mapped.v:62: s1.b is assigned twice"),
+    ("assign \\s1.b  = p[0];", "assign \\s1.b  = p[0];\n  assign \\s1.b  = p[1];",
+     r"small_mapped.v:62: s1.b is assigned twice"),
     ("assign \\s1.b  = p[0];", "assign x = p[0];", r"small_mapped.v:61: an assign drives input port x"),
     (".B(p[0]),", ".B(p[2]),", r"small_mapped.v:25: bits \[2:2\] lie outside p \[1:0\]"),
     (".B(p[0]),", ".B(p),", r"small_mapped.v:25: instance s1.u pin B connects 2 bits"),
@@ -889,7 +892,8 @@ def test_the_committed_yosys_netlist_is_yosys_own_output(tmp_path):
     ("INVx1_ASAP7_75t_R u1 (", "INVx1_ASAP7_75t_R \\S1.U  (", "instances s1.u and S1.U have the same name in ngspice"),
     ("  input x;\n", "  inout x;\n", r"small_mapped.v:4: cannot read statement 'inout x'"),
     ("endmodule\n", "", "small_mapped.v: module small has no endmodule"),
-    ("endmodule\n", "endmodule\nmodule other (a);\n  input a;\nendmodule\n", "small_mapped.v: holds 2 modules, not one"),
+    ("endmodule\n", "endmodule\nmodule other (a);\n  input a;\nendmodule\n",
+     "small_mapped.v: holds 2 modules, not one"),
     ("  output z;\n", "", r"small_mapped.v:3: port z is declared neither input nor output"),
     ("  wire s;\n", "  wire s;\n  wire \\p[1] ;\n", r"small_mapped.v:22: the escaped name p\[1\] reads like a bit of "
                                                       r"the vector p"),
@@ -997,10 +1001,12 @@ def test_a_search_over_more_vectors_than_the_limit_fails(small, limit, fails):
 
 
 def listing(order=1):
-    """Rise-launched paths with unequal arrivals, the longest of them false, and an alias of one output."""
-    ends = [listed_end("rise", 0, X_Z, 200.0), listed_end("rise", 1, Q1_Y1, 150.0), listed_end("rise", 2, Q1_W2, 150.0),
-            listed_end("rise", 3, P1_Y1, 140.0), listed_end("rise", 4, T_Z, 130.0), listed_end("rise", 5, Q0_Y1, 120.0),
-            listed_end("rise", 6, T_Y1, 110.0), listed_end("rise", 7, X_Y0, 100.0),
+    """Rise-launched paths with unequal arrivals, the longest of them false, and an alias of one output listed
+    before the port that names its net. OpenSTA numbers the paths of each end edge in turn, so the numbers do
+    not follow the arrivals."""
+    ends = [listed_end("rise", 5, X_Z, 200.0), listed_end("rise", 2, Q1_Y1, 150.0), listed_end("rise", 1, Q1_W2, 150.0),
+            listed_end("rise", 0, P1_Y1, 140.0), listed_end("rise", 6, T_Z, 130.0), listed_end("rise", 7, Q0_Y1, 120.0),
+            listed_end("rise", 3, T_Y1, 110.0), listed_end("rise", 4, X_Y0, 100.0),
             listed_end("fall", 0, P0_Y0, 90.0), listed_end("fall", 1, X_Y0, 95.0)]
     return ends[::order]
 
@@ -1171,3 +1177,91 @@ def test_a_report_without_the_mapped_netlists_says_so():
     report = paths.corner_report("tt", ["a.lib"], found, 10.0) | {"cases_only": True}
     text = paths.paths_report([report], "full-test")
     assert "The mapped netlists were not timed at tt (`--cases-only`)." in text and "## Mapped netlists" not in text
+
+
+def test_paths_of_a_launch_not_asked_for_fail():
+    with pytest.raises(PathError, match="case: path fall 0 of a launch that was not asked for"):
+        paths.parse_sta(STA_OUTPUT.read_text(), "case", ("rise",))
+
+
+def test_a_port_that_tcl_would_read_as_its_own_fails(settings):
+    design = paths.Design("chain", ("in", "s{1}"), ("out",), (), "chain.v")
+    with pytest.raises(PathError, match=re.escape("port s{1} cannot be passed to Tcl")):
+        paths.plan_text([ROOT / "lib" / "tt" / "INVx1_ASAP7_75t_R.lib"], CHAIN, design,
+                        settings | {"constants": [("s{1}", 1)]})
+
+
+def test_a_path_through_no_arc_fails(small):
+    design, functions, drivers = small
+    path = listed_end("rise", 4, ("x", "u1/A", "u2/Y", "y[0]"), 100.0)
+    with pytest.raises(PathError, match=re.escape("case: path rise 4 passes u1/A to u2/Y, which is no arc of small")):
+        paths.sensitize(design, functions, drivers, path, 4096, "case")
+
+
+def test_an_undriven_net_in_the_fan_in_fails(tmp_path, settings_file):
+    path = tmp_path / "yosys_small_mapped.v"
+    path.write_text(YOSYS_SMALL.read_text().replace(".B(p[0]),", ".B(floating),"))
+    design = paths.read_verilog(path)
+    functions = paths.functions_of(settings_file, design, "tt")
+    with pytest.raises(PathError, match=re.escape("case: net floating in the fan-in of y[0] has no driver")):
+        paths.sensitize(design, functions, paths.drivers_of(design, functions), listed_end("rise", 0, X_Y0, 90.0),
+                        4096, "case")
+
+
+def sta_renaming(real, old, new):
+    """OpenSTA's own answer for every kept path of a mapped netlist, with one pin renamed."""
+    def run(libraries, netlist, design, settings):
+        text = real(libraries, netlist, design, settings)
+        if settings.get("ends"):
+            text = re.sub(rf"^(irva (?:path|point) \w+ \d+ ){re.escape(old)} ", rf"\g<1>{new} ", text, flags=re.M)
+        return text
+    return run
+
+
+def sta_doubling(real):
+    """OpenSTA's own answer for every kept path of a mapped netlist, with its first path listed twice."""
+    def run(libraries, netlist, design, settings):
+        text = real(libraries, netlist, design, settings)
+        if settings.get("ends"):
+            lines = [line for line in text.splitlines() if re.match(r"irva (path|point) \w+ 0 ", line)]
+            text = text.replace("irva done", "\n".join(line.replace(" 0 ", " 9 ", 1) for line in lines) + "\nirva done")
+        return text
+    return run
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda real: sta_renaming(real, "y[1]", "w[2]"), r"rise path 1 from q\[1\]: OpenSTA times path rise 0 to w\[2\], "
+                                                      r"not y\[1\]"),
+    (sta_doubling, r"rise path 1 from q\[1\]: 2 paths reach y\[1\], more than paths.path_count = 1"),
+])
+def test_opensta_paths_of_a_kept_path_that_disagree_fail(tmp_path, monkeypatch, settings_file, change, message):
+    library = merged(tmp_path)
+    (tmp_path / "map").mkdir()
+    (tmp_path / "map" / "irva_small_tt.v").write_text(YOSYS_SMALL.read_text())
+    monkeypatch.setattr(paths, "run_sta", change(paths.run_sta))
+    keys = mapped_keys() | {"netlist": str(tmp_path / "map" / "{library}.v")}
+    with pytest.raises(PathError, match=message):
+        paths.mapped_case(settings_file, "tt", library, keys, paths.shared_settings(settings_file) | {"path_count": 1})
+
+
+@pytest.mark.parametrize("pins, constants, message", [
+    (".B(1'b0), .C(s1)", "{ s1 = 1, s0 = 0 }", "{tmp}/chain.v: no level of 'paths.cases.chain.constants' frees u2, and "
+                                           "the netlist holds u2/Y (NAND3xp33_ASAP7_75t_R) at 1, so the fall launch "
+                                           "from in stops at u2/A"),
+    (".B(s1), .C(s0)", "{ s1 = 0, s0 = 0 }", "{tmp}/irva.toml: 'paths.cases.chain.constants.s0' = 0 and "
+                                           "'paths.cases.chain.constants.s1' = 0 hold u2/Y (NAND3xp33_ASAP7_75t_R) at "
+                                           "1, so the fall launch from in stops at u2/A"),
+])
+def test_constants_that_stop_the_chain_only_together_are_named(tmp_path, pins, constants, message):
+    """A tied pin of the netlist holds u2 whatever the constants, and two constants that each hold u2 free it
+    only when both flip."""
+    (tmp_path / "chain.v").write_text(CHAIN.read_text().replace(".B(s1), .C(s1)", pins))
+    settings_file = configured(tmp_path, 'netlist = "tests/cases/chain.v"', f'netlist = "{tmp_path / "chain.v"}"')
+    text = Path(settings_file.source).read_text().replace("constants = { s1 = 1, s0 = 0 }\n\n",
+                                                           f"constants = {constants}\n\n", 1)
+    Path(settings_file.source).write_text(text)
+    settings_file = config.load(settings_file.source)
+    case = paths.settings_of(settings_file)[0]
+    files = sorted(glob.glob(str(ROOT / "lib" / "tt" / "*.lib")))
+    with pytest.raises(PathError, match=re.escape(message.format(tmp=tmp_path))):
+        paths.timed_case(settings_file, "tt", case, files)
