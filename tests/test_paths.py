@@ -857,13 +857,13 @@ def test_a_yosys_netlist_reads_escaped_names_assigns_and_constants():
     design = paths.read_verilog(YOSYS_SMALL)
     assert design.top == "small"
     assert design.inputs == ("x", "t", "p[1]", "p[0]", "q[1]", "q[0]")
-    assert design.outputs == ("y[1]", "y[0]", "z", "w[2]", "w[1]", "w[0]")
+    assert design.outputs == ("y[1]", "y[0]", "z", "w[2]", "w[1]", "w[0]", "v")
     stage = design.by_name["s1.u"]
     assert dict(stage.pins) == {"A": "n1", "B": "p[0]", "C": "1'b1", "Y": "n2"}
     # assign w = { y, 1'h0 } joins w[2] and w[1] to y and ties w[0] low
     assert [design.net(port) for port in ("w[2]", "w[1]", "w[0]", "y[0]")] == ["y[1]", "y[0]", "1'b0", "y[0]"]
     assert design.node("p[0]") == "p_0_" and design.node("1'b1") == "VDD" and design.element("s1.u") == "s1_u"
-    assert len(design.instances) == 7
+    assert len(design.instances) == 9
 
 
 def test_the_committed_yosys_netlist_is_yosys_own_output(tmp_path):
@@ -878,24 +878,24 @@ def test_the_committed_yosys_netlist_is_yosys_own_output(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    (".C(1'h1)", ".C(1'hx)", r"small_mapped.v:25: constant 1'hx has an x or z bit"),
+    (".C(1'h1)", ".C(1'hx)", r"small_mapped.v:28: constant 1'hx has an x or z bit"),
     ("assign w = { y, 1'h0 };", "assign w = { y };",
-     r"small_mapped.v:63: assign 'assign w = \{ y \}' joins 3 bits to 2"),
-    ("assign w = { y, 1'h0 };", "assign w = y & 3'h3;", r"small_mapped.v:63: cannot read assign .assign w = y & 3'h3."),
+     r"small_mapped.v:76: assign 'assign w = \{ y \}' joins 3 bits to 2"),
+    ("assign w = { y, 1'h0 };", "assign w = y & 3'h3;", r"small_mapped.v:76: cannot read assign .assign w = y & 3'h3."),
     ("assign \\s1.b  = p[0];", "assign \\s1.b  = p[0];\n  assign \\s1.b  = p[1];",
-     r"small_mapped.v:62: s1.b is assigned twice"),
-    ("assign \\s1.b  = p[0];", "assign x = p[0];", r"small_mapped.v:61: an assign drives input port x"),
-    (".B(p[0]),", ".B(p[2]),", r"small_mapped.v:25: bits \[2:2\] lie outside p \[1:0\]"),
-    (".B(p[0]),", ".B(p),", r"small_mapped.v:25: instance s1.u pin B connects 2 bits"),
-    (".B(p[0]),", ".B(),", r"small_mapped.v:25: instance s1.u leaves pin B open"),
-    (".B(p[0]),", ".B(n1[0]),", r"small_mapped.v:25: n1 is no vector"),
+     r"small_mapped.v:75: s1.b is assigned twice"),
+    ("assign \\s1.b  = p[0];", "assign x = p[0];", r"small_mapped.v:74: an assign drives input port x"),
+    (".B(p[0]),", ".B(p[2]),", r"small_mapped.v:28: bits \[2:2\] lie outside p \[1:0\]"),
+    (".B(p[0]),", ".B(p),", r"small_mapped.v:28: instance s1.u pin B connects 2 bits"),
+    (".B(p[0]),", ".B(),", r"small_mapped.v:28: instance s1.u leaves pin B open"),
+    (".B(p[0]),", ".B(n1[0]),", r"small_mapped.v:28: n1 is no vector"),
     ("INVx1_ASAP7_75t_R u1 (", "INVx1_ASAP7_75t_R \\S1.U  (", "instances s1.u and S1.U have the same name in ngspice"),
     ("  input x;\n", "  inout x;\n", r"small_mapped.v:4: cannot read statement 'inout x'"),
     ("endmodule\n", "", "small_mapped.v: module small has no endmodule"),
     ("endmodule\n", "endmodule\nmodule other (a);\n  input a;\nendmodule\n",
      "small_mapped.v: holds 2 modules, not one"),
     ("  output z;\n", "", r"small_mapped.v:3: port z is declared neither input nor output"),
-    ("  wire s;\n", "  wire s;\n  wire \\p[1] ;\n", r"small_mapped.v:22: the escaped name p\[1\] reads like a bit of "
+    ("  wire s;\n", "  wire s;\n  wire \\p[1] ;\n", r"small_mapped.v:25: the escaped name p\[1\] reads like a bit of "
                                                       r"the vector p"),
 ])
 def test_a_garbled_yosys_netlist_fails_with_its_file_and_line(tmp_path, old, new, message):
@@ -941,6 +941,8 @@ Q1_Y1 = ("q[1]", "u4/B", "u4/Y", "u5/A", "u5/Y", "y[1]")
 Q1_W2 = Q1_Y1[:-1] + ("w[2]",)
 Q0_Y1 = ("q[0]", "u5/B", "u5/Y", "y[1]")
 T_Y1 = ("t", "u5/C", "u5/Y", "y[1]")
+X_V = ("x", "u8/A", "u8/Y", "v")
+X_K_V = ("x", "u1/A", "u1/Y", "u7/A", "u7/Y", "u8/B", "u8/Y", "v")
 
 
 def listed_end(launch, index, pins, arrival, edge="rise"):
@@ -959,21 +961,23 @@ def mapped_keys(keep=5, listed=40, limit=4096):
     return {"paths_per_launch": keep, "listed_paths": listed, "vector_limit": limit, "load_ff": 5.76}
 
 
-@pytest.mark.parametrize("pins, inputs, found, vector", [
-    (X_Y0, ("p[0]",), 1, (("p[0]", 1),)),
-    (Q0_Y1, ("t", "p[1]", "q[1]"), 4, (("t", 0), ("p[1]", 0), ("q[1]", 1))),
+@pytest.mark.parametrize("pins, edge, inputs, found, vector", [
+    (X_Y0, "fall", ("p[0]",), 1, (("p[0]", 1),)),
+    (Q0_Y1, "rise", ("t", "p[1]", "q[1]"), 4, (("t", 0), ("p[1]", 0), ("q[1]", 1))),
 ])
-def test_a_path_with_a_known_count_of_vectors(small, pins, inputs, found, vector):
+def test_a_path_with_a_known_count_of_vectors(small, pins, edge, inputs, found, vector):
     """x to y[0] needs p[0] = 1 at the NAND3 and nothing else. q[0] to y[1] needs the MAJIxp5's other inputs
-    unequal, m = p[1] ^ q[1] against t, which 4 of 8 vectors give."""
+    unequal, m = p[1] ^ q[1] against t, which 4 of 8 vectors give (001, 010, 100 and 111). A rising q[0] always
+    takes y[1] low, so no vector gives the rising end asked for here, and the first is taken."""
     design, functions, drivers = small
-    result = paths.sensitize(design, functions, drivers, listed_end("rise", 0, pins, 100.0, "fall"), 4096, "case")
+    result = paths.sensitize(design, functions, drivers, listed_end("rise", 0, pins, 100.0, edge), 4096, "case")
     assert (result.inputs, result.found, result.vector) == (inputs, found, vector)
 
 
-@pytest.mark.parametrize("pins", [X_Z, T_Z])
+@pytest.mark.parametrize("pins", [X_Z, T_Z, X_V, X_K_V])
 def test_a_false_path_has_no_vector(small, pins):
-    """s = !t, so uz never sees s and t both at 1, and from t its C pin moves with s."""
+    """s = !t, so uz never sees s and t both at 1, and from t its C pin moves with s. x reaches u8 at A and,
+    through u1 and u7, at B, so along either path the other pin switches too."""
     design, functions, drivers = small
     assert paths.sensitize(design, functions, drivers, listed_end("rise", 0, pins, 100.0), 4096, "case") is None
 
@@ -1046,8 +1050,8 @@ def test_a_launch_with_only_false_paths_fails(small):
 
 
 def test_a_mapped_deck_leaves_out_what_sees_only_ideal_sources(settings_file, small):
-    """x to y[0]: the XOR2xp5, MAJIxp5 and the false branch to z connect to it only through input ports, so the
-    deck holds three instances, and w[1] loads y[0]'s node."""
+    """x to y[0]: the XOR2xp5, the MAJIxp5 and the branch to z connect to it only through input ports, so the
+    deck holds the five other instances, and w[1] loads y[0]'s node."""
     design, _, _ = small
     launch = paths.Launch("rise", (("y[0]", "fall"),), (("n1", 0), ("n2", 1), ("x", 1), ("y[0]", 0)))
     case = paths.shared_settings(settings_file) | {
@@ -1056,8 +1060,10 @@ def test_a_mapped_deck_leaves_out_what_sees_only_ideal_sources(settings_file, sm
     text = paths.deck(settings_file, design, "tt", launch, case, 600.0, 1.0)
     assert re.findall(r"^x\w+ .*_ASAP7_75t_R$", text, re.M) == [
         "xs1_u VSS VDD n1 p_0_ VDD n2 NAND3xp33_ASAP7_75t_R", "xu1 VSS VDD x n1 INVx1_ASAP7_75t_R",
-        "xu2 VSS VDD n2 y_0_ INVx1_ASAP7_75t_R"]
-    assert re.findall(r"^cload.*$", text, re.M) == ["cload_y_0_ y_0_ 0 5.76f", "cload_w_1_ y_0_ 0 5.76f"]
+        "xu2 VSS VDD n2 y_0_ INVx1_ASAP7_75t_R", "xu7 VSS VDD n1 k INVx1_ASAP7_75t_R",
+        "xu8 VSS VDD x k q_0_ v NAND3xp33_ASAP7_75t_R"]
+    assert re.findall(r"^cload.*$", text, re.M) == ["cload_y_0_ y_0_ 0 5.76f", "cload_w_1_ y_0_ 0 5.76f",
+                                                    "cload_v v 0 5.76f"]
     assert "vcase_p_0_ p_0_ 0 {vdd}" in text and "vcase_q_0_ q_0_ 0 0" in text
     assert "targ v(y_0_) val={vdd*0.5} td={t1} fall=LAST" in text
     assert ".subckt XOR2xp5_ASAP7_75t_R " not in text
@@ -1077,8 +1083,9 @@ def merged(folder):
 
 def test_a_mapped_netlist_keeps_its_longest_paths_and_runs_each(tmp_path, monkeypatch, settings_file):
     """The small netlist on the committed tt tables, with a stand-in for ngspice that puts each net's crossing
-    in path order. Six paths a launch are kept; on the falling launch the false path from t through us to z lies
-    among them and is skipped."""
+    in path order. Six paths a launch are kept. The path from x through u7 to v, which meets x again at u8, lies
+    among them on both launches and the false path from t through us to z on the falling one, and both are
+    skipped."""
     library = merged(tmp_path)
     (tmp_path / "map").mkdir()
     (tmp_path / "map" / "irva_small_tt.v").write_text(YOSYS_SMALL.read_text())
@@ -1095,7 +1102,7 @@ def test_a_mapped_netlist_keeps_its_longest_paths_and_runs_each(tmp_path, monkey
     summary, rows = paths.mapped_case(settings_file, "tt", library, keys, paths.shared_settings(settings_file))
     assert summary["name"] == "mapped-irva_small_tt" and summary["top"] == "small"
     assert {launch: (entry["kept"], entry["false"]) for launch, entry in summary["listing"].items()} == {
-        "rise": (6, []), "fall": (6, [["t", "us/A", "us/Y", "uz/B", "uz/Y", "z"]])}
+        "rise": (6, [list(X_K_V)]), "fall": (6, [["t", "us/A", "us/Y", "uz/B", "uz/Y", "z"], list(X_K_V)])}
     assert [(row["launch"], row["rank"], row["start"], row["end"]) for row in rows] == [
         ("rise", 1, "q[1]", "y[1]"), ("rise", 2, "p[1]", "y[1]"), ("rise", 3, "q[0]", "y[1]"),
         ("rise", 4, "t", "y[1]"), ("rise", 5, "p[0]", "y[0]"), ("rise", 6, "x", "y[0]"),
@@ -1125,7 +1132,7 @@ def test_a_garbled_mapped_netlist_fails_naming_file_and_line(tmp_path, settings_
     (tmp_path / "map").mkdir()
     (tmp_path / "map" / "irva_small_tt.v").write_text(YOSYS_SMALL.read_text().replace(".Y(n1)", ".Y(n1) n2"))
     keys = mapped_keys() | {"netlist": str(tmp_path / "map" / "{library}.v")}
-    with pytest.raises(PathError, match=re.escape(f"{tmp_path}/map/irva_small_tt.v:31: instance u1 connection "
+    with pytest.raises(PathError, match=re.escape(f"{tmp_path}/map/irva_small_tt.v:34: instance u1 connection "
                                                   f"'.Y(n1) n2' is not .PIN(net)")):
         paths.mapped_case(settings_file, "tt", tmp_path / "irva_small_tt.lib", keys,
                           paths.shared_settings(settings_file))
