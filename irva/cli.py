@@ -317,6 +317,9 @@ def command_paths(arguments):
             for switch in row["switches"]:
                 inputs = ", ".join(f"{pin} at {time:.2f} ps" for pin, _, time in switch["inputs"])
                 print(f"      {switch['instance']} switched by {switch['pin']} ({inputs} after the input)")
+            if "held" in row:
+                held = " ".join(f"{port}={level}" for port, level in row["held"]) or "nothing"
+                print(f"      {held} held, every other input at 0 ({row['vectors']} vectors sensitize the path)")
             if row.get("rerouted"):
                 print(f"      switches along {paths.route(row['path'])}, not the listed "
                       f"{paths.route(row['listed_path'])}")

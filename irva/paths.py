@@ -1377,7 +1377,7 @@ def worst_of(rows):
 
 
 def describe(row, corner):
-    launch = (f"{row['launch']} launch, path {row['rank']} from {row['start']}," if "rank" in row
+    launch = (f"{row['launch']} launch at {row['start']} (path {row['rank']})" if "rank" in row
               else f"{row['launch']} launch")
     return (f"{row['case']} {corner} {launch} to {row['end']} ({row['edge']}): OpenSTA "
             f"{row['sta_ps']:.2f} ps along the switching path, ngspice {row['ngspice_ps']:.2f} ps, "
