@@ -109,7 +109,7 @@ We time two netlists of our own, the path cases of `[paths]`. Each has one switc
 
 ### OpenSTA
 
-`irva paths` runs OpenSTA on each merged library through `sta/paths.tcl`, which sets the constants, the input slew and the loads, and lists for a rising and for a falling input every distinct path to every end (`-unique_paths_to_endpoint`), with its points. `paths.path_count` is the most paths listed to one end. A case whose outputs are not all reached from both launches fails, and so does an end with more paths than the cap. Where a constant holds a cell's output so that the input's edge stops at that cell, the command fails and names the constants whose flip alone would free the output, with their keys and the configuration file. Nets carry no wire capacitance, so each stage's load is the sum of its receivers' `rise_capacitance` or `fall_capacitance`. The pins carry no capacitance range, whose upper end OpenSTA would take on a max path.
+`irva paths` runs OpenSTA on each merged library through `sta/paths.tcl`, which sets the constants, the input slew and the loads, and lists for a rising and for a falling input every distinct path to every end (`-unique_paths_to_endpoint`), with its points. `paths.path_count` is the most paths listed to one end. A case whose outputs are not all reached from both launches fails, and so does an end with more paths than the cap. Where a constant holds a cell's output so that the input's edge stops at that cell, the command fails and names the constants that hold it with their keys and the configuration file (those whose flip alone frees the output, or else all in its fan-in), or the netlist where no levels of the constants free it. Nets carry no wire capacitance, so each stage's load is the sum of its receivers' `rise_capacitance` or `fall_capacitance`. The pins carry no capacitance range, whose upper end OpenSTA would take on a max path.
 
 The delay calculator of OpenSTA 3.1.0 merges into an output's slew the slews of every timing group of the pin, also those whose `when` the constants make false and those of a pin tied to a constant (design review case 30). At u4/Y of the chain on the rising launch at tt, the falling slew read 20.93 ps, and 12.64 ps once only the live `!B` group is left. After the constants and loads are set, the script therefore disables every timing edge that OpenSTA's own constant propagation marks as disabled by a constant. A `non_unate` group is kept unless its from-pin is constant, because the mark is also set when the constants rule out only one of its senses. Our libraries write only unate groups. With this, every stage's delay and slew on the chain at tt equal a bilinear lookup of its live group's table to 0.001 ps on both launches, and the earlier `set_disable_timing -from` of the tied pins is no longer needed, since the outputs are the same with or without it at all three corners on both cases. Constants that reach a pin only through a cell (the XOR2xp5 of u7 and u11) are covered in the same way.
 
