@@ -1010,7 +1010,7 @@ def listing(order=1):
     not follow the arrivals."""
     ends = [listed_end("rise", 5, X_Z, 200.0), listed_end("rise", 2, Q1_Y1, 150.0), listed_end("rise", 1, Q1_W2, 150.0),
             listed_end("rise", 0, P1_Y1, 140.0), listed_end("rise", 6, T_Z, 130.0), listed_end("rise", 7, Q0_Y1, 120.0),
-            listed_end("rise", 3, T_Y1, 110.0), listed_end("rise", 4, X_Y0, 100.0),
+            listed_end("rise", 3, T_Y1, 110.0), listed_end("rise", 4, X_Y0, 100.0), listed_end("rise", 8, P0_Y0, 95.0),
             listed_end("fall", 0, P0_Y0, 90.0), listed_end("fall", 1, X_Y0, 95.0)]
     return ends[::order]
 
@@ -1018,10 +1018,10 @@ def listing(order=1):
 @pytest.mark.parametrize("order", [1, -1])
 def test_the_longest_sensitized_paths_are_kept_in_both_orders(small, order):
     design, functions, _ = small
-    chosen = paths.longest_paths(design, functions, listing(order), mapped_keys(keep=3), "case")
+    chosen = paths.longest_paths(design, functions, listing(order), mapped_keys(keep=5), "case")
     kept, false, examined = chosen["rise"]
-    assert [item.path.pins for item in kept] == [Q1_Y1, P1_Y1, Q0_Y1]
-    assert [path.pins for path in false] == [X_Z, T_Z] and examined == 5
+    assert [item.path.pins for item in kept] == [Q1_Y1, P1_Y1, Q0_Y1, T_Y1, X_Y0]
+    assert [path.pins for path in false] == [X_Z, T_Z] and examined == 7
     assert [item.path.pins for item in chosen["fall"][0]] == [X_Y0, P0_Y0]
 
 
