@@ -202,3 +202,18 @@ The plan was reviewed before any code existed, and a second reading of the plan 
      - medium
      - None in the NLDM library. The charge over the input's own transition, between the two, moved the worst end the other way, past 10 % at ff on y2, in a one-off estimate outside the project's runs (the study's mean capacitances written into copies of the fragments of run full-20261220-r6). A receiver model with separate capacitances before and after the threshold is not built.
      - The timed paths of ``make check``, with 1.3 % of room at ss, and ``reports/capacitance.md`` (the two-stage error of each convention).
+   * - 39
+     - ngspice's direct Newton iteration can stop at an operating point far off the rails and take it as converged. NAND2xp33_R at tt with both inputs high and +150 mV on MM1 (the ranking's +6 sigma) put its internal nodes at -3e17 V. At 10 ps the transient then failed in its first picosecond at every step, and at 160 ps and 23.04 fF it was still running after five minutes. The same deck at +140 and +160 mV ran normally.
+     - high
+     - Before a deck runs, its operating point runs alone, and a node more than half of vdd beyond either rail refuses it. The deck then runs with ``.option noopiter``, so that gmin stepping finds the operating point. The option is written only into a deck that needed it, so no other deck or cache entry changes. Decks cached before the check (run full-20261220-r7 and earlier) were not checked, and stand on the gates that they passed.
+     - ``tests/test_operating_point.py`` runs the NAND2xp33_R decks at +140, +150 and +160 mV with ngspice: the plain deck at +150 mV is refused off the rails and stops on its timestep, and the deck by gmin stepping lies between its neighbours within 1e-6. ``tests/test_runner.py`` holds the band's edges in both directions, the farthest node in both orders, a garbled operating point line, and an operating point off the rails twice, which fails.
+   * - 40
+     - NAND2xp33_R at ss, 40 ps and 23.04 fF rises through its one-fin pmos in about 1 ns (the kit's table has 982 ps) and reaches 98 % of its rail after about 1.7 ns, so the nominal deck failed after two doublings of its 400 ps hold.
+     - medium
+     - ``window.window_doublings`` is 3. A doubling runs only where a deck failed, so every deck that passed before and its cache entry stay the same.
+     - The refinement of NAND2xp33_R at ss in run full-20261221-r8, and the planted fault ``fin-scaling`` of ``signoff/irva.toml``, which now reads "after 3 window doublings".
+   * - 41
+     - A committed fragment with a whole timing arc deleted, or with a row divided by 10, passed ``irva stale`` and ``irva library`` and was merged, because only the inputs digest was checked.
+     - high
+     - Every fragment carries in its comment the SHA-256 of the rest of its text (``content:``). ``irva stale``, ``irva library`` and every merge refuse a fragment whose text does not match it, or that has no such line.
+     - ``tests/test_liberty.py::test_edited_fragment_fails_its_content_digest`` (a deleted arc, a row divided by 10, one digit, the run line), ``::test_merge_refuses_a_tampered_fragment``, and ``tests/test_inputs.py::test_stale_fails_an_edited_fragment``.

@@ -34,7 +34,9 @@ KEYS = {
     "reports": {"pair_share_floor_pct": float, "failure_probabilities": list[float]},
     "paths": {"slew_ps": float, "path_count": int, "limit_pct": float, "first_hold_ps": float,
               "cases": {ANY: {"netlist": str, "top": str, "input": str, "loads_ff": {ANY: float},
-                              "constants": {ANY: float}}}},
+                              "constants": {ANY: float}}},
+              "mapped": {"netlist": str, "load_ff": float, "paths_per_launch": int, "listed_paths": int,
+                         "vector_limit": int}},
 }
 
 CI_KEYS = {"fresh": list[str], "states": [{"cell": str, "state": str}]}

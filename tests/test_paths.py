@@ -578,7 +578,7 @@ def test_simulate_runs_one_deck_a_launch_and_returns_both(tmp_path, monkeypatch,
 
 @pytest.mark.parametrize("broken, message", [
     ("cross", r"chain tt rise launch: measure failed after the window doublings \(hold 600 ps: measure failed: "
-              r"cross_n4; hold 1200 ps: .*; hold 2400 ps: .*\)"),
+              r"cross_n4; hold 1200 ps: .*; hold 2400 ps: .*; hold 4800 ps: .*\)"),
     ("settle", r"chain tt rise launch: measure failed after the window doublings \(hold 600 ps: n3 not settled"),
 ])
 def test_a_net_that_does_not_cross_or_settle_fails_the_deck(tmp_path, monkeypatch, settings_file, settings, chain,
@@ -589,7 +589,7 @@ def test_a_net_that_does_not_cross_or_settle_fails_the_deck(tmp_path, monkeypatc
     monkeypatch.setattr(runner, "run_ngspice", run)
     with pytest.raises(PathError, match=message):
         paths.simulate(settings_file, design, "tt", [launches["rise"]], settings)
-    assert len(runs) == 3
+    assert len(runs) == settings_file.count("window.window_doublings") + 1
 
 
 # FAN-OUT CASE
