@@ -37,6 +37,7 @@ library: venv
 	$(IRVA) library --run $(RUN) --fresh $$($(IRVA) list cells) --fragments build/fragments --committed lib \
 	  --out build/lib
 	$(IRVA) readback --fresh $$($(IRVA) list cells)
+	$(IRVA) map
 	rm -rf lib && cp -r build/fragments lib
 
 signoff:
@@ -70,6 +71,7 @@ check: venv
 	step library $(IRVA) library --run $(CI_RUN) --fresh $$($(IRVA) list cells --ci) --fragments build/fragments --committed lib \
 	  --out build/lib && \
 	step readback $(IRVA) readback --fresh $$($(IRVA) list cells --ci) && \
+	step map $(IRVA) map && \
 	step paths $(IRVA) paths --corners $$($(IRVA) list corners) && \
 	step signoff signoff run signoff/irva.toml; \
 	status=$$?; \

@@ -7,7 +7,7 @@ import tomllib
 from pathlib import Path
 
 from . import (characterise, checkpoint, config as configuration, files, gates, histograms, inputs, kit, liberty,
-               library, nominal, ledger, paths, probe, refined, reports, runner, sigmagates)
+               library, mapping, nominal, ledger, paths, probe, refined, reports, runner, sigmagates)
 from .bench import Bench
 from .config import ConfigError
 from .gates import PendingError
@@ -15,6 +15,7 @@ from .histograms import HistogramError
 from .paths import PathError
 from .kit import KitError
 from .liberty import LibertyError
+from .mapping import MapError
 from .runner import SimulationError
 
 REFINED_HEAD = (
@@ -358,6 +359,18 @@ def command_path_sigma(arguments):
     return 1 if unlisted else 0
 
 
+def command_map(arguments):
+    config = _config(arguments)
+    status = 0
+    for path in mapping.libraries(arguments.lib):
+        result = mapping.check(config, path, arguments.design, arguments.out)
+        print(f"{'mapped' if not result.problems else 'FAILED'}  {result.summary()}")
+        for problem in result.problems:
+            print(f"irva: {path}: {problem}", file=sys.stderr)
+        status = status or (1 if result.problems else 0)
+    return status
+
+
 def command_histograms(arguments):
     config = _config(arguments)
     summary = histograms.write(arguments.signoff, [corner["name"] for corner in config.corners()], arguments.run,
@@ -479,6 +492,12 @@ def main(argv=None):
     command.add_argument("--jobs", type=int, default=runner.default_workers())
     command.set_defaults(function=command_path_sigma)
 
+    command = commands.add_parser("map", help="map a small design onto every merged library and prove it")
+    command.add_argument("--lib", default="build/lib", help="folder of the merged libraries, one folder a corner")
+    command.add_argument("--design", default="tests/cases/mapping.v")
+    command.add_argument("--out", default="build/map")
+    command.set_defaults(function=command_map)
+
     command = commands.add_parser("histograms", help="kit error histograms from signoff's reference tables")
     command.add_argument("--run", required=True)
     command.add_argument("--signoff", default="build/signoff/irva", help="signoff's out folder")
@@ -488,8 +507,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         status = arguments.function(arguments)
-    except (ConfigError, KitError, SimulationError, LibertyError, PendingError, HistogramError, PathError, ValueError,
-            FileNotFoundError) as error:
+    except (ConfigError, KitError, SimulationError, LibertyError, PendingError, HistogramError, PathError, MapError,
+            ValueError, FileNotFoundError) as error:
         print(f"irva: {error}", file=sys.stderr)
         return 2
     return status or 0

@@ -49,3 +49,11 @@ def test_failing_list_stops_make(target):
     assert "false list targets" in result.stdout
     assert result.returncode != 0, result.stdout + result.stderr
     assert "[Makefile:" in result.stderr and f"{target}] Error" in result.stderr
+
+
+def test_mapping_runs_after_the_read_back():
+    rules = recipes(database())
+    steps = re.findall(r"\bstep (\S+)", rules["check"])
+    assert steps[steps.index("readback") + 1:steps.index("paths")] == ["map"], steps
+    library = rules["library"].splitlines()
+    assert library.index("$(IRVA) map") == library.index("$(IRVA) readback --fresh $$($(IRVA) list cells)") + 1

@@ -1,55 +1,211 @@
-"""ABC cannot map onto the six cell kinds, because it needs a two-input AND or NAND among its gates or
-supergates (design review case 29). The mapping check is therefore not built and stands on signoff/pending as
-unbuilt:yosys-map. The strict expected failure keeps the case: it passes, and so fails the suite, once a
-library maps, and the row must then go."""
 import glob
 import re
 import subprocess
 from pathlib import Path
 
 import pytest
-from liberty.parser import parse_liberty
 
-from conftest import CASES
+from conftest import CASES, CONFIG
+from irva import cli, config, kit, liberty, mapping
 
 ROOT = Path(__file__).parent.parent
 ADDER = CASES / "adder.v"
-KINDS = ("INVx1", "NAND3xp33", "AOI22xp5", "XOR2xp5", "MAJIxp5", "BUFx8")
+DESIGN = CASES / "mapping.v"
+NAND2 = "NAND2xp33_ASAP7_75t_R"
+SETTINGS = config.load(CONFIG)
+CORNERS = [corner["name"] for corner in SETTINGS.corners()]
+OURS = [kit.cell_name(cell, "R") for cell in SETTINGS.texts("cells")]
 
 
-def merged_library(folder):
-    """The committed tt fragments as one library: the templates and cells of every fragment under the header
-    of the first."""
-    files = sorted(glob.glob(str(ROOT / "lib" / "tt" / "*.lib")))
-    assert len(files) == len(KINDS), files
-    libraries = [parse_liberty(re.sub(r"/\*.*?\*/", "", Path(name).read_text(), flags=re.S)) for name in files]
-    first = libraries[0]
-    for other in libraries[1:]:
-        first.groups.extend(group for group in other.groups if group.group_name in ("lu_table_template", "cell"))
-    path = Path(folder) / "irva_tt.lib"
-    path.write_text(str(first))
+def merged(folder, corner, without=(), change=None):
+    """The committed fragments of one corner merged as the build does, less some cells, with one text change."""
+    files = [name for name in sorted(glob.glob(str(ROOT / "lib" / corner / "*.lib")))
+             if Path(name).stem not in without]
+    path = liberty.merge(SETTINGS, files, [], Path(folder) / corner / f"irva_asap7_R_{corner}.lib", "R", corner)
+    if change:
+        old, new = change
+        text = path.read_text()
+        assert text.count(old) == 1, old
+        path.write_text(text.replace(old, new))
     return path
 
 
-def yosys(script, folder):
-    return subprocess.run(["yosys", "-q", "-p", script], cwd=folder, capture_output=True, text=True)
+@pytest.fixture(scope="module")
+def libraries(tmp_path_factory):
+    """Every corner's library of every configured cell; the tests that take it need the NAND2xp33_R fragments
+    in lib/."""
+    folder = tmp_path_factory.mktemp("lib")
+    for corner in CORNERS:
+        missing = [cell for cell in OURS if not (ROOT / "lib" / corner / f"{cell}.lib").is_file()]
+        assert not missing, f"lib/{corner}: no committed fragment of {', '.join(missing)}"
+        merged(folder, corner)
+    return folder
 
+
+@pytest.fixture(scope="module")
+def six_kinds(tmp_path_factory):
+    """The tt library without NAND2xp33, the one of design review case 29."""
+    folder = tmp_path_factory.mktemp("six")
+    merged(folder, "tt", without=(NAND2,))
+    return folder
+
+
+def design_with(folder, *changes):
+    """A copy of the mapping design with some text replaced."""
+    text = DESIGN.read_text()
+    for old, new in changes:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    path = Path(folder) / "design.v"
+    path.write_text(text)
+    return path
+
+
+def run_map(capsys, lib, out, design=DESIGN):
+    status = cli.main(["--config", str(CONFIG), "map", "--lib", str(lib), "--design", str(design), "--out", str(out)])
+    captured = capsys.readouterr()
+    return status, captured.out, captured.err
+
+
+# DESIGN
 
 def test_the_design_synthesises_on_yosys_own_gates(tmp_path):
-    result = yosys(f"read_verilog {ADDER}; synth -top adder; stat", tmp_path)
+    result = subprocess.run(["yosys", "-q", "-p", f"read_verilog {ADDER}; synth -top adder; stat"], cwd=tmp_path,
+                            capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     assert not re.search(r"warning|error", result.stdout + result.stderr, re.I)
 
 
-@pytest.mark.xfail(strict=True, reason="unbuilt:yosys-map: ABC needs a two-input AND or NAND equivalent, which "
-                                       "the six cell kinds do not give (design review case 29)")
-def test_every_cell_kind_maps(tmp_path):
-    library = merged_library(tmp_path)
-    netlist = tmp_path / "adder_mapped.v"
-    result = yosys(f"read_verilog {ADDER}; synth -top adder; abc -liberty {library}; opt_clean; "
-                   f"write_verilog -noattr {netlist}", tmp_path)
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    assert not re.search(r"warning", result.stdout + result.stderr, re.I)
-    cells = set(re.findall(r"^\s*(\w+)\s+\S+\s*\(", netlist.read_text(), re.M)) - {"module"}
-    assert cells <= {f"{kind}_ASAP7_75t_R" for kind in KINDS}, cells
-    assert {cell.split("_")[0] for cell in cells} == set(KINDS)
+def test_hand_instances_take_the_flavour():
+    text = mapping.flavoured(DESIGN.read_text(), "SL")
+    assert mapping.hand_instances(text) == {"fanout_buffer": "BUFx8_ASAP7_75t_SL",
+                                            "side_nand": "NAND2xp33_ASAP7_75t_SL"}
+    assert "_ASAP7_75t_R" not in text
+
+
+# EVERY LIBRARY
+
+def test_every_library_maps_and_is_proven(capsys, libraries, tmp_path):
+    status, out, err = run_map(capsys, libraries, tmp_path)
+    assert status == 0, out + err
+    for corner in CORNERS:
+        stem = f"irva_asap7_R_{corner}"
+        line = next(line for line in out.splitlines() if f" {stem}: " in line)
+        assert line.startswith("mapped") and "; proven equal to the design" in line, line
+        netlist = (tmp_path / f"{stem}.v").read_text()
+        assert re.search(r"^module mapping\(", netlist, re.MULTILINE)
+        cells = {cell for cell, _ in mapping.read_netlist(tmp_path / f"{stem}.v")[0]}
+        assert cells == set(OURS), cells
+
+
+def test_wrong_function_fails_the_proof(capsys, tmp_path):
+    """XOR2xp5 written as an XNOR in our library; ABC maps with it, and the kit's XOR2xp5 must fail the proof.
+    Needs the NAND2xp33_R fragment in lib/tt."""
+    lib = tmp_path / "lib"
+    assert (ROOT / "lib" / "tt" / f"{NAND2}.lib").is_file(), f"lib/tt: no committed {NAND2} fragment"
+    merged(lib, "tt", change=('function : "(A * !B) + (!A * B)";', 'function : "(A * B) + (!A * !B)";'))
+    status, out, err = run_map(capsys, lib, tmp_path / "map")
+    assert status == 1
+    problems = [line for line in err.splitlines() if line.startswith(f"irva: {lib / 'tt'}")]
+    assert problems and all(": proof: " in line for line in problems), err
+    assert any("unproven $equiv cells" in line for line in problems), err
+
+
+def test_yosys_warning_fails(capsys, libraries, tmp_path):
+    design = design_with(tmp_path, ("  assign cout = c[4];", "  assign cout = c[4];\n  assign spare = a[0];"))
+    status, out, err = run_map(capsys, libraries, tmp_path / "map", design)
+    assert status == 1
+    assert re.search(r"irva_asap7_R_tt\.lib: .*Warning: Identifier `\\spare' is implicitly declared\.", err), err
+
+
+def test_kind_nowhere_fails_naming_it(capsys, libraries, tmp_path):
+    design = design_with(tmp_path, ("  BUFx8_ASAP7_75t_R fanout_buffer (.A(s[0]), .Y(select));\n",
+                                    "  assign select = s[0];\n"))
+    status, out, err = run_map(capsys, libraries, tmp_path / "map", design)
+    assert status == 1
+    assert "irva_asap7_R_ss.lib: BUFx8 of the library appears nowhere in the mapped netlist" in err, err
+
+
+# FAILURES WITHOUT A TWO-INPUT NAND
+
+def test_six_kinds_stop_abc(capsys, six_kinds, tmp_path):
+    status, out, err = run_map(capsys, six_kinds, tmp_path, ADDER)
+    assert status == 1
+    assert f"irva: {six_kinds / 'tt' / 'irva_asap7_R_tt.lib'}: ERROR: ABC failed" in err, err
+    assert "Nf_ManCutMatch" in err, err
+
+
+def test_library_without_nand2_fails_naming_it(capsys, six_kinds, tmp_path):
+    status, out, err = run_map(capsys, six_kinds, tmp_path)
+    assert status == 1
+    assert re.search(r"irva_asap7_R_tt\.lib: ERROR: Module `\\NAND2xp33_ASAP7_75t_R' referenced .* is not part of "
+                     r"the design", err), err
+
+
+def test_missing_yosys_fails(capsys, six_kinds, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    status, out, err = run_map(capsys, six_kinds, tmp_path / "map")
+    assert status == 1
+    assert f"irva: {six_kinds / 'tt' / 'irva_asap7_R_tt.lib'}: yosys is not on PATH" in err, err
+
+
+def test_no_library_fails(capsys, tmp_path):
+    (tmp_path / "tt").mkdir()
+    status, out, err = run_map(capsys, tmp_path, tmp_path / "map")
+    assert status == 2
+    assert f"{tmp_path}: no merged library" in err
+
+
+# NETLIST AND LOG
+
+def test_foreign_cells_fail():
+    instances, assigns = mapping.read_netlist(CASES / "mapped_foreign.v")
+    problems, chosen, by_hand = mapping.netlist_problems(instances, assigns, OURS[:1], OURS, {})
+    assert problems == ["instance _2_ is a NOR2xp33_ASAP7_75t_R, which is not one of our cells of this flavour",
+                        "instance _3_ is a $_AND_, which is not one of our cells of this flavour"]
+    assert dict(chosen) == {"INVx1": 1}
+
+
+def test_kind_nowhere_names_it():
+    instances, assigns = mapping.read_netlist(CASES / "mapped_foreign.v")
+    problems, _, _ = mapping.netlist_problems(instances[:1], assigns, OURS, OURS, {})
+    assert problems == [f"{cell.split('_')[0]} of the library appears nowhere in the mapped netlist"
+                        for cell in OURS[1:]]
+
+
+def test_hand_instances_are_counted_apart():
+    instances = [("BUFx8_ASAP7_75t_R", "fanout_buffer"), ("BUFx8_ASAP7_75t_R", "_4_")]
+    _, chosen, by_hand = mapping.netlist_problems(instances, [], [], OURS, {"fanout_buffer": "BUFx8_ASAP7_75t_R"})
+    assert dict(chosen) == {"BUFx8": 1} and dict(by_hand) == {"BUFx8": 1}
+
+
+def test_assign_fails():
+    instances, assigns = mapping.read_netlist(CASES / "mapped_assign.v")
+    problems, _, _ = mapping.netlist_problems(instances, assigns, OURS[:1], OURS, {})
+    assert problems == ["the mapped netlist holds 'assign y2 = y1;'; a flat cell netlist has none"]
+
+
+@pytest.mark.parametrize("line, accepted", [
+    (mapping.COMBINATIONAL, True),
+    (mapping.COMBINATIONAL + "  ", True),
+    ("ABC: Warning: The network is combinational.", False),
+    (mapping.COMBINATIONAL.replace("ABC: ", ""), False),
+    ("ABC: Warning: Detected 2 multi-output gates (for example, \"FAx1\").", False),
+    ("design.v:3: Warning: Identifier `\\spare' is implicitly declared.", False),
+    ("ERROR: ABC failed with status 6", False),
+    ("yosys-abc: giaNf.c:1330: void abc::Nf_ManCutMatch(Nf_Man_t*, int): Assertion `pDp' failed.", False),
+])
+def test_log_lines(line, accepted):
+    problems, combinational = mapping.log_problems(0, ["Removed 0 unused cells.", line])
+    assert (problems, combinational) == (([], 1) if accepted else ([line.strip()], 0))
+
+
+def test_own_folders_are_not_searched():
+    folder = "/tmp/test_yosys_warning_fails0/map"
+    lines = [f"Parsing Verilog input from `{folder}/design.v' to AST representation.",
+             f"{folder}/design.v:30: Warning: Identifier `\\spare' is implicitly declared."]
+    assert mapping.log_problems(0, lines, [folder]) == ([lines[1]], 0)
+
+
+def test_yosys_status_fails():
+    assert mapping.log_problems(1, [mapping.COMBINATIONAL]) == (["yosys ended with status 1"], 1)

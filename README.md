@@ -6,12 +6,12 @@ The cells characterised so far are INVx1, NAND3xp33, AOI22xp5, XOR2xp5, MAJIxp5 
 
 ## Set-up and use
 
-A fresh machine needs the ASAP7 kit in `$PDK_ROOT`, OpenROAD-flow-scripts in `$FLOW_HOME` (for the kit's Liberty), ngspice 45 with OSDI, OpenSTA (`sta`), Python 3.12 or newer and `signoff`. The two commands install their own Python packages into `.venv` (`make PYTHON=/usr/bin/python3` where `python3` is older, because the pinned numpy needs 3.12):
+A fresh machine needs the ASAP7 kit in `$PDK_ROOT`, OpenROAD-flow-scripts in `$FLOW_HOME` (for the kit's Liberty), ngspice 45 with OSDI, OpenSTA (`sta`), Yosys with its ABC (`yosys`), Python 3.12 or newer and `signoff`. The two commands install their own Python packages into `.venv` (`make PYTHON=/usr/bin/python3` where `python3` is older, because the pinned numpy needs 3.12):
 
 | Command | What it does |
 |---|---|
-| `make` | Characterises every configured cell at every corner, writes the fragments under `lib/`, merges the libraries under `build/lib/`, runs `signoff`, and writes the reports under `reports/`, the kit error histograms among them |
-| `make check` | The test command: pytest, the staleness check of `lib/`, the CI sample of `config/ci.toml` written afresh, the own gates, the read-back, the timed paths at every corner, `signoff run signoff/irva.toml` with its planted faults, and the pending list. It prints the time of each step |
+| `make` | Characterises every configured cell at every corner, writes the fragments under `lib/`, merges the libraries under `build/lib/`, maps a small design onto each, runs `signoff`, and writes the reports under `reports/`, the kit error histograms among them |
+| `make check` | The test command: pytest, the staleness check of `lib/`, the CI sample of `config/ci.toml` written afresh, the own gates, the read-back, the mapping of a small design onto every library, the timed paths at every corner, `signoff run signoff/irva.toml` with its planted faults, and the pending list. It prints the time of each step |
 
 `make refine` searches the NLDM and sigma indices and rewrites `config/refined.toml`, which is committed. `JOBS=N` sets the number of ngspice workers (default: the core count).
 
@@ -32,6 +32,34 @@ The Python packages are numpy, scipy, pandas, matplotlib, liberty-parser, sympy,
 | ranking keeps the least sensitive pair | library against all devices on AOI22xp5_R |
 | rise and fall swapped in the Liberty writer | the read-back of `irva readback` |
 
+## Mapping
+
+`irva map` maps `tests/cases/mapping.v`, a four-bit adder with a NAND3, an AOI22 and a 16-wide fan-out net, onto every merged library under `build/lib` with Yosys and its ABC (`abc -liberty`). The libraries are the files that the build wrote there, and the command fails when it finds none. A library passes when all of these hold:
+
+- Yosys and ABC print no warning and no error, apart from the one line below.
+- Every cell of the netlist is one of our cell kinds in the library's flavour.
+- Every cell kind of the library appears in the netlist.
+- The netlist holds no `assign`.
+- Yosys proves the netlist equal to the design synthesised to its own gates (`equiv_make`, `equiv_simple`, `equiv_induct` and `equiv_status -assert`).
+
+The proof takes each cell's logic from the kit's Liberty of the same flavour and corner, never from the library that ABC mapped with, so a wrong `function` string fails the proof instead of being proven against itself. For each library the command prints the kinds that ABC chose and, apart from them, the hand instances.
+
+ABC never buffers a net and need not pick NAND2xp33, so the design places a BUFx8 on the fan-out net and one NAND2xp33 by hand. Their cell names carry the R suffix, which is replaced by the flavour of the library being mapped. Without NAND2xp33, ABC cannot map at all, because it needs a two-input AND or NAND among its gates (design review case 29). It then stops on an assertion in `Nf_ManCutMatch`, and `tests/test_mapping.py` keeps that case.
+
+ABC's `scorr` step prints `Warning: The network is combinational (run "fraig" or "fraig_sweep").` for every design without registers and maps it all the same. We accept that line only whole and count it in the report. Every other warning fails the library.
+
+The netlist is written to `build/map/LIBRARY.v` (`build/map/irva_asap7_R_tt.v`) for the timed paths to read:
+
+| Item | Form |
+|---|---|
+| module | `mapping`, the design's own name |
+| ports | one scalar port a bit, the bus bit `a[0]` as `a_0` (`splitnets -ports -format _`) |
+| instances | ABC's as `_16_`, the hand instances by their names (`fanout_buffer`, `side_nand`) |
+| nets | the port names, ABC's nets as `_00_`, and `select`, the buffered fan-out net |
+| statements | `wire` and instances with named pin connections only (`write_verilog -noattr -noexpr` after `opt_clean -purge`) |
+
+`build/map/LIBRARY/` holds the Yosys scripts and logs, the flavoured design, the design on Yosys's own gates (`gold.v`) and the kit cells that the proof read.
+
 ## Timed paths
 
 `irva paths --corners tt ss ff` times every case of `[paths]` in `config/irva.toml` with OpenSTA on each merged library under `build/lib` and runs the same netlist in ngspice on the kit's transistors, with the shared input slew and each case's loads and constant side inputs. There are two cases:
@@ -43,7 +71,7 @@ The Python packages are numpy, scipy, pandas, matplotlib, liberty-parser, sympy,
 
 OpenSTA lists every distinct path to every end, after disabling the timing groups whose `when` the constants make false. ngspice runs one deck a launch edge from the DC operating point and measures the last crossing of every net on those paths. Each end is compared along the path that switches it in ngspice: at a gate whose inputs both switch, the input whose crossing sets the output to its final level, found from the kit's `function` strings. Every end of both launch edges must arrive within 10 % of ngspice along that path, or the command exits with 1 and names the case, corner, launch, end, both arrival times and the error. OpenSTA's worst path to each end is printed beside it and not judged, because at a reconvergent gate whose inputs both move to the controlling value it takes the later input while the gate switches on the earlier one. A timed-path miss is never put on `signoff/pending`. `build/paths/CORNER.json` holds every row of every case, and in `make` the same command writes `reports/paths.md`. `--lib` takes several Liberty files with wildcards (`--lib 'lib/{corner}/*.lib'` times the committed fragments without a merge).
 
-In `make`, `irva path-sigma` also sets OpenSTA's POCV path sigma at tt beside a 200-sample Monte Carlo of each case in ngspice (`reports/path_sigma.md`). Every end whose OpenSTA sigma lies outside the Monte Carlo interval must have a row `miss:path-sigma-CASE-LAUNCH-END` on `signoff/pending`, or the command fails. A row whose end has come inside is printed for removal. The mapping of a small design by Yosys is not built, because ABC cannot map onto the six cell kinds (design review case 29). `tests/test_mapping.py` keeps the case as a strict expected failure.
+In `make`, `irva path-sigma` also sets OpenSTA's POCV path sigma at tt beside a 200-sample Monte Carlo of each case in ngspice (`reports/path_sigma.md`). Every end whose OpenSTA sigma lies outside the Monte Carlo interval must have a row `miss:path-sigma-CASE-LAUNCH-END` on `signoff/pending`, or the command fails. A row whose end has come inside is printed for removal.
 
 ## Where a sigma entry comes from
 
@@ -75,4 +103,4 @@ In `make`, `irva path-sigma` also sets OpenSTA's POCV path sigma at tt beside a 
 | `lib/` | committed Liberty fragments, one a cell and corner, generated by `make` |
 | `reports/` | short reports of the full run: `run.md` (with the benchmark of every step), `midpoints.md` (the worst midpoint of every table), `montecarlo.md`, `distribution.md`, `kit_error.md` with one kit error histogram a flavour and corner, `paths.md` and `path_sigma.md` |
 | `doc/` | method notes and the design review table |
-| `tests/` | pytest files, with `cases/` for inputs we wrote (among them `chain.v` and `fanout.v`, the timed-path cases) and `faults/` for the planted faults |
+| `tests/` | pytest files, with `cases/` for inputs we wrote (among them `chain.v` and `fanout.v`, the timed-path cases, and `mapping.v`, the mapped design) and `faults/` for the planted faults |
