@@ -26,8 +26,8 @@ module mapping (a, b, cin, s, p, sum, cout, y3, y22, y2, fan);
   assign y22 = ~((p[0] & p[1]) | (p[2] & p[3]));
 
   // HAND INSTANCES
-  // ABC never buffers a net and need not pick the two-input NAND, so both are placed by hand to put every
-  // cell kind in the netlist. The suffix is replaced by the flavour of the library being mapped.
+  // The default ABC script inserts no buffers, and ABC need not pick the two-input NAND, so both are placed
+  // by hand to put every cell kind in the netlist. The suffix is replaced by the flavour being mapped.
   BUFx8_ASAP7_75t_R fanout_buffer (.A(s[0]), .Y(select));
   NAND2xp33_ASAP7_75t_R side_nand (.A(p[0]), .B(s[2]), .Y(y2));
 

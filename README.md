@@ -44,7 +44,7 @@ The Python packages are numpy, scipy, pandas, matplotlib, liberty-parser, sympy,
 
 The proof takes each cell's logic from the kit's Liberty of the same flavour and corner, never from the library that ABC mapped with, so a wrong `function` string fails the proof instead of being proven against itself. For each library the command prints the kinds that ABC chose and, apart from them, the hand instances.
 
-ABC never buffers a net and need not pick NAND2xp33, so the design places a BUFx8 on the fan-out net and one NAND2xp33 by hand. Their cell names carry the R suffix, which is replaced by the flavour of the library being mapped. Without NAND2xp33, ABC cannot map at all, because it needs a two-input AND or NAND among its gates (design review case 29). It then stops on an assertion in `Nf_ManCutMatch`, and `tests/test_mapping.py` keeps that case.
+Yosys's default ABC script inserts no buffers, and ABC need not pick NAND2xp33, so the design places a BUFx8 on the fan-out net and one NAND2xp33 by hand. Their cell names carry the R suffix, which is replaced by the flavour of the library being mapped. Without NAND2xp33, ABC cannot map at all, because it needs a two-input AND or NAND among its gates (design review case 29). It then stops on an assertion in `Nf_ManCutMatch`, and `tests/test_mapping.py` keeps that case.
 
 ABC's `scorr` step prints `Warning: The network is combinational (run "fraig" or "fraig_sweep").` for every design without registers and maps it all the same. We accept that line only whole and count it in the report. Every other warning fails the library.
 
