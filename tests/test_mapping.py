@@ -36,7 +36,7 @@ def libraries(tmp_path_factory):
     in lib/."""
     folder = tmp_path_factory.mktemp("lib")
     for corner in CORNERS:
-        missing = [cell for cell in OURS if not (ROOT / "lib" / corner / f"{cell}.lib").is_file()]
+        missing = [cell for cell in sorted({*OURS, NAND2}) if not (ROOT / "lib" / corner / f"{cell}.lib").is_file()]
         assert not missing, f"lib/{corner}: no committed fragment of {', '.join(missing)}"
         merged(folder, corner)
     return folder
