@@ -17,6 +17,12 @@ A fresh machine needs the ASAP7 kit in `$PDK_ROOT`, OpenROAD-flow-scripts in `$F
 
 The Python packages are numpy, scipy, pandas, matplotlib, liberty-parser, sympy, Jinja2 and pytest, all from PyPI, pinned in `pyproject.toml` because the inputs digest of every committed fragment names their versions.
 
+## Checked inputs
+
+Every command checks `config/irva.toml` before its first deck (`irva/validation.py`). An unknown or misspelt key in any table, a missing or garbled value, a slew or load list that does not increase strictly, a check point index outside the 3x3 grid, a `montecarlo_samples` outside 50 to 200, and off-grid pairs that do not lie between the lines of the sampled grid all stop the command with the file, line and key. `config/ci.toml` is held to its own keys in the same way.
+
+The output folder of a command must be writable before any deck runs. `irva characterise` and `irva check-point` hold a lock file (`CELL.lock`, or `CELL.STATE.lock` under `states/`) in their output folder while they run, so a second command on the same cell and folder stops at once, and other cells can still be written beside it. `irva histograms` takes only the run that every cell carries in the merged libraries that signoff's `report.json` lists, unchanged since signoff read them.
+
 ## Sign-off
 
 `signoff` is the sign-off tool that the project needs. It reads `signoff/irva.toml`, which includes the locked `signoff/irva.limits.toml`, re-simulates every cell of every library with ngspice, compares the kit median error, holds the fresh fragments of the CI sample to the committed ones, and plants the faults of `tests/faults/` in copies of the project. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
@@ -87,9 +93,9 @@ In `make`, `irva path-sigma` also sets OpenSTA's POCV path sigma at tt beside a 
 
 `<cell>.steps.jsonl` beside them gains one line at each invocation of `irva characterise`: the run's name, the workers, and each step's decks, cached decks, ngspice seconds and wall seconds. The benchmark of `reports/run.md` sums the lines of its run, so the invocation that ran the decks counts even where a later one was served from the cache.
 
-`<cell>.checkpoint.json` holds the Monte Carlo at the check point: the draws, the volts that each deck applied, every measured value and deck digest, the surface at every two-device draw, and the off-grid runs. `build/gates/sigma.json` holds every gate's figures, and `reports/montecarlo.md` sets both methods side by side.
+`<cell>.checkpoint.json` holds the Monte Carlo at the check point: the draws, the volts that each deck applied, every measured value and deck digest, the surface at every two-device draw, and the off-grid runs. `build/gates/sigma.json` holds every gate's figures, and `reports/montecarlo.md` sets both methods side by side. `irva check-point` writes the record of one side state to `states/<cell>.<state>.checkpoint.json` and its nominal runs, ranking, grids and reconstruction, with the keys of the table above, to `states/<cell>.<state>.details.json` beside it (the state with every run of other characters replaced by `_`). The sigma gates read the details file beside every record, which is `<cell>.details.json` for a whole cell, and fail where a sigma of the record has no reconstruction of the same value or no grid with increasing axes in volts, a value of each kind and edge at every point, and a SHA-256 for each of its decks.
 
-`<cell>.sweep.csv` holds the CDF, the PDF and P[T > T_max] of every entry over a T_max sweep that reaches 1e-9 on both sides, and `plots/` holds them plotted for every side state at the check point. The measurements of each deck are kept in the cache under `build/cache/` by the SHA-256 of the deck's text, and a deck names its cell, corner, side state, slew, load, threshold shifts and input edge in its title line. A cache entry carries the SHA-256 of its deck and of its own contents, and both are checked on every read, so an entry that was edited or cut short is named and run again. The committed fragments carry the digest of the configuration that the cell, flavour and corner read (without the report settings and the timed-path cases), their refined indices, the sources that characterise a cell and write its fragment (the modules that `irva/characterise.py` and `irva/liberty.py` import, and the deck templates they name), the kit files, the ngspice version and the numeric packages that made them, so `make check` fails when `lib/` is older than its inputs.
+`<cell>.sweep.csv` holds the CDF, the PDF and P[T > T_max] of every entry over a T_max sweep that reaches 1e-9 on both sides, and `plots/` holds them plotted for every side state at the check point. The measurements of each deck are kept in the cache under `build/cache/` by the SHA-256 of the deck's text, and a deck names its cell, corner, side state, slew, load, threshold shifts and input edge in its title line. A cache entry carries the SHA-256 of its deck and of its own contents, and both are checked on every read, so an entry that was edited or cut short is named and run again. The committed fragments carry the digest of the configuration that the cell, flavour and corner read (without the report settings and the timed-path cases), their refined indices, the sources that characterise a cell and write its fragment (the modules that `irva/characterise.py` and `irva/liberty.py` import, and the deck templates they name), the kit files, the ngspice version and the numeric packages that made them, so `make check` fails when `lib/` is older than its inputs. The line ` * content: <SHA-256>` after the inputs digest holds the SHA-256 of the fragment's bytes with that line left out (`sed '/^ \* content:/d' FRAGMENT | sha256sum`). `irva stale`, `irva library` and every merge fail on a fragment whose content line is missing, garbled, repeated, outside the first comment or different, and name the file and line, so a fragment edited after it was written is never merged.
 
 ## Layout
 
