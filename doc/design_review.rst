@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any code existed, and a second reading of the plan and specification added cases 13 and 14. Cases 15 to 21 were found in the first slice's code by running it as a new user would, by running copies of the code with one line changed, and by an all-device Monte Carlo of our own decks. Cases 22 to 27 were found while the Monte Carlo comparison and the planted faults were built and timed. Cases 31 to 34 are findings 14, 21, 15 and 16 of the reviews of the first landings, and cases 35 to 38 were found while they were repaired. Each row names the failing case, its severity, the fix (or the reason for none), and the test or run that covers it. A part that is not built yet names the row of ``signoff/pending`` that holds it.
+The plan was reviewed before any code existed, and a second reading of the plan and specification added cases 13 and 14. Cases 15 to 21 were found in the first slice's code by running it as a new user would, by running copies of the code with one line changed, and by an all-device Monte Carlo of our own decks. Cases 22 to 27 were found while the Monte Carlo comparison and the planted faults were built and timed. Cases 31 to 34 are findings 14, 21, 15 and 16 of the reviews of the first landings, and cases 35 to 38 were found while they were repaired. Cases 39 to 41 were found while NAND2xp33 was added and the inputs were checked, and cases 42 to 44 are findings 13, 17 and 18. Each row names the failing case, its severity, the fix (or the reason for none), and the test or run that covers it. A part that is not built yet names the row of ``signoff/pending`` that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -155,8 +155,8 @@ The plan was reviewed before any code existed, and a second reading of the plan 
    * - 29
      - Yosys's ``abc -liberty`` cannot map any design onto a library of the six cell kinds. ABC needs a two-input AND or NAND among its gates or supergates, and none of INVx1, NAND3xp33, AOI22xp5, XOR2xp5, MAJIxp5 and BUFx8 gives one without a tied input. On a four-bit adder with an AOI22, a NAND3 and a wide fan-out net, the default ``&nf`` script stops on an assertion (``Nf_ManCutMatch``), ``map`` stops with "Could not match both phases of AIG node", and ``amap`` exits with status B.
      - high
-     - None in the flow yet: the specification's mapping check cannot pass on the specification's cell list, which the lock holds. It stays on ``signoff/pending`` as ``unbuilt:yosys-map``, and the timed paths run on the hand-written chain alone.
-     - ``tests/test_mapping.py::test_every_cell_kind_maps``, a strict expected failure that maps ``tests/cases/adder.v`` (a four-bit adder with a NAND3, an AOI22 and a 16-wide fan-out) onto the committed tt library, and ``::test_the_design_synthesises_on_yosys_own_gates``, which shows that the design itself is sound. The ``map`` and ``amap`` scripts ran once outside the tests, on ``build/lib/tt/irva_asap7_R_tt.lib``, with the failures quoted here.
+     - NAND2xp33 joins the library in every flavour (design review finding 13, case 42), and ``irva map`` maps a small design onto every merged library in ``make check``. With NAND2xp33_R in run full-20261221-r8, ABC chose AOI22xp5, INVx1, MAJIxp5, NAND2xp33, NAND3xp33 and XOR2xp5 at tt, ss and ff, and BUFx8 stands by hand on the wide fan-out net.
+     - ``tests/test_mapping.py::test_six_kinds_stop_abc`` (the six kinds alone still stop ABC) and ``::test_library_without_nand2_fails_naming_it``, ``::test_every_library_maps_and_is_proven`` on the committed fragments at three corners, and the ``map`` step of ``make check``. The ``map`` and ``amap`` scripts ran once outside the tests, on ``build/lib/tt/irva_asap7_R_tt.lib`` of the six kinds, with the failures quoted here.
    * - 30
      - OpenSTA merges into an output pin's slew the slew of every arc that ends there, including arcs from pins that ``set_case_analysis`` holds constant and arcs whose ``when`` the constants make false. On the chain at tt the NAND3xp33 output slew rose from 11.95 ps (its table at the switching input) to 12.92 ps, and the positive-unate XOR2xp5 output from 12.6 ps to 20.9 ps, so OpenSTA's path is later than a sum along the path's own arcs.
      - medium
@@ -217,3 +217,18 @@ The plan was reviewed before any code existed, and a second reading of the plan 
      - high
      - Every fragment carries in its comment the SHA-256 of the rest of its text (``content:``). ``irva stale``, ``irva library`` and every merge refuse a fragment whose text does not match it, or that has no such line.
      - ``tests/test_liberty.py::test_edited_fragment_fails_its_content_digest`` (a deleted arc, a row divided by 10, one digit, the run line), ``::test_merge_refuses_a_tampered_fragment``, and ``tests/test_inputs.py::test_stale_fails_an_edited_fragment``.
+   * - 42
+     - ABC cannot map onto the six cell kinds (design review finding 13, case 29).
+     - high
+     - NAND2xp33 joins the cell list in every flavour, and NAND2xp33_R went through every step in run full-20261221-r8: NLDM at three corners on refined indices, ranking, grids, ``ocv_sigma`` at tt, the Monte Carlo and every sigma gate at the check point of both side states, the midpoints and the read-back. BUFx8 and NAND2xp33 are instantiated by hand in ``tests/cases/mapping.v``, because ABC does not buffer and did not choose NAND2xp33 for the trial adder.
+     - ``irva map`` in ``make check`` on every merged library, ``tests/test_mapping.py``, and the sigma gates and signoff of run full-20261221-r8.
+   * - 43
+     - A mapping proof that reads its cells' logic from the library that ABC mapped with proves a wrong ``function`` string against itself (design review finding 17).
+     - high
+     - The proof reads the logic of every cell in the mapped netlist from the kit's Liberty of the same flavour and corner, and proves the netlist against the design synthesised to Yosys's own gates with ``equiv_make``, ``equiv_simple``, ``equiv_induct`` and ``equiv_status -assert``.
+     - ``tests/test_mapping.py::test_wrong_function_fails_the_proof``, which flips XOR2xp5's ``function`` to XNOR only in the copy that ABC maps with, and must see the proof fail.
+   * - 44
+     - ABC leaves out kinds that it does not need, so "every kind used" failed on the trial mapping, and it may choose differently on each library (design review finding 18).
+     - high
+     - BUFx8 and NAND2xp33 are instantiated by hand. The check fails on a kind of the library that appears nowhere in the mapped netlist, naming it, and prints for each library the kinds that ABC chose apart from the hand instances.
+     - ``tests/test_mapping.py::test_kind_nowhere_fails_naming_it``, ``::test_kind_nowhere_names_it`` and ``::test_hand_instances_are_counted_apart``.

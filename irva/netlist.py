@@ -9,6 +9,10 @@ from pathlib import Path
 from . import kit
 from .kit import KitError
 
+# a gate behind its threshold shift source: the gate net plus the shift
+SHIFT_NODE = "__dvt_"
+
+
 SUPPLIES = ("VDD", "VSS")
 
 
@@ -355,7 +359,7 @@ def _render(blocks, full_name, helpers, transistors):
             out.append("N" + words[0] + " " + " ".join(kept))
             continue
         transistor = owner[words[0]]
-        inner = f"{kept[1]}__dvt_{words[0]}"
+        inner = f"{kept[1]}{SHIFT_NODE}{words[0]}"
         kept[1] = inner
         out.append("N" + words[0] + " " + " ".join(kept))
         # nmos gate sits dvt below its net, pmos gate dvt above: positive is weaker for both

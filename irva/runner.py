@@ -11,7 +11,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import decks, files, ngspice
+from . import decks, files, netlist, ngspice
 
 BUILD = Path("build")
 
@@ -208,10 +208,14 @@ def check_operating_point(text, folder, setup, ignored):
 
 
 def farthest_off_rails(voltages, vdd):
-    """The node farthest beyond the band of RAIL_MARGIN times vdd around the rails, or (None, None)."""
+    """The node farthest beyond the band of RAIL_MARGIN times vdd around the rails, or (None, None). A shifted
+    gate sits at its net plus the shift by construction, beyond the band for a large shift, so it is not
+    judged."""
     low, high = -RAIL_MARGIN * vdd, (1.0 + RAIL_MARGIN) * vdd
     worst, excess = (None, None), 0.0
     for node, value in voltages.items():
+        if netlist.SHIFT_NODE in node:
+            continue
         beyond = max(low - value, value - high)
         if beyond > excess:
             worst, excess = (node, value), beyond

@@ -131,4 +131,5 @@ def test_check_point_without_a_grid_writes_nothing(check_point, capsys):
     extra["sampled"].clear()
     assert run() == 2
     assert "no grid of MM0/MM1 behind the reconstruction" in capsys.readouterr().err
-    assert not folder.exists()
+    # the folder holds only the lock of the state, taken before any deck
+    assert not folder.exists() or [path.suffix for path in folder.iterdir()] == [".lock"]

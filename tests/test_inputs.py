@@ -60,7 +60,8 @@ def test_digest_is_stable(edited):
 
 
 @pytest.mark.parametrize("changes", [
-    [(r"^cells = .*$", 'cells = ["INVx1", "NAND3xp33", "AOI22xp5", "XOR2xp5", "MAJIxp5", "BUFx8", "NOR2xp33"]')],
+    [(r"^cells = .*$", 'cells = ["INVx1", "NAND3xp33", "AOI22xp5", "XOR2xp5", "MAJIxp5", "BUFx8", "NAND2xp33", '
+                       '"NOR2xp33"]')],
     [(r"^flavours = .*$", 'flavours = ["R", "L"]')],
     [(r"^seed = .*$", "# root of every draw\nseed = 20261219  # fixed")],
     [(r"^seed = 20261219\n", ""), (r"^kit = ", "seed = 20261219\nkit = ")],

@@ -613,6 +613,12 @@ def test_rail_margin_edges(value, off):
     assert (node == "b") is off and (found == value if off else found is None)
 
 
+def test_shifted_gate_is_not_judged():
+    """BUFx8_R's output pmos gates at +735 mV, as the planted fin-scaling fault gives them, lie at 1.435 V."""
+    assert runner.farthest_off_rails({"xdut.n_m9_g__dvt_m9": 1.435, "xdut.n_m9_g": 0.7}, 0.7) == (None, None)
+    assert runner.farthest_off_rails({"xdut.n_m9_g__dvt_m9": 1.435, "xdut.n_m9_d": 1.2}, 0.7) == ("xdut.n_m9_d", 1.2)
+
+
 def test_node_exactly_at_the_band_edge_is_sound():
     assert runner.farthest_off_rails({"a": 1.5, "b": -0.5}, 1.0) == (None, None)
 

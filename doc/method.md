@@ -59,7 +59,7 @@ The ranking runs give each transistor's linear sigma, its score over 12 (the spa
 
 ## Monte Carlo at the check point
 
-Requirement 4 runs at the check point, the largest slew with the smallest load of the cell's configured grid (160 ps and 1.44 fF for INVx1, NAND3xp33, AOI22xp5, XOR2xp5 and MAJIxp5, 160 ps and 11.52 fF for BUFx8), for every side state. Each mode takes 200 samples, and each sample is one deck that measures both edges, delay and transition.
+Requirement 4 runs at the check point, the largest slew with the smallest load of the cell's configured grid (160 ps and 1.44 fF for INVx1, NAND3xp33, AOI22xp5, XOR2xp5, MAJIxp5 and NAND2xp33, 160 ps and 11.52 fF for BUFx8), for every side state. Each mode takes 200 samples, and each sample is one deck that measures both edges, delay and transition.
 
 - Two-device samples draw the two transistors of one sampled pair, and the others stay at zero. A state with several pairs (delay and transition, rise and fall) gets 200 samples a pair.
 - All-device samples draw every transistor of the cell.
