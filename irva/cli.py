@@ -463,6 +463,7 @@ def command_path_sigma(arguments):
 
 def command_map(arguments):
     config = _config(arguments)
+    _writable(arguments.out)
     status = 0
     for path in mapping.libraries(arguments.lib):
         result = mapping.check(config, path, arguments.design, arguments.out)

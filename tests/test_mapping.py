@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from conftest import CASES, CONFIG
+from test_config import unwritable
 from irva import cli, config, kit, liberty, mapping
 
 ROOT = Path(__file__).parent.parent
@@ -154,6 +155,14 @@ def test_no_library_fails(capsys, tmp_path):
     status, out, err = run_map(capsys, tmp_path, tmp_path / "map")
     assert status == 2
     assert f"{tmp_path}: no merged library" in err
+
+
+def test_read_only_out_folder_is_refused(capsys, tmp_path):
+    (tmp_path / "tt").mkdir()
+    with unwritable(tmp_path / "map") as out:
+        status, _, err = run_map(capsys, tmp_path, out)
+    assert status == 2
+    assert re.fullmatch(rf"irva: {re.escape(str(out))}: output folder cannot be written \(.+\)\n", err)
 
 
 # NETLIST AND LOG
