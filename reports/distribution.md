@@ -1,6 +1,6 @@
-# Delay and transition distribution at the check point, run full-20261220-r7
+# Delay and transition distribution at the check point, run full-20261221-r8
 
-Every figure comes from the run named `full-20261220-r7` at tt, 160 ps and each cell's smallest load (`load_ff`), and this file was written by `irva report` from the records under `build/char`. For each arc and table, T_max is the time that the output exceeds with the given probability, P[T > T_max], found on the reconstructed distribution of requirement 3 (equations 1 to 3 of "Variability-Aware Static Latch Modeling", Section 3.1). Each `share` is the part of that probability that comes from the linear extension beyond the 6-sigma grid.
+Every figure comes from the run named `full-20261221-r8` at tt, 160 ps and each cell's smallest load (`load_ff`), and this file was written by `irva report` from the records under `build/char`. For each arc and table, T_max is the time that the output exceeds with the given probability, P[T > T_max], found on the reconstructed distribution of requirement 3 (equations 1 to 3 of "Variability-Aware Static Latch Modeling", Section 3.1). Each `share` is the part of that probability that comes from the linear extension beyond the 6-sigma grid.
 
 | cell | load_ff | group | table | state | pair | sigma_ps | t_max_0.001_ps | share_0.001 | t_max_1e-06_ps | share_1e-06 | t_max_1e-09_ps | share_1e-09 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -140,5 +140,13 @@ Every figure comes from the run named `full-20261220-r7` at tt, 160 ps and each 
 | BUFx8_ASAP7_75t_R | 11.52 | A->Y | ocv_sigma_cell_fall | A\| | MM0/MM3 | 3.3673 | 81.238 | 9.9308e-07 | 87.05 | 0.00098664 | 91.439 | 0.76411 |
 | BUFx8_ASAP7_75t_R | 11.52 | A->Y | ocv_sigma_rise_transition | A\| | MM1/MM2 | 0.11168 | 25.011 | 9.9603e-07 | 25.232 | 0.00098666 | 25.439 | 0.60741 |
 | BUFx8_ASAP7_75t_R | 11.52 | A->Y | ocv_sigma_fall_transition | A\| | MM0/MM3 | 0.078539 | 23.591 | 1.0785e-06 | 23.751 | 0.00097964 | 23.891 | 0.26932 |
+| NAND2xp33_ASAP7_75t_R | 1.44 | A->Y | ocv_sigma_cell_rise | A\|B=1 | MM0/MM3 | 6.7367 | 90.741 | 9.8947e-07 | 102.86 | 0.00098663 | 112.74 | 0.98041 |
+| NAND2xp33_ASAP7_75t_R | 1.44 | A->Y | ocv_sigma_cell_fall | A\|B=1 | MM2/MM3 | 4.9519 | 60.954 | 9.9331e-07 | 69.385 | 0.00098665 | 75.711 | 0.85987 |
+| NAND2xp33_ASAP7_75t_R | 1.44 | A->Y | ocv_sigma_rise_transition | A\|B=1 | MM0/MM3 | 0.93419 | 75.79 | 9.874e-07 | 80.848 | 0.00098659 | 87.728 | 0.96959 |
+| NAND2xp33_ASAP7_75t_R | 1.44 | A->Y | ocv_sigma_fall_transition | A\|B=1 | MM0/MM2 | 0.37018 | 52.791 | 1.0408e-06 | 54.348 | 0.00098678 | 55.982 | 0.91076 |
+| NAND2xp33_ASAP7_75t_R | 1.44 | B->Y | ocv_sigma_cell_rise | B\|A=1 | MM1/MM2 | 6.7324 | 88.688 | 9.8954e-07 | 100.73 | 0.00098662 | 110.25 | 0.97254 |
+| NAND2xp33_ASAP7_75t_R | 1.44 | B->Y | ocv_sigma_cell_fall | B\|A=1 | MM1/MM2 | 4.8552 | 67.287 | 9.936e-07 | 75.634 | 0.00098663 | 81.929 | 0.9765 |
+| NAND2xp33_ASAP7_75t_R | 1.44 | B->Y | ocv_sigma_rise_transition | B\|A=1 | MM1/MM2 | 0.84247 | 73.839 | 9.871e-07 | 78.317 | 0.00098661 | 84.523 | 0.95106 |
+| NAND2xp33_ASAP7_75t_R | 1.44 | B->Y | ocv_sigma_fall_transition | B\|A=1 | MM2/MM3 | 0.35063 | 60.077 | 9.8856e-07 | 60.98 | 0.00098665 | 61.823 | 0.52414 |
 
 The CDF, the PDF and P[T > T_max] over the whole T_max sweep of every entry are written by `irva characterise` to `build/char/tt/<cell>.sweep.csv`, and plotted for every side state at the check point in `build/char/tt/plots/`.

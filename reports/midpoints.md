@@ -1,8 +1,8 @@
-# Midpoints of run full-20261220-r7
+# Midpoints of run full-20261221-r8
 
-Written by `irva report` (`irva/reports.py`) from the records of the run named `full-20261220-r7`. For every table of every cell and corner, the bilinear value at the middle of every interval, in both axes and at the centre of each cell, against a direct run at that point, on the refined grid that `config/refined.toml` commits. The worst is the midpoint furthest past its limit (error over the larger of the two allowances). Limits: NLDM 5 % or 2 ps, sigma 5 % or 0.667 ps. An excess above 1 is a miss.
+Written by `irva report` (`irva/reports.py`) from the records of the run named `full-20261221-r8`. For every table of every cell and corner, the bilinear value at the middle of every interval, in both axes and at the centre of each cell, against a direct run at that point, on the refined grid that `config/refined.toml` commits. The worst is the midpoint furthest past its limit (error over the larger of the two allowances). Limits: NLDM 5 % or 2 ps, sigma 5 % or 0.667 ps. An excess above 1 is a miss.
 
-552 tables, 13972 midpoints, 0 tables with a miss.
+584 tables, 14676 midpoints, 0 tables with a miss.
 
 ## Refined indices
 
@@ -26,6 +26,9 @@ Written by `irva report` (`irva/reports.py`) from the records of the run named `
 | BUFx8_ASAP7_75t_R | tt | [10, 40, 160] | [11.52, 46.08, 184.32] | [10, 40, 160] | [11.52, 46.08, 184.32] |
 | BUFx8_ASAP7_75t_R | ss | [10, 40, 160] | [11.52, 46.08, 184.32] |  |  |
 | BUFx8_ASAP7_75t_R | ff | [10, 40, 160] | [11.52, 46.08, 184.32] |  |  |
+| NAND2xp33_ASAP7_75t_R | tt | [10, 40, 100, 160] | [1.44, 5.76, 23.04] | [10, 40, 160] | [1.44, 5.76, 23.04] |
+| NAND2xp33_ASAP7_75t_R | ss | [10, 40, 160] | [1.44, 5.76, 23.04] |  |  |
+| NAND2xp33_ASAP7_75t_R | ff | [10, 40, 100, 160] | [1.44, 3.6, 5.76, 23.04] |  |  |
 
 ## Worst midpoint of each table
 
@@ -583,3 +586,35 @@ Written by `irva report` (`irva/reports.py`) from the records of the run named `
 | BUFx8_ASAP7_75t_R | ff | NLDM | A->Y | cell_fall | 16 | 0 | 100 | 28.8 | -4.574 | -2.359 | 0.9149 |
 | BUFx8_ASAP7_75t_R | ff | NLDM | A->Y | rise_transition | 16 | 0 | 160 | 28.8 | 1.204 | 0.3787 | 0.1894 |
 | BUFx8_ASAP7_75t_R | ff | NLDM | A->Y | fall_transition | 16 | 0 | 160 | 115.2 | 0.8621 | 0.7338 | 0.1724 |
+| NAND2xp33_ASAP7_75t_R | tt | NLDM | A->Y | cell_rise | 23 | 0 | 160 | 3.6 | -2.653 | -2.68 | 0.5306 |
+| NAND2xp33_ASAP7_75t_R | tt | NLDM | A->Y | cell_fall | 23 | 0 | 160 | 3.6 | -3.178 | -2.264 | 0.6356 |
+| NAND2xp33_ASAP7_75t_R | tt | NLDM | A->Y | rise_transition | 23 | 0 | 70 | 3.6 | 2.002 | 2.103 | 0.4005 |
+| NAND2xp33_ASAP7_75t_R | tt | NLDM | A->Y | fall_transition | 23 | 0 | 70 | 3.6 | 1.674 | 1.245 | 0.3347 |
+| NAND2xp33_ASAP7_75t_R | tt | NLDM | B->Y | cell_rise | 23 | 0 | 160 | 3.6 | -3.111 | -3.108 | 0.6222 |
+| NAND2xp33_ASAP7_75t_R | tt | NLDM | B->Y | cell_fall | 23 | 0 | 160 | 3.6 | -4.76 | -3.862 | 0.952 |
+| NAND2xp33_ASAP7_75t_R | tt | NLDM | B->Y | rise_transition | 23 | 0 | 70 | 3.6 | 2.175 | 2.24 | 0.4351 |
+| NAND2xp33_ASAP7_75t_R | tt | NLDM | B->Y | fall_transition | 23 | 0 | 70 | 3.6 | 2.392 | 1.813 | 0.4783 |
+| NAND2xp33_ASAP7_75t_R | tt | sigma | A->Y | ocv_sigma_cell_rise | 16 | 0 | 160 | 3.6 | 8.977 | 0.6511 | 0.9761 |
+| NAND2xp33_ASAP7_75t_R | tt | sigma | A->Y | ocv_sigma_cell_fall | 16 | 0 | 160 | 14.4 | 4.481 | 0.3536 | 0.5302 |
+| NAND2xp33_ASAP7_75t_R | tt | sigma | A->Y | ocv_sigma_rise_transition | 16 | 0 | 160 | 3.6 | 9.477 | 0.3846 | 0.5766 |
+| NAND2xp33_ASAP7_75t_R | tt | sigma | A->Y | ocv_sigma_fall_transition | 16 | 0 | 160 | 3.6 | 9.98 | 0.1504 | 0.2254 |
+| NAND2xp33_ASAP7_75t_R | tt | sigma | B->Y | ocv_sigma_cell_rise | 16 | 0 | 160 | 3.6 | 9.128 | 0.6572 | 0.9853 |
+| NAND2xp33_ASAP7_75t_R | tt | sigma | B->Y | ocv_sigma_cell_fall | 16 | 0 | 100 | 3.6 | 11.69 | 0.3836 | 0.5752 |
+| NAND2xp33_ASAP7_75t_R | tt | sigma | B->Y | ocv_sigma_rise_transition | 16 | 0 | 160 | 3.6 | 11.03 | 0.429 | 0.6431 |
+| NAND2xp33_ASAP7_75t_R | tt | sigma | B->Y | ocv_sigma_fall_transition | 16 | 0 | 160 | 3.6 | 41.19 | 0.3539 | 0.5306 |
+| NAND2xp33_ASAP7_75t_R | ss | NLDM | A->Y | cell_rise | 16 | 0 | 100 | 1.44 | -0.7591 | -0.5224 | 0.1518 |
+| NAND2xp33_ASAP7_75t_R | ss | NLDM | A->Y | cell_fall | 16 | 0 | 100 | 1.44 | -2.642 | -1.341 | 0.5283 |
+| NAND2xp33_ASAP7_75t_R | ss | NLDM | A->Y | rise_transition | 16 | 0 | 100 | 3.6 | 2.552 | 4.379 | 0.5105 |
+| NAND2xp33_ASAP7_75t_R | ss | NLDM | A->Y | fall_transition | 16 | 0 | 100 | 1.44 | 2.726 | 1.539 | 0.5453 |
+| NAND2xp33_ASAP7_75t_R | ss | NLDM | B->Y | cell_rise | 16 | 0 | 100 | 1.44 | -0.955 | -0.6438 | 0.191 |
+| NAND2xp33_ASAP7_75t_R | ss | NLDM | B->Y | cell_fall | 16 | 0 | 100 | 1.44 | -3.485 | -1.94 | 0.697 |
+| NAND2xp33_ASAP7_75t_R | ss | NLDM | B->Y | rise_transition | 16 | 0 | 100 | 3.6 | 2.722 | 4.584 | 0.5444 |
+| NAND2xp33_ASAP7_75t_R | ss | NLDM | B->Y | fall_transition | 16 | 0 | 100 | 3.6 | 3.413 | 3.958 | 0.6826 |
+| NAND2xp33_ASAP7_75t_R | ff | NLDM | A->Y | cell_rise | 33 | 0 | 130 | 2.52 | -2.327 | -1.419 | 0.4654 |
+| NAND2xp33_ASAP7_75t_R | ff | NLDM | A->Y | cell_fall | 33 | 0 | 130 | 2.52 | -2.523 | -0.9826 | 0.4913 |
+| NAND2xp33_ASAP7_75t_R | ff | NLDM | A->Y | rise_transition | 33 | 0 | 70 | 2.52 | 1.449 | 0.8257 | 0.2897 |
+| NAND2xp33_ASAP7_75t_R | ff | NLDM | A->Y | fall_transition | 33 | 0 | 25 | 2.52 | 1.188 | 0.4452 | 0.2226 |
+| NAND2xp33_ASAP7_75t_R | ff | NLDM | B->Y | cell_rise | 33 | 0 | 130 | 2.52 | -2.568 | -1.529 | 0.5137 |
+| NAND2xp33_ASAP7_75t_R | ff | NLDM | B->Y | cell_fall | 33 | 0 | 70 | 2.52 | -3.885 | -1.41 | 0.7051 |
+| NAND2xp33_ASAP7_75t_R | ff | NLDM | B->Y | rise_transition | 33 | 0 | 25 | 2.52 | 1.629 | 0.7952 | 0.3258 |
+| NAND2xp33_ASAP7_75t_R | ff | NLDM | B->Y | fall_transition | 33 | 0 | 25 | 2.52 | 2.096 | 0.7916 | 0.3958 |

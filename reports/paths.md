@@ -1,6 +1,6 @@
-# Timed paths of run full-20261220-r7
+# Timed paths of run full-20261221-r8
 
-Written by `irva paths --report` (`irva/paths.py`) in the run named `full-20261220-r7`. Each case's netlist is timed by OpenSTA on the Liberty files below and run in ngspice on the kit's transistors, one deck a launch edge. The error is OpenSTA over ngspice, less one.
+Written by `irva paths --report` (`irva/paths.py`) in the run named `full-20261221-r8`. Each case's netlist is timed by OpenSTA on the Liberty files below and run in ngspice on the kit's transistors, one deck a launch edge. The error is OpenSTA over ngspice, less one.
 
 `sta_ps` and `error_pct` are OpenSTA's arrival along the path that switches the end in ngspice, and every end of both launch edges must lie within 10 % of ngspice on it. `worst_sta_ps` and `worst_error_pct` are OpenSTA's worst path to the end, which takes the later input of a reconvergent gate where the gate switches on the earlier one. They are given for information and are not judged.
 
@@ -20,6 +20,9 @@ Written by `irva paths --report` (`irva/paths.py`) in the run named `full-202612
 | fanout | tt | rise | y2 | fall | 91.77 | 85.19 | +7.72 | yes |
 | fanout | ss | fall | y1 | rise | 145.96 | 159.83 | -8.68 | yes |
 | fanout | ff | rise | y2 | fall | 67.97 | 62.64 | +8.50 | yes |
+| mapped-irva_asap7_R_tt | tt | fall | sum_3 | rise | 184.88 | 193.23 | -4.32 | yes |
+| mapped-irva_asap7_R_ss | ss | fall | sum_3 | rise | 278.02 | 295.13 | -5.80 | yes |
+| mapped-irva_asap7_R_ff | ff | fall | sum_3 | rise | 130.59 | 135.48 | -3.61 | yes |
 
 ## Every end
 
@@ -55,6 +58,52 @@ Written by `irva paths --report` (`irva/paths.py`) in the run named `full-202612
 | fanout | ff | rise | y2 | fall | 5 | 67.97 | 62.64 | +8.50 | yes | 67.97 | +8.50 |
 | fanout | ff | rise | y3 | rise | 5 | 66.75 | 64.12 | +4.11 | yes | 75.04 | +17.03 |
 | fanout | ff | rise | y4 | rise | 6 | 95.40 | 98.82 | -3.46 | yes | 97.01 | -1.83 |
+
+## Mapped netlists
+
+Each library's mapped netlist is timed on that library alone. For each launch edge, OpenSTA lists the longest paths from any input without constants, and each distinct path in turn is searched for a vector of the inputs in the fan-in of its side pins that switches every net on the path while every side pin holds its level. A path with no such vector is false and skipped. The longest sensitized paths are kept and each runs with its start switching, the inputs of its vector held as given, and every other input held at 0. `vectors` counts the vectors that sensitize the path.
+
+| case | corner | launch | listed | distinct examined | false | kept |
+|---|---|---|---|---|---|---|
+| mapped-irva_asap7_R_tt | tt | rise | 80 | 5 | 0 | 5 |
+| mapped-irva_asap7_R_tt | tt | fall | 80 | 5 | 0 | 5 |
+| mapped-irva_asap7_R_ss | ss | rise | 80 | 5 | 0 | 5 |
+| mapped-irva_asap7_R_ss | ss | fall | 80 | 5 | 0 | 5 |
+| mapped-irva_asap7_R_ff | ff | rise | 80 | 5 | 0 | 5 |
+| mapped-irva_asap7_R_ff | ff | fall | 80 | 5 | 0 | 5 |
+
+| case | corner | launch | rank | start | end | edge | stages | held | vectors | sta_ps | ngspice_ps | error_pct | within |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| mapped-irva_asap7_R_tt | tt | rise | 1 | b_0 | sum_3 | rise | 5 | a_0=0 a_1=0 a_2=0 a_3=0 b_1=1 b_2=1 b_3=0 cin=1 | 32 | 169.98 | 173.26 | -1.89 | yes |
+| mapped-irva_asap7_R_tt | tt | rise | 2 | a_0 | sum_3 | rise | 5 | a_1=0 a_2=0 a_3=0 b_0=0 b_1=1 b_2=1 b_3=0 cin=1 | 32 | 168.17 | 171.35 | -1.85 | yes |
+| mapped-irva_asap7_R_tt | tt | rise | 3 | cin | sum_3 | rise | 5 | a_0=0 a_1=0 a_2=0 a_3=0 b_0=1 b_1=1 b_2=1 b_3=0 | 32 | 166.73 | 170.12 | -1.99 | yes |
+| mapped-irva_asap7_R_tt | tt | rise | 4 | b_1 | sum_3 | rise | 5 | a_0=0 a_1=0 a_2=0 a_3=0 b_0=1 b_2=1 b_3=0 cin=1 | 64 | 157.65 | 160.77 | -1.94 | yes |
+| mapped-irva_asap7_R_tt | tt | rise | 5 | b_0 | sum_2 | rise | 4 | a_0=0 a_1=0 a_2=0 b_1=1 b_2=0 cin=1 | 16 | 156.24 | 160.39 | -2.58 | yes |
+| mapped-irva_asap7_R_tt | tt | fall | 1 | b_0 | sum_3 | rise | 5 | a_0=0 a_1=0 a_2=0 a_3=0 b_1=1 b_2=1 b_3=1 cin=1 | 32 | 184.88 | 193.23 | -4.32 | yes |
+| mapped-irva_asap7_R_tt | tt | fall | 2 | cin | sum_3 | rise | 5 | a_0=0 a_1=0 a_2=0 a_3=0 b_0=1 b_1=1 b_2=1 b_3=1 | 32 | 185.01 | 192.94 | -4.11 | yes |
+| mapped-irva_asap7_R_tt | tt | fall | 3 | a_0 | sum_3 | rise | 5 | a_1=0 a_2=0 a_3=0 b_0=0 b_1=1 b_2=1 b_3=1 cin=1 | 32 | 183.67 | 191.94 | -4.31 | yes |
+| mapped-irva_asap7_R_tt | tt | fall | 4 | b_1 | sum_3 | rise | 5 | a_0=0 a_1=0 a_2=0 a_3=0 b_0=1 b_2=1 b_3=1 cin=1 | 64 | 168.21 | 174.07 | -3.36 | yes |
+| mapped-irva_asap7_R_tt | tt | fall | 5 | a_1 | sum_3 | rise | 5 | a_0=0 a_2=0 a_3=0 b_0=0 b_1=1 b_2=1 b_3=1 cin=0 | 64 | 159.46 | 161.97 | -1.55 | yes |
+| mapped-irva_asap7_R_ss | ss | rise | 1 | b_0 | sum_3 | rise | 5 | a_0=0 a_1=0 a_2=0 a_3=0 b_1=1 b_2=1 b_3=0 cin=1 | 32 | 255.62 | 264.47 | -3.35 | yes |
+| mapped-irva_asap7_R_ss | ss | rise | 2 | cin | sum_3 | rise | 5 | a_0=0 a_1=0 a_2=0 a_3=0 b_0=1 b_1=1 b_2=1 b_3=0 | 32 | 252.41 | 261.18 | -3.36 | yes |
+| mapped-irva_asap7_R_ss | ss | rise | 3 | a_0 | sum_3 | rise | 5 | a_1=0 a_2=0 a_3=0 b_0=0 b_1=1 b_2=1 b_3=0 cin=1 | 32 | 252.44 | 261.20 | -3.35 | yes |
+| mapped-irva_asap7_R_ss | ss | rise | 4 | b_1 | sum_3 | rise | 5 | a_0=0 a_1=0 a_2=0 a_3=0 b_0=1 b_2=1 b_3=0 cin=1 | 64 | 238.24 | 245.99 | -3.15 | yes |
+| mapped-irva_asap7_R_ss | ss | rise | 5 | b_0 | sum_2 | rise | 4 | a_0=0 a_1=0 a_2=0 b_1=1 b_2=0 cin=1 | 16 | 236.23 | 245.76 | -3.88 | yes |
+| mapped-irva_asap7_R_ss | ss | fall | 1 | b_0 | sum_3 | rise | 5 | a_0=0 a_1=0 a_2=0 a_3=0 b_1=1 b_2=1 b_3=1 cin=1 | 32 | 281.11 | 298.33 | -5.77 | yes |
+| mapped-irva_asap7_R_ss | ss | fall | 2 | cin | sum_3 | rise | 5 | a_0=0 a_1=0 a_2=0 a_3=0 b_0=1 b_1=1 b_2=1 b_3=1 | 32 | 280.74 | 297.29 | -5.56 | yes |
+| mapped-irva_asap7_R_ss | ss | fall | 3 | a_0 | sum_3 | rise | 5 | a_1=0 a_2=0 a_3=0 b_0=0 b_1=1 b_2=1 b_3=1 cin=1 | 32 | 278.02 | 295.13 | -5.80 | yes |
+| mapped-irva_asap7_R_ss | ss | fall | 4 | b_1 | sum_3 | rise | 5 | a_0=0 a_1=0 a_2=0 a_3=0 b_0=1 b_2=1 b_3=1 cin=1 | 64 | 254.24 | 266.16 | -4.48 | yes |
+| mapped-irva_asap7_R_ss | ss | fall | 5 | a_1 | sum_3 | rise | 5 | a_0=0 a_2=0 a_3=0 b_0=0 b_1=1 b_2=1 b_3=1 cin=0 | 64 | 240.96 | 248.96 | -3.22 | yes |
+| mapped-irva_asap7_R_ff | ff | rise | 1 | b_0 | sum_3 | rise | 5 | a_0=0 a_1=0 a_2=0 a_3=0 b_1=1 b_2=1 b_3=0 cin=1 | 32 | 122.16 | 123.14 | -0.79 | yes |
+| mapped-irva_asap7_R_ff | ff | rise | 2 | a_0 | sum_3 | rise | 5 | a_1=0 a_2=0 a_3=0 b_0=0 b_1=1 b_2=1 b_3=0 cin=1 | 32 | 120.88 | 121.86 | -0.80 | yes |
+| mapped-irva_asap7_R_ff | ff | rise | 3 | cin | sum_3 | rise | 5 | a_0=0 a_1=0 a_2=0 a_3=0 b_0=1 b_1=1 b_2=1 b_3=0 | 32 | 118.41 | 119.62 | -1.01 | yes |
+| mapped-irva_asap7_R_ff | ff | rise | 4 | b_1 | sum_3 | rise | 5 | a_0=0 a_1=0 a_2=0 a_3=0 b_0=1 b_2=1 b_3=0 cin=1 | 64 | 112.20 | 113.50 | -1.14 | yes |
+| mapped-irva_asap7_R_ff | ff | rise | 5 | b_0 | sum_2 | rise | 4 | a_0=0 a_1=0 a_2=0 b_1=1 b_2=0 cin=1 | 16 | 111.59 | 113.70 | -1.86 | yes |
+| mapped-irva_asap7_R_ff | ff | fall | 1 | b_0 | sum_3 | rise | 5 | a_0=0 a_1=0 a_2=0 a_3=0 b_1=1 b_2=1 b_3=1 cin=1 | 32 | 130.59 | 135.48 | -3.61 | yes |
+| mapped-irva_asap7_R_ff | ff | fall | 2 | a_0 | sum_3 | rise | 5 | a_1=0 a_2=0 a_3=0 b_0=0 b_1=1 b_2=1 b_3=1 cin=1 | 32 | 131.21 | 135.78 | -3.36 | yes |
+| mapped-irva_asap7_R_ff | ff | fall | 3 | cin | sum_3 | rise | 5 | a_0=0 a_1=0 a_2=0 a_3=0 b_0=1 b_1=1 b_2=1 b_3=1 | 32 | 131.01 | 135.56 | -3.36 | yes |
+| mapped-irva_asap7_R_ff | ff | fall | 4 | b_1 | sum_3 | rise | 5 | a_0=0 a_1=0 a_2=0 a_3=0 b_0=1 b_2=1 b_3=1 cin=1 | 64 | 119.47 | 122.99 | -2.86 | yes |
+| mapped-irva_asap7_R_ff | ff | fall | 5 | a_1 | sum_3 | rise | 5 | a_0=0 a_2=0 a_3=0 b_0=0 b_1=1 b_2=1 b_3=1 cin=0 | 64 | 112.81 | 113.58 | -0.68 | yes |
 
 ## Gates with more than one switching input
 

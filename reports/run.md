@@ -1,6 +1,6 @@
-# Run full-20261220-r7
+# Run full-20261221-r8
 
-Every figure below comes from the run named `full-20261220-r7`, with 2 or 4 ngspice workers. It was written by `irva report` from the records under `build/char`, the gate report of `irva library`, signoff's `report.json` and the probe of `irva probe`.
+Every figure below comes from the run named `full-20261221-r8`, with 5 ngspice workers. It was written by `irva report` from the records under `build/char`, the gate report of `irva library`, signoff's `report.json` and the probe of `irva probe`.
 
 ## Kit median error
 
@@ -8,9 +8,9 @@ Median relative error of every delay and slew against the kit's own tables, as s
 
 | corner | median_pct |
 |---|---|
-| tt | 2.615 |
-| ss | 3.677 |
-| ff | 1.948 |
+| tt | 2.628 |
+| ss | 3.679 |
+| ff | 1.971 |
 
 ## Sigma at the check point (160 ps with each cell's smallest load)
 
@@ -154,10 +154,18 @@ Each `ocv_sigma` entry at the check point, the side state and transistor pair be
 | BUFx8_ASAP7_75t_R | 11.52 | A->Y | ocv_sigma_cell_fall | A\| | MM0/MM3 | 70.66 | 70.68 | 3.367 | 99.42 | 3.377 | 0.001548 | 6.434e-07 | 212 |
 | BUFx8_ASAP7_75t_R | 11.52 | A->Y | ocv_sigma_rise_transition | A\| | MM1/MM2 | 24.64 | 24.64 | 0.1117 | 90.96 | 0.1169 | 0.002391 | 4.207e-07 | 212 |
 | BUFx8_ASAP7_75t_R | 11.52 | A->Y | ocv_sigma_fall_transition | A\| | MM0/MM3 | 23.35 | 23.35 | 0.07854 | 72.17 | 0.0934 | 0.001451 | 7.637e-07 | 212 |
+| NAND2xp33_ASAP7_75t_R | 1.44 | A->Y | ocv_sigma_cell_rise | A\|B=1 | MM0/MM3 | 69.35 | 69.46 | 6.737 | 99.99 | 6.737 | 0.001649 | 6.012e-07 | 310 |
+| NAND2xp33_ASAP7_75t_R | 1.44 | A->Y | ocv_sigma_cell_fall | A\|B=1 | MM2/MM3 | 45.44 | 45.49 | 4.952 | 99.62 | 4.961 | 0.001491 | 6.679e-07 | 310 |
+| NAND2xp33_ASAP7_75t_R | 1.44 | A->Y | ocv_sigma_rise_transition | A\|B=1 | MM0/MM3 | 72.47 | 72.43 | 0.9342 | 99.61 | 0.9406 | 0.002703 | 3.659e-07 | 310 |
+| NAND2xp33_ASAP7_75t_R | 1.44 | A->Y | ocv_sigma_fall_transition | A\|B=1 | MM0/MM2 | 51.14 | 51.19 | 0.3702 | 99.17 | 0.3728 | 0.008568 | 1.443e-07 | 310 |
+| NAND2xp33_ASAP7_75t_R | 1.44 | B->Y | ocv_sigma_cell_rise | B\|A=1 | MM1/MM2 | 67.26 | 67.38 | 6.732 | 100 | 6.732 | 0.001682 | 5.893e-07 | 212 |
+| NAND2xp33_ASAP7_75t_R | 1.44 | B->Y | ocv_sigma_cell_fall | B\|A=1 | MM1/MM2 | 52 | 52.09 | 4.855 | 99.77 | 4.861 | 0.001524 | 6.542e-07 | 212 |
+| NAND2xp33_ASAP7_75t_R | 1.44 | B->Y | ocv_sigma_rise_transition | B\|A=1 | MM1/MM2 | 71.28 | 71.17 | 0.8425 | 100 | 0.8425 | 0.001341 | 7.364e-07 | 212 |
+| NAND2xp33_ASAP7_75t_R | 1.44 | B->Y | ocv_sigma_fall_transition | B\|A=1 | MM2/MM3 | 58.83 | 58.84 | 0.3506 | 97.1 | 0.3562 | 0.003489 | 2.847e-07 | 212 |
 
 ## Share of the sampled pair
 
-For every `ocv_sigma` entry, the share of the linear variance that its sampled pair carries (the sum of the pair's squared ranking scores over the sum over every transistor), and the all-device estimate sqrt(sigma^2 + sum over the other transistors of (score / 12)^2). The Liberty keeps the reconstructed sigma. All 1224 entries are in `sigma_entries.csv`, and those whose pair carries under 80 % are listed here (28 of them).
+For every `ocv_sigma` entry, the share of the linear variance that its sampled pair carries (the sum of the pair's squared ranking scores over the sum over every transistor), and the all-device estimate sqrt(sigma^2 + sum over the other transistors of (score / 12)^2). The Liberty keeps the reconstructed sigma. All 1296 entries are in `sigma_entries.csv`, and those whose pair carries under 80 % are listed here (28 of them).
 
 | cell | group | table | slew_ps | load_ff | state | pair | sigma_ps | pair_share_pct | all_device_ps |
 |---|---|---|---|---|---|---|---|---|---|
@@ -302,6 +310,14 @@ For every `ocv_sigma` entry, the share of the linear variance that its sampled p
 | BUFx8_ASAP7_75t_R | A\| | rise | transition | MM1 | 1.254 | MM2 | 0.4116 |
 | BUFx8_ASAP7_75t_R | A\| | fall | delay | MM0 | 39.96 | MM3 | 3.993 |
 | BUFx8_ASAP7_75t_R | A\| | fall | transition | MM3 | 0.7467 | MM0 | 0.6297 |
+| NAND2xp33_ASAP7_75t_R | A\|B=1 | rise | delay | MM0 | 80.1 | MM3 | 4.116 |
+| NAND2xp33_ASAP7_75t_R | A\|B=1 | rise | transition | MM0 | 20.39 | MM3 | 5.103 |
+| NAND2xp33_ASAP7_75t_R | A\|B=1 | fall | delay | MM3 | 58.77 | MM2 | 3.923 |
+| NAND2xp33_ASAP7_75t_R | A\|B=1 | fall | transition | MM2 | 5.701 | MM0 | 0.7274 |
+| NAND2xp33_ASAP7_75t_R | B\|A=1 | rise | delay | MM1 | 79.78 | MM2 | 4.082 |
+| NAND2xp33_ASAP7_75t_R | B\|A=1 | rise | transition | MM1 | 18.37 | MM2 | 5.051 |
+| NAND2xp33_ASAP7_75t_R | B\|A=1 | fall | delay | MM2 | 57.75 | MM1 | 4.684 |
+| NAND2xp33_ASAP7_75t_R | B\|A=1 | fall | transition | MM3 | 4.257 | MM2 | 0.9815 |
 
 ## Midpoints
 
@@ -333,6 +349,10 @@ Worst error of the bilinear value against a direct run at the middle of every in
 | BUFx8_ASAP7_75t_R | tt | sigma | 64 | 0 | A->Y ocv_sigma_cell_fall at 100 ps 115.2 fF | 5.839 | 0.138 |
 | BUFx8_ASAP7_75t_R | ss | NLDM | 64 | 0 | A->Y fall_transition at 100 ps 11.52 fF | 3.734 | 1.124 |
 | BUFx8_ASAP7_75t_R | ff | NLDM | 64 | 0 | A->Y cell_fall at 100 ps 28.8 fF | -4.574 | -2.359 |
+| NAND2xp33_ASAP7_75t_R | tt | NLDM | 184 | 0 | B->Y cell_fall at 160 ps 3.6 fF | -4.76 | -3.862 |
+| NAND2xp33_ASAP7_75t_R | tt | sigma | 128 | 0 | B->Y ocv_sigma_cell_rise at 160 ps 3.6 fF | 9.128 | 0.6572 |
+| NAND2xp33_ASAP7_75t_R | ss | NLDM | 128 | 0 | B->Y cell_fall at 100 ps 1.44 fF | -3.485 | -1.94 |
+| NAND2xp33_ASAP7_75t_R | ff | NLDM | 264 | 0 | B->Y cell_fall at 70 ps 2.52 fF | -3.885 | -1.41 |
 
 ## Gates of `irva library`
 
@@ -371,6 +391,8 @@ One deck at ss, the largest slew and load, with the top delay transistor of each
 | MAJIxp5_ASAP7_75t_R | C\|A=1,B=0 | MM8 | 86.6 | rise | 354.2 | 455.6 | 1831 | 0.8425 |
 | MAJIxp5_ASAP7_75t_R | C\|A=0,B=1 | MM5 | 86.6 | rise | 356.7 | 458.6 | 1841 | 0.7473 |
 | BUFx8_ASAP7_75t_R | A\| | MM2 | 75 | rise | 234.3 | 258 | 1131 | 0.8948 |
+| NAND2xp33_ASAP7_75t_R | A\|B=1 | MM0 | 150 | rise | 519.6 | 1060 | 5314 | 0.7746 |
+| NAND2xp33_ASAP7_75t_R | B\|A=1 | MM1 | 150 | rise | 518.9 | 1058 | 5305 | 0.8474 |
 
 ## One copy a deck
 
@@ -378,16 +400,17 @@ A Monte Carlo deck of each cell at the check point, run alone and as one of two 
 
 | cell | state | one_copy_s | two_one_copy_decks_s | two_copy_deck_s | ratio |
 |---|---|---|---|---|---|
-| INVx1_ASAP7_75t_R | A\| | 0.06182 | 0.1236 | 0.09366 | 0.7575 |
-| NAND3xp33_ASAP7_75t_R | A\|B=1,C=1 | 0.1396 | 0.2792 | 0.2459 | 0.881 |
-| AOI22xp5_ASAP7_75t_R | A1\|A2=1,B1=1,B2=0 | 0.1122 | 0.2245 | 0.179 | 0.7976 |
-| XOR2xp5_ASAP7_75t_R | A\|B=0 | 0.1663 | 0.3326 | 0.2949 | 0.8865 |
-| MAJIxp5_ASAP7_75t_R | A\|B=1,C=0 | 0.1512 | 0.3024 | 0.2715 | 0.8979 |
-| BUFx8_ASAP7_75t_R | A\| | 0.3978 | 0.7955 | 0.8124 | 1.021 |
+| INVx1_ASAP7_75t_R | A\| | 0.05779 | 0.1156 | 0.08962 | 0.7755 |
+| NAND3xp33_ASAP7_75t_R | A\|B=1,C=1 | 0.1278 | 0.2556 | 0.2227 | 0.871 |
+| AOI22xp5_ASAP7_75t_R | A1\|A2=1,B1=1,B2=0 | 0.1645 | 0.3291 | 0.3329 | 1.012 |
+| XOR2xp5_ASAP7_75t_R | A\|B=0 | 0.2547 | 0.5093 | 0.5109 | 1.003 |
+| MAJIxp5_ASAP7_75t_R | A\|B=1,C=0 | 0.2579 | 0.5157 | 0.5235 | 1.015 |
+| BUFx8_ASAP7_75t_R | A\| | 0.5333 | 1.067 | 1.166 | 1.093 |
+| NAND2xp33_ASAP7_75t_R | A\|B=1 | 0.09532 | 0.1906 | 0.1648 | 0.8643 |
 
 ## Monte Carlo
 
-Sigma gates and both methods side by side are in `montecarlo.md`: 108 comparisons, 0 misses.
+Sigma gates and both methods side by side are in `montecarlo.md`: 116 comparisons, 0 misses.
 
 ## ngspice warnings
 
@@ -412,14 +435,14 @@ Every warning that ngspice printed in the decks of this run, with the number of 
 | Warning: singular matrix:  check nodes xdut.n_m5_g__dvt_m5 and vvdd#branch | 6 |
 | Warning: singular matrix:  check nodes xdut.n_m7_g__dvt_m7 and vvss#branch | 1 |
 | Warning: singular matrix:  check nodes xdut.n_m8_g__dvt_m8 and vvdd#branch | 1 |
-| model nmos_rvt: unrecognized parameter (capmod) - ignored | 222046 |
-| model nmos_rvt: unrecognized parameter (coremod) - ignored | 222046 |
-| model nmos_rvt: unrecognized parameter (nseg) - ignored | 222046 |
-| model nmos_rvt: unrecognized parameter (version) - ignored | 222046 |
-| model pmos_rvt: unrecognized parameter (capmod) - ignored | 222046 |
-| model pmos_rvt: unrecognized parameter (coremod) - ignored | 222046 |
-| model pmos_rvt: unrecognized parameter (nseg) - ignored | 222046 |
-| model pmos_rvt: unrecognized parameter (version) - ignored | 222046 |
+| model nmos_rvt: unrecognized parameter (capmod) - ignored | 238260 |
+| model nmos_rvt: unrecognized parameter (coremod) - ignored | 238260 |
+| model nmos_rvt: unrecognized parameter (nseg) - ignored | 238260 |
+| model nmos_rvt: unrecognized parameter (version) - ignored | 238260 |
+| model pmos_rvt: unrecognized parameter (capmod) - ignored | 238260 |
+| model pmos_rvt: unrecognized parameter (coremod) - ignored | 238260 |
+| model pmos_rvt: unrecognized parameter (nseg) - ignored | 238260 |
+| model pmos_rvt: unrecognized parameter (version) - ignored | 238260 |
 
 ## Decks and time
 
@@ -427,8 +450,8 @@ A benchmark of this run, not a test. It sums every invocation of `irva character
 
 | step | decks_run | cached | ngspice_s | wall_s | efficiency |
 |---|---|---|---|---|---|
-| grid | 0 | 294392 | 0 | 290.1 | 0 |
-| montecarlo | 42000 | 42000 | 9885 | 4392 | 0.9182 |
-| nominal | 0 | 13668 | 0 | 369.2 | 0 |
-| offgrid | 4016 | 4016 | 1036 | 507.3 | 0.8592 |
-| ranking | 0 | 44000 | 0 | 42.93 | 0 |
+| grid | 0 | 170912 | 0 | 184.7 | 0 |
+| montecarlo | 2800 | 44800 | 317 | 181.1 | 0.3502 |
+| nominal | 0 | 7706 | 0 | 197.8 | 0 |
+| offgrid | 320 | 4336 | 48.38 | 27.01 | 0.3582 |
+| ranking | 0 | 23600 | 0 | 36.21 | 0 |
