@@ -159,6 +159,8 @@ The figures below come from `irva paths` on the merged libraries of run full-202
 | fanout | fall | y3 | -5.01 | -6.28 | -3.58 | +2.76 | +1.26 | +3.48 |
 | fanout | fall | y4 | +3.19 | +2.38 | +3.25 | +3.19 | +2.38 | +3.25 |
 
+In run full-20261221-r8, whose tables of the six earlier cells equal those of run full-20261220-r7, the rows above were the same. The mapped netlist kept five sensitized paths of each launch edge at each corner and found no false one among them. Its worst ends were -4.32 % (tt), -5.80 % (ss) and -3.61 % (ff), all on the falling launch to `sum_3`, and every kept path lay between -0.68 and -5.80 %. Every kept path is a carry path through INVx1, MAJIxp5 and XOR2xp5, so the mapped netlist times no arc of BUFx8, NAND2xp33, NAND3xp33 or AOI22xp5.
+
 The reconvergent gates switch on the same input at every corner. On the rising launch, u6 switches on B (the later of two rising inputs), u9 on B and u15 on B (the earlier of two falling inputs), and u16 on B (the later of two rising inputs). On the falling launch, u9 switches on A and u15 on B (the later of two rising inputs), and u16 on A (the earlier of two falling inputs). Along the switching path every end lies within 10 %, while OpenSTA's worst path to y3 on the rising launch, through the later input of u15, reads 12.4 to 17.0 % late. Two ends come closest to the bound, for reasons that NLDM tables cannot carry:
 
 - The rising launch to y2 reads 6.4 to 8.5 % late. The two falling inputs of NAND3xp33 u9 cross 0.9 ps apart, and two pull-ups that turn on together raise the output faster than the table of one switching input says (design review case 37).
