@@ -1,6 +1,6 @@
 # Run full-20261221-r8
 
-Every figure below comes from the run named `full-20261221-r8`, with 5 ngspice workers. It was written by `irva report` from the records under `build/char`, the gate report of `irva library`, signoff's `report.json` and the probe of `irva probe`.
+Every figure below comes from the run named `full-20261221-r8`, with 5 or 7 ngspice workers. It was written by `irva report` from the records under `build/char`, the gate report of `irva library`, signoff's `report.json` and the probe of `irva probe`.
 
 ## Kit median error
 
@@ -450,8 +450,8 @@ A benchmark of this run, not a test. It sums every invocation of `irva character
 
 | step | decks_run | cached | ngspice_s | wall_s | efficiency |
 |---|---|---|---|---|---|
-| grid | 0 | 170912 | 0 | 184.7 | 0 |
-| montecarlo | 2800 | 44800 | 317 | 181.1 | 0.3502 |
-| nominal | 0 | 7706 | 0 | 197.8 | 0 |
-| offgrid | 320 | 4336 | 48.38 | 27.01 | 0.3582 |
-| ranking | 0 | 23600 | 0 | 36.21 | 0 |
+| grid | 0 | 329966 | 0 | 399.4 | 0 |
+| montecarlo | 2800 | 89600 | 317 | 240.9 | 0.2394 |
+| nominal | 0 | 14976 | 0 | 383.3 | 0 |
+| offgrid | 320 | 8672 | 48.38 | 31.52 | 0.2904 |
+| ranking | 0 | 46400 | 0 | 71.54 | 0 |
