@@ -205,7 +205,7 @@ The plan was reviewed before any code existed, and a second reading of the plan 
    * - 39
      - ngspice's direct Newton iteration can stop at an operating point far off the rails and take it as converged. NAND2xp33_R at tt with both inputs high and +150 mV on MM1 (the ranking's +6 sigma) put its internal nodes at -3e17 V. At 10 ps the transient then failed in its first picosecond at every step, and at 160 ps and 23.04 fF it was still running after five minutes. The same deck at +140 and +160 mV ran normally.
      - high
-     - Before a deck runs, its operating point runs alone, and a node more than half of vdd beyond either rail refuses it. The deck then runs with ``.option noopiter``, so that gmin stepping finds the operating point. The option is written only into a deck that needed it, so no other deck or cache entry changes. Decks cached before the check (run full-20261220-r7 and earlier) were not checked, and stand on the gates that they passed.
+     - Before a deck runs, its operating point runs alone, and a node more than half of vdd beyond either rail refuses it. The deck then runs with ``.option noopiter``, so that gmin stepping finds the operating point. The option is written only into a deck that needed it, so no other deck or cache entry changes. Decks cached before the check (run full-20261220-r7 and earlier) were not checked, and stand on the gates that they passed. The second ngspice run costs 0.7 to 1.1 times the transient deck (BUFx8_R and INVx1_R at tt), until both share one process at the next cold run.
      - ``tests/test_operating_point.py`` runs the NAND2xp33_R decks at +140, +150 and +160 mV with ngspice: the plain deck at +150 mV is refused off the rails and stops on its timestep, and the deck by gmin stepping lies between its neighbours within 1e-6. ``tests/test_runner.py`` holds the band's edges in both directions, the farthest node in both orders, a garbled operating point line, and an operating point off the rails twice, which fails.
    * - 40
      - NAND2xp33_R at ss, 40 ps and 23.04 fF rises through its one-fin pmos in about 1 ns (the kit's table has 982 ps) and reaches 98 % of its rail after about 1.7 ns, so the nominal deck failed after two doublings of its 400 ps hold.

@@ -23,7 +23,7 @@ A measurement of one side state at one slew and load takes two decks, one for ea
 
 The decks of earlier runs ramped the input up and then down in one transient, and started the second edge once the output was within 2 % of its rail. That was not settled. BUFx8_R's output was still 1.6 % short of its rail at 10 ps and 184.32 fF, and the falling output's delay read 106.79 ps against 108.79 ps from the DC operating point (design review finding 14). A tighter rule on the output alone does not cure it, because floating internal nodes keep the charge of the first edge far longer than the output. At 160 ps and 1.44 fF, AOI22xp5_R's rising output after a falling input read 0.48 % fast with a hold of 400 ps, and still 0.22 % fast after 4.8 ns. XOR2xp5_R with B = 1 read 0.12 % fast after 2.4 ns, with its output settled to 0.001 %. A deck for each edge costs 0.91 to 1.25 times the two-edge deck on INVx1, AOI22xp5, XOR2xp5 and BUFx8 (one timing on a shared machine). `tests/test_settle.py` holds every edge at the slowest points of BUFx8_R and XOR2xp5_R (largest load, 10 and 160 ps, tt and ss) to a reference deck of the same edge alone with a 3 ns hold, which the test writes itself, within 0.1 %.
 
-Before a deck runs, its DC operating point runs alone (the same deck with `.op` for `.tran` and no measures, about 20 ms). ngspice's direct Newton iteration can stop at a point far off the rails and take it as converged. NAND2xp33_R at tt with both inputs high and +150 mV on the pmos of B (the ranking's +6 sigma) put its internal nodes at -3e17 V. The transient from there failed in its first picosecond at 10 ps, and at 160 ps it was still crawling after five minutes. A node more than half of vdd beyond either rail refuses the operating point, and the deck then runs with `.option noopiter`, so that the operating point comes from gmin stepping alone. That deck gave delays and slews between those at +140 and +160 mV, which ran directly, within 1e-6 (`tests/test_operating_point.py`). The option appears only in a deck that needed it, so every other deck and its cache entry stay as they were. Decks cached before this check was added (run full-20261220-r7 and earlier) had no operating point check, and their results stand on the gates that they passed. Where ngspice stops with "Timestep too small", the step is halved, at most twice. A deck that still fails stops the run with its path. Nothing failed is cached, and no failed run gets a value.
+Before a deck runs, its DC operating point runs alone (the same deck with `.op` for `.tran` and no measures). ngspice's direct Newton iteration can stop at a point far off the rails and take it as converged. NAND2xp33_R at tt with both inputs high and +150 mV on the pmos of B (the ranking's +6 sigma) put its internal nodes at -3e17 V. The transient from there failed in its first picosecond at 10 ps, and at 160 ps it was still crawling after five minutes. A node more than half of vdd beyond either rail refuses the operating point, and the deck then runs with `.option noopiter`, so that the operating point comes from gmin stepping alone. That deck gave delays and slews between those at +140 and +160 mV, which ran directly, within 1e-6 (`tests/test_operating_point.py`). The option appears only in a deck that needed it, so every other deck and its cache entry stay as they were. Decks cached before this check was added (run full-20261220-r7 and earlier) had no operating point check, and their results stand on the gates that they passed. The check is not cheap, because ngspice starts again and solves the operating point a second time. On one core at tt and 160 ps it took 61 ms against 57 ms for the transient deck of INVx1_R, and 212 ms against 310 ms for BUFx8_R (20 and 5 repeats, timed outside the project's runs). Running both in one ngspice process would change every deck's text, so it waits for the next cold run of the decks. Where ngspice stops with "Timestep too small", the step is halved, at most twice. A deck that still fails stops the run with its path. Nothing failed is cached, and no failed run gets a value.
 
 Every deck carries, in comment lines under its title, the ngspice version, its `.spiceinit` and the SHA-256 of the model file, the OSDI library and the ngspice binary. The cache key is the SHA-256 of the whole deck text, so a change to any of them runs the deck again.
 
