@@ -133,7 +133,7 @@ class NoBench:
 
 
 @pytest.mark.parametrize("cell, flavour, corner, message", [
-    ("INVx1", "L", "tt", "'L' is not in 'flavours' (R)"),
+    ("INVx1", "SL", "tt", "'SL' is not in 'flavours' (R, L)"),
     ("NOR2xp33", "R", "tt", "'NOR2xp33' is not in 'cells' (INVx1, NAND3xp33, AOI22xp5, XOR2xp5, MAJIxp5, BUFx8, NAND2xp33)"),
     ("INVx1", "R", "typical", "'typical' is not in 'corners' (tt, ss, ff)"),
 ])
