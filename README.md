@@ -2,7 +2,7 @@
 
 Irva characterises how random threshold variation moves the delay and output transition of ASAP7 standard cells, and writes the result as Liberty: NLDM tables at the kit's three corners, and `ocv_sigma` tables at the typical corner. It follows the probability-domain method of "Variability-Aware Static Latch Modeling" (Sections 2.2 to 3.1). Each transistor gets a threshold shift in series with its gate, the transistors are ranked by the change in delay from -6 to +6 sigma, the two most sensitive ones are swept on a uniform 7x7 grid, and the two-dimensional Gaussian is integrated over the bicubic surface. Every number comes from our own ngspice runs on the kit's extracted netlists and BSIM-CMG models.
 
-The cells characterised so far are INVx1, NAND3xp33, AOI22xp5, XOR2xp5, MAJIxp5, BUFx8 and NAND2xp33 in the R flavour. At the check point of every side state, a Monte Carlo run of 200 samples with two devices drawn and another with every device drawn tells how far each sigma can be trusted, and the sigma gates leave out any cell that misses. The open items of the specification are listed in `signoff/pending`.
+The cells characterised so far are INVx1, NAND3xp33, AOI22xp5, XOR2xp5, MAJIxp5, BUFx8 and NAND2xp33 in the R and L flavours. At the check point of every side state, a Monte Carlo run of 200 samples with two devices drawn and another with every device drawn tells how far each sigma can be trusted, and the sigma gates leave out any cell that misses. The open items of the specification are listed in `signoff/pending`.
 
 ## Set-up and use
 
@@ -29,7 +29,7 @@ The output folder of a command must be writable before any deck runs. `irva char
 
 ## CI sample
 
-`config/ci.toml` names the cells that `make check` writes afresh at every corner (INVx1_R and BUFx8_R, with sigma, Monte Carlo and unseen points at tt) and the single side states whose ranking, grid, Monte Carlo and unseen points run afresh at the check point: AOI22xp5_R A1 with A2=1, B1=1, B2=0; NAND3xp33_R A with B=1, C=1; XOR2xp5_R A with B=0 (positive unate) and B with A=1 (negative unate); and MAJIxp5_R A with B=1, C=0. The libraries under `build/lib` merge the fresh fragments with the committed ones of the other cells, and each library's header comment says which is which. The sigma gates judge every check point record of the CI run together.
+`config/ci.toml` names the cells that `make check` writes afresh at every corner (INVx1_R and INVx1_L, with sigma, Monte Carlo and unseen points at tt) and the single side states whose ranking, grid, Monte Carlo and unseen points run afresh at the check point: AOI22xp5_R A1 with A2=1, B1=1, B2=0; BUFx8_R A; XOR2xp5_R A with B=0 (positive unate); and MAJIxp5_L A with B=1, C=0. BUFx8 runs as a single state because its 24-fin decks cost several times an INVx1 deck. The libraries under `build/lib` merge the fresh fragments with the committed ones of the other cells, and each library's header comment says which is which. The sigma gates judge the check point records of the CI run one flavour at a time.
 
 | Planted fault (`tests/faults/`) | Caught by |
 |---|---|

@@ -12,6 +12,8 @@ Every finger gets a DC source in series with its gate, driven by the parameter `
 
 `sigma0_mV` is an assumed figure per flavour (25 mV), and every sigma table scales with it.
 
+The L flavour takes the same 25 mV, and nothing was measured or extracted for it. The figure rests on how the kit sets the flavours apart. Its `nmos_lvt` and `pmos_lvt` cards in `7nm_TT.pm` differ from the RVT ones in the gate work function (`phig` 4.307 against 4.372 eV for the nmos, 4.8681 against 4.8108 eV for the pmos), in `dvt1`, `eta0`, `u0` and `deltavsat`, and for the pmos in `toxg` (1.85 against 1.9 nm). Fin doping (`nbody`) and `toxp` are the same. The threshold of each flavour is thus set by the gate metal on the same fin, and we assume that its random part is the same. The kit publishes no mismatch figure for any flavour. Where the work function's own grain sets the spread, a different metal stack could change it either way, so an L sigma table carries the same assumption as an R one and no more.
+
 ## Decks and measurements
 
 A measurement of one side state at one slew and load takes two decks, one for each input edge. Each deck holds one copy of the cell, starts from its DC operating point, and ramps the input once, up or down. Delay runs from the input's 50 % to the output's 50 %, and transition from 10 % to 90 %, as the kit's header gives them. The ramp is straight and its 10 to 90 % time is the table's slew.
