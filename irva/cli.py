@@ -478,10 +478,14 @@ def command_histograms(arguments):
     config = _config(arguments)
     _writable(arguments.out)
     summary = histograms.write(arguments.signoff, [corner["name"] for corner in config.corners()], arguments.run,
-                               arguments.out)
+                               arguments.out, flavours=config.texts("flavours"))
     for row in summary:
+        if not row["entries"]:
+            print(f"{row['flavour']} {row['corner']}: no row in signoff's reference table, no plot")
+            continue
         print(f"{row['flavour']} {row['corner']}: {row['entries']} entries, median |error| "
-              f"{row['median_abs_pct']:.3f} %, worst {row['worst_pct']:+.2f} % ({row['worst']}), "
+              f"{row['median_abs_pct']:.3f} % (signoff's {row['corner']} figure over every library "
+              f"{row['signoff_corner_pct']:.3f} %), worst {row['worst_pct']:+.2f} % ({row['worst']}), "
               f"{Path(arguments.out) / row['plot']}")
 
 

@@ -39,6 +39,10 @@ def read_reference(path):
             if len(fields) != len(COLUMNS):
                 raise HistogramError(f"{path}:{number}: {len(fields)} fields, not {len(COLUMNS)}")
             row = dict(zip(COLUMNS, fields))
+            try:
+                flavour_of(row["cell"])
+            except HistogramError as error:
+                raise HistogramError(f"{path}:{number}: {error}") from None
             if row["table"] not in TABLES:
                 raise HistogramError(f"{path}:{number}: table {row['table']!r} is not a delay or transition table")
             for name in ("own_ps", "kit_ps"):
@@ -116,9 +120,47 @@ def simulated(report_path, corner):
     return out
 
 
+def read_corner(signoff_folder, corner, flavours=None):
+    """signoff's reference rows of one corner by flavour, and signoff's figure for the corner, which spans every
+    library of the corner. The median over every row must agree with that figure. A flavour that is not among
+    flavours (where given) stops the read."""
+    signoff_folder = Path(signoff_folder)
+    csv_path = signoff_folder / "models" / f"reference.{corner}.csv"
+    rows = read_reference(csv_path)
+    figure = signoff_median(signoff_folder / "report.json", corner)
+    check_median(errors_pct(rows), figure, csv_path)
+    by_flavour = {}
+    for row in rows:
+        by_flavour.setdefault(flavour_of(row["cell"]), []).append(row)
+    unknown = sorted(set(by_flavour) - set(flavours)) if flavours is not None else []
+    if unknown:
+        raise HistogramError(f"{csv_path}: rows of flavour {', '.join(unknown)}, which the configuration does not "
+                             "name")
+    return figure, by_flavour
+
+
+def median_abs(errors):
+    return float(numpy.median(numpy.abs(errors)))
+
+
+def corner_medians(signoff_folder, corners, flavours):
+    """Median |error| of each configured flavour over its own rows, beside signoff's figure of the corner; a
+    flavour without rows has no median."""
+    out = []
+    for corner in corners:
+        figure, by_flavour = read_corner(signoff_folder, corner, flavours)
+        for flavour in flavours:
+            rows = by_flavour.get(flavour, [])
+            out.append({"corner": corner, "flavour": flavour, "entries": len(rows),
+                        "cells": len({row["cell"] for row in rows}),
+                        "median_abs_pct": median_abs(errors_pct(rows)) if rows else None,
+                        "signoff_corner_pct": figure})
+    return out
+
+
 def check_median(errors, figure, where):
     """The median of |error| over the CSV must be signoff's figure, or the two read different tables."""
-    median = float(numpy.median(numpy.abs(errors)))
+    median = median_abs(errors)
     if abs(median - figure) > MEDIAN_AGREEMENT_PCT:
         raise HistogramError(f"{where}: median |error| of the CSV is {median:.4f} %, signoff's figure is "
                              f"{figure:.4f} %; they differ by more than {MEDIAN_AGREEMENT_PCT} %")
@@ -137,9 +179,10 @@ def single_state(items):
     return numpy.array(errors), spanning
 
 
-def label(run, flavour, corner, count, median):
-    return (f"{flavour} {corner}: {count} entries against the kit\n"
-            f"median |error| {median:.2f} % (signoff)   run {run}")
+def label(run, flavour, corner, count, median, figure):
+    return (f"{flavour} {corner}: {count} entries against the kit, run {run}\n"
+            f"median |error| {median:.2f} % over the {flavour} rows\n"
+            f"signoff's {corner} figure {figure:.2f} % spans every library at {corner}")
 
 
 def _bins(errors):
@@ -147,16 +190,16 @@ def _bins(errors):
     return numpy.linspace(low, high, int(round((high - low) * 2)) + 1)
 
 
-def plot(path, run, flavour, corner, errors, median, simulated_errors, spanning):
-    figure, (left, right) = plt.subplots(1, 2, figsize=(10.0, 4.0))
+def plot(path, run, flavour, corner, errors, median, signoff_figure, simulated_errors, spanning):
+    figure, (left, right) = plt.subplots(1, 2, figsize=(10.0, 4.4))
     left.hist(errors, bins=_bins(errors), color="0.4", edgecolor="white")
     left.axvline(0.0, color="black", linewidth=0.8)
     left.set_xlabel("100 (ours - kit) / kit [%]")
     left.set_ylabel("delay and transition entries")
-    left.set_title(label(run, flavour, corner, len(errors), median), fontsize=9)
+    left.set_title(label(run, flavour, corner, len(errors), median, signoff_figure), fontsize=9)
     if len(simulated_errors):
         right.hist(simulated_errors, bins=_bins(simulated_errors), color="0.6", edgecolor="white")
-        simulated_median = float(numpy.median(numpy.abs(simulated_errors)))
+        simulated_median = median_abs(simulated_errors)
         right.set_title(f"{flavour} {corner}: {len(simulated_errors)} entries against signoff's ngspice\n"
                         f"median |error| {simulated_median:.2f} %; {spanning} items of several side states "
                         "left out", fontsize=9)
@@ -210,40 +253,44 @@ def check_run(report_path, root, run, corners):
                              f"{run}: {'; '.join(mixed)}")
 
 
-def write(signoff_folder, corners, run, out, root="."):
-    """One PNG a flavour and corner under out, and kit_error.md beside them; returns the summary rows.
-    Every input is read and checked before the first file is written."""
+def write(signoff_folder, corners, run, out, root=".", flavours=None):
+    """One PNG a flavour and corner under out, and kit_error.md beside them; returns the summary rows. flavours
+    are the configured ones, or where not given those that the CSVs hold. A configured flavour without a row at
+    a corner gets a summary row of no entries and no plot. Every input is read and checked before the first file
+    is written."""
     signoff_folder, out = Path(signoff_folder), Path(out)
     report_path = signoff_folder / "report.json"
     check_run(report_path, root, run, corners)
     read = []
     for corner in corners:
-        csv_path = signoff_folder / "models" / f"reference.{corner}.csv"
-        rows = read_reference(csv_path)
-        figure = signoff_median(report_path, corner)
-        check_median(errors_pct(rows), figure, csv_path)
-        flavours = sorted({flavour_of(row["cell"]) for row in rows})
-        read.append((corner, rows, figure, simulated(report_path, corner), flavours))
+        figure, by_flavour = read_corner(signoff_folder, corner, flavours)
+        read.append((corner, figure, by_flavour, simulated(report_path, corner)))
+    if flavours is None:
+        flavours = sorted({flavour for _, _, by_flavour, _ in read for flavour in by_flavour})
 
     summary = []
-    for corner, rows, figure, items, flavours in read:
+    for corner, figure, by_flavour, items in read:
         for flavour in flavours:
-            chosen = [row for row in rows if flavour_of(row["cell"]) == flavour]
+            chosen = by_flavour.get(flavour)
+            if not chosen:
+                summary.append({"flavour": flavour, "corner": corner, "entries": 0, "cells": 0,
+                                "signoff_corner_pct": figure, "plot": None})
+                continue
             errors = errors_pct(chosen)
-            # one flavour in the corner's CSV: its median is signoff's figure, checked above
-            median = figure if len(flavours) == 1 else float(numpy.median(numpy.abs(errors)))
+            median = median_abs(errors)
             simulated_errors, spanning = single_state([item for item in items if flavour_of(item[0]) == flavour])
             png = out / f"kit_error_{flavour}_{corner}.png"
-            plot(png, run, flavour, corner, errors, median, simulated_errors, spanning)
+            plot(png, run, flavour, corner, errors, median, figure, simulated_errors, spanning)
             worst = max(range(len(chosen)), key=lambda i: abs(errors[i]))
             summary.append({"flavour": flavour, "corner": corner, "entries": len(chosen),
                             "cells": len({row["cell"] for row in chosen}), "median_abs_pct": median,
+                            "signoff_corner_pct": figure,
                             "mean_pct": float(errors.mean()), "p95_abs_pct": float(numpy.percentile(abs(errors), 95)),
                             "worst_pct": float(errors[worst]),
                             "worst": f"{chosen[worst]['cell']} {chosen[worst]['arc']} {chosen[worst]['table']} "
                                      f"[{chosen[worst]['index']}]",
                             "simulated": len(simulated_errors), "spanning": spanning,
-                            "simulated_median_abs_pct": float(numpy.median(numpy.abs(simulated_errors)))
+                            "simulated_median_abs_pct": median_abs(simulated_errors)
                             if len(simulated_errors) else float("nan"),
                             "plot": png.name})
     files.write_atomic(out / "kit_error.md", markdown(run, summary))
@@ -255,24 +302,31 @@ def markdown(run, summary):
              f"Written by `irva histograms` (`irva/histograms.py`) from signoff's `models/reference.CORNER.csv` "
              f"and `report.json` of the run named `{run}`.", "",
              "- Left panel of each plot: every delay and transition entry of the written library beside the kit's "
-             "value at the same index, as signoff read both, as 100 (ours - kit) / kit. Where a corner's CSV "
-             "holds one flavour, the median of |error| printed is signoff's figure "
-             "`kit_median_error_CORNER_plain_pct`; with several, each flavour's median is taken over its own rows. "
-             "The median over the whole CSV must agree with signoff's figure within "
-             f"{MEDIAN_AGREEMENT_PCT} %, or no plot is written. The kit's tables are the kit's own "
-             "characterisation, so this is a distance from the kit; signoff's bar for the plain ASAP7 median is "
-             "25 %.",
+             "value at the same index, as signoff read both, as 100 (ours - kit) / kit. The median of |error| of "
+             "each flavour is taken over that flavour's rows (`median_abs_pct`). Beside it stands signoff's own "
+             "figure `kit_median_error_CORNER_plain_pct` (`signoff_corner_pct`), which spans every library of the "
+             "corner, so every flavour at once. The median over the whole CSV of a corner must agree with "
+             f"signoff's figure within {MEDIAN_AGREEMENT_PCT} %, or no plot is written. The kit's tables are the "
+             "kit's own characterisation, so this is a distance from the kit; signoff's bar for the plain ASAP7 "
+             "median is 25 %.",
              "- Right panel: the table value of each delay and slew item of signoff's arcs check against "
              "signoff's own ngspice run at that point (`table_ps` and `ngspice_ps`), for items with one side state. "
              "Items whose group allows several side states give several ngspice values and are left out, "
              "counted in the column `spanning`.", "",
-             "| flavour | corner | cells | entries | median_abs_pct | mean_pct | p95_abs_pct | worst_pct | worst | "
-             "simulated | spanning | simulated_median_abs_pct | plot |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             "| flavour | corner | cells | entries | median_abs_pct | signoff_corner_pct | mean_pct | p95_abs_pct | "
+             "worst_pct | worst | simulated | spanning | simulated_median_abs_pct | plot |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in summary:
+        if not row["entries"]:
+            lines.append(f"| {row['flavour']} | {row['corner']} | 0 | 0 | no row | {row['signoff_corner_pct']:.3f} "
+                         "| | | | | | | | no plot |")
+            continue
         lines.append(f"| {row['flavour']} | {row['corner']} | {row['cells']} | {row['entries']} | "
-                     f"{row['median_abs_pct']:.3f} | {row['mean_pct']:+.3f} | {row['p95_abs_pct']:.3f} | "
-                     f"{row['worst_pct']:+.2f} | {row['worst']} | {row['simulated']} | {row['spanning']} | "
-                     f"{row['simulated_median_abs_pct']:.3f} | ![{row['plot']}]({row['plot']}) |")
+                     f"{row['median_abs_pct']:.3f} | {row['signoff_corner_pct']:.3f} | {row['mean_pct']:+.3f} | "
+                     f"{row['p95_abs_pct']:.3f} | {row['worst_pct']:+.2f} | {row['worst']} | {row['simulated']} | "
+                     f"{row['spanning']} | {row['simulated_median_abs_pct']:.3f} | ![{row['plot']}]({row['plot']}) |")
     lines.append("")
+    absent = [f"{row['flavour']} at {row['corner']}" for row in summary if not row["entries"]]
+    if absent:
+        lines += [f"signoff's reference tables hold no row of {', '.join(absent)}, so there is no plot of it.", ""]
     return "\n".join(lines)

@@ -57,9 +57,9 @@ def test_write_prints_signoffs_median_and_the_run(folder, tmp_path):
     png = tmp_path / "out" / "kit_error_R_tt.png"
     assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     text = (tmp_path / "out" / "kit_error.md").read_text()
-    assert "run-x" in text and "| R | tt | 2 | 5 | 4.000 |" in text
-    assert "median |error| 4.00 % (signoff)" in histograms.label("run-x", "R", "tt", 5, 4.0)
-    assert "run run-x" in histograms.label("run-x", "R", "tt", 5, 4.0)
+    assert "run-x" in text and "| R | tt | 2 | 5 | 4.000 | 4.000 |" in text
+    assert "median |error| 4.00 % over the R rows" in histograms.label("run-x", "R", "tt", 5, 4.0, 4.0)
+    assert "run run-x" in histograms.label("run-x", "R", "tt", 5, 4.0, 4.0)
 
 
 def test_the_worst_is_the_largest_magnitude_in_both_orders(folder, tmp_path):
@@ -177,10 +177,10 @@ def test_a_cell_without_a_flavour_fails():
         histograms.flavour_of("INVx1")
 
 
-def test_a_figure_within_the_agreement_is_printed_as_signoffs(folder, tmp_path):
+def test_a_figure_within_the_agreement_is_printed_beside_the_flavours_own(folder, tmp_path):
     _figure(folder, 4.005)
     (row,) = histograms.write(folder, ["tt"], "run-x", tmp_path / "out", folder)
-    assert row["median_abs_pct"] == pytest.approx(4.005)
+    assert row["median_abs_pct"] == pytest.approx(4.0) and row["signoff_corner_pct"] == pytest.approx(4.005)
     # hand figures of the case: mean of +10, -2, +4, -20, +1 and the 95th percentile of their magnitudes
     assert row["mean_pct"] == pytest.approx(-1.4)
     assert row["p95_abs_pct"] == pytest.approx(18.0)
@@ -325,3 +325,87 @@ def test_command_refuses_a_run_it_cannot_find(folder, edited, tmp_path, monkeypa
 
     assert cli.main(arguments + ["--run", "run-x"]) == 0
     assert (out / "kit_error.md").read_text().startswith("# Kit error of run run-x\n")
+
+
+# TWO FLAVOURS
+# tests/cases/signoff_flavours: errors of R are +10, -2 and +4 % (median of |error| 4 %), of L -6, +1, +3, -12 and
+# +7 % (median 6 %). Over all eight the median is 5 %, signoff's figure in the case's report.json.
+
+FLAVOURS = Path(__file__).parent / "cases" / "signoff_flavours"
+
+
+@pytest.fixture
+def flavours_folder(tmp_path):
+    target = tmp_path / "signoff"
+    shutil.copytree(FLAVOURS, target)
+    return target
+
+
+def test_each_flavour_beside_signoffs_figure_over_every_library(flavours_folder, tmp_path):
+    out = tmp_path / "out"
+    summary = histograms.write(flavours_folder, ["tt"], "run-x", out, flavours_folder, flavours=["R", "L"])
+    found = {row["flavour"]: row for row in summary}
+    assert found["R"]["median_abs_pct"] == pytest.approx(4.0) and found["L"]["median_abs_pct"] == pytest.approx(6.0)
+    assert found["R"]["signoff_corner_pct"] == found["L"]["signoff_corner_pct"] == pytest.approx(5.0)
+    assert (found["R"]["entries"], found["L"]["entries"]) == (3, 5)
+    assert found["L"]["worst_pct"] == pytest.approx(-12.0)
+    assert found["L"]["simulated"] == 1 and found["L"]["spanning"] == 1
+    assert found["R"]["simulated_median_abs_pct"] == pytest.approx(2.0)
+    assert found["L"]["simulated_median_abs_pct"] == pytest.approx(5.0)
+    text = (out / "kit_error.md").read_text()
+    assert "| R | tt | 2 | 3 | 4.000 | 5.000 |" in text and "| L | tt | 2 | 5 | 6.000 | 5.000 |" in text
+    assert (out / "kit_error_R_tt.png").is_file() and (out / "kit_error_L_tt.png").is_file()
+    title = histograms.label("run-x", "L", "tt", 5, 6.0, 5.0)
+    assert "median |error| 6.00 % over the L rows" in title
+    assert "signoff's tt figure 5.00 % spans every library at tt" in title
+
+
+@pytest.mark.parametrize("offset, agrees", [(0.011, False), (-0.011, False), (0.009, True), (-0.009, True)])
+def test_the_median_over_both_flavours_must_agree_with_signoffs_figure(flavours_folder, tmp_path, offset, agrees):
+    _figure(flavours_folder, 5.0 + offset)
+    out = tmp_path / "out"
+    if agrees:
+        histograms.write(flavours_folder, ["tt"], "run-x", out, flavours_folder, flavours=["R", "L"])
+        assert (out / "kit_error.md").is_file()
+        return
+    with pytest.raises(HistogramError, match=r"median \|error\| of the CSV is 5.0000 %, signoff's figure is "
+                                             r"(5.0110|4.9890) %; they differ by more than"):
+        histograms.write(flavours_folder, ["tt"], "run-x", out, flavours_folder, flavours=["R", "L"])
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("old, new, line, message", [
+    ("NAND3xp33_ASAP7_75t_L,A-Y,combinational,fall_transition,1 1,22,25",
+     "NAND3xp33_ASAP7_75t_L,A-Y,combinational,fall_transition,1 1,2x2,25", 8, "own_ps '2x2' is not a number"),
+    ("INVx1_ASAP7_75t_L,A-Y,combinational,cell_fall,0 1,101,100",
+     "INVx1_ASAP7_75t_,A-Y,combinational,cell_fall,0 1,101,100", 6, "no flavour suffix"),
+])
+def test_a_garbled_row_of_the_second_flavour_fails_and_nothing_is_written(flavours_folder, tmp_path, old, new, line,
+                                                                          message):
+    path = _edit_csv(flavours_folder, old, new)
+    out = tmp_path / "out"
+    with pytest.raises(HistogramError, match=f"{path}:{line}: .*{message}"):
+        histograms.write(flavours_folder, ["tt"], "run-x", out, flavours_folder, flavours=["R", "L"])
+    assert not out.exists()
+
+
+def test_rows_of_a_flavour_that_is_not_configured_fail(flavours_folder, tmp_path):
+    with pytest.raises(HistogramError, match="reference.tt.csv: rows of flavour L, which the configuration does not"):
+        histograms.write(flavours_folder, ["tt"], "run-x", tmp_path / "out", flavours_folder, flavours=["R"])
+
+
+def test_a_configured_flavour_without_rows_is_named(flavours_folder, tmp_path):
+    out = tmp_path / "out"
+    summary = histograms.write(flavours_folder, ["tt"], "run-x", out, flavours_folder, flavours=["R", "L", "SL"])
+    (row,) = [row for row in summary if row["flavour"] == "SL"]
+    assert row["entries"] == 0 and row["plot"] is None
+    text = (out / "kit_error.md").read_text()
+    assert "| SL | tt | 0 | 0 | no row | 5.000 |" in text
+    assert "no row of SL at tt, so there is no plot of it" in text
+    assert not (out / "kit_error_SL_tt.png").exists()
+
+
+def test_corner_medians_for_the_run_report(flavours_folder):
+    rows = histograms.corner_medians(flavours_folder, ["tt"], ["R", "L", "SL"])
+    assert [(row["flavour"], row["entries"], row["median_abs_pct"], row["signoff_corner_pct"]) for row in rows] == [
+        ("R", 3, pytest.approx(4.0), 5.0), ("L", 5, pytest.approx(6.0), 5.0), ("SL", 0, None, 5.0)]
