@@ -3,25 +3,65 @@ from pathlib import Path
 
 import pandas
 
-from . import checkpoint, files, gates, intervals, kit, ledger
+from . import checkpoint, files, gates, histograms, intervals, kit, ledger
 from .characterise import SIGMA_TABLES
-
 
 def _read(path):
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path} not found; run the step that writes it first")
-    return json.loads(path.read_text())
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ValueError(f"{path}:{error.lineno}: not JSON ({error.msg})") from error
 
 
 def _markdown(frame, digits=4):
     columns = list(frame.columns)
     lines = ["| " + " | ".join(columns) + " |", "|" + "---|" * len(columns)]
     for row in frame.itertuples(index=False):
-        cells = [f"{value:.{digits}g}" if isinstance(value, float) else str(value).replace("|", "\\|")
-                 for value in row]
+        cells = [f"{value:.{digits}g}" if isinstance(value, float) else "none" if value is None
+                 else str(value).replace("|", "\\|") for value in row]
         lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines)
+
+
+def _csv(rows, path, run):
+    """A CSV of the report with the run's name in its first column."""
+    frame = pandas.DataFrame(rows).copy()
+    frame.insert(0, "run", run)
+    frame.to_csv(path, index=False, float_format="%.6g")
+
+
+def flavour_of(name):
+    return kit.split_name(name)[1]
+
+
+def _join(items, word="and"):
+    items = list(items)
+    if not items:
+        return "none"
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + f" {word} " + items[-1]
+
+
+def absence(char, corners, run, name):
+    """Why a cell has no records of the run, or None where the run wrote it at every corner. A cell that the run
+    wrote at some corners and not at others stops the report."""
+    found, other = [], {}
+    for corner in corners:
+        path = Path(char) / corner / f"{name}.json"
+        written = _read(path).get("run") if path.is_file() else None
+        if written == run:
+            found.append(corner)
+        else:
+            other.setdefault("no record" if written is None else f"a record of run {written}", []).append(corner)
+    if found and other:
+        raise ValueError(f"{name}: records of run {run} at {_join(found)}, but "
+                         + ", ".join(f"{what} at {_join(where)}" for what, where in other.items()))
+    if found:
+        return None
+    return f"not characterised in run {run} (" + ", ".join(f"{what} at {_join(where)}"
+                                                           for what, where in other.items()) + ")"
 
 
 CHECK_POINT_COLUMNS = ["cell", "load_ff", "group", "table", "state", "pair", "nominal_ps", "mean_ps", "sigma_ps",
@@ -107,6 +147,8 @@ def tail_columns(row, probabilities):
     return columns
 
 
+# MIDPOINTS
+
 def worst_midpoint(rows, limit_pct, limit_ps):
     """The midpoint furthest past its limit, by the gates' own excess rule, failing or not."""
     if not rows:
@@ -134,18 +176,45 @@ def midpoint_tables(cell, corner, kind, rows, limit_pct, limit_ps):
     return out
 
 
-def midpoint_report(run, grids, table_rows, limits):
+def unchecked_tables(cell, corner, record, details):
+    """Tables of a record that no midpoint row covers, as rows of the midpoint report with no midpoint."""
+    out = []
+    for kind, key in (("NLDM", "midpoints"), ("sigma", "sigma_midpoints")):
+        checked = {(row["group"], row["table"]) for row in details[key]}
+        for group in record["groups"]:
+            tables = group["tables"] if kind == "NLDM" else [table for table in group["sigma"] or {}
+                                                             if table in SIGMA_TABLES]
+            for table in tables:
+                if (group_name(group), table) not in checked:
+                    out.append({"cell": cell, "corner": corner, "kind": kind, "group": group_name(group),
+                                "table": table, "midpoints": 0, "missing": 0, "worst_slew_ps": None,
+                                "worst_load_ff": None, "worst_pct": None, "worst_ps": None, "excess": None})
+    return out
+
+
+def midpoint_report(run, grids, table_rows, limits, flavours, absent):
     frame = pandas.DataFrame(table_rows)
-    missing = frame[frame.missing > 0]
+    counts = []
+    for flavour in flavours:
+        mine = frame[[flavour_of(cell) == flavour for cell in frame.cell]]
+        names = [name for name in absent if flavour_of(name) == flavour]
+        if not len(mine):
+            counts.append(f"- {flavour}: no table, because no cell of {flavour} has records of this run.")
+            continue
+        counts.append(f"- {flavour}: {len(mine)} tables of {mine.cell.nunique()} cells, {int(mine.midpoints.sum())} "
+                      f"midpoints, {int((mine.missing > 0).sum())} tables with a miss, "
+                      f"{int((mine.midpoints == 0).sum())} tables without a midpoint"
+                      + (f". Without records of this run: {_join(names)}." if names else "."))
     text = [f"# Midpoints of run {run}", "",
             f"Written by `irva report` (`irva/reports.py`) from the records of the run named `{run}`. For every "
-            "table of every cell and corner, the bilinear value at the middle of every interval, in both axes and "
-            "at the centre of each cell, against a direct run at that point, on the refined grid that "
-            "`config/refined.toml` commits. The worst is the midpoint furthest past its limit (error over the "
-            "larger of the two allowances). Limits: NLDM "
+            "table of every cell and corner of every flavour's library, the bilinear value at the middle of every "
+            "interval, in both axes and at the centre of each cell, against a direct run at that point, on the "
+            "refined grid that `config/refined.toml` commits. The worst is the midpoint furthest past its limit "
+            "(error over the larger of the two allowances). Limits: NLDM "
             f"{limits['NLDM'][0]:g} % or {limits['NLDM'][1]:g} ps, sigma {limits['sigma'][0]:g} % or "
-            f"{limits['sigma'][1]:g} ps. An excess above 1 is a miss.", "",
-            f"{len(frame)} tables, {int(frame.midpoints.sum())} midpoints, {len(missing)} tables with a miss.", "",
+            f"{limits['sigma'][1]:g} ps. An excess above 1 is a miss. A table of a record that no midpoint "
+            "covers is listed with 0 midpoints.", "",
+            *counts, "",
             "## Refined indices", "",
             _markdown(pandas.DataFrame(grids)), "",
             "## Worst midpoint of each table", "",
@@ -157,72 +226,102 @@ def _axis(values):
     return "[" + ", ".join(f"{value:.6g}" for value in values) + "]"
 
 
+def _by_flavour(rows, flavours, columns):
+    """One subsection a flavour; a flavour without rows says so."""
+    text = []
+    for flavour in flavours:
+        mine = [row for row in rows if flavour_of(row["cell"]) == flavour]
+        text += [f"### Flavour {flavour}", "",
+                 _markdown(pandas.DataFrame(mine)[columns]) if mine
+                 else f"No cell of flavour {flavour} has records of this run.", ""]
+    return text
+
+
+def _lacking(rows, flavours, what):
+    """A sentence naming the configured flavours that rows do not cover."""
+    found = {flavour_of(row["cell"]) for row in rows}
+    lacking = [flavour for flavour in flavours if flavour not in found]
+    return [f"{what} holds no cell of flavour {_join(lacking)}.", ""] if lacking else []
+
+
 def run_report(config, run, char, gates_path, signoff_report, probe_path, out, sigma_path):
     out = Path(out)
-    (out / "ranking").mkdir(parents=True, exist_ok=True)
     corners = [corner["name"] for corner in config.corners()]
     sigma_corner = config.text("grid.sigma_corner")
-    names = [kit.cell_name(cell, flavour) for flavour in config.texts("flavours") for cell in config.texts("cells")]
+    flavours, cells = config.texts("flavours"), config.texts("cells")
+    names = [kit.cell_name(cell, flavour) for flavour in flavours for cell in cells]
+
+    # cells of the run
+    absent = {}
+    for name in names:
+        reason = absence(char, corners, run, name)
+        if reason:
+            absent[name] = reason
+    present = [name for name in names if name not in absent]
+    if not present:
+        raise ValueError(f"{char}: no configured cell has records of run {run}")
+    gate_report = _read(gates_path)
 
     steps, midpoints, check_rows, ranking_rows, entries = [], [], [], [], []
-    warnings = {}
+    warnings, rankings = {}, {}
     worker_counts = set()
     table_rows, grids = [], []
     limits = {"NLDM": (config.number("nldm.limit_pct"), config.number("nldm.limit_ps")),
               "sigma": (config.number("sigma_midpoints.limit_pct"), config.number("sigma_midpoints.limit_ps"))}
     check_at = None
-    for name in names:
+    for name in present:
+        flavour = flavour_of(name)
         for corner in corners:
-            record = _read(Path(char) / corner / f"{name}.json")
-            details = _read(Path(char) / corner / f"{name}.details.json")
-            if record["run"] != run:
-                raise ValueError(f"{name} {corner}: record is of run {record['run']}, not {run}")
+            record_path = Path(char) / corner / f"{name}.json"
+            details_path = Path(char) / corner / f"{name}.details.json"
+            record, details = _read(record_path), _read(details_path)
             invocations = ledger.read(ledger.path(char, corner, name), run)
             worker_counts.update(line["workers"] for line in invocations)
             for step, total in sorted(ledger.totals(invocations).items()):
-                steps.append({"cell": name, "corner": corner, "step": step, **total})
-            for kind, rows in (("NLDM", details["midpoints"]), ("sigma", details["sigma_midpoints"])):
-                if rows:
-                    worst = worst_midpoint(rows, *limits[kind])
-                    midpoints.append({"cell": name, "corner": corner, "tables": kind, "midpoints": len(rows),
-                                      "missing": sum(not row["passes"] for row in rows),
-                                      "worst": f"{worst['group']} {worst['table']} at {worst['slew_ps']:.4g} ps "
-                                               f"{worst['load_ff']:.4g} fF",
-                                      "worst_pct": worst["error_pct"], "worst_ps": worst["error_ps"]})
-                    table_rows += midpoint_tables(name, corner, kind, rows, *limits[kind])
-            sigma_grid = record["groups"][0].get("sigma") if corner == sigma_corner else None
-            grids.append({"cell": name, "corner": corner, "slews_ps": _axis(record["slews_ps"]),
-                          "loads_ff": _axis(record["loads_ff"]),
-                          "sigma_slews_ps": _axis(sigma_grid["slews_ps"]) if sigma_grid else "",
-                          "sigma_loads_ff": _axis(sigma_grid["loads_ff"]) if sigma_grid else ""})
-            for step, figures in details["steps"].items():
-                if "warning_texts" not in figures:
-                    raise ValueError(f"{name} {corner}: step {step} of its details lists no ngspice warnings")
-                for text, count in figures["warning_texts"].items():
-                    warnings[text] = warnings.get(text, 0) + count
-            if corner == sigma_corner:
-                entries += entry_rows(record, details)
-                rows, slew, load = check_point_rows(config, record, details)
-                check_rows += rows
-                check_at = (slew, load)
-                frame = pandas.DataFrame(details["ranking"])
-                frame.to_csv(out / "ranking" / f"{name}_{corner}.csv", index=False, float_format="%.6g")
-                at = frame[(frame.slew_ps == slew) & (frame.load_ff == load)]
-                for state, group in at.groupby("state"):
-                    for edge in ("rise", "fall"):
-                        for kind in ("delay", "transition"):
-                            ranked = group.sort_values(f"{kind}_{edge}_score", ascending=False)
-                            ranking_rows.append({"cell": name, "state": state, "edge": edge, "kind": kind,
-                                                 "first": ranked.iloc[0].transistor,
-                                                 "first_score_ps": ranked.iloc[0][f"{kind}_{edge}_score"],
-                                                 "second": ranked.iloc[1].transistor,
-                                                 "second_score_ps": ranked.iloc[1][f"{kind}_{edge}_score"]})
+                steps.append({"flavour": flavour, "cell": name, "corner": corner, "step": step, **total})
+            try:
+                for kind, rows in (("NLDM", details["midpoints"]), ("sigma", details["sigma_midpoints"])):
+                    if rows:
+                        worst = worst_midpoint(rows, *limits[kind])
+                        midpoints.append({"cell": name, "corner": corner, "tables": kind, "midpoints": len(rows),
+                                          "missing": sum(not row["passes"] for row in rows),
+                                          "worst": f"{worst['group']} {worst['table']} at {worst['slew_ps']:.4g} "
+                                                   f"ps {worst['load_ff']:.4g} fF",
+                                          "worst_pct": worst["error_pct"], "worst_ps": worst["error_ps"]})
+                        table_rows += midpoint_tables(name, corner, kind, rows, *limits[kind])
+                table_rows += unchecked_tables(name, corner, record, details)
+                sigma_grid = record["groups"][0].get("sigma") if corner == sigma_corner else None
+                grids.append({"cell": name, "corner": corner, "slews_ps": _axis(record["slews_ps"]),
+                              "loads_ff": _axis(record["loads_ff"]),
+                              "sigma_slews_ps": _axis(sigma_grid["slews_ps"]) if sigma_grid else "",
+                              "sigma_loads_ff": _axis(sigma_grid["loads_ff"]) if sigma_grid else ""})
+                for step, figures in details["steps"].items():
+                    if "warning_texts" not in figures:
+                        raise ValueError(f"{name} {corner}: step {step} of its details lists no ngspice warnings")
+                    for text, count in figures["warning_texts"].items():
+                        warnings[text] = warnings.get(text, 0) + count
+                if corner == sigma_corner:
+                    entries += entry_rows(record, details)
+                    rows, slew, load = check_point_rows(config, record, details)
+                    check_rows += rows
+                    check_at = (slew, load)
+                    frame = pandas.DataFrame(details["ranking"])
+                    rankings[f"{name}_{corner}.csv"] = frame
+                    at = frame[(frame.slew_ps == slew) & (frame.load_ff == load)]
+                    for state, group in at.groupby("state"):
+                        for edge in ("rise", "fall"):
+                            for kind in ("delay", "transition"):
+                                ranked = group.sort_values(f"{kind}_{edge}_score", ascending=False)
+                                ranking_rows.append({"cell": name, "state": state, "edge": edge, "kind": kind,
+                                                     "first": ranked.iloc[0].transistor,
+                                                     "first_score_ps": ranked.iloc[0][f"{kind}_{edge}_score"],
+                                                     "second": ranked.iloc[1].transistor,
+                                                     "second_score_ps": ranked.iloc[1][f"{kind}_{edge}_score"]})
+            except (KeyError, TypeError, IndexError, AttributeError) as error:
+                raise ValueError(f"{record_path} or {details_path}: a field is missing or garbled "
+                                 f"({type(error).__name__}: {error})") from error
 
-    signoff = _read(signoff_report)
-    medians = {corner: signoff["figures"].get(f"kit_median_error_{corner}_plain_pct") for corner in corners}
-    if any(value is None for value in medians.values()):
-        raise ValueError(f"{signoff_report}: no kit median for every corner ({medians})")
-    gate_report = _read(gates_path)
+    medians = histograms.corner_medians(Path(signoff_report).parent, corners, flavours)
     probe = _read(probe_path)
     if probe.get("run") != run:
         raise ValueError(f"{probe_path}: written by run {probe.get('run')}, not {run}")
@@ -231,38 +330,60 @@ def run_report(config, run, char, gates_path, signoff_report, probe_path, out, s
     if sigma_report.get("run") != run:
         raise ValueError(f"{sigma_path}: written by run {sigma_report.get('run')}, not {run}")
     montecarlo_text, montecarlo_table = montecarlo_report(run, sigma_report, config.number("montecarlo.confidence"),
-                                                          config.number("montecarlo.t_max_sigmas"))
+                                                          config.number("montecarlo.t_max_sigmas"), flavours)
+
+    # every input is read and checked by now
+    (out / "ranking").mkdir(parents=True, exist_ok=True)
+    for file_name, frame in rankings.items():
+        _csv(frame, out / "ranking" / file_name, run)
     files.write_atomic(out / "montecarlo.md", montecarlo_text)
-    pandas.DataFrame(montecarlo_table).to_csv(out / "montecarlo.csv", index=False, float_format="%.6g")
+    _csv(montecarlo_table, out / "montecarlo.csv", run)
 
     steps_frame = pandas.DataFrame(steps)
-    steps_frame.to_csv(out / "steps.csv", index=False, float_format="%.6g")
-    pandas.DataFrame(midpoints).to_csv(out / "midpoints.csv", index=False, float_format="%.6g")
-    files.write_atomic(out / "midpoints.md", midpoint_report(run, grids, table_rows, limits))
-    pandas.DataFrame(check_rows).to_csv(out / "check_point.csv", index=False, float_format="%.6g")
-    pandas.DataFrame(entries).to_csv(out / "sigma_entries.csv", index=False, float_format="%.6g")
+    _csv(steps, out / "steps.csv", run)
+    _csv(midpoints, out / "midpoints.csv", run)
+    files.write_atomic(out / "midpoints.md", midpoint_report(run, grids, table_rows, limits, flavours, absent))
+    _csv(check_rows, out / "check_point.csv", run)
+    _csv(entries, out / "sigma_entries.csv", run)
     floor = config.number("reports.pair_share_floor_pct")
     low = low_share(entries, floor)
 
-    totals = steps_frame.groupby("step")[["decks_run", "cached", "ngspice_s", "wall_s", "worker_s"]].sum()
+    totals = steps_frame.groupby(["flavour", "step"])[["decks_run", "cached", "ngspice_s", "wall_s",
+                                                        "worker_s"]].sum()
     totals["efficiency"] = totals.ngspice_s / totals.worker_s
     totals = totals.drop(columns="worker_s").reset_index()
+    totals = totals.sort_values(["flavour", "step"], kind="stable",
+                                key=lambda column: column.map(flavours.index) if column.name == "flavour" else column)
     workers = " or ".join(str(count) for count in sorted(worker_counts))
+    cell_counts = pandas.DataFrame([{"flavour": flavour, "configured": len(cells),
+                                     "characterised": sum(flavour_of(name) == flavour for name in present)}
+                                    for flavour in flavours])
+    median_table = pandas.DataFrame([{**row, "median_abs_pct": "no row" if row["median_abs_pct"] is None
+                                      else row["median_abs_pct"]} for row in medians])
+    median_table = median_table[["corner", "flavour", "entries", "median_abs_pct", "signoff_corner_pct"]]
     text = [f"# Run {run}", "",
-            f"Every figure below comes from the run named `{run}`, with {workers} ngspice workers. "
+            f"Every figure below comes from the run named `{run}`, with {workers} ngspice workers, over the "
+            f"flavours {_join(flavours)}. "
             "It was written by `irva report` from the records under `build/char`, the gate report of "
-            "`irva library`, signoff's `report.json` and the probe of `irva probe`.", "",
+            "`irva library`, signoff's `report.json` and reference tables, and the probe of `irva probe`.", "",
+            "## Cells", "",
+            "The run wrote records of these cells at every corner. A configured cell without them is named "
+            "here and has no figure below.", "",
+            _markdown(cell_counts), "",
+            *[f"- `{name}`: {reason}" for name, reason in absent.items()], *([""] if absent else []),
             "## Kit median error", "",
-            "Median relative error of every delay and slew against the kit's own tables, as signoff computed it "
-            "(figure `kit_median_error_<corner>_plain_pct` of its `report.json`).", "",
-            _markdown(pandas.DataFrame([{"corner": corner, "median_pct": medians[corner]} for corner in corners])),
-            "",
+            "Median relative error of every delay and slew against the kit's own tables, for each flavour over "
+            "its own rows of signoff's `models/reference.CORNER.csv` (`median_abs_pct`). Beside it stands "
+            "signoff's figure `kit_median_error_CORNER_plain_pct` of its `report.json` (`signoff_corner_pct`), "
+            "which spans every library of the corner. The median over every row of a corner's table agrees with "
+            f"signoff's figure within {histograms.MEDIAN_AGREEMENT_PCT} %, or no report is written.", "",
+            _markdown(median_table), "",
             f"## Sigma at the check point ({check_at[0]:g} ps with each cell's smallest load)", "",
             "Each `ocv_sigma` entry at the check point, the side state and transistor pair behind it, and the "
             "decks it took (ranking of every transistor plus the grids of that point). The failure probability "
             "is P[T > t_max] at t_max = mean + 3 sigma of the reconstruction (1.35e-3 for a Gaussian), and "
             "`extension_share` is the part of it that comes from beyond the 6-sigma grid.", "",
-            _markdown(pandas.DataFrame(check_rows)[CHECK_POINT_COLUMNS]), "",
+            *_by_flavour(check_rows, flavours, CHECK_POINT_COLUMNS),
             "## Share of the sampled pair", "",
             "For every `ocv_sigma` entry, the share of the linear variance that its sampled pair carries (the sum "
             "of the pair's squared ranking scores over the sum over every transistor), and the all-device estimate "
@@ -274,7 +395,7 @@ def run_report(config, run, char, gates_path, signoff_report, probe_path, out, s
             _markdown(pandas.DataFrame(ranking_rows)), "",
             "## Midpoints", "",
             "Worst error of the bilinear value against a direct run at the middle of every interval and the "
-            f"centre of every cell, per cell and corner. NLDM limit {limits['NLDM'][0]:g} % or "
+            f"centre of every cell, per cell and corner of every flavour. NLDM limit {limits['NLDM'][0]:g} % or "
             f"{limits['NLDM'][1]:g} ps, sigma limit {limits['sigma'][0]:g} % or {limits['sigma'][1]:g} ps. "
             "`midpoints.md` gives the worst of every table and the refined indices.", "",
             _markdown(pandas.DataFrame(midpoints)), "",
@@ -287,6 +408,7 @@ def run_report(config, run, char, gates_path, signoff_report, probe_path, out, s
             _markdown(pandas.DataFrame(probes)[["cell", "state", "transistor", "shift_mV", "edge",
                                                  "nominal_delay_ps", "shifted_delay_ps", "hold_ps",
                                                  "ngspice_seconds"]]), "",
+            *_lacking(probes, flavours, "The probe"),
             "## One copy a deck", "",
             "A Monte Carlo deck of each cell at the check point, run alone and as one of two copies in one "
             f"transient, {copies[0]['repeats']} times each while no other deck of the run is in flight (median "
@@ -294,9 +416,11 @@ def run_report(config, run, char, gates_path, signoff_report, probe_path, out, s
             "fresh runs, never from the cache). A ratio under 1 means that the two-copy deck is cheaper.", "",
             _markdown(pandas.DataFrame(copies)[["cell", "state", "one_copy_s", "two_one_copy_decks_s",
                                                 "two_copy_deck_s", "ratio"]]), "",
+            *_lacking(copies, flavours, "The timing of copies"),
             "## Monte Carlo", "",
             f"Sigma gates and both methods side by side are in `montecarlo.md`: "
             f"{len(montecarlo_table)} comparisons, {len(sigma_report['misses'])} misses.", "",
+            *_lacking(montecarlo_table, flavours, "The sigma gate report"),
             "## ngspice warnings", "",
             "Every warning that ngspice printed in the decks of this run, with the number of decks that printed "
             "it. An unrecognized model parameter stands here only where `ngspice.ignored_model_parameters` lists "
@@ -305,18 +429,20 @@ def run_report(config, run, char, gates_path, signoff_report, probe_path, out, s
             if warnings else "ngspice printed no warning.", "",
             "## Decks and time", "",
             "A benchmark of this run, not a test. It sums every invocation of `irva characterise` under the "
-            "run's name (the lines of `build/char/CORNER/CELL.steps.jsonl`), so the invocation that ran the "
-            "decks counts as well as any later one that the cache served. Decks run and decks cached, ngspice "
-            "seconds summed over the decks run (a cached deck counts zero), wall seconds of each step, and the "
-            "parallel efficiency: ngspice seconds over the sum of wall seconds times workers. The decks of "
-            "`irva refine`, which runs outside `make`, are not counted here; a later step finds them cached.", "",
-            _markdown(totals), ""]
+            "run's name (the lines of `build/char/CORNER/CELL.steps.jsonl`) for each flavour, so the invocation "
+            "that ran the decks counts as well as any later one that the cache served. Decks run and decks "
+            "cached, ngspice seconds summed over the decks run (a cached deck counts zero), wall seconds of each "
+            "step, and the parallel efficiency: ngspice seconds over the sum of wall seconds times workers. The "
+            "decks of `irva refine`, which runs outside `make`, are not counted here; a later step finds them "
+            "cached.", "",
+            _markdown(totals), "",
+            *_lacking(steps, flavours, "The benchmark")]
     files.write_atomic(out / "run.md", "\n".join(text))
     files.write_atomic(out / "README.md", "\n".join([
         "# Reports", "",
         f"Every file in this folder but `capacitance.md` comes from the run named `{run}`. `irva report` "
         "(`irva/reports.py`) wrote all but the kit error files, `paths.md`, `path_sigma.md` and `capacitance.md`. "
-        "`run.md` explains the figures, "
+        "`run.md` explains the figures of every flavour, "
         "`midpoints.md` gives the worst midpoint of every table, `distribution.md` gives the tails at the check "
         "point, `montecarlo.md` sets the "
         "reconstruction beside the Monte Carlo with every sigma gate's figure, and the CSV files hold the full "
@@ -388,8 +514,17 @@ def montecarlo_rows(report, confidence):
     return rows
 
 
-def montecarlo_report(run, report, confidence, t_max_sigmas):
+def _passes(rows, flavour):
+    mine = [row for row in rows if flavour_of(row["cell"]) == flavour]
+    return f"{sum(row['passes'] for row in mine)} of {len(mine)}" if mine else "none"
+
+
+def montecarlo_report(run, report, confidence, t_max_sigmas, flavours=None):
+    """The sigma gates of a run, with the passes of each flavour, and both methods side by side. flavours are
+    the configured ones, or where not given those that the report holds."""
     summary = report["summary"]
+    if flavours is None:
+        flavours = sorted({flavour_of(row["cell"]) for rows in report["rows"].values() for row in rows})
     rows = montecarlo_rows(report, confidence)
     library = pandas.DataFrame(report["rows"]["library"])
     unseen = pandas.DataFrame(report["rows"]["unseen"])
@@ -401,8 +536,17 @@ def montecarlo_report(run, report, confidence, t_max_sigmas):
     worst_paired = (paired.sort_values("worst_excess", ascending=False, kind="stable")
                     .groupby("cell").head(1)[["cell", "state", "measure", "worst_surface", "worst_direct",
                                               "worst_error_ps", "worst_error_pct", "worst_excess"]])
-    counts = {name: (sum(not row["passes"] for row in report["rows"][name]), len(report["rows"][name]))
-              for name in ("agreement", "library", "unseen", "paired")}
+    rules = {"agreement": ("two-device agreement", f"inside the joint interval at {100 * summary['joint_level']:.4f} "
+                                                   f"% ({summary['comparisons']} comparisons over every flavour)"),
+             "library": ("library against all devices",
+                         "entry in [lower / sqrt(2), upper] of the all-device joint interval"),
+             "unseen": ("unseen points, off-grid", "within 5 % or 2 ps of the direct run"),
+             "paired": ("unseen points, paired", "every two-device draw within 5 % or 2 ps")}
+    gate_rows = []
+    for name, (gate, rule) in rules.items():
+        found = report["rows"][name]
+        gate_rows.append({"gate": gate, "passes": f"{sum(row['passes'] for row in found)} of {len(found)}",
+                          **{flavour: _passes(found, flavour) for flavour in flavours}, "rule": rule})
     misses = report["misses"]
     text = [
         f"# Monte Carlo at the check point, run {run}", "",
@@ -415,17 +559,9 @@ def montecarlo_report(run, report, confidence, t_max_sigmas):
         f"T_max is the reconstruction's mean plus {t_max_sigmas:g} sigma. The Monte Carlo failure probabilities are "
         f"the share of samples above it, with a Clopper-Pearson {100 * confidence:g} % interval.", "",
         "## Gates", "",
-        _markdown(pandas.DataFrame([
-            {"gate": "two-device agreement", "passes": f"{counts['agreement'][1] - counts['agreement'][0]} of "
-             f"{counts['agreement'][1]}", "rule": f"inside the joint interval at {100 * summary['joint_level']:.4f} % "
-             f"({summary['comparisons']} comparisons)"},
-            {"gate": "library against all devices", "passes": f"{counts['library'][1] - counts['library'][0]} of "
-             f"{counts['library'][1]}", "rule": "entry in [lower / sqrt(2), upper] of the all-device joint interval"},
-            {"gate": "unseen points, off-grid", "passes": f"{counts['unseen'][1] - counts['unseen'][0]} of "
-             f"{counts['unseen'][1]}", "rule": "within 5 % or 2 ps of the direct run"},
-            {"gate": "unseen points, paired", "passes": f"{counts['paired'][1] - counts['paired'][0]} of "
-             f"{counts['paired'][1]}", "rule": "every two-device draw within 5 % or 2 ps"},
-        ])), "",
+        f"Passes of every gate over the run, and of each flavour ({_join(flavours)}) alone. A flavour that the "
+        "report does not hold reads `none`.", "",
+        _markdown(pandas.DataFrame(gate_rows)), "",
         f"{summary['outside_plain']} reconstructed sigmas lie outside their plain {100 * summary['confidence']:g} % "
         f"interval, against {summary['expected_outside_plain']:.1f} expected by chance.", "",
         "The volts that the decks applied, read back from each deck, differ from the Python area law's by at most "

@@ -207,3 +207,74 @@ def test_midpoint_row_without_its_verdict_fails():
     del row["passes"]
     with pytest.raises(ValueError, match="lacks 'passes'"):
         reports.midpoint_tables("C", "tt", "NLDM", [row], 5.0, 2.0)
+
+
+# CELLS OF THE RUN
+
+def _record(char, corner, name, run):
+    path = char / corner / f"{name}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"cell": name, "run": run}))
+
+
+def test_a_cell_of_the_run_at_every_corner_is_present(tmp_path):
+    for corner in ("tt", "ss"):
+        _record(tmp_path, corner, INV, "run-x")
+    assert reports.absence(tmp_path, ["tt", "ss"], "run-x", INV) is None
+
+
+def test_a_cell_without_records_of_the_run_is_absent_with_its_reason(tmp_path):
+    _record(tmp_path, "tt", "INVx1_ASAP7_75t_L", "run-y")
+    assert reports.absence(tmp_path, ["tt", "ss", "ff"], "run-x", "INVx1_ASAP7_75t_L") == (
+        "not characterised in run run-x (a record of run run-y at tt, no record at ss and ff)")
+
+
+def test_a_cell_of_the_run_at_some_corners_only_fails(tmp_path):
+    _record(tmp_path, "tt", INV, "run-x")
+    _record(tmp_path, "ss", INV, "run-y")
+    with pytest.raises(ValueError, match=f"{INV}: records of run run-x at tt, but a record of run run-y at ss, "
+                                         "no record at ff"):
+        reports.absence(tmp_path, ["tt", "ss", "ff"], "run-x", INV)
+
+
+def test_a_garbled_record_fails_with_its_file_and_line(tmp_path):
+    path = tmp_path / "tt" / f"{INV}.json"
+    path.parent.mkdir()
+    path.write_text('{"cell": "INVx1_ASAP7_75t_R",\n "run": }\n')
+    with pytest.raises(ValueError, match=f"{path}:2: not JSON"):
+        reports.absence(tmp_path, ["tt"], "run-x", INV)
+
+
+# MONTE CARLO AND MIDPOINTS OF EACH FLAVOUR
+
+def test_montecarlo_gates_of_each_flavour():
+    report = sigma_report([], [])
+    failing = {**agreement_row("INVx1_ASAP7_75t_L"), "passes": False}
+    report["rows"]["agreement"] = [agreement_row(), failing, agreement_row("NAND3xp33_ASAP7_75t_L")]
+    report["rows"]["unseen"] = [unseen_row(INV, 0.5, 30.0)]
+    report["rows"]["paired"] = [paired_row(INV, 0.5, 30.0)]
+    text, _ = reports.montecarlo_report("test", report, 0.95, 1.0, ["R", "L", "SL"])
+    assert "| gate | passes | R | L | SL | rule |" in text
+    assert "| two-device agreement | 2 of 3 | 1 of 1 | 1 of 2 | none |" in text
+    assert "| unseen points, off-grid | 1 of 1 | 1 of 1 | none | none |" in text
+
+
+def test_a_table_without_a_midpoint_is_listed():
+    record, _ = made_up(lambda table, i, j: 0.9)
+    details = {"midpoints": [_midpoint(table, 10.5, 10.0) for table in ("cell_rise", "cell_fall", "rise_transition")],
+               "sigma_midpoints": [_midpoint(table, 1.0, 1.0) for table in SIGMA_TABLES]}
+    (row,) = reports.unchecked_tables(INV, "tt", record, details)
+    assert (row["kind"], row["group"], row["table"], row["midpoints"]) == ("NLDM", "A->Y", "fall_transition", 0)
+
+
+def test_midpoint_report_counts_each_flavour():
+    rows = reports.midpoint_tables(INV, "tt", "NLDM", [_midpoint("cell_rise", 13.0, 10.0)], 5.0, 2.0)
+    rows += reports.midpoint_tables("INVx1_ASAP7_75t_L", "tt", "NLDM", [_midpoint("cell_rise", 10.5, 10.0),
+                                                                       _midpoint("cell_fall", 10.5, 10.0)], 5.0, 2.0)
+    limits = {"NLDM": (5.0, 2.0), "sigma": (5.0, 0.667)}
+    text = reports.midpoint_report("run-x", [], rows, limits, ["R", "L", "SL"],
+                                   {"NAND3xp33_ASAP7_75t_L": "not characterised in run run-x"})
+    assert "- R: 1 tables of 1 cells, 1 midpoints, 1 tables with a miss, 0 tables without a midpoint." in text
+    assert ("- L: 2 tables of 1 cells, 2 midpoints, 0 tables with a miss, 0 tables without a midpoint. Without "
+            "records of this run: NAND3xp33_ASAP7_75t_L.") in text
+    assert "- SL: no table, because no cell of SL has records of this run." in text
