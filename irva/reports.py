@@ -1,10 +1,14 @@
 import json
+import math
 from pathlib import Path
 
 import pandas
 
 from . import checkpoint, files, gates, histograms, intervals, kit, ledger
 from .characterise import SIGMA_TABLES
+
+KINDS = [table.removeprefix("ocv_sigma_") for table in SIGMA_TABLES]
+
 
 def _read(path):
     path = Path(path)
@@ -147,6 +151,96 @@ def tail_columns(row, probabilities):
     return columns
 
 
+# FLAVOURS AT THE CHECK POINT
+
+def _positive(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value) and value > 0
+
+
+def flavour_rows(flavours, cells, check_rows, missing, sources):
+    """Mean and sigma of every check point entry with the flavours side by side, matched by cell, group and table.
+
+    missing maps the full name of a cell that has no figures in a flavour to the reason. Its rows name it in
+    the column missing, and its figures stay empty. sources maps a full name to the file that its figures came
+    from, named where a figure is not a positive time.
+    """
+    base = flavours[0]
+    figures, keys = {}, {}
+    for row in check_rows:
+        if row["cell"] in missing:
+            continue
+        cell, flavour = kit.split_name(row["cell"])
+        for field in ("mean_ps", "sigma_ps"):
+            if not _positive(row[field]):
+                raise ValueError(f"{sources[row['cell']]}: {row['group']} {row['table']} at the check point: "
+                                 f"{field} is {row[field]!r}, not a positive time")
+        figures[(cell, flavour, row["group"], row["table"])] = (row["mean_ps"], row["sigma_ps"])
+        keys.setdefault(cell, {}).setdefault((row["group"], row["table"]), None)
+
+    out = []
+    for cell in cells:
+        for group, table in keys.get(cell) or [("", "")]:
+            row = {"cell": cell, "group": group, "kind": table.removeprefix("ocv_sigma_")}
+            absent = []
+            for flavour in flavours:
+                mean, sigma = figures.get((cell, flavour, group, table), (None, None))
+                if mean is None:
+                    absent.append(kit.cell_name(cell, flavour))
+                row[f"{flavour}_mean_ps"] = mean
+                row[f"{flavour}_sigma_ps"] = sigma
+                row[f"{flavour}_sigma_over_mean"] = None if mean is None else sigma / mean
+            for flavour in flavours[1:]:
+                both = row[f"{flavour}_mean_ps"] is not None and row[f"{base}_mean_ps"] is not None
+                for figure in ("sigma", "sigma_over_mean"):
+                    field = "sigma_ps" if figure == "sigma" else figure
+                    row[f"{flavour}/{base}_{figure}"] = (row[f"{flavour}_{field}"] / row[f"{base}_{field}"]
+                                                          if both else None)
+            row["missing"] = ", ".join(absent)
+            out.append(row)
+    return out
+
+
+def flavour_trend(rows, flavours):
+    """One sentence a flavour after the first, on sigma over mean against the first flavour."""
+    base = flavours[0]
+    if len(flavours) == 1:
+        return f"Only flavour {base} is configured, so no flavour is compared."
+    sentences = []
+    for other in flavours[1:]:
+        pairs = [row for row in rows if row[f"{other}/{base}_sigma"] is not None]
+        if not pairs:
+            sentences.append(f"No entry is in both {base} and {other}, so no trend can be stated.")
+            continue
+        smaller = [row for row in pairs if row[f"{other}_sigma_over_mean"] < row[f"{base}_sigma_over_mean"]]
+        clear, unclear = [], []
+        for kind in KINDS:
+            count = sum(row["kind"] == kind for row in pairs)
+            fewer = sum(row["kind"] == kind for row in smaller)
+            more = sum(row["kind"] == kind and row[f"{other}_sigma_over_mean"] > row[f"{base}_sigma_over_mean"]
+                       for row in pairs)
+            if count and fewer == count:
+                clear.append(f"{kind} (all {count} smaller)")
+            elif count and more == count:
+                clear.append(f"{kind} (all {count} larger)")
+            else:
+                unclear.append(f"{kind} ({fewer} of {count} smaller)" if count else f"{kind} (no entry in both)")
+        if clear and unclear:
+            verdict = f"clear for {_join(clear)}, but not clear for {_join(unclear, 'or')}"
+        elif clear:
+            verdict = f"clear for {_join(clear)}"
+        else:
+            verdict = f"not clear for {_join(unclear, 'or')}"
+        sigma = pandas.Series([row[f"{other}/{base}_sigma"] for row in pairs]).median()
+        ratio = pandas.Series([row[f"{other}/{base}_sigma_over_mean"] for row in pairs]).median()
+        sentences.append(f"Of the {len(pairs)} entries in both {base} and {other}, {len(smaller)} have a smaller "
+                         f"sigma over mean in {other} than in {base}, the median {other}/{base} ratio is "
+                         f"{sigma:.3g} for sigma and {ratio:.3g} for sigma over mean, and the trend is {verdict}.")
+        unpaired = len(rows) - len(pairs)
+        if unpaired:
+            sentences.append(f"{unpaired} rows lack {base} or {other} and are not counted.")
+    return " ".join(sentences)
+
+
 # MIDPOINTS
 
 def worst_midpoint(rows, limit_pct, limit_ps):
@@ -261,9 +355,15 @@ def run_report(config, run, char, gates_path, signoff_report, probe_path, out, s
     if not present:
         raise ValueError(f"{char}: no configured cell has records of run {run}")
     gate_report = _read(gates_path)
+    left_out = {}
+    for miss in gate_report["misses"]:
+        if miss["corner"] == sigma_corner and miss["cell"] in present:
+            left_out.setdefault(miss["cell"], []).append(f"{miss['gate']} ({miss['figure']})")
+    missing = {**absent, **{name: f"left out of the {sigma_corner} library by {_join(reasons)}"
+                            for name, reasons in left_out.items()}}
 
     steps, midpoints, check_rows, ranking_rows, entries = [], [], [], [], []
-    warnings, rankings = {}, {}
+    warnings, sources, rankings = {}, {}, {}
     worker_counts = set()
     table_rows, grids = [], []
     limits = {"NLDM": (config.number("nldm.limit_pct"), config.number("nldm.limit_ps")),
@@ -304,6 +404,7 @@ def run_report(config, run, char, gates_path, signoff_report, probe_path, out, s
                     entries += entry_rows(record, details)
                     rows, slew, load = check_point_rows(config, record, details)
                     check_rows += rows
+                    sources[name] = details_path
                     check_at = (slew, load)
                     frame = pandas.DataFrame(details["ranking"])
                     rankings[f"{name}_{corner}.csv"] = frame
@@ -321,6 +422,7 @@ def run_report(config, run, char, gates_path, signoff_report, probe_path, out, s
                 raise ValueError(f"{record_path} or {details_path}: a field is missing or garbled "
                                  f"({type(error).__name__}: {error})") from error
 
+    flavour_table = flavour_rows(flavours, cells, check_rows, missing, sources)
     medians = histograms.corner_medians(Path(signoff_report).parent, corners, flavours)
     probe = _read(probe_path)
     if probe.get("run") != run:
@@ -345,6 +447,7 @@ def run_report(config, run, char, gates_path, signoff_report, probe_path, out, s
     files.write_atomic(out / "midpoints.md", midpoint_report(run, grids, table_rows, limits, flavours, absent))
     _csv(check_rows, out / "check_point.csv", run)
     _csv(entries, out / "sigma_entries.csv", run)
+    _csv(flavour_table, out / "flavours.csv", run)
     floor = config.number("reports.pair_share_floor_pct")
     low = low_share(entries, floor)
 
@@ -361,6 +464,10 @@ def run_report(config, run, char, gates_path, signoff_report, probe_path, out, s
     median_table = pandas.DataFrame([{**row, "median_abs_pct": "no row" if row["median_abs_pct"] is None
                                       else row["median_abs_pct"]} for row in medians])
     median_table = median_table[["corner", "flavour", "entries", "median_abs_pct", "signoff_corner_pct"]]
+    flavour_frame = pandas.DataFrame(flavour_table).astype(object)
+    flavour_frame = flavour_frame.where(flavour_frame.notna(), "missing")
+    unmatched = sorted({name for row in flavour_table for name in row["missing"].split(", ") if name}
+                       - set(missing))
     text = [f"# Run {run}", "",
             f"Every figure below comes from the run named `{run}`, with {workers} ngspice workers, over the "
             f"flavours {_join(flavours)}. "
@@ -384,6 +491,18 @@ def run_report(config, run, char, gates_path, signoff_report, probe_path, out, s
             "is P[T > t_max] at t_max = mean + 3 sigma of the reconstruction (1.35e-3 for a Gaussian), and "
             "`extension_share` is the part of it that comes from beyond the 6-sigma grid.", "",
             *_by_flavour(check_rows, flavours, CHECK_POINT_COLUMNS),
+            "## Flavours at the check point", "",
+            f"Mean and sigma of each `ocv_sigma` entry at the check point, with the flavours side by side and "
+            f"matched by cell, group and table as in the section above, and sigma over mean for each. The ratios "
+            f"set each flavour over {flavours[0]}. `flavours.csv` holds the same table and was generated by "
+            f"`irva report` with this file. A cell that has no figures in a flavour, because this run did not "
+            f"characterise it or a gate left it out of the {sigma_corner} library, is named in `missing` and its "
+            "figures read `missing`.", "",
+            _markdown(flavour_frame), "",
+            flavour_trend(flavour_table, flavours), "",
+            *[f"- `{name}`: {reason}" for name, reason in missing.items()],
+            *[f"- `{name}`: no entry for some group and table that another flavour has" for name in unmatched],
+            *([""] if missing or unmatched else []),
             "## Share of the sampled pair", "",
             "For every `ocv_sigma` entry, the share of the linear variance that its sampled pair carries (the sum "
             "of the pair's squared ranking scores over the sum over every transistor), and the all-device estimate "
@@ -445,7 +564,8 @@ def run_report(config, run, char, gates_path, signoff_report, probe_path, out, s
         "`run.md` explains the figures of every flavour, "
         "`midpoints.md` gives the worst midpoint of every table, `distribution.md` gives the tails at the check "
         "point, `montecarlo.md` sets the "
-        "reconstruction beside the Monte Carlo with every sigma gate's figure, and the CSV files hold the full "
+        "reconstruction beside the Monte Carlo with every sigma gate's figure, `flavours.csv` sets the flavours "
+        "side by side at the check point, and the other CSV files hold the full "
         "tables behind them. `irva histograms` (`irva/histograms.py`) wrote `kit_error.md` and its plots from "
         "signoff's reference tables. `irva paths --report` (`irva/paths.py`) wrote `paths.md`, every end of "
         "every timed-path case against ngspice, and `irva path-sigma` wrote `path_sigma.md`, OpenSTA's path sigma "

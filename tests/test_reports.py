@@ -1,4 +1,5 @@
 import json
+import re
 
 import pytest
 
@@ -207,6 +208,150 @@ def test_midpoint_row_without_its_verdict_fails():
     del row["passes"]
     with pytest.raises(ValueError, match="lacks 'passes'"):
         reports.midpoint_tables("C", "tt", "NLDM", [row], 5.0, 2.0)
+
+
+# FLAVOURS AT THE CHECK POINT
+
+FLAVOURS = ["R", "L"]
+CELLS = ["INVx1", "NAND3xp33"]
+
+
+def check_row(cell, table, mean, sigma, group="A->Y"):
+    return {"cell": cell, "group": group, "table": table, "mean_ps": mean, "sigma_ps": sigma}
+
+
+def both_flavours(cell, l_over_r, group="A->Y"):
+    """Every table of one group in R, and in L with sigma times l_over_r[table] at the same mean."""
+    rows = []
+    for number, table in enumerate(SIGMA_TABLES):
+        mean, sigma = 40.0 + number, 4.0 - number
+        rows += [check_row(f"{cell}_ASAP7_75t_R", table, mean, sigma, group),
+                 check_row(f"{cell}_ASAP7_75t_L", table, mean, sigma * l_over_r[table], group)]
+    return rows
+
+
+def test_flavour_row_by_hand():
+    # R: 4 ps on 40 ps is 0.1; L: 2.4 ps on 32 ps is 0.075; L/R 0.6 for sigma and 0.75 for sigma over mean
+    rows = [check_row("INVx1_ASAP7_75t_R", "ocv_sigma_cell_rise", 40.0, 4.0),
+            check_row("INVx1_ASAP7_75t_L", "ocv_sigma_cell_rise", 32.0, 2.4)]
+    (row,) = reports.flavour_rows(FLAVOURS, ["INVx1"], rows, {}, {})
+    assert (row["cell"], row["group"], row["kind"], row["missing"]) == ("INVx1", "A->Y", "cell_rise", "")
+    assert row["R_sigma_over_mean"] == pytest.approx(0.1) and row["L_sigma_over_mean"] == pytest.approx(0.075)
+    assert row["L/R_sigma"] == pytest.approx(0.6) and row["L/R_sigma_over_mean"] == pytest.approx(0.75)
+    assert (row["R_mean_ps"], row["R_sigma_ps"], row["L_mean_ps"], row["L_sigma_ps"]) == (40.0, 4.0, 32.0, 2.4)
+
+
+@pytest.mark.parametrize("factor, way", [(0.8, "smaller"), (1.25, "larger")])
+def test_a_trend_every_entry_shares_is_clear_with_l_below_and_above(factor, way):
+    ratios = dict.fromkeys(SIGMA_TABLES, factor)
+    rows = reports.flavour_rows(FLAVOURS, CELLS, both_flavours("INVx1", ratios) + both_flavours("NAND3xp33", ratios),
+                                {}, {})
+    assert len(rows) == 8
+    sentence = reports.flavour_trend(rows, FLAVOURS)
+    smaller = 8 if factor < 1 else 0
+    assert sentence == (f"Of the 8 entries in both R and L, {smaller} have a smaller sigma over mean in L than in R, "
+                        f"the median L/R ratio is {factor:.3g} for sigma and {factor:.3g} for sigma over mean, and "
+                        f"the trend is clear for cell_rise (all 2 {way}), cell_fall (all 2 {way}), "
+                        f"rise_transition (all 2 {way}) and fall_transition (all 2 {way}).")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_kind_that_goes_both_ways_is_not_clear(order):
+    # cell_rise: L below R in INVx1 and above in NAND3xp33, in either order of the rows
+    first = {**dict.fromkeys(SIGMA_TABLES, 0.5), "ocv_sigma_cell_rise": 0.9}
+    second = {**dict.fromkeys(SIGMA_TABLES, 0.5), "ocv_sigma_cell_rise": 1.1}
+    rows = reports.flavour_rows(FLAVOURS, CELLS, (both_flavours("INVx1", first)
+                                                  + both_flavours("NAND3xp33", second))[::order], {}, {})
+    sentence = reports.flavour_trend(rows, FLAVOURS)
+    assert sentence.startswith("Of the 8 entries in both R and L, 7 have a smaller sigma over mean in L than in R, "
+                               "the median L/R ratio is 0.5 for sigma and 0.5 for sigma over mean")
+    assert sentence.endswith("the trend is clear for cell_fall (all 2 smaller), rise_transition (all 2 smaller) and "
+                             "fall_transition (all 2 smaller), but not clear for cell_rise (1 of 2 smaller).")
+
+
+def test_an_equal_entry_is_neither_way():
+    rows = reports.flavour_rows(FLAVOURS, ["INVx1"], both_flavours("INVx1", dict.fromkeys(SIGMA_TABLES, 1.0)), {}, {})
+    assert reports.flavour_trend(rows, FLAVOURS).endswith(
+        "not clear for cell_rise (0 of 1 smaller), cell_fall (0 of 1 smaller), rise_transition (0 of 1 smaller) or "
+        "fall_transition (0 of 1 smaller).")
+
+
+def test_a_missing_flavour_and_a_missing_cell_are_named_never_filled():
+    rows = both_flavours("INVx1", dict.fromkeys(SIGMA_TABLES, 0.8))
+    rows += [row for row in both_flavours("NAND3xp33", dict.fromkeys(SIGMA_TABLES, 0.8))
+             if row["cell"].endswith("_R")]
+    missing = {"NAND3xp33_ASAP7_75t_L": "not characterised in run x (no record at tt)",
+               "AOI22xp5_ASAP7_75t_R": "not characterised in run x (no record at tt)",
+               "AOI22xp5_ASAP7_75t_L": "not characterised in run x (no record at tt)"}
+    out = reports.flavour_rows(FLAVOURS, CELLS + ["AOI22xp5"], rows, missing, {})
+    nand = [row for row in out if row["cell"] == "NAND3xp33"]
+    assert len(nand) == 4 and all(row["missing"] == "NAND3xp33_ASAP7_75t_L" for row in nand)
+    assert all(row["L_sigma_ps"] is None and row["L/R_sigma"] is None and row["R_sigma_ps"] for row in nand)
+    (aoi,) = [row for row in out if row["cell"] == "AOI22xp5"]
+    assert aoi["missing"] == "AOI22xp5_ASAP7_75t_R, AOI22xp5_ASAP7_75t_L" and aoi["R_mean_ps"] is None
+    sentence = reports.flavour_trend(out, FLAVOURS)
+    assert sentence.startswith("Of the 4 entries in both R and L, 4 have a smaller sigma over mean")
+    assert sentence.endswith("5 rows lack R or L and are not counted.")
+
+
+def test_a_cell_left_out_in_one_flavour_keeps_no_figure():
+    rows = both_flavours("INVx1", dict.fromkeys(SIGMA_TABLES, 0.8))
+    out = reports.flavour_rows(FLAVOURS, ["INVx1"], rows, {"INVx1_ASAP7_75t_L": "left out of the tt library"}, {})
+    assert all(row["L_mean_ps"] is None and row["missing"] == "INVx1_ASAP7_75t_L" for row in out)
+    assert reports.flavour_trend(out, FLAVOURS) == "No entry is in both R and L, so no trend can be stated."
+
+
+def test_one_flavour_configured_compares_nothing():
+    rows = reports.flavour_rows(["R"], ["INVx1"], both_flavours("INVx1", dict.fromkeys(SIGMA_TABLES, 0.8))[::2],
+                                {}, {})
+    assert len(rows) == 4 and "L_mean_ps" not in rows[0]
+    assert reports.flavour_trend(rows, ["R"]) == "Only flavour R is configured, so no flavour is compared."
+
+
+def check_point_details(record, details, mean):
+    """The made-up details with every figure that check_point_rows reads, at mean ps."""
+    for row in details["reconstruction"]:
+        row.update(nominal=mean, mean=mean, t_max=mean + 3 * row["sigma"], failure_probability=1.35e-3,
+                   extension_share=1e-6, decks=106,
+                   tails=[{"probability": probability, "t_max": mean + 5 * row["sigma"], "extension_share": 1e-6}
+                          for probability in (1e-3, 1e-6, 1e-9)])
+    return record, details
+
+
+@pytest.mark.parametrize("value", ["4x", None, -39.0, float("nan")])
+def test_a_garbled_mean_in_a_details_file_fails_naming_the_file(settings, tmp_path, value):
+    rows, sources = [], {}
+    for flavour in FLAVOURS:
+        record, details = check_point_details(*made_up(lambda table, i, j: 0.9), 39.0)
+        record["cell"] = f"{record['cell'][:-1]}{flavour}"
+        at = next(row for row in details["reconstruction"] if row["slew_ps"] == 160 and row["load_ff"] == 1.44
+                  and row["kind"] == "delay" and row["edge"] == "fall")
+        if flavour == "L":
+            at["mean"] = value
+        path = tmp_path / "tt" / f"{record['cell']}.details.json"
+        path.parent.mkdir(exist_ok=True)
+        path.write_text(json.dumps(details))
+        found, _, _ = reports.check_point_rows(settings, record, json.loads(path.read_text()))
+        rows += found
+        sources[record["cell"]] = path
+    message = re.escape(f"{tmp_path / 'tt' / 'INVx1_ASAP7_75t_L.details.json'}: A->Y ocv_sigma_cell_fall at the "
+                        "check point: mean_ps is ")
+    with pytest.raises(ValueError, match=message + ".*, not a positive time"):
+        reports.flavour_rows(FLAVOURS, ["INVx1"], rows, {}, sources)
+
+
+def test_the_check_point_rows_of_both_flavours_match(settings):
+    rows = []
+    for flavour, mean in (("R", 39.0), ("L", 31.2)):
+        record, details = check_point_details(*made_up(lambda table, i, j: 0.9), mean)
+        record["cell"] = f"INVx1_ASAP7_75t_{flavour}"
+        rows += reports.check_point_rows(settings, record, details)[0]
+    out = reports.flavour_rows(FLAVOURS, ["INVx1"], rows, {}, {})
+    assert [row["kind"] for row in out] == reports.KINDS
+    fall = out[1]
+    # the INVx1 case's ocv_sigma_cell_fall at 160 ps, 1.44 fF is 1.676423 ps in both flavours
+    assert fall["R_sigma_over_mean"] == pytest.approx(1.676423 / 39.0)
+    assert fall["L/R_sigma"] == pytest.approx(1.0) and fall["L/R_sigma_over_mean"] == pytest.approx(39.0 / 31.2)
 
 
 # CELLS OF THE RUN
