@@ -328,5 +328,6 @@ def markdown(run, summary):
     lines.append("")
     absent = [f"{row['flavour']} at {row['corner']}" for row in summary if not row["entries"]]
     if absent:
-        lines += [f"signoff's reference tables hold no row of {', '.join(absent)}, so there is no plot of it.", ""]
+        lines += [f"No plot is drawn where signoff's reference table holds no row of the flavour: {', '.join(absent)}.",
+                  ""]
     return "\n".join(lines)

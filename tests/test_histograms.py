@@ -401,7 +401,7 @@ def test_a_configured_flavour_without_rows_is_named(flavours_folder, tmp_path):
     assert row["entries"] == 0 and row["plot"] is None
     text = (out / "kit_error.md").read_text()
     assert "| SL | tt | 0 | 0 | no row | 5.000 |" in text
-    assert "no row of SL at tt, so there is no plot of it" in text
+    assert "reference table holds no row of the flavour: SL at tt." in text
     assert not (out / "kit_error_SL_tt.png").exists()
 
 
