@@ -172,7 +172,7 @@ The chain, whose stages each drive one receiver, lies within -1.75 and +3.16 %, 
 
 ## Kit error histograms
 
-`irva histograms` plots, for each flavour and corner, the relative error 100 (ours - kit) / kit of every delay and transition entry of the written library against the kit's table at the same index. Both values come from signoff's `models/reference.CORNER.csv`, so the kit's tables are read once, by signoff, and our code does no interpolation of its own. The median of |error| over the CSV must agree with signoff's `kit_median_error_CORNER_plain_pct` within 0.01 %, which is the rounding of the CSV's six digits, or no plot is written. The second panel of each plot sets every single-state delay and slew item of signoff's arcs check against signoff's own ngspice run at that point. The plots and `reports/kit_error.md` name the run.
+`irva histograms` plots, for each flavour and corner, the relative error 100 (ours - kit) / kit of every delay and transition entry of the written library against the kit's table at the same index. Both values come from signoff's `models/reference.CORNER.csv`, so the kit's tables are read once, by signoff, and our code does no interpolation of its own. The median of |error| over the CSV must agree with signoff's `kit_median_error_CORNER_plain_pct` within 0.01 %, which is the rounding of the CSV's six digits, or no plot is written. That figure spans every library of the corner, so each plot prints its flavour's own median, taken over that flavour's rows, with signoff's figure beside it. The second panel of each plot sets every single-state delay and slew item of signoff's arcs check against signoff's own ngspice run at that point. The plots and `reports/kit_error.md` name the run.
 
 ## Benchmark
 
