@@ -20,6 +20,7 @@ ABSOLUTE_REFINED = (r"^refined = .*$", f'refined = "{REFINED}"')
 TT_ONLY = [(rf'^\[\[corners\]\]\nname = "{corner}"\n(?:.+\n)*\n', "") for corner in ("ss", "ff")]
 SL_30 = (r"^SL = 25\.0$", "SL = 30.0")
 TWO_CELLS = (r"^cells = .*$", 'cells = ["INVx1", "NAND3xp33"]')
+R_ONLY = (r"^flavours = .*$", 'flavours = ["R"]')
 R_26 = (r"^R = 25\.0$", "R = 26.0")
 
 
@@ -35,10 +36,10 @@ def edit_section(text, section, key, new):
 
 
 def refined_copy(path, keep=lambda full_name, corner: True, extra=None):
-    """The committed refined entries that `keep` passes, plus `extra`, written to `path`."""
+    """The committed refined entries of R cells that `keep` passes, plus `extra`, written to `path`."""
     data = tomllib.loads(REFINED.read_text())
     data = {name: {corner: entry for corner, entry in tables.items() if keep(name, corner)}
-            for name, tables in data.items()}
+            for name, tables in data.items() if name.endswith("_R")}
     data = {name: tables for name, tables in data.items() if tables}
     data.update(extra or {})
     path.write_text(refined.text(data, cli.REFINED_HEAD))
@@ -265,7 +266,7 @@ def write_current(settings, folder):
 def committed(edited, tmp_path):
     """Current fragments of both cells, a tt-only configuration with its refined file and an empty pending list."""
     refined_copy(tmp_path / "refined.toml", tt_only)
-    settings = edited(*TT_ONLY, TWO_CELLS)
+    settings = edited(*TT_ONLY, TWO_CELLS, R_ONLY)
     folder = tmp_path / "committed"
     write_current(settings, folder)
     pending = tmp_path / "pending"
@@ -303,13 +304,13 @@ def test_stale_fails_an_edited_fragment(committed, capsys, edit, message):
 
 def test_stale_after_configuration_change(committed, edited, capsys):
     settings, folder, pending = committed
-    changed = edited(*TT_ONLY, SL_30, (r"^cells = .*$", 'cells = ["INVx1", "NAND3xp33", "NOR2xp33"]'))
+    changed = edited(*TT_ONLY, SL_30, R_ONLY, (r"^cells = .*$", 'cells = ["INVx1", "NAND3xp33", "NOR2xp33"]'))
     assert changed.source == settings.source
     pending.write_text("irva:liberty:NOR2xp33_ASAP7_75t_R/tt/present  not characterised yet\n")
     assert stale(*committed) == 0
     capsys.readouterr()
 
-    edited(*TT_ONLY, R_26, TWO_CELLS)
+    edited(*TT_ONLY, R_26, TWO_CELLS, R_ONLY)
     assert stale(*committed) != 0
     error = capsys.readouterr().err
     for cell in (INV, NAND3):
@@ -343,7 +344,7 @@ def test_missing_corner_needs_pending_rows(committed, edited, capsys):
     settings, folder, pending = committed
     refined_copy(Path(settings.source).with_name("refined.toml"),
                  lambda full_name, corner: full_name.startswith(("INVx1_", "NAND3xp33_")))
-    write_current(edited(TWO_CELLS), folder)
+    write_current(edited(TWO_CELLS, R_ONLY), folder)
     assert stale(*committed) != 0
     error = capsys.readouterr().err
     for cell in (INV, NAND3):
@@ -358,7 +359,7 @@ def test_missing_corner_needs_pending_rows(committed, edited, capsys):
 def test_fragment_of_unconfigured_cell(committed, edited, tmp_path, capsys):
     settings, folder, pending = committed
     refined_copy(tmp_path / "refined.toml", lambda full_name, corner: full_name == INV and corner == "tt")
-    edited(*TT_ONLY, (r"^cells = .*$", 'cells = ["INVx1"]'))
+    edited(*TT_ONLY, R_ONLY, (r"^cells = .*$", 'cells = ["INVx1"]'))
     assert stale(*committed) != 0
     error = capsys.readouterr().err
     assert f"{folder / 'tt' / NAND3}.lib: committed fragment of a cell or corner that is not configured" in error
