@@ -15,6 +15,7 @@ INV = "INVx1_ASAP7_75t_R"
 NAND3 = "NAND3xp33_ASAP7_75t_R"
 TT_ONLY = [(rf'^\[\[corners\]\]\nname = "{corner}"\n(?:.+\n)*\n', "") for corner in ("ss", "ff")]
 TWO_CELLS = (r"^cells = .*$", 'cells = ["INVx1", "NAND3xp33"]')
+R_ONLY = (r"^flavours = .*$", 'flavours = ["R"]')
 SUMMARY = {"comparisons": 8, "joint_level": 0.99375, "confidence": 0.95, "outside_plain": 0,
            "expected_outside_plain": 0.4}
 NO_ROWS = {"agreement": [], "library": [], "unseen": [], "paired": []}
@@ -43,7 +44,7 @@ def sigma_gates(monkeypatch):
 @pytest.fixture
 def setup(edited, tmp_path, sigma_gates):
     """Records and passing details of both cells at tt, a tt-only configuration and an empty pending list."""
-    settings = edited(*TT_ONLY, TWO_CELLS)
+    settings = edited(*TT_ONLY, TWO_CELLS, R_ONLY)
     char = tmp_path / "char"
     for cell in (INV, NAND3):
         record = liberty.load_record(CASES / f"{cell}_tt.json")

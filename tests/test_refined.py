@@ -67,7 +67,7 @@ TT = f"{INV}.tt"
     ("inf", f"{TT}.slews_ps[2] must be finite, not inf"),
     ("nokit", "INVx1_nokit_R is not a cell of 'cells' and 'flavours' in {config}"),
     ("unconfigured", "NOR2xp33_ASAP7_75t_R is not a cell of 'cells' and 'flavours' in {config}"),
-    ("flavour", "INVx1_ASAP7_75t_L is not a cell of 'cells' and 'flavours' in {config}"),
+    ("flavour", "INVx1_ASAP7_75t_SL is not a cell of 'cells' and 'flavours' in {config}"),
     ("corner", f"{INV}.typical names no corner of 'corners' in {{config}}"),
     ("key", f"{TT}.slew_ps is not a key of a refined entry "
             "(slews_ps, loads_ff, sigma_slews_ps, sigma_loads_ff)"),
