@@ -417,8 +417,9 @@ def montecarlo_report(run, report, confidence, t_max_sigmas):
         "## Gates", "",
         _markdown(pandas.DataFrame([
             {"gate": "two-device agreement", "passes": f"{counts['agreement'][1] - counts['agreement'][0]} of "
-             f"{counts['agreement'][1]}", "rule": f"inside the joint interval at {100 * summary['joint_level']:.4f} % "
-             f"({summary['comparisons']} comparisons)"},
+             f"{counts['agreement'][1]}", "rule": "inside the joint interval of its own library, " + ", ".join(
+                 f"{flavour} at {100 * figures['joint_level']:.4f} % ({figures['comparisons']} comparisons)"
+                 for flavour, figures in summary["flavours"].items())},
             {"gate": "library against all devices", "passes": f"{counts['library'][1] - counts['library'][0]} of "
              f"{counts['library'][1]}", "rule": "entry in [lower / sqrt(2), upper] of the all-device joint interval"},
             {"gate": "unseen points, off-grid", "passes": f"{counts['unseen'][1] - counts['unseen'][0]} of "

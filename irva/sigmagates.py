@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import checkpoint, intervals
+from . import checkpoint, intervals, kit
 from .decks import EDGES, count as count_decks
 from .gates import Miss, excess
 from .montecarlo import MEASURES
@@ -78,6 +78,10 @@ def check(data, path):
         keys = set(data) if isinstance(data, dict) else set()
         raise ValueError(f"{path}: keys differ (missing {sorted(RECORD_KEYS - keys)}, "
                          f"extra {sorted(keys - RECORD_KEYS)})")
+    try:
+        kit.split_name(data["cell"] if isinstance(data["cell"], str) else "")
+    except kit.KitError:
+        raise ValueError(f"{path}: cell {data['cell']!r} is not a kit cell name, so its flavour is unknown") from None
     samples = data["samples"]
     if isinstance(samples, bool) or not isinstance(samples, int) or samples < 2:
         raise ValueError(f"{path}: samples is {samples!r}")
@@ -261,19 +265,30 @@ def _two_device_entry(state, measure):
     raise ValueError(f"no two-device samples for {measure}")
 
 
+def flavour_comparisons(records):
+    """Monte Carlo comparisons of each flavour's records."""
+    counts = {}
+    for _, data in records:
+        _, flavour = kit.split_name(data["cell"])
+        counts[flavour] = counts.get(flavour, 0) + len(data["states"]) * len(MEASURES)
+    return dict(sorted(counts.items()))
+
+
 def evaluate(records, settings):
-    """All sigma gates of one run; m counts the Monte Carlo comparisons of every record of the run."""
+    """All sigma gates of one run. A library makes its claim alone, so m counts the comparisons of one flavour
+    and each flavour has a joint level of its own."""
     for path, data in records:
         if data["samples"] != settings.samples:
             raise ValueError(f"{path}: {data['samples']} samples a mode, where the configuration asks for "
                              f"{settings.samples}")
-    comparisons = sum(len(data["states"]) * len(MEASURES) for _, data in records)
-    joint = intervals.joint_level(settings.confidence, comparisons)
+    counts = flavour_comparisons(records)
+    levels = {flavour: intervals.joint_level(settings.confidence, count) for flavour, count in counts.items()}
     rows = {"agreement": [], "library": [], "unseen": [], "paired": []}
     found = {}
 
     for path, data in records:
         cell = data["cell"]
+        joint = levels[kit.split_name(cell)[1]]
         for state_name, state in sorted(data["states"].items()):
             for measure in MEASURES:
                 kind, edge = measure.split("_")
@@ -383,8 +398,9 @@ def evaluate(records, settings):
                 text = max(failing, key=lambda item: item[0])[1]
                 misses.append(Miss(cell, corner[cell], gate, f"{len(failing)} miss, worst {text}"))
     outside = sum(not row["inside_plain"] for row in rows["agreement"])
-    summary = {"comparisons": comparisons, "joint_level": joint, "confidence": settings.confidence,
-               "outside_plain": outside, "expected_outside_plain": (1.0 - settings.confidence) * comparisons}
+    flavours = {flavour: {"comparisons": count, "joint_level": levels[flavour]} for flavour, count in counts.items()}
+    summary = {"flavours": flavours, "confidence": settings.confidence, "outside_plain": outside,
+               "expected_outside_plain": (1.0 - settings.confidence) * sum(counts.values())}
     return summary, rows, misses
 
 
@@ -402,9 +418,10 @@ def _span(ends):
 
 
 def lines(summary, rows):
-    out = [f"sigma gates: {summary['comparisons']} comparisons, joint level {100 * summary['joint_level']:.4f} %; "
-           f"{summary['outside_plain']} reconstructed sigmas outside their plain {100 * summary['confidence']:g} % "
-           f"interval, {summary['expected_outside_plain']:.1f} expected"]
+    out = [f"sigma gates of the {flavour} library: {figures['comparisons']} comparisons, joint level "
+           f"{100 * figures['joint_level']:.4f} %" for flavour, figures in summary["flavours"].items()]
+    out.append(f"sigma gates: {summary['outside_plain']} reconstructed sigmas outside their plain "
+               f"{100 * summary['confidence']:g} % interval, {summary['expected_outside_plain']:.1f} expected")
     for row in rows["agreement"]:
         out.append(f"{'pass' if row['passes'] else 'FAIL'}  agreement {row['cell']} {row['state']} "
                    f"{row['kind']}_{row['edge']}: {row['reconstructed']:.4g} ps against two-device "

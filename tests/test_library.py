@@ -15,7 +15,7 @@ INV = "INVx1_ASAP7_75t_R"
 NAND3 = "NAND3xp33_ASAP7_75t_R"
 TT_ONLY = [(rf'^\[\[corners\]\]\nname = "{corner}"\n(?:.+\n)*\n', "") for corner in ("ss", "ff")]
 TWO_CELLS = (r"^cells = .*$", 'cells = ["INVx1", "NAND3xp33"]')
-SUMMARY = {"comparisons": 8, "joint_level": 0.99375, "confidence": 0.95, "outside_plain": 0,
+SUMMARY = {"flavours": {"R": {"comparisons": 8, "joint_level": 0.99375}}, "confidence": 0.95, "outside_plain": 0,
            "expected_outside_plain": 0.4}
 NO_ROWS = {"agreement": [], "library": [], "unseen": [], "paired": []}
 DIGEST = "5e" * 32

@@ -123,8 +123,8 @@ def paired_row(cell, error, direct):
 
 
 def sigma_report(unseen, paired):
-    return {"run": "test", "summary": {"comparisons": 4, "joint_level": 0.9875, "confidence": 0.95,
-                                       "outside_plain": 0, "expected_outside_plain": 0.2},
+    return {"run": "test", "summary": {"flavours": {"R": {"comparisons": 4, "joint_level": 0.9875}},
+                                       "confidence": 0.95, "outside_plain": 0, "expected_outside_plain": 0.2},
             "rows": {"agreement": [agreement_row()], "library": [], "unseen": unseen, "paired": paired},
             "misses": []}
 
@@ -149,6 +149,15 @@ def test_montecarlo_report_worst_is_furthest_past_its_limit(order):
     assert not any("| 2.9 |" in line for line in lines)
     assert "run test" in text
 
+
+
+def test_montecarlo_report_gives_each_library_its_level():
+    report = sigma_report([unseen_row(INV, 0.5, 30.0)], [paired_row(INV, 0.5, 30.0)])
+    report["summary"]["flavours"] = {"L": {"comparisons": 12, "joint_level": 1.0 - 0.05 / 12},
+                                     "R": {"comparisons": 4, "joint_level": 0.9875}}
+    text, _ = reports.montecarlo_report("test", report, 0.95, 1.0)
+    assert "| inside the joint interval of its own library, L at 99.5833 % (12 comparisons), R at 98.7500 % " \
+           "(4 comparisons) |" in text
 
 # MIDPOINT REPORT
 

@@ -94,8 +94,8 @@ def limits_for(settings, comparisons):
 
 
 def evaluate(settings, *records):
-    comparisons = sum(len(record["states"]) * len(MEASURES) for record in records)
     pairs = [(Path(f"char/tt/{record['cell']}.checkpoint.json"), record) for record in records]
+    comparisons = max(sigmagates.flavour_comparisons(pairs).values())
     return sigmagates.evaluate(pairs, limits_for(settings, comparisons))
 
 
@@ -147,8 +147,7 @@ def test_passing_record(settings):
     record = build(states=(STATE, "A=fall"))
     summary, rows, misses = evaluate(settings, record)
     assert misses == []
-    assert summary["comparisons"] == 8
-    assert summary["joint_level"] == pytest.approx(1.0 - 0.05 / 8, abs=1e-15)
+    assert summary["flavours"] == {"R": {"comparisons": 8, "joint_level": pytest.approx(1.0 - 0.05 / 8, abs=1e-15)}}
     for name in ("agreement", "library", "unseen", "paired"):
         assert rows[name] and all(row["passes"] for row in rows[name]), name
     assert len(rows["agreement"]) == len(rows["paired"]) == 8
@@ -160,7 +159,7 @@ def test_passing_record(settings):
     assert unseen_line(lines, "paired").startswith(f"pass  unseen paired {CELL}: 0 of 8 miss")
 
 
-def test_joint_interval_is_taken_at_the_run_level(settings, base):
+def test_joint_interval_is_taken_at_the_library_level(settings, base):
     record, summary, rows, _ = base
     row = agreement_row(rows)
     values = two_device(record, "delay_rise")["values"]["delay_rise"]
@@ -168,10 +167,41 @@ def test_joint_interval_is_taken_at_the_run_level(settings, base):
     seed = sigmagates._seed(SEED, CELL, STATE, "two_device", "delay_rise")
     joint = intervals.sigma_interval(values, 1.0 - 0.05 / 4, resamples, seed)
     plain = intervals.sigma_interval(values, 0.95, resamples, seed)
-    assert summary["joint_level"] == pytest.approx(1.0 - 0.05 / 4, abs=1e-15)
+    assert summary["flavours"]["R"]["joint_level"] == pytest.approx(1.0 - 0.05 / 4, abs=1e-15)
     assert row["two_device_joint"] == [joint.lower, joint.upper]
     assert row["two_device_plain"] == [plain.lower, plain.upper]
     assert joint.lower < plain.lower < plain.upper < joint.upper
+
+
+# ONE JOINT LEVEL A FLAVOUR
+
+@pytest.mark.parametrize("states", [{"R": 1, "L": 3}, {"R": 3, "L": 1}])
+def test_joint_level_of_each_flavour(settings, states):
+    cells = {"R": "INVx1_ASAP7_75t_R", "L": "NAND3xp33_ASAP7_75t_L"}
+    records = {flavour: build(states=[f"S{index}" for index in range(count)], cell=cells[flavour])
+               for flavour, count in states.items()}
+    summary, rows, misses = evaluate(settings, *records.values())
+    assert misses == []
+    assert list(summary["flavours"]) == ["L", "R"]
+    assert summary["expected_outside_plain"] == pytest.approx(0.05 * 16)
+
+    # each library's level, never the level of the run's 16 comparisons
+    resamples = limits_for(settings, 4 * max(states.values())).resamples
+    for flavour, record in records.items():
+        level = 1.0 - 0.05 / (4 * states[flavour])
+        assert level != pytest.approx(1.0 - 0.05 / 16, abs=1e-6)
+        assert summary["flavours"][flavour] == {"comparisons": 4 * states[flavour],
+                                                "joint_level": pytest.approx(level, abs=1e-15)}
+        row = next(row for row in rows["agreement"] if (row["cell"], row["state"], row["kind"], row["edge"])
+                   == (cells[flavour], "S0", "transition", "fall"))
+        values = two_device(record, "transition_fall", "S0")["values"]["transition_fall"]
+        seed = sigmagates._seed(SEED, cells[flavour], "S0", "two_device", "transition_fall")
+        joint = intervals.sigma_interval(values, level, resamples, seed)
+        assert row["two_device_joint"] == [joint.lower, joint.upper]
+
+    lines = sigmagates.lines(summary, rows)
+    assert lines[:2] == [f"sigma gates of the {flavour} library: {4 * states[flavour]} comparisons, joint level "
+                         f"{100 * (1.0 - 0.05 / (4 * states[flavour])):.4f} %" for flavour in ("L", "R")]
 
 
 # UNSEEN POINTS, OFF THE GRID
@@ -373,11 +403,12 @@ def test_doubled_sigma_caught_at_the_full_run(settings, record_property):
     record["states"]["S07"]["reconstruction"]["delay_fall"]["sigma"] = 2.0 * SPREAD["delay_fall"][1]
     summary, rows, misses = evaluate(settings, record)
 
-    line = f"joint level {summary['joint_level']:.6f} over {summary['comparisons']} comparisons"
+    figures = summary["flavours"]["R"]
+    line = f"joint level {figures['joint_level']:.6f} over {figures['comparisons']} comparisons"
     print(line)
     record_property("joint_level", line)
-    assert summary["comparisons"] == 68
-    assert summary["joint_level"] == pytest.approx(1.0 - 0.05 / 68, abs=1e-15)
+    assert figures["comparisons"] == 68
+    assert figures["joint_level"] == pytest.approx(1.0 - 0.05 / 68, abs=1e-15)
     failing = [(row["state"], row["kind"], row["edge"]) for row in rows["agreement"] if not row["passes"]]
     assert failing == [("S07", "delay", "fall")]
     assert agreement_row(rows, "S08", "delay_fall")["passes"]
@@ -402,8 +433,8 @@ def test_count_outside_the_plain_interval(settings):
     assert misses == []
     assert (summary["outside_plain"], summary["expected_outside_plain"]) == (3, pytest.approx(0.4))
     lines = sigmagates.lines(summary, rows)
-    assert lines[0] == ("sigma gates: 8 comparisons, joint level 99.3750 %; 3 reconstructed sigmas outside their "
-                        "plain 95 % interval, 0.4 expected")
+    assert lines[:2] == ["sigma gates of the R library: 8 comparisons, joint level 99.3750 %",
+                         "sigma gates: 3 reconstructed sigmas outside their plain 95 % interval, 0.4 expected"]
     assert sum(line.endswith("(outside plain)") for line in lines) == 3
 
 
@@ -448,7 +479,7 @@ def test_load_counts_the_run_only(settings, tmp_path):
     assert sorted(path for path, _ in records) == sorted([first, second])
     limits = limits_for(settings, 12)
     summary, rows, misses = sigmagates.evaluate(records, limits)
-    assert summary["comparisons"] == 12 and misses == []
+    assert summary["flavours"]["R"]["comparisons"] == 12 and misses == []
     assert {row["cell"] for row in rows["agreement"]} == {CELL, OTHER}
 
 
@@ -492,6 +523,10 @@ def no_all_device(record):
 
 def without_all_device(record):
     del record["states"][STATE]["all_device"]
+
+
+def bare_cell(record):
+    record["cell"] = "INVx1"
 
 
 def extra_key(record):
@@ -539,6 +574,7 @@ def short_digest(record):
     (negative_sigma, "reconstruction delay_rise has sigma -0.1"),
     (one_deck_digest, r"all_device: \['abab.*'\] is not a SHA-256 for each of the 2 decks"),
     (short_digest, r"unseen\[0\]: \['abab.*', 'cdcd.*'\] is not a SHA-256 for each of the 2 decks"),
+    (bare_cell, "cell 'INVx1' is not a kit cell name, so its flavour is unknown"),
     (missing_key, r"missing \['library'\]"),
     (extra_key, r"extra \['notes'\]"),
     (drop_value, "transition_fall holds 199 samples, not 200"),
