@@ -116,6 +116,7 @@ def command_characterise(arguments):
     config = _config(arguments)
     config.check_target(arguments.cell, arguments.flavour, arguments.corner)
     validation.require_loads(config, [arguments.cell])
+    validation.check_resamples(config)
     full_name = kit.cell_name(arguments.cell, arguments.flavour)
     characterise.refined_grid(config, full_name, arguments.corner)
     validation.check_point_on_grid(config, full_name, arguments.corner)
@@ -156,6 +157,7 @@ def command_check_point(arguments):
     corner = config.text("grid.sigma_corner")
     config.check_target(arguments.cell, arguments.flavour, corner)
     validation.require_loads(config, [arguments.cell])
+    validation.check_resamples(config)
     where = checkpoint.path(arguments.out, corner, kit.cell_name(arguments.cell, arguments.flavour), arguments.state)
     with _claimed(where.parent, where.name.removesuffix(".checkpoint.json")):
         _check_point(config, arguments)
@@ -179,6 +181,7 @@ def _check_point(config, arguments):
 
 def command_gates(arguments):
     config = _config(arguments)
+    validation.check_resamples(config)
     folder = Path(arguments.char) / config.text("grid.sigma_corner")
     records = sigmagates.load(folder, arguments.run)
     summary, rows, misses = sigmagates.evaluate(records, sigmagates.limits(config))
@@ -288,6 +291,7 @@ def command_stale(arguments):
 
 def command_library(arguments):
     config = _config(arguments)
+    validation.check_resamples(config)
     for folder in (arguments.out, arguments.fragments, Path(arguments.report).parent,
                    Path(arguments.sigma_report).parent):
         _writable(folder)

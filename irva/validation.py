@@ -2,8 +2,14 @@ import re
 from contextlib import contextmanager
 from pathlib import Path
 
-from . import checkpoint, config as configuration, paths, refined
+import sympy
+from liberty.parser import parse_liberty
+from liberty.types import parse_boolean_function
+
+from . import arcs, checkpoint, config as configuration, intervals, kit, paths, refined
 from .config import ConfigError
+from .kit import KitError
+from .montecarlo import MEASURES
 from .paths import PathError
 
 ANY = "*"  # a table whose own key names are free (cells, ports, path cases)
@@ -262,6 +268,94 @@ def check_point_on_grid(config, full_name, corner):
         if not any(abs(item - value) <= 1e-9 * max(1.0, abs(value)) for item in entry[key]):
             raise ConfigError(f"{refined.path(config)}: the check point {value:g} of {config.source} is not on "
                               f"{full_name}.{corner}.{key} {entry[key]}")
+
+
+# RESAMPLES OF THE JOINT LEVEL
+# arcs.read_arcs parses each cell's whole group, tables included, which takes seconds over the configured cells.
+# The count below keeps only the pin and timing groups of each cell and takes the states from arcs.side_states,
+# so that it can run at the start of every command.
+
+CELL_GROUP = re.compile(r'cell\s*\(\s*"?(\w+)"?\s*\)\s*\{')
+OTHER_LEAF = re.compile(r"\b(?!pin\b|timing\b|cell\b)\w+\s*\([^(){}]*\)\s*\{[^{}]*\}")  # a group holding no group
+
+
+def _cell_groups(config, flavour, corner, names):
+    """Group text of each named cell; the last kit file that holds a cell wins, as in kit.kit_cell_text."""
+    found = {}
+    for path in kit.liberty_files(config, flavour, corner):
+        text = kit._library_text(path)
+        for match in CELL_GROUP.finditer(text):
+            if match.group(1) in names and text[match.start() - 1].isspace():
+                found[match.group(1)] = (path, text, match.start())
+    for name in names:
+        if name not in found:
+            raise KitError(f"cell {name} is in no kit Liberty of flavour {flavour} at {corner}")
+    return {name: (path, kit._group_text(text, start)) for name, (path, text, start) in found.items()}
+
+
+def _side_states(name, path, text):
+    # tables and power groups go from the innermost out
+    count = 1
+    while count:
+        text, count = OTHER_LEAF.subn("", text)
+    try:
+        library = parse_liberty("library (kit) {\n" + text + "\n}\n")
+    except Exception as error:
+        raise KitError(f"{path}: cannot read cell {name} ({error})") from error
+    pins = library.get_groups("cell")[0].get_groups("pin")
+    inputs = [pin.args[0].strip('"') for pin in pins if arcs._text(pin["direction"]) == "input"]
+    outputs = [pin for pin in pins if arcs._text(pin["direction"]) == "output"]
+    function = arcs._text(outputs[0]["function"]) if len(outputs) == 1 else None
+    if not function:
+        raise KitError(f"{path}: {name} needs one output with a function")
+    expression = parse_boolean_function(function)
+    symbols = {pin: sympy.Symbol(pin) for pin in inputs}
+    states = set()
+    for timing in outputs[0].get_groups("timing"):
+        states |= {state.name for state in arcs.side_states(
+            expression, symbols, inputs, arcs._text(timing["related_pin"]), arcs._text(timing.get("when")),
+            arcs._text(timing["timing_sense"]), name)}
+    return states
+
+
+def side_states(config):
+    """Side states of every configured cell at the sigma corner, by full cell name, read from the kit Liberty."""
+    corner = _read(config, "grid.sigma_corner", str)
+    out = {}
+    for flavour in _read(config, "flavours", list[str]):
+        names = [kit.cell_name(cell, flavour) for cell in _read(config, "cells", list[str])]
+        for name, (path, text) in _cell_groups(config, flavour, corner, names).items():
+            out[name] = _side_states(name, path, text)
+    return out
+
+
+def comparisons(config):
+    """Monte Carlo comparisons of each configured flavour's library: the side states of its cells, times the
+    measures."""
+    counts = {flavour: 0 for flavour in _read(config, "flavours", list[str])}
+    for name, states in side_states(config).items():
+        counts[kit.split_name(name)[1]] += len(states) * len(MEASURES)
+    return counts
+
+
+def refuse_few_resamples(config, counts):
+    """The library with the most comparisons has the highest joint level, so it needs the most resamples."""
+    resamples = _read(config, "montecarlo.bootstrap_resamples", int)
+    confidence = _read(config, "montecarlo.confidence", float)
+    flavour = max(counts, key=counts.get)
+    with _at(config, "montecarlo.confidence"):
+        level = intervals.joint_level(confidence, counts[flavour])
+    needed = intervals.resamples_needed(level)
+    if resamples < needed:
+        _refuse(config, "montecarlo.bootstrap_resamples",
+                f"'montecarlo.bootstrap_resamples' = {resamples} leaves fewer than {intervals.TAIL_RESAMPLES} "
+                f"resamples in each tail at the joint level {100 * level:.4f} % of the {counts[flavour]} comparisons "
+                f"of the {flavour} library, which needs {needed}")
+
+
+def check_resamples(config):
+    """Refuse, before any deck runs, resamples too few for the joint level of a configured library."""
+    refuse_few_resamples(config, comparisons(config))
 
 
 # CI SAMPLE

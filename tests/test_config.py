@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from irva import characterise, cli, config, kit, netlist, validation
+from irva import arcs, characterise, cli, config, intervals, kit, netlist, sigmagates, validation
 from irva.bench import Bench
 from irva.config import ConfigError
 from irva.kit import KitError
@@ -385,6 +385,125 @@ def test_sampled_grid_without_a_step_is_refused(edited, tmp_path, monkeypatch, c
 ])
 def test_offgrid_pairs_inside_the_grid_pass(edited, pattern, text):
     validation.validate(edited((pattern, text)))
+
+
+# RESAMPLES OF EACH LIBRARY
+
+def served(resamples, confidence):
+    """Most comparisons of one library that the resamples serve, by the interval module's own rule."""
+    comparisons = 1
+    while intervals.resamples_needed(intervals.joint_level(confidence, comparisons + 1)) <= resamples:
+        comparisons += 1
+    return comparisons
+
+
+def too_few(settings, resamples, comparisons, flavour):
+    level = intervals.joint_level(settings.number("montecarlo.confidence"), comparisons)
+    return f"{settings.source}:{line(settings, '^bootstrap_resamples')}: 'montecarlo.bootstrap_resamples' = " \
+           f"{resamples} leaves fewer than 10 resamples in each tail at the joint level {100 * level:.4f} % of the " \
+           f"{comparisons} comparisons of the {flavour} library, which needs {intervals.resamples_needed(level)}"
+
+
+def test_side_states_are_those_of_the_arcs(settings):
+    found = validation.side_states(settings)
+    corner = settings.text("grid.sigma_corner")
+    cells = settings.texts("cells")
+    names = [kit.cell_name(cell, flavour) for flavour in settings.texts("flavours") for cell in cells]
+    assert sorted(found) == sorted(names)
+    for name in names:
+        assert found[name] == {state.name for state in arcs.read_arcs(settings, name, corner).states}, name
+    assert validation.comparisons(settings) == {
+        flavour: 4 * sum(len(found[kit.cell_name(cell, flavour)]) for cell in cells)
+        for flavour in settings.texts("flavours")}
+
+
+def test_configured_resamples_serve_every_library(settings):
+    most = served(settings.count("montecarlo.bootstrap_resamples"), settings.number("montecarlo.confidence"))
+    assert f"which 100,000 do up to m = {most}." in CONFIG.read_text()
+    assert max(validation.comparisons(settings).values()) <= most
+    validation.check_resamples(settings)
+
+
+@pytest.mark.parametrize("counts, flavour", [
+    ({"R": "past", "L": "most"}, "R"),
+    ({"R": "most", "L": "past"}, "L"),
+    ({"R": "past", "L": 4}, "R"),
+    ({"R": 4, "L": "past"}, "L"),
+    ({"R": "most", "L": 4}, None),
+    ({"R": 4, "L": "most"}, None),
+    ({"R": "most", "L": "most"}, None),
+])
+def test_library_just_past_the_resamples_is_refused(settings, counts, flavour):
+    # the larger library decides, in either order
+    most = served(100000, 0.95)
+    counts = {name: {"most": most, "past": most + 1}.get(count, count) for name, count in counts.items()}
+    if flavour is None:
+        validation.refuse_few_resamples(settings, counts)
+    else:
+        with pytest.raises(ConfigError) as error:
+            validation.refuse_few_resamples(settings, counts)
+        assert str(error.value) == too_few(settings, 100000, most + 1, flavour)
+
+
+@pytest.mark.parametrize("less, refused_here", [(0, False), (1, True)])
+def test_resamples_just_under_the_configured_libraries_are_refused(edited, less, refused_here):
+    counts = validation.comparisons(edited())
+    flavour = max(counts, key=counts.get)
+    needed = intervals.resamples_needed(intervals.joint_level(0.95, counts[flavour]))
+    settings = edited((r"^bootstrap_resamples = .*$", f"bootstrap_resamples = {needed - less}"))
+    if not refused_here:
+        validation.check_resamples(settings)
+        return
+    with pytest.raises(ConfigError) as error:
+        validation.check_resamples(settings)
+    assert str(error.value) == too_few(settings, needed - 1, counts[flavour], flavour)
+
+
+@pytest.mark.parametrize("text, named, message", [
+    ("", r"^\[montecarlo\]", "missing key 'montecarlo.bootstrap_resamples'"),
+    ('bootstrap_resamples = "100000"\n', "^bootstrap_resamples",
+     "'montecarlo.bootstrap_resamples' must be a whole number, not '100000'"),
+    ("bootstrap_resamples = 1e5\n", "^bootstrap_resamples",
+     "'montecarlo.bootstrap_resamples' must be a whole number, not 100000.0"),
+])
+def test_missing_or_garbled_resamples_are_refused(edited, text, named, message):
+    settings = edited((r"^bootstrap_resamples = .*\n", text))
+    with pytest.raises(ConfigError) as error:
+        validation.check_resamples(settings)
+    assert str(error.value) == f"{settings.source}:{line(settings, named)}: {message}"
+
+
+@pytest.mark.parametrize("value", ["1.0", "0.0"])
+def test_confidence_outside_0_to_1_is_refused_with_the_resamples(edited, value):
+    settings = edited((r"^confidence = .*$", f"confidence = {value}"))
+    with pytest.raises(ConfigError) as error:
+        validation.check_resamples(settings)
+    assert str(error.value) == f"{settings.source}:{line(settings, '^confidence')}: confidence must lie strictly " \
+                               f"between 0 and 1, got {float(value)!r}"
+
+
+# Every command that runs decks or judges their intervals refuses too few resamples before its first deck. A
+# characterise at another corner than the sigma corner is refused as well, because the run it belongs to would
+# stop at its library.
+@pytest.mark.parametrize("command", ["characterise", "characterise-ss", "check-point", "gates", "library"])
+def test_too_few_resamples_stop_the_command_first(edited, tmp_path, monkeypatch, capsys, command):
+    deckless(monkeypatch)
+
+    def loaded(*arguments):
+        raise AssertionError("records were read before the resamples were checked")
+    monkeypatch.setattr(sigmagates, "load", loaded)
+    counts = validation.comparisons(edited())
+    flavour = max(counts, key=counts.get)
+    needed = intervals.resamples_needed(intervals.joint_level(0.95, counts[flavour]))
+    settings = edited((r"^bootstrap_resamples = .*$", f"bootstrap_resamples = {needed - 1}"))
+    out = tmp_path / "char"
+    found = commands(settings, out, tmp_path)
+    found["characterise-ss"] = [text.replace("tt", "ss") if text == "tt" else text for text in found["characterise"]]
+    found["gates"] = ["--config", settings.source, "gates", "--run", "t", "--char", str(out),
+                      "--report", str(out / "gates" / "sigma.json")]
+    assert cli.main(found[command]) == 2
+    assert capsys.readouterr().err == f"irva: {too_few(settings, needed - 1, counts[flavour], flavour)}\n"
+    assert not out.exists() and not (tmp_path / "fragments").exists()
 
 
 # CI SAMPLE

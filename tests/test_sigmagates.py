@@ -616,10 +616,13 @@ def gates_folder(tmp_path, base):
     library_entry(record)["entry"] = 4.0 * agreement_row(rows)["all_device_joint"][1]
     write(tmp_path / "char" / "tt", record)
 
-    # The joint level of one state takes 1601 resamples; the run's 100,000 would only slow the test.
-    text, count = re.subn(r"^bootstrap_resamples = \d+$", "bootstrap_resamples = 1601", CONFIG.read_text(),
-                          flags=re.MULTILINE)
-    assert count == 1
+    # The joint level of one state takes 1601 resamples; the run's 100,000 would only slow the test. INVx1 alone
+    # has one state a flavour, so the command's own check of the resamples passes.
+    text = CONFIG.read_text()
+    for pattern, line in ((r"^bootstrap_resamples = \d+$", "bootstrap_resamples = 1601"),
+                          (r"^cells = .*$", 'cells = ["INVx1"]')):
+        text, count = re.subn(pattern, line, text, flags=re.MULTILINE)
+        assert count == 1
     (tmp_path / "irva.toml").write_text(text)
     return tmp_path
 
