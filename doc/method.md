@@ -74,7 +74,7 @@ The reconstruction's failure probability is compared with the Monte Carlo's at T
 
 The interval of each Monte Carlo sigma is a studentized bootstrap on the log of the variance, with the standard error of each resample taken from its fourth moment, and a fixed seed per cell, state, mode and measure. On a lognormal of shape 0.3 (skewness 0.95, like a delay) at 200 samples and 95 %, 2000 seeded trials gave a coverage of 0.9335, against 0.9070 for a plain percentile interval and 0.923 for BCa (`tests/test_intervals.py` prints the first two). BCa also moves its upper end so far into the tail at the joint level that 100,000 resamples cannot reach it, while the studentized ends stay at the nominal tails.
 
-The library claims agreement for every arc at once, so each interval is taken at 1 - 0.05/m, where m counts the run's comparisons (every state of every check point record of the run, times delay and transition, rise and fall). Each plain 95 % interval is printed beside it, with the count outside and the count expected. At the joint level the interval still under-covers on skewed samples: at m = 16 it misses a lognormal's sigma in 0.60 % of 2000 trials against 0.31 % allowed, mostly above its upper end. This stands on `signoff/pending` as `miss:joint-interval-coverage`. A single far outlier among the 200 samples also widens the upper end a great deal (one value 12 sigma out gives an upper end 4.3 times sigma), so a sigma that is too high is harder to catch than one that is too low.
+Each library (one flavour at one corner) claims agreement for every arc at once, so each interval is taken at 1 - 0.05/m, where m counts the comparisons of that flavour (every state of every check point record of the flavour in the run, times delay and transition, rise and fall). Before its first deck, every command that runs decks or judges them counts m for each configured flavour from the side states of the kit Liberty, and refuses a `bootstrap_resamples` that leaves fewer than 10 resamples in a tail at the level of the largest library. Each plain 95 % interval is printed beside it, with the count outside and the count expected. At the joint level the interval still under-covers on skewed samples: at m = 16 it misses a lognormal's sigma in 0.60 % of 2000 trials against 0.31 % allowed, mostly above its upper end. This stands on `signoff/pending` as `miss:joint-interval-coverage`. A single far outlier among the 200 samples also widens the upper end a great deal (one value 12 sigma out gives an upper end 4.3 times sigma), so a sigma that is too high is harder to catch than one that is too low.
 
 ## Sigma gates
 
