@@ -656,8 +656,9 @@ def montecarlo_report(run, report, confidence, t_max_sigmas, flavours=None):
     worst_paired = (paired.sort_values("worst_excess", ascending=False, kind="stable")
                     .groupby("cell").head(1)[["cell", "state", "measure", "worst_surface", "worst_direct",
                                               "worst_error_ps", "worst_error_pct", "worst_excess"]])
-    rules = {"agreement": ("two-device agreement", f"inside the joint interval at {100 * summary['joint_level']:.4f} "
-                                                   f"% ({summary['comparisons']} comparisons over every flavour)"),
+    levels = ", ".join(f"{flavour} at {100 * figures['joint_level']:.4f} % ({figures['comparisons']} comparisons)"
+                       for flavour, figures in summary["flavours"].items())
+    rules = {"agreement": ("two-device agreement", f"inside the joint interval of its own library, {levels}"),
              "library": ("library against all devices",
                          "entry in [lower / sqrt(2), upper] of the all-device joint interval"),
              "unseen": ("unseen points, off-grid", "within 5 % or 2 ps of the direct run"),
