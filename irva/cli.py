@@ -10,12 +10,14 @@ from contextlib import contextmanager
 from pathlib import Path
 
 from . import (characterise, checkpoint, config as configuration, files, gates, histograms, inputs, kit, liberty,
-               library, mapping, nominal, ledger, paths, probe, refined, reports, runner, sigmagates, validation)
+               library, mapping, nominal, ledger, paths, presence, probe, refined, reports, runner, sigmagates,
+               validation)
 from .bench import Bench
 from .config import ConfigError
 from .gates import PendingError
 from .histograms import HistogramError
 from .paths import PathError
+from .presence import PresenceError
 from .kit import KitError
 from .liberty import LibertyError
 from .mapping import MapError
@@ -463,14 +465,29 @@ def command_path_sigma(arguments):
 
 def command_map(arguments):
     config = _config(arguments)
+    gates.read_pending(arguments.pending)
     _writable(arguments.out)
     status = 0
     for path in mapping.libraries(arguments.lib):
-        result = mapping.check(config, path, arguments.design, arguments.out)
-        print(f"{'mapped' if not result.problems else 'FAILED'}  {result.summary()}")
-        for problem in result.problems:
-            print(f"irva: {path}: {problem}", file=sys.stderr)
-        status = status or (1 if result.problems else 0)
+        flavour, corner = mapping.flavour_corner(path)
+        library, problems = presence.library(config, [path], corner, arguments.pending)
+        if library.flavour != flavour:
+            raise MapError(f"{path}: named for flavour {flavour}, but its cells are of flavour {library.flavour}")
+        name, needed = mapping.needs(arguments.design, flavour)
+        blocked = presence.block(library, name, needed)
+        if blocked:
+            mapping.clear(path, arguments.out)
+            print(blocked.line())
+            problems += presence.unnamed(library, blocked, arguments.pending)
+        else:
+            result = mapping.check(config, path, arguments.design, arguments.out)
+            print(f"{'mapped' if not result.problems else 'FAILED'}  {result.summary()}")
+            for problem in result.problems:
+                print(f"irva: {path}: {problem}", file=sys.stderr)
+            status = status or (1 if result.problems else 0)
+        for problem in problems:
+            print(f"irva: {problem}", file=sys.stderr)
+        status = status or (1 if problems else 0)
     return status
 
 
@@ -602,8 +619,9 @@ def main(argv=None):
 
     command = commands.add_parser("map", help="map a small design onto every merged library and prove it")
     command.add_argument("--lib", default="build/lib", help="folder of the merged libraries, one folder a corner")
-    command.add_argument("--design", default="tests/cases/mapping.v")
+    command.add_argument("--design", default=mapping.DESIGN)
     command.add_argument("--out", default="build/map")
+    command.add_argument("--pending", default="signoff/pending")
     command.set_defaults(function=command_map)
 
     command = commands.add_parser("histograms", help="kit error histograms from signoff's reference tables")
@@ -616,7 +634,7 @@ def main(argv=None):
     try:
         status = arguments.function(arguments)
     except (ConfigError, KitError, SimulationError, LibertyError, PendingError, HistogramError, PathError, MapError,
-            ValueError, FileNotFoundError, OutputError) as error:
+            PresenceError, ValueError, FileNotFoundError, OutputError) as error:
         print(f"irva: {error}", file=sys.stderr)
         return 2
     return status or 0

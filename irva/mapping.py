@@ -11,7 +11,11 @@ from .kit import KitError
 # ABC's scorr step prints this for every network without registers, our design among them, and maps it
 # all the same. The line is accepted only whole and is counted in the report. Every other warning fails.
 COMBINATIONAL = 'ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").'
+DESIGN = "tests/cases/mapping.v"
 DESIGN_SUFFIX = "_ASAP7_75t_R"  # flavour of the cell names that the design text refers to
+# ABC stops without an inverter or a two-input NAND among its gates. Mapping the design onto the tt library less
+# each cell in turn failed without INVx1 and without NAND2xp33 and passed without any other kind.
+ABC_CELLS = ("INVx1", "NAND2xp33")
 LIBRARY_STEM = re.compile(r"irva_asap7_(R|L|SL)_(\w+)")
 CELL_GROUP = re.compile(r"^\s*cell\s*\(\s*\"?([^\s\")]+)\"?\s*\)", re.MULTILINE)
 HAND = re.compile(r"^\s*(\w+_ASAP7_75t_(?:R|L|SL))\s+(\w+)\s*\(", re.MULTILINE)
@@ -109,6 +113,20 @@ def flavoured(text, flavour):
 def hand_instances(text):
     """Instance name to cell of every cell that the design places by hand."""
     return {name: cell for cell, name in HAND.findall(text)}
+
+
+def needs(design, flavour):
+    """The design's name and the cells that its mapping onto a library of the flavour cannot do without: the
+    cells placed by hand and the ones ABC needs."""
+    text = flavoured(Path(design).read_text(), flavour)
+    hand = sorted(set(hand_instances(text).values()))
+    return top_of(text, design), hand + [kit.cell_name(cell, flavour) for cell in ABC_CELLS
+                                         if kit.cell_name(cell, flavour) not in hand]
+
+
+def clear(library, out):
+    """Take away the netlist of an earlier mapping, so that nothing reads it after a blocked one."""
+    (Path(out) / f"{Path(library).stem}.v").unlink(missing_ok=True)
 
 
 def library_cells(path):

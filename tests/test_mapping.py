@@ -127,27 +127,81 @@ def test_kind_nowhere_fails_naming_it(capsys, libraries, tmp_path):
     assert "irva_asap7_R_ss.lib: BUFx8 of the library appears nowhere in the mapped netlist" in err, err
 
 
-# FAILURES WITHOUT A TWO-INPUT NAND
+# FAILURES WITHOUT A TWO-INPUT NAND OR AN INVERTER
 
-def test_six_kinds_stop_abc(capsys, six_kinds, tmp_path):
-    status, out, err = run_map(capsys, six_kinds, tmp_path, ADDER)
-    assert status == 1
-    assert f"irva: {six_kinds / 'tt' / 'irva_asap7_R_tt.lib'}: ERROR: ABC failed" in err, err
-    assert "Nf_ManCutMatch" in err, err
-
-
-def test_library_without_nand2_fails_naming_it(capsys, six_kinds, tmp_path):
-    status, out, err = run_map(capsys, six_kinds, tmp_path)
-    assert status == 1
-    assert re.search(r"irva_asap7_R_tt\.lib: ERROR: Module `\\NAND2xp33_ASAP7_75t_R' referenced .* is not part of "
-                     r"the design", err), err
+def test_six_kinds_stop_abc(six_kinds, tmp_path):
+    result = mapping.check(SETTINGS, six_kinds / "tt" / "irva_asap7_R_tt.lib", ADDER, tmp_path)
+    assert "ERROR: ABC failed with status 6" in result.problems, result.problems
+    assert any("Nf_ManCutMatch" in problem for problem in result.problems), result.problems
 
 
-def test_missing_yosys_fails(capsys, six_kinds, tmp_path, monkeypatch):
+def test_library_without_nand2_fails_naming_it(six_kinds, tmp_path):
+    result = mapping.check(SETTINGS, six_kinds / "tt" / "irva_asap7_R_tt.lib", DESIGN, tmp_path)
+    assert any(re.search(r"ERROR: Module `\\NAND2xp33_ASAP7_75t_R' referenced .* is not part of the design", problem)
+               for problem in result.problems), result.problems
+
+
+def test_library_without_an_inverter_stops_abc(tmp_path):
+    """One of the two cells that ABC needs, beside the ones placed by hand."""
+    library = merged(tmp_path / "lib", "tt", without=("INVx1_ASAP7_75t_R",))
+    result = mapping.check(SETTINGS, library, DESIGN, tmp_path / "map")
+    assert "ERROR: ABC failed with status B" in result.problems, result.problems
+
+
+def test_missing_yosys_fails(capsys, libraries, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
-    status, out, err = run_map(capsys, six_kinds, tmp_path / "map")
+    status, out, err = run_map(capsys, libraries, tmp_path / "map")
     assert status == 1
-    assert f"irva: {six_kinds / 'tt' / 'irva_asap7_R_tt.lib'}: yosys is not on PATH" in err, err
+    assert f"irva: {libraries / 'tt' / 'irva_asap7_R_tt.lib'}: yosys is not on PATH" in err, err
+
+
+# CELLS LEFT OUT
+
+def test_the_mapping_needs_its_hand_cells_and_the_cells_of_abc():
+    assert mapping.needs(DESIGN, "L") == ("mapping", ["BUFx8_ASAP7_75t_L", "NAND2xp33_ASAP7_75t_L",
+                                                      "INVx1_ASAP7_75t_L"])
+
+
+def pending_of(folder, text):
+    path = Path(folder) / "pending"
+    path.write_text(f"# open items\n{text}")
+    return path
+
+
+@pytest.mark.parametrize("row, status, message", [
+    ("irva:liberty:NAND2xp33_ASAP7_75t_R/tt/present  left out by its sigma gate; blocks mapping\n", 0, None),
+    ("irva:liberty:NAND2xp33_ASAP7_75t_R/tt/present  left out by its sigma gate; blocks the mapped adder\n", 1,
+     "pending:2: irva:liberty:NAND2xp33_ASAP7_75t_R/tt/present does not name mapping, which the absence of "
+     "NAND2xp33_ASAP7_75t_R blocks with irva_asap7_R_tt"),
+    ("", 1, "irva: NAND2xp33_ASAP7_75t_R is not in irva_asap7_R_tt, and "
+            "irva:liberty:NAND2xp33_ASAP7_75t_R/tt/present is not on"),
+])
+def test_a_library_without_a_needed_cell_is_not_mapped_and_is_named(capsys, six_kinds, tmp_path, row, status,
+                                                                    message):
+    pending = pending_of(tmp_path, row)
+    (tmp_path / "map").mkdir()
+    (tmp_path / "map" / "irva_asap7_R_tt.v").write_text("module mapping (); endmodule\n")
+    found = cli.main(["--config", str(CONFIG), "map", "--lib", str(six_kinds), "--design", str(DESIGN),
+                      "--out", str(tmp_path / "map"), "--pending", str(pending)])
+    captured = capsys.readouterr()
+    assert found == status, captured.err
+    assert captured.out == ("blocked: mapping with irva_asap7_R_tt needs NAND2xp33_ASAP7_75t_R, left out of that "
+                            "library\n")
+    assert (captured.err == "") if message is None else (message in captured.err), captured.err
+    assert not (tmp_path / "map" / "irva_asap7_R_tt.v").exists() and not (tmp_path / "map" / "irva_asap7_R_tt").exists()
+
+
+@pytest.mark.parametrize("row, status", [
+    ("irva:liberty:XOR2xp5_ASAP7_75t_R/tt/present  left out by its sigma gate\n", 0), ("", 1)])
+def test_a_library_without_a_cell_the_mapping_can_do_without_is_mapped(capsys, tmp_path, row, status):
+    library = merged(tmp_path / "lib", "tt", without=("XOR2xp5_ASAP7_75t_R",))
+    found = cli.main(["--config", str(CONFIG), "map", "--lib", str(library.parent.parent), "--design", str(DESIGN),
+                      "--out", str(tmp_path / "map"), "--pending", str(pending_of(tmp_path, row))])
+    captured = capsys.readouterr()
+    assert found == status, captured.err
+    assert captured.out.startswith("mapped  irva_asap7_R_tt: ABC chose ") and "; proven equal" in captured.out
+    assert "XOR2xp5" not in captured.out
+    assert ("irva:liberty:XOR2xp5_ASAP7_75t_R/tt/present is not on" in captured.err) is bool(status)
 
 
 def test_no_library_fails(capsys, tmp_path):
