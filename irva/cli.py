@@ -368,36 +368,61 @@ def command_report(arguments):
     print(f"written {path}")
 
 
-def _libraries(patterns, corner):
-    """Liberty files of one corner: each pattern takes {corner}, and a pattern with a wildcard must match."""
-    found = []
+def _libraries(config, patterns, corner, pending):
+    """The libraries of one corner, one a flavour, from Liberty files named by patterns. Each pattern takes
+    {corner}, a pattern with {flavour} is taken once a configured flavour, and a pattern with a wildcard must
+    match. A flavour that a {flavour} pattern finds no file of has no library at the corner. Also a line for
+    each such flavour, and the problems of cells left out without a presence row."""
+    found, unfound, expected = [], {}, {}
     for pattern in patterns:
-        text = pattern.format(corner=corner)
-        if glob.has_magic(text):
-            matches = sorted(glob.glob(text))
+        for flavour in config.texts("flavours") if "{flavour}" in pattern else [None]:
+            text = pattern.format(corner=corner, flavour=flavour)
+            matches = sorted(glob.glob(text)) if glob.has_magic(text) else [text] if Path(text).is_file() else []
+            if not matches and flavour is None:
+                raise FileNotFoundError(f"{text}: no Liberty file matches" if glob.has_magic(text)
+                                        else f"{text}: Liberty file not found")
             if not matches:
-                raise FileNotFoundError(f"{text}: no Liberty file matches")
+                unfound.setdefault(flavour, text)
             found += [Path(match) for match in matches]
-        else:
-            found.append(Path(text))
-    for path in found:
-        if not path.is_file():
-            raise FileNotFoundError(f"{path}: Liberty file not found")
-    return found
+            expected |= {Path(match): flavour for match in matches if flavour}
+    libraries, problems = presence.libraries(config, list(dict.fromkeys(found)), corner, pending)
+    for library in libraries:
+        for path in library.files:
+            if expected.get(path, library.flavour) != library.flavour:
+                raise PresenceError(f"{path}: found for flavour {expected[path]}, but its cells are of flavour "
+                                    f"{library.flavour}")
+    lines, missing = [], []
+    for flavour, text in unfound.items():
+        if flavour not in {library.flavour for library in libraries}:
+            line, failed = presence.unbuilt(config, flavour, corner, text, pending)
+            lines.append(line)
+            problems += failed
+            missing.append({"flavour": flavour, "path": text})
+    return libraries, missing, lines, problems
 
 
 def command_paths(arguments):
     config = _config(arguments)
+    gates.read_pending(arguments.pending)
     if arguments.report and not arguments.run:
         raise ValueError("--report needs --run, the name of the run it is written in")
     _writable(arguments.out)
     if arguments.report:
         _writable(Path(arguments.report).parent)
-    status, reports = 0, []
+    status, reports, problems = 0, [], []
     for corner in arguments.corners:
         start = time.perf_counter()
-        report = paths.check(config, corner, _libraries(arguments.lib, corner), arguments.jobs,
-                             arguments.cases_only)
+        libraries, missing, lines, found = _libraries(config, arguments.lib, corner, arguments.pending)
+        for line in lines:
+            print(line)
+        report, blocked = paths.check(config, corner, libraries, Path(arguments.out) / "netlists", arguments.design,
+                                      arguments.jobs, arguments.cases_only)
+        by_name = {library.name: library for library in libraries}
+        for item in blocked:
+            print(item.line())
+            found += presence.unnamed(by_name[item.library], item, arguments.pending)
+        report.update(missing=missing, problems=found)
+        problems += found
         paths.write_report(report, Path(arguments.out) / f"{corner}.json")
         reports.append(report)
         for row in report["rows"]:
@@ -412,16 +437,18 @@ def command_paths(arguments):
                 print(f"      switches along {paths.route(row['path'])}, not the listed "
                       f"{paths.route(row['listed_path'])}")
         for case in report["cases"]:
+            name = paths.label(case["case"], case["library"])
             for launch, listing in case.get("listing", {}).items():
-                print(f"timed paths {corner} {case['case']} {launch} launch: {listing['kept']} longest sensitized "
+                print(f"timed paths {corner} {name} {launch} launch: {listing['kept']} longest sensitized "
                       f"paths kept of {listing['examined']} distinct paths examined ({listing['listed']} listed), "
                       f"{len(listing['false'])} false")
                 for pins in listing["false"]:
                     print(f"      false: {paths.route(pins)}")
-            print(f"timed paths {corner} {case['case']}: worst {paths.describe(case['worst'], corner)}")
-        print(f"timed paths {corner}: {len(report['rows'])} path ends in {len(report['cases'])} cases, worst "
-              f"{paths.describe(report['worst'], corner)}, limit {report['limit_pct']:g} %, "
-              f"{time.perf_counter() - start:.0f} s")
+            print(f"timed paths {corner} {name}: worst {paths.describe(case['worst'], corner)}")
+        worst = f"worst {paths.describe(report['worst'], corner)}" if report["worst"] else "none timed"
+        print(f"timed paths {corner}: {len(report['rows'])} path ends in {len(report['cases'])} cases on "
+              f"{len(libraries)} librar{'y' if len(libraries) == 1 else 'ies'}, {len(blocked)} blocked, {worst}, "
+              f"limit {report['limit_pct']:g} %, {time.perf_counter() - start:.0f} s")
         if arguments.cases_only:
             print(f"timed paths {corner}: mapped netlists not timed (--cases-only)")
         if not all(row["passes"] for row in report["rows"]):
@@ -434,7 +461,9 @@ def command_paths(arguments):
             if not row["passes"]:
                 print(f"irva: timed path past {report['limit_pct']:g} %: {paths.describe(row, report['corner'])}",
                       file=sys.stderr)
-    return status
+    for problem in problems:
+        print(f"irva: {problem}", file=sys.stderr)
+    return 1 if problems else status
 
 
 def command_path_sigma(arguments):
@@ -443,8 +472,19 @@ def command_path_sigma(arguments):
     _writable(arguments.out)
     _writable(Path(arguments.report).parent)
     start = time.perf_counter()
-    result = paths.path_sigma(config, arguments.corner, _libraries(arguments.lib, arguments.corner), arguments.run,
-                              arguments.jobs)
+    libraries, _, lines, problems = _libraries(config, arguments.lib, arguments.corner, arguments.pending)
+    for line in lines:
+        print(line)
+    if len(libraries) != 1:
+        raise ValueError(f"path-sigma takes the Liberty files of one flavour, not "
+                         f"{', '.join(library.name for library in libraries) or 'none'}")
+    library = libraries[0]
+    print(f"path sigma {arguments.corner}: flavour {library.flavour} alone, on {library.name}")
+    result, blocked = paths.path_sigma(config, arguments.corner, library, arguments.run, arguments.jobs,
+                                       Path(arguments.out) / "netlists")
+    for item in blocked:
+        print(item.line())
+        problems += presence.unnamed(library, item, arguments.pending)
     paths.write_report(result, Path(arguments.out) / f"sigma_{arguments.corner}.json")
     files.write_atomic(Path(arguments.report), paths.sigma_report(result))
     for case in result["cases"]:
@@ -460,7 +500,9 @@ def command_path_sigma(arguments):
         print(f"irva: {key} is on {arguments.pending}, but no end needs it now; remove the row", file=sys.stderr)
     for key, row in unlisted:
         print(f"irva: {key} is not listed in {arguments.pending}: {paths.sigma_reason(result, row)}", file=sys.stderr)
-    return 1 if unlisted else 0
+    for problem in problems:
+        print(f"irva: {problem}", file=sys.stderr)
+    return 1 if unlisted or problems else 0
 
 
 def command_map(arguments):
@@ -596,8 +638,11 @@ def main(argv=None):
 
     command = commands.add_parser("paths", help="whole timed paths, OpenSTA against ngspice")
     command.add_argument("--corners", nargs="+", required=True)
-    command.add_argument("--lib", nargs="+", default=["build/lib/{corner}/irva_asap7_R_{corner}.lib"],
-                         help="Liberty files, each with {corner} and wildcards allowed ('lib/{corner}/*.lib')")
+    command.add_argument("--lib", nargs="+", default=["build/lib/{corner}/irva_asap7_{flavour}_{corner}.lib"],
+                         help="Liberty files, each with {corner}, and {flavour} and wildcards allowed "
+                              "('lib/{corner}/*_{flavour}.lib'); the files of each flavour are timed as one library")
+    command.add_argument("--pending", default="signoff/pending")
+    command.add_argument("--design", default=mapping.DESIGN, help="the design that irva map maps")
     command.add_argument("--out", default="build/paths")
     command.add_argument("--run", help="name of the run, written into the report")
     command.add_argument("--report", help="write every end of every case and corner here (reports/paths.md)")
@@ -610,7 +655,8 @@ def main(argv=None):
     command = commands.add_parser("path-sigma", help="OpenSTA's path sigma beside a Monte Carlo of every path case")
     command.add_argument("--corner", default="tt")
     command.add_argument("--run", required=True)
-    command.add_argument("--lib", nargs="+", default=["build/lib/{corner}/irva_asap7_R_{corner}.lib"])
+    command.add_argument("--lib", nargs="+", default=["build/lib/{corner}/irva_asap7_R_{corner}.lib"],
+                         help="Liberty files of flavour R, the only flavour path sigma runs on")
     command.add_argument("--pending", default="signoff/pending")
     command.add_argument("--out", default="build/paths")
     command.add_argument("--report", default="reports/path_sigma.md")

@@ -15,7 +15,8 @@ import numpy as np
 import sympy
 from liberty.types import parse_boolean_function
 
-from . import arcs, files, gates, header, intervals, kit, montecarlo, netlist, ngspice, runner, sigmagates
+from . import (arcs, files, gates, header, intervals, kit, mapping, montecarlo, netlist, ngspice, presence, runner,
+               sigmagates)
 from .decks import ENVIRONMENT, _number
 
 SCRIPT = Path(__file__).resolve().parent.parent / "sta" / "paths.tcl"
@@ -28,6 +29,7 @@ NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 CASE_KEYS = ("netlist", "top", "input", "loads_ff", "constants")
 MAPPED_KEYS = ("netlist", "load_ff", "paths_per_launch", "listed_paths", "vector_limit")
 SIGMA_ROW = "miss:path-sigma-"
+SIGMA_FLAVOUR = "R"
 HELD_SEARCH = 12     # most constants whose levels are searched for one that frees a held cell
 
 
@@ -1073,6 +1075,23 @@ def design_of(case):
     return design
 
 
+def flavoured_case(case, flavour, work):
+    """The case with the cell names of its netlist in the flavour. A netlist that the flavour changes is written
+    to work/FLAVOUR/, line for line."""
+    source = Path(case["netlist"])
+    if not source.is_file():
+        return case
+    text = source.read_text()
+    own = mapping.flavoured(text, flavour)
+    if own == text:
+        return case
+    return case | {"netlist": str(files.write_atomic(Path(work) / flavour / source.name, own))}
+
+
+def needed_cells(case):
+    return [instance.cell for instance in design_of(case).instances]
+
+
 def check_ends(ends, design, cap, source):
     """A path to every output of the design from each launch edge, and no more than paths.path_count to one."""
     for launch in ("rise", "fall"):
@@ -1376,41 +1395,75 @@ def worst_of(rows):
     return max(rows, key=lambda row: abs(row["error_pct"]))
 
 
+def label(case, library):
+    """A case with the library it ran on; a mapped netlist's name already holds it."""
+    return case if not library or library in case else f"{case} on {library}"
+
+
 def describe(row, corner):
     launch = (f"{row['launch']} launch at {row['start']} (path {row['rank']})" if "rank" in row
               else f"{row['launch']} launch")
-    return (f"{row['case']} {corner} {launch} to {row['end']} ({row['edge']}): OpenSTA "
-            f"{row['sta_ps']:.2f} ps along the switching path, ngspice {row['ngspice_ps']:.2f} ps, "
+    return (f"{label(row['case'], row.get('library'))} at {corner}, {launch} to {row['end']} ({row['edge']}): "
+            f"OpenSTA {row['sta_ps']:.2f} ps along the switching path, ngspice {row['ngspice_ps']:.2f} ps, "
             f"{row['error_pct']:+.2f} % (worst path {row['worst_sta_ps']:.2f} ps, {row['worst_error_pct']:+.2f} %)")
 
 
-def check(config, corner_name, libraries, workers=1, cases_only=False):
-    """Every case at one corner, every end of both launches, then the longest paths of the netlist mapped onto
-    each library."""
+def case_rows(config, corner_name, case, library):
+    """Every end of both launches of one case, timed on one library and run on the transistors of its flavour."""
+    design, ends, logic, launches, source = timed_case(config, corner_name, case, library.files)
+    arrivals, crossings, _ = simulate(config, design, corner_name, launches, case)
+    timed = switching_ends(ends, logic, crossings, case["path_count"], source)
+    rows, _ = compare(case["name"], timed, arrivals, case["limit_pct"])
+    return rows
+
+
+def check(config, corner_name, libraries, work, design=mapping.DESIGN, workers=1, cases_only=False):
+    """Every case at one corner with each library alone, its netlist in the library's flavour, every end of both
+    launches, then the longest paths of the netlist mapped onto each library. A case, or the mapping, that needs
+    a cell that the library leaves out does not run with it and is returned as blocked."""
     mapped = mapped_settings(config)
-    for library in [] if cases_only else libraries:
-        mapped_netlist(mapped, library)
+    runs, blocked = [], []
+    for library in libraries:
+        for case in settings_of(config):
+            own = flavoured_case(case, library.flavour, work)
+            found = presence.block(library, case["name"], needed_cells(own))
+            if found:
+                blocked.append(found)
+            else:
+                runs.append((library, own))
+        if cases_only:
+            continue
+        found = presence.block(library, *mapping.needs(design, library.flavour))
+        if found:
+            blocked.append(found)
+            continue
+        mapped_netlist(mapped, library.file)
+        runs.append((library, None))
+
     found = []
-    for case in settings_of(config):
-        design, ends, logic, launches, source = timed_case(config, corner_name, case, libraries)
-        arrivals, crossings, _ = simulate(config, design, corner_name, launches, case)
-        timed = switching_ends(ends, logic, crossings, case["path_count"], source)
-        rows, _ = compare(case["name"], timed, arrivals, case["limit_pct"])
-        found.append((case, rows))
-    for library in [] if cases_only else libraries:
-        found.append(mapped_case(config, corner_name, library, mapped, shared_settings(config), workers))
-    report = corner_report(corner_name, libraries, found, config.number("paths.limit_pct"))
+    for library, case in runs:
+        if case is None:
+            case, rows = mapped_case(config, corner_name, library.file, mapped, shared_settings(config), workers)
+        else:
+            rows = case_rows(config, corner_name, case, library)
+        for row in rows:
+            row.update(library=library.name, flavour=library.flavour)
+        found.append((case | {"library": library.name}, rows))
+    report = corner_report(corner_name, [library.summary() for library in libraries], found,
+                           config.number("paths.limit_pct"), [item.summary() for item in blocked])
     report["cases_only"] = cases_only
-    return report
+    return report, blocked
 
 
-def corner_report(corner_name, libraries, found, limit_pct):
-    """Rows of every case at one corner, with the worst of each case and the worst of them all."""
-    cases = [{"case": case["name"], "netlist": case["netlist"], "top": case["top"], "worst": worst_of(rows)}
-             | ({"listing": case["listing"]} if "listing" in case else {}) for case, rows in found]
+def corner_report(corner_name, libraries, found, limit_pct, blocked=()):
+    """Rows of every case at one corner, with the worst of each case and the worst of them all, and the cases
+    that a library could not run."""
+    cases = [{"case": case["name"], "library": case.get("library"), "netlist": case["netlist"], "top": case["top"],
+              "worst": worst_of(rows)} | ({"listing": case["listing"]} if "listing" in case else {})
+             for case, rows in found]
     rows = [row for _, case_rows in found for row in case_rows]
-    return {"corner": corner_name, "libraries": [str(library) for library in libraries], "cases": cases,
-            "rows": rows, "worst": worst_of(rows), "limit_pct": limit_pct}
+    return {"corner": corner_name, "libraries": list(libraries), "cases": cases, "rows": rows,
+            "worst": worst_of(rows) if rows else None, "limit_pct": limit_pct, "blocked": list(blocked)}
 
 
 def write_report(report, path):
@@ -1418,40 +1471,48 @@ def write_report(report, path):
 
 
 def paths_report(reports, run):
-    """Every end of every case at every corner and launch, OpenSTA beside ngspice."""
+    """Every end of every case at every corner and launch, OpenSTA beside ngspice, with the library of each."""
     if not reports:
         raise PathError("no corner to report")
     limit = reports[0]["limit_pct"]
     names = list(dict.fromkeys(case["case"] for report in reports for case in report["cases"]))
     lines = [f"# Timed paths of run {run}", "",
              f"Written by `irva paths --report` (`irva/paths.py`) in the run named `{run}`. Each case's netlist is "
-             "timed by OpenSTA on the Liberty files below and run in ngspice on the kit's transistors, one deck a "
-             "launch edge. The error is OpenSTA over ngspice, less one.", "",
+             "timed by OpenSTA on each library below alone, with its cells renamed to the library's flavour, and "
+             "run in ngspice on the transistors of that flavour, one deck a launch edge. The error is OpenSTA over "
+             "ngspice, less one.", "",
              f"`sta_ps` and `error_pct` are OpenSTA's arrival along the path that switches the end in ngspice, and "
              f"every end of both launch edges must lie within {limit:g} % of ngspice on it. `worst_sta_ps` and "
              "`worst_error_pct` are OpenSTA's worst path to the end, which takes the later input of a reconvergent "
              "gate where the gate switches on the earlier one. They are given for information and are not judged.",
-             "", "| corner | libraries |", "|---|---|"]
+             "", "| corner | library | flavour | files |", "|---|---|---|---|"]
     mapped = [(report["corner"], row) for report in reports for row in report["rows"] if "rank" in row]
     for report in reports:
-        lines.append(f"| {report['corner']} | {', '.join(f'`{library}`' for library in report['libraries'])} |")
+        for library in report["libraries"]:
+            lines.append(f"| {report['corner']} | {library['name']} | {library['flavour']} | "
+                         f"{', '.join(f'`{path}`' for path in library['files'])} |")
+    missing = [(item["flavour"], report["corner"]) for report in reports for item in report.get("missing", [])]
+    for flavour in dict.fromkeys(flavour for flavour, _ in missing):
+        corners = [corner for own, corner in missing if own == flavour]
+        lines += ["", f"No library of flavour {flavour} at {presence.joined(corners)}. Every cell of it is left out "
+                      f"and stands on `signoff/pending`, so nothing was timed with that flavour."]
     lines += ["", "## Worst end", "",
-              "| case | corner | launch | end | edge | sta_ps | ngspice_ps | error_pct | within |",
-              "|---|---|---|---|---|---|---|---|---|"]
+              "| case | library | corner | launch | end | edge | sta_ps | ngspice_ps | error_pct | within |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
     for name in names:
         for report in reports:
             for case in report["cases"]:
                 if case["case"] == name:
                     lines.append(_report_line(case["worst"], report["corner"]))
     lines += ["", "## Every end", "",
-              "| case | corner | launch | end | edge | stages | sta_ps | ngspice_ps | error_pct | within | "
+              "| case | library | corner | launch | end | edge | stages | sta_ps | ngspice_ps | error_pct | within | "
               "worst_sta_ps | worst_error_pct |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     switches = []
     for name in names:
         for report in reports:
             for row in sorted((row for row in report["rows"] if row["case"] == name and "rank" not in row),
-                              key=lambda row: (row["launch"], row["end"])):
+                              key=lambda row: (_library_order(report, row), row["launch"], row["end"])):
                 lines.append(_report_line(row, report["corner"], stages=True)
                              + f" {row['worst_sta_ps']:.2f} | {row['worst_error_pct']:+.2f} |")
                 switches += [(report["corner"], row, switch) for switch in row["switches"]]
@@ -1460,21 +1521,38 @@ def paths_report(reports, run):
     skipped = [report["corner"] for report in reports if report.get("cases_only")]
     if skipped:
         lines += ["", f"The mapped netlists were not timed at {', '.join(skipped)} (`--cases-only`)."]
+    lines += ["", "## Blocked cases", ""]
+    blocked = [(report["corner"], item) for report in reports for item in report.get("blocked", [])]
+    if blocked:
+        lines += ["A case that needs a cell that a library leaves out does not run with that library, and the "
+                  "presence row of that cell on `signoff/pending` names the case. The mapping is blocked by a "
+                  "missing cell that the design places by hand or that ABC needs, and its netlist is then not "
+                  "timed.", "", "| corner | case | library | left out |", "|---|---|---|---|"]
+        lines += [f"| {corner} | {item['case']} | {item['library']} | {', '.join(item['cells'])} |"
+                  for corner, item in blocked]
+    else:
+        lines.append("Every library holds every cell that each case needs.")
     switches += [(corner, row, switch) for corner, row in mapped for switch in row["switches"]]
     lines += ["", "## Gates with more than one switching input", ""]
     if switches:
         lines += ["Each input is given with its last 50 % crossing in ngspice, in ps after the input port's.", "",
-                  "| case | corner | launch | end | instance | switched by | inputs |", "|---|---|---|---|---|---|---|"]
+                  "| case | library | corner | launch | end | instance | switched by | inputs |",
+                  "|---|---|---|---|---|---|---|---|"]
         for corner, row, switch in switches:
             inputs = ", ".join(f"{pin} ({net}) {time:.2f}" for pin, net, time in switch["inputs"])
-            lines.append(f"| {row['case']} | {corner} | {row['launch']} | {row['end']} | {switch['instance']} | "
-                         f"{switch['pin']} | {inputs} |")
+            lines.append(f"| {row['case']} | {row.get('library', '')} | {corner} | {row['launch']} | {row['end']} | "
+                         f"{switch['instance']} | {switch['pin']} | {inputs} |")
     else:
         lines.append("No switching path passes a gate with more than one switching input.")
     misses = [(report["corner"], row) for report in reports for row in report["rows"] if not row["passes"]]
     lines += ["", f"{len(misses)} of {sum(len(report['rows']) for report in reports)} ends miss {limit:g} %."
               if misses else f"Every end is within {limit:g} %.", ""]
     return "\n".join(lines)
+
+
+def _library_order(report, row):
+    order = [library["name"] for library in report["libraries"]]
+    return order.index(row["library"]) if row.get("library") in order else len(order)
 
 
 def _mapped_lines(reports, mapped):
@@ -1512,7 +1590,8 @@ def _mapped_lines(reports, mapped):
 
 
 def _report_line(row, corner, stages=False):
-    return (f"| {row['case']} | {corner} | {row['launch']} | {row['end']} | {row['edge']} | "
+    return (f"| {row['case']} | {row.get('library', '')} | {corner} | {row['launch']} | {row['end']} | "
+            f"{row['edge']} | "
             + (f"{row['stages']} | " if stages else "")
             + f"{row['sta_ps']:.2f} | {row['ngspice_ps']:.2f} | {row['error_pct']:+.2f} | "
             f"{'yes' if row['passes'] else 'no'} |")
@@ -1578,11 +1657,25 @@ def sigma_rows(timed, arrivals, level, resamples, seed, top, corner_name):
     return sorted(rows, key=lambda row: (row["launch"], row["end"]))
 
 
-def path_sigma(config, corner_name, libraries, run, workers):
-    cases = [case_sigma(config, corner_name, libraries, case, workers) for case in settings_of(config)]
-    return {"run": run, "corner": corner_name, "libraries": [str(library) for library in libraries],
+def path_sigma(config, corner_name, library, run, workers, work):
+    """Path sigma of every case on one library of flavour R. Another flavour is refused, because a row of
+    signoff/pending that holds a miss names no flavour. A case that needs a cell that the library leaves out
+    does not run and is returned as blocked."""
+    if library.flavour != SIGMA_FLAVOUR:
+        raise PathError(f"{library.name}: path sigma runs on flavour {SIGMA_FLAVOUR} alone, not "
+                        f"{library.flavour}; its rows on signoff/pending ({SIGMA_ROW}CASE-LAUNCH-END) name no flavour")
+    cases, blocked = [], []
+    for case in settings_of(config):
+        own = flavoured_case(case, library.flavour, work)
+        found = presence.block(library, case["name"], needed_cells(own))
+        if found:
+            blocked.append(found)
+        else:
+            cases.append(case_sigma(config, corner_name, library.files, own, workers))
+    return {"run": run, "corner": corner_name, "library": library.name, "flavour": library.flavour,
+            "libraries": [str(path) for path in library.files],
             "samples": config.count("montecarlo.montecarlo_samples"), "level": config.number("montecarlo.confidence"),
-            "cases": cases}
+            "cases": cases, "blocked": [item.summary() for item in blocked]}, blocked
 
 
 def sigma_key(case, row):
@@ -1602,8 +1695,10 @@ def sigma_pending(result, pending):
                if not row["inside"]]
     unlisted = [(key, row) for key, row in outside if not gates.listed(pending, key)]
     needed = {key for key, _ in outside}
-    remove = [key for key in pending
-              if key.startswith(SIGMA_ROW) and not any(gates.listed({key: ""}, found) for found in needed)]
+    # the rows of a blocked case stay until it runs again
+    kept = tuple(f"{SIGMA_ROW}{item['case']}-" for item in result.get("blocked", []))
+    remove = [key for key in pending if key.startswith(SIGMA_ROW) and not key.startswith(kept)
+              and not any(gates.listed({key: ""}, found) for found in needed)]
     return unlisted, remove
 
 
@@ -1617,8 +1712,13 @@ def sigma_report(result):
              f"of each whole netlist in ngspice with every transistor drawn by the area law, {result['samples']} "
              f"samples of one deck a launch edge each, and the studentized bootstrap interval of the Monte Carlo "
              f"sigma at {100 * result['level']:g} %. An end outside its interval stands on `signoff/pending` as "
-             f"`{SIGMA_ROW}CASE-LAUNCH-END`.", "",
-             "| case | transistors | decks | cached |", "|---|---|---|---|"]
+             f"`{SIGMA_ROW}CASE-LAUNCH-END`. Path sigma runs on flavour {SIGMA_FLAVOUR} alone, because such a row "
+             f"names no flavour.", ""]
+    if result.get("blocked"):
+        lines += [f"Not run, because a case needs cells that `{result['library']}` leaves out: "
+                  + "; ".join(f"{item['case']} ({', '.join(item['cells'])})" for item in result["blocked"]) + ".",
+                  ""]
+    lines += ["| case | transistors | decks | cached |", "|---|---|---|---|"]
     for case in result["cases"]:
         lines.append(f"| {case['case']} | {case['transistors']} | {case['decks']} | {case['cached']} |")
     lines += ["", "| case | launch | end | edge | sta_mean_ps | sta_sigma_ps | montecarlo_mean_ps | "

@@ -87,3 +87,13 @@ def edit_fragment(path, edit):
     assert edited != text
     path.write_text(edited)
     return path
+
+
+def without_cell(path, cell):
+    """A Liberty file less one cell group, cut at its braces."""
+    path = Path(path)
+    text = path.read_text()
+    match = re.search(rf"^( *)cell \({re.escape(cell)}\) \{{\n.*?^\1\}}\n", text, re.DOTALL | re.MULTILINE)
+    assert match, f"{path}: no cell group of {cell}"
+    path.write_text(text[:match.start()] + text[match.end():])
+    return path

@@ -1,4 +1,5 @@
 import glob
+import json
 import math
 import re
 import subprocess
@@ -9,8 +10,8 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from conftest import CASES
-from irva import cli, config, paths, runner
+from conftest import CASES, without_cell
+from irva import cli, config, kit, liberty, paths, presence, runner
 from irva.paths import PathEnd, PathError, Timed
 
 ROOT = Path(__file__).parent.parent
@@ -715,18 +716,24 @@ def test_no_case_fails(tmp_path):
 
 # WORST OF A CASE AND OF A CORNER
 
-def rows_of(case, *errors):
+def rows_of(case, *errors, library="irva_asap7_R_tt"):
     return [{"case": case, "launch": "rise", "index": index, "end": f"y{index}", "edge": "fall", "stages": 3,
              "sta_ps": 100.0 + error, "ngspice_ps": 100.0, "error_pct": error, "passes": abs(error) <= 10.0,
-             "worst_sta_ps": 105.0 + error, "worst_error_pct": 5.0 + error, "switches": []}
+             "worst_sta_ps": 105.0 + error, "worst_error_pct": 5.0 + error, "switches": [], "library": library,
+             "flavour": library.split("_")[2]}
             for index, error in enumerate(errors)]
+
+
+def library_of(flavour="R", files=None):
+    name = f"irva_asap7_{flavour}_tt"
+    return {"name": name, "flavour": flavour, "files": files or [f"build/lib/tt/{name}.lib"], "left_out": []}
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_the_worst_of_each_case_and_of_the_corner_in_both_orders(order):
     found = [({"name": "chain", "netlist": "chain.v", "top": "chain"}, rows_of("chain", 4.0, -7.5)[::order]),
              ({"name": "fanout", "netlist": "fanout.v", "top": "fanout"}, rows_of("fanout", 7.0, -3.0)[::order])]
-    report = paths.corner_report("tt", ["a.lib"], found[::order], 10.0)
+    report = paths.corner_report("tt", [library_of()], found[::order], 10.0)
     worst = {case["case"]: case["worst"]["error_pct"] for case in report["cases"]}
     assert worst == {"chain": -7.5, "fanout": 7.0}
     assert report["worst"]["case"] == "chain" and report["worst"]["error_pct"] == -7.5
@@ -743,20 +750,49 @@ def test_the_first_of_equal_errors_is_the_worst():
 def test_the_report_names_the_run_and_every_end():
     rows = rows_of("chain", 4.0) + rows_of("fanout", -2.0, 10.01)
     rows[2]["switches"] = [{"instance": "u15", "pin": "B", "inputs": [["B", "n11", 74.69], ["A", "n13", 77.47]]}]
-    found = [({"name": "chain", "netlist": "c.v", "top": "chain"}, rows[:1]),
-             ({"name": "fanout", "netlist": "f.v", "top": "fanout"}, rows[1:])]
-    text = paths.paths_report([paths.corner_report("tt", ["lib/tt/a.lib"], found, 10.0)], "full-test")
+    found = [({"name": "chain", "netlist": "c.v", "top": "chain", "library": "irva_asap7_R_tt"}, rows[:1]),
+             ({"name": "fanout", "netlist": "f.v", "top": "fanout", "library": "irva_asap7_R_tt"}, rows[1:])]
+    text = paths.paths_report([paths.corner_report("tt", [library_of()], found, 10.0)], "full-test")
     lines = text.splitlines()
     assert lines[0] == "# Timed paths of run full-test"
     assert "`irva paths --report` (`irva/paths.py`)" in text and "`full-test`" in text
-    assert "| tt | `lib/tt/a.lib` |" in lines
-    assert "| fanout | tt | rise | y1 | fall | 110.01 | 100.00 | +10.01 | no |" in lines
-    assert "| chain | tt | rise | y0 | fall | 3 | 104.00 | 100.00 | +4.00 | yes | 109.00 | +9.00 |" in lines
-    assert "| fanout | tt | rise | y1 | fall | 3 | 110.01 | 100.00 | +10.01 | no | 115.01 | +15.01 |" in lines
-    assert "| fanout | tt | rise | y1 | u15 | B | B (n11) 74.69, A (n13) 77.47 |" in lines
+    assert "| tt | irva_asap7_R_tt | R | `build/lib/tt/irva_asap7_R_tt.lib` |" in lines
+    assert "| fanout | irva_asap7_R_tt | tt | rise | y1 | fall | 110.01 | 100.00 | +10.01 | no |" in lines
+    assert ("| chain | irva_asap7_R_tt | tt | rise | y0 | fall | 3 | 104.00 | 100.00 | +4.00 | yes | 109.00 | "
+            "+9.00 |") in lines
+    assert ("| fanout | irva_asap7_R_tt | tt | rise | y1 | fall | 3 | 110.01 | 100.00 | +10.01 | no | 115.01 | "
+            "+15.01 |") in lines
+    assert "| fanout | irva_asap7_R_tt | tt | rise | y1 | u15 | B | B (n11) 74.69, A (n13) 77.47 |" in lines
     assert "`sta_ps` and `error_pct` are OpenSTA's arrival along the path that switches the end" in text
     assert "given for information and are not judged" in text
+    assert "Every library holds every cell that each case needs." in lines
     assert lines[-1] == "1 of 3 ends miss 10 %."
+
+
+def test_the_report_names_the_library_of_each_end_and_the_blocked_cases():
+    found = [({"name": "chain", "netlist": "c.v", "top": "chain", "library": "irva_asap7_R_tt"},
+              rows_of("chain", 4.0)),
+             ({"name": "chain", "netlist": "build/paths/netlists/L/chain.v", "top": "chain",
+               "library": "irva_asap7_L_tt"}, rows_of("chain", -6.0, library="irva_asap7_L_tt"))]
+    blocked = [{"case": "fanout", "library": "irva_asap7_L_tt", "corner": "tt",
+                "cells": ["XOR2xp5_ASAP7_75t_L", "MAJIxp5_ASAP7_75t_L"]}]
+    report = paths.corner_report("tt", [library_of("R"), library_of("L")], found, 10.0, blocked)
+    ss = paths.corner_report("ss", [library_of("R")], [found[0]], 10.0) | {"missing": [{"flavour": "L"}]}
+    lines = paths.paths_report([report, ss], "full-test").splitlines()
+    assert "| tt | irva_asap7_L_tt | L | `build/lib/tt/irva_asap7_L_tt.lib` |" in lines
+    assert "| chain | irva_asap7_R_tt | tt | rise | y0 | fall | 104.00 | 100.00 | +4.00 | yes |" in lines
+    assert "| chain | irva_asap7_L_tt | tt | rise | y0 | fall | 94.00 | 100.00 | -6.00 | yes |" in lines
+    assert "| tt | fanout | irva_asap7_L_tt | XOR2xp5_ASAP7_75t_L, MAJIxp5_ASAP7_75t_L |" in lines
+    assert ("No library of flavour L at ss. Every cell of it is left out and stands on `signoff/pending`, so "
+            "nothing was timed with that flavour.") in lines
+    assert report["worst"]["library"] == "irva_asap7_L_tt"
+
+
+def test_a_corner_where_every_case_is_blocked_has_no_worst():
+    blocked = [{"case": "chain", "library": "irva_asap7_R_tt", "corner": "tt", "cells": ["XOR2xp5_ASAP7_75t_R"]}]
+    report = paths.corner_report("tt", [library_of()], [], 10.0, blocked)
+    assert report["worst"] is None and report["rows"] == []
+    assert paths.paths_report([report], "full-test").splitlines()[-1] == "Every end is within 10 %."
 
 
 def test_a_report_of_no_corner_fails():
@@ -832,19 +868,181 @@ def test_path_sigma_fails_on_an_outside_end_without_its_row(tmp_path, monkeypatc
     pending.write_text("# open items\n" + row)
     result = sigma_result(True, False) | {"libraries": ["a.lib"], "level": 0.95}
     result["cases"][0] |= {"netlist": "tests/cases/fanout.v", "transistors": 150, "decks": 200, "cached": 0}
-    monkeypatch.setattr(paths, "path_sigma", lambda *arguments: result)
-    (tmp_path / "tt").mkdir()
-    (tmp_path / "tt" / "a.lib").write_text("library (a) {}\n")
+    monkeypatch.setattr(paths, "path_sigma", lambda *arguments: (result, []))
+    library_file(tmp_path)
     assert cli.main(["path-sigma", "--run", "full-test", "--lib", str(tmp_path / "{corner}" / "*.lib"),
                      "--pending", str(pending), "--out", str(tmp_path / "out"),
                      "--report", str(tmp_path / "path_sigma.md")]) == status
-    assert ("miss:path-sigma-fanout-rise-y1 is not listed" in capsys.readouterr().err) is bool(status)
+    captured = capsys.readouterr()
+    assert ("miss:path-sigma-fanout-rise-y1 is not listed" in captured.err) is bool(status)
+    assert "path sigma tt: flavour R alone, on irva_asap7_R_tt" in captured.out.splitlines()
     assert (tmp_path / "path_sigma.md").read_text().startswith("# Path sigma of run full-test")
+
+
+def test_path_sigma_refuses_another_flavour(tmp_path, settings_file):
+    library, _ = presence.library(settings_file, [library_file(tmp_path, flavour="L")], "tt", empty_pending(tmp_path))
+    with pytest.raises(PathError, match="irva_asap7_L_tt: path sigma runs on flavour R alone, not L"):
+        paths.path_sigma(settings_file, "tt", library, "full-test", 1, tmp_path / "work")
+
+
+def test_a_blocked_case_keeps_its_path_sigma_rows():
+    result = sigma_result(True) | {"blocked": [{"case": "chain", "library": "irva_asap7_R_tt", "corner": "tt",
+                                                "cells": ["XOR2xp5_ASAP7_75t_R"]}]}
+    pending = {"miss:path-sigma-chain-rise-out": "figures", "miss:path-sigma-fanout-rise-y9": "old figures"}
+    assert paths.sigma_pending(result, pending) == ([], ["miss:path-sigma-fanout-rise-y9"])
 
 
 def test_a_library_pattern_that_matches_nothing_fails(tmp_path, capsys):
     assert cli.main(["paths", "--corners", "tt", "--lib", str(tmp_path / "{corner}" / "*.lib")]) == 2
     assert f"{tmp_path}/tt/*.lib: no Liberty file matches" in capsys.readouterr().err
+
+
+# FLAVOURS AND LEFT-OUT CELLS
+
+SETTINGS = config.load(ROOT / "config" / "irva.toml")
+
+
+def library_file(folder, corner="tt", without=(), flavour="R"):
+    """The committed fragments of a corner merged into one library in folder/CORNER, less the cell groups of
+    some kinds. Flavour L takes that library with its cell names renamed: a stand-in that OpenSTA reads like an
+    L library, with R tables."""
+    files = sorted(glob.glob(str(ROOT / "lib" / corner / "*.lib")))
+    path = liberty.merge(SETTINGS, files, [], Path(folder) / corner / f"irva_asap7_{flavour}_{corner}.lib", "R",
+                         corner)
+    for kind in without:
+        without_cell(path, kit.cell_name(kind, "R"))
+    path.write_text(path.read_text().replace("_ASAP7_75t_R", f"_ASAP7_75t_{flavour}")
+                    .replace(f"irva_asap7_R_{corner}", f"irva_asap7_{flavour}_{corner}"))
+    return path
+
+
+def empty_pending(folder):
+    path = Path(folder) / "pending"
+    path.write_text("# open items\n")
+    return path
+
+
+def run_paths(capsys, tmp_path, pending, *options, lib="*.lib"):
+    status = cli.main(["paths", "--corners", "tt", "--lib", str(tmp_path / "lib" / "{corner}" / lib), "--pending",
+                       str(pending), "--out", str(tmp_path / "out"), *options])
+    captured = capsys.readouterr()
+    return status, captured.out.splitlines(), captured.err
+
+
+@pytest.fixture
+def cases_run(monkeypatch):
+    """A stand-in for the timing of each case on its library, recording what runs."""
+    ran = []
+
+    def case_rows(config, corner, case, library):
+        ran.append((case["name"], library.name, case["netlist"]))
+        return rows_of(case["name"], 2.0, library=library.name)
+
+    monkeypatch.setattr(paths, "case_rows", case_rows)
+    return ran
+
+
+def test_each_case_runs_with_each_flavour_alone_and_its_cells_renamed(tmp_path, settings_file, cases_run):
+    files = [library_file(tmp_path), library_file(tmp_path, flavour="L")]
+    libraries, problems = presence.libraries(settings_file, files[::-1], "tt", empty_pending(tmp_path))
+    assert problems == [] and [(library.name, library.flavour) for library in libraries] == [
+        ("irva_asap7_R_tt", "R"), ("irva_asap7_L_tt", "L")]
+    report, blocked = paths.check(settings_file, "tt", libraries, tmp_path / "work", cases_only=True)
+    work = tmp_path / "work" / "L"
+    assert cases_run == [("chain", "irva_asap7_R_tt", "tests/cases/chain.v"),
+                         ("fanout", "irva_asap7_R_tt", "tests/cases/fanout.v"),
+                         ("chain", "irva_asap7_L_tt", str(work / "chain.v")),
+                         ("fanout", "irva_asap7_L_tt", str(work / "fanout.v"))]
+    assert (work / "chain.v").read_text() == CHAIN.read_text().replace("_ASAP7_75t_R", "_ASAP7_75t_L")
+    assert blocked == [] and report["blocked"] == []
+    assert [(case["case"], case["library"]) for case in report["cases"]] == [
+        ("chain", "irva_asap7_R_tt"), ("fanout", "irva_asap7_R_tt"), ("chain", "irva_asap7_L_tt"),
+        ("fanout", "irva_asap7_L_tt")]
+    assert [row["library"] for row in report["rows"]] == ["irva_asap7_R_tt"] * 2 + ["irva_asap7_L_tt"] * 2
+
+
+def test_a_flavoured_case_is_timed_and_run_on_that_flavour(tmp_path, settings_file, settings):
+    library = library_file(tmp_path, flavour="L")
+    case = paths.flavoured_case(settings, "L", tmp_path / "work")
+    design, ends, _, launches, source = paths.timed_case(settings_file, "tt", case, [library])
+    assert source == "sta chain on irva_asap7_L_tt.lib"
+    assert {instance.cell for instance in design.instances} == {
+        kit.cell_name(kind, "L") for kind in ("INVx1", "NAND3xp33", "AOI22xp5", "XOR2xp5", "MAJIxp5", "BUFx8")}
+    kept = paths.parse_sta(STA_OUTPUT.read_text(), "case")
+    assert [end.with_sigma_ps for end in ends] == [pytest.approx(end.with_sigma_ps, abs=1e-3) for end in kept]
+    text = paths.deck(settings_file, design, "tt", launches[0], case, 600.0, 1.0)
+    assert ".subckt INVx1_ASAP7_75t_L " in text and "_ASAP7_75t_R" not in text
+
+
+@pytest.mark.parametrize("row, status, message", [
+    ("irva:liberty:XOR2xp5_ASAP7_75t_R/tt/present  left out by its sigma gate; blocks chain and fanout", 0, None),
+    ("irva:liberty:XOR2xp5_ASAP7_75t_R/*/present  left out by its sigma gate; blocks chain, fanout", 0, None),
+    ("irva:liberty:XOR2xp5_ASAP7_75t_R/tt/present  left out by its sigma gate; blocks chain", 1,
+     "pending:2: irva:liberty:XOR2xp5_ASAP7_75t_R/tt/present does not name fanout, which the absence of "
+     "XOR2xp5_ASAP7_75t_R blocks with irva_asap7_R_tt"),
+    ("irva:liberty:XOR2xp5_ASAP7_75t_R/tt/present  left out by its sigma gate; blocks chains and fanouts", 1,
+     "does not name chain, which"),
+    ("", 1, "XOR2xp5_ASAP7_75t_R is not in irva_asap7_R_tt, and irva:liberty:XOR2xp5_ASAP7_75t_R/tt/present is not "
+            "on"),
+])
+def test_a_case_that_needs_a_left_out_cell_is_blocked_and_named(tmp_path, capsys, cases_run, row, status, message):
+    library_file(tmp_path / "lib", without=["XOR2xp5"])
+    pending = tmp_path / "pending"
+    pending.write_text(f"# open items\n{row}\n")
+    found, out, err = run_paths(capsys, tmp_path, pending, "--cases-only")
+    assert found == status, err
+    assert cases_run == []
+    for case in ("chain", "fanout"):
+        assert f"blocked: {case} with irva_asap7_R_tt needs XOR2xp5_ASAP7_75t_R, left out of that library" in out
+    assert out[-2].startswith("timed paths tt: 0 path ends in 0 cases on 1 library, 2 blocked, none timed, ")
+    assert (err == "") if message is None else (message in err), err
+    report = json.loads((tmp_path / "out" / "tt.json").read_text())
+    assert [item["case"] for item in report["blocked"]] == ["chain", "fanout"] and report["rows"] == []
+
+
+def test_a_left_out_cell_without_its_row_fails_where_no_case_needs_it(tmp_path, capsys, cases_run):
+    library_file(tmp_path / "lib", without=["NAND2xp33"])
+    status, out, err = run_paths(capsys, tmp_path, empty_pending(tmp_path), "--cases-only")
+    assert status == 1 and len(cases_run) == 2 and not any(line.startswith("blocked:") for line in out)
+    assert (f"irva: NAND2xp33_ASAP7_75t_R is not in irva_asap7_R_tt, and "
+            f"irva:liberty:NAND2xp33_ASAP7_75t_R/tt/present is not on {tmp_path / 'pending'}") in err
+
+
+@pytest.mark.parametrize("reason, status", [("left out; blocks mapping", 0), ("left out; blocks the mapped adder", 1)])
+def test_a_library_that_cannot_be_mapped_leaves_its_mapped_netlist_untimed(tmp_path, capsys, cases_run, reason,
+                                                                           status):
+    """The mapping needs NAND2xp33, so the library without it has no mapped netlist to time; the cases run."""
+    library_file(tmp_path / "lib", without=["NAND2xp33"])
+    pending = tmp_path / "pending"
+    pending.write_text(f"irva:liberty:NAND2xp33_ASAP7_75t_R/tt/present  {reason}\n")
+    found, out, err = run_paths(capsys, tmp_path, pending)
+    assert found == status, err
+    assert [case for case, _, _ in cases_run] == ["chain", "fanout"]
+    assert "blocked: mapping with irva_asap7_R_tt needs NAND2xp33_ASAP7_75t_R, left out of that library" in out
+    assert ("does not name mapping" in err) is bool(status)
+
+
+@pytest.mark.parametrize("row, status", [("irva:liberty:*_ASAP7_75t_L/tt/present  not characterised yet", 0),
+                                         ("irva:liberty:INVx1_ASAP7_75t_L/tt/present  not characterised yet", 1)])
+def test_a_flavour_without_a_library_is_named_and_its_cells_must_be_pending(tmp_path, capsys, cases_run, row,
+                                                                           status):
+    library_file(tmp_path / "lib")
+    pending = tmp_path / "pending"
+    pending.write_text(row + "\n")
+    found, out, err = run_paths(capsys, tmp_path, pending, "--cases-only", lib="irva_asap7_{flavour}_{corner}.lib")
+    assert found == status, err
+    assert (f"no library: flavour L at tt ({tmp_path}/lib/tt/irva_asap7_L_tt.lib not found); every L cell is left "
+            f"out, so nothing runs with that flavour") in out
+    assert [library for _, library, _ in cases_run] == ["irva_asap7_R_tt"] * 2
+    assert ("irva:liberty:NAND3xp33_ASAP7_75t_L/tt/present is not on" in err) is bool(status)
+    assert "INVx1_ASAP7_75t_L/tt" not in err
+
+
+def test_a_library_of_two_flavours_fails(tmp_path, settings_file):
+    path = library_file(tmp_path)
+    path.write_text(path.read_text().replace("cell (INVx1_ASAP7_75t_R)", "cell (INVx1_ASAP7_75t_L)"))
+    with pytest.raises(presence.PresenceError, match="cells of the flavours L, R in one library"):
+        presence.library(settings_file, [path], "tt", empty_pending(tmp_path))
 
 
 # YOSYS NETLISTS
@@ -1120,8 +1318,7 @@ def test_a_missing_mapped_netlist_fails_naming_it(tmp_path, capsys):
     settings.write_text((ROOT / "config" / "irva.toml").read_text()
                         .replace('netlist = "build/map/{library}.v"', f'netlist = "{tmp_path}/map/{{library}}.v"')
                         .replace('refined = "refined.toml"', f'refined = "{ROOT / "config" / "refined.toml"}"'))
-    (tmp_path / "tt").mkdir()
-    (tmp_path / "tt" / "irva_asap7_R_tt.lib").write_text("library (irva_asap7_R_tt) {}\n")
+    library_file(tmp_path)
     assert cli.main(["--config", str(settings), "paths", "--corners", "tt", "--lib",
                      str(tmp_path / "{corner}" / "irva_asap7_R_{corner}.lib")]) == 2
     assert (f"{tmp_path}/map/irva_asap7_R_tt.v: mapped netlist of {tmp_path}/tt/irva_asap7_R_tt.lib not found"
@@ -1168,20 +1365,22 @@ def test_the_report_gives_every_mapped_path_apart_from_the_cases():
     found = [({"name": "chain", "netlist": "c.v", "top": "chain"}, chain),
              ({"name": "mapped-irva_asap7_R_tt", "netlist": "build/map/irva_asap7_R_tt.v", "top": "adder",
                "listing": listing}, mapped)]
-    lines = paths.paths_report([paths.corner_report("tt", ["a.lib"], found, 10.0)], "full-test").splitlines()
+    lines = paths.paths_report([paths.corner_report("tt", [library_of()], found, 10.0)], "full-test").splitlines()
     assert "| mapped-irva_asap7_R_tt | tt | rise | 80 | 7 | 1 | 5 |" in lines
     assert ("| mapped-irva_asap7_R_tt | tt | rise | 2 | a[0] | y1 | fall | 3 | b[0]=1 cin=0 | 2 | 110.50 | 100.00 | "
             "+10.50 | no |") in lines
     assert "- mapped-irva_asap7_R_tt tt rise: a[1] > u9/A > y3" in lines
     assert "- mapped-irva_asap7_R_tt tt rise path 2: listed a[0] > u1/A > y1, switched along a[0] > u2/A > y1" in lines
-    assert "| mapped-irva_asap7_R_tt | tt | rise | y1 | fall | 110.50 | 100.00 | +10.50 | no |" in lines
-    assert not any(line.startswith("| mapped-irva_asap7_R_tt | tt | rise | y0 | fall | 3 |") for line in lines)
+    assert ("| mapped-irva_asap7_R_tt | irva_asap7_R_tt | tt | rise | y1 | fall | 110.50 | 100.00 | +10.50 | no |"
+            in lines)
+    assert not any(line.startswith("| mapped-irva_asap7_R_tt | irva_asap7_R_tt | tt | rise | y0 | fall | 3 |")
+                   for line in lines)
     assert lines[-1] == "1 of 3 ends miss 10 %."
 
 
 def test_a_report_without_the_mapped_netlists_says_so():
     found = [({"name": "chain", "netlist": "c.v", "top": "chain"}, rows_of("chain", 4.0))]
-    report = paths.corner_report("tt", ["a.lib"], found, 10.0) | {"cases_only": True}
+    report = paths.corner_report("tt", [library_of()], found, 10.0) | {"cases_only": True}
     text = paths.paths_report([report], "full-test")
     assert "The mapped netlists were not timed at tt (`--cases-only`)." in text and "## Mapped netlists" not in text
 
