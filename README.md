@@ -66,20 +66,24 @@ The netlist is written to `build/map/LIBRARY.v` (`build/map/irva_asap7_R_tt.v`) 
 
 `build/map/LIBRARY/` holds the Yosys scripts and logs, the flavoured design, the design on Yosys's own gates (`gold.v`) and the kit cells that the proof read.
 
+A library need not hold every configured cell, because `irva library` leaves out a cell that misses a gate. The mapping cannot do without the cells placed by hand (BUFx8, NAND2xp33) and the two that ABC needs (INVx1 and NAND2xp33). Mapping onto the tt library less each cell in turn stopped ABC without INVx1 and without NAND2xp33 and passed without any other kind. A library that lacks one of these is not mapped, any netlist of an earlier mapping is removed, and the command prints a line such as `blocked: mapping with irva_asap7_L_ss needs NAND2xp33_ASAP7_75t_L, left out of that library`. The presence row of that cell on `signoff/pending` (`irva:liberty:NAND2xp33_ASAP7_75t_L/ss/present`) must name `mapping` in its reason, or the command fails and names the row and its line. A configured cell that a library lacks without a presence row fails the command in every case.
+
 ## Timed paths
 
-`irva paths --corners tt ss ff` times every case of `[paths]` in `config/irva.toml` with OpenSTA on each merged library under `build/lib` and runs the same netlist in ngspice on the kit's transistors, with the shared input slew and each case's loads and constant side inputs. There are two cases:
+`irva paths --corners tt ss ff` times every case of `[paths]` in `config/irva.toml` with OpenSTA on each merged library under `build/lib`, one library at a time, and runs the same netlist in ngspice on the kit's transistors of that library's flavour, with the shared input slew and each case's loads and constant side inputs. The case netlists are written with R cells, and the cell names are replaced by the flavour of the library being timed (`build/paths/netlists/L/chain.v`). There are two cases:
 
 | Case | Netlist | Contents |
 |---|---|---|
 | `chain` | `tests/cases/chain.v` | one cell of each kind in series, every arc type that we write |
 | `fanout` | `tests/cases/fanout.v` | 19 cells with fan-out of 2, 3 and 4, reconvergence at MAJIxp5 and NAND3xp33, and XOR2xp5 held in both senses by ports and through inverters, driving four outputs |
 
-OpenSTA lists every distinct path to every end, after disabling the timing groups whose `when` the constants make false. ngspice runs one deck a launch edge from the DC operating point and measures the last crossing of every net on those paths. Each end is compared along the path that switches it in ngspice: at a gate whose inputs both switch, the input whose crossing sets the output to its final level, found from the kit's `function` strings. Every end of both launch edges must arrive within 10 % of ngspice along that path, or the command exits with 1 and names the case, corner, launch, end, both arrival times and the error. OpenSTA's worst path to each end is printed beside it and not judged, because at a reconvergent gate whose inputs both move to the controlling value it takes the later input while the gate switches on the earlier one. A timed-path miss is never put on `signoff/pending`. `build/paths/CORNER.json` holds every row of every case, and in `make` the same command writes `reports/paths.md`. `--lib` takes several Liberty files with wildcards (`--lib 'lib/{corner}/*.lib' --cases-only` times the committed fragments without a merge).
+OpenSTA lists every distinct path to every end, after disabling the timing groups whose `when` the constants make false. ngspice runs one deck a launch edge from the DC operating point and measures the last crossing of every net on those paths. Each end is compared along the path that switches it in ngspice: at a gate whose inputs both switch, the input whose crossing sets the output to its final level, found from the kit's `function` strings. Every end of both launch edges must arrive within 10 % of ngspice along that path, or the command exits with 1 and names the case, corner, launch, end, both arrival times and the error. OpenSTA's worst path to each end is printed beside it and not judged, because at a reconvergent gate whose inputs both move to the controlling value it takes the later input while the gate switches on the earlier one. A timed-path miss is never put on `signoff/pending`. `build/paths/CORNER.json` holds every row of every case, and in `make` the same command writes `reports/paths.md`. By default the libraries are `build/lib/CORNER/irva_asap7_FLAVOUR_CORNER.lib` for every configured flavour. `--lib` takes several Liberty files with `{corner}`, `{flavour}` and wildcards, and the files of one flavour are timed together as one library (`--lib 'lib/{corner}/*.lib' --cases-only` times the committed fragments without a merge). A flavour whose library was not written at a corner is named in the output, and each of its cells must have a presence row on `signoff/pending`.
 
-The same command times the netlist that Yosys mapped onto each library, `build/map/<library>.v`, which must exist. For each launch edge it keeps the five longest paths from any input that some vector of the other inputs sensitizes, found from the kit's `function` strings, and skips and lists the false ones. Each kept path runs in OpenSTA and ngspice with its start switching and the vector held, and its end must lie within 10 % like the configured cases (`[paths.mapped]`, `doc/method.md`).
+A case that needs a cell that a library leaves out does not run with that library. The command prints a line such as `blocked: chain with irva_asap7_L_ss needs NAND3xp33_ASAP7_75t_L, left out of that library`, and `reports/paths.md` lists it. The reason of that cell's presence row must name the case (`chain`, `fanout`, or `mapping` for the mapped netlist), or the command fails and names the row, its line and the pending file. A configured cell that a library lacks without a presence row fails the command even where no case needs it.
 
-In `make`, `irva path-sigma` also sets OpenSTA's POCV path sigma at tt beside a 200-sample Monte Carlo of each case in ngspice (`reports/path_sigma.md`). Every end whose OpenSTA sigma lies outside the Monte Carlo interval must have a row `miss:path-sigma-CASE-LAUNCH-END` on `signoff/pending`, or the command fails. A row whose end has come inside is printed for removal.
+The same command times the netlist that Yosys mapped onto each library, `build/map/<library>.v`, which must exist unless the mapping is blocked for that library. For each launch edge it keeps the five longest paths from any input that some vector of the other inputs sensitizes, found from the kit's `function` strings, and skips and lists the false ones. Each kept path runs in OpenSTA and ngspice with its start switching and the vector held, and its end must lie within 10 % like the configured cases (`[paths.mapped]`, `doc/method.md`).
+
+In `make`, `irva path-sigma` also sets OpenSTA's POCV path sigma at tt beside a 200-sample Monte Carlo of each case in ngspice (`reports/path_sigma.md`). It runs on the R library alone and refuses another flavour, because its pending rows name no flavour. Every end whose OpenSTA sigma lies outside the Monte Carlo interval must have a row `miss:path-sigma-CASE-LAUNCH-END` on `signoff/pending`, or the command fails. A row whose end has come inside is printed for removal.
 
 ## Where a sigma entry comes from
 

@@ -129,7 +129,7 @@ The pins of the switching path must match a path that OpenSTA lists to the end, 
 
 ### Mapped netlists
 
-The netlist that Yosys maps onto each merged library (`build/map/<library>.v`, after `paths.mapped.netlist`) is timed as well, on that library alone, since it was mapped onto that library and no other. A library whose mapped netlist is missing fails the command, which names the file. The reader takes Yosys's `write_verilog -noattr` output: vector ports and wires (one net a bit, named `a[0]` as OpenSTA names them), escaped names, constants on pins, which are tied to the supplies in ngspice, and `assign` statements, which join their two sides into one net. Anything else fails with the file and line. A net name that ngspice cannot take has every other character replaced by an underscore, and two names that ngspice would fold together fail.
+The netlist that Yosys maps onto each merged library (`build/map/<library>.v`, after `paths.mapped.netlist`) is timed as well, on that library alone, since it was mapped onto that library and no other. A library whose mapped netlist is missing fails the command, which names the file, unless the library lacks a cell that the mapping needs (README, Mapping), in which case the netlist is not timed and the blocked mapping is named. The reader takes Yosys's `write_verilog -noattr` output: vector ports and wires (one net a bit, named `a[0]` as OpenSTA names them), escaped names, constants on pins, which are tied to the supplies in ngspice, and `assign` statements, which join their two sides into one net. Anything else fails with the file and line. A net name that ngspice cannot take has every other character replaced by an underscore, and two names that ngspice would fold together fail.
 
 A mapped netlist has several inputs and outputs and no configured constants, so its paths are chosen by the command:
 
