@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any code existed, and a second reading of the plan and specification added cases 13 and 14. Cases 15 to 21 were found in the first slice's code by running it as a new user would, by running copies of the code with one line changed, and by an all-device Monte Carlo of our own decks. Cases 22 to 27 were found while the Monte Carlo comparison and the planted faults were built and timed. Cases 31 to 34 are findings 14, 21, 15 and 16 of the reviews of the first landings, and cases 35 to 38 were found while they were repaired. Cases 39 to 41 were found while NAND2xp33 was added and the inputs were checked, and cases 42 to 44 are findings 13, 17 and 18. Each row names the failing case, its severity, the fix (or the reason for none), and the test or run that covers it. A part that is not built yet names the row of ``signoff/pending`` that holds it.
+The plan was reviewed before any code existed, and a second reading of the plan and specification added cases 13 and 14. Cases 15 to 21 were found in the first slice's code by running it as a new user would, by running copies of the code with one line changed, and by an all-device Monte Carlo of our own decks. Cases 22 to 27 were found while the Monte Carlo comparison and the planted faults were built and timed. Cases 31 to 34 are findings 14, 21, 15 and 16 of the reviews of the first landings, and cases 35 to 38 were found while they were repaired. Cases 39 to 41 were found while NAND2xp33 was added and the inputs were checked, cases 42 to 44 are findings 13, 17 and 18, and cases 45 and 46 are findings 19 and 20, built with the L flavour. Each row names the failing case, its severity, the fix (or the reason for none), and the test or run that covers it. A part that is not built yet names the row of ``signoff/pending`` that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +35,7 @@ The plan was reviewed before any code existed, and a second reading of the plan 
    * - 5
      - Per-arc 95 % intervals drop correct groups by chance.
      - medium
-     - 200 samples a mode, a stream per cell, state, mode and pair spawned from the seed with a key taken from their names, a studentized bootstrap interval with a fixed seed, each interval at 1 - 0.05/m over the run's m comparisons with the plain 95 % interval and the count outside it printed beside the expected count, and a paired gate that holds the surface at every two-device draw to that draw's deck.
+     - 200 samples a mode, a stream per cell, state, mode and pair spawned from the seed with a key taken from their names, a studentized bootstrap interval with a fixed seed, each interval at 1 - 0.05/m over the m comparisons of its own flavour's library (case 46) with the plain 95 % interval and the count outside it printed beside the expected count, and a paired gate that holds the surface at every two-device draw to that draw's deck.
      - ``tests/test_intervals.py`` (coverage 0.9335 at 95 % on a lognormal of shape 0.3 at 200 samples, printed with the percentile interval's 0.9070), ``tests/test_sigmagates.py`` (a doubled sigma caught at m = 68 while the correct arcs pass, and the paired gate just past and inside 5 % and 2 ps), and run full-20261220-r6 (108 comparisons, none outside its joint interval, 2 outside the plain 95 % interval against 5.4 expected, ``reports/montecarlo.md``). At the joint level the interval covers less than it claims: ``miss:joint-interval-coverage``.
    * - 6
      - The failure probability was cut off at the grid's edge (1e-9 came out 4x low).
@@ -205,7 +205,7 @@ The plan was reviewed before any code existed, and a second reading of the plan 
    * - 39
      - ngspice's direct Newton iteration can stop at an operating point far off the rails and take it as converged. NAND2xp33_R at tt with both inputs high and +150 mV on MM1 (the ranking's +6 sigma) put its internal nodes at -3e17 V. At 10 ps the transient then failed in its first picosecond at every step, and at 160 ps and 23.04 fF it was still running after five minutes. The same deck at +140 and +160 mV ran normally.
      - high
-     - Before a deck runs, its operating point runs alone, and a node more than half of vdd beyond either rail refuses it. The deck then runs with ``.option noopiter``, so that gmin stepping finds the operating point. The option is written only into a deck that needed it, so no other deck or cache entry changes. Decks cached before the check (run full-20261220-r7 and earlier) were not checked, and stand on the gates that they passed. The second ngspice run costs 0.7 to 1.1 times the transient deck (BUFx8_R and INVx1_R at tt), until both share one process at the next cold run.
+     - Before a deck runs, its operating point runs alone, and a node more than half of vdd beyond either rail refuses it. The deck then runs with ``.option noopiter``, so that gmin stepping finds the operating point. The option is written only into a deck that needed it, so no other deck or cache entry changes. Decks cached before the check (run full-20261220-r7 and earlier) were not checked, and stand on the gates that they passed. The second ngspice run costs 0.28 to 0.40 times the transient deck when both are timed bare on one core (BUFx8_R 124 against 441 ms, INVx1_R 26 against 65 ms, ten runs each), and 0.7 to 1.1 times it with the runner's own work around each run. The two were not merged into one process, because that changes the text and cache key of every deck and would have sent the R flavour's decks cold with the L run.
      - ``tests/test_operating_point.py`` runs the NAND2xp33_R decks at +140, +150 and +160 mV with ngspice: the plain deck at +150 mV is refused off the rails and stops on its timestep, and the deck by gmin stepping lies between its neighbours within 1e-6. ``tests/test_runner.py`` holds the band's edges in both directions, the farthest node in both orders, a garbled operating point line, and an operating point off the rails twice, which fails.
    * - 40
      - NAND2xp33_R at ss, 40 ps and 23.04 fF rises through its one-fin pmos in about 1 ns (the kit's table has 982 ps) and reaches 98 % of its rail after about 1.7 ns, so the nominal deck failed after two doublings of its 400 ps hold.
@@ -232,3 +232,13 @@ The plan was reviewed before any code existed, and a second reading of the plan 
      - high
      - BUFx8 and NAND2xp33 are instantiated by hand. The check fails on a kind of the library that appears nowhere in the mapped netlist, naming it, and prints for each library the kinds that ABC chose apart from the hand instances.
      - ``tests/test_mapping.py::test_kind_nowhere_fails_naming_it``, ``::test_kind_nowhere_names_it`` and ``::test_hand_instances_are_counted_apart``.
+   * - 45
+     - A cell left out of a library for a gate miss would have failed CI through the timed paths and the mapping, which need every kind (design review finding 19).
+     - high
+     - ``irva paths`` times each case on one flavour's library at a time, and ``irva map`` maps onto each library. A case whose netlist needs a cell that the library does not hold is not run with it, and a line names the case, the library and the cell. The mapping needs BUFx8 and NAND2xp33, placed by hand, and INVx1, without which ABC fails. The left-out cell's row on ``signoff/pending`` must name each case that it blocks (``chain``, ``fanout``, ``mapping``), or the command fails naming the row. A configured cell absent from a library with no presence row fails, whether or not a case needs it. Only whole cells are left out.
+     - ``tests/test_paths.py::test_a_case_that_needs_a_left_out_cell_is_blocked_and_named`` and ``tests/test_mapping.py::test_a_library_without_a_needed_cell_is_not_mapped_and_is_named``, each on a copy of a library with one cell cut out: the case is not run and is named, a row that names it passes, a row that does not (``chains`` for ``chain``) fails, and no row fails. ``::test_a_left_out_cell_without_its_row_fails_where_no_case_needs_it`` and ``::test_a_library_without_a_cell_the_mapping_can_do_without_is_mapped``.
+   * - 46
+     - The joint level counted every comparison of the run. Three flavours bring m to about 350, and 100,000 bootstrap resamples leave 10 in each tail only up to m = 249, so ``irva library`` would have stopped after every deck had run (design review finding 20).
+     - medium
+     - The library's claim is made per library, so m counts one flavour's comparisons and each flavour has its own joint level. Before any deck, ``irva characterise``, ``check-point``, ``gates`` and ``library`` count each configured flavour's comparisons from the kit Liberty's side states and refuse a resample count that leaves fewer than 10 in a tail, naming the file and line of ``bootstrap_resamples``.
+     - ``tests/test_config.py::test_library_just_past_the_resamples_is_refused`` (m = 249 passes and 250 fails at 100,000, computed from ``intervals.resamples_needed``, with unequal flavours in both orders), ``::test_too_few_resamples_stop_the_command_first`` (each command exits before its first deck), ``::test_missing_or_garbled_resamples_are_refused``, and ``tests/test_sigmagates.py::test_joint_level_of_each_flavour`` (records of R and L, whose levels differ from the whole run's).
