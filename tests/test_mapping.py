@@ -19,8 +19,8 @@ OURS = [kit.cell_name(cell, "R") for cell in SETTINGS.texts("cells")]
 
 
 def merged(folder, corner, without=(), change=None):
-    """The committed fragments of one corner merged as the build does, less some cells, with one text change."""
-    files = [name for name in sorted(glob.glob(str(ROOT / "lib" / corner / "*.lib")))
+    """The committed R fragments of one corner merged as the build does, less some cells, with one text change."""
+    files = [name for name in sorted(glob.glob(str(ROOT / "lib" / corner / "*_R.lib")))
              if Path(name).stem not in without]
     path = liberty.merge(SETTINGS, files, [], Path(folder) / corner / f"irva_asap7_R_{corner}.lib", "R", corner)
     if change:

@@ -250,7 +250,7 @@ def test_one_path_against_a_hand_sum_of_table_lookups(settings):
     """The rise-launched path at tt through the committed fragments, stage by stage: each delay looked up
     bilinearly at the slew that OpenSTA reports at the stage's input pin and the summed capacitance of its
     fan-out."""
-    files = sorted(glob.glob(str(ROOT / "lib" / "tt" / "*.lib")))
+    files = sorted(glob.glob(str(ROOT / "lib" / "tt" / "*_R.lib")))
     design = paths.read_verilog(CHAIN, "chain")
     output = paths.run_sta(files, CHAIN, design, settings)
     ends = {end.launch: end for end in paths.parse_sta(output, "sta")}
@@ -286,7 +286,7 @@ def test_one_path_against_a_hand_sum_of_table_lookups(settings):
 def test_dead_when_groups_leave_the_output_slew_to_the_live_group(settings):
     """u4 holds B at 0 through s0, so only the `!B` group of A->Y is live. OpenSTA's slew at u4/Y on each launch
     must be a bilinear lookup of that group's transition table at the slew of u4/A and the load of u5/A."""
-    files = sorted(glob.glob(str(ROOT / "lib" / "tt" / "*.lib")))
+    files = sorted(glob.glob(str(ROOT / "lib" / "tt" / "*_R.lib")))
     design = paths.read_verilog(CHAIN, "chain")
     ends = {end.launch: end for end in paths.parse_sta(paths.run_sta(files, CHAIN, design, settings), "sta")}
     timing, caps = _tables(files)
@@ -303,7 +303,7 @@ def test_a_non_unate_group_that_the_constants_rule_out_in_part_stays(tmp_path, s
     """XOR2xp5 with A->Y as one non_unate group without `when`, made from the committed fragment. With B held,
     OpenSTA marks the edge disabled by a constant because one of its senses cannot occur, yet the path runs
     through it."""
-    files = sorted(glob.glob(str(ROOT / "lib" / "tt" / "*.lib")))
+    files = sorted(glob.glob(str(ROOT / "lib" / "tt" / "*_R.lib")))
     original = next(name for name in files if Path(name).name == "XOR2xp5_ASAP7_75t_R.lib")
     groups = Path(original).read_text().split("      timing () {\n")
     assert [re.search(r'when : "(.*)"', group).group(1) for group in groups[1:]] == ["!B", "B", "!A", "A"]
@@ -407,7 +407,7 @@ def test_live_sta_matches_the_committed_output(cases, name, kept):
     """`sta_paths_tt.txt` and `sta_paths_fanout_tt.txt` are `paths.run_sta` on the committed tt fragments. The
     same Tcl must give the same paths, so a change to the constants, the disabled arcs, the input slew, the paths
     listed or POCV mode in `sta/paths.tcl` shows here. A new `lib/` needs both files written again."""
-    files = sorted(glob.glob(str(ROOT / "lib" / "tt" / "*.lib")))
+    files = sorted(glob.glob(str(ROOT / "lib" / "tt" / "*_R.lib")))
     case = cases[name]
     design = paths.design_of(case)
     live = paths.parse_sta(paths.run_sta(files, case["netlist"], design, case), "sta")
@@ -906,7 +906,7 @@ def library_file(folder, corner="tt", without=(), flavour="R"):
     """The committed fragments of a corner merged into one library in folder/CORNER, less the cell groups of
     some kinds. Flavour L takes that library with its cell names renamed: a stand-in that OpenSTA reads like an
     L library, with R tables."""
-    files = sorted(glob.glob(str(ROOT / "lib" / corner / "*.lib")))
+    files = sorted(glob.glob(str(ROOT / "lib" / corner / "*_R.lib")))
     path = liberty.merge(SETTINGS, files, [], Path(folder) / corner / f"irva_asap7_{flavour}_{corner}.lib", "R",
                          corner)
     for kind in without:
@@ -1067,7 +1067,7 @@ def test_a_yosys_netlist_reads_escaped_names_assigns_and_constants():
 def test_the_committed_yosys_netlist_is_yosys_own_output(tmp_path):
     """yosys_small_mapped.v is Yosys's write_verilog of yosys_small.v on the committed tt fragments; the same
     script must give the same text below Yosys's version line."""
-    reads = " ".join(f"read_liberty -lib {name};" for name in sorted(glob.glob(str(ROOT / "lib" / "tt" / "*.lib"))))
+    reads = " ".join(f"read_liberty -lib {name};" for name in sorted(glob.glob(str(ROOT / "lib" / "tt" / "*_R.lib"))))
     written = tmp_path / "small.v"
     result = subprocess.run(["yosys", "-q", "-p", f"{reads} read_verilog {YOSYS_SOURCE}; hierarchy -top small; "
                              f"flatten; opt_clean; write_verilog -noattr {written}"], capture_output=True, text=True)
@@ -1123,7 +1123,7 @@ def test_a_net_named_like_a_supply_fails(tmp_path):
 def test_a_constant_that_stops_the_chain_is_named_with_its_file(tmp_path, constants, message):
     settings_file = configured(tmp_path, "constants = { s1 = 1, s0 = 0 }\n\n", f"constants = {constants}\n\n")
     case = paths.settings_of(settings_file)[0]
-    files = sorted(glob.glob(str(ROOT / "lib" / "tt" / "*.lib")))
+    files = sorted(glob.glob(str(ROOT / "lib" / "tt" / "*_R.lib")))
     with pytest.raises(PathError, match=re.escape(f"{tmp_path / 'irva.toml'}: {message}")):
         paths.timed_case(settings_file, "tt", case, files)
 
@@ -1269,7 +1269,7 @@ def test_a_mapped_deck_leaves_out_what_sees_only_ideal_sources(settings_file, sm
 
 def merged(folder):
     """The committed tt fragments as one library file."""
-    files = sorted(glob.glob(str(ROOT / "lib" / "tt" / "*.lib")))
+    files = sorted(glob.glob(str(ROOT / "lib" / "tt" / "*_R.lib")))
     libraries = [parse_liberty(re.sub(r"/\*.*?\*/", "", Path(name).read_text(), flags=re.S)) for name in files]
     for other in libraries[1:]:
         libraries[0].groups.extend(group for group in other.groups
@@ -1468,6 +1468,6 @@ def test_constants_that_stop_the_chain_only_together_are_named(tmp_path, pins, c
     Path(settings_file.source).write_text(text)
     settings_file = config.load(settings_file.source)
     case = paths.settings_of(settings_file)[0]
-    files = sorted(glob.glob(str(ROOT / "lib" / "tt" / "*.lib")))
+    files = sorted(glob.glob(str(ROOT / "lib" / "tt" / "*_R.lib")))
     with pytest.raises(PathError, match=re.escape(message.format(tmp=tmp_path))):
         paths.timed_case(settings_file, "tt", case, files)

@@ -3,12 +3,13 @@ import tomllib
 
 import pytest
 
-from irva import characterise, cli, config, files, kit, nominal, refined, validation
+from irva import characterise, cli, config, files, gates, kit, nominal, refined, validation
 from irva.config import ConfigError
 
 from conftest import CASES, CONFIG
 
 REFINED = CONFIG.parent / "refined.toml"
+PENDING = CONFIG.parent.parent / "signoff" / "pending"
 INV = "INVx1_ASAP7_75t_R"
 NAND3 = "NAND3xp33_ASAP7_75t_R"
 
@@ -29,11 +30,17 @@ def without(tmp_path, full_name, corner):
 # COMMITTED FILE
 
 def test_committed_file_passes(settings):
+    # a target not characterised yet stands on the pending list by its presence row, and needs no entry
     data = refined.read(settings)
+    pending = gates.read_pending(PENDING)
     for cell in settings.texts("cells"):
         for flavour in settings.texts("flavours"):
             for corner in settings.corners():
-                entry = refined.entry(settings, kit.cell_name(cell, flavour), corner["name"])
+                full_name = kit.cell_name(cell, flavour)
+                if (full_name not in data or corner["name"] not in data[full_name]) and \
+                        gates.listed(pending, f"irva:liberty:{full_name}/{corner['name']}/present"):
+                    continue
+                entry = refined.entry(settings, full_name, corner["name"])
                 sigma = corner["name"] == settings.text("grid.sigma_corner")
                 assert set(entry) == set(refined.KEYS + (refined.SIGMA_KEYS if sigma else ()))
     assert data[INV]["tt"]["slews_ps"] == [10.0, 40.0, 100.0, 160.0]

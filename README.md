@@ -29,7 +29,7 @@ The output folder of a command must be writable before any deck runs. `irva char
 
 ## CI sample
 
-`config/ci.toml` names the cells that `make check` writes afresh at every corner (INVx1_R and INVx1_L, with sigma, Monte Carlo and unseen points at tt) and the single side states whose ranking, grid, Monte Carlo and unseen points run afresh at the check point: AOI22xp5_R A1 with A2=1, B1=1, B2=0; BUFx8_R A; XOR2xp5_R A with B=0 (positive unate); and MAJIxp5_L A with B=1, C=0. BUFx8 runs as a single state because its 24-fin decks cost several times an INVx1 deck. The libraries under `build/lib` merge the fresh fragments with the committed ones of the other cells, and each library's header comment says which is which. The sigma gates judge the check point records of the CI run one flavour at a time.
+`config/ci.toml` names the cells that `make check` writes afresh at every corner (INVx1_R and INVx1_L, with sigma, Monte Carlo and unseen points at tt) and the single side states whose ranking, grid, Monte Carlo and unseen points run afresh at the check point: AOI22xp5_R A1 with A2=1, B1=1, B2=0; BUFx8_R A; XOR2xp5_R A with B=0 (positive unate); and NAND3xp33_L A with B=1, C=1. BUFx8 runs as a single state because its 24-fin decks cost several times an INVx1 deck. The libraries under `build/lib` merge the fresh fragments with the committed ones of the other cells, and each library's header comment says which is which. The sigma gates judge the check point records of the CI run one flavour at a time.
 
 | Planted fault (`tests/faults/`) | Caught by |
 |---|---|
