@@ -55,6 +55,12 @@ Requirement 3's distribution is kept for every state, point, edge and kind. The 
 
 On a surface whose contours turn back along the search axis, the outer Gauss-Legendre rule runs across the square-root kink where a contour turns, and the CDF on the fast side is off by up to 3 % at 1e-4 against a fine midpoint rule (`tests/test_reconstruction.py`, listed on `signoff/pending`). Delay surfaces rise with every shift, so they have no such contour. The Liberty sigma comes from the moments over the whole surface and is not affected.
 
+## The L flavour
+
+Run full-20261221-r9 characterised INVx1, NAND2xp33, NAND3xp33 and BUFx8 in L at three corners, with sigma at tt, on refined indices of their own. All 28 comparisons of the L library passed the two-device agreement at its joint level of 99.8214 % (m = 28), and so did its 28 library gate entries, 0 of 896 off-grid points and 0 of 28 paired draws missed, and every NLDM and sigma midpoint was inside its limit. The read-back of the L tt library found 252 entries by liberty-parser and 504 by OpenSTA, none off by more than 0.1 %.
+
+`reports/run.md` sets both flavours side by side at the check point. Every delay sigma of the four L cells is 0.84 to 0.92 times its R figure, while the mean falls further, to 0.59 to 0.81 times. Sigma over mean is therefore 1.04 to 1.53 times larger in L for every one of the 14 delay entries. The transition entries go both ways (L/R from 0.26 to 2.49), so no trend is stated for them. Those figures rest on the same assumed `sigma0_mV` of 25 mV for both flavours.
+
 ## Share of the sampled pair
 
 The ranking runs give each transistor's linear sigma, its score over 12 (the span from -6 to +6 sigma). The pair's share of the linear variance is the sum of its two squared scores over the sum over every transistor, and the all-device estimate adds the other transistors' linear variance to the reconstructed sigma. Both stand beside every sigma in the reports, and every entry whose pair carries under 80 % is listed. The Liberty keeps the reconstruction of requirement 3. In run full-20261220-r7, as in the run before it, 28 of 1224 entries are under 80 %. 16 of them are transition entries of AOI22xp5 and 9 are transition entries of MAJIxp5 at 160 ps and 1.44 fF, at 67 to 78 %. The lowest is NAND3xp33 A->Y fall transition at 160 ps and 1.44 fF, where the pair (MM1, MM3) carries 59 % and the all-device estimate is 0.468 ps against 0.383 ps in the library. Every entry under 80 % at the check point still lies inside the library gate's bounds against the all-device Monte Carlo (`reports/montecarlo.md`).
@@ -163,6 +169,8 @@ The figures below come from `irva paths` on the merged libraries of run full-202
 
 In run full-20261221-r8, whose tables of the six earlier cells equal those of run full-20261220-r7, the rows above were the same. The mapped netlist kept five sensitized paths of each launch edge at each corner and found no false one among them. Its worst ends were -4.32 % (tt), -5.80 % (ss) and -3.61 % (ff), all on the falling launch to `sum_3`, and every kept path lay between -0.68 and -5.80 %. Every kept path is a carry path through INVx1, MAJIxp5 and XOR2xp5, so the mapped netlist times no arc of BUFx8, NAND2xp33, NAND3xp33 or AOI22xp5.
 
+In run full-20261221-r9 the R rows above were the same again. The L library of that run holds INVx1, NAND2xp33, NAND3xp33 and BUFx8 only, so the chain and the fan-out case are blocked for L, and their L rows are not measured. ABC mapped the adder onto the L library with INVx1 x18, NAND2xp33 x77 and NAND3xp33 x7, besides the hand-placed BUFx8 and NAND2xp33. Its worst ends were +1.71 % (tt), -2.58 % (ss) and +2.52 % (ff), on the kit's LVT transistors in ngspice.
+
 The reconvergent gates switch on the same input at every corner. On the rising launch, u6 switches on B (the later of two rising inputs), u9 on B and u15 on B (the earlier of two falling inputs), and u16 on B (the later of two rising inputs). On the falling launch, u9 switches on A and u15 on B (the later of two rising inputs), and u16 on A (the earlier of two falling inputs). Along the switching path every end lies within 10 %, while OpenSTA's worst path to y3 on the rising launch, through the later input of u15, reads 12.4 to 17.0 % late. Two ends come closest to the bound, for reasons that NLDM tables cannot carry:
 
 - The rising launch to y2 reads 6.4 to 8.5 % late. The two falling inputs of NAND3xp33 u9 cross 0.9 ps apart, and two pull-ups that turn on together raise the output faster than the table of one switching input says (design review case 37).
@@ -183,5 +191,6 @@ Each invocation of `irva characterise` appends the cost of its steps to `build/c
 ## Limits of this release
 
 - Sigma is built at tt only. The ss and ff libraries carry NLDM tables alone.
+- The L flavour holds INVx1, NAND2xp33, NAND3xp33 and BUFx8 in run full-20261221-r9. AOI22xp5, XOR2xp5 and MAJIxp5 in L are not characterised yet and stand on `signoff/pending`, and they block the L chain and fan-out cases. `irva path-sigma` runs on the R library alone. SL is not built.
 - Head room and the temperature and supply sweep are not built yet, and stand on `signoff/pending`.
 - Leakage and internal power are not characterised, so the written cells carry no `leakage_power` or `internal_power` group.

@@ -1,6 +1,6 @@
-# Delay and transition distribution at the check point, run full-20261221-r8
+# Delay and transition distribution at the check point, run full-20261221-r9
 
-Every figure comes from the run named `full-20261221-r8` at tt, 160 ps and each cell's smallest load (`load_ff`), and this file was written by `irva report` from the records under `build/char`. For each arc and table, T_max is the time that the output exceeds with the given probability, P[T > T_max], found on the reconstructed distribution of requirement 3 (equations 1 to 3 of "Variability-Aware Static Latch Modeling", Section 3.1). Each `share` is the part of that probability that comes from the linear extension beyond the 6-sigma grid.
+Every figure comes from the run named `full-20261221-r9` at tt, 160 ps and each cell's smallest load (`load_ff`), and this file was written by `irva report` from the records under `build/char`. For each arc and table, T_max is the time that the output exceeds with the given probability, P[T > T_max], found on the reconstructed distribution of requirement 3 (equations 1 to 3 of "Variability-Aware Static Latch Modeling", Section 3.1). Each `share` is the part of that probability that comes from the linear extension beyond the 6-sigma grid.
 
 | cell | load_ff | group | table | state | pair | sigma_ps | t_max_0.001_ps | share_0.001 | t_max_1e-06_ps | share_1e-06 | t_max_1e-09_ps | share_1e-09 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -148,5 +148,33 @@ Every figure comes from the run named `full-20261221-r8` at tt, 160 ps and each 
 | NAND2xp33_ASAP7_75t_R | 1.44 | B->Y | ocv_sigma_cell_fall | B\|A=1 | MM1/MM2 | 4.8552 | 67.287 | 9.936e-07 | 75.634 | 0.00098663 | 81.929 | 0.9765 |
 | NAND2xp33_ASAP7_75t_R | 1.44 | B->Y | ocv_sigma_rise_transition | B\|A=1 | MM1/MM2 | 0.84247 | 73.839 | 9.871e-07 | 78.317 | 0.00098661 | 84.523 | 0.95106 |
 | NAND2xp33_ASAP7_75t_R | 1.44 | B->Y | ocv_sigma_fall_transition | B\|A=1 | MM2/MM3 | 0.35063 | 60.077 | 9.8856e-07 | 60.98 | 0.00098665 | 61.823 | 0.52414 |
+| INVx1_ASAP7_75t_L | 1.44 | A->Y | ocv_sigma_cell_rise | A\| | MM0/MM1 | 3.1076 | 39.298 | 1.3901e-06 | 44.629 | 0.00099664 | 48.688 | 0.38083 |
+| INVx1_ASAP7_75t_L | 1.44 | A->Y | ocv_sigma_cell_fall | A\| | MM0/MM1 | 3.2833 | 31.718 | 1.113e-06 | 37.374 | 0.00098772 | 41.681 | 0.54329 |
+| INVx1_ASAP7_75t_L | 1.44 | A->Y | ocv_sigma_rise_transition | A\| | MM0/MM1 | 0.20282 | 41.579 | 3.0996e-06 | 42.871 | 0.00067001 | 43.933 | 0.0247 |
+| INVx1_ASAP7_75t_L | 1.44 | A->Y | ocv_sigma_fall_transition | A\| | MM0/MM1 | 0.35953 | 39.281 | 1.8925e-06 | 40.88 | 0.00056067 | 42.364 | 0.020202 |
+| NAND3xp33_ASAP7_75t_L | 1.44 | A->Y | ocv_sigma_cell_rise | A\|B=1,C=1 | MM0/MM3 | 3.9992 | 50.399 | 1.037e-06 | 57.501 | 0.00098683 | 62.983 | 0.73114 |
+| NAND3xp33_ASAP7_75t_L | 1.44 | A->Y | ocv_sigma_cell_fall | A\|B=1,C=1 | MM0/MM3 | 3.3478 | 46.358 | 1.3524e-06 | 52.085 | 0.00099376 | 56.44 | 0.47804 |
+| NAND3xp33_ASAP7_75t_L | 1.44 | A->Y | ocv_sigma_rise_transition | A\|B=1,C=1 | MM0/MM3 | 0.19287 | 51.938 | 3.4011e-06 | 53.843 | 0.00063347 | 55.818 | 0.02984 |
+| NAND3xp33_ASAP7_75t_L | 1.44 | A->Y | ocv_sigma_fall_transition | A\|B=1,C=1 | MM1/MM3 | 0.2039 | 57.476 | 1.9761e-06 | 58.593 | 0.00098724 | 59.704 | 0.64066 |
+| NAND3xp33_ASAP7_75t_L | 1.44 | B->Y | ocv_sigma_cell_rise | B\|A=1,C=1 | MM1/MM4 | 3.9729 | 52.807 | 1.0446e-06 | 59.929 | 0.00098684 | 65.437 | 0.74412 |
+| NAND3xp33_ASAP7_75t_L | 1.44 | B->Y | ocv_sigma_cell_fall | B\|A=1,C=1 | MM1/MM4 | 3.4255 | 41.765 | 1.194e-06 | 47.679 | 0.00098876 | 52.196 | 0.60573 |
+| NAND3xp33_ASAP7_75t_L | 1.44 | B->Y | ocv_sigma_rise_transition | B\|A=1,C=1 | MM1/MM4 | 0.23574 | 54.04 | 2.8634e-06 | 56.338 | 0.00062121 | 58.612 | 0.029414 |
+| NAND3xp33_ASAP7_75t_L | 1.44 | B->Y | ocv_sigma_fall_transition | B\|A=1,C=1 | MM1/MM4 | 0.4531 | 55.274 | 1.8279e-06 | 57.614 | 0.00061485 | 59.891 | 0.028652 |
+| NAND3xp33_ASAP7_75t_L | 1.44 | C->Y | ocv_sigma_cell_rise | C\|A=1,B=1 | MM2/MM5 | 3.9441 | 55.076 | 1.0553e-06 | 62.22 | 0.00098681 | 67.76 | 0.75872 |
+| NAND3xp33_ASAP7_75t_L | 1.44 | C->Y | ocv_sigma_cell_fall | C\|A=1,B=1 | MM2/MM5 | 3.5349 | 35.798 | 1.0814e-06 | 41.923 | 0.00098712 | 46.597 | 0.7152 |
+| NAND3xp33_ASAP7_75t_L | 1.44 | C->Y | ocv_sigma_rise_transition | C\|A=1,B=1 | MM2/MM5 | 0.33708 | 56.464 | 1.9243e-06 | 59.16 | 0.00062018 | 61.774 | 0.029581 |
+| NAND3xp33_ASAP7_75t_L | 1.44 | C->Y | ocv_sigma_fall_transition | C\|A=1,B=1 | MM2/MM5 | 0.80342 | 52.012 | 1.8486e-06 | 55.271 | 0.00060404 | 58.343 | 0.027807 |
+| BUFx8_ASAP7_75t_L | 11.52 | A->Y | ocv_sigma_cell_rise | A\| | MM0/MM2 | 2.9931 | 56.387 | 1.0316e-06 | 61.582 | 0.0009868 | 65.539 | 0.70918 |
+| BUFx8_ASAP7_75t_L | 11.52 | A->Y | ocv_sigma_cell_fall | A\| | MM0/MM2 | 2.8779 | 63.411 | 1.0988e-06 | 68.426 | 0.00098731 | 72.257 | 0.62321 |
+| BUFx8_ASAP7_75t_L | 11.52 | A->Y | ocv_sigma_rise_transition | A\| | MM0/MM2 | 0.088047 | 22.799 | 1.8919e-06 | 22.955 | 0.00053878 | 23.037 | 0.029438 |
+| BUFx8_ASAP7_75t_L | 11.52 | A->Y | ocv_sigma_fall_transition | A\| | MM0/MM2 | 0.19589 | 22.309 | 1.8818e-06 | 22.566 | 0.00055951 | 22.725 | 0.026286 |
+| NAND2xp33_ASAP7_75t_L | 1.44 | A->Y | ocv_sigma_cell_rise | A\|B=1 | MM0/MM3 | 5.661 | 74.464 | 1.0123e-06 | 85.234 | 0.00098667 | 93.619 | 0.91577 |
+| NAND2xp33_ASAP7_75t_L | 1.44 | A->Y | ocv_sigma_cell_fall | A\|B=1 | MM0/MM3 | 4.5343 | 41.497 | 1.0338e-06 | 49.324 | 0.00098679 | 55.283 | 0.82166 |
+| NAND2xp33_ASAP7_75t_L | 1.44 | A->Y | ocv_sigma_rise_transition | A\|B=1 | MM0/MM3 | 0.90564 | 70.59 | 1.7683e-06 | 72.623 | 0.00099515 | 75.162 | 0.69923 |
+| NAND2xp33_ASAP7_75t_L | 1.44 | A->Y | ocv_sigma_fall_transition | A\|B=1 | MM0/MM3 | 0.53441 | 52.921 | 1.7242e-06 | 56.021 | 0.00070814 | 59.091 | 0.044958 |
+| NAND2xp33_ASAP7_75t_L | 1.44 | B->Y | ocv_sigma_cell_rise | B\|A=1 | MM1/MM2 | 5.6985 | 72.257 | 1.0098e-06 | 83.015 | 0.00098666 | 91.393 | 0.91489 |
+| NAND2xp33_ASAP7_75t_L | 1.44 | B->Y | ocv_sigma_cell_fall | B\|A=1 | MM1/MM2 | 4.4168 | 48.379 | 1.1018e-06 | 56.005 | 0.00098731 | 61.822 | 0.74491 |
+| NAND2xp33_ASAP7_75t_L | 1.44 | B->Y | ocv_sigma_rise_transition | B\|A=1 | MM1/MM2 | 0.91017 | 68.922 | 1.7199e-06 | 70.581 | 0.0010482 | 72.693 | 0.66733 |
+| NAND2xp33_ASAP7_75t_L | 1.44 | B->Y | ocv_sigma_fall_transition | B\|A=1 | MM1/MM3 | 0.28134 | 57.72 | 1.9789e-06 | 59.416 | 0.00098729 | 61.127 | 0.64946 |
 
 The CDF, the PDF and P[T > T_max] over the whole T_max sweep of every entry are written by `irva characterise` to `build/char/tt/<cell>.sweep.csv`, and plotted for every side state at the check point in `build/char/tt/plots/`.

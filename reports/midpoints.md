@@ -1,8 +1,9 @@
-# Midpoints of run full-20261221-r8
+# Midpoints of run full-20261221-r9
 
-Written by `irva report` (`irva/reports.py`) from the records of the run named `full-20261221-r8`. For every table of every cell and corner, the bilinear value at the middle of every interval, in both axes and at the centre of each cell, against a direct run at that point, on the refined grid that `config/refined.toml` commits. The worst is the midpoint furthest past its limit (error over the larger of the two allowances). Limits: NLDM 5 % or 2 ps, sigma 5 % or 0.667 ps. An excess above 1 is a miss.
+Written by `irva report` (`irva/reports.py`) from the records of the run named `full-20261221-r9`. For every table of every cell and corner of every flavour's library, the bilinear value at the middle of every interval, in both axes and at the centre of each cell, against a direct run at that point, on the refined grid that `config/refined.toml` commits. The worst is the midpoint furthest past its limit (error over the larger of the two allowances). Limits: NLDM 5 % or 2 ps, sigma 5 % or 0.667 ps. An excess above 1 is a miss. A table of a record that no midpoint covers is listed with 0 midpoints.
 
-584 tables, 14676 midpoints, 0 tables with a miss.
+- R: 584 tables of 7 cells, 14676 midpoints, 0 tables with a miss, 0 tables without a midpoint.
+- L: 112 tables of 4 cells, 2976 midpoints, 0 tables with a miss, 0 tables without a midpoint. Without records of this run: AOI22xp5_ASAP7_75t_L, XOR2xp5_ASAP7_75t_L and MAJIxp5_ASAP7_75t_L.
 
 ## Refined indices
 
@@ -29,6 +30,18 @@ Written by `irva report` (`irva/reports.py`) from the records of the run named `
 | NAND2xp33_ASAP7_75t_R | tt | [10, 40, 100, 160] | [1.44, 5.76, 23.04] | [10, 40, 160] | [1.44, 5.76, 23.04] |
 | NAND2xp33_ASAP7_75t_R | ss | [10, 40, 160] | [1.44, 5.76, 23.04] |  |  |
 | NAND2xp33_ASAP7_75t_R | ff | [10, 40, 100, 160] | [1.44, 3.6, 5.76, 23.04] |  |  |
+| INVx1_ASAP7_75t_L | tt | [10, 40, 100, 160] | [1.44, 3.6, 5.76, 23.04] | [10, 40, 160] | [1.44, 5.76, 23.04] |
+| INVx1_ASAP7_75t_L | ss | [10, 40, 100, 160] | [1.44, 3.6, 5.76, 23.04] |  |  |
+| INVx1_ASAP7_75t_L | ff | [10, 40, 100, 160] | [1.44, 3.6, 5.76, 14.4, 23.04] |  |  |
+| NAND3xp33_ASAP7_75t_L | tt | [10, 40, 100, 160] | [1.44, 3.6, 5.76, 23.04] | [10, 40, 160] | [1.44, 5.76, 23.04] |
+| NAND3xp33_ASAP7_75t_L | ss | [10, 40, 100, 160] | [1.44, 3.6, 5.76, 23.04] |  |  |
+| NAND3xp33_ASAP7_75t_L | ff | [10, 40, 100, 160] | [1.44, 3.6, 5.76, 23.04] |  |  |
+| BUFx8_ASAP7_75t_L | tt | [10, 40, 160] | [11.52, 46.08, 184.32] | [10, 40, 160] | [11.52, 46.08, 184.32] |
+| BUFx8_ASAP7_75t_L | ss | [10, 40, 160] | [11.52, 46.08, 184.32] |  |  |
+| BUFx8_ASAP7_75t_L | ff | [10, 40, 160] | [11.52, 46.08, 184.32] |  |  |
+| NAND2xp33_ASAP7_75t_L | tt | [10, 40, 100, 160] | [1.44, 3.6, 5.76, 23.04] | [10, 40, 160] | [1.44, 5.76, 23.04] |
+| NAND2xp33_ASAP7_75t_L | ss | [10, 40, 100, 160] | [1.44, 5.76, 23.04] |  |  |
+| NAND2xp33_ASAP7_75t_L | ff | [10, 40, 100, 160] | [1.44, 3.6, 5.76, 23.04] |  |  |
 
 ## Worst midpoint of each table
 
@@ -618,3 +631,115 @@ Written by `irva report` (`irva/reports.py`) from the records of the run named `
 | NAND2xp33_ASAP7_75t_R | ff | NLDM | B->Y | cell_fall | 33 | 0 | 70 | 2.52 | -3.885 | -1.41 | 0.7051 |
 | NAND2xp33_ASAP7_75t_R | ff | NLDM | B->Y | rise_transition | 33 | 0 | 25 | 2.52 | 1.629 | 0.7952 | 0.3258 |
 | NAND2xp33_ASAP7_75t_R | ff | NLDM | B->Y | fall_transition | 33 | 0 | 25 | 2.52 | 2.096 | 0.7916 | 0.3958 |
+| INVx1_ASAP7_75t_L | tt | NLDM | A->Y | cell_rise | 33 | 0 | 160 | 14.4 | -3.818 | -3.586 | 0.7636 |
+| INVx1_ASAP7_75t_L | tt | NLDM | A->Y | cell_fall | 33 | 0 | 160 | 14.4 | -4.98 | -4.1 | 0.9961 |
+| INVx1_ASAP7_75t_L | tt | NLDM | A->Y | rise_transition | 33 | 0 | 130 | 2.52 | -1.975 | -0.9002 | 0.395 |
+| INVx1_ASAP7_75t_L | tt | NLDM | A->Y | fall_transition | 33 | 0 | 70 | 14.4 | 2.185 | 2.006 | 0.437 |
+| INVx1_ASAP7_75t_L | tt | sigma | A->Y | ocv_sigma_cell_rise | 16 | 0 | 160 | 14.4 | 6.094 | 0.2354 | 0.353 |
+| INVx1_ASAP7_75t_L | tt | sigma | A->Y | ocv_sigma_cell_fall | 16 | 0 | 100 | 14.4 | 9.178 | 0.2425 | 0.3636 |
+| INVx1_ASAP7_75t_L | tt | sigma | A->Y | ocv_sigma_rise_transition | 16 | 0 | 160 | 14.4 | 14.27 | 0.2631 | 0.3945 |
+| INVx1_ASAP7_75t_L | tt | sigma | A->Y | ocv_sigma_fall_transition | 16 | 0 | 160 | 14.4 | 38.64 | 0.2912 | 0.4366 |
+| INVx1_ASAP7_75t_L | ss | NLDM | A->Y | cell_rise | 33 | 0 | 70 | 2.52 | -4.011 | -1.358 | 0.6789 |
+| INVx1_ASAP7_75t_L | ss | NLDM | A->Y | cell_fall | 33 | 0 | 70 | 2.52 | -4.506 | -1.339 | 0.6696 |
+| INVx1_ASAP7_75t_L | ss | NLDM | A->Y | rise_transition | 33 | 0 | 25 | 2.52 | 2.447 | 0.8467 | 0.4234 |
+| INVx1_ASAP7_75t_L | ss | NLDM | A->Y | fall_transition | 33 | 0 | 130 | 14.4 | 2.044 | 2.787 | 0.4088 |
+| INVx1_ASAP7_75t_L | ff | NLDM | A->Y | cell_rise | 43 | 0 | 130 | 10.08 | -2.536 | -1.391 | 0.5073 |
+| INVx1_ASAP7_75t_L | ff | NLDM | A->Y | cell_fall | 43 | 0 | 70 | 10.08 | -3.327 | -1.262 | 0.6308 |
+| INVx1_ASAP7_75t_L | ff | NLDM | A->Y | rise_transition | 43 | 0 | 70 | 2.52 | -2.497 | -0.6894 | 0.3447 |
+| INVx1_ASAP7_75t_L | ff | NLDM | A->Y | fall_transition | 43 | 0 | 25 | 10.08 | 1.676 | 0.7939 | 0.3352 |
+| NAND3xp33_ASAP7_75t_L | tt | NLDM | A->Y | cell_rise | 33 | 0 | 70 | 2.52 | -3.603 | -1.223 | 0.6113 |
+| NAND3xp33_ASAP7_75t_L | tt | NLDM | A->Y | cell_fall | 33 | 0 | 70 | 2.52 | -3.185 | -1.16 | 0.5798 |
+| NAND3xp33_ASAP7_75t_L | tt | NLDM | A->Y | rise_transition | 33 | 0 | 25 | 2.52 | 2.324 | 0.7827 | 0.3914 |
+| NAND3xp33_ASAP7_75t_L | tt | NLDM | A->Y | fall_transition | 33 | 0 | 25 | 2.52 | 1.758 | 0.8076 | 0.3516 |
+| NAND3xp33_ASAP7_75t_L | tt | NLDM | B->Y | cell_rise | 33 | 0 | 70 | 2.52 | -3.241 | -1.133 | 0.5667 |
+| NAND3xp33_ASAP7_75t_L | tt | NLDM | B->Y | cell_fall | 33 | 0 | 130 | 2.52 | -2.087 | -0.8268 | 0.4134 |
+| NAND3xp33_ASAP7_75t_L | tt | NLDM | B->Y | rise_transition | 33 | 0 | 25 | 2.52 | 2.089 | 0.7372 | 0.3686 |
+| NAND3xp33_ASAP7_75t_L | tt | NLDM | B->Y | fall_transition | 33 | 0 | 25 | 2.52 | 1.114 | 0.5101 | 0.2228 |
+| NAND3xp33_ASAP7_75t_L | tt | NLDM | C->Y | cell_rise | 33 | 0 | 70 | 2.52 | -2.944 | -1.06 | 0.53 |
+| NAND3xp33_ASAP7_75t_L | tt | NLDM | C->Y | cell_fall | 33 | 0 | 130 | 2.52 | -1.625 | -0.5386 | 0.2693 |
+| NAND3xp33_ASAP7_75t_L | tt | NLDM | C->Y | rise_transition | 33 | 0 | 25 | 2.52 | 1.983 | 0.7287 | 0.3644 |
+| NAND3xp33_ASAP7_75t_L | tt | NLDM | C->Y | fall_transition | 33 | 0 | 70 | 2.52 | 1.103 | 0.5503 | 0.2207 |
+| NAND3xp33_ASAP7_75t_L | tt | sigma | A->Y | ocv_sigma_cell_rise | 16 | 0 | 160 | 14.4 | 7.099 | 0.3951 | 0.5923 |
+| NAND3xp33_ASAP7_75t_L | tt | sigma | A->Y | ocv_sigma_cell_fall | 16 | 0 | 160 | 14.4 | 5.644 | 0.2728 | 0.4091 |
+| NAND3xp33_ASAP7_75t_L | tt | sigma | A->Y | ocv_sigma_rise_transition | 16 | 0 | 100 | 3.6 | 50.82 | 0.2803 | 0.4202 |
+| NAND3xp33_ASAP7_75t_L | tt | sigma | A->Y | ocv_sigma_fall_transition | 16 | 0 | 100 | 23.04 | -3.304 | -0.1845 | 0.2766 |
+| NAND3xp33_ASAP7_75t_L | tt | sigma | B->Y | ocv_sigma_cell_rise | 16 | 0 | 160 | 14.4 | 6.669 | 0.3729 | 0.5591 |
+| NAND3xp33_ASAP7_75t_L | tt | sigma | B->Y | ocv_sigma_cell_fall | 16 | 0 | 100 | 14.4 | 7.267 | 0.265 | 0.3973 |
+| NAND3xp33_ASAP7_75t_L | tt | sigma | B->Y | ocv_sigma_rise_transition | 16 | 0 | 100 | 3.6 | 48.36 | 0.2859 | 0.4287 |
+| NAND3xp33_ASAP7_75t_L | tt | sigma | B->Y | ocv_sigma_fall_transition | 16 | 0 | 160 | 3.6 | 52.35 | 0.2248 | 0.3371 |
+| NAND3xp33_ASAP7_75t_L | tt | sigma | C->Y | ocv_sigma_cell_rise | 16 | 0 | 160 | 14.4 | 6.264 | 0.3523 | 0.5282 |
+| NAND3xp33_ASAP7_75t_L | tt | sigma | C->Y | ocv_sigma_cell_fall | 16 | 0 | 100 | 14.4 | 7.179 | 0.2572 | 0.3857 |
+| NAND3xp33_ASAP7_75t_L | tt | sigma | C->Y | ocv_sigma_rise_transition | 16 | 0 | 160 | 3.6 | 128.3 | 0.3417 | 0.5123 |
+| NAND3xp33_ASAP7_75t_L | tt | sigma | C->Y | ocv_sigma_fall_transition | 16 | 0 | 160 | 3.6 | 64.7 | 0.3752 | 0.5625 |
+| NAND3xp33_ASAP7_75t_L | ss | NLDM | A->Y | cell_rise | 33 | 0 | 130 | 2.52 | -2.538 | -1.435 | 0.5077 |
+| NAND3xp33_ASAP7_75t_L | ss | NLDM | A->Y | cell_fall | 33 | 0 | 130 | 2.52 | -2.321 | -1.388 | 0.4642 |
+| NAND3xp33_ASAP7_75t_L | ss | NLDM | A->Y | rise_transition | 33 | 0 | 25 | 1.44 | 2.368 | 0.7817 | 0.3908 |
+| NAND3xp33_ASAP7_75t_L | ss | NLDM | A->Y | fall_transition | 33 | 0 | 25 | 1.44 | 1.779 | 0.7544 | 0.3557 |
+| NAND3xp33_ASAP7_75t_L | ss | NLDM | B->Y | cell_rise | 33 | 0 | 130 | 2.52 | -2.285 | -1.327 | 0.4569 |
+| NAND3xp33_ASAP7_75t_L | ss | NLDM | B->Y | cell_fall | 33 | 0 | 130 | 2.52 | -1.7 | -0.9191 | 0.3399 |
+| NAND3xp33_ASAP7_75t_L | ss | NLDM | B->Y | rise_transition | 33 | 0 | 25 | 1.44 | 2.094 | 0.7362 | 0.3681 |
+| NAND3xp33_ASAP7_75t_L | ss | NLDM | B->Y | fall_transition | 33 | 0 | 70 | 2.52 | 1.453 | 1.029 | 0.2905 |
+| NAND3xp33_ASAP7_75t_L | ss | NLDM | C->Y | cell_rise | 33 | 0 | 130 | 2.52 | -2.089 | -1.247 | 0.4178 |
+| NAND3xp33_ASAP7_75t_L | ss | NLDM | C->Y | cell_fall | 33 | 0 | 130 | 2.52 | -1.284 | -0.6155 | 0.2569 |
+| NAND3xp33_ASAP7_75t_L | ss | NLDM | C->Y | rise_transition | 33 | 0 | 25 | 1.44 | 1.893 | 0.7035 | 0.3517 |
+| NAND3xp33_ASAP7_75t_L | ss | NLDM | C->Y | fall_transition | 33 | 0 | 70 | 1.44 | 1.448 | 0.6792 | 0.2896 |
+| NAND3xp33_ASAP7_75t_L | ff | NLDM | A->Y | cell_rise | 33 | 0 | 160 | 14.4 | -3.538 | -3.281 | 0.7076 |
+| NAND3xp33_ASAP7_75t_L | ff | NLDM | A->Y | cell_fall | 33 | 0 | 70 | 2.52 | -3.632 | -1.028 | 0.5141 |
+| NAND3xp33_ASAP7_75t_L | ff | NLDM | A->Y | rise_transition | 33 | 0 | 70 | 14.4 | 1.698 | 2.044 | 0.3396 |
+| NAND3xp33_ASAP7_75t_L | ff | NLDM | A->Y | fall_transition | 33 | 0 | 70 | 1.44 | -1.944 | -0.6664 | 0.3332 |
+| NAND3xp33_ASAP7_75t_L | ff | NLDM | B->Y | cell_rise | 33 | 0 | 160 | 14.4 | -3.235 | -3.026 | 0.647 |
+| NAND3xp33_ASAP7_75t_L | ff | NLDM | B->Y | cell_fall | 33 | 0 | 160 | 14.4 | -1.775 | -1.73 | 0.355 |
+| NAND3xp33_ASAP7_75t_L | ff | NLDM | B->Y | rise_transition | 33 | 0 | 70 | 14.4 | 1.642 | 2.007 | 0.3283 |
+| NAND3xp33_ASAP7_75t_L | ff | NLDM | B->Y | fall_transition | 33 | 0 | 25 | 2.52 | 1.431 | 0.5101 | 0.2551 |
+| NAND3xp33_ASAP7_75t_L | ff | NLDM | C->Y | cell_rise | 33 | 0 | 160 | 14.4 | -2.96 | -2.794 | 0.592 |
+| NAND3xp33_ASAP7_75t_L | ff | NLDM | C->Y | cell_fall | 33 | 0 | 160 | 14.4 | -1.177 | -1.012 | 0.2354 |
+| NAND3xp33_ASAP7_75t_L | ff | NLDM | C->Y | rise_transition | 33 | 0 | 70 | 14.4 | 1.623 | 2.005 | 0.3246 |
+| NAND3xp33_ASAP7_75t_L | ff | NLDM | C->Y | fall_transition | 33 | 0 | 160 | 14.4 | 1.124 | 1.988 | 0.2249 |
+| BUFx8_ASAP7_75t_L | tt | NLDM | A->Y | cell_rise | 16 | 0 | 100 | 11.52 | -4.097 | -1.665 | 0.8193 |
+| BUFx8_ASAP7_75t_L | tt | NLDM | A->Y | cell_fall | 16 | 0 | 100 | 28.8 | -4.233 | -2.258 | 0.8466 |
+| BUFx8_ASAP7_75t_L | tt | NLDM | A->Y | rise_transition | 16 | 0 | 160 | 28.8 | 1.237 | 0.47 | 0.235 |
+| BUFx8_ASAP7_75t_L | tt | NLDM | A->Y | fall_transition | 16 | 0 | 160 | 115.2 | 0.9374 | 0.9332 | 0.1875 |
+| BUFx8_ASAP7_75t_L | tt | sigma | A->Y | ocv_sigma_cell_rise | 16 | 0 | 25 | 115.2 | 6.522 | 0.05923 | 0.08881 |
+| BUFx8_ASAP7_75t_L | tt | sigma | A->Y | ocv_sigma_cell_fall | 16 | 0 | 25 | 115.2 | 3.983 | 0.03682 | 0.0552 |
+| BUFx8_ASAP7_75t_L | tt | sigma | A->Y | ocv_sigma_rise_transition | 16 | 0 | 160 | 28.8 | 11.62 | 0.02436 | 0.03653 |
+| BUFx8_ASAP7_75t_L | tt | sigma | A->Y | ocv_sigma_fall_transition | 16 | 0 | 100 | 28.8 | 46.12 | 0.06641 | 0.09956 |
+| BUFx8_ASAP7_75t_L | ss | NLDM | A->Y | cell_rise | 16 | 0 | 100 | 11.52 | -3.657 | -1.957 | 0.7314 |
+| BUFx8_ASAP7_75t_L | ss | NLDM | A->Y | cell_fall | 16 | 0 | 100 | 28.8 | -3.692 | -2.56 | 0.7384 |
+| BUFx8_ASAP7_75t_L | ss | NLDM | A->Y | rise_transition | 16 | 0 | 100 | 28.8 | 1.442 | 0.7748 | 0.2884 |
+| BUFx8_ASAP7_75t_L | ss | NLDM | A->Y | fall_transition | 16 | 0 | 100 | 28.8 | 1.736 | 0.7654 | 0.3472 |
+| BUFx8_ASAP7_75t_L | ff | NLDM | A->Y | cell_rise | 16 | 0 | 100 | 28.8 | -4.061 | -1.523 | 0.7615 |
+| BUFx8_ASAP7_75t_L | ff | NLDM | A->Y | cell_fall | 16 | 0 | 100 | 28.8 | -3.889 | -1.637 | 0.7778 |
+| BUFx8_ASAP7_75t_L | ff | NLDM | A->Y | rise_transition | 16 | 0 | 160 | 28.8 | 1.1 | 0.32 | 0.16 |
+| BUFx8_ASAP7_75t_L | ff | NLDM | A->Y | fall_transition | 16 | 0 | 160 | 115.2 | 0.9693 | 0.7555 | 0.1939 |
+| NAND2xp33_ASAP7_75t_L | tt | NLDM | A->Y | cell_rise | 33 | 0 | 130 | 2.52 | -2.111 | -1.366 | 0.4223 |
+| NAND2xp33_ASAP7_75t_L | tt | NLDM | A->Y | cell_fall | 33 | 0 | 130 | 2.52 | -2.615 | -0.9775 | 0.4887 |
+| NAND2xp33_ASAP7_75t_L | tt | NLDM | A->Y | rise_transition | 33 | 0 | 25 | 1.44 | 1.492 | 0.5938 | 0.2969 |
+| NAND2xp33_ASAP7_75t_L | tt | NLDM | A->Y | fall_transition | 33 | 0 | 25 | 2.52 | 1.152 | 0.506 | 0.2305 |
+| NAND2xp33_ASAP7_75t_L | tt | NLDM | B->Y | cell_rise | 33 | 0 | 130 | 2.52 | -2.357 | -1.492 | 0.4713 |
+| NAND2xp33_ASAP7_75t_L | tt | NLDM | B->Y | cell_fall | 33 | 0 | 70 | 2.52 | -3.752 | -1.388 | 0.6938 |
+| NAND2xp33_ASAP7_75t_L | tt | NLDM | B->Y | rise_transition | 33 | 0 | 25 | 1.44 | 1.746 | 0.6593 | 0.3296 |
+| NAND2xp33_ASAP7_75t_L | tt | NLDM | B->Y | fall_transition | 33 | 0 | 25 | 2.52 | 1.914 | 0.8451 | 0.3827 |
+| NAND2xp33_ASAP7_75t_L | tt | sigma | A->Y | ocv_sigma_cell_rise | 16 | 0 | 100 | 3.6 | 6.929 | 0.3084 | 0.4623 |
+| NAND2xp33_ASAP7_75t_L | tt | sigma | A->Y | ocv_sigma_cell_fall | 16 | 0 | 100 | 14.4 | 7.484 | 0.3667 | 0.5497 |
+| NAND2xp33_ASAP7_75t_L | tt | sigma | A->Y | ocv_sigma_rise_transition | 16 | 0 | 160 | 3.6 | 16.19 | 0.3881 | 0.5818 |
+| NAND2xp33_ASAP7_75t_L | tt | sigma | A->Y | ocv_sigma_fall_transition | 16 | 0 | 160 | 3.6 | 38.5 | 0.2752 | 0.4126 |
+| NAND2xp33_ASAP7_75t_L | tt | sigma | B->Y | ocv_sigma_cell_rise | 16 | 0 | 100 | 3.6 | 7.481 | 0.3294 | 0.4939 |
+| NAND2xp33_ASAP7_75t_L | tt | sigma | B->Y | ocv_sigma_cell_fall | 16 | 0 | 160 | 14.4 | 5.099 | 0.3287 | 0.4928 |
+| NAND2xp33_ASAP7_75t_L | tt | sigma | B->Y | ocv_sigma_rise_transition | 16 | 0 | 160 | 3.6 | 20.18 | 0.4565 | 0.6844 |
+| NAND2xp33_ASAP7_75t_L | tt | sigma | B->Y | ocv_sigma_fall_transition | 16 | 0 | 100 | 23.04 | -3.488 | -0.3018 | 0.4524 |
+| NAND2xp33_ASAP7_75t_L | ss | NLDM | A->Y | cell_rise | 23 | 0 | 160 | 3.6 | -1.849 | -1.988 | 0.3697 |
+| NAND2xp33_ASAP7_75t_L | ss | NLDM | A->Y | cell_fall | 23 | 0 | 160 | 3.6 | -3.467 | -2.402 | 0.6935 |
+| NAND2xp33_ASAP7_75t_L | ss | NLDM | A->Y | rise_transition | 23 | 0 | 70 | 3.6 | 1.609 | 2.241 | 0.3218 |
+| NAND2xp33_ASAP7_75t_L | ss | NLDM | A->Y | fall_transition | 23 | 0 | 70 | 3.6 | 1.763 | 1.606 | 0.3526 |
+| NAND2xp33_ASAP7_75t_L | ss | NLDM | B->Y | cell_rise | 23 | 0 | 160 | 3.6 | -2.252 | -2.395 | 0.4505 |
+| NAND2xp33_ASAP7_75t_L | ss | NLDM | B->Y | cell_fall | 23 | 0 | 160 | 3.6 | -4.899 | -3.938 | 0.9798 |
+| NAND2xp33_ASAP7_75t_L | ss | NLDM | B->Y | rise_transition | 23 | 0 | 70 | 3.6 | 1.75 | 2.384 | 0.35 |
+| NAND2xp33_ASAP7_75t_L | ss | NLDM | B->Y | fall_transition | 23 | 0 | 70 | 3.6 | 2.222 | 2.054 | 0.4444 |
+| NAND2xp33_ASAP7_75t_L | ff | NLDM | A->Y | cell_rise | 33 | 0 | 70 | 2.52 | -2.275 | -0.8822 | 0.4411 |
+| NAND2xp33_ASAP7_75t_L | ff | NLDM | A->Y | cell_fall | 33 | 0 | 130 | 2.52 | -3.202 | -0.8235 | 0.4117 |
+| NAND2xp33_ASAP7_75t_L | ff | NLDM | A->Y | rise_transition | 33 | 0 | 25 | 2.52 | 1.49 | 0.681 | 0.298 |
+| NAND2xp33_ASAP7_75t_L | ff | NLDM | A->Y | fall_transition | 33 | 0 | 25 | 2.52 | 1.47 | 0.4975 | 0.2488 |
+| NAND2xp33_ASAP7_75t_L | ff | NLDM | B->Y | cell_rise | 33 | 0 | 70 | 2.52 | -2.628 | -0.9922 | 0.4961 |
+| NAND2xp33_ASAP7_75t_L | ff | NLDM | B->Y | cell_fall | 33 | 0 | 70 | 2.52 | -4.644 | -1.32 | 0.6601 |
+| NAND2xp33_ASAP7_75t_L | ff | NLDM | B->Y | rise_transition | 33 | 0 | 25 | 2.52 | 1.645 | 0.7228 | 0.3289 |
+| NAND2xp33_ASAP7_75t_L | ff | NLDM | B->Y | fall_transition | 33 | 0 | 25 | 2.52 | 1.975 | 0.6817 | 0.3408 |

@@ -1,21 +1,23 @@
-# Monte Carlo at the check point, run full-20261221-r8
+# Monte Carlo at the check point, run full-20261221-r9
 
-Every figure below comes from the run named `full-20261221-r8`. It was written by `irva report` from `build/gates/sigma.json`, which `irva library` wrote from the check point records of that run.
+Every figure below comes from the run named `full-20261221-r9`. It was written by `irva report` from `build/gates/sigma.json`, which `irva library` wrote from the check point records of that run.
 
 Both methods are shown for every side state, kind and edge. The reconstruction's sigma comes from the 7x7 grid of the top pair. The Monte Carlo sigmas come from 400 decks a mode, drawn from a stream of their own. Two-device samples draw the pair, and all-device samples draw every transistor. Each interval is a studentized bootstrap with a fixed seed. T_max is the reconstruction's mean plus 1 sigma. The Monte Carlo failure probabilities are the share of samples above it, with a Clopper-Pearson 95 % interval.
 
 ## Gates
 
-| gate | passes | rule |
-|---|---|---|
-| two-device agreement | 116 of 116 | inside the joint interval at 99.9569 % (116 comparisons) |
-| library against all devices | 144 of 144 | entry in [lower / sqrt(2), upper] of the all-device joint interval |
-| unseen points, off-grid | 3712 of 3712 | within 5 % or 2 ps of the direct run |
-| unseen points, paired | 116 of 116 | every two-device draw within 5 % or 2 ps |
+Passes of every gate over the run, and of each flavour (R and L) alone. A flavour that the report does not hold reads `none`.
 
-2 reconstructed sigmas lie outside their plain 95 % interval, against 5.8 expected by chance.
+| gate | passes | R | L | rule |
+|---|---|---|---|---|
+| two-device agreement | 144 of 144 | 116 of 116 | 28 of 28 | inside the joint interval of its own library, L at 99.8214 % (28 comparisons), R at 99.9569 % (116 comparisons) |
+| library against all devices | 172 of 172 | 144 of 144 | 28 of 28 | entry in [lower / sqrt(2), upper] of the all-device joint interval |
+| unseen points, off-grid | 4608 of 4608 | 3712 of 3712 | 896 of 896 | within 5 % or 2 ps of the direct run |
+| unseen points, paired | 144 of 144 | 116 of 116 | 28 of 28 | every two-device draw within 5 % or 2 ps |
 
-The volts that the decks applied, read back from each deck, differ from the Python area law's by at most 9.6e-06 sigma over every draw of the run; ngspice prints them to six digits.
+3 reconstructed sigmas lie outside their plain 95 % interval, against 7.2 expected by chance.
+
+The volts that the decks applied, read back from each deck, differ from the Python area law's by at most 9.8e-06 sigma over every draw of the run; ngspice prints them to six digits.
 
 Misses: none.
 
@@ -71,10 +73,18 @@ Misses: none.
 | AOI22xp5_ASAP7_75t_R | B2\|A1=1,A2=0,B1=1 | transition | rise | MM5/MM7 | 0.715 | 0.7228 | [0.6546, 0.821] | [0.603, 0.9303] | 0.7641 | [0.6976, 0.8418] | [0.6471, 0.9085] | 60.9 | 0.1638 | 0.205 | [0.151, 0.268] | 0.2 | [0.147, 0.262] | 130 | 400 | 400 | pass |
 | AOI22xp5_ASAP7_75t_R | B2\|A1=1,A2=0,B1=1 | delay | fall | MM5/MM7 | 3.777 | 3.511 | [3.208, 3.868] | [2.967, 4.206] | 4.146 | [3.752, 4.665] | [3.447, 5.253] | 48.46 | 0.1586 | 0.18 | [0.129, 0.24] | 0.15 | [0.104, 0.207] | 130 | 400 | 400 | pass |
 | AOI22xp5_ASAP7_75t_R | B2\|A1=1,A2=0,B1=1 | transition | fall | MM5/MM9 | 0.3034 | 0.3061 | [0.279, 0.3445] | [0.2576, 0.3807] | 0.3914 | [0.3566, 0.4329] | [0.3286, 0.4683] | 50.06 | 0.1599 | 0.18 | [0.129, 0.24] | 0.22 | [0.165, 0.284] | 130 | 400 | 400 | pass |
+| BUFx8_ASAP7_75t_L | A\| | delay | rise | MM0/MM2 | 2.993 | 3.182 | [2.902, 3.553] | [2.743, 3.8] | 2.876 | [2.63, 3.184] | [2.487, 3.395] | 50 | 0.1586 | 0.2 | [0.147, 0.262] | 0.165 | [0.116, 0.224] | 114 | 400 | 400 | pass |
+| BUFx8_ASAP7_75t_L | A\| | transition | rise | MM0/MM2 | 0.08805 | 0.08853 | [0.0809, 0.09842] | [0.07631, 0.1054] | 0.09295 | [0.08497, 0.1031] | [0.08045, 0.1098] | 22.58 | 0.1611 | 0.205 | [0.151, 0.268] | 0.19 | [0.138, 0.251] | 114 | 400 | 400 | pass |
+| BUFx8_ASAP7_75t_L | A\| | delay | fall | MM0/MM2 | 2.878 | 2.872 | [2.616, 3.223] | [2.476, 3.474] | 2.731 | [2.487, 3.037] | [2.342, 3.241] | 57.26 | 0.1586 | 0.195 | [0.142, 0.257] | 0.145 | [0.0993, 0.202] | 114 | 400 | 400 | pass |
+| BUFx8_ASAP7_75t_L | A\| | transition | fall | MM0/MM2 | 0.1959 | 0.1946 | [0.1778, 0.2161] | [0.1681, 0.2318] | 0.1955 | [0.1774, 0.2183] | [0.167, 0.2345] | 21.9 | 0.1635 | 0.18 | [0.129, 0.24] | 0.16 | [0.112, 0.218] | 114 | 400 | 400 | pass |
 | BUFx8_ASAP7_75t_R | A\| | delay | rise | MM1/MM2 | 3.407 | 3.241 | [2.968, 3.575] | [2.751, 3.899] | 3.105 | [2.807, 3.492] | [2.574, 3.905] | 68.59 | 0.1587 | 0.15 | [0.104, 0.207] | 0.125 | [0.0826, 0.179] | 114 | 400 | 400 | pass |
 | BUFx8_ASAP7_75t_R | A\| | transition | rise | MM1/MM2 | 0.1117 | 0.1046 | [0.09565, 0.1154] | [0.08892, 0.1243] | 0.1241 | [0.111, 0.1442] | [0.102, 0.1674] | 24.76 | 0.1607 | 0.145 | [0.0993, 0.202] | 0.185 | [0.134, 0.246] | 114 | 400 | 400 | pass |
 | BUFx8_ASAP7_75t_R | A\| | delay | fall | MM0/MM3 | 3.367 | 3.382 | [3.079, 3.766] | [2.859, 4.11] | 3.161 | [2.864, 3.553] | [2.634, 3.924] | 74.04 | 0.1587 | 0.17 | [0.121, 0.229] | 0.16 | [0.112, 0.218] | 114 | 400 | 400 | pass |
 | BUFx8_ASAP7_75t_R | A\| | transition | fall | MM0/MM3 | 0.07854 | 0.08309 | [0.07617, 0.0913] | [0.07085, 0.09823] | 0.09751 | [0.08759, 0.1118] | [0.08035, 0.1275] | 23.42 | 0.1517 | 0.185 | [0.134, 0.246] | 0.19 | [0.138, 0.251] | 114 | 400 | 400 | pass |
+| INVx1_ASAP7_75t_L | A\| | delay | rise | MM0/MM1 | 3.108 | 3.002 | [2.75, 3.313] | [2.597, 3.523] | 3.005 | [2.74, 3.321] | [2.583, 3.53] | 32.72 | 0.1586 | 0.145 | [0.0993, 0.202] | 0.145 | [0.0993, 0.202] | 106 | 400 | 400 | pass |
+| INVx1_ASAP7_75t_L | A\| | transition | rise | MM0/MM1 | 0.2028 | 0.1678 | [0.1388, 0.2131] | [0.123, 0.2666] | 0.23 | [0.1902, 0.295] | [0.1683, 0.355] | 40.52 | 0.1296 | 0.095 | [0.0582, 0.144] | 0.145 | [0.0993, 0.202] | 106 | 400 | 400 | pass |
+| INVx1_ASAP7_75t_L | A\| | delay | fall | MM0/MM1 | 3.283 | 3.32 | [3.045, 3.647] | [2.884, 3.862] | 3.414 | [3.171, 3.71] | [3.032, 3.906] | 24.75 | 0.1586 | 0.135 | [0.0909, 0.19] | 0.195 | [0.142, 0.257] | 106 | 400 | 400 | pass |
+| INVx1_ASAP7_75t_L | A\| | transition | fall | MM0/MM1 | 0.3595 | 0.389 | [0.3407, 0.4743] | [0.3157, 0.5395] | 0.3977 | [0.3383, 0.523] | [0.3052, 0.6445] | 37.89 | 0.149 | 0.195 | [0.142, 0.257] | 0.165 | [0.116, 0.224] | 106 | 400 | 400 | pass |
 | INVx1_ASAP7_75t_R | A\| | delay | rise | MM0/MM1 | 3.665 | 3.686 | [3.334, 4.136] | [3.089, 4.585] | 3.716 | [3.375, 4.156] | [3.09, 4.609] | 43.09 | 0.1586 | 0.145 | [0.0993, 0.202] | 0.15 | [0.104, 0.207] | 106 | 400 | 400 | pass |
 | INVx1_ASAP7_75t_R | A\| | transition | rise | MM0/MM1 | 0.7839 | 0.8013 | [0.7351, 0.8792] | [0.6831, 0.9526] | 0.8378 | [0.77, 0.9174] | [0.7154, 0.9885] | 45.68 | 0.1645 | 0.16 | [0.112, 0.218] | 0.155 | [0.108, 0.213] | 106 | 400 | 400 | pass |
 | INVx1_ASAP7_75t_R | A\| | delay | fall | MM0/MM1 | 3.759 | 3.6 | [3.268, 4.06] | [3.017, 4.502] | 4.36 | [3.985, 4.813] | [3.673, 5.241] | 38.9 | 0.1586 | 0.125 | [0.0826, 0.179] | 0.215 | [0.16, 0.278] | 106 | 400 | 400 | pass |
@@ -103,6 +113,14 @@ Misses: none.
 | MAJIxp5_ASAP7_75t_R | C\|A=1,B=0 | transition | rise | MM0/MM8 | 0.5096 | 0.4956 | [0.4467, 0.5723] | [0.4117, 0.6578] | 0.6191 | [0.5682, 0.6783] | [0.531, 0.732] | 56.72 | 0.1556 | 0.185 | [0.134, 0.246] | 0.225 | [0.169, 0.289] | 138 | 400 | 400 | pass |
 | MAJIxp5_ASAP7_75t_R | C\|A=1,B=0 | delay | fall | MM0/MM2 | 4.017 | 3.871 | [3.506, 4.309] | [3.221, 4.732] | 3.898 | [3.56, 4.326] | [3.298, 4.763] | 47.3 | 0.1588 | 0.155 | [0.108, 0.213] | 0.13 | [0.0867, 0.185] | 138 | 400 | 400 | pass |
 | MAJIxp5_ASAP7_75t_R | C\|A=1,B=0 | transition | fall | MM0/MM2 | 0.1517 | 0.1421 | [0.1302, 0.1571] | [0.1205, 0.1721] | 0.1924 | [0.1691, 0.2376] | [0.1523, 0.2914] | 42.79 | 0.1504 | 0.145 | [0.0993, 0.202] | 0.215 | [0.16, 0.278] | 138 | 400 | 400 | pass |
+| NAND2xp33_ASAP7_75t_L | A\|B=1 | delay | rise | MM0/MM3 | 5.661 | 5.536 | [5.06, 6.126] | [4.779, 6.517] | 5.18 | [4.734, 5.714] | [4.478, 6.065] | 61.76 | 0.1584 | 0.18 | [0.129, 0.24] | 0.105 | [0.0662, 0.156] | 114 | 400 | 400 | pass |
+| NAND2xp33_ASAP7_75t_L | A\|B=1 | transition | rise | MM0/MM3 | 0.9056 | 0.9314 | [0.8394, 1.07] | [0.7883, 1.165] | 0.8208 | [0.7439, 0.9267] | [0.6998, 1.012] | 67.98 | 0.1639 | 0.19 | [0.138, 0.251] | 0.11 | [0.0702, 0.162] | 114 | 400 | 400 | pass |
+| NAND2xp33_ASAP7_75t_L | A\|B=1 | delay | fall | MM0/MM3 | 4.534 | 4.331 | [3.946, 4.875] | [3.735, 5.267] | 4.599 | [4.222, 5.062] | [3.998, 5.363] | 31.86 | 0.1586 | 0.145 | [0.0993, 0.202] | 0.15 | [0.104, 0.207] | 114 | 400 | 400 | pass |
+| NAND2xp33_ASAP7_75t_L | A\|B=1 | transition | fall | MM0/MM3 | 0.5344 | 0.5039 | [0.4313, 0.6162] | [0.3902, 0.7458] | 0.6057 | [0.5285, 0.7069] | [0.4855, 0.7955] | 50.58 | 0.1424 | 0.115 | [0.0743, 0.168] | 0.175 | [0.125, 0.235] | 114 | 400 | 400 | pass |
+| NAND2xp33_ASAP7_75t_L | B\|A=1 | delay | rise | MM1/MM2 | 5.699 | 5.682 | [5.184, 6.339] | [4.891, 6.786] | 5.999 | [5.485, 6.635] | [5.191, 7.067] | 59.54 | 0.1584 | 0.18 | [0.129, 0.24] | 0.195 | [0.142, 0.257] | 114 | 400 | 400 | pass |
+| NAND2xp33_ASAP7_75t_L | B\|A=1 | transition | rise | MM1/MM2 | 0.9102 | 0.9084 | [0.8083, 1.049] | [0.7491, 1.171] | 0.9415 | [0.8572, 1.045] | [0.8069, 1.113] | 66.44 | 0.1647 | 0.13 | [0.0867, 0.185] | 0.19 | [0.138, 0.251] | 114 | 400 | 400 | pass |
+| NAND2xp33_ASAP7_75t_L | B\|A=1 | delay | fall | MM1/MM2 | 4.417 | 4.416 | [4.053, 4.866] | [3.831, 5.172] | 4.784 | [4.355, 5.33] | [4.103, 5.708] | 38.99 | 0.1585 | 0.145 | [0.0993, 0.202] | 0.225 | [0.169, 0.289] | 114 | 400 | 400 | pass |
+| NAND2xp33_ASAP7_75t_L | B\|A=1 | transition | fall | MM1/MM3 | 0.2813 | 0.2644 | [0.2367, 0.3025] | [0.221, 0.3354] | 0.3165 | [0.2785, 0.384] | [0.2569, 0.4395] | 56.56 | 0.1383 | 0.13 | [0.0867, 0.185] | 0.19 | [0.138, 0.251] | 114 | 400 | 400 | pass |
 | NAND2xp33_ASAP7_75t_R | A\|B=1 | delay | rise | MM0/MM3 | 6.737 | 6.676 | [6.056, 7.459] | [5.574, 8.255] | 6.658 | [6.055, 7.453] | [5.596, 8.216] | 76.2 | 0.1592 | 0.175 | [0.125, 0.235] | 0.19 | [0.138, 0.251] | 114 | 400 | 400 | pass |
 | NAND2xp33_ASAP7_75t_R | A\|B=1 | transition | rise | MM0/MM3 | 0.9342 | 0.8786 | [0.79, 0.9961] | [0.7184, 1.123] | 0.9399 | [0.8279, 1.108] | [0.7454, 1.303] | 73.36 | 0.138 | 0.145 | [0.0993, 0.202] | 0.16 | [0.112, 0.218] | 114 | 400 | 400 | pass |
 | NAND2xp33_ASAP7_75t_R | A\|B=1 | delay | fall | MM2/MM3 | 4.952 | 4.941 | [4.494, 5.502] | [4.134, 6.066] | 4.68 | [4.286, 5.166] | [3.979, 5.62] | 50.44 | 0.1588 | 0.15 | [0.104, 0.207] | 0.165 | [0.116, 0.224] | 114 | 400 | 400 | pass |
@@ -111,6 +129,18 @@ Misses: none.
 | NAND2xp33_ASAP7_75t_R | B\|A=1 | transition | rise | MM1/MM2 | 0.8425 | 0.7833 | [0.7102, 0.884] | [0.6552, 0.9873] | 0.7749 | [0.7009, 0.8697] | [0.6451, 0.97] | 72.01 | 0.1368 | 0.1 | [0.0622, 0.15] | 0.11 | [0.0702, 0.162] | 114 | 400 | 400 | pass |
 | NAND2xp33_ASAP7_75t_R | B\|A=1 | delay | fall | MM1/MM2 | 4.855 | 5.269 | [4.738, 6.043] | [4.355, 6.853] | 4.862 | [4.394, 5.463] | [4.028, 6.012] | 56.94 | 0.1587 | 0.175 | [0.125, 0.235] | 0.165 | [0.116, 0.224] | 114 | 400 | 400 | pass |
 | NAND2xp33_ASAP7_75t_R | B\|A=1 | transition | fall | MM2/MM3 | 0.3506 | 0.3709 | [0.3378, 0.4153] | [0.3147, 0.4579] | 0.4156 | [0.3809, 0.4567] | [0.3537, 0.4928] | 59.19 | 0.156 | 0.19 | [0.138, 0.251] | 0.165 | [0.116, 0.224] | 114 | 400 | 400 | pass |
+| NAND3xp33_ASAP7_75t_L | A\|B=1,C=1 | delay | rise | MM0/MM3 | 3.999 | 4.165 | [3.784, 4.675] | [3.566, 5.02] | 4.227 | [3.842, 4.747] | [3.614, 5.099] | 41.79 | 0.1585 | 0.155 | [0.108, 0.213] | 0.12 | [0.0784, 0.173] | 122 | 400 | 400 | pass |
+| NAND3xp33_ASAP7_75t_L | A\|B=1,C=1 | transition | rise | MM0/MM3 | 0.1929 | 0.1617 | [0.1289, 0.2332] | [0.1115, 0.3281] | 0.1961 | [0.1655, 0.2377] | [0.1481, 0.2732] | 50.8 | 0.1217 | 0.095 | [0.0582, 0.144] | 0.125 | [0.0826, 0.179] | 122 | 400 | 400 | pass |
+| NAND3xp33_ASAP7_75t_L | A\|B=1,C=1 | delay | fall | MM0/MM3 | 3.348 | 3.341 | [3.052, 3.696] | [2.882, 3.942] | 3.434 | [3.159, 3.765] | [2.999, 3.98] | 39.28 | 0.1586 | 0.15 | [0.104, 0.207] | 0.16 | [0.112, 0.218] | 122 | 400 | 400 | pass |
+| NAND3xp33_ASAP7_75t_L | A\|B=1,C=1 | transition | fall | MM1/MM3 | 0.2039 | 0.1837 | [0.1682, 0.2019] | [0.1592, 0.2143] | 0.2832 | [0.2536, 0.3216] | [0.2367, 0.3502] | 56.67 | 0.1416 | 0.155 | [0.108, 0.213] | 0.3 | [0.237, 0.369] | 122 | 400 | 400 | pass |
+| NAND3xp33_ASAP7_75t_L | B\|A=1,C=1 | delay | rise | MM1/MM4 | 3.973 | 3.989 | [3.584, 4.574] | [3.358, 5.028] | 4.037 | [3.704, 4.428] | [3.506, 4.676] | 44.21 | 0.1585 | 0.14 | [0.0951, 0.196] | 0.19 | [0.138, 0.251] | 122 | 400 | 400 | pass |
+| NAND3xp33_ASAP7_75t_L | B\|A=1,C=1 | transition | rise | MM1/MM4 | 0.2357 | 0.2401 | [0.1977, 0.3012] | [0.1744, 0.373] | 0.2314 | [0.1871, 0.315] | [0.1636, 0.4653] | 52.59 | 0.1181 | 0.12 | [0.0784, 0.173] | 0.095 | [0.0582, 0.144] | 122 | 400 | 400 | pass |
+| NAND3xp33_ASAP7_75t_L | B\|A=1,C=1 | delay | fall | MM1/MM4 | 3.426 | 3.294 | [3.021, 3.673] | [2.865, 3.914] | 3.325 | [3.051, 3.661] | [2.89, 3.879] | 34.49 | 0.1586 | 0.19 | [0.138, 0.251] | 0.17 | [0.121, 0.229] | 122 | 400 | 400 | pass |
+| NAND3xp33_ASAP7_75t_L | B\|A=1,C=1 | transition | fall | MM1/MM4 | 0.4531 | 0.4635 | [0.4047, 0.5404] | [0.3712, 0.6088] | 0.4494 | [0.396, 0.5319] | [0.3672, 0.6144] | 53.42 | 0.1462 | 0.15 | [0.104, 0.207] | 0.145 | [0.0993, 0.202] | 122 | 400 | 400 | pass |
+| NAND3xp33_ASAP7_75t_L | C\|A=1,B=1 | delay | rise | MM2/MM5 | 3.944 | 4.046 | [3.715, 4.46] | [3.528, 4.731] | 3.924 | [3.578, 4.36] | [3.391, 4.651] | 46.49 | 0.1584 | 0.155 | [0.108, 0.213] | 0.205 | [0.151, 0.268] | 122 | 400 | 400 | pass |
+| NAND3xp33_ASAP7_75t_L | C\|A=1,B=1 | transition | rise | MM2/MM5 | 0.3371 | 0.3955 | [0.2907, 0.7665] | [0.236, 1.247] | 0.3371 | [0.2819, 0.463] | [0.2516, 0.5783] | 54.56 | 0.1237 | 0.12 | [0.0784, 0.173] | 0.13 | [0.0867, 0.185] | 122 | 400 | 400 | pass |
+| NAND3xp33_ASAP7_75t_L | C\|A=1,B=1 | delay | fall | MM2/MM5 | 3.535 | 3.845 | [3.507, 4.25] | [3.316, 4.513] | 3.684 | [3.377, 4.079] | [3.201, 4.348] | 28.27 | 0.1586 | 0.205 | [0.151, 0.268] | 0.14 | [0.0951, 0.196] | 122 | 400 | 400 | pass |
+| NAND3xp33_ASAP7_75t_L | C\|A=1,B=1 | transition | fall | MM2/MM5 | 0.8034 | 0.8638 | [0.7439, 1.132] | [0.6818, 1.367] | 0.8073 | [0.7306, 0.9262] | [0.6881, 1.003] | 49.22 | 0.1517 | 0.155 | [0.108, 0.213] | 0.185 | [0.134, 0.246] | 122 | 400 | 400 | pass |
 | NAND3xp33_ASAP7_75t_R | A\|B=1,C=1 | delay | rise | MM0/MM3 | 4.654 | 4.571 | [4.163, 5.078] | [3.855, 5.607] | 4.72 | [4.318, 5.224] | [4.003, 5.693] | 54.79 | 0.1587 | 0.13 | [0.0867, 0.185] | 0.185 | [0.134, 0.246] | 122 | 400 | 400 | pass |
 | NAND3xp33_ASAP7_75t_R | A\|B=1,C=1 | transition | rise | MM0/MM3 | 0.6478 | 0.6259 | [0.5711, 0.6917] | [0.5284, 0.7525] | 0.6973 | [0.6374, 0.767] | [0.5897, 0.8296] | 54.96 | 0.1656 | 0.105 | [0.0662, 0.156] | 0.195 | [0.142, 0.257] | 122 | 400 | 400 | pass |
 | NAND3xp33_ASAP7_75t_R | A\|B=1,C=1 | delay | fall | MM0/MM3 | 3.821 | 3.617 | [3.335, 3.946] | [3.112, 4.234] | 3.983 | [3.63, 4.442] | [3.34, 4.889] | 55.2 | 0.1586 | 0.14 | [0.0951, 0.196] | 0.19 | [0.138, 0.251] | 122 | 400 | 400 | pass |
@@ -208,10 +238,18 @@ Misses: none.
 | AOI22xp5_ASAP7_75t_R | B2->Y | ocv_sigma_cell_fall | B2\|A1=0,A2=1,B1=1 | 3.784 | 2.219 | 4.55 | 3.728 | True |
 | AOI22xp5_ASAP7_75t_R | B2->Y | ocv_sigma_rise_transition | B2\|A1=0,A2=1,B1=1 | 0.623 | 0.4941 | 1.025 | 0.8332 | True |
 | AOI22xp5_ASAP7_75t_R | B2->Y | ocv_sigma_fall_transition | B2\|A1=0,A2=1,B1=1 | 0.3182 | 0.2524 | 0.5096 | 0.422 | True |
+| BUFx8_ASAP7_75t_L | A->Y | ocv_sigma_cell_rise | A\| | 2.993 | 1.758 | 3.395 | 2.876 | True |
+| BUFx8_ASAP7_75t_L | A->Y | ocv_sigma_cell_fall | A\| | 2.878 | 1.656 | 3.241 | 2.731 | True |
+| BUFx8_ASAP7_75t_L | A->Y | ocv_sigma_rise_transition | A\| | 0.08805 | 0.05688 | 0.1098 | 0.09295 | True |
+| BUFx8_ASAP7_75t_L | A->Y | ocv_sigma_fall_transition | A\| | 0.1959 | 0.1181 | 0.2345 | 0.1955 | True |
 | BUFx8_ASAP7_75t_R | A->Y | ocv_sigma_cell_rise | A\| | 3.407 | 1.82 | 3.905 | 3.105 | True |
 | BUFx8_ASAP7_75t_R | A->Y | ocv_sigma_cell_fall | A\| | 3.367 | 1.862 | 3.924 | 3.161 | True |
 | BUFx8_ASAP7_75t_R | A->Y | ocv_sigma_rise_transition | A\| | 0.1117 | 0.0721 | 0.1674 | 0.1241 | True |
 | BUFx8_ASAP7_75t_R | A->Y | ocv_sigma_fall_transition | A\| | 0.07854 | 0.05682 | 0.1275 | 0.09751 | True |
+| INVx1_ASAP7_75t_L | A->Y | ocv_sigma_cell_rise | A\| | 3.108 | 1.826 | 3.53 | 3.005 | True |
+| INVx1_ASAP7_75t_L | A->Y | ocv_sigma_cell_fall | A\| | 3.283 | 2.144 | 3.906 | 3.414 | True |
+| INVx1_ASAP7_75t_L | A->Y | ocv_sigma_rise_transition | A\| | 0.2028 | 0.119 | 0.355 | 0.23 | True |
+| INVx1_ASAP7_75t_L | A->Y | ocv_sigma_fall_transition | A\| | 0.3595 | 0.2158 | 0.6445 | 0.3977 | True |
 | INVx1_ASAP7_75t_R | A->Y | ocv_sigma_cell_rise | A\| | 3.665 | 2.185 | 4.609 | 3.716 | True |
 | INVx1_ASAP7_75t_R | A->Y | ocv_sigma_cell_fall | A\| | 3.759 | 2.597 | 5.241 | 4.36 | True |
 | INVx1_ASAP7_75t_R | A->Y | ocv_sigma_rise_transition | A\| | 0.7839 | 0.5058 | 0.9885 | 0.8378 | True |
@@ -252,6 +290,14 @@ Misses: none.
 | MAJIxp5_ASAP7_75t_R | C->Y | ocv_sigma_cell_fall | C\|A=1,B=0 | 4.017 | 2.332 | 4.763 | 3.898 | True |
 | MAJIxp5_ASAP7_75t_R | C->Y | ocv_sigma_rise_transition | C\|A=1,B=0 | 0.5096 | 0.3754 | 0.732 | 0.6191 | True |
 | MAJIxp5_ASAP7_75t_R | C->Y | ocv_sigma_fall_transition | C\|A=0,B=1 | 0.2429 | 0.1373 | 0.3077 | 0.2364 | True |
+| NAND2xp33_ASAP7_75t_L | A->Y | ocv_sigma_cell_rise | A\|B=1 | 5.661 | 3.167 | 6.065 | 5.18 | True |
+| NAND2xp33_ASAP7_75t_L | A->Y | ocv_sigma_cell_fall | A\|B=1 | 4.534 | 2.827 | 5.363 | 4.599 | True |
+| NAND2xp33_ASAP7_75t_L | A->Y | ocv_sigma_rise_transition | A\|B=1 | 0.9056 | 0.4948 | 1.012 | 0.8208 | True |
+| NAND2xp33_ASAP7_75t_L | A->Y | ocv_sigma_fall_transition | A\|B=1 | 0.5344 | 0.3433 | 0.7955 | 0.6057 | True |
+| NAND2xp33_ASAP7_75t_L | B->Y | ocv_sigma_cell_rise | B\|A=1 | 5.699 | 3.67 | 7.067 | 5.999 | True |
+| NAND2xp33_ASAP7_75t_L | B->Y | ocv_sigma_cell_fall | B\|A=1 | 4.417 | 2.902 | 5.708 | 4.784 | True |
+| NAND2xp33_ASAP7_75t_L | B->Y | ocv_sigma_rise_transition | B\|A=1 | 0.9102 | 0.5706 | 1.113 | 0.9415 | True |
+| NAND2xp33_ASAP7_75t_L | B->Y | ocv_sigma_fall_transition | B\|A=1 | 0.2813 | 0.1817 | 0.4395 | 0.3165 | True |
 | NAND2xp33_ASAP7_75t_R | A->Y | ocv_sigma_cell_rise | A\|B=1 | 6.737 | 3.957 | 8.216 | 6.658 | True |
 | NAND2xp33_ASAP7_75t_R | A->Y | ocv_sigma_cell_fall | A\|B=1 | 4.952 | 2.814 | 5.62 | 4.68 | True |
 | NAND2xp33_ASAP7_75t_R | A->Y | ocv_sigma_rise_transition | A\|B=1 | 0.9342 | 0.5271 | 1.303 | 0.9399 | True |
@@ -260,6 +306,18 @@ Misses: none.
 | NAND2xp33_ASAP7_75t_R | B->Y | ocv_sigma_cell_fall | B\|A=1 | 4.855 | 2.849 | 6.012 | 4.862 | True |
 | NAND2xp33_ASAP7_75t_R | B->Y | ocv_sigma_rise_transition | B\|A=1 | 0.8425 | 0.4561 | 0.97 | 0.7749 | True |
 | NAND2xp33_ASAP7_75t_R | B->Y | ocv_sigma_fall_transition | B\|A=1 | 0.3506 | 0.2501 | 0.4928 | 0.4156 | True |
+| NAND3xp33_ASAP7_75t_L | A->Y | ocv_sigma_cell_rise | A\|B=1,C=1 | 3.999 | 2.556 | 5.099 | 4.227 | True |
+| NAND3xp33_ASAP7_75t_L | A->Y | ocv_sigma_cell_fall | A\|B=1,C=1 | 3.348 | 2.121 | 3.98 | 3.434 | True |
+| NAND3xp33_ASAP7_75t_L | A->Y | ocv_sigma_rise_transition | A\|B=1,C=1 | 0.1929 | 0.1047 | 0.2732 | 0.1961 | True |
+| NAND3xp33_ASAP7_75t_L | A->Y | ocv_sigma_fall_transition | A\|B=1,C=1 | 0.2039 | 0.1673 | 0.3502 | 0.2832 | True |
+| NAND3xp33_ASAP7_75t_L | B->Y | ocv_sigma_cell_rise | B\|A=1,C=1 | 3.973 | 2.479 | 4.676 | 4.037 | True |
+| NAND3xp33_ASAP7_75t_L | B->Y | ocv_sigma_cell_fall | B\|A=1,C=1 | 3.426 | 2.043 | 3.879 | 3.325 | True |
+| NAND3xp33_ASAP7_75t_L | B->Y | ocv_sigma_rise_transition | B\|A=1,C=1 | 0.2357 | 0.1157 | 0.4653 | 0.2314 | True |
+| NAND3xp33_ASAP7_75t_L | B->Y | ocv_sigma_fall_transition | B\|A=1,C=1 | 0.4531 | 0.2596 | 0.6144 | 0.4494 | True |
+| NAND3xp33_ASAP7_75t_L | C->Y | ocv_sigma_cell_rise | C\|A=1,B=1 | 3.944 | 2.398 | 4.651 | 3.924 | True |
+| NAND3xp33_ASAP7_75t_L | C->Y | ocv_sigma_cell_fall | C\|A=1,B=1 | 3.535 | 2.263 | 4.348 | 3.684 | True |
+| NAND3xp33_ASAP7_75t_L | C->Y | ocv_sigma_rise_transition | C\|A=1,B=1 | 0.3371 | 0.1779 | 0.5783 | 0.3371 | True |
+| NAND3xp33_ASAP7_75t_L | C->Y | ocv_sigma_fall_transition | C\|A=1,B=1 | 0.8034 | 0.4865 | 1.003 | 0.8073 | True |
 | NAND3xp33_ASAP7_75t_R | A->Y | ocv_sigma_cell_rise | A\|B=1,C=1 | 4.654 | 2.831 | 5.693 | 4.72 | True |
 | NAND3xp33_ASAP7_75t_R | A->Y | ocv_sigma_cell_fall | A\|B=1,C=1 | 3.821 | 2.361 | 4.889 | 3.983 | True |
 | NAND3xp33_ASAP7_75t_R | A->Y | ocv_sigma_rise_transition | A\|B=1,C=1 | 0.6478 | 0.417 | 0.8296 | 0.6973 | True |
@@ -294,19 +352,27 @@ Misses: none.
 | cell | state | kind | edge | slew_ps | load_ff | sigmas | surface | direct | error_ps | error_pct | excess |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | NAND2xp33_ASAP7_75t_R | A\|B=1 | delay | rise | 160 | 1.44 | [5.0, 5.0] | 105 | 104.7 | 0.2438 | 0.2328 | 0.04655 |
+| INVx1_ASAP7_75t_L | A\| | transition | fall | 10 | 1.44 | [-5.0, 5.0] | 10.41 | 10.35 | 0.06208 | 0.5996 | 0.03104 |
 | NAND3xp33_ASAP7_75t_R | C\|A=1,B=1 | transition | rise | 160 | 1.44 | [-5.0, 5.0] | 57.13 | 57.05 | 0.08297 | 0.1454 | 0.02909 |
 | INVx1_ASAP7_75t_R | A\| | transition | fall | 10 | 1.44 | [-3.0, -1.0] | 11.4 | 11.36 | 0.03997 | 0.3518 | 0.01999 |
+| NAND2xp33_ASAP7_75t_L | B\|A=1 | transition | fall | 10 | 1.44 | [-5.0, -5.0] | 23.57 | 23.53 | 0.03977 | 0.1691 | 0.01989 |
+| BUFx8_ASAP7_75t_L | A\| | transition | rise | 10 | 11.52 | [-5.0, 5.0] | 17.87 | 17.83 | 0.03964 | 0.2223 | 0.01982 |
 | AOI22xp5_ASAP7_75t_R | B2\|A1=1,A2=0,B1=1 | transition | rise | 160 | 1.44 | [5.0, -5.0] | 60.16 | 60.21 | -0.0542 | -0.09002 | 0.018 |
 | BUFx8_ASAP7_75t_R | A\| | transition | fall | 160 | 11.52 | [-5.0, -5.0] | 22.71 | 22.75 | -0.03487 | -0.1533 | 0.01743 |
 | XOR2xp5_ASAP7_75t_R | A\|B=0 | transition | fall | 160 | 1.44 | [5.0, 5.0] | 21.12 | 21.14 | -0.02515 | -0.119 | 0.01258 |
 | MAJIxp5_ASAP7_75t_R | B\|A=1,C=0 | transition | rise | 160 | 1.44 | [5.0, 5.0] | 65.57 | 65.53 | 0.04036 | 0.06158 | 0.01232 |
+| NAND3xp33_ASAP7_75t_L | C\|A=1,B=1 | transition | rise | 10 | 1.44 | [5.0, -5.0] | 20.36 | 20.38 | -0.02239 | -0.1099 | 0.01119 |
 
 | cell | state | measure | worst_surface | worst_direct | worst_error_ps | worst_error_pct | worst_excess |
 |---|---|---|---|---|---|---|---|
 | NAND2xp33_ASAP7_75t_R | B\|A=1 | transition_rise | 72.21 | 72.11 | 0.09627 | 0.1335 | 0.0267 |
+| BUFx8_ASAP7_75t_L | A\| | transition_fall | 22.02 | 21.99 | 0.03866 | 0.1758 | 0.01933 |
 | XOR2xp5_ASAP7_75t_R | B\|A=0 | transition_fall | 18.81 | 18.78 | 0.0325 | 0.1731 | 0.01625 |
+| INVx1_ASAP7_75t_L | A\| | transition_fall | 37.1 | 37.08 | 0.02426 | 0.06544 | 0.01213 |
 | BUFx8_ASAP7_75t_R | A\| | transition_fall | 23.28 | 23.26 | 0.02285 | 0.09825 | 0.01142 |
+| NAND2xp33_ASAP7_75t_L | B\|A=1 | transition_rise | 66.79 | 66.76 | 0.03405 | 0.051 | 0.0102 |
 | INVx1_ASAP7_75t_R | A\| | transition_fall | 38.03 | 38.01 | 0.01968 | 0.05178 | 0.00984 |
 | MAJIxp5_ASAP7_75t_R | B\|A=1,C=0 | transition_rise | 62.91 | 62.89 | 0.02274 | 0.03616 | 0.007233 |
 | AOI22xp5_ASAP7_75t_R | A2\|A1=1,B1=0,B2=0 | transition_rise | 50.04 | 50.03 | 0.01612 | 0.03223 | 0.006446 |
+| NAND3xp33_ASAP7_75t_L | A\|B=1,C=1 | transition_rise | 50.93 | 50.92 | 0.01546 | 0.03036 | 0.006072 |
 | NAND3xp33_ASAP7_75t_R | C\|A=1,B=1 | transition_rise | 57.05 | 57.03 | 0.01209 | 0.02121 | 0.004241 |

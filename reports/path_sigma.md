@@ -1,6 +1,6 @@
-# Path sigma of run full-20261221-r8
+# Path sigma of run full-20261221-r9
 
-Written by `irva path-sigma` (`irva/paths.py`) in the run named `full-20261221-r8`. The cases `tests/cases/chain.v`, `tests/cases/fanout.v` at corner tt: OpenSTA's path sigma in POCV mode along the path that switches each end in the nominal ngspice decks, combined from the `ocv_sigma` tables of `irva_asap7_R_tt.lib`, beside a Monte Carlo of each whole netlist in ngspice with every transistor drawn by the area law, 200 samples of one deck a launch edge each, and the studentized bootstrap interval of the Monte Carlo sigma at 95 %. An end outside its interval stands on `signoff/pending` as `miss:path-sigma-CASE-LAUNCH-END`.
+Written by `irva path-sigma` (`irva/paths.py`) in the run named `full-20261221-r9`. The cases `tests/cases/chain.v`, `tests/cases/fanout.v` at corner tt: OpenSTA's path sigma in POCV mode along the path that switches each end in the nominal ngspice decks, combined from the `ocv_sigma` tables of `irva_asap7_R_tt.lib`, beside a Monte Carlo of each whole netlist in ngspice with every transistor drawn by the area law, 200 samples of one deck a launch edge each, and the studentized bootstrap interval of the Monte Carlo sigma at 95 %. An end outside its interval stands on `signoff/pending` as `miss:path-sigma-CASE-LAUNCH-END`. Path sigma runs on flavour R alone, because such a row names no flavour.
 
 | case | transistors | decks | cached |
 |---|---|---|---|

@@ -1,20 +1,38 @@
-# Run full-20261221-r8
+# Run full-20261221-r9
 
-Every figure below comes from the run named `full-20261221-r8`, with 5 or 7 ngspice workers. It was written by `irva report` from the records under `build/char`, the gate report of `irva library`, signoff's `report.json` and the probe of `irva probe`.
+Every figure below comes from the run named `full-20261221-r9`, with 2 or 3 or 6 ngspice workers, over the flavours R and L. It was written by `irva report` from the records under `build/char`, the gate report of `irva library`, signoff's `report.json` and reference tables, and the probe of `irva probe`.
+
+## Cells
+
+The run wrote records of these cells at every corner. A configured cell without them is named here and has no figure below.
+
+| flavour | configured | characterised |
+|---|---|---|
+| R | 7 | 7 |
+| L | 7 | 4 |
+
+- `AOI22xp5_ASAP7_75t_L`: not characterised in run full-20261221-r9 (no record at tt, ss and ff)
+- `XOR2xp5_ASAP7_75t_L`: not characterised in run full-20261221-r9 (no record at tt, ss and ff)
+- `MAJIxp5_ASAP7_75t_L`: not characterised in run full-20261221-r9 (no record at tt, ss and ff)
 
 ## Kit median error
 
-Median relative error of every delay and slew against the kit's own tables, as signoff computed it (figure `kit_median_error_<corner>_plain_pct` of its `report.json`).
+Median relative error of every delay and slew against the kit's own tables, for each flavour over its own rows of signoff's `models/reference.CORNER.csv` (`median_abs_pct`). Beside it stands signoff's figure `kit_median_error_CORNER_plain_pct` of its `report.json` (`signoff_corner_pct`), which spans every library of the corner. The median over every row of a corner's table agrees with signoff's figure within 0.01 %, or no report is written.
 
-| corner | median_pct |
-|---|---|
-| tt | 2.628 |
-| ss | 3.679 |
-| ff | 1.971 |
+| corner | flavour | entries | median_abs_pct | signoff_corner_pct |
+|---|---|---|---|---|
+| tt | R | 2244 | 2.628 | 2.538 |
+| tt | L | 420 | 2.188 | 2.538 |
+| ss | R | 1516 | 3.679 | 3.666 |
+| ss | L | 388 | 2.919 | 3.666 |
+| ff | R | 2404 | 1.971 | 1.92 |
+| ff | L | 436 | 1.727 | 1.92 |
 
 ## Sigma at the check point (160 ps with each cell's smallest load)
 
 Each `ocv_sigma` entry at the check point, the side state and transistor pair behind it, and the decks it took (ranking of every transistor plus the grids of that point). The failure probability is P[T > t_max] at t_max = mean + 3 sigma of the reconstruction (1.35e-3 for a Gaussian), and `extension_share` is the part of it that comes from beyond the 6-sigma grid.
+
+### Flavour R
 
 | cell | load_ff | group | table | state | pair | nominal_ps | mean_ps | sigma_ps | pair_share_pct | all_device_ps | p_fail | extension_share | decks |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -163,13 +181,204 @@ Each `ocv_sigma` entry at the check point, the side state and transistor pair be
 | NAND2xp33_ASAP7_75t_R | 1.44 | B->Y | ocv_sigma_rise_transition | B\|A=1 | MM1/MM2 | 71.28 | 71.17 | 0.8425 | 100 | 0.8425 | 0.001341 | 7.364e-07 | 212 |
 | NAND2xp33_ASAP7_75t_R | 1.44 | B->Y | ocv_sigma_fall_transition | B\|A=1 | MM2/MM3 | 58.83 | 58.84 | 0.3506 | 97.1 | 0.3562 | 0.003489 | 2.847e-07 | 212 |
 
+### Flavour L
+
+| cell | load_ff | group | table | state | pair | nominal_ps | mean_ps | sigma_ps | pair_share_pct | all_device_ps | p_fail | extension_share | decks |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| INVx1_ASAP7_75t_L | 1.44 | A->Y | ocv_sigma_cell_rise | A\| | MM0/MM1 | 29.54 | 29.61 | 3.108 | 100 | 3.108 | 0.001464 | 9.878e-07 | 106 |
+| INVx1_ASAP7_75t_L | 1.44 | A->Y | ocv_sigma_cell_fall | A\| | MM0/MM1 | 21.41 | 21.46 | 3.283 | 100 | 3.283 | 0.001489 | 7.683e-07 | 106 |
+| INVx1_ASAP7_75t_L | 1.44 | A->Y | ocv_sigma_rise_transition | A\| | MM0/MM1 | 40.21 | 40.31 | 0.2028 | 100 | 0.2028 | 0.02136 | 1.795e-07 | 106 |
+| INVx1_ASAP7_75t_L | 1.44 | A->Y | ocv_sigma_fall_transition | A\| | MM0/MM1 | 37.45 | 37.53 | 0.3595 | 100 | 0.3595 | 0.01317 | 1.496e-07 | 106 |
+| NAND3xp33_ASAP7_75t_L | 1.44 | A->Y | ocv_sigma_cell_rise | A\|B=1,C=1 | MM0/MM3 | 37.71 | 37.79 | 3.999 | 100 | 3.999 | 0.001621 | 6.519e-07 | 220 |
+| NAND3xp33_ASAP7_75t_L | 1.44 | A->Y | ocv_sigma_cell_fall | A\|B=1,C=1 | MM0/MM3 | 35.83 | 35.93 | 3.348 | 99.85 | 3.35 | 0.001456 | 9.672e-07 | 220 |
+| NAND3xp33_ASAP7_75t_L | 1.44 | A->Y | ocv_sigma_rise_transition | A\|B=1,C=1 | MM0/MM3 | 50.47 | 50.61 | 0.1929 | 97.45 | 0.1934 | 0.0218 | 1.79e-07 | 220 |
+| NAND3xp33_ASAP7_75t_L | 1.44 | A->Y | ocv_sigma_fall_transition | A\|B=1,C=1 | MM1/MM3 | 56.39 | 56.47 | 0.2039 | 64.02 | 0.2708 | 0.01162 | 2.543e-07 | 220 |
+| NAND3xp33_ASAP7_75t_L | 1.44 | B->Y | ocv_sigma_cell_rise | B\|A=1,C=1 | MM1/MM4 | 40.15 | 40.23 | 3.973 | 99.99 | 3.973 | 0.001671 | 6.399e-07 | 122 |
+| NAND3xp33_ASAP7_75t_L | 1.44 | B->Y | ocv_sigma_cell_fall | B\|A=1,C=1 | MM1/MM4 | 30.97 | 31.06 | 3.426 | 99.88 | 3.428 | 0.001495 | 8.29e-07 | 122 |
+| NAND3xp33_ASAP7_75t_L | 1.44 | B->Y | ocv_sigma_rise_transition | B\|A=1,C=1 | MM1/MM4 | 52.21 | 52.36 | 0.2357 | 85.36 | 0.2481 | 0.02201 | 1.745e-07 | 122 |
+| NAND3xp33_ASAP7_75t_L | 1.44 | B->Y | ocv_sigma_fall_transition | B\|A=1,C=1 | MM1/MM4 | 52.86 | 52.97 | 0.4531 | 92.98 | 0.4735 | 0.01412 | 1.389e-07 | 122 |
+| NAND3xp33_ASAP7_75t_L | 1.44 | C->Y | ocv_sigma_cell_rise | C\|A=1,B=1 | MM2/MM5 | 42.44 | 42.55 | 3.944 | 99.98 | 3.944 | 0.001724 | 6.303e-07 | 122 |
+| NAND3xp33_ASAP7_75t_L | 1.44 | C->Y | ocv_sigma_cell_fall | C\|A=1,B=1 | MM2/MM5 | 24.65 | 24.73 | 3.535 | 99.87 | 3.537 | 0.001519 | 7.306e-07 | 122 |
+| NAND3xp33_ASAP7_75t_L | 1.44 | C->Y | ocv_sigma_rise_transition | C\|A=1,B=1 | MM2/MM5 | 54.04 | 54.22 | 0.3371 | 90.31 | 0.3531 | 0.02206 | 1.558e-07 | 122 |
+| NAND3xp33_ASAP7_75t_L | 1.44 | C->Y | ocv_sigma_fall_transition | C\|A=1,B=1 | MM2/MM5 | 48.28 | 48.42 | 0.8034 | 96.61 | 0.8194 | 0.009972 | 1.966e-07 | 122 |
+| BUFx8_ASAP7_75t_L | 11.52 | A->Y | ocv_sigma_cell_rise | A\| | MM0/MM2 | 46.96 | 47.01 | 2.993 | 99.4 | 3.002 | 0.001537 | 6.815e-07 | 114 |
+| BUFx8_ASAP7_75t_L | 11.52 | A->Y | ocv_sigma_cell_fall | A\| | MM0/MM2 | 54.32 | 54.38 | 2.878 | 99.08 | 2.891 | 0.00155 | 7.306e-07 | 114 |
+| BUFx8_ASAP7_75t_L | 11.52 | A->Y | ocv_sigma_rise_transition | A\| | MM0/MM2 | 22.49 | 22.5 | 0.08805 | 79.42 | 0.09645 | 0.003281 | 5.942e-07 | 114 |
+| BUFx8_ASAP7_75t_L | 11.52 | A->Y | ocv_sigma_fall_transition | A\| | MM0/MM2 | 21.69 | 21.7 | 0.1959 | 95.81 | 0.1993 | 0.001428 | 1.335e-06 | 114 |
+| NAND2xp33_ASAP7_75t_L | 1.44 | A->Y | ocv_sigma_cell_rise | A\|B=1 | MM0/MM3 | 55.89 | 56.1 | 5.661 | 99.99 | 5.661 | 0.00205 | 5.049e-07 | 114 |
+| NAND2xp33_ASAP7_75t_L | 1.44 | A->Y | ocv_sigma_cell_fall | A\|B=1 | MM0/MM3 | 27.22 | 27.32 | 4.534 | 99.88 | 4.537 | 0.001502 | 6.985e-07 | 114 |
+| NAND2xp33_ASAP7_75t_L | 1.44 | A->Y | ocv_sigma_rise_transition | A\|B=1 | MM0/MM3 | 66.91 | 67.08 | 0.9056 | 97.62 | 0.9114 | 0.007585 | 2.762e-07 | 114 |
+| NAND2xp33_ASAP7_75t_L | 1.44 | A->Y | ocv_sigma_fall_transition | A\|B=1 | MM0/MM3 | 49.9 | 50.04 | 0.5344 | 93.39 | 0.5611 | 0.01578 | 1.233e-07 | 114 |
+| NAND2xp33_ASAP7_75t_L | 1.44 | B->Y | ocv_sigma_cell_rise | B\|A=1 | MM1/MM2 | 53.65 | 53.84 | 5.699 | 100 | 5.699 | 0.00199 | 5.17e-07 | 212 |
+| NAND2xp33_ASAP7_75t_L | 1.44 | B->Y | ocv_sigma_cell_fall | B\|A=1 | MM1/MM2 | 34.45 | 34.58 | 4.417 | 99.88 | 4.419 | 0.001496 | 7.569e-07 | 212 |
+| NAND2xp33_ASAP7_75t_L | 1.44 | B->Y | ocv_sigma_rise_transition | B\|A=1 | MM1/MM2 | 65.38 | 65.53 | 0.9102 | 99.95 | 0.9103 | 0.00633 | 3.027e-07 | 212 |
+| NAND2xp33_ASAP7_75t_L | 1.44 | B->Y | ocv_sigma_fall_transition | B\|A=1 | MM1/MM3 | 56.17 | 56.27 | 0.2813 | 83.51 | 0.3294 | 0.01215 | 2.098e-07 | 212 |
+
+## Flavours at the check point
+
+Mean and sigma of each `ocv_sigma` entry at the check point, with the flavours side by side and matched by cell, group and table as in the section above, and sigma over mean for each. The ratios set each flavour over R. `flavours.csv` holds the same table and was generated by `irva report` with this file. A cell that has no figures in a flavour, because this run did not characterise it or a gate left it out of the tt library, is named in `missing` and its figures read `missing`.
+
+| cell | group | kind | R_mean_ps | R_sigma_ps | R_sigma_over_mean | L_mean_ps | L_sigma_ps | L_sigma_over_mean | L/R_sigma | L/R_sigma_over_mean | missing |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| INVx1 | A->Y | cell_rise | 39.43 | 3.665 | 0.09296 | 29.61 | 3.108 | 0.105 | 0.8479 | 1.129 |  |
+| INVx1 | A->Y | cell_fall | 35.15 | 3.759 | 0.107 | 21.46 | 3.283 | 0.153 | 0.8735 | 1.43 |  |
+| INVx1 | A->Y | rise_transition | 44.9 | 0.7839 | 0.01746 | 40.31 | 0.2028 | 0.005031 | 0.2587 | 0.2882 |  |
+| INVx1 | A->Y | fall_transition | 38.44 | 0.3385 | 0.008807 | 37.53 | 0.3595 | 0.009579 | 1.062 | 1.088 |  |
+| NAND3xp33 | A->Y | cell_rise | 50.14 | 4.654 | 0.09281 | 37.79 | 3.999 | 0.1058 | 0.8593 | 1.14 |  |
+| NAND3xp33 | A->Y | cell_fall | 51.38 | 3.821 | 0.07436 | 35.93 | 3.348 | 0.09318 | 0.8762 | 1.253 |  |
+| NAND3xp33 | A->Y | rise_transition | 54.31 | 0.6478 | 0.01193 | 50.61 | 0.1929 | 0.003811 | 0.2977 | 0.3195 |  |
+| NAND3xp33 | A->Y | fall_transition | 60.51 | 0.3831 | 0.006331 | 56.47 | 0.2039 | 0.003611 | 0.5322 | 0.5704 |  |
+| NAND3xp33 | B->Y | cell_rise | 52.51 | 4.674 | 0.08901 | 40.23 | 3.973 | 0.09874 | 0.8501 | 1.109 |  |
+| NAND3xp33 | B->Y | cell_fall | 47.54 | 3.952 | 0.08313 | 31.06 | 3.426 | 0.1103 | 0.8668 | 1.327 |  |
+| NAND3xp33 | B->Y | rise_transition | 55.48 | 0.6276 | 0.01131 | 52.36 | 0.2357 | 0.004503 | 0.3756 | 0.398 |  |
+| NAND3xp33 | B->Y | fall_transition | 54.85 | 0.2528 | 0.004608 | 52.97 | 0.4531 | 0.008554 | 1.793 | 1.856 |  |
+| NAND3xp33 | C->Y | cell_rise | 54.73 | 4.7 | 0.08588 | 42.55 | 3.944 | 0.0927 | 0.8392 | 1.079 |  |
+| NAND3xp33 | C->Y | cell_fall | 42.19 | 4.035 | 0.09564 | 24.73 | 3.535 | 0.1429 | 0.876 | 1.494 |  |
+| NAND3xp33 | C->Y | rise_transition | 56.62 | 0.5757 | 0.01017 | 54.22 | 0.3371 | 0.006217 | 0.5855 | 0.6114 |  |
+| NAND3xp33 | C->Y | fall_transition | 48.93 | 0.3278 | 0.006698 | 48.42 | 0.8034 | 0.01659 | 2.451 | 2.477 |  |
+| AOI22xp5 | A1->Y when (A2 * B1 * !B2) | cell_rise | 47.95 | 3.847 | 0.08022 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | A1->Y when (A2 * B1 * !B2) | cell_fall | 40.98 | 3.876 | 0.09459 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | A1->Y when (A2 * B1 * !B2) | rise_transition | 54.77 | 0.4772 | 0.008713 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | A1->Y when (A2 * B1 * !B2) | fall_transition | 45.08 | 0.2104 | 0.004667 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | A1->Y when (A2 * !B1 * B2) | cell_rise | 50.09 | 3.873 | 0.07733 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | A1->Y when (A2 * !B1 * B2) | cell_fall | 41.46 | 3.88 | 0.09359 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | A1->Y when (A2 * !B1 * B2) | rise_transition | 55.82 | 0.5104 | 0.009144 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | A1->Y when (A2 * !B1 * B2) | fall_transition | 47.26 | 0.236 | 0.004994 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | A1->Y when (A2 * !B1 * !B2) | cell_rise | 46.6 | 3.849 | 0.08259 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | A1->Y when (A2 * !B1 * !B2) | cell_fall | 42.2 | 3.875 | 0.09183 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | A1->Y when (A2 * !B1 * !B2) | rise_transition | 51.43 | 0.3455 | 0.006718 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | A1->Y when (A2 * !B1 * !B2) | fall_transition | 45.45 | 0.2214 | 0.004873 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | A1->Y | cell_rise | 50.09 | 3.873 | 0.07733 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | A1->Y | cell_fall | 42.2 | 3.875 | 0.09183 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | A1->Y | rise_transition | 55.82 | 0.5104 | 0.009144 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | A1->Y | fall_transition | 47.26 | 0.236 | 0.004994 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | A2->Y when (A1 * B1 * !B2) | cell_rise | 46.1 | 3.84 | 0.08329 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | A2->Y when (A1 * B1 * !B2) | cell_fall | 47.3 | 3.792 | 0.08017 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | A2->Y when (A1 * B1 * !B2) | rise_transition | 53.7 | 0.4481 | 0.008344 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | A2->Y when (A1 * B1 * !B2) | fall_transition | 51.52 | 0.3007 | 0.005835 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | A2->Y when (A1 * !B1 * B2) | cell_rise | 48.31 | 3.87 | 0.08012 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | A2->Y when (A1 * !B1 * B2) | cell_fall | 47.98 | 3.799 | 0.07919 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | A2->Y when (A1 * !B1 * B2) | rise_transition | 54.74 | 0.4821 | 0.008808 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | A2->Y when (A1 * !B1 * B2) | fall_transition | 53.93 | 0.3145 | 0.005831 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | A2->Y when (A1 * !B1 * !B2) | cell_rise | 44.85 | 3.846 | 0.08575 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | A2->Y when (A1 * !B1 * !B2) | cell_fall | 48.76 | 3.794 | 0.0778 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | A2->Y when (A1 * !B1 * !B2) | rise_transition | 50.58 | 0.3362 | 0.006648 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | A2->Y when (A1 * !B1 * !B2) | fall_transition | 51.91 | 0.3294 | 0.006345 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | A2->Y | cell_rise | 48.31 | 3.87 | 0.08012 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | A2->Y | cell_fall | 48.76 | 3.794 | 0.0778 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | A2->Y | rise_transition | 54.74 | 0.4821 | 0.008808 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | A2->Y | fall_transition | 53.93 | 0.3145 | 0.005831 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | B1->Y when (A1 * !A2 * B2) | cell_rise | 53.28 | 3.689 | 0.06924 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | B1->Y when (A1 * !A2 * B2) | cell_fall | 38.82 | 3.868 | 0.09962 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | B1->Y when (A1 * !A2 * B2) | rise_transition | 61.34 | 0.7214 | 0.01176 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | B1->Y when (A1 * !A2 * B2) | fall_transition | 43.54 | 0.1899 | 0.004362 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | B1->Y when (!A1 * A2 * B2) | cell_rise | 55.69 | 3.721 | 0.06682 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | B1->Y when (!A1 * A2 * B2) | cell_fall | 39.3 | 3.871 | 0.09851 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | B1->Y when (!A1 * A2 * B2) | rise_transition | 62.48 | 0.6341 | 0.01015 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | B1->Y when (!A1 * A2 * B2) | fall_transition | 45.76 | 0.1948 | 0.004257 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | B1->Y when (!A1 * !A2 * B2) | cell_rise | 47.91 | 3.709 | 0.07741 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | B1->Y when (!A1 * !A2 * B2) | cell_fall | 38.82 | 3.849 | 0.09915 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | B1->Y when (!A1 * !A2 * B2) | rise_transition | 54.13 | 0.6816 | 0.01259 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | B1->Y when (!A1 * !A2 * B2) | fall_transition | 43.57 | 0.2008 | 0.004609 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | B1->Y | cell_rise | 55.69 | 3.721 | 0.06682 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | B1->Y | cell_fall | 39.3 | 3.871 | 0.09851 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | B1->Y | rise_transition | 62.48 | 0.6341 | 0.01015 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | B1->Y | fall_transition | 45.76 | 0.1948 | 0.004257 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | B2->Y when (A1 * !A2 * B1) | cell_rise | 51.09 | 3.682 | 0.07208 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | B2->Y when (A1 * !A2 * B1) | cell_fall | 44.68 | 3.777 | 0.08452 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | B2->Y when (A1 * !A2 * B1) | rise_transition | 60.18 | 0.715 | 0.01188 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | B2->Y when (A1 * !A2 * B1) | fall_transition | 49.76 | 0.3034 | 0.006097 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | B2->Y when (!A1 * A2 * B1) | cell_rise | 53.61 | 3.716 | 0.06931 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | B2->Y when (!A1 * A2 * B1) | cell_fall | 45.36 | 3.784 | 0.08343 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | B2->Y when (!A1 * A2 * B1) | rise_transition | 61.31 | 0.623 | 0.01016 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | B2->Y when (!A1 * A2 * B1) | fall_transition | 52.24 | 0.3182 | 0.00609 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | B2->Y when (!A1 * !A2 * B1) | cell_rise | 45.95 | 3.703 | 0.08059 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | B2->Y when (!A1 * !A2 * B1) | cell_fall | 44.7 | 3.754 | 0.08397 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | B2->Y when (!A1 * !A2 * B1) | rise_transition | 53.2 | 0.6751 | 0.01269 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | B2->Y when (!A1 * !A2 * B1) | fall_transition | 49.75 | 0.3319 | 0.006671 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | B2->Y | cell_rise | 53.61 | 3.716 | 0.06931 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | B2->Y | cell_fall | 45.36 | 3.784 | 0.08343 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | B2->Y | rise_transition | 61.31 | 0.623 | 0.01016 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| AOI22xp5 | B2->Y | fall_transition | 52.24 | 0.3182 | 0.00609 | missing | missing | missing | missing | missing | AOI22xp5_ASAP7_75t_L |
+| XOR2xp5 | A->Y when !B | cell_rise | 56.32 | 4.567 | 0.08109 | missing | missing | missing | missing | missing | XOR2xp5_ASAP7_75t_L |
+| XOR2xp5 | A->Y when !B | cell_fall | 45.67 | 3.769 | 0.08252 | missing | missing | missing | missing | missing | XOR2xp5_ASAP7_75t_L |
+| XOR2xp5 | A->Y when !B | rise_transition | 34.63 | 0.8639 | 0.02494 | missing | missing | missing | missing | missing | XOR2xp5_ASAP7_75t_L |
+| XOR2xp5 | A->Y when !B | fall_transition | 18.66 | 0.3211 | 0.01721 | missing | missing | missing | missing | missing | XOR2xp5_ASAP7_75t_L |
+| XOR2xp5 | A->Y when B | cell_rise | 48.4 | 3.82 | 0.07893 | missing | missing | missing | missing | missing | XOR2xp5_ASAP7_75t_L |
+| XOR2xp5 | A->Y when B | cell_fall | 41.26 | 3.876 | 0.09395 | missing | missing | missing | missing | missing | XOR2xp5_ASAP7_75t_L |
+| XOR2xp5 | A->Y when B | rise_transition | 56.22 | 0.5443 | 0.009681 | missing | missing | missing | missing | missing | XOR2xp5_ASAP7_75t_L |
+| XOR2xp5 | A->Y when B | fall_transition | 45.67 | 0.2142 | 0.004691 | missing | missing | missing | missing | missing | XOR2xp5_ASAP7_75t_L |
+| XOR2xp5 | B->Y when !A | cell_rise | 53.35 | 4.555 | 0.08537 | missing | missing | missing | missing | missing | XOR2xp5_ASAP7_75t_L |
+| XOR2xp5 | B->Y when !A | cell_fall | 48.55 | 3.535 | 0.07281 | missing | missing | missing | missing | missing | XOR2xp5_ASAP7_75t_L |
+| XOR2xp5 | B->Y when !A | rise_transition | 35.08 | 0.8742 | 0.02492 | missing | missing | missing | missing | missing | XOR2xp5_ASAP7_75t_L |
+| XOR2xp5 | B->Y when !A | fall_transition | 18.94 | 0.271 | 0.01431 | missing | missing | missing | missing | missing | XOR2xp5_ASAP7_75t_L |
+| XOR2xp5 | B->Y when A | cell_rise | 46.71 | 3.814 | 0.08166 | missing | missing | missing | missing | missing | XOR2xp5_ASAP7_75t_L |
+| XOR2xp5 | B->Y when A | cell_fall | 47.77 | 3.793 | 0.0794 | missing | missing | missing | missing | missing | XOR2xp5_ASAP7_75t_L |
+| XOR2xp5 | B->Y when A | rise_transition | 55.15 | 0.5133 | 0.009306 | missing | missing | missing | missing | missing | XOR2xp5_ASAP7_75t_L |
+| XOR2xp5 | B->Y when A | fall_transition | 52.18 | 0.3069 | 0.00588 | missing | missing | missing | missing | missing | XOR2xp5_ASAP7_75t_L |
+| MAJIxp5 | A->Y when (B * !C) | cell_rise | 54.15 | 3.722 | 0.06873 | missing | missing | missing | missing | missing | MAJIxp5_ASAP7_75t_L |
+| MAJIxp5 | A->Y when (B * !C) | cell_fall | 45.47 | 3.783 | 0.0832 | missing | missing | missing | missing | missing | MAJIxp5_ASAP7_75t_L |
+| MAJIxp5 | A->Y when (B * !C) | rise_transition | 61.78 | 0.6218 | 0.01007 | missing | missing | missing | missing | missing | MAJIxp5_ASAP7_75t_L |
+| MAJIxp5 | A->Y when (B * !C) | fall_transition | 53.13 | 0.3221 | 0.006062 | missing | missing | missing | missing | missing | MAJIxp5_ASAP7_75t_L |
+| MAJIxp5 | A->Y when (!B * C) | cell_rise | 52.14 | 3.696 | 0.07089 | missing | missing | missing | missing | missing | MAJIxp5_ASAP7_75t_L |
+| MAJIxp5 | A->Y when (!B * C) | cell_fall | 47.45 | 3.808 | 0.08026 | missing | missing | missing | missing | missing | MAJIxp5_ASAP7_75t_L |
+| MAJIxp5 | A->Y when (!B * C) | rise_transition | 64.5 | 0.6656 | 0.01032 | missing | missing | missing | missing | missing | MAJIxp5_ASAP7_75t_L |
+| MAJIxp5 | A->Y when (!B * C) | fall_transition | 51.18 | 0.3046 | 0.005951 | missing | missing | missing | missing | missing | MAJIxp5_ASAP7_75t_L |
+| MAJIxp5 | A->Y | cell_rise | 54.15 | 3.722 | 0.06873 | missing | missing | missing | missing | missing | MAJIxp5_ASAP7_75t_L |
+| MAJIxp5 | A->Y | cell_fall | 47.45 | 3.808 | 0.08026 | missing | missing | missing | missing | missing | MAJIxp5_ASAP7_75t_L |
+| MAJIxp5 | A->Y | rise_transition | 64.5 | 0.6656 | 0.01032 | missing | missing | missing | missing | missing | MAJIxp5_ASAP7_75t_L |
+| MAJIxp5 | A->Y | fall_transition | 53.13 | 0.3221 | 0.006062 | missing | missing | missing | missing | missing | MAJIxp5_ASAP7_75t_L |
+| MAJIxp5 | B->Y when (A * !C) | cell_rise | 57.37 | 3.745 | 0.06528 | missing | missing | missing | missing | missing | MAJIxp5_ASAP7_75t_L |
+| MAJIxp5 | B->Y when (A * !C) | cell_fall | 41.69 | 4.018 | 0.09638 | missing | missing | missing | missing | missing | MAJIxp5_ASAP7_75t_L |
+| MAJIxp5 | B->Y when (A * !C) | rise_transition | 61.92 | 0.5871 | 0.009482 | missing | missing | missing | missing | missing | MAJIxp5_ASAP7_75t_L |
+| MAJIxp5 | B->Y when (A * !C) | fall_transition | 42.95 | 0.1528 | 0.003557 | missing | missing | missing | missing | missing | MAJIxp5_ASAP7_75t_L |
+| MAJIxp5 | B->Y when (!A * C) | cell_rise | 48.91 | 4.036 | 0.08251 | missing | missing | missing | missing | missing | MAJIxp5_ASAP7_75t_L |
+| MAJIxp5 | B->Y when (!A * C) | cell_fall | 50.25 | 3.828 | 0.07618 | missing | missing | missing | missing | missing | MAJIxp5_ASAP7_75t_L |
+| MAJIxp5 | B->Y when (!A * C) | rise_transition | 54.74 | 0.4247 | 0.007758 | missing | missing | missing | missing | missing | MAJIxp5_ASAP7_75t_L |
+| MAJIxp5 | B->Y when (!A * C) | fall_transition | 50.94 | 0.2614 | 0.005132 | missing | missing | missing | missing | missing | MAJIxp5_ASAP7_75t_L |
+| MAJIxp5 | B->Y | cell_rise | 57.37 | 3.745 | 0.06528 | missing | missing | missing | missing | missing | MAJIxp5_ASAP7_75t_L |
+| MAJIxp5 | B->Y | cell_fall | 50.25 | 3.828 | 0.07618 | missing | missing | missing | missing | missing | MAJIxp5_ASAP7_75t_L |
+| MAJIxp5 | B->Y | rise_transition | 61.92 | 0.5871 | 0.009482 | missing | missing | missing | missing | missing | MAJIxp5_ASAP7_75t_L |
+| MAJIxp5 | B->Y | fall_transition | 50.94 | 0.2614 | 0.005132 | missing | missing | missing | missing | missing | MAJIxp5_ASAP7_75t_L |
+| MAJIxp5 | C->Y when (A * !B) | cell_rise | 50.2 | 3.886 | 0.07742 | missing | missing | missing | missing | missing | MAJIxp5_ASAP7_75t_L |
+| MAJIxp5 | C->Y when (A * !B) | cell_fall | 43.28 | 4.017 | 0.09282 | missing | missing | missing | missing | missing | MAJIxp5_ASAP7_75t_L |
+| MAJIxp5 | C->Y when (A * !B) | rise_transition | 56.21 | 0.5096 | 0.009067 | missing | missing | missing | missing | missing | MAJIxp5_ASAP7_75t_L |
+| MAJIxp5 | C->Y when (A * !B) | fall_transition | 42.64 | 0.1517 | 0.003559 | missing | missing | missing | missing | missing | MAJIxp5_ASAP7_75t_L |
+| MAJIxp5 | C->Y when (!A * B) | cell_rise | 50.7 | 4.026 | 0.07941 | missing | missing | missing | missing | missing | MAJIxp5_ASAP7_75t_L |
+| MAJIxp5 | C->Y when (!A * B) | cell_fall | 42.72 | 3.937 | 0.09216 | missing | missing | missing | missing | missing | MAJIxp5_ASAP7_75t_L |
+| MAJIxp5 | C->Y when (!A * B) | rise_transition | 53.29 | 0.4034 | 0.00757 | missing | missing | missing | missing | missing | MAJIxp5_ASAP7_75t_L |
+| MAJIxp5 | C->Y when (!A * B) | fall_transition | 45.26 | 0.2429 | 0.005367 | missing | missing | missing | missing | missing | MAJIxp5_ASAP7_75t_L |
+| MAJIxp5 | C->Y | cell_rise | 50.7 | 4.026 | 0.07941 | missing | missing | missing | missing | missing | MAJIxp5_ASAP7_75t_L |
+| MAJIxp5 | C->Y | cell_fall | 43.28 | 4.017 | 0.09282 | missing | missing | missing | missing | missing | MAJIxp5_ASAP7_75t_L |
+| MAJIxp5 | C->Y | rise_transition | 56.21 | 0.5096 | 0.009067 | missing | missing | missing | missing | missing | MAJIxp5_ASAP7_75t_L |
+| MAJIxp5 | C->Y | fall_transition | 45.26 | 0.2429 | 0.005367 | missing | missing | missing | missing | missing | MAJIxp5_ASAP7_75t_L |
+| BUFx8 | A->Y | cell_rise | 65.19 | 3.407 | 0.05227 | 47.01 | 2.993 | 0.06368 | 0.8785 | 1.218 |  |
+| BUFx8 | A->Y | cell_fall | 70.68 | 3.367 | 0.04764 | 54.38 | 2.878 | 0.05292 | 0.8547 | 1.111 |  |
+| BUFx8 | A->Y | rise_transition | 24.64 | 0.1117 | 0.004532 | 22.5 | 0.08805 | 0.003914 | 0.7884 | 0.8636 |  |
+| BUFx8 | A->Y | fall_transition | 23.35 | 0.07854 | 0.003364 | 21.7 | 0.1959 | 0.009026 | 2.494 | 2.683 |  |
+| NAND2xp33 | A->Y | cell_rise | 69.46 | 6.737 | 0.09698 | 56.1 | 5.661 | 0.1009 | 0.8403 | 1.041 |  |
+| NAND2xp33 | A->Y | cell_fall | 45.49 | 4.952 | 0.1089 | 27.32 | 4.534 | 0.166 | 0.9157 | 1.525 |  |
+| NAND2xp33 | A->Y | rise_transition | 72.43 | 0.9342 | 0.0129 | 67.08 | 0.9056 | 0.0135 | 0.9694 | 1.047 |  |
+| NAND2xp33 | A->Y | fall_transition | 51.19 | 0.3702 | 0.007232 | 50.04 | 0.5344 | 0.01068 | 1.444 | 1.477 |  |
+| NAND2xp33 | B->Y | cell_rise | 67.38 | 6.732 | 0.09992 | 53.84 | 5.699 | 0.1058 | 0.8464 | 1.059 |  |
+| NAND2xp33 | B->Y | cell_fall | 52.09 | 4.855 | 0.09321 | 34.58 | 4.417 | 0.1277 | 0.9097 | 1.37 |  |
+| NAND2xp33 | B->Y | rise_transition | 71.17 | 0.8425 | 0.01184 | 65.53 | 0.9102 | 0.01389 | 1.08 | 1.173 |  |
+| NAND2xp33 | B->Y | fall_transition | 58.84 | 0.3506 | 0.005959 | 56.27 | 0.2813 | 0.004999 | 0.8024 | 0.839 |  |
+
+Of the 28 entries in both R and L, 7 have a smaller sigma over mean in L than in R, the median L/R ratio is 0.863 for sigma and 1.12 for sigma over mean, and the trend is clear for cell_rise (all 7 larger) and cell_fall (all 7 larger), but not clear for rise_transition (5 of 7 smaller) or fall_transition (2 of 7 smaller). 116 rows lack R or L and are not counted.
+
+- `AOI22xp5_ASAP7_75t_L`: not characterised in run full-20261221-r9 (no record at tt, ss and ff)
+- `XOR2xp5_ASAP7_75t_L`: not characterised in run full-20261221-r9 (no record at tt, ss and ff)
+- `MAJIxp5_ASAP7_75t_L`: not characterised in run full-20261221-r9 (no record at tt, ss and ff)
+
 ## Share of the sampled pair
 
-For every `ocv_sigma` entry, the share of the linear variance that its sampled pair carries (the sum of the pair's squared ranking scores over the sum over every transistor), and the all-device estimate sqrt(sigma^2 + sum over the other transistors of (score / 12)^2). The Liberty keeps the reconstructed sigma. All 1296 entries are in `sigma_entries.csv`, and those whose pair carries under 80 % are listed here (28 of them).
+For every `ocv_sigma` entry, the share of the linear variance that its sampled pair carries (the sum of the pair's squared ranking scores over the sum over every transistor), and the all-device estimate sqrt(sigma^2 + sum over the other transistors of (score / 12)^2). The Liberty keeps the reconstructed sigma. All 1548 entries are in `sigma_entries.csv`, and those whose pair carries under 80 % are listed here (31 of them).
 
 | cell | group | table | slew_ps | load_ff | state | pair | sigma_ps | pair_share_pct | all_device_ps |
 |---|---|---|---|---|---|---|---|---|---|
 | NAND3xp33_ASAP7_75t_R | A->Y | ocv_sigma_fall_transition | 160 | 1.44 | A\|B=1,C=1 | MM1/MM3 | 0.3831 | 59.15 | 0.4682 |
+| NAND3xp33_ASAP7_75t_L | A->Y | ocv_sigma_fall_transition | 160 | 1.44 | A\|B=1,C=1 | MM1/MM3 | 0.2039 | 64.02 | 0.2708 |
 | AOI22xp5_ASAP7_75t_R | A2->Y when (A1 * !B1 * !B2) | ocv_sigma_fall_transition | 160 | 1.44 | A2\|A1=1,B1=0,B2=0 | MM3/MM8 | 0.3294 | 65.45 | 0.3923 |
 | AOI22xp5_ASAP7_75t_R | B1->Y | ocv_sigma_rise_transition | 160 | 1.44 | B1\|A1=0,A2=1,B2=1 | MM2/MM9 | 0.6341 | 67.05 | 0.759 |
 | AOI22xp5_ASAP7_75t_R | B1->Y when (!A1 * A2 * B2) | ocv_sigma_rise_transition | 160 | 1.44 | B1\|A1=0,A2=1,B2=1 | MM2/MM9 | 0.6341 | 67.05 | 0.759 |
@@ -190,6 +399,7 @@ For every `ocv_sigma` entry, the share of the linear variance that its sampled p
 | AOI22xp5_ASAP7_75t_R | A2->Y when (A1 * B1 * !B2) | ocv_sigma_fall_transition | 160 | 1.44 | A2\|A1=1,B1=1,B2=0 | MM6/MM8 | 0.3007 | 69.68 | 0.3467 |
 | AOI22xp5_ASAP7_75t_R | B2->Y when (A1 * !A2 * B1) | ocv_sigma_rise_transition | 160 | 1.44 | B2\|A1=1,A2=0,B1=1 | MM5/MM7 | 0.715 | 69.68 | 0.8172 |
 | XOR2xp5_ASAP7_75t_R | B->Y when A | ocv_sigma_fall_transition | 160 | 1.44 | B\|A=1 | MM5/MM11 | 0.3069 | 70.89 | 0.3516 |
+| NAND3xp33_ASAP7_75t_L | A->Y | ocv_sigma_fall_transition | 160 | 5.76 | A\|B=1,C=1 | MM1/MM2 | 0.6024 | 71.77 | 0.7258 |
 | BUFx8_ASAP7_75t_R | A->Y | ocv_sigma_fall_transition | 160 | 11.52 | A\| | MM0/MM3 | 0.07854 | 72.17 | 0.0934 |
 | AOI22xp5_ASAP7_75t_R | B2->Y when (A1 * !A2 * B1) | ocv_sigma_fall_transition | 160 | 1.44 | B2\|A1=1,A2=0,B1=1 | MM5/MM9 | 0.3034 | 72.52 | 0.344 |
 | MAJIxp5_ASAP7_75t_R | B->Y | ocv_sigma_rise_transition | 160 | 1.44 | B\|A=1,C=0 | MM8/MM9 | 0.5871 | 73.33 | 0.673 |
@@ -197,6 +407,7 @@ For every `ocv_sigma` entry, the share of the linear variance that its sampled p
 | AOI22xp5_ASAP7_75t_R | A2->Y when (A1 * !B1 * !B2) | ocv_sigma_rise_transition | 160 | 5.76 | A2\|A1=1,B1=0,B2=0 | MM3/MM5 | 0.8857 | 76.87 | 1.047 |
 | AOI22xp5_ASAP7_75t_R | A1->Y when (A2 * !B1 * !B2) | ocv_sigma_rise_transition | 160 | 5.76 | A1\|A2=1,B1=0,B2=0 | MM2/MM5 | 0.927 | 77.46 | 1.091 |
 | MAJIxp5_ASAP7_75t_R | B->Y when (A * !C) | ocv_sigma_fall_transition | 160 | 1.44 | B\|A=1,C=0 | MM0/MM3 | 0.1528 | 77.98 | 0.18 |
+| BUFx8_ASAP7_75t_L | A->Y | ocv_sigma_rise_transition | 160 | 11.52 | A\| | MM0/MM2 | 0.08805 | 79.42 | 0.09645 |
 
 ## Top pairs at the check point
 
@@ -318,10 +529,38 @@ For every `ocv_sigma` entry, the share of the linear variance that its sampled p
 | NAND2xp33_ASAP7_75t_R | B\|A=1 | rise | transition | MM1 | 18.37 | MM2 | 5.051 |
 | NAND2xp33_ASAP7_75t_R | B\|A=1 | fall | delay | MM2 | 57.75 | MM1 | 4.684 |
 | NAND2xp33_ASAP7_75t_R | B\|A=1 | fall | transition | MM3 | 4.257 | MM2 | 0.9815 |
+| INVx1_ASAP7_75t_L | A\| | rise | delay | MM1 | 34.21 | MM0 | 15.28 |
+| INVx1_ASAP7_75t_L | A\| | rise | transition | MM1 | 0.7787 | MM0 | 0.7705 |
+| INVx1_ASAP7_75t_L | A\| | fall | delay | MM0 | 37.76 | MM1 | 11.72 |
+| INVx1_ASAP7_75t_L | A\| | fall | transition | MM0 | 3.005 | MM1 | 3 |
+| NAND3xp33_ASAP7_75t_L | A\|B=1,C=1 | rise | delay | MM3 | 47.16 | MM0 | 11.14 |
+| NAND3xp33_ASAP7_75t_L | A\|B=1,C=1 | rise | transition | MM3 | 0.972 | MM0 | 0.5114 |
+| NAND3xp33_ASAP7_75t_L | A\|B=1,C=1 | fall | delay | MM0 | 37.38 | MM3 | 14.72 |
+| NAND3xp33_ASAP7_75t_L | A\|B=1,C=1 | fall | transition | MM3 | 2.294 | MM1 | 1.697 |
+| NAND3xp33_ASAP7_75t_L | B\|A=1,C=1 | rise | delay | MM4 | 46.66 | MM1 | 11.53 |
+| NAND3xp33_ASAP7_75t_L | B\|A=1,C=1 | rise | transition | MM4 | 1.879 | MM1 | 1.22 |
+| NAND3xp33_ASAP7_75t_L | B\|A=1,C=1 | fall | delay | MM1 | 39.12 | MM4 | 12.75 |
+| NAND3xp33_ASAP7_75t_L | B\|A=1,C=1 | fall | transition | MM4 | 4.644 | MM1 | 3.811 |
+| NAND3xp33_ASAP7_75t_L | C\|A=1,B=1 | rise | delay | MM5 | 46.06 | MM2 | 11.99 |
+| NAND3xp33_ASAP7_75t_L | C\|A=1,B=1 | rise | transition | MM5 | 3.132 | MM2 | 2.244 |
+| NAND3xp33_ASAP7_75t_L | C\|A=1,B=1 | fall | delay | MM2 | 41.06 | MM5 | 10.57 |
+| NAND3xp33_ASAP7_75t_L | C\|A=1,B=1 | fall | transition | MM5 | 7.853 | MM2 | 6.703 |
+| BUFx8_ASAP7_75t_L | A\| | rise | delay | MM2 | 35.09 | MM0 | 7.769 |
+| BUFx8_ASAP7_75t_L | A\| | rise | transition | MM2 | 0.6608 | MM0 | 0.6513 |
+| BUFx8_ASAP7_75t_L | A\| | fall | delay | MM0 | 33.14 | MM2 | 9.711 |
+| BUFx8_ASAP7_75t_L | A\| | fall | transition | MM2 | 1.497 | MM0 | 1.49 |
+| NAND2xp33_ASAP7_75t_L | A\|B=1 | rise | delay | MM0 | 66.11 | MM3 | 13.73 |
+| NAND2xp33_ASAP7_75t_L | A\|B=1 | rise | transition | MM0 | 6.522 | MM3 | 4.417 |
+| NAND2xp33_ASAP7_75t_L | A\|B=1 | fall | delay | MM3 | 53.47 | MM0 | 10.18 |
+| NAND2xp33_ASAP7_75t_L | A\|B=1 | fall | transition | MM0 | 6.436 | MM3 | 4.254 |
+| NAND2xp33_ASAP7_75t_L | B\|A=1 | rise | delay | MM1 | 67.1 | MM2 | 13.2 |
+| NAND2xp33_ASAP7_75t_L | B\|A=1 | rise | transition | MM1 | 6.468 | MM2 | 4.77 |
+| NAND2xp33_ASAP7_75t_L | B\|A=1 | fall | delay | MM2 | 51.43 | MM1 | 12.82 |
+| NAND2xp33_ASAP7_75t_L | B\|A=1 | fall | transition | MM1 | 3.928 | MM3 | 2.443 |
 
 ## Midpoints
 
-Worst error of the bilinear value against a direct run at the middle of every interval and the centre of every cell, per cell and corner. NLDM limit 5 % or 2 ps, sigma limit 5 % or 0.667 ps. `midpoints.md` gives the worst of every table and the refined indices.
+Worst error of the bilinear value against a direct run at the middle of every interval and the centre of every cell, per cell and corner of every flavour. NLDM limit 5 % or 2 ps, sigma limit 5 % or 0.667 ps. `midpoints.md` gives the worst of every table and the refined indices.
 
 | cell | corner | tables | midpoints | missing | worst | worst_pct | worst_ps |
 |---|---|---|---|---|---|---|---|
@@ -353,6 +592,22 @@ Worst error of the bilinear value against a direct run at the middle of every in
 | NAND2xp33_ASAP7_75t_R | tt | sigma | 128 | 0 | B->Y ocv_sigma_cell_rise at 160 ps 3.6 fF | 9.128 | 0.6572 |
 | NAND2xp33_ASAP7_75t_R | ss | NLDM | 128 | 0 | B->Y cell_fall at 100 ps 1.44 fF | -3.485 | -1.94 |
 | NAND2xp33_ASAP7_75t_R | ff | NLDM | 264 | 0 | B->Y cell_fall at 70 ps 2.52 fF | -3.885 | -1.41 |
+| INVx1_ASAP7_75t_L | tt | NLDM | 132 | 0 | A->Y cell_fall at 160 ps 14.4 fF | -4.98 | -4.1 |
+| INVx1_ASAP7_75t_L | tt | sigma | 64 | 0 | A->Y ocv_sigma_fall_transition at 160 ps 14.4 fF | 38.64 | 0.2912 |
+| INVx1_ASAP7_75t_L | ss | NLDM | 132 | 0 | A->Y cell_rise at 70 ps 2.52 fF | -4.011 | -1.358 |
+| INVx1_ASAP7_75t_L | ff | NLDM | 172 | 0 | A->Y cell_fall at 70 ps 10.08 fF | -3.327 | -1.262 |
+| NAND3xp33_ASAP7_75t_L | tt | NLDM | 396 | 0 | A->Y cell_rise at 70 ps 2.52 fF | -3.603 | -1.223 |
+| NAND3xp33_ASAP7_75t_L | tt | sigma | 192 | 0 | A->Y ocv_sigma_cell_rise at 160 ps 14.4 fF | 7.099 | 0.3951 |
+| NAND3xp33_ASAP7_75t_L | ss | NLDM | 396 | 0 | A->Y cell_rise at 130 ps 2.52 fF | -2.538 | -1.435 |
+| NAND3xp33_ASAP7_75t_L | ff | NLDM | 396 | 0 | A->Y cell_rise at 160 ps 14.4 fF | -3.538 | -3.281 |
+| BUFx8_ASAP7_75t_L | tt | NLDM | 64 | 0 | A->Y cell_fall at 100 ps 28.8 fF | -4.233 | -2.258 |
+| BUFx8_ASAP7_75t_L | tt | sigma | 64 | 0 | A->Y ocv_sigma_fall_transition at 100 ps 28.8 fF | 46.12 | 0.06641 |
+| BUFx8_ASAP7_75t_L | ss | NLDM | 64 | 0 | A->Y cell_fall at 100 ps 28.8 fF | -3.692 | -2.56 |
+| BUFx8_ASAP7_75t_L | ff | NLDM | 64 | 0 | A->Y cell_fall at 100 ps 28.8 fF | -3.889 | -1.637 |
+| NAND2xp33_ASAP7_75t_L | tt | NLDM | 264 | 0 | B->Y cell_fall at 70 ps 2.52 fF | -3.752 | -1.388 |
+| NAND2xp33_ASAP7_75t_L | tt | sigma | 128 | 0 | B->Y ocv_sigma_rise_transition at 160 ps 3.6 fF | 20.18 | 0.4565 |
+| NAND2xp33_ASAP7_75t_L | ss | NLDM | 184 | 0 | B->Y cell_fall at 160 ps 3.6 fF | -4.899 | -3.938 |
+| NAND2xp33_ASAP7_75t_L | ff | NLDM | 264 | 0 | B->Y cell_fall at 70 ps 2.52 fF | -4.644 | -1.32 |
 
 ## Gates of `irva library`
 
@@ -393,6 +648,35 @@ One deck at ss, the largest slew and load, with the top delay transistor of each
 | BUFx8_ASAP7_75t_R | A\| | MM2 | 75 | rise | 234.3 | 258 | 1131 | 0.8948 |
 | NAND2xp33_ASAP7_75t_R | A\|B=1 | MM0 | 150 | rise | 519.6 | 1060 | 5314 | 0.7746 |
 | NAND2xp33_ASAP7_75t_R | B\|A=1 | MM1 | 150 | rise | 518.9 | 1058 | 5305 | 0.8474 |
+| INVx1_ASAP7_75t_L | A\| | MM1 | 86.6 | rise | 167 | 220 | 883.4 | 0.1534 |
+| NAND3xp33_ASAP7_75t_L | A\|B=1,C=1 | MM0 | 86.6 | fall | 276.3 | 351.1 | 1494 | 0.3975 |
+| NAND3xp33_ASAP7_75t_L | B\|A=1,C=1 | MM1 | 86.6 | fall | 268.9 | 316.4 | 1483 | 0.3606 |
+| NAND3xp33_ASAP7_75t_L | C\|A=1,B=1 | MM0 | 86.6 | fall | 260.5 | 317.4 | 1471 | 0.3464 |
+| AOI22xp5_ASAP7_75t_L | A1\|A2=1,B1=1,B2=0 | MM5 | 86.6 | rise | 266.3 | 324.4 | 1501 | 0.4618 |
+| AOI22xp5_ASAP7_75t_L | A1\|A2=1,B1=0,B2=1 | MM4 | 86.6 | rise | 267.8 | 326.3 | 1505 | 0.5189 |
+| AOI22xp5_ASAP7_75t_L | A1\|A2=1,B1=0,B2=0 | MM2 | 86.6 | rise | 218 | 270.9 | 1196 | 0.4222 |
+| AOI22xp5_ASAP7_75t_L | A2\|A1=1,B1=1,B2=0 | MM5 | 86.6 | rise | 265.8 | 323.8 | 1498 | 0.5198 |
+| AOI22xp5_ASAP7_75t_L | A2\|A1=1,B1=0,B2=1 | MM4 | 86.6 | rise | 267.3 | 325.7 | 1502 | 0.4745 |
+| AOI22xp5_ASAP7_75t_L | A2\|A1=1,B1=0,B2=0 | MM3 | 86.6 | rise | 217.7 | 270.5 | 1194 | 0.4513 |
+| AOI22xp5_ASAP7_75t_L | B1\|A1=1,A2=0,B2=1 | MM4 | 86.6 | rise | 274.9 | 350.6 | 1514 | 0.5873 |
+| AOI22xp5_ASAP7_75t_L | B1\|A1=0,A2=1,B2=1 | MM4 | 86.6 | rise | 276.4 | 352.5 | 1518 | 0.4763 |
+| AOI22xp5_ASAP7_75t_L | B1\|A1=0,A2=0,B2=1 | MM4 | 86.6 | rise | 218.7 | 284.7 | 1194 | 0.4059 |
+| AOI22xp5_ASAP7_75t_L | B2\|A1=1,A2=0,B1=1 | MM5 | 86.6 | rise | 274.4 | 349.9 | 1510 | 0.6531 |
+| AOI22xp5_ASAP7_75t_L | B2\|A1=0,A2=1,B1=1 | MM5 | 86.6 | rise | 275.9 | 351.8 | 1515 | 0.6239 |
+| AOI22xp5_ASAP7_75t_L | B2\|A1=0,A2=0,B1=1 | MM5 | 86.6 | rise | 218.3 | 284.2 | 1192 | 0.377 |
+| XOR2xp5_ASAP7_75t_L | A\|B=0 | MM6 | 86.6 | rise | 273.8 | 340 | 1512 | 0.7625 |
+| XOR2xp5_ASAP7_75t_L | A\|B=1 | MM6 | 86.6 | rise | 267 | 325.3 | 1504 | 0.6204 |
+| XOR2xp5_ASAP7_75t_L | B\|A=0 | MM6 | 86.6 | rise | 269.4 | 335.3 | 1508 | 0.6733 |
+| XOR2xp5_ASAP7_75t_L | B\|A=1 | MM6 | 86.6 | rise | 266.6 | 324.9 | 1501 | 0.7106 |
+| MAJIxp5_ASAP7_75t_L | A\|B=1,C=0 | MM5 | 86.6 | rise | 277.9 | 354.5 | 1529 | 0.7064 |
+| MAJIxp5_ASAP7_75t_L | A\|B=0,C=1 | MM5 | 86.6 | rise | 277.3 | 353.7 | 1532 | 0.7008 |
+| MAJIxp5_ASAP7_75t_L | B\|A=1,C=0 | MM8 | 86.6 | rise | 279.7 | 356.7 | 1526 | 0.7408 |
+| MAJIxp5_ASAP7_75t_L | B\|A=0,C=1 | MM5 | 86.6 | rise | 271.2 | 330.4 | 1523 | 0.7291 |
+| MAJIxp5_ASAP7_75t_L | C\|A=1,B=0 | MM8 | 86.6 | rise | 268.7 | 327.5 | 1509 | 0.7553 |
+| MAJIxp5_ASAP7_75t_L | C\|A=0,B=1 | MM5 | 86.6 | rise | 270.4 | 329.5 | 1518 | 0.7788 |
+| BUFx8_ASAP7_75t_L | A\| | MM2 | 75 | rise | 180.2 | 201.4 | 953.3 | 0.9161 |
+| NAND2xp33_ASAP7_75t_L | A\|B=1 | MM0 | 150 | rise | 411.5 | 720 | 2205 | 0.495 |
+| NAND2xp33_ASAP7_75t_L | B\|A=1 | MM1 | 150 | rise | 410.9 | 718.8 | 2201 | 0.5335 |
 
 ## One copy a deck
 
@@ -400,17 +684,24 @@ A Monte Carlo deck of each cell at the check point, run alone and as one of two 
 
 | cell | state | one_copy_s | two_one_copy_decks_s | two_copy_deck_s | ratio |
 |---|---|---|---|---|---|
-| INVx1_ASAP7_75t_R | A\| | 0.05779 | 0.1156 | 0.08962 | 0.7755 |
-| NAND3xp33_ASAP7_75t_R | A\|B=1,C=1 | 0.1278 | 0.2556 | 0.2227 | 0.871 |
-| AOI22xp5_ASAP7_75t_R | A1\|A2=1,B1=1,B2=0 | 0.1645 | 0.3291 | 0.3329 | 1.012 |
-| XOR2xp5_ASAP7_75t_R | A\|B=0 | 0.2547 | 0.5093 | 0.5109 | 1.003 |
-| MAJIxp5_ASAP7_75t_R | A\|B=1,C=0 | 0.2579 | 0.5157 | 0.5235 | 1.015 |
-| BUFx8_ASAP7_75t_R | A\| | 0.5333 | 1.067 | 1.166 | 1.093 |
-| NAND2xp33_ASAP7_75t_R | A\|B=1 | 0.09532 | 0.1906 | 0.1648 | 0.8643 |
+| INVx1_ASAP7_75t_R | A\| | 0.1154 | 0.2308 | 0.1189 | 0.515 |
+| NAND3xp33_ASAP7_75t_R | A\|B=1,C=1 | 0.1567 | 0.3135 | 0.2443 | 0.7794 |
+| AOI22xp5_ASAP7_75t_R | A1\|A2=1,B1=1,B2=0 | 0.163 | 0.326 | 0.2952 | 0.9053 |
+| XOR2xp5_ASAP7_75t_R | A\|B=0 | 0.2272 | 0.4543 | 0.5467 | 1.203 |
+| MAJIxp5_ASAP7_75t_R | A\|B=1,C=0 | 0.2575 | 0.5149 | 0.5147 | 0.9996 |
+| BUFx8_ASAP7_75t_R | A\| | 0.4663 | 0.9325 | 0.999 | 1.071 |
+| NAND2xp33_ASAP7_75t_R | A\|B=1 | 0.09936 | 0.1987 | 0.1836 | 0.9241 |
+| INVx1_ASAP7_75t_L | A\| | 0.1017 | 0.2034 | 0.1755 | 0.863 |
+| NAND3xp33_ASAP7_75t_L | A\|B=1,C=1 | 0.1521 | 0.3041 | 0.3336 | 1.097 |
+| AOI22xp5_ASAP7_75t_L | A1\|A2=1,B1=1,B2=0 | 0.1533 | 0.3066 | 0.2885 | 0.9411 |
+| XOR2xp5_ASAP7_75t_L | A\|B=0 | 0.2291 | 0.4581 | 0.5253 | 1.147 |
+| MAJIxp5_ASAP7_75t_L | A\|B=1,C=0 | 0.2174 | 0.4348 | 0.4407 | 1.014 |
+| BUFx8_ASAP7_75t_L | A\| | 0.3904 | 0.7808 | 0.7775 | 0.9958 |
+| NAND2xp33_ASAP7_75t_L | A\|B=1 | 0.0942 | 0.1884 | 0.1643 | 0.8721 |
 
 ## Monte Carlo
 
-Sigma gates and both methods side by side are in `montecarlo.md`: 116 comparisons, 0 misses.
+Sigma gates and both methods side by side are in `montecarlo.md`: 144 comparisons, 0 misses.
 
 ## ngspice warnings
 
@@ -435,10 +726,18 @@ Every warning that ngspice printed in the decks of this run, with the number of 
 | Warning: singular matrix:  check nodes xdut.n_m5_g__dvt_m5 and vvdd#branch | 6 |
 | Warning: singular matrix:  check nodes xdut.n_m7_g__dvt_m7 and vvss#branch | 1 |
 | Warning: singular matrix:  check nodes xdut.n_m8_g__dvt_m8 and vvdd#branch | 1 |
+| model nmos_lvt: unrecognized parameter (capmod) - ignored | 52594 |
+| model nmos_lvt: unrecognized parameter (coremod) - ignored | 52594 |
+| model nmos_lvt: unrecognized parameter (nseg) - ignored | 52594 |
+| model nmos_lvt: unrecognized parameter (version) - ignored | 52594 |
 | model nmos_rvt: unrecognized parameter (capmod) - ignored | 238260 |
 | model nmos_rvt: unrecognized parameter (coremod) - ignored | 238260 |
 | model nmos_rvt: unrecognized parameter (nseg) - ignored | 238260 |
 | model nmos_rvt: unrecognized parameter (version) - ignored | 238260 |
+| model pmos_lvt: unrecognized parameter (capmod) - ignored | 52594 |
+| model pmos_lvt: unrecognized parameter (coremod) - ignored | 52594 |
+| model pmos_lvt: unrecognized parameter (nseg) - ignored | 52594 |
+| model pmos_lvt: unrecognized parameter (version) - ignored | 52594 |
 | model pmos_rvt: unrecognized parameter (capmod) - ignored | 238260 |
 | model pmos_rvt: unrecognized parameter (coremod) - ignored | 238260 |
 | model pmos_rvt: unrecognized parameter (nseg) - ignored | 238260 |
@@ -446,12 +745,17 @@ Every warning that ngspice printed in the decks of this run, with the number of 
 
 ## Decks and time
 
-A benchmark of this run, not a test. It sums every invocation of `irva characterise` under the run's name (the lines of `build/char/CORNER/CELL.steps.jsonl`), so the invocation that ran the decks counts as well as any later one that the cache served. Decks run and decks cached, ngspice seconds summed over the decks run (a cached deck counts zero), wall seconds of each step, and the parallel efficiency: ngspice seconds over the sum of wall seconds times workers. The decks of `irva refine`, which runs outside `make`, are not counted here; a later step finds them cached.
+A benchmark of this run, not a test. It sums every invocation of `irva characterise` under the run's name (the lines of `build/char/CORNER/CELL.steps.jsonl`) for each flavour, so the invocation that ran the decks counts as well as any later one that the cache served. Decks run and decks cached, ngspice seconds summed over the decks run (a cached deck counts zero), wall seconds of each step, and the parallel efficiency: ngspice seconds over the sum of wall seconds times workers. The decks of `irva refine`, which runs outside `make`, are not counted here; a later step finds them cached.
 
-| step | decks_run | cached | ngspice_s | wall_s | efficiency |
-|---|---|---|---|---|---|
-| grid | 0 | 329966 | 0 | 399.4 | 0 |
-| montecarlo | 2800 | 89600 | 317 | 240.9 | 0.2394 |
-| nominal | 0 | 14976 | 0 | 383.3 | 0 |
-| offgrid | 320 | 8672 | 48.38 | 31.52 | 0.2904 |
-| ranking | 0 | 46400 | 0 | 71.54 | 0 |
+| flavour | step | decks_run | cached | ngspice_s | wall_s | efficiency |
+|---|---|---|---|---|---|---|
+| R | grid | 0 | 159054 | 0 | 300.1 | 0 |
+| R | montecarlo | 0 | 44800 | 0 | 63.54 | 0 |
+| R | nominal | 0 | 7270 | 0 | 283.1 | 0 |
+| R | offgrid | 0 | 4336 | 0 | 5.365 | 0 |
+| R | ranking | 0 | 22800 | 0 | 54.26 | 0 |
+| L | grid | 0 | 40180 | 0 | 33.21 | 0 |
+| L | montecarlo | 6400 | 0 | 1077 | 477.7 | 0.48 |
+| L | nominal | 0 | 1886 | 0 | 58.41 | 0 |
+| L | offgrid | 928 | 0 | 157.3 | 87.12 | 0.3648 |
+| L | ranking | 0 | 3200 | 0 | 3.207 | 0 |
