@@ -74,7 +74,7 @@ Requirement 4 runs at the check point, the largest slew with the smallest load o
 - The draws are standard normal numbers from numpy's PCG64. Each cell, state, mode and pair has a stream of its own, spawned from `seed` with a key taken from those names, so adding a cell moves no other cell's draws.
 - The deck turns the draws into volts with its own SPICE expression of the area law, from each transistor's `l` and its fin counts summed over the fingers as the kit netlist writes them (`nfin_mm3={3+3+3+3+3+3+3+3}`). The grid path uses the Python law. The two share no code, and each deck reads its applied shifts back through `.measure ... param`, so the reports can print the largest difference between the two laws.
 
-A deck holds one copy of the cell. `irva probe` times a Monte Carlo deck of every cell alone and as one of two copies in one transient (`reports/run.md`). In run full-20261220-r6, whose decks held both edges, two copies cost 0.84, 1.04, 0.98, 0.84, 0.99 and 1.00 times two decks for INVx1, NAND3xp33, AOI22xp5, XOR2xp5, MAJIxp5 and BUFx8, so we kept one copy a deck, and each sample stands alone in the cache. With a deck an input edge, run full-20261220-r7 measured 0.76, 0.88, 0.80, 0.89, 0.90 and 1.02 (5 repeats each, with no other run on the machine). By the plan's rule the Monte Carlo should then hold two copies a deck for the first five cells. It still holds one: the change alters every Monte Carlo deck, so it waits for the next full run and a quiet timing.
+A deck holds one copy of the cell. `irva probe` times a Monte Carlo deck of every cell alone and as one of two copies in one transient (`reports/run.md`). In run full-20261220-r6, whose decks held both edges, two copies cost 0.84, 1.04, 0.98, 0.84, 0.99 and 1.00 times two decks for INVx1, NAND3xp33, AOI22xp5, XOR2xp5, MAJIxp5 and BUFx8, so we kept one copy a deck, and each sample stands alone in the cache. With a deck an input edge, run full-20261220-r7 measured 0.76, 0.88, 0.80, 0.89, 0.90 and 1.02 (5 repeats each, with no other run on the machine). By the plan's rule the Monte Carlo should then hold two copies a deck for the first five cells. It still holds one: the change alters every Monte Carlo deck, so it waits for the next full run and a quiet timing. The probe of run full-20261221-r9 was timed while two CI runs and a refinement used the other cores, so its ratios (0.51 to 1.20 over both flavours) are not a basis for that change.
 
 The reconstruction's failure probability is compared with the Monte Carlo's at T_max = mean + 1 sigma of the reconstruction (`montecarlo.t_max_sigmas`), where 200 samples can resolve it. The Monte Carlo share above T_max carries a Clopper-Pearson interval.
 
