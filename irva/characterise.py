@@ -85,7 +85,7 @@ def characterise(config, cell, flavour, corner, workers, run_name):
     with_sigma = corner == sigma_corner
     sigma_points = []
     if with_sigma:
-        sigma_points = nominal.all_points(grid["sigma_slews_ps"], grid["sigma_loads_ff"])
+        sigma_points = nominal.sigma_points(grid["sigma_slews_ps"], grid["sigma_loads_ff"])
     measured = nominal.measure(bench, unique(points + sigma_points), workers)
 
     midpoint_rows = nominal.midpoint_check(bench, measured, slews, loads, config.number("nldm.limit_pct"),
@@ -157,7 +157,7 @@ def refine_sigma(config, bench, workers):
     slews, loads = config.numbers("grid.slews_ps"), config.loads(cell)
     limit_pct, limit_ps = config.number("sigma_midpoints.limit_pct"), config.number("sigma_midpoints.limit_ps")
     for _ in range(config.count("sigma_midpoints.refine_rounds")):
-        points = unique(nominal.all_points(slews, loads))
+        points = unique(nominal.sigma_points(slews, loads))
         measured = nominal.measure(bench, points, workers)
         _, _, _, results = run_sigma(bench, config, points, measured, workers)
         failing = [row for row in sigma_midpoints(bench, measured, results, slews, loads, limit_pct, limit_ps)

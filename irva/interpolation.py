@@ -1,4 +1,5 @@
 import bisect
+import math
 
 import numpy as np
 
@@ -32,7 +33,8 @@ def bilinear(slews, loads, table, slew, load):
 
 
 def midpoints(slews, loads):
-    """Middle of every interval in both axes on the grid lines, and the centre of every cell."""
+    """Middle of every interval in both axes on the grid lines, and the centre of every cell. The sigma tables
+    are checked here alone, because each sigma point costs a ranking and a grid of its own."""
     points = []
     for i in range(len(slews) - 1):
         middle = (slews[i] + slews[i + 1]) / 2
@@ -45,6 +47,39 @@ def midpoints(slews, loads):
     for i in range(len(slews) - 1):
         for j in range(len(loads) - 1):
             points.append(("centre", i, j, (slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2))
+    return points
+
+
+# NLDM CHECK POINTS
+# A concave delay bends most near one end of a long interval, so the worst bilinear error of an interval often
+# lies off its middle. Each interval is checked at its quarter points and its geometric midpoint as well.
+FRACTIONS = (0.25, 0.5, 0.75)
+
+
+def inner_points(low, high):
+    """The quarter, half and three-quarter points of an interval and its geometric midpoint, in order."""
+    if not 0 < low < high:
+        raise ValueError(f"interval {low!r} to {high!r} must be positive and increasing")
+    points = [low + fraction * (high - low) for fraction in FRACTIONS] + [math.sqrt(low * high)]
+    return sorted(points)
+
+
+def between_points(slews, loads):
+    """Every inner point of every interval on each grid line of the other axis ('slew', 'load'), and every
+    pair of inner points inside each cell ('cell'), with the interval or grid indices i and j."""
+    slews, loads = check_axis(slews, "slew index"), check_axis(loads, "load index")
+    inner_slews = [inner_points(slews[i], slews[i + 1]) for i in range(len(slews) - 1)]
+    inner_loads = [inner_points(loads[j], loads[j + 1]) for j in range(len(loads) - 1)]
+    points = []
+    for i, inside in enumerate(inner_slews):
+        for slew in inside:
+            points += [("slew", i, j, slew, load) for j, load in enumerate(loads)]
+    for j, inside in enumerate(inner_loads):
+        for load in inside:
+            points += [("load", i, j, slew, load) for i, slew in enumerate(slews)]
+    for i, slews_inside in enumerate(inner_slews):
+        for j, loads_inside in enumerate(inner_loads):
+            points += [("cell", i, j, slew, load) for slew in slews_inside for load in loads_inside]
     return points
 
 

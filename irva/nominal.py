@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from . import interpolation
+from . import gates, interpolation
 
 # Liberty table name: (kind, output edge)
 TABLES = {
@@ -98,12 +98,13 @@ def tables(bench, measured, slews, loads):
 
 
 def midpoint_check(bench, measured, slews, loads, limit_pct, limit_ps):
+    """Bilinear value of every NLDM table against the direct run at every point between the grid points."""
     rows = []
     built = tables(bench, measured, slews, loads)
     for entry in built:
         group = entry["group"]
         for table, values in entry["tables"].items():
-            for axis, i, j, slew, load in interpolation.midpoints(slews, loads):
+            for axis, i, j, slew, load in interpolation.between_points(slews, loads):
                 direct, _ = group_value(group, measured, table, slew, load)
                 interpolated = interpolation.bilinear(slews, loads, values, slew, load)
                 rows.append(MidpointRow(group.name, table, axis, i, j, slew, load, direct, interpolated,
@@ -112,13 +113,34 @@ def midpoint_check(bench, measured, slews, loads, limit_pct, limit_ps):
 
 
 def all_points(slews, loads):
+    """The grid and every point between its points where the NLDM tables are checked."""
+    points = grid_points(slews, loads)
+    points += [(slew, load) for _, _, _, slew, load in interpolation.between_points(slews, loads)]
+    return points
+
+
+def sigma_points(slews, loads):
+    """The sigma grid and the midpoints where the ocv_sigma tables are checked."""
     points = grid_points(slews, loads)
     points += [(slew, load) for _, _, _, slew, load in interpolation.midpoints(slews, loads)]
     return points
 
 
+def added_points(failing, limit_pct, limit_ps):
+    """For every interval with a failing row, the slew or load of its worst row: the slew of a row off a slew
+    interval, the load of a row off a load interval, and both for a row inside a cell."""
+    worst_slews, worst_loads = {}, {}
+    for row in failing:
+        excess = gates.excess(row.interpolated, row.direct, limit_pct, limit_ps)
+        if row.axis in ("slew", "cell") and excess > worst_slews.get(row.i, (0.0, None))[0]:
+            worst_slews[row.i] = (excess, row.slew_ps)
+        if row.axis in ("load", "cell") and excess > worst_loads.get(row.j, (0.0, None))[0]:
+            worst_loads[row.j] = (excess, row.load_ff)
+    return {slew for _, slew in worst_slews.values()}, {load for _, load in worst_loads.values()}
+
+
 def refine(bench, slews, loads, rounds, limit_pct, limit_ps, workers):
-    """Add the midpoint of every failing interval to its axis, at most `rounds` times."""
+    """Add the worst failing point of every failing interval to its axis, at most `rounds` times."""
     slews, loads = list(slews), list(loads)
     for _ in range(rounds):
         measured = measure(bench, all_points(slews, loads), workers)
@@ -126,12 +148,7 @@ def refine(bench, slews, loads, rounds, limit_pct, limit_ps, workers):
                    if not row.passes]
         if not failing:
             break
-        new_slews, new_loads = set(), set()
-        for row in failing:
-            if row.axis in ("slew", "centre"):
-                new_slews.add((slews[row.i] + slews[row.i + 1]) / 2)
-            if row.axis in ("load", "centre"):
-                new_loads.add((loads[row.j] + loads[row.j + 1]) / 2)
+        new_slews, new_loads = added_points(failing, limit_pct, limit_ps)
         slews = sorted(set(slews) | new_slews)
         loads = sorted(set(loads) | new_loads)
     return slews, loads

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from irva.interpolation import bilinear, midpoints, within
+from irva.interpolation import between_points, bilinear, inner_points, midpoints, within
 
 SLEWS = [10.0, 40.0, 160.0]
 LOADS = [1.0, 2.0, 4.0, 8.0]
@@ -86,3 +86,36 @@ def test_midpoint_count():
     points = midpoints(SLEWS, LOADS)
     assert len(points) == 2 * 4 + 3 * 3 + 2 * 3 == 23
     assert ("centre", 1, 2, 100.0, 6.0) in points
+
+
+# POINTS BETWEEN THE GRID POINTS
+
+def test_inner_points_of_an_interval():
+    assert inner_points(100.0, 160.0) == pytest.approx([115.0, 126.4911064, 130.0, 145.0])
+    assert inner_points(5.76, 23.04) == pytest.approx([10.08, 11.52, 14.4, 18.72])
+
+
+@pytest.mark.parametrize("low, high", [(40.0, 40.0), (160.0, 40.0), (0.0, 40.0), (-10.0, 40.0)])
+def test_inner_points_of_a_bad_interval_fail(low, high):
+    with pytest.raises(ValueError, match="positive and increasing"):
+        inner_points(low, high)
+
+
+def test_between_points_cover_every_interval_and_cell():
+    points = between_points(SLEWS, LOADS)
+    # 2 slew intervals on 4 load lines, 3 load intervals on 3 slew lines, 6 cells of 16, with 4 points an interval
+    assert len(points) == 2 * 4 * 4 + 3 * 3 * 4 + 6 * 16
+    # the last interval of both axes, at the quarter points and the geometric midpoints
+    assert ("slew", 1, 3, 130.0, 8.0) in points
+    assert ("load", 2, 2, 160.0, 7.0) in points
+    assert ("cell", 1, 2, 70.0, 7.0) in points
+    assert any(kind == "cell" and (i, j) == (1, 2) and slew == pytest.approx(80.0) and load == pytest.approx(
+        math.sqrt(32.0)) for kind, i, j, slew, load in points)
+    assert not [point for point in points if point[3] in SLEWS and point[4] in LOADS]
+
+
+def test_between_points_refuse_a_bad_axis():
+    with pytest.raises(ValueError, match="increase"):
+        between_points([10.0, 160.0, 40.0], LOADS)
+    with pytest.raises(ValueError, match="at least two"):
+        between_points(SLEWS, [1.0])

@@ -1,8 +1,9 @@
+import math
 from types import SimpleNamespace
 
 import pytest
 
-from irva import nominal
+from irva import interpolation, nominal
 from irva.arcs import Group, State
 
 SLEWS = [10.0, 40.0, 160.0]
@@ -101,7 +102,8 @@ def test_bilinear_table_passes():
     group = group_of(HIGH)
     measured = synthetic([HIGH], nominal.all_points(SLEWS, LOADS), surface)
     rows = nominal.midpoint_check(bench_of(group), measured, SLEWS, LOADS, 5.0, 2.0)
-    assert len(rows) == 4 * (2 * 3 + 3 * 2 + 2 * 2)
+    # four inner points an interval on every line of the other axis, and 16 inside each cell, for four tables
+    assert len(rows) == 4 * (2 * 4 * 3 + 3 * 2 * 4 + 2 * 2 * 16)
     assert all(row.passes for row in rows)
     assert max(abs(row.error_ps) for row in rows) < 1e-9
 
@@ -119,7 +121,8 @@ def test_one_midpoint_off(error_pct, passes):
     assert abs(interpolated - direct) > 2.0
 
     rows = nominal.midpoint_check(bench_of(group), measured, SLEWS, LOADS, 5.0, 2.0)
-    moved = [row for row in rows if (row.table, row.axis, row.i, row.j) == ("cell_rise", "slew", 1, 2)]
+    moved = [row for row in rows if (row.table, row.axis, row.i, row.j, row.slew_ps) == ("cell_rise", "slew", 1, 2,
+                                                                                         100.0)]
     assert len(moved) == 1
     assert moved[0].direct == pytest.approx(direct)
     assert moved[0].error_pct == pytest.approx(error_pct)
@@ -139,7 +142,7 @@ def test_small_error_passes_on_the_absolute_floor():
 
 # REFINEMENT
 
-def test_refine_adds_midpoint_of_failing_interval(monkeypatch):
+def test_refine_adds_the_worst_point_of_a_failing_interval(monkeypatch):
     group = group_of(HIGH, LOW)
     calls = []
 
@@ -176,7 +179,44 @@ def test_refine_stops_after_its_rounds(monkeypatch):
     monkeypatch.setattr(nominal, "measure", measure)
     slews, _ = nominal.refine(bench_of(group), SLEWS, LOADS, 1, 5.0, 2.0, 1)
     assert len(calls) == 1
-    assert slews == [10.0, 25.0, 40.0, 160.0]
+    # the three-quarter point of 10 to 40 ps lies nearest the notch at 31 ps, so it misses furthest
+    assert slews == [10.0, 32.5, 40.0, 160.0]
+
+
+def test_a_miss_off_the_middle_of_a_last_interval_is_caught():
+    """A surface that bends near the small end of the last interval in both axes: its bilinear table passes at the
+    middle of every interval and the centre of every cell, and misses at the quarter points."""
+    def bent(slew, load):
+        return surface(slew, load) + 400.0 * math.exp(-((slew - 130.0) / 12.0) ** 2 - ((load - 9.0) / 2.0) ** 2)
+
+    group = group_of(HIGH)
+    points = nominal.all_points(SLEWS, LOADS) + nominal.sigma_points(SLEWS, LOADS)
+    measured = synthetic([HIGH], points, bent)
+    rows = nominal.midpoint_check(bench_of(group), measured, SLEWS, LOADS, 5.0, 2.0)
+    middles = {(slew, load) for _, _, _, slew, load in interpolation.midpoints(SLEWS, LOADS)}
+    assert all(row.passes for row in rows if (row.slew_ps, row.load_ff) in middles)
+    failing = [row for row in rows if not row.passes]
+    assert any(row.axis == "cell" and (row.slew_ps, row.load_ff) == (130.0, 10.08) for row in failing)
+
+
+def miss(axis, i, j, slew, load, direct, interpolated):
+    return nominal.MidpointRow("A->Y", "cell_fall", axis, i, j, slew, load, direct, interpolated, False)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_added_points_take_the_worst_row_of_each_interval(reverse):
+    rows = [miss("slew", 1, 2, 145.0, 23.04, 100.0, 94.0),       # 6 % off
+            miss("cell", 1, 1, 152.5, 12.24, 71.45, 67.43),      # 5.6 % off
+            miss("cell", 1, 1, 130.0, 10.08, 60.0, 52.0),         # 13 % off, the worst of both intervals
+            miss("load", 0, 1, 10.0, 11.52, 20.0, 17.5),          # 2.5 ps, adds a load and no slew
+            miss("slew", 0, 0, 32.5, 1.44, 10.0, 7.0)]
+    slews, loads = nominal.added_points(rows[::-1] if reverse else rows, 5.0, 2.0)
+    assert slews == {130.0, 32.5}
+    assert loads == {10.08}
+
+
+def test_added_points_of_no_miss_are_empty():
+    assert nominal.added_points([], 5.0, 2.0) == (set(), set())
 
 
 # INPUT CAPACITANCE
