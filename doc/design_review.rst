@@ -242,3 +242,8 @@ The plan was reviewed before any code existed, and a second reading of the plan 
      - medium
      - The library's claim is made per library, so m counts one flavour's comparisons and each flavour has its own joint level. Before any deck, ``irva characterise``, ``check-point``, ``gates`` and ``library`` count each configured flavour's comparisons from the kit Liberty's side states and refuse a resample count that leaves fewer than 10 in a tail, naming the file and line of ``bootstrap_resamples``.
      - ``tests/test_config.py::test_library_just_past_the_resamples_is_refused`` (m = 249 passes and 250 fails at 100,000, computed from ``intervals.resamples_needed``, with unequal flavours in both orders), ``::test_too_few_resamples_stop_the_command_first`` (each command exits before its first deck), ``::test_missing_or_garbled_resamples_are_refused``, and ``tests/test_sigmagates.py::test_joint_level_of_each_flavour`` (records of R and L, whose levels differ from the whole run's).
+   * - 47
+     - Tables that passed at every midpoint read up to 5.6 % fast between them (INVx1_R at ff, 152.5 ps, 12.24 fF).
+     - high
+     - Quarter points and geometric midpoints are checked too, inside cells as well; refinement adds the worst miss.
+     - ``tests/test_between_points.py``, ``tests/test_nominal.py``, ``reports/midpoints.md``.

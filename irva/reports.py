@@ -299,11 +299,14 @@ def midpoint_report(run, grids, table_rows, limits, flavours, absent):
                       f"midpoints, {int((mine.missing > 0).sum())} tables with a miss, "
                       f"{int((mine.midpoints == 0).sum())} tables without a midpoint"
                       + (f". Without records of this run: {_join(names)}." if names else "."))
-    text = [f"# Midpoints of run {run}", "",
+    text = [f"# Between the grid points, run {run}", "",
             f"Written by `irva report` (`irva/reports.py`) from the records of the run named `{run}`. For every "
-            "table of every cell and corner of every flavour's library, the bilinear value at the middle of every "
-            "interval, in both axes and at the centre of each cell, against a direct run at that point, on the "
-            "refined grid that `config/refined.toml` commits. The worst is the midpoint furthest past its limit "
+            "table of every cell and corner of every flavour's library, the bilinear value between the grid points "
+            "against a direct run at that point, on the refined grid that `config/refined.toml` commits. An NLDM "
+            "table is checked at the quarter, half and three-quarter points and the geometric midpoint of every "
+            "interval, on every grid line of the other axis and at their 16 combinations inside each cell. An "
+            "`ocv_sigma` table is checked at the middle of every interval, in both axes and at the centre of each "
+            "cell. The `midpoints` column counts the points checked. The worst is the point furthest past its limit "
             "(error over the larger of the two allowances). Limits: NLDM "
             f"{limits['NLDM'][0]:g} % or {limits['NLDM'][1]:g} ps, sigma {limits['sigma'][0]:g} % or "
             f"{limits['sigma'][1]:g} ps. An excess above 1 is a miss. A table of a record that no midpoint "
@@ -311,7 +314,7 @@ def midpoint_report(run, grids, table_rows, limits, flavours, absent):
             *counts, "",
             "## Refined indices", "",
             _markdown(pandas.DataFrame(grids)), "",
-            "## Worst midpoint of each table", "",
+            "## Worst point of each table", "",
             _markdown(frame), ""]
     return "\n".join(text)
 
@@ -512,9 +515,12 @@ def run_report(config, run, char, gates_path, signoff_report, probe_path, out, s
             _markdown(pandas.DataFrame(low)) if low else f"No entry is under {floor:g} %.", "",
             "## Top pairs at the check point", "",
             _markdown(pandas.DataFrame(ranking_rows)), "",
-            "## Midpoints", "",
-            "Worst error of the bilinear value against a direct run at the middle of every interval and the "
-            f"centre of every cell, per cell and corner of every flavour. NLDM limit {limits['NLDM'][0]:g} % or "
+            "## Between the grid points", "",
+            "Worst error of the bilinear value against a direct run between the grid points, per cell and corner "
+            "of every flavour. An NLDM table is checked at the quarter, half and three-quarter points and the "
+            "geometric midpoint of every interval, on the grid lines and at their 16 combinations inside each "
+            "cell, and an `ocv_sigma` table at the middle of every interval and the centre of every cell. "
+            f"NLDM limit {limits['NLDM'][0]:g} % or "
             f"{limits['NLDM'][1]:g} ps, sigma limit {limits['sigma'][0]:g} % or {limits['sigma'][1]:g} ps. "
             "`midpoints.md` gives the worst of every table and the refined indices.", "",
             _markdown(pandas.DataFrame(midpoints)), "",
@@ -562,8 +568,8 @@ def run_report(config, run, char, gates_path, signoff_report, probe_path, out, s
         f"Every file in this folder but `capacitance.md` comes from the run named `{run}`. `irva report` "
         "(`irva/reports.py`) wrote all but the kit error files, `paths.md`, `path_sigma.md` and `capacitance.md`. "
         "`run.md` explains the figures of every flavour, "
-        "`midpoints.md` gives the worst midpoint of every table, `distribution.md` gives the tails at the check "
-        "point, `montecarlo.md` sets the "
+        "`midpoints.md` gives the worst point between the grid points of every table, `distribution.md` gives "
+        "the tails at the check point, `montecarlo.md` sets the "
         "reconstruction beside the Monte Carlo with every sigma gate's figure, `flavours.csv` sets the flavours "
         "side by side at the check point, and the other CSV files hold the full "
         "tables behind them. `irva histograms` (`irva/histograms.py`) wrote `kit_error.md` and its plots from "

@@ -10,7 +10,7 @@ from test_settle import reference_deck, run_reference
 ROOT = Path(__file__).resolve().parent.parent
 STEP_PS = 0.5
 
-# Points off the middle of an interval where the tables of run full-20261221-r9 read 5.2 to 5.6 % fast against
+# Points off the middle of an interval where the tables of run full-20261221-r9 read 5.1 to 5.6 % fast against
 # a direct run: cell, flavour, corner, side state, related pin, when, table, slew in ps, load in fF
 POINTS = [
     ("INVx1", "R", "ff", "A|", "A", None, "cell_fall", 152.5, 12.24),

@@ -101,8 +101,10 @@ The paired gate is free of sampling noise, so it catches a difference between th
 
 | Tables | Check | Limit | Refinement |
 |---|---|---|---|
-| NLDM, every corner | bilinear value against a direct run at every interval midpoint and cell centre | 5 % or 2 ps | `irva refine` adds the midpoint of each failing interval to its axis, at most 3 rounds |
-| `ocv_sigma`, tt | bilinear sigma against a direct reconstruction at the same points | 5 % or 0.667 ps | the same, at most 2 rounds |
+| NLDM, every corner | bilinear value against a direct run at the quarter, half and three-quarter points and the geometric midpoint of every interval, on every grid line of the other axis and at their 16 combinations inside each cell | 5 % or 2 ps | `irva refine` adds to its axis the slew or load of the worst failing point of each failing interval, both where that point lies inside a cell, at most 3 rounds |
+| `ocv_sigma`, tt | bilinear sigma against a direct reconstruction at the middle of every interval and the centre of every cell | 5 % or 0.667 ps | the midpoint of each failing interval, at most 2 rounds |
+
+In the long intervals (5.76 to 23.04 fF, a factor of 4, and 40 or 100 to 160 ps) the delay is concave, and the bilinear error can peak well away from the middle of an interval. The tables of run full-20261221-r9, which were checked at the midpoints alone, read 5.1 to 5.6 % fast against direct runs at an eighth to three eighths of the way along a load interval and three eighths to seven eighths of the way along a slew interval (`tests/test_between_points.py`). The sigma tables keep the midpoints alone, because each sigma point costs a ranking and a 7x7 grid of its own (about 170 decks).
 
 The sigma floor is the NLDM floor taken at 3 sigma. Transition sigma can pass through nearly zero where the input ramp sets the output slope, and there its relative error between points is large while its absolute error is small. In run full-20261220-r7, as in the run before it, the largest relative error of such a midpoint was 373 % (INVx1's A->Y fall transition sigma at 100 ps and 3.6 fF, 0.31 ps off), and the largest absolute one 0.62 ps (NAND3xp33's A->Y rise transition sigma at 160 ps and 3.6 fF, `reports/midpoints.md`).
 
