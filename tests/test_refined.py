@@ -121,7 +121,7 @@ def test_relative_path_follows_configuration(edited, tmp_path, monkeypatch):
         refined.read(settings)
     shutil.copy(REFINED, tmp_path / "refined.toml")
     monkeypatch.chdir(tmp_path.parent)
-    assert refined.read(settings)[INV]["tt"]["loads_ff"] == pytest.approx([1.44, 3.6, 5.76, 23.04])
+    assert refined.read(settings)[INV]["tt"]["loads_ff"] == pytest.approx([1.44, 2.52, 5.76, 23.04])
 
 
 # MISSING ENTRY
@@ -138,7 +138,7 @@ def test_missing_entry_stops_characterise(edited, tmp_path, monkeypatch, capsys)
     with pytest.raises(ConfigError) as error:
         characterise.refined_grid(settings, NAND3, "tt")
     assert str(error.value) == expected
-    assert characterise.refined_grid(settings, NAND3, "ss")["slews_ps"] == [10.0, 40.0, 160.0]
+    assert characterise.refined_grid(settings, NAND3, "ss")["slews_ps"] == [10.0, 40.0, 130.0, 160.0]
 
     monkeypatch.setattr(characterise, "Bench", NoBench)
     out = tmp_path / "char"
@@ -194,14 +194,14 @@ def test_refine_adds_missing_entry(edited, tmp_path, monkeypatch, searched):
 
 def test_refine_checks_other_entries_first(edited, tmp_path, searched, capsys):
     path = tmp_path / "refined.toml"
-    entry = f"[{NAND3}.ss]\nloads_ff = [1.44, 5.76, 23.04]\nslews_ps = [10, 40, 160]"
+    entry = f"[{NAND3}.ss]\nloads_ff = [1.44, 2.52, 5.76, 23.04]\nslews_ps = [10, 40, 130, 160]"
     original = REFINED.read_text().replace(entry, entry.replace("160]", "true]"))
     assert REFINED.read_text().count(entry) == 1
     path.write_text(original)
     settings = edited()
 
     assert refine(settings, "INVx1", "tt") == 2
-    assert capsys.readouterr().err == f"irva: {path}: {NAND3}.ss.slews_ps[2] must be a number, not true\n"
+    assert capsys.readouterr().err == f"irva: {path}: {NAND3}.ss.slews_ps[3] must be a number, not true\n"
     assert searched == []
     assert path.read_text() == original
 
