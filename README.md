@@ -2,7 +2,7 @@
 
 Irva characterises how random threshold variation moves the delay and output transition of ASAP7 standard cells, and writes the result as Liberty: NLDM tables at the kit's three corners, and `ocv_sigma` tables at the typical corner. It follows the probability-domain method of "Variability-Aware Static Latch Modeling" (Sections 2.2 to 3.1). Each transistor gets a threshold shift in series with its gate, the transistors are ranked by the change in delay from -6 to +6 sigma, the two most sensitive ones are swept on a uniform 7x7 grid, and the two-dimensional Gaussian is integrated over the bicubic surface. Every number comes from our own ngspice runs on the kit's extracted netlists and BSIM-CMG models.
 
-The cells characterised so far are INVx1, NAND3xp33, AOI22xp5, XOR2xp5, MAJIxp5, BUFx8 and NAND2xp33 in the R flavour, and INVx1, NAND2xp33, NAND3xp33 and BUFx8 in the L flavour (run full-20261221-r9). At the check point of every side state, a Monte Carlo run of 200 samples with two devices drawn and another with every device drawn tells how far each sigma can be trusted, and the sigma gates leave out any cell that misses. The open items of the specification are listed in `signoff/pending`.
+The cells characterised so far are INVx1, NAND3xp33, AOI22xp5, XOR2xp5, MAJIxp5, BUFx8 and NAND2xp33 in the R flavour, and INVx1, NAND2xp33, NAND3xp33 and BUFx8 in the L flavour (run full-20261221-r10). At the check point of every side state, a Monte Carlo run of 200 samples with two devices drawn and another with every device drawn tells how far each sigma can be trusted, and the sigma gates leave out any cell that misses. The open items of the specification are listed in `signoff/pending`.
 
 ## Set-up and use
 

@@ -57,7 +57,7 @@ On a surface whose contours turn back along the search axis, the outer Gauss-Leg
 
 ## The L flavour
 
-Run full-20261221-r9 characterised INVx1, NAND2xp33, NAND3xp33 and BUFx8 in L at three corners, with sigma at tt, on refined indices of their own. All 28 comparisons of the L library passed the two-device agreement at its joint level of 99.8214 % (m = 28), and so did its 28 library gate entries, 0 of 896 off-grid points and 0 of 28 paired draws missed, and every NLDM and sigma midpoint was inside its limit. The read-back of the L tt library found 252 entries by liberty-parser and 504 by OpenSTA, none off by more than 0.1 %.
+Run full-20261221-r10 characterised INVx1, NAND2xp33, NAND3xp33 and BUFx8 in L at three corners, with sigma at tt, on refined indices of their own. All 28 comparisons of the L library passed the two-device agreement at its joint level of 99.8214 % (m = 28), and so did its 28 library gate entries, 0 of 896 off-grid points and 0 of 28 paired draws missed, and every NLDM table between its grid points and every sigma midpoint was inside its limit. The read-back of the L tt library found 252 entries by liberty-parser and 504 by OpenSTA, none off by more than 0.1 %.
 
 `reports/run.md` sets both flavours side by side at the check point. Every delay sigma of the four L cells is 0.84 to 0.92 times its R figure, while the mean falls further, to 0.59 to 0.81 times. Sigma over mean is therefore 1.04 to 1.53 times larger in L for every one of the 14 delay entries. The transition entries go both ways (L/R from 0.26 to 2.49), so no trend is stated for them. Those figures rest on the same assumed `sigma0_mV` of 25 mV for both flavours.
 
@@ -74,7 +74,7 @@ Requirement 4 runs at the check point, the largest slew with the smallest load o
 - The draws are standard normal numbers from numpy's PCG64. Each cell, state, mode and pair has a stream of its own, spawned from `seed` with a key taken from those names, so adding a cell moves no other cell's draws.
 - The deck turns the draws into volts with its own SPICE expression of the area law, from each transistor's `l` and its fin counts summed over the fingers as the kit netlist writes them (`nfin_mm3={3+3+3+3+3+3+3+3}`). The grid path uses the Python law. The two share no code, and each deck reads its applied shifts back through `.measure ... param`, so the reports can print the largest difference between the two laws.
 
-A deck holds one copy of the cell. `irva probe` times a Monte Carlo deck of every cell alone and as one of two copies in one transient (`reports/run.md`). In run full-20261220-r6, whose decks held both edges, two copies cost 0.84, 1.04, 0.98, 0.84, 0.99 and 1.00 times two decks for INVx1, NAND3xp33, AOI22xp5, XOR2xp5, MAJIxp5 and BUFx8, so we kept one copy a deck, and each sample stands alone in the cache. With a deck an input edge, run full-20261220-r7 measured 0.76, 0.88, 0.80, 0.89, 0.90 and 1.02 (5 repeats each, with no other run on the machine). By the plan's rule the Monte Carlo should then hold two copies a deck for the first five cells. It still holds one: the change alters every Monte Carlo deck, so it waits for the next full run and a quiet timing. The probe of run full-20261221-r9 was timed while two CI runs and a refinement used the other cores, so its ratios (0.51 to 1.20 over both flavours) are not a basis for that change.
+A deck holds one copy of the cell. `irva probe` times a Monte Carlo deck of every cell alone and as one of two copies in one transient (`reports/run.md`). In run full-20261220-r6, whose decks held both edges, two copies cost 0.84, 1.04, 0.98, 0.84, 0.99 and 1.00 times two decks for INVx1, NAND3xp33, AOI22xp5, XOR2xp5, MAJIxp5 and BUFx8, so we kept one copy a deck, and each sample stands alone in the cache. With a deck an input edge, run full-20261220-r7 measured 0.76, 0.88, 0.80, 0.89, 0.90 and 1.02 (5 repeats each, with no other run on the machine). By the plan's rule the Monte Carlo should then hold two copies a deck for the first five cells. It still holds one: the change alters every Monte Carlo deck, so it waits for the next full run and a quiet timing. The probe of run full-20261221-r9 was timed while two CI runs and a refinement used the other cores, so its ratios (0.51 to 1.20 over both flavours) are not a basis for that change. The probe of run full-20261221-r10 gave 0.73 to 1.13, timed while a CI run held two of the cores and, at its start, signoff's planted faults ran on the others, so it is no quiet timing either.
 
 The reconstruction's failure probability is compared with the Monte Carlo's at T_max = mean + 1 sigma of the reconstruction (`montecarlo.t_max_sigmas`), where 200 samples can resolve it. The Monte Carlo share above T_max carries a Clopper-Pearson interval.
 
@@ -154,33 +154,33 @@ Each kept path then runs as a case of its own. Its start switches, the inputs of
 
 The bound is the specification's: OpenSTA along the switching path within 10 % of ngspice at every end of every case, launch and corner, and at the end of every kept path of each mapped netlist. A miss fails `make check` with the case, corner, launch, end, both arrivals and the error, and is never put on `signoff/pending`. `build/paths/CORNER.json` and, in `make`, `reports/paths.md` also keep OpenSTA's worst path to each end with its own error, which is not judged and shows the size of STA's reconvergence pessimism, and every gate on a switching path with more than one switching input, with the input that switched it. One path of the chain is also summed by hand in `tests/test_paths.py`, stage by stage from the committed tables.
 
-The figures below come from `irva paths` on the merged libraries of run full-20261220-r7 (`reports/paths.md`), in percent of ngspice:
+The figures below come from `irva paths` on the merged libraries of run full-20261221-r10 (`reports/paths.md`), in percent of ngspice:
 
 | Case | Launch | End | tt | ss | ff | Worst path tt | Worst path ss | Worst path ff |
 |---|---|---|---|---|---|---|---|---|
-| chain | rise | out | +0.26 | -1.28 | +3.16 | +0.26 | -1.28 | +3.16 |
-| chain | fall | out | +0.27 | -1.75 | +1.79 | +0.27 | -1.75 | +1.79 |
-| fanout | rise | y1 | -6.01 | -7.21 | -5.08 | -6.01 | -7.21 | -5.08 |
-| fanout | rise | y2 | +7.72 | +6.43 | +8.50 | +7.72 | +6.43 | +8.50 |
-| fanout | rise | y3 | +1.53 | +1.16 | +4.11 | +12.86 | +12.37 | +17.03 |
-| fanout | rise | y4 | -4.08 | -4.77 | -3.46 | -3.96 | -4.21 | -1.83 |
-| fanout | fall | y1 | -6.99 | -8.68 | -5.84 | -6.99 | -8.68 | -5.84 |
-| fanout | fall | y2 | -4.80 | -6.18 | -3.86 | -4.80 | -6.18 | -3.86 |
-| fanout | fall | y3 | -5.01 | -6.28 | -3.58 | +2.76 | +1.26 | +3.48 |
-| fanout | fall | y4 | +3.19 | +2.38 | +3.25 | +3.19 | +2.38 | +3.25 |
+| chain | rise | out | -0.10 | -1.27 | +2.86 | -0.10 | -1.27 | +2.86 |
+| chain | fall | out | +0.04 | -1.71 | +1.59 | +0.04 | -1.71 | +1.59 |
+| fanout | rise | y1 | -5.84 | -7.18 | -4.63 | -5.84 | -7.18 | -4.63 |
+| fanout | rise | y2 | +7.79 | +6.57 | +8.48 | +7.79 | +6.57 | +8.48 |
+| fanout | rise | y3 | +1.61 | +1.22 | +4.07 | +12.96 | +12.41 | +17.02 |
+| fanout | rise | y4 | -4.00 | -4.72 | -3.44 | -3.89 | -4.19 | -1.83 |
+| fanout | fall | y1 | -6.80 | -8.67 | -5.53 | -6.80 | -8.67 | -5.53 |
+| fanout | fall | y2 | -4.62 | -6.11 | -3.84 | -4.62 | -6.11 | -3.84 |
+| fanout | fall | y3 | -4.86 | -6.27 | -3.57 | +2.81 | +1.27 | +3.47 |
+| fanout | fall | y4 | +3.26 | +2.39 | +3.22 | +3.26 | +2.39 | +3.22 |
 
-In run full-20261221-r8, whose tables of the six earlier cells equal those of run full-20261220-r7, the rows above were the same. The mapped netlist kept five sensitized paths of each launch edge at each corner and found no false one among them. Its worst ends were -4.32 % (tt), -5.80 % (ss) and -3.61 % (ff), all on the falling launch to `sum_3`, and every kept path lay between -0.68 and -5.80 %. Every kept path is a carry path through INVx1, MAJIxp5 and XOR2xp5, so the mapped netlist times no arc of BUFx8, NAND2xp33, NAND3xp33 or AOI22xp5.
+The mapped netlist kept five sensitized paths of each launch edge at each corner and found no false one among them. On the R library its worst ends were -4.30 % (tt), -5.50 % (ss) and -3.48 % (ff), all on the falling launch to `sum_3`, and every kept path lay between -0.62 and -5.50 %. Every kept path is a carry path through INVx1, MAJIxp5 and XOR2xp5, so the mapped netlist times no arc of BUFx8, NAND2xp33, NAND3xp33 or AOI22xp5 in R.
 
-In run full-20261221-r9 the R rows above were the same again. The L library of that run holds INVx1, NAND2xp33, NAND3xp33 and BUFx8 only, so the chain and the fan-out case are blocked for L, and their L rows are not measured. ABC mapped the adder onto the L library with INVx1 x18, NAND2xp33 x77 and NAND3xp33 x7, besides the hand-placed BUFx8 and NAND2xp33. Its worst ends were +1.71 % (tt), -2.58 % (ss) and +2.52 % (ff), on the kit's LVT transistors in ngspice.
+The L library holds INVx1, NAND2xp33, NAND3xp33 and BUFx8 only, so the chain and the fan-out case are blocked for L, and their L rows are not measured. ABC mapped the adder onto the L library with INVx1 x18, NAND2xp33 x77 and NAND3xp33 x7, besides the hand-placed BUFx8 and NAND2xp33. Its worst ends were +1.76 % (tt), -2.33 % (ss) and +2.65 % (ff), on the kit's LVT transistors in ngspice.
 
 The reconvergent gates switch on the same input at every corner. On the rising launch, u6 switches on B (the later of two rising inputs), u9 on B and u15 on B (the earlier of two falling inputs), and u16 on B (the later of two rising inputs). On the falling launch, u9 switches on A and u15 on B (the later of two rising inputs), and u16 on A (the earlier of two falling inputs). Along the switching path every end lies within 10 %, while OpenSTA's worst path to y3 on the rising launch, through the later input of u15, reads 12.4 to 17.0 % late. Two ends come closest to the bound, for reasons that NLDM tables cannot carry:
 
-- The rising launch to y2 reads 6.4 to 8.5 % late. The two falling inputs of NAND3xp33 u9 cross 0.9 ps apart, and two pull-ups that turn on together raise the output faster than the table of one switching input says (design review case 37).
-- The falling launch to y1 reads 5.8 to 8.7 % early. Its inverter u5 drives four receivers, whose capacitance up to the delay threshold gives the right delay but too fast an output slew, so the BUFx8 after it reads early (design review case 38).
+- The rising launch to y2 reads 6.6 to 8.5 % late. The two falling inputs of NAND3xp33 u9 cross 0.9 ps apart, and two pull-ups that turn on together raise the output faster than the table of one switching input says (design review case 37).
+- The falling launch to y1 reads 5.5 to 8.7 % early. Its inverter u5 drives four receivers, whose capacitance up to the delay threshold gives the right delay but too fast an output slew, so the BUFx8 after it reads early (design review case 38).
 
-The chain, whose stages each drive one receiver, lies within -1.75 and +3.16 %, against +6.2 to +9.0 % with the capacitance over the whole swing and the dead groups merged in run full-20261220-r6.
+The chain, whose stages each drive one receiver, lies within -1.71 and +2.86 % in run full-20261221-r10, against +6.2 to +9.0 % with the capacitance over the whole swing and the dead groups merged in run full-20261220-r6.
 
-`irva path-sigma`, which runs in `make` and not in CI, sets OpenSTA's path sigma at tt beside a Monte Carlo of each whole case. In POCV mode OpenSTA reports each arrival as its mean plus the quantile (3) times its sigma, combined from the stages' `ocv_sigma` tables, so the path sigma is the difference over 3. The sigma of each end is taken along its switching path, found from the nominal decks of the case. The Monte Carlo draws every transistor of the netlist by the area law from a stream keyed by the case's top module and corner, runs 200 samples with both launch decks of a sample on the same draws, and gives the studentized bootstrap interval of each end's sigma at 95 %. `reports/path_sigma.md` names the run. The comparison is a measurement, not a gate. An end whose OpenSTA sigma lies outside its interval must stand on `signoff/pending` as `miss:path-sigma-CASE-LAUNCH-END` with both figures, or the command fails, and a row whose end has come inside is printed for removal. In run full-20261220-r7 four of the ten ends were inside their intervals and six were outside, every one of them below: OpenSTA's sigma was 1.797 and 1.976 ps on the chain against 1.975 and 2.258 ps, and 1.756 to 2.845 ps against 2.262 to 3.138 ps on the fan-out case's y1 on both launches, y2 on the falling launch and y4 on the rising one. OpenSTA adds the stages' sigmas as independent, while a stage's threshold shift also moves its output slew and so the next stage's delay (design review case 34). The four ends inside are y2 and y3 on the rising launch and y3 and y4 on the falling one.
+`irva path-sigma`, which runs in `make` and not in CI, sets OpenSTA's path sigma at tt beside a Monte Carlo of each whole case. In POCV mode OpenSTA reports each arrival as its mean plus the quantile (3) times its sigma, combined from the stages' `ocv_sigma` tables, so the path sigma is the difference over 3. The sigma of each end is taken along its switching path, found from the nominal decks of the case. The Monte Carlo draws every transistor of the netlist by the area law from a stream keyed by the case's top module and corner, runs 200 samples with both launch decks of a sample on the same draws, and gives the studentized bootstrap interval of each end's sigma at 95 %. `reports/path_sigma.md` names the run. The comparison is a measurement, not a gate. An end whose OpenSTA sigma lies outside its interval must stand on `signoff/pending` as `miss:path-sigma-CASE-LAUNCH-END` with both figures, or the command fails, and a row whose end has come inside is printed for removal. In run full-20261221-r10 four of the ten ends were inside their intervals and six were outside, every one of them below: OpenSTA's sigma was 1.799 and 1.978 ps on the chain against 1.975 and 2.258 ps, and 1.756 to 2.845 ps against 2.262 to 3.138 ps on the fan-out case's y1 on both launches, y2 on the falling launch and y4 on the rising one. OpenSTA adds the stages' sigmas as independent, while a stage's threshold shift also moves its output slew and so the next stage's delay (design review case 34). The four ends inside are y2 and y3 on the rising launch and y3 and y4 on the falling one.
 
 ## Kit error histograms
 
@@ -193,6 +193,6 @@ Each invocation of `irva characterise` appends the cost of its steps to `build/c
 ## Limits of this release
 
 - Sigma is built at tt only. The ss and ff libraries carry NLDM tables alone.
-- The L flavour holds INVx1, NAND2xp33, NAND3xp33 and BUFx8 in run full-20261221-r9. AOI22xp5, XOR2xp5 and MAJIxp5 in L are not characterised yet and stand on `signoff/pending`, and they block the L chain and fan-out cases. `irva path-sigma` runs on the R library alone. SL is not built.
+- The L flavour holds INVx1, NAND2xp33, NAND3xp33 and BUFx8 in run full-20261221-r10. AOI22xp5, XOR2xp5 and MAJIxp5 in L are not characterised yet and stand on `signoff/pending`, and they block the L chain and fan-out cases. `irva path-sigma` runs on the R library alone. SL is not built.
 - Head room and the temperature and supply sweep are not built yet, and stand on `signoff/pending`.
 - Leakage and internal power are not characterised, so the written cells carry no `leakage_power` or `internal_power` group.

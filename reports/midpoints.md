@@ -1,80 +1,80 @@
-# Midpoints of run full-20261221-r9
+# Between the grid points, run full-20261221-r10
 
-Written by `irva report` (`irva/reports.py`) from the records of the run named `full-20261221-r9`. For every table of every cell and corner of every flavour's library, the bilinear value at the middle of every interval, in both axes and at the centre of each cell, against a direct run at that point, on the refined grid that `config/refined.toml` commits. The worst is the midpoint furthest past its limit (error over the larger of the two allowances). Limits: NLDM 5 % or 2 ps, sigma 5 % or 0.667 ps. An excess above 1 is a miss. A table of a record that no midpoint covers is listed with 0 midpoints.
+Written by `irva report` (`irva/reports.py`) from the records of the run named `full-20261221-r10`. For every table of every cell and corner of every flavour's library, the bilinear value between the grid points against a direct run at that point, on the refined grid that `config/refined.toml` commits. An NLDM table is checked at the quarter, half and three-quarter points and the geometric midpoint of every interval, on every grid line of the other axis and at their 16 combinations inside each cell. An `ocv_sigma` table is checked at the middle of every interval, in both axes and at the centre of each cell. The `midpoints` column counts the points checked. The worst is the point furthest past its limit (error over the larger of the two allowances). Limits: NLDM 5 % or 2 ps, sigma 5 % or 0.667 ps. An excess above 1 is a miss. A table of a record that no midpoint covers is listed with 0 midpoints.
 
-- R: 584 tables of 7 cells, 14676 midpoints, 0 tables with a miss, 0 tables without a midpoint.
-- L: 112 tables of 4 cells, 2976 midpoints, 0 tables with a miss, 0 tables without a midpoint. Without records of this run: AOI22xp5_ASAP7_75t_L, XOR2xp5_ASAP7_75t_L and MAJIxp5_ASAP7_75t_L.
+- R: 584 tables of 7 cells, 104112 midpoints, 0 tables with a miss, 0 tables without a midpoint.
+- L: 112 tables of 4 cells, 19680 midpoints, 0 tables with a miss, 0 tables without a midpoint. Without records of this run: AOI22xp5_ASAP7_75t_L, XOR2xp5_ASAP7_75t_L and MAJIxp5_ASAP7_75t_L.
 
 ## Refined indices
 
 | cell | corner | slews_ps | loads_ff | sigma_slews_ps | sigma_loads_ff |
 |---|---|---|---|---|---|
-| INVx1_ASAP7_75t_R | tt | [10, 40, 100, 160] | [1.44, 3.6, 5.76, 23.04] | [10, 40, 160] | [1.44, 5.76, 23.04] |
-| INVx1_ASAP7_75t_R | ss | [10, 40, 100, 160] | [1.44, 3.6, 5.76, 23.04] |  |  |
-| INVx1_ASAP7_75t_R | ff | [10, 40, 100, 160] | [1.44, 3.6, 5.76, 23.04] |  |  |
-| NAND3xp33_ASAP7_75t_R | tt | [10, 40, 100, 160] | [1.44, 3.6, 5.76, 23.04] | [10, 40, 160] | [1.44, 5.76, 23.04] |
-| NAND3xp33_ASAP7_75t_R | ss | [10, 40, 160] | [1.44, 5.76, 23.04] |  |  |
-| NAND3xp33_ASAP7_75t_R | ff | [10, 40, 100, 160] | [1.44, 3.6, 5.76, 23.04] |  |  |
-| AOI22xp5_ASAP7_75t_R | tt | [10, 40, 100, 160] | [1.44, 3.6, 5.76, 23.04] | [10, 40, 160] | [1.44, 5.76, 23.04] |
-| AOI22xp5_ASAP7_75t_R | ss | [10, 40, 100, 160] | [1.44, 5.76, 23.04] |  |  |
-| AOI22xp5_ASAP7_75t_R | ff | [10, 40, 100, 160] | [1.44, 3.6, 5.76, 23.04] |  |  |
-| XOR2xp5_ASAP7_75t_R | tt | [10, 40, 100, 160] | [1.44, 3.6, 5.76, 23.04] | [10, 40, 160] | [1.44, 5.76, 23.04] |
+| INVx1_ASAP7_75t_R | tt | [10, 40, 100, 160] | [1.44, 2.52, 5.76, 23.04] | [10, 40, 160] | [1.44, 5.76, 23.04] |
+| INVx1_ASAP7_75t_R | ss | [10, 40, 100, 160] | [1.44, 2.52, 5.76, 23.04] |  |  |
+| INVx1_ASAP7_75t_R | ff | [10, 40, 100, 160] | [1.44, 3.6, 5.76, 10.08, 23.04] |  |  |
+| NAND3xp33_ASAP7_75t_R | tt | [10, 40, 100, 160] | [1.44, 2.52, 5.76, 23.04] | [10, 40, 160] | [1.44, 5.76, 23.04] |
+| NAND3xp33_ASAP7_75t_R | ss | [10, 40, 130, 160] | [1.44, 2.52, 5.76, 23.04] |  |  |
+| NAND3xp33_ASAP7_75t_R | ff | [10, 40, 100, 160] | [1.44, 2.88, 5.76, 23.04] |  |  |
+| AOI22xp5_ASAP7_75t_R | tt | [10, 40, 100, 160] | [1.44, 2.52, 5.76, 23.04] | [10, 40, 160] | [1.44, 5.76, 23.04] |
+| AOI22xp5_ASAP7_75t_R | ss | [10, 40, 130, 160] | [1.44, 2.52, 5.76, 23.04] |  |  |
+| AOI22xp5_ASAP7_75t_R | ff | [10, 40, 100, 160] | [1.44, 2.88, 5.76, 23.04] |  |  |
+| XOR2xp5_ASAP7_75t_R | tt | [10, 40, 100, 160] | [1.44, 2.52, 5.76, 23.04] | [10, 40, 160] | [1.44, 5.76, 23.04] |
 | XOR2xp5_ASAP7_75t_R | ss | [10, 40, 160] | [1.44, 5.76, 23.04] |  |  |
-| XOR2xp5_ASAP7_75t_R | ff | [10, 40, 100, 160] | [1.44, 3.6, 5.76, 23.04] |  |  |
-| MAJIxp5_ASAP7_75t_R | tt | [10, 40, 100, 160] | [1.44, 3.6, 5.76, 23.04] | [10, 40, 160] | [1.44, 5.76, 23.04] |
-| MAJIxp5_ASAP7_75t_R | ss | [10, 40, 160] | [1.44, 5.76, 23.04] |  |  |
-| MAJIxp5_ASAP7_75t_R | ff | [10, 40, 100, 160] | [1.44, 3.6, 5.76, 23.04] |  |  |
+| XOR2xp5_ASAP7_75t_R | ff | [10, 40, 100, 160] | [1.44, 2.88, 5.76, 23.04] |  |  |
+| MAJIxp5_ASAP7_75t_R | tt | [10, 40, 100, 160] | [1.44, 2.52, 5.76, 23.04] | [10, 40, 160] | [1.44, 5.76, 23.04] |
+| MAJIxp5_ASAP7_75t_R | ss | [10, 40, 130, 160] | [1.44, 2.52, 5.76, 23.04] |  |  |
+| MAJIxp5_ASAP7_75t_R | ff | [10, 40, 100, 160] | [1.44, 2.88, 5.76, 23.04] |  |  |
 | BUFx8_ASAP7_75t_R | tt | [10, 40, 160] | [11.52, 46.08, 184.32] | [10, 40, 160] | [11.52, 46.08, 184.32] |
 | BUFx8_ASAP7_75t_R | ss | [10, 40, 160] | [11.52, 46.08, 184.32] |  |  |
-| BUFx8_ASAP7_75t_R | ff | [10, 40, 160] | [11.52, 46.08, 184.32] |  |  |
-| NAND2xp33_ASAP7_75t_R | tt | [10, 40, 100, 160] | [1.44, 5.76, 23.04] | [10, 40, 160] | [1.44, 5.76, 23.04] |
+| BUFx8_ASAP7_75t_R | ff | [10, 40, 80, 160] | [11.52, 20.16, 46.08, 184.32] |  |  |
+| NAND2xp33_ASAP7_75t_R | tt | [10, 40, 100, 160] | [1.44, 2.52, 5.76, 23.04] | [10, 40, 160] | [1.44, 5.76, 23.04] |
 | NAND2xp33_ASAP7_75t_R | ss | [10, 40, 160] | [1.44, 5.76, 23.04] |  |  |
-| NAND2xp33_ASAP7_75t_R | ff | [10, 40, 100, 160] | [1.44, 3.6, 5.76, 23.04] |  |  |
-| INVx1_ASAP7_75t_L | tt | [10, 40, 100, 160] | [1.44, 3.6, 5.76, 23.04] | [10, 40, 160] | [1.44, 5.76, 23.04] |
+| NAND2xp33_ASAP7_75t_R | ff | [10, 40, 100, 160] | [1.44, 2.52, 5.76, 23.04] |  |  |
+| INVx1_ASAP7_75t_L | tt | [10, 40, 100, 160] | [1.44, 3.6, 5.76, 10.08, 23.04] | [10, 40, 160] | [1.44, 5.76, 23.04] |
 | INVx1_ASAP7_75t_L | ss | [10, 40, 100, 160] | [1.44, 3.6, 5.76, 23.04] |  |  |
-| INVx1_ASAP7_75t_L | ff | [10, 40, 100, 160] | [1.44, 3.6, 5.76, 14.4, 23.04] |  |  |
-| NAND3xp33_ASAP7_75t_L | tt | [10, 40, 100, 160] | [1.44, 3.6, 5.76, 23.04] | [10, 40, 160] | [1.44, 5.76, 23.04] |
-| NAND3xp33_ASAP7_75t_L | ss | [10, 40, 100, 160] | [1.44, 3.6, 5.76, 23.04] |  |  |
+| INVx1_ASAP7_75t_L | ff | [10, 40, 100, 160] | [1.44, 3.6, 5.76, 10.08, 23.04] |  |  |
+| NAND3xp33_ASAP7_75t_L | tt | [10, 40, 100, 160] | [1.44, 2.88, 5.76, 23.04] | [10, 40, 160] | [1.44, 5.76, 23.04] |
+| NAND3xp33_ASAP7_75t_L | ss | [10, 40, 100, 160] | [1.44, 2.52, 5.76, 23.04] |  |  |
 | NAND3xp33_ASAP7_75t_L | ff | [10, 40, 100, 160] | [1.44, 3.6, 5.76, 23.04] |  |  |
 | BUFx8_ASAP7_75t_L | tt | [10, 40, 160] | [11.52, 46.08, 184.32] | [10, 40, 160] | [11.52, 46.08, 184.32] |
 | BUFx8_ASAP7_75t_L | ss | [10, 40, 160] | [11.52, 46.08, 184.32] |  |  |
 | BUFx8_ASAP7_75t_L | ff | [10, 40, 160] | [11.52, 46.08, 184.32] |  |  |
-| NAND2xp33_ASAP7_75t_L | tt | [10, 40, 100, 160] | [1.44, 3.6, 5.76, 23.04] | [10, 40, 160] | [1.44, 5.76, 23.04] |
-| NAND2xp33_ASAP7_75t_L | ss | [10, 40, 100, 160] | [1.44, 5.76, 23.04] |  |  |
+| NAND2xp33_ASAP7_75t_L | tt | [10, 40, 100, 160] | [1.44, 2.52, 5.76, 23.04] | [10, 40, 160] | [1.44, 5.76, 23.04] |
+| NAND2xp33_ASAP7_75t_L | ss | [10, 40, 100, 160] | [1.44, 2.52, 5.76, 23.04] |  |  |
 | NAND2xp33_ASAP7_75t_L | ff | [10, 40, 100, 160] | [1.44, 3.6, 5.76, 23.04] |  |  |
 
-## Worst midpoint of each table
+## Worst point of each table
 
 | cell | corner | kind | group | table | midpoints | missing | worst_slew_ps | worst_load_ff | worst_pct | worst_ps | excess |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| INVx1_ASAP7_75t_R | tt | NLDM | A->Y | cell_rise | 33 | 0 | 70 | 2.52 | -4.22 | -1.411 | 0.7055 |
-| INVx1_ASAP7_75t_R | tt | NLDM | A->Y | cell_fall | 33 | 0 | 70 | 2.52 | -4.413 | -1.333 | 0.6665 |
-| INVx1_ASAP7_75t_R | tt | NLDM | A->Y | rise_transition | 33 | 0 | 130 | 2.52 | -2.249 | -1.121 | 0.4498 |
-| INVx1_ASAP7_75t_R | tt | NLDM | A->Y | fall_transition | 33 | 0 | 70 | 14.4 | 2.192 | 2.271 | 0.4383 |
+| INVx1_ASAP7_75t_R | tt | NLDM | A->Y | cell_rise | 240 | 0 | 160 | 10.08 | -3.056 | -2.894 | 0.6113 |
+| INVx1_ASAP7_75t_R | tt | NLDM | A->Y | cell_fall | 240 | 0 | 160 | 10.08 | -4.106 | -3.526 | 0.8212 |
+| INVx1_ASAP7_75t_R | tt | NLDM | A->Y | rise_transition | 240 | 0 | 130 | 11.52 | 2.468 | 2.873 | 0.4935 |
+| INVx1_ASAP7_75t_R | tt | NLDM | A->Y | fall_transition | 240 | 0 | 70 | 10.08 | 2.717 | 2.054 | 0.5435 |
 | INVx1_ASAP7_75t_R | tt | sigma | A->Y | ocv_sigma_cell_rise | 16 | 0 | 160 | 14.4 | 10 | 0.4575 | 0.6859 |
 | INVx1_ASAP7_75t_R | tt | sigma | A->Y | ocv_sigma_cell_fall | 16 | 0 | 160 | 14.4 | 11.54 | 0.4841 | 0.7258 |
 | INVx1_ASAP7_75t_R | tt | sigma | A->Y | ocv_sigma_rise_transition | 16 | 0 | 100 | 3.6 | 148.6 | 0.4566 | 0.6846 |
 | INVx1_ASAP7_75t_R | tt | sigma | A->Y | ocv_sigma_fall_transition | 16 | 0 | 100 | 3.6 | 373.4 | 0.3109 | 0.4661 |
-| INVx1_ASAP7_75t_R | ss | NLDM | A->Y | cell_rise | 33 | 0 | 130 | 2.52 | -3.015 | -1.724 | 0.6031 |
-| INVx1_ASAP7_75t_R | ss | NLDM | A->Y | cell_fall | 33 | 0 | 70 | 2.52 | -3.344 | -1.309 | 0.6543 |
-| INVx1_ASAP7_75t_R | ss | NLDM | A->Y | rise_transition | 33 | 0 | 25 | 2.52 | 2.272 | 0.9381 | 0.4544 |
-| INVx1_ASAP7_75t_R | ss | NLDM | A->Y | fall_transition | 33 | 0 | 130 | 14.4 | 2.069 | 3.301 | 0.4139 |
-| INVx1_ASAP7_75t_R | ff | NLDM | A->Y | cell_rise | 33 | 0 | 160 | 14.4 | -4.45 | -3.896 | 0.89 |
-| INVx1_ASAP7_75t_R | ff | NLDM | A->Y | cell_fall | 33 | 0 | 160 | 14.4 | -4.999 | -3.977 | 0.9998 |
-| INVx1_ASAP7_75t_R | ff | NLDM | A->Y | rise_transition | 33 | 0 | 130 | 2.52 | -2.293 | -0.92 | 0.4586 |
-| INVx1_ASAP7_75t_R | ff | NLDM | A->Y | fall_transition | 33 | 0 | 70 | 14.4 | 2.28 | 1.775 | 0.4559 |
-| NAND3xp33_ASAP7_75t_R | tt | NLDM | A->Y | cell_rise | 33 | 0 | 70 | 2.52 | -2.76 | -1.147 | 0.552 |
-| NAND3xp33_ASAP7_75t_R | tt | NLDM | A->Y | cell_fall | 33 | 0 | 130 | 2.52 | -2.535 | -1.536 | 0.5069 |
-| NAND3xp33_ASAP7_75t_R | tt | NLDM | A->Y | rise_transition | 33 | 0 | 25 | 2.52 | 2.121 | 0.8215 | 0.4108 |
-| NAND3xp33_ASAP7_75t_R | tt | NLDM | A->Y | fall_transition | 33 | 0 | 25 | 1.44 | 2.03 | 0.7074 | 0.3537 |
-| NAND3xp33_ASAP7_75t_R | tt | NLDM | B->Y | cell_rise | 33 | 0 | 70 | 2.52 | -2.373 | -1.009 | 0.4746 |
-| NAND3xp33_ASAP7_75t_R | tt | NLDM | B->Y | cell_fall | 33 | 0 | 130 | 2.52 | -1.82 | -1.018 | 0.3641 |
-| NAND3xp33_ASAP7_75t_R | tt | NLDM | B->Y | rise_transition | 33 | 0 | 25 | 2.52 | 1.907 | 0.7679 | 0.3813 |
-| NAND3xp33_ASAP7_75t_R | tt | NLDM | B->Y | fall_transition | 33 | 0 | 70 | 2.52 | 1.457 | 0.8458 | 0.2914 |
-| NAND3xp33_ASAP7_75t_R | tt | NLDM | C->Y | cell_rise | 33 | 0 | 130 | 2.52 | -2.157 | -1.288 | 0.4314 |
-| NAND3xp33_ASAP7_75t_R | tt | NLDM | C->Y | cell_fall | 33 | 0 | 130 | 2.52 | -1.242 | -0.6253 | 0.2483 |
-| NAND3xp33_ASAP7_75t_R | tt | NLDM | C->Y | rise_transition | 33 | 0 | 25 | 2.52 | 1.779 | 0.7416 | 0.3558 |
-| NAND3xp33_ASAP7_75t_R | tt | NLDM | C->Y | fall_transition | 33 | 0 | 70 | 1.44 | 1.167 | 0.4445 | 0.2222 |
+| INVx1_ASAP7_75t_R | ss | NLDM | A->Y | cell_rise | 240 | 0 | 70 | 1.905 | -2.972 | -1.119 | 0.5597 |
+| INVx1_ASAP7_75t_R | ss | NLDM | A->Y | cell_fall | 240 | 0 | 70 | 1.98 | -2.926 | -1.041 | 0.5203 |
+| INVx1_ASAP7_75t_R | ss | NLDM | A->Y | rise_transition | 240 | 0 | 145 | 10.08 | 2.261 | 3.665 | 0.4523 |
+| INVx1_ASAP7_75t_R | ss | NLDM | A->Y | fall_transition | 240 | 0 | 145 | 10.08 | 2.555 | 3.073 | 0.5109 |
+| INVx1_ASAP7_75t_R | ff | NLDM | A->Y | cell_rise | 316 | 0 | 70 | 2.52 | -4.37 | -1.114 | 0.5571 |
+| INVx1_ASAP7_75t_R | ff | NLDM | A->Y | cell_fall | 316 | 0 | 70 | 2.52 | -4.684 | -1.055 | 0.5273 |
+| INVx1_ASAP7_75t_R | ff | NLDM | A->Y | rise_transition | 316 | 0 | 130 | 2.52 | -2.293 | -0.92 | 0.4586 |
+| INVx1_ASAP7_75t_R | ff | NLDM | A->Y | fall_transition | 316 | 0 | 70 | 2.52 | -2.802 | -0.7304 | 0.3652 |
+| NAND3xp33_ASAP7_75t_R | tt | NLDM | A->Y | cell_rise | 240 | 0 | 70 | 1.905 | -2.676 | -0.9944 | 0.4972 |
+| NAND3xp33_ASAP7_75t_R | tt | NLDM | A->Y | cell_fall | 240 | 0 | 70 | 1.71 | -2.266 | -0.8808 | 0.4404 |
+| NAND3xp33_ASAP7_75t_R | tt | NLDM | A->Y | rise_transition | 240 | 0 | 145 | 10.08 | 2.124 | 3.164 | 0.4247 |
+| NAND3xp33_ASAP7_75t_R | tt | NLDM | A->Y | fall_transition | 240 | 0 | 25 | 1.71 | 1.895 | 0.7485 | 0.3743 |
+| NAND3xp33_ASAP7_75t_R | tt | NLDM | B->Y | cell_rise | 240 | 0 | 70 | 1.71 | -2.556 | -0.942 | 0.471 |
+| NAND3xp33_ASAP7_75t_R | tt | NLDM | B->Y | cell_fall | 240 | 0 | 70 | 1.905 | -1.442 | -0.5577 | 0.2789 |
+| NAND3xp33_ASAP7_75t_R | tt | NLDM | B->Y | rise_transition | 240 | 0 | 145 | 10.08 | 2.034 | 3.068 | 0.4069 |
+| NAND3xp33_ASAP7_75t_R | tt | NLDM | B->Y | fall_transition | 240 | 0 | 63.25 | 1.71 | 1.363 | 0.5952 | 0.2725 |
+| NAND3xp33_ASAP7_75t_R | tt | NLDM | C->Y | cell_rise | 240 | 0 | 70 | 1.71 | -2.374 | -0.9031 | 0.4515 |
+| NAND3xp33_ASAP7_75t_R | tt | NLDM | C->Y | cell_fall | 240 | 0 | 70 | 1.905 | -1.077 | -0.3888 | 0.1944 |
+| NAND3xp33_ASAP7_75t_R | tt | NLDM | C->Y | rise_transition | 240 | 0 | 145 | 10.08 | 1.964 | 2.989 | 0.3928 |
+| NAND3xp33_ASAP7_75t_R | tt | NLDM | C->Y | fall_transition | 240 | 0 | 70 | 1.71 | 1.202 | 0.5122 | 0.2404 |
 | NAND3xp33_ASAP7_75t_R | tt | sigma | A->Y | ocv_sigma_cell_rise | 16 | 0 | 100 | 3.6 | 8.983 | 0.2789 | 0.4181 |
 | NAND3xp33_ASAP7_75t_R | tt | sigma | A->Y | ocv_sigma_cell_fall | 16 | 0 | 100 | 3.6 | 10.54 | 0.2735 | 0.41 |
 | NAND3xp33_ASAP7_75t_R | tt | sigma | A->Y | ocv_sigma_rise_transition | 16 | 0 | 160 | 3.6 | 106.9 | 0.6156 | 0.923 |
@@ -87,94 +87,94 @@ Written by `irva report` (`irva/reports.py`) from the records of the run named `
 | NAND3xp33_ASAP7_75t_R | tt | sigma | C->Y | ocv_sigma_cell_fall | 16 | 0 | 100 | 14.4 | 6.157 | 0.3114 | 0.4668 |
 | NAND3xp33_ASAP7_75t_R | tt | sigma | C->Y | ocv_sigma_rise_transition | 16 | 0 | 160 | 3.6 | 75.12 | 0.5252 | 0.7874 |
 | NAND3xp33_ASAP7_75t_R | tt | sigma | C->Y | ocv_sigma_fall_transition | 16 | 0 | 160 | 3.6 | 4.776 | 0.05741 | 0.08608 |
-| NAND3xp33_ASAP7_75t_R | ss | NLDM | A->Y | cell_rise | 16 | 0 | 100 | 1.44 | -4.747 | -2.39 | 0.9493 |
-| NAND3xp33_ASAP7_75t_R | ss | NLDM | A->Y | cell_fall | 16 | 0 | 100 | 1.44 | -3.118 | -1.738 | 0.6236 |
-| NAND3xp33_ASAP7_75t_R | ss | NLDM | A->Y | rise_transition | 16 | 0 | 100 | 3.6 | 4.013 | 3.805 | 0.8027 |
-| NAND3xp33_ASAP7_75t_R | ss | NLDM | A->Y | fall_transition | 16 | 0 | 100 | 3.6 | 3.072 | 3.666 | 0.6145 |
-| NAND3xp33_ASAP7_75t_R | ss | NLDM | B->Y | cell_rise | 16 | 0 | 100 | 1.44 | -4.437 | -2.306 | 0.8874 |
-| NAND3xp33_ASAP7_75t_R | ss | NLDM | B->Y | cell_fall | 16 | 0 | 100 | 1.44 | -2.323 | -1.238 | 0.4646 |
-| NAND3xp33_ASAP7_75t_R | ss | NLDM | B->Y | rise_transition | 16 | 0 | 100 | 3.6 | 3.732 | 3.623 | 0.7464 |
-| NAND3xp33_ASAP7_75t_R | ss | NLDM | B->Y | fall_transition | 16 | 0 | 100 | 1.44 | 2.779 | 1.699 | 0.5558 |
-| NAND3xp33_ASAP7_75t_R | ss | NLDM | C->Y | cell_rise | 16 | 0 | 100 | 1.44 | -4.102 | -2.2 | 0.8204 |
-| NAND3xp33_ASAP7_75t_R | ss | NLDM | C->Y | cell_fall | 16 | 0 | 100 | 1.44 | -1.956 | -0.9866 | 0.3913 |
-| NAND3xp33_ASAP7_75t_R | ss | NLDM | C->Y | rise_transition | 16 | 0 | 100 | 3.6 | 3.573 | 3.536 | 0.7146 |
-| NAND3xp33_ASAP7_75t_R | ss | NLDM | C->Y | fall_transition | 16 | 0 | 100 | 1.44 | 2.563 | 1.495 | 0.5126 |
-| NAND3xp33_ASAP7_75t_R | ff | NLDM | A->Y | cell_rise | 33 | 0 | 70 | 2.52 | -3.924 | -1.261 | 0.6304 |
-| NAND3xp33_ASAP7_75t_R | ff | NLDM | A->Y | cell_fall | 33 | 0 | 70 | 2.52 | -3.519 | -1.26 | 0.6298 |
-| NAND3xp33_ASAP7_75t_R | ff | NLDM | A->Y | rise_transition | 33 | 0 | 130 | 2.52 | -1.99 | -0.9792 | 0.3979 |
-| NAND3xp33_ASAP7_75t_R | ff | NLDM | A->Y | fall_transition | 33 | 0 | 25 | 2.52 | 1.975 | 0.7827 | 0.3913 |
-| NAND3xp33_ASAP7_75t_R | ff | NLDM | B->Y | cell_rise | 33 | 0 | 70 | 2.52 | -3.561 | -1.183 | 0.5915 |
-| NAND3xp33_ASAP7_75t_R | ff | NLDM | B->Y | cell_fall | 33 | 0 | 130 | 2.52 | -2.301 | -0.9416 | 0.4603 |
-| NAND3xp33_ASAP7_75t_R | ff | NLDM | B->Y | rise_transition | 33 | 0 | 130 | 2.52 | -1.795 | -0.9016 | 0.359 |
-| NAND3xp33_ASAP7_75t_R | ff | NLDM | B->Y | fall_transition | 33 | 0 | 25 | 2.52 | 1.175 | 0.4634 | 0.2317 |
-| NAND3xp33_ASAP7_75t_R | ff | NLDM | C->Y | cell_rise | 33 | 0 | 70 | 2.52 | -3.282 | -1.125 | 0.5625 |
-| NAND3xp33_ASAP7_75t_R | ff | NLDM | C->Y | cell_fall | 33 | 0 | 130 | 2.52 | -1.658 | -0.5769 | 0.2885 |
-| NAND3xp33_ASAP7_75t_R | ff | NLDM | C->Y | rise_transition | 33 | 0 | 25 | 2.52 | 2.279 | 0.6764 | 0.3382 |
-| NAND3xp33_ASAP7_75t_R | ff | NLDM | C->Y | fall_transition | 33 | 0 | 70 | 2.52 | 0.8591 | 0.3689 | 0.1718 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | A1->Y when (A2 * B1 * !B2) | cell_rise | 33 | 0 | 130 | 2.52 | -1.728 | -0.9588 | 0.3457 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | A1->Y when (A2 * B1 * !B2) | cell_fall | 33 | 0 | 130 | 2.52 | -1.772 | -0.8266 | 0.3544 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | A1->Y when (A2 * B1 * !B2) | rise_transition | 33 | 0 | 70 | 2.52 | 1.318 | 0.7432 | 0.2637 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | A1->Y when (A2 * B1 * !B2) | fall_transition | 33 | 0 | 70 | 2.52 | 1.17 | 0.5105 | 0.234 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | A1->Y when (A2 * !B1 * B2) | cell_rise | 33 | 0 | 130 | 2.52 | -1.574 | -0.8995 | 0.3148 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | A1->Y when (A2 * !B1 * B2) | cell_fall | 33 | 0 | 130 | 2.52 | -1.738 | -0.8178 | 0.3477 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | A1->Y when (A2 * !B1 * B2) | rise_transition | 33 | 0 | 70 | 2.52 | 1.284 | 0.7397 | 0.2567 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | A1->Y when (A2 * !B1 * B2) | fall_transition | 33 | 0 | 70 | 2.52 | 1.226 | 0.5564 | 0.2451 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | A1->Y when (A2 * !B1 * !B2) | cell_rise | 33 | 0 | 70 | 2.52 | -2.297 | -0.9246 | 0.4595 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | A1->Y when (A2 * !B1 * !B2) | cell_fall | 33 | 0 | 70 | 2.52 | -1.802 | -0.6649 | 0.3325 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | A1->Y when (A2 * !B1 * !B2) | rise_transition | 33 | 0 | 70 | 2.52 | 1.572 | 0.7342 | 0.3144 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | A1->Y when (A2 * !B1 * !B2) | fall_transition | 33 | 0 | 70 | 2.52 | 1.184 | 0.5228 | 0.2369 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | A1->Y | cell_rise | 33 | 0 | 130 | 2.52 | -1.574 | -0.8995 | 0.3148 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | A1->Y | cell_fall | 33 | 0 | 70 | 2.52 | -1.802 | -0.6649 | 0.3325 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | A1->Y | rise_transition | 33 | 0 | 70 | 2.52 | 1.284 | 0.7397 | 0.2567 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | A1->Y | fall_transition | 33 | 0 | 70 | 2.52 | 1.226 | 0.5564 | 0.2451 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | A2->Y when (A1 * B1 * !B2) | cell_rise | 33 | 0 | 130 | 2.52 | -1.892 | -1.025 | 0.3784 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | A2->Y when (A1 * B1 * !B2) | cell_fall | 33 | 0 | 70 | 2.52 | -2.702 | -1.093 | 0.5404 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | A2->Y when (A1 * B1 * !B2) | rise_transition | 33 | 0 | 70 | 2.52 | 1.469 | 0.808 | 0.2939 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | A2->Y when (A1 * B1 * !B2) | fall_transition | 33 | 0 | 25 | 2.52 | 1.949 | 0.7556 | 0.3778 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | A2->Y when (A1 * !B1 * B2) | cell_rise | 33 | 0 | 130 | 2.52 | -1.707 | -0.9543 | 0.3413 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | A2->Y when (A1 * !B1 * B2) | cell_fall | 33 | 0 | 70 | 2.52 | -2.603 | -1.06 | 0.5206 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | A2->Y when (A1 * !B1 * B2) | rise_transition | 33 | 0 | 70 | 2.52 | 1.43 | 0.8038 | 0.2859 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | A2->Y when (A1 * !B1 * B2) | fall_transition | 33 | 0 | 25 | 2.52 | 1.875 | 0.7599 | 0.3749 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | A2->Y when (A1 * !B1 * !B2) | cell_rise | 33 | 0 | 70 | 2.52 | -2.516 | -0.9947 | 0.4974 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | A2->Y when (A1 * !B1 * !B2) | cell_fall | 33 | 0 | 70 | 2.52 | -2.482 | -1.023 | 0.4964 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | A2->Y when (A1 * !B1 * !B2) | rise_transition | 33 | 0 | 70 | 2.52 | 1.692 | 0.7721 | 0.3384 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | A2->Y when (A1 * !B1 * !B2) | fall_transition | 33 | 0 | 25 | 2.52 | 1.915 | 0.7541 | 0.377 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | A2->Y | cell_rise | 33 | 0 | 130 | 2.52 | -1.707 | -0.9543 | 0.3413 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | A2->Y | cell_fall | 33 | 0 | 70 | 2.52 | -2.482 | -1.023 | 0.4964 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | A2->Y | rise_transition | 33 | 0 | 70 | 2.52 | 1.43 | 0.8038 | 0.2859 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | A2->Y | fall_transition | 33 | 0 | 25 | 2.52 | 1.875 | 0.7599 | 0.3749 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | B1->Y when (A1 * !A2 * B2) | cell_rise | 33 | 0 | 130 | 2.52 | -2.335 | -1.426 | 0.4671 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | B1->Y when (A1 * !A2 * B2) | cell_fall | 33 | 0 | 130 | 2.52 | -2.025 | -0.9148 | 0.4049 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | B1->Y when (A1 * !A2 * B2) | rise_transition | 33 | 0 | 25 | 1.44 | 2.054 | 0.6989 | 0.3495 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | B1->Y when (A1 * !A2 * B2) | fall_transition | 33 | 0 | 70 | 2.52 | 1.225 | 0.5148 | 0.245 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | B1->Y when (!A1 * A2 * B2) | cell_rise | 33 | 0 | 130 | 2.52 | -2.147 | -1.349 | 0.4295 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | B1->Y when (!A1 * A2 * B2) | cell_fall | 33 | 0 | 130 | 2.52 | -1.985 | -0.9045 | 0.3969 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | B1->Y when (!A1 * A2 * B2) | rise_transition | 33 | 0 | 25 | 1.44 | 1.97 | 0.6966 | 0.3483 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | B1->Y when (!A1 * A2 * B2) | fall_transition | 33 | 0 | 70 | 2.52 | 1.292 | 0.566 | 0.2584 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | B1->Y when (!A1 * !A2 * B2) | cell_rise | 33 | 0 | 70 | 2.52 | -2.865 | -1.162 | 0.573 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | B1->Y when (!A1 * !A2 * B2) | cell_fall | 33 | 0 | 130 | 2.52 | -2.013 | -0.9083 | 0.4025 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | B1->Y when (!A1 * !A2 * B2) | rise_transition | 33 | 0 | 25 | 2.52 | 2.08 | 0.8147 | 0.4074 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | B1->Y when (!A1 * !A2 * B2) | fall_transition | 33 | 0 | 70 | 2.52 | 1.196 | 0.5036 | 0.2392 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | B1->Y | cell_rise | 33 | 0 | 130 | 2.52 | -2.147 | -1.349 | 0.4295 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | B1->Y | cell_fall | 33 | 0 | 130 | 2.52 | -1.985 | -0.9045 | 0.3969 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | B1->Y | rise_transition | 33 | 0 | 25 | 1.44 | 1.97 | 0.6966 | 0.3483 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | B1->Y | fall_transition | 33 | 0 | 70 | 2.52 | 1.292 | 0.566 | 0.2584 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | B2->Y when (A1 * !A2 * B1) | cell_rise | 33 | 0 | 130 | 2.52 | -2.546 | -1.519 | 0.5092 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | B2->Y when (A1 * !A2 * B1) | cell_fall | 33 | 0 | 70 | 2.52 | -3.102 | -1.221 | 0.6106 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | B2->Y when (A1 * !A2 * B1) | rise_transition | 33 | 0 | 25 | 1.44 | 2.319 | 0.7545 | 0.3773 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | B2->Y when (A1 * !A2 * B1) | fall_transition | 33 | 0 | 25 | 2.52 | 2.207 | 0.8162 | 0.4081 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | B2->Y when (!A1 * A2 * B1) | cell_rise | 33 | 0 | 130 | 2.52 | -2.333 | -1.435 | 0.4666 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | B2->Y when (!A1 * A2 * B1) | cell_fall | 33 | 0 | 70 | 2.52 | -2.999 | -1.189 | 0.5946 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | B2->Y when (!A1 * A2 * B1) | rise_transition | 33 | 0 | 25 | 1.44 | 2.223 | 0.7521 | 0.376 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | B2->Y when (!A1 * A2 * B1) | fall_transition | 33 | 0 | 25 | 2.52 | 2.099 | 0.8137 | 0.4068 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | B2->Y when (!A1 * !A2 * B1) | cell_rise | 33 | 0 | 70 | 2.52 | -3.166 | -1.26 | 0.6298 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | B2->Y when (!A1 * !A2 * B1) | cell_fall | 33 | 0 | 70 | 2.52 | -3.091 | -1.214 | 0.6069 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | B2->Y when (!A1 * !A2 * B1) | rise_transition | 33 | 0 | 25 | 2.52 | 2.313 | 0.8785 | 0.4392 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | B2->Y when (!A1 * !A2 * B1) | fall_transition | 33 | 0 | 25 | 2.52 | 2.216 | 0.8203 | 0.4101 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | B2->Y | cell_rise | 33 | 0 | 130 | 2.52 | -2.333 | -1.435 | 0.4666 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | B2->Y | cell_fall | 33 | 0 | 70 | 2.52 | -2.999 | -1.189 | 0.5946 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | B2->Y | rise_transition | 33 | 0 | 25 | 1.44 | 2.223 | 0.7521 | 0.376 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | B2->Y | fall_transition | 33 | 0 | 25 | 2.52 | 2.099 | 0.8137 | 0.4068 |
+| NAND3xp33_ASAP7_75t_R | ss | NLDM | A->Y | cell_rise | 240 | 0 | 72.11 | 1.44 | -3.285 | -1.415 | 0.657 |
+| NAND3xp33_ASAP7_75t_R | ss | NLDM | A->Y | cell_fall | 240 | 0 | 85 | 1.44 | -1.831 | -0.9499 | 0.3662 |
+| NAND3xp33_ASAP7_75t_R | ss | NLDM | A->Y | rise_transition | 240 | 0 | 72.11 | 1.905 | 2.671 | 1.511 | 0.5342 |
+| NAND3xp33_ASAP7_75t_R | ss | NLDM | A->Y | fall_transition | 240 | 0 | 72.11 | 1.71 | 2.052 | 1.35 | 0.4104 |
+| NAND3xp33_ASAP7_75t_R | ss | NLDM | B->Y | cell_rise | 240 | 0 | 85 | 1.44 | -2.947 | -1.416 | 0.5895 |
+| NAND3xp33_ASAP7_75t_R | ss | NLDM | B->Y | cell_fall | 240 | 0 | 85 | 1.44 | -1.498 | -0.7509 | 0.2997 |
+| NAND3xp33_ASAP7_75t_R | ss | NLDM | B->Y | rise_transition | 240 | 0 | 72.11 | 1.71 | 2.456 | 1.35 | 0.4913 |
+| NAND3xp33_ASAP7_75t_R | ss | NLDM | B->Y | fall_transition | 240 | 0 | 72.11 | 1.44 | 1.963 | 1.119 | 0.3925 |
+| NAND3xp33_ASAP7_75t_R | ss | NLDM | C->Y | cell_rise | 240 | 0 | 85 | 1.44 | -2.597 | -1.285 | 0.5194 |
+| NAND3xp33_ASAP7_75t_R | ss | NLDM | C->Y | cell_fall | 240 | 0 | 72.11 | 1.44 | -1.332 | -0.6079 | 0.2665 |
+| NAND3xp33_ASAP7_75t_R | ss | NLDM | C->Y | rise_transition | 240 | 0 | 72.11 | 1.71 | 2.36 | 1.339 | 0.4721 |
+| NAND3xp33_ASAP7_75t_R | ss | NLDM | C->Y | fall_transition | 240 | 0 | 85 | 1.44 | 1.735 | 0.9835 | 0.347 |
+| NAND3xp33_ASAP7_75t_R | ff | NLDM | A->Y | cell_rise | 240 | 0 | 160 | 10.08 | -3.27 | -2.972 | 0.6539 |
+| NAND3xp33_ASAP7_75t_R | ff | NLDM | A->Y | cell_fall | 240 | 0 | 70 | 2.16 | -3.184 | -1.056 | 0.5281 |
+| NAND3xp33_ASAP7_75t_R | ff | NLDM | A->Y | rise_transition | 240 | 0 | 70 | 10.08 | 2.15 | 2.078 | 0.4301 |
+| NAND3xp33_ASAP7_75t_R | ff | NLDM | A->Y | fall_transition | 240 | 0 | 70 | 1.44 | -1.964 | -0.7085 | 0.3543 |
+| NAND3xp33_ASAP7_75t_R | ff | NLDM | B->Y | cell_rise | 240 | 0 | 160 | 10.08 | -2.993 | -2.747 | 0.5986 |
+| NAND3xp33_ASAP7_75t_R | ff | NLDM | B->Y | cell_fall | 240 | 0 | 70 | 2.036 | -2.243 | -0.6622 | 0.3311 |
+| NAND3xp33_ASAP7_75t_R | ff | NLDM | B->Y | rise_transition | 240 | 0 | 70 | 10.08 | 2.062 | 2.025 | 0.4123 |
+| NAND3xp33_ASAP7_75t_R | ff | NLDM | B->Y | fall_transition | 240 | 0 | 145 | 10.08 | 1.435 | 2.086 | 0.287 |
+| NAND3xp33_ASAP7_75t_R | ff | NLDM | C->Y | cell_rise | 240 | 0 | 160 | 10.08 | -2.753 | -2.552 | 0.5505 |
+| NAND3xp33_ASAP7_75t_R | ff | NLDM | C->Y | cell_fall | 240 | 0 | 160 | 10.08 | -1.243 | -1.078 | 0.2486 |
+| NAND3xp33_ASAP7_75t_R | ff | NLDM | C->Y | rise_transition | 240 | 0 | 70 | 10.08 | 2.004 | 1.992 | 0.4008 |
+| NAND3xp33_ASAP7_75t_R | ff | NLDM | C->Y | fall_transition | 240 | 0 | 160 | 10.08 | 1.115 | 1.601 | 0.223 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | A1->Y when (A2 * B1 * !B2) | cell_rise | 240 | 0 | 70 | 1.71 | -1.733 | -0.6377 | 0.3188 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | A1->Y when (A2 * B1 * !B2) | cell_fall | 240 | 0 | 130 | 3.81 | -1.476 | -0.8309 | 0.2952 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | A1->Y when (A2 * B1 * !B2) | rise_transition | 240 | 0 | 63.25 | 1.71 | 1.254 | 0.5351 | 0.2508 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | A1->Y when (A2 * B1 * !B2) | fall_transition | 240 | 0 | 145 | 10.08 | 1.438 | 2.018 | 0.2876 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | A1->Y when (A2 * !B1 * B2) | cell_rise | 240 | 0 | 70 | 1.71 | -1.586 | -0.6074 | 0.3037 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | A1->Y when (A2 * !B1 * B2) | cell_fall | 240 | 0 | 130 | 3.81 | -1.47 | -0.8337 | 0.294 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | A1->Y when (A2 * !B1 * B2) | rise_transition | 240 | 0 | 63.25 | 1.71 | 1.23 | 0.5397 | 0.2459 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | A1->Y when (A2 * !B1 * B2) | fall_transition | 240 | 0 | 145 | 10.08 | 1.423 | 2.021 | 0.2845 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | A1->Y when (A2 * !B1 * !B2) | cell_rise | 240 | 0 | 70 | 1.905 | -2.243 | -0.8057 | 0.4029 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | A1->Y when (A2 * !B1 * !B2) | cell_fall | 240 | 0 | 130 | 3.81 | -1.4 | -0.7995 | 0.2799 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | A1->Y when (A2 * !B1 * !B2) | rise_transition | 240 | 0 | 145 | 10.08 | 1.667 | 2.467 | 0.3335 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | A1->Y when (A2 * !B1 * !B2) | fall_transition | 240 | 0 | 145 | 10.08 | 1.405 | 1.979 | 0.2809 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | A1->Y | cell_rise | 240 | 0 | 70 | 1.71 | -1.586 | -0.6074 | 0.3037 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | A1->Y | cell_fall | 240 | 0 | 130 | 3.81 | -1.4 | -0.7995 | 0.2799 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | A1->Y | rise_transition | 240 | 0 | 63.25 | 1.71 | 1.23 | 0.5397 | 0.2459 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | A1->Y | fall_transition | 240 | 0 | 145 | 10.08 | 1.423 | 2.021 | 0.2845 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | A2->Y when (A1 * B1 * !B2) | cell_rise | 240 | 0 | 70 | 1.905 | -1.745 | -0.6548 | 0.3274 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | A2->Y when (A1 * B1 * !B2) | cell_fall | 240 | 0 | 70 | 1.905 | -2.616 | -0.945 | 0.4725 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | A2->Y when (A1 * B1 * !B2) | rise_transition | 240 | 0 | 70 | 1.71 | 1.362 | 0.5782 | 0.2725 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | A2->Y when (A1 * B1 * !B2) | fall_transition | 240 | 0 | 130 | 10.08 | 1.933 | 2.731 | 0.3867 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | A2->Y when (A1 * !B1 * B2) | cell_rise | 240 | 0 | 70 | 1.71 | -1.677 | -0.6254 | 0.3127 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | A2->Y when (A1 * !B1 * B2) | cell_fall | 240 | 0 | 70 | 1.905 | -2.558 | -0.9316 | 0.4658 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | A2->Y when (A1 * !B1 * B2) | rise_transition | 240 | 0 | 63.25 | 1.71 | 1.378 | 0.5864 | 0.2756 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | A2->Y when (A1 * !B1 * B2) | fall_transition | 240 | 0 | 130 | 10.08 | 1.915 | 2.739 | 0.3829 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | A2->Y when (A1 * !B1 * !B2) | cell_rise | 240 | 0 | 70 | 1.905 | -2.332 | -0.8178 | 0.4089 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | A2->Y when (A1 * !B1 * !B2) | cell_fall | 240 | 0 | 70 | 1.905 | -2.493 | -0.9217 | 0.4609 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | A2->Y when (A1 * !B1 * !B2) | rise_transition | 240 | 0 | 145 | 10.08 | 1.737 | 2.548 | 0.3473 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | A2->Y when (A1 * !B1 * !B2) | fall_transition | 240 | 0 | 130 | 10.08 | 1.9 | 2.695 | 0.38 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | A2->Y | cell_rise | 240 | 0 | 70 | 1.71 | -1.677 | -0.6254 | 0.3127 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | A2->Y | cell_fall | 240 | 0 | 70 | 1.905 | -2.493 | -0.9217 | 0.4609 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | A2->Y | rise_transition | 240 | 0 | 63.25 | 1.71 | 1.378 | 0.5864 | 0.2756 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | A2->Y | fall_transition | 240 | 0 | 130 | 10.08 | 1.915 | 2.739 | 0.3829 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | B1->Y when (A1 * !A2 * B2) | cell_rise | 240 | 0 | 70 | 1.71 | -2.221 | -0.8729 | 0.4364 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | B1->Y when (A1 * !A2 * B2) | cell_fall | 240 | 0 | 130 | 3.81 | -1.617 | -0.891 | 0.3235 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | B1->Y when (A1 * !A2 * B2) | rise_transition | 240 | 0 | 25 | 1.71 | 1.913 | 0.7352 | 0.3676 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | B1->Y when (A1 * !A2 * B2) | fall_transition | 240 | 0 | 145 | 10.08 | 1.506 | 2.086 | 0.3011 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | B1->Y when (!A1 * A2 * B2) | cell_rise | 240 | 0 | 70 | 1.71 | -1.956 | -0.7987 | 0.3913 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | B1->Y when (!A1 * A2 * B2) | cell_fall | 240 | 0 | 130 | 3.81 | -1.608 | -0.8926 | 0.3217 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | B1->Y when (!A1 * A2 * B2) | rise_transition | 240 | 0 | 25 | 1.71 | 1.847 | 0.7344 | 0.3672 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | B1->Y when (!A1 * A2 * B2) | fall_transition | 240 | 0 | 145 | 10.08 | 1.487 | 2.087 | 0.2975 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | B1->Y when (!A1 * !A2 * B2) | cell_rise | 240 | 0 | 70 | 1.905 | -2.752 | -0.9977 | 0.4989 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | B1->Y when (!A1 * !A2 * B2) | cell_fall | 240 | 0 | 130 | 3.81 | -1.608 | -0.8849 | 0.3217 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | B1->Y when (!A1 * !A2 * B2) | rise_transition | 240 | 0 | 130 | 10.08 | 2.014 | 2.917 | 0.4027 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | B1->Y when (!A1 * !A2 * B2) | fall_transition | 240 | 0 | 145 | 10.08 | 1.511 | 2.094 | 0.3021 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | B1->Y | cell_rise | 240 | 0 | 70 | 1.71 | -1.956 | -0.7987 | 0.3913 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | B1->Y | cell_fall | 240 | 0 | 130 | 3.81 | -1.608 | -0.8926 | 0.3217 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | B1->Y | rise_transition | 240 | 0 | 25 | 1.71 | 1.847 | 0.7344 | 0.3672 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | B1->Y | fall_transition | 240 | 0 | 145 | 10.08 | 1.487 | 2.087 | 0.2975 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | B2->Y when (A1 * !A2 * B1) | cell_rise | 240 | 0 | 70 | 1.71 | -2.422 | -0.9246 | 0.4623 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | B2->Y when (A1 * !A2 * B1) | cell_fall | 240 | 0 | 70 | 1.98 | -2.773 | -0.9825 | 0.4912 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | B2->Y when (A1 * !A2 * B1) | rise_transition | 240 | 0 | 25 | 1.71 | 2.182 | 0.8049 | 0.4024 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | B2->Y when (A1 * !A2 * B1) | fall_transition | 240 | 0 | 130 | 10.08 | 2.018 | 2.814 | 0.4035 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | B2->Y when (!A1 * A2 * B1) | cell_rise | 240 | 0 | 70 | 1.71 | -2.178 | -0.8659 | 0.433 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | B2->Y when (!A1 * A2 * B1) | cell_fall | 240 | 0 | 70 | 1.905 | -2.753 | -0.9675 | 0.4838 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | B2->Y when (!A1 * A2 * B1) | rise_transition | 240 | 0 | 25 | 1.71 | 2.038 | 0.7793 | 0.3897 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | B2->Y when (!A1 * A2 * B1) | fall_transition | 240 | 0 | 130 | 10.08 | 1.996 | 2.819 | 0.3992 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | B2->Y when (!A1 * !A2 * B1) | cell_rise | 240 | 0 | 70 | 1.98 | -2.855 | -1.025 | 0.5127 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | B2->Y when (!A1 * !A2 * B1) | cell_fall | 240 | 0 | 70 | 1.98 | -2.759 | -0.9753 | 0.4877 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | B2->Y when (!A1 * !A2 * B1) | rise_transition | 240 | 0 | 130 | 10.08 | 2.091 | 3.003 | 0.4181 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | B2->Y when (!A1 * !A2 * B1) | fall_transition | 240 | 0 | 130 | 10.08 | 2.021 | 2.82 | 0.4041 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | B2->Y | cell_rise | 240 | 0 | 70 | 1.71 | -2.178 | -0.8659 | 0.433 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | B2->Y | cell_fall | 240 | 0 | 70 | 1.905 | -2.753 | -0.9675 | 0.4838 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | B2->Y | rise_transition | 240 | 0 | 25 | 1.71 | 2.038 | 0.7793 | 0.3897 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | B2->Y | fall_transition | 240 | 0 | 130 | 10.08 | 1.996 | 2.819 | 0.3992 |
 | AOI22xp5_ASAP7_75t_R | tt | sigma | A1->Y when (A2 * B1 * !B2) | ocv_sigma_cell_rise | 16 | 0 | 160 | 14.4 | 4.051 | 0.2537 | 0.3803 |
 | AOI22xp5_ASAP7_75t_R | tt | sigma | A1->Y when (A2 * B1 * !B2) | ocv_sigma_cell_fall | 16 | 0 | 160 | 14.4 | 6.449 | 0.3289 | 0.4931 |
 | AOI22xp5_ASAP7_75t_R | tt | sigma | A1->Y when (A2 * B1 * !B2) | ocv_sigma_rise_transition | 16 | 0 | 100 | 23.04 | -1.231 | -0.1506 | 0.2258 |
@@ -239,150 +239,150 @@ Written by `irva report` (`irva/reports.py`) from the records of the run named `
 | AOI22xp5_ASAP7_75t_R | tt | sigma | B2->Y | ocv_sigma_cell_fall | 16 | 0 | 100 | 5.76 | 10.08 | 0.2772 | 0.4156 |
 | AOI22xp5_ASAP7_75t_R | tt | sigma | B2->Y | ocv_sigma_rise_transition | 16 | 0 | 160 | 3.6 | 30.3 | 0.3007 | 0.4509 |
 | AOI22xp5_ASAP7_75t_R | tt | sigma | B2->Y | ocv_sigma_fall_transition | 16 | 0 | 100 | 23.04 | -3.553 | -0.2809 | 0.4212 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | A1->Y when (A2 * B1 * !B2) | cell_rise | 23 | 0 | 160 | 3.6 | -2.404 | -2.254 | 0.4808 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | A1->Y when (A2 * B1 * !B2) | cell_fall | 23 | 0 | 160 | 3.6 | -2.411 | -1.954 | 0.4823 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | A1->Y when (A2 * B1 * !B2) | rise_transition | 23 | 0 | 130 | 3.6 | 1.309 | 1.64 | 0.2619 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | A1->Y when (A2 * B1 * !B2) | fall_transition | 23 | 0 | 70 | 3.6 | 1.534 | 1.263 | 0.3067 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | A1->Y when (A2 * !B1 * B2) | cell_rise | 23 | 0 | 160 | 3.6 | -2.13 | -2.038 | 0.4261 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | A1->Y when (A2 * !B1 * B2) | cell_fall | 23 | 0 | 160 | 3.6 | -2.408 | -1.965 | 0.4816 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | A1->Y when (A2 * !B1 * B2) | rise_transition | 23 | 0 | 130 | 3.6 | 1.221 | 1.552 | 0.2442 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | A1->Y when (A2 * !B1 * B2) | fall_transition | 23 | 0 | 70 | 3.6 | 1.496 | 1.266 | 0.2992 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | A1->Y when (A2 * !B1 * !B2) | cell_rise | 23 | 0 | 160 | 3.6 | -3.31 | -2.857 | 0.6621 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | A1->Y when (A2 * !B1 * !B2) | cell_fall | 23 | 0 | 160 | 3.6 | -2.263 | -1.856 | 0.4525 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | A1->Y when (A2 * !B1 * !B2) | rise_transition | 23 | 0 | 70 | 3.6 | 1.822 | 1.68 | 0.3645 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | A1->Y when (A2 * !B1 * !B2) | fall_transition | 23 | 0 | 70 | 3.6 | 1.472 | 1.225 | 0.2944 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | A1->Y | cell_rise | 23 | 0 | 160 | 3.6 | -2.13 | -2.038 | 0.4261 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | A1->Y | cell_fall | 23 | 0 | 160 | 3.6 | -2.263 | -1.856 | 0.4525 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | A1->Y | rise_transition | 23 | 0 | 130 | 3.6 | 1.221 | 1.552 | 0.2442 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | A1->Y | fall_transition | 23 | 0 | 70 | 3.6 | 1.496 | 1.266 | 0.2992 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | A2->Y when (A1 * B1 * !B2) | cell_rise | 23 | 0 | 160 | 3.6 | -2.734 | -2.535 | 0.5469 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | A2->Y when (A1 * B1 * !B2) | cell_fall | 23 | 0 | 160 | 3.6 | -3.426 | -3.084 | 0.6852 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | A2->Y when (A1 * B1 * !B2) | rise_transition | 23 | 0 | 130 | 3.6 | 1.489 | 1.835 | 0.2978 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | A2->Y when (A1 * B1 * !B2) | fall_transition | 23 | 0 | 70 | 3.6 | 2.203 | 1.833 | 0.4407 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | A2->Y when (A1 * !B1 * B2) | cell_rise | 23 | 0 | 160 | 3.6 | -2.437 | -2.306 | 0.4874 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | A2->Y when (A1 * !B1 * B2) | cell_fall | 23 | 0 | 160 | 3.6 | -3.352 | -3.037 | 0.6704 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | A2->Y when (A1 * !B1 * B2) | rise_transition | 23 | 0 | 130 | 3.6 | 1.393 | 1.741 | 0.2785 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | A2->Y when (A1 * !B1 * B2) | fall_transition | 23 | 0 | 70 | 3.6 | 2.164 | 1.849 | 0.4328 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | A2->Y when (A1 * !B1 * !B2) | cell_rise | 23 | 0 | 160 | 3.6 | -3.631 | -3.101 | 0.7261 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | A2->Y when (A1 * !B1 * !B2) | cell_fall | 23 | 0 | 160 | 3.6 | -3.197 | -2.909 | 0.6394 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | A2->Y when (A1 * !B1 * !B2) | rise_transition | 23 | 0 | 70 | 3.6 | 1.98 | 1.791 | 0.3961 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | A2->Y when (A1 * !B1 * !B2) | fall_transition | 23 | 0 | 70 | 3.6 | 2.142 | 1.799 | 0.4284 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | A2->Y | cell_rise | 23 | 0 | 160 | 3.6 | -2.437 | -2.306 | 0.4874 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | A2->Y | cell_fall | 23 | 0 | 160 | 3.6 | -3.197 | -2.909 | 0.6394 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | A2->Y | rise_transition | 23 | 0 | 130 | 3.6 | 1.393 | 1.741 | 0.2785 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | A2->Y | fall_transition | 23 | 0 | 70 | 3.6 | 2.164 | 1.849 | 0.4328 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | B1->Y when (A1 * !A2 * B2) | cell_rise | 23 | 0 | 160 | 3.6 | -2.763 | -2.778 | 0.5526 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | B1->Y when (A1 * !A2 * B2) | cell_fall | 23 | 0 | 160 | 3.6 | -2.751 | -2.192 | 0.5502 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | B1->Y when (A1 * !A2 * B2) | rise_transition | 23 | 0 | 70 | 3.6 | 1.845 | 2.182 | 0.3689 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | B1->Y when (A1 * !A2 * B2) | fall_transition | 23 | 0 | 70 | 3.6 | 1.709 | 1.362 | 0.3417 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | B1->Y when (!A1 * A2 * B2) | cell_rise | 23 | 0 | 160 | 3.6 | -2.34 | -2.396 | 0.4681 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | B1->Y when (!A1 * A2 * B2) | cell_fall | 23 | 0 | 160 | 3.6 | -2.746 | -2.203 | 0.5493 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | B1->Y when (!A1 * A2 * B2) | rise_transition | 23 | 0 | 70 | 3.6 | 1.745 | 2.099 | 0.349 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | B1->Y when (!A1 * A2 * B2) | fall_transition | 23 | 0 | 70 | 3.6 | 1.656 | 1.357 | 0.3311 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | B1->Y when (!A1 * !A2 * B2) | cell_rise | 23 | 0 | 160 | 3.6 | -4.027 | -3.568 | 0.8054 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | B1->Y when (!A1 * !A2 * B2) | cell_fall | 23 | 0 | 160 | 3.6 | -2.73 | -2.172 | 0.546 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | B1->Y when (!A1 * !A2 * B2) | rise_transition | 23 | 0 | 70 | 3.6 | 2.241 | 2.033 | 0.4483 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | B1->Y when (!A1 * !A2 * B2) | fall_transition | 23 | 0 | 70 | 3.6 | 1.714 | 1.367 | 0.3427 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | B1->Y | cell_rise | 23 | 0 | 160 | 3.6 | -2.34 | -2.396 | 0.4681 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | B1->Y | cell_fall | 23 | 0 | 160 | 3.6 | -2.746 | -2.203 | 0.5493 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | B1->Y | rise_transition | 23 | 0 | 70 | 3.6 | 1.745 | 2.099 | 0.349 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | B1->Y | fall_transition | 23 | 0 | 70 | 3.6 | 1.656 | 1.357 | 0.3311 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | B2->Y when (A1 * !A2 * B1) | cell_rise | 23 | 0 | 160 | 3.6 | -3.204 | -3.185 | 0.6407 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | B2->Y when (A1 * !A2 * B1) | cell_fall | 23 | 0 | 160 | 3.6 | -3.927 | -3.477 | 0.7855 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | B2->Y when (A1 * !A2 * B1) | rise_transition | 23 | 0 | 70 | 3.6 | 2 | 2.32 | 0.4 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | B2->Y when (A1 * !A2 * B1) | fall_transition | 23 | 0 | 70 | 3.6 | 2.44 | 1.962 | 0.4879 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | B2->Y when (!A1 * A2 * B1) | cell_rise | 23 | 0 | 160 | 3.6 | -2.736 | -2.771 | 0.5472 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | B2->Y when (!A1 * A2 * B1) | cell_fall | 23 | 0 | 160 | 3.6 | -3.851 | -3.433 | 0.7701 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | B2->Y when (!A1 * A2 * B1) | rise_transition | 23 | 0 | 70 | 3.6 | 1.88 | 2.218 | 0.376 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | B2->Y when (!A1 * A2 * B1) | fall_transition | 23 | 0 | 70 | 3.6 | 2.387 | 1.974 | 0.4774 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | B2->Y when (!A1 * !A2 * B1) | cell_rise | 23 | 0 | 160 | 3.6 | -4.413 | -3.866 | 0.8826 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | B2->Y when (!A1 * !A2 * B1) | cell_fall | 23 | 0 | 160 | 3.6 | -3.902 | -3.451 | 0.7804 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | B2->Y when (!A1 * !A2 * B1) | rise_transition | 23 | 0 | 70 | 3.6 | 2.44 | 2.172 | 0.4881 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | B2->Y when (!A1 * !A2 * B1) | fall_transition | 23 | 0 | 70 | 3.6 | 2.438 | 1.963 | 0.4877 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | B2->Y | cell_rise | 23 | 0 | 160 | 3.6 | -2.736 | -2.771 | 0.5472 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | B2->Y | cell_fall | 23 | 0 | 160 | 3.6 | -3.851 | -3.433 | 0.7701 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | B2->Y | rise_transition | 23 | 0 | 70 | 3.6 | 1.88 | 2.218 | 0.376 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | B2->Y | fall_transition | 23 | 0 | 70 | 3.6 | 2.387 | 1.974 | 0.4774 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | A1->Y when (A2 * B1 * !B2) | cell_rise | 33 | 0 | 70 | 2.52 | -2.356 | -0.7634 | 0.3817 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | A1->Y when (A2 * B1 * !B2) | cell_fall | 33 | 0 | 160 | 14.4 | -1.89 | -1.787 | 0.378 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | A1->Y when (A2 * B1 * !B2) | rise_transition | 33 | 0 | 25 | 2.52 | 1.285 | 0.4587 | 0.2293 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | A1->Y when (A2 * B1 * !B2) | fall_transition | 33 | 0 | 130 | 14.4 | 1.223 | 1.718 | 0.2447 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | A1->Y when (A2 * !B1 * B2) | cell_rise | 33 | 0 | 70 | 2.52 | -2.137 | -0.7201 | 0.3601 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | A1->Y when (A2 * !B1 * B2) | cell_fall | 33 | 0 | 160 | 14.4 | -1.848 | -1.754 | 0.3696 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | A1->Y when (A2 * !B1 * B2) | rise_transition | 33 | 0 | 25 | 2.52 | 1.219 | 0.4493 | 0.2246 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | A1->Y when (A2 * !B1 * B2) | fall_transition | 33 | 0 | 130 | 14.4 | 1.221 | 1.734 | 0.2442 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | A1->Y when (A2 * !B1 * !B2) | cell_rise | 33 | 0 | 70 | 2.52 | -3.097 | -0.9453 | 0.4727 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | A1->Y when (A2 * !B1 * !B2) | cell_fall | 33 | 0 | 160 | 14.4 | -1.801 | -1.715 | 0.3602 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | A1->Y when (A2 * !B1 * !B2) | rise_transition | 33 | 0 | 130 | 14.4 | 1.436 | 1.998 | 0.2872 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | A1->Y when (A2 * !B1 * !B2) | fall_transition | 33 | 0 | 130 | 14.4 | 1.193 | 1.682 | 0.2387 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | A1->Y | cell_rise | 33 | 0 | 70 | 2.52 | -2.137 | -0.7201 | 0.3601 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | A1->Y | cell_fall | 33 | 0 | 160 | 14.4 | -1.801 | -1.715 | 0.3602 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | A1->Y | rise_transition | 33 | 0 | 25 | 2.52 | 1.219 | 0.4493 | 0.2246 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | A1->Y | fall_transition | 33 | 0 | 130 | 14.4 | 1.221 | 1.734 | 0.2442 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | A2->Y when (A1 * B1 * !B2) | cell_rise | 33 | 0 | 70 | 2.52 | -2.559 | -0.8041 | 0.4021 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | A2->Y when (A1 * B1 * !B2) | cell_fall | 33 | 0 | 70 | 2.52 | -3.832 | -1.206 | 0.603 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | A2->Y when (A1 * B1 * !B2) | rise_transition | 33 | 0 | 25 | 2.52 | 1.424 | 0.4903 | 0.2451 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | A2->Y when (A1 * B1 * !B2) | fall_transition | 33 | 0 | 25 | 2.52 | 2.289 | 0.6694 | 0.3347 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | A2->Y when (A1 * !B1 * B2) | cell_rise | 33 | 0 | 70 | 2.52 | -2.303 | -0.7544 | 0.3772 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | A2->Y when (A1 * !B1 * B2) | cell_fall | 33 | 0 | 70 | 2.52 | -3.77 | -1.202 | 0.6012 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | A2->Y when (A1 * !B1 * B2) | rise_transition | 33 | 0 | 25 | 2.52 | 1.34 | 0.4771 | 0.2386 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | A2->Y when (A1 * !B1 * B2) | fall_transition | 33 | 0 | 25 | 2.52 | 2.175 | 0.6709 | 0.3354 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | A2->Y when (A1 * !B1 * !B2) | cell_rise | 33 | 0 | 70 | 2.52 | -3.323 | -0.9858 | 0.4929 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | A2->Y when (A1 * !B1 * !B2) | cell_fall | 33 | 0 | 70 | 2.52 | -3.597 | -1.164 | 0.5818 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | A2->Y when (A1 * !B1 * !B2) | rise_transition | 33 | 0 | 130 | 14.4 | 1.513 | 2.089 | 0.3025 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | A2->Y when (A1 * !B1 * !B2) | fall_transition | 33 | 0 | 25 | 2.52 | 2.266 | 0.6746 | 0.3373 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | A2->Y | cell_rise | 33 | 0 | 70 | 2.52 | -2.303 | -0.7544 | 0.3772 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | A2->Y | cell_fall | 33 | 0 | 70 | 2.52 | -3.597 | -1.164 | 0.5818 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | A2->Y | rise_transition | 33 | 0 | 25 | 2.52 | 1.34 | 0.4771 | 0.2386 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | A2->Y | fall_transition | 33 | 0 | 25 | 2.52 | 2.175 | 0.6709 | 0.3354 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | B1->Y when (A1 * !A2 * B2) | cell_rise | 33 | 0 | 70 | 2.52 | -3.224 | -1.157 | 0.5787 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | B1->Y when (A1 * !A2 * B2) | cell_fall | 33 | 0 | 160 | 14.4 | -2.087 | -1.958 | 0.4175 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | B1->Y when (A1 * !A2 * B2) | rise_transition | 33 | 0 | 25 | 2.52 | 2.092 | 0.7535 | 0.3768 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | B1->Y when (A1 * !A2 * B2) | fall_transition | 33 | 0 | 130 | 14.4 | 1.289 | 1.791 | 0.2578 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | B1->Y when (!A1 * A2 * B2) | cell_rise | 33 | 0 | 70 | 2.52 | -2.904 | -1.081 | 0.5407 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | B1->Y when (!A1 * A2 * B2) | cell_fall | 33 | 0 | 160 | 14.4 | -2.043 | -1.923 | 0.4086 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | B1->Y when (!A1 * A2 * B2) | rise_transition | 33 | 0 | 25 | 2.52 | 1.977 | 0.7342 | 0.3671 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | B1->Y when (!A1 * A2 * B2) | fall_transition | 33 | 0 | 130 | 14.4 | 1.288 | 1.81 | 0.2575 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | B1->Y when (!A1 * !A2 * B2) | cell_rise | 33 | 0 | 70 | 2.52 | -3.85 | -1.213 | 0.6066 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | B1->Y when (!A1 * !A2 * B2) | cell_fall | 33 | 0 | 160 | 14.4 | -2.07 | -1.94 | 0.4141 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | B1->Y when (!A1 * !A2 * B2) | rise_transition | 33 | 0 | 130 | 2.52 | -1.923 | -0.947 | 0.3847 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | B1->Y when (!A1 * !A2 * B2) | fall_transition | 33 | 0 | 130 | 14.4 | 1.282 | 1.782 | 0.2564 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | B1->Y | cell_rise | 33 | 0 | 70 | 2.52 | -2.904 | -1.081 | 0.5407 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | B1->Y | cell_fall | 33 | 0 | 160 | 14.4 | -2.043 | -1.923 | 0.4086 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | B1->Y | rise_transition | 33 | 0 | 25 | 2.52 | 1.977 | 0.7342 | 0.3671 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | B1->Y | fall_transition | 33 | 0 | 130 | 14.4 | 1.288 | 1.81 | 0.2575 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | B2->Y when (A1 * !A2 * B1) | cell_rise | 33 | 0 | 70 | 2.52 | -3.56 | -1.24 | 0.62 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | B2->Y when (A1 * !A2 * B1) | cell_fall | 33 | 0 | 70 | 2.52 | -4.217 | -1.274 | 0.6372 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | B2->Y when (A1 * !A2 * B1) | rise_transition | 33 | 0 | 70 | 1.44 | -2.401 | -0.7988 | 0.3994 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | B2->Y when (A1 * !A2 * B1) | fall_transition | 33 | 0 | 25 | 2.52 | 2.573 | 0.7154 | 0.3577 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | B2->Y when (!A1 * A2 * B1) | cell_rise | 33 | 0 | 70 | 2.52 | -3.194 | -1.157 | 0.5785 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | B2->Y when (!A1 * A2 * B1) | cell_fall | 33 | 0 | 70 | 2.52 | -4.156 | -1.274 | 0.6368 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | B2->Y when (!A1 * A2 * B1) | rise_transition | 33 | 0 | 25 | 2.52 | 2.207 | 0.7911 | 0.3955 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | B2->Y when (!A1 * A2 * B1) | fall_transition | 33 | 0 | 25 | 2.52 | 2.438 | 0.7164 | 0.3582 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | B2->Y when (!A1 * !A2 * B1) | cell_rise | 33 | 0 | 70 | 2.52 | -4.15 | -1.269 | 0.6345 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | B2->Y when (!A1 * !A2 * B1) | cell_fall | 33 | 0 | 70 | 2.52 | -4.176 | -1.26 | 0.6298 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | B2->Y when (!A1 * !A2 * B1) | rise_transition | 33 | 0 | 130 | 2.52 | -2.027 | -0.9821 | 0.4053 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | B2->Y when (!A1 * !A2 * B1) | fall_transition | 33 | 0 | 25 | 2.52 | 2.52 | 0.7025 | 0.3512 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | B2->Y | cell_rise | 33 | 0 | 70 | 2.52 | -3.194 | -1.157 | 0.5785 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | B2->Y | cell_fall | 33 | 0 | 70 | 2.52 | -4.156 | -1.274 | 0.6368 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | B2->Y | rise_transition | 33 | 0 | 25 | 2.52 | 2.207 | 0.7911 | 0.3955 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | B2->Y | fall_transition | 33 | 0 | 25 | 2.52 | 2.438 | 0.7164 | 0.3582 |
-| XOR2xp5_ASAP7_75t_R | tt | NLDM | A->Y when !B | cell_rise | 33 | 0 | 70 | 1.44 | -1.329 | -0.5783 | 0.2659 |
-| XOR2xp5_ASAP7_75t_R | tt | NLDM | A->Y when !B | cell_fall | 33 | 0 | 70 | 2.52 | -1.77 | -0.7084 | 0.3541 |
-| XOR2xp5_ASAP7_75t_R | tt | NLDM | A->Y when !B | rise_transition | 33 | 0 | 160 | 2.52 | 0.3501 | 0.1834 | 0.07001 |
-| XOR2xp5_ASAP7_75t_R | tt | NLDM | A->Y when !B | fall_transition | 33 | 0 | 160 | 14.4 | 0.4242 | 0.4445 | 0.08485 |
-| XOR2xp5_ASAP7_75t_R | tt | NLDM | A->Y when B | cell_rise | 33 | 0 | 130 | 2.52 | -1.695 | -0.9471 | 0.3391 |
-| XOR2xp5_ASAP7_75t_R | tt | NLDM | A->Y when B | cell_fall | 33 | 0 | 70 | 2.52 | -1.928 | -0.7003 | 0.3502 |
-| XOR2xp5_ASAP7_75t_R | tt | NLDM | A->Y when B | rise_transition | 33 | 0 | 70 | 2.52 | 1.25 | 0.7242 | 0.25 |
-| XOR2xp5_ASAP7_75t_R | tt | NLDM | A->Y when B | fall_transition | 33 | 0 | 70 | 2.52 | 1.189 | 0.5255 | 0.2379 |
-| XOR2xp5_ASAP7_75t_R | tt | NLDM | B->Y when !A | cell_rise | 33 | 0 | 70 | 1.44 | -1.031 | -0.4304 | 0.2061 |
-| XOR2xp5_ASAP7_75t_R | tt | NLDM | B->Y when !A | cell_fall | 33 | 0 | 70 | 2.52 | -1.986 | -0.8205 | 0.3972 |
-| XOR2xp5_ASAP7_75t_R | tt | NLDM | B->Y when !A | rise_transition | 33 | 0 | 160 | 2.52 | 0.5398 | 0.2848 | 0.108 |
-| XOR2xp5_ASAP7_75t_R | tt | NLDM | B->Y when !A | fall_transition | 33 | 0 | 25 | 1.44 | 1.101 | 0.1748 | 0.08739 |
-| XOR2xp5_ASAP7_75t_R | tt | NLDM | B->Y when A | cell_rise | 33 | 0 | 130 | 2.52 | -1.847 | -1.011 | 0.3695 |
-| XOR2xp5_ASAP7_75t_R | tt | NLDM | B->Y when A | cell_fall | 33 | 0 | 70 | 2.52 | -2.665 | -1.086 | 0.5329 |
-| XOR2xp5_ASAP7_75t_R | tt | NLDM | B->Y when A | rise_transition | 33 | 0 | 70 | 2.52 | 1.417 | 0.8008 | 0.2834 |
-| XOR2xp5_ASAP7_75t_R | tt | NLDM | B->Y when A | fall_transition | 33 | 0 | 25 | 2.52 | 1.988 | 0.781 | 0.3905 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | A1->Y when (A2 * B1 * !B2) | cell_rise | 240 | 0 | 85 | 1.44 | -2.005 | -0.9682 | 0.4009 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | A1->Y when (A2 * B1 * !B2) | cell_fall | 240 | 0 | 85 | 1.44 | -2.123 | -0.886 | 0.4245 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | A1->Y when (A2 * B1 * !B2) | rise_transition | 240 | 0 | 72.11 | 1.44 | 1.849 | 1.102 | 0.3698 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | A1->Y when (A2 * B1 * !B2) | fall_transition | 240 | 0 | 72.11 | 1.71 | 2.086 | 1.007 | 0.4172 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | A1->Y when (A2 * !B1 * B2) | cell_rise | 240 | 0 | 85 | 1.44 | -1.759 | -0.8839 | 0.3518 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | A1->Y when (A2 * !B1 * B2) | cell_fall | 240 | 0 | 72.11 | 1.44 | -2.11 | -0.8288 | 0.4144 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | A1->Y when (A2 * !B1 * B2) | rise_transition | 240 | 0 | 72.11 | 1.44 | 1.821 | 1.118 | 0.3642 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | A1->Y when (A2 * !B1 * B2) | fall_transition | 240 | 0 | 72.11 | 1.71 | 2.026 | 1.024 | 0.4052 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | A1->Y when (A2 * !B1 * !B2) | cell_rise | 240 | 0 | 72.11 | 1.44 | -2.962 | -1.24 | 0.5925 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | A1->Y when (A2 * !B1 * !B2) | cell_fall | 240 | 0 | 72.11 | 1.44 | -2.043 | -0.816 | 0.408 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | A1->Y when (A2 * !B1 * !B2) | rise_transition | 240 | 0 | 72.11 | 1.71 | 2.345 | 1.286 | 0.4691 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | A1->Y when (A2 * !B1 * !B2) | fall_transition | 240 | 0 | 72.11 | 1.71 | 2.059 | 1.009 | 0.4118 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | A1->Y | cell_rise | 240 | 0 | 85 | 1.44 | -1.759 | -0.8839 | 0.3518 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | A1->Y | cell_fall | 240 | 0 | 72.11 | 1.44 | -2.043 | -0.816 | 0.408 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | A1->Y | rise_transition | 240 | 0 | 72.11 | 1.44 | 1.821 | 1.118 | 0.3642 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | A1->Y | fall_transition | 240 | 0 | 72.11 | 1.71 | 2.026 | 1.024 | 0.4052 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | A2->Y when (A1 * B1 * !B2) | cell_rise | 240 | 0 | 85 | 1.44 | -2.146 | -1.012 | 0.4292 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | A2->Y when (A1 * B1 * !B2) | cell_fall | 240 | 0 | 85 | 1.44 | -2.894 | -1.336 | 0.5787 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | A2->Y when (A1 * B1 * !B2) | rise_transition | 240 | 0 | 72.11 | 1.44 | 1.967 | 1.135 | 0.3935 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | A2->Y when (A1 * B1 * !B2) | fall_transition | 240 | 0 | 85 | 3.33 | 2.233 | 1.8 | 0.4467 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | A2->Y when (A1 * !B1 * B2) | cell_rise | 240 | 0 | 85 | 1.44 | -1.919 | -0.9435 | 0.3839 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | A2->Y when (A1 * !B1 * B2) | cell_fall | 240 | 0 | 85 | 1.44 | -2.779 | -1.294 | 0.5558 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | A2->Y when (A1 * !B1 * B2) | rise_transition | 240 | 0 | 72.11 | 1.44 | 1.917 | 1.139 | 0.3833 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | A2->Y when (A1 * !B1 * B2) | fall_transition | 240 | 0 | 85 | 3.33 | 2.174 | 1.802 | 0.4348 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | A2->Y when (A1 * !B1 * !B2) | cell_rise | 240 | 0 | 72.11 | 1.44 | -3.136 | -1.286 | 0.6273 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | A2->Y when (A1 * !B1 * !B2) | cell_fall | 240 | 0 | 85 | 1.44 | -2.704 | -1.276 | 0.5408 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | A2->Y when (A1 * !B1 * !B2) | rise_transition | 240 | 0 | 72.11 | 1.71 | 2.564 | 1.365 | 0.5127 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | A2->Y when (A1 * !B1 * !B2) | fall_transition | 240 | 0 | 72.11 | 3.33 | 2.209 | 1.753 | 0.4418 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | A2->Y | cell_rise | 240 | 0 | 85 | 1.44 | -1.919 | -0.9435 | 0.3839 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | A2->Y | cell_fall | 240 | 0 | 85 | 1.44 | -2.704 | -1.276 | 0.5408 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | A2->Y | rise_transition | 240 | 0 | 72.11 | 1.44 | 1.917 | 1.139 | 0.3833 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | A2->Y | fall_transition | 240 | 0 | 85 | 3.33 | 2.174 | 1.802 | 0.4348 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | B1->Y when (A1 * !A2 * B2) | cell_rise | 240 | 0 | 85 | 1.44 | -2.212 | -1.129 | 0.4423 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | B1->Y when (A1 * !A2 * B2) | cell_fall | 240 | 0 | 85 | 1.71 | -2.219 | -0.9618 | 0.4438 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | B1->Y when (A1 * !A2 * B2) | rise_transition | 240 | 0 | 72.11 | 1.905 | 1.849 | 1.363 | 0.3697 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | B1->Y when (A1 * !A2 * B2) | fall_transition | 240 | 0 | 72.11 | 1.71 | 2.268 | 1.038 | 0.4537 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | B1->Y when (!A1 * A2 * B2) | cell_rise | 240 | 0 | 85 | 1.44 | -1.823 | -0.9655 | 0.3645 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | B1->Y when (!A1 * A2 * B2) | cell_fall | 240 | 0 | 85 | 1.71 | -2.164 | -0.9455 | 0.4329 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | B1->Y when (!A1 * A2 * B2) | rise_transition | 240 | 0 | 72.11 | 1.905 | 1.869 | 1.41 | 0.3738 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | B1->Y when (!A1 * A2 * B2) | fall_transition | 240 | 0 | 72.11 | 1.71 | 2.232 | 1.072 | 0.4463 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | B1->Y when (!A1 * !A2 * B2) | cell_rise | 240 | 0 | 72.11 | 1.44 | -3.531 | -1.477 | 0.7063 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | B1->Y when (!A1 * !A2 * B2) | cell_fall | 240 | 0 | 85 | 1.71 | -2.205 | -0.9534 | 0.441 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | B1->Y when (!A1 * !A2 * B2) | rise_transition | 240 | 0 | 72.11 | 3.33 | 2.198 | 1.885 | 0.4397 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | B1->Y when (!A1 * !A2 * B2) | fall_transition | 240 | 0 | 72.11 | 1.71 | 2.207 | 1.011 | 0.4413 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | B1->Y | cell_rise | 240 | 0 | 85 | 1.44 | -1.823 | -0.9655 | 0.3645 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | B1->Y | cell_fall | 240 | 0 | 85 | 1.71 | -2.164 | -0.9455 | 0.4329 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | B1->Y | rise_transition | 240 | 0 | 72.11 | 1.905 | 1.869 | 1.41 | 0.3738 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | B1->Y | fall_transition | 240 | 0 | 72.11 | 1.71 | 2.232 | 1.072 | 0.4463 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | B2->Y when (A1 * !A2 * B1) | cell_rise | 240 | 0 | 85 | 1.44 | -2.497 | -1.243 | 0.4994 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | B2->Y when (A1 * !A2 * B1) | cell_fall | 240 | 0 | 72.11 | 1.44 | -3.26 | -1.348 | 0.6521 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | B2->Y when (A1 * !A2 * B1) | rise_transition | 240 | 0 | 72.11 | 1.905 | 1.971 | 1.413 | 0.3943 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | B2->Y when (A1 * !A2 * B1) | fall_transition | 240 | 0 | 72.11 | 3.33 | 2.415 | 1.832 | 0.483 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | B2->Y when (!A1 * A2 * B1) | cell_rise | 240 | 0 | 85 | 1.44 | -2.118 | -1.097 | 0.4236 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | B2->Y when (!A1 * A2 * B1) | cell_fall | 240 | 0 | 72.11 | 1.44 | -3.136 | -1.306 | 0.6272 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | B2->Y when (!A1 * A2 * B1) | rise_transition | 240 | 0 | 72.11 | 1.905 | 1.991 | 1.46 | 0.3982 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | B2->Y when (!A1 * A2 * B1) | fall_transition | 240 | 0 | 85 | 3.33 | 2.353 | 1.886 | 0.4706 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | B2->Y when (!A1 * !A2 * B1) | cell_rise | 240 | 0 | 72.11 | 1.44 | -3.789 | -1.549 | 0.7578 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | B2->Y when (!A1 * !A2 * B1) | cell_fall | 240 | 0 | 72.11 | 1.44 | -3.249 | -1.339 | 0.6497 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | B2->Y when (!A1 * !A2 * B1) | rise_transition | 240 | 0 | 72.11 | 3.33 | 2.334 | 1.962 | 0.4669 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | B2->Y when (!A1 * !A2 * B1) | fall_transition | 240 | 0 | 72.11 | 3.33 | 2.384 | 1.811 | 0.4768 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | B2->Y | cell_rise | 240 | 0 | 85 | 1.44 | -2.118 | -1.097 | 0.4236 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | B2->Y | cell_fall | 240 | 0 | 72.11 | 1.44 | -3.136 | -1.306 | 0.6272 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | B2->Y | rise_transition | 240 | 0 | 72.11 | 1.905 | 1.991 | 1.46 | 0.3982 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | B2->Y | fall_transition | 240 | 0 | 85 | 3.33 | 2.353 | 1.886 | 0.4706 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | A1->Y when (A2 * B1 * !B2) | cell_rise | 240 | 0 | 160 | 10.08 | -1.854 | -1.7 | 0.3708 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | A1->Y when (A2 * B1 * !B2) | cell_fall | 240 | 0 | 160 | 10.08 | -2.412 | -1.828 | 0.4824 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | A1->Y when (A2 * B1 * !B2) | rise_transition | 240 | 0 | 145 | 10.08 | 1.29 | 1.691 | 0.2579 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | A1->Y when (A2 * B1 * !B2) | fall_transition | 240 | 0 | 130 | 11.52 | 1.443 | 1.678 | 0.2886 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | A1->Y when (A2 * !B1 * B2) | cell_rise | 240 | 0 | 160 | 10.08 | -1.71 | -1.588 | 0.342 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | A1->Y when (A2 * !B1 * B2) | cell_fall | 240 | 0 | 160 | 10.08 | -2.359 | -1.796 | 0.4717 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | A1->Y when (A2 * !B1 * B2) | rise_transition | 240 | 0 | 145 | 10.08 | 1.242 | 1.641 | 0.2483 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | A1->Y when (A2 * !B1 * B2) | fall_transition | 240 | 0 | 130 | 11.52 | 1.442 | 1.699 | 0.2883 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | A1->Y when (A2 * !B1 * !B2) | cell_rise | 240 | 0 | 160 | 10.08 | -2.909 | -2.458 | 0.5818 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | A1->Y when (A2 * !B1 * !B2) | cell_fall | 240 | 0 | 160 | 10.08 | -2.299 | -1.759 | 0.4598 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | A1->Y when (A2 * !B1 * !B2) | rise_transition | 240 | 0 | 70 | 10.08 | 1.691 | 1.629 | 0.3383 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | A1->Y when (A2 * !B1 * !B2) | fall_transition | 240 | 0 | 130 | 11.52 | 1.406 | 1.642 | 0.2812 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | A1->Y | cell_rise | 240 | 0 | 160 | 10.08 | -1.71 | -1.588 | 0.342 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | A1->Y | cell_fall | 240 | 0 | 160 | 10.08 | -2.299 | -1.759 | 0.4598 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | A1->Y | rise_transition | 240 | 0 | 145 | 10.08 | 1.242 | 1.641 | 0.2483 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | A1->Y | fall_transition | 240 | 0 | 130 | 11.52 | 1.442 | 1.699 | 0.2883 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | A2->Y when (A1 * B1 * !B2) | cell_rise | 240 | 0 | 160 | 10.08 | -2.047 | -1.861 | 0.4094 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | A2->Y when (A1 * B1 * !B2) | cell_fall | 240 | 0 | 160 | 10.08 | -3.489 | -3.082 | 0.6979 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | A2->Y when (A1 * B1 * !B2) | rise_transition | 240 | 0 | 145 | 10.08 | 1.377 | 1.789 | 0.2755 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | A2->Y when (A1 * B1 * !B2) | fall_transition | 240 | 0 | 70 | 10.08 | 2.029 | 2.007 | 0.4059 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | A2->Y when (A1 * !B1 * B2) | cell_rise | 240 | 0 | 160 | 10.08 | -1.893 | -1.744 | 0.3786 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | A2->Y when (A1 * !B1 * B2) | cell_fall | 240 | 0 | 160 | 10.08 | -3.399 | -3.016 | 0.6799 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | A2->Y when (A1 * !B1 * B2) | rise_transition | 240 | 0 | 145 | 10.08 | 1.322 | 1.732 | 0.2644 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | A2->Y when (A1 * !B1 * B2) | fall_transition | 240 | 0 | 70 | 10.08 | 2.006 | 2.015 | 0.4012 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | A2->Y when (A1 * !B1 * !B2) | cell_rise | 240 | 0 | 160 | 10.08 | -3.119 | -2.615 | 0.6238 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | A2->Y when (A1 * !B1 * !B2) | cell_fall | 240 | 0 | 160 | 10.08 | -3.307 | -2.946 | 0.6614 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | A2->Y when (A1 * !B1 * !B2) | rise_transition | 240 | 0 | 130 | 11.52 | 1.775 | 2.041 | 0.355 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | A2->Y when (A1 * !B1 * !B2) | fall_transition | 240 | 0 | 70 | 10.08 | 1.989 | 1.977 | 0.3978 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | A2->Y | cell_rise | 240 | 0 | 160 | 10.08 | -1.893 | -1.744 | 0.3786 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | A2->Y | cell_fall | 240 | 0 | 160 | 10.08 | -3.307 | -2.946 | 0.6614 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | A2->Y | rise_transition | 240 | 0 | 145 | 10.08 | 1.322 | 1.732 | 0.2644 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | A2->Y | fall_transition | 240 | 0 | 70 | 10.08 | 2.006 | 2.015 | 0.4012 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | B1->Y when (A1 * !A2 * B2) | cell_rise | 240 | 0 | 70 | 2.16 | -2.928 | -0.9838 | 0.4919 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | B1->Y when (A1 * !A2 * B2) | cell_fall | 240 | 0 | 160 | 10.08 | -2.647 | -1.981 | 0.5294 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | B1->Y when (A1 * !A2 * B2) | rise_transition | 240 | 0 | 70 | 10.08 | 1.767 | 2.18 | 0.3534 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | B1->Y when (A1 * !A2 * B2) | fall_transition | 240 | 0 | 130 | 10.08 | 1.537 | 1.583 | 0.3075 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | B1->Y when (!A1 * A2 * B2) | cell_rise | 240 | 0 | 70 | 2.16 | -2.714 | -0.9503 | 0.4751 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | B1->Y when (!A1 * A2 * B2) | cell_fall | 240 | 0 | 160 | 10.08 | -2.589 | -1.948 | 0.5179 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | B1->Y when (!A1 * A2 * B2) | rise_transition | 240 | 0 | 70 | 10.08 | 1.714 | 2.134 | 0.3427 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | B1->Y when (!A1 * A2 * B2) | fall_transition | 240 | 0 | 130 | 10.08 | 1.538 | 1.608 | 0.3077 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | B1->Y when (!A1 * !A2 * B2) | cell_rise | 240 | 0 | 160 | 10.08 | -3.603 | -3.171 | 0.7206 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | B1->Y when (!A1 * !A2 * B2) | cell_fall | 240 | 0 | 160 | 10.08 | -2.623 | -1.963 | 0.5247 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | B1->Y when (!A1 * !A2 * B2) | rise_transition | 240 | 0 | 70 | 10.08 | 2.145 | 2.034 | 0.4291 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | B1->Y when (!A1 * !A2 * B2) | fall_transition | 240 | 0 | 130 | 10.08 | 1.523 | 1.569 | 0.3045 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | B1->Y | cell_rise | 240 | 0 | 70 | 2.16 | -2.714 | -0.9503 | 0.4751 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | B1->Y | cell_fall | 240 | 0 | 160 | 10.08 | -2.589 | -1.948 | 0.5179 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | B1->Y | rise_transition | 240 | 0 | 70 | 10.08 | 1.714 | 2.134 | 0.3427 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | B1->Y | fall_transition | 240 | 0 | 130 | 10.08 | 1.538 | 1.608 | 0.3077 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | B2->Y when (A1 * !A2 * B1) | cell_rise | 240 | 0 | 70 | 2.16 | -3.139 | -1.018 | 0.5091 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | B2->Y when (A1 * !A2 * B1) | cell_fall | 240 | 0 | 160 | 10.08 | -3.819 | -3.337 | 0.7639 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | B2->Y when (A1 * !A2 * B1) | rise_transition | 240 | 0 | 70 | 1.44 | -2.401 | -0.7988 | 0.3994 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | B2->Y when (A1 * !A2 * B1) | fall_transition | 240 | 0 | 70 | 10.08 | 2.111 | 2.055 | 0.4221 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | B2->Y when (!A1 * A2 * B1) | cell_rise | 240 | 0 | 70 | 2.16 | -2.905 | -0.9852 | 0.4926 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | B2->Y when (!A1 * A2 * B1) | cell_fall | 240 | 0 | 160 | 10.08 | -3.724 | -3.268 | 0.7448 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | B2->Y when (!A1 * A2 * B1) | rise_transition | 240 | 0 | 25 | 2.16 | 2.28 | 0.7291 | 0.3645 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | B2->Y when (!A1 * A2 * B1) | fall_transition | 240 | 0 | 70 | 10.08 | 2.085 | 2.063 | 0.4169 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | B2->Y when (!A1 * !A2 * B1) | cell_rise | 240 | 0 | 160 | 10.08 | -3.857 | -3.368 | 0.7714 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | B2->Y when (!A1 * !A2 * B1) | cell_fall | 240 | 0 | 160 | 10.08 | -3.796 | -3.314 | 0.7591 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | B2->Y when (!A1 * !A2 * B1) | rise_transition | 240 | 0 | 70 | 10.08 | 2.227 | 2.089 | 0.4454 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | B2->Y when (!A1 * !A2 * B1) | fall_transition | 240 | 0 | 70 | 10.08 | 2.112 | 2.058 | 0.4224 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | B2->Y | cell_rise | 240 | 0 | 70 | 2.16 | -2.905 | -0.9852 | 0.4926 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | B2->Y | cell_fall | 240 | 0 | 160 | 10.08 | -3.724 | -3.268 | 0.7448 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | B2->Y | rise_transition | 240 | 0 | 25 | 2.16 | 2.28 | 0.7291 | 0.3645 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | B2->Y | fall_transition | 240 | 0 | 70 | 10.08 | 2.085 | 2.063 | 0.4169 |
+| XOR2xp5_ASAP7_75t_R | tt | NLDM | A->Y when !B | cell_rise | 240 | 0 | 63.25 | 1.44 | -1.393 | -0.5891 | 0.2786 |
+| XOR2xp5_ASAP7_75t_R | tt | NLDM | A->Y when !B | cell_fall | 240 | 0 | 63.25 | 3.33 | -1.632 | -0.6851 | 0.3263 |
+| XOR2xp5_ASAP7_75t_R | tt | NLDM | A->Y when !B | rise_transition | 240 | 0 | 126.5 | 1.71 | 0.2083 | 0.08053 | 0.04027 |
+| XOR2xp5_ASAP7_75t_R | tt | NLDM | A->Y when !B | fall_transition | 240 | 0 | 160 | 10.08 | 0.5371 | 0.4052 | 0.1074 |
+| XOR2xp5_ASAP7_75t_R | tt | NLDM | A->Y when B | cell_rise | 240 | 0 | 70 | 1.71 | -1.665 | -0.6187 | 0.3093 |
+| XOR2xp5_ASAP7_75t_R | tt | NLDM | A->Y when B | cell_fall | 240 | 0 | 130 | 3.81 | -1.461 | -0.8259 | 0.2923 |
+| XOR2xp5_ASAP7_75t_R | tt | NLDM | A->Y when B | rise_transition | 240 | 0 | 63.25 | 1.71 | 1.2 | 0.5305 | 0.24 |
+| XOR2xp5_ASAP7_75t_R | tt | NLDM | A->Y when B | fall_transition | 240 | 0 | 145 | 10.08 | 1.429 | 2.014 | 0.2858 |
+| XOR2xp5_ASAP7_75t_R | tt | NLDM | B->Y when !A | cell_rise | 240 | 0 | 63.25 | 1.905 | -1.055 | -0.4689 | 0.211 |
+| XOR2xp5_ASAP7_75t_R | tt | NLDM | B->Y when !A | cell_fall | 240 | 0 | 63.25 | 3.33 | -1.95 | -0.8415 | 0.3899 |
+| XOR2xp5_ASAP7_75t_R | tt | NLDM | B->Y when !A | rise_transition | 240 | 0 | 126.5 | 1.905 | 0.5345 | 0.2261 | 0.1069 |
+| XOR2xp5_ASAP7_75t_R | tt | NLDM | B->Y when !A | fall_transition | 240 | 0 | 100 | 10.08 | 0.4571 | 0.3431 | 0.09142 |
+| XOR2xp5_ASAP7_75t_R | tt | NLDM | B->Y when A | cell_rise | 240 | 0 | 70 | 1.905 | -1.676 | -0.637 | 0.3185 |
+| XOR2xp5_ASAP7_75t_R | tt | NLDM | B->Y when A | cell_fall | 240 | 0 | 70 | 1.905 | -2.599 | -0.9473 | 0.4736 |
+| XOR2xp5_ASAP7_75t_R | tt | NLDM | B->Y when A | rise_transition | 240 | 0 | 63.25 | 1.71 | 1.365 | 0.5851 | 0.273 |
+| XOR2xp5_ASAP7_75t_R | tt | NLDM | B->Y when A | fall_transition | 240 | 0 | 130 | 10.08 | 1.926 | 2.732 | 0.3851 |
 | XOR2xp5_ASAP7_75t_R | tt | sigma | A->Y when !B | ocv_sigma_cell_rise | 16 | 0 | 100 | 14.4 | 7.433 | 0.4102 | 0.615 |
 | XOR2xp5_ASAP7_75t_R | tt | sigma | A->Y when !B | ocv_sigma_cell_fall | 16 | 0 | 100 | 14.4 | 3.997 | 0.14 | 0.2099 |
 | XOR2xp5_ASAP7_75t_R | tt | sigma | A->Y when !B | ocv_sigma_rise_transition | 16 | 0 | 160 | 3.6 | -1.536 | -0.03195 | 0.0479 |
@@ -399,82 +399,82 @@ Written by `irva report` (`irva/reports.py`) from the records of the run named `
 | XOR2xp5_ASAP7_75t_R | tt | sigma | B->Y when A | ocv_sigma_cell_fall | 16 | 0 | 160 | 14.4 | 4.694 | 0.2595 | 0.3891 |
 | XOR2xp5_ASAP7_75t_R | tt | sigma | B->Y when A | ocv_sigma_rise_transition | 16 | 0 | 100 | 23.04 | -1.269 | -0.1554 | 0.2331 |
 | XOR2xp5_ASAP7_75t_R | tt | sigma | B->Y when A | ocv_sigma_fall_transition | 16 | 0 | 100 | 23.04 | -3.508 | -0.2781 | 0.4169 |
-| XOR2xp5_ASAP7_75t_R | ss | NLDM | A->Y when !B | cell_rise | 16 | 0 | 100 | 1.44 | -2.575 | -1.759 | 0.515 |
-| XOR2xp5_ASAP7_75t_R | ss | NLDM | A->Y when !B | cell_fall | 16 | 0 | 100 | 3.6 | -3.485 | -2.301 | 0.697 |
-| XOR2xp5_ASAP7_75t_R | ss | NLDM | A->Y when !B | rise_transition | 16 | 0 | 160 | 3.6 | 0.2996 | 0.3491 | 0.05992 |
-| XOR2xp5_ASAP7_75t_R | ss | NLDM | A->Y when !B | fall_transition | 16 | 0 | 100 | 3.6 | 0.4836 | 0.2304 | 0.09673 |
-| XOR2xp5_ASAP7_75t_R | ss | NLDM | A->Y when B | cell_rise | 16 | 0 | 100 | 1.44 | -2.881 | -1.489 | 0.5761 |
-| XOR2xp5_ASAP7_75t_R | ss | NLDM | A->Y when B | cell_fall | 16 | 0 | 100 | 1.44 | -3.061 | -1.382 | 0.6122 |
-| XOR2xp5_ASAP7_75t_R | ss | NLDM | A->Y when B | rise_transition | 16 | 0 | 100 | 1.44 | 2.297 | 1.534 | 0.4594 |
-| XOR2xp5_ASAP7_75t_R | ss | NLDM | A->Y when B | fall_transition | 16 | 0 | 100 | 3.6 | 2.655 | 2.296 | 0.531 |
-| XOR2xp5_ASAP7_75t_R | ss | NLDM | B->Y when !A | cell_rise | 16 | 0 | 100 | 1.44 | -2.14 | -1.411 | 0.4279 |
-| XOR2xp5_ASAP7_75t_R | ss | NLDM | B->Y when !A | cell_fall | 16 | 0 | 100 | 3.6 | -4.075 | -2.772 | 0.815 |
-| XOR2xp5_ASAP7_75t_R | ss | NLDM | B->Y when !A | rise_transition | 16 | 0 | 100 | 1.44 | 0.2602 | 0.1478 | 0.05204 |
-| XOR2xp5_ASAP7_75t_R | ss | NLDM | B->Y when !A | fall_transition | 16 | 0 | 100 | 1.44 | -1.061 | -0.2827 | 0.1414 |
-| XOR2xp5_ASAP7_75t_R | ss | NLDM | B->Y when A | cell_rise | 16 | 0 | 100 | 1.44 | -2.969 | -1.499 | 0.5939 |
-| XOR2xp5_ASAP7_75t_R | ss | NLDM | B->Y when A | cell_fall | 16 | 0 | 100 | 1.44 | -4.17 | -2.102 | 0.8341 |
-| XOR2xp5_ASAP7_75t_R | ss | NLDM | B->Y when A | rise_transition | 16 | 0 | 100 | 1.44 | 2.559 | 1.662 | 0.5119 |
-| XOR2xp5_ASAP7_75t_R | ss | NLDM | B->Y when A | fall_transition | 16 | 0 | 100 | 3.6 | 3.265 | 2.894 | 0.6531 |
-| XOR2xp5_ASAP7_75t_R | ff | NLDM | A->Y when !B | cell_rise | 33 | 0 | 70 | 2.52 | -1.264 | -0.4702 | 0.2351 |
-| XOR2xp5_ASAP7_75t_R | ff | NLDM | A->Y when !B | cell_fall | 33 | 0 | 70 | 2.52 | -1.612 | -0.4678 | 0.2339 |
-| XOR2xp5_ASAP7_75t_R | ff | NLDM | A->Y when !B | rise_transition | 33 | 0 | 130 | 2.52 | 0.3863 | 0.1368 | 0.06842 |
-| XOR2xp5_ASAP7_75t_R | ff | NLDM | A->Y when !B | fall_transition | 33 | 0 | 160 | 14.4 | 0.4959 | 0.3744 | 0.09918 |
-| XOR2xp5_ASAP7_75t_R | ff | NLDM | A->Y | cell_rise | 33 | 0 | 160 | 2.52 | 2.082 | 0.9498 | 0.4164 |
-| XOR2xp5_ASAP7_75t_R | ff | NLDM | A->Y | cell_fall | 33 | 0 | 160 | 2.52 | 4.907 | 1.794 | 0.8968 |
-| XOR2xp5_ASAP7_75t_R | ff | NLDM | A->Y | rise_transition | 33 | 0 | 25 | 2.52 | 1.238 | 0.4548 | 0.2274 |
-| XOR2xp5_ASAP7_75t_R | ff | NLDM | A->Y | fall_transition | 33 | 0 | 130 | 14.4 | 1.219 | 1.718 | 0.2438 |
-| XOR2xp5_ASAP7_75t_R | ff | NLDM | A->Y when B | cell_rise | 33 | 0 | 70 | 2.52 | -2.293 | -0.7497 | 0.3749 |
-| XOR2xp5_ASAP7_75t_R | ff | NLDM | A->Y when B | cell_fall | 33 | 0 | 160 | 14.4 | -1.882 | -1.783 | 0.3764 |
-| XOR2xp5_ASAP7_75t_R | ff | NLDM | A->Y when B | rise_transition | 33 | 0 | 25 | 2.52 | 1.238 | 0.4548 | 0.2274 |
-| XOR2xp5_ASAP7_75t_R | ff | NLDM | A->Y when B | fall_transition | 33 | 0 | 130 | 14.4 | 1.219 | 1.718 | 0.2438 |
-| XOR2xp5_ASAP7_75t_R | ff | NLDM | B->Y when !A | cell_rise | 33 | 0 | 70 | 1.44 | -1.488 | -0.4428 | 0.2214 |
-| XOR2xp5_ASAP7_75t_R | ff | NLDM | B->Y when !A | cell_fall | 33 | 0 | 70 | 2.52 | -1.758 | -0.5399 | 0.27 |
-| XOR2xp5_ASAP7_75t_R | ff | NLDM | B->Y when !A | rise_transition | 33 | 0 | 70 | 1.44 | 0.9993 | 0.2346 | 0.1173 |
-| XOR2xp5_ASAP7_75t_R | ff | NLDM | B->Y when !A | fall_transition | 33 | 0 | 160 | 14.4 | 0.4928 | 0.3722 | 0.09856 |
-| XOR2xp5_ASAP7_75t_R | ff | NLDM | B->Y | cell_rise | 33 | 0 | 130 | 2.52 | 1.893 | 0.7681 | 0.3786 |
-| XOR2xp5_ASAP7_75t_R | ff | NLDM | B->Y | cell_fall | 33 | 0 | 160 | 14.4 | -2.342 | -2.51 | 0.4684 |
-| XOR2xp5_ASAP7_75t_R | ff | NLDM | B->Y | rise_transition | 33 | 0 | 25 | 1.44 | 3.693 | 0.8831 | 0.4416 |
-| XOR2xp5_ASAP7_75t_R | ff | NLDM | B->Y | fall_transition | 33 | 0 | 25 | 2.52 | 2.277 | 0.6748 | 0.3374 |
-| XOR2xp5_ASAP7_75t_R | ff | NLDM | B->Y when A | cell_rise | 33 | 0 | 70 | 2.52 | -2.479 | -0.7892 | 0.3946 |
-| XOR2xp5_ASAP7_75t_R | ff | NLDM | B->Y when A | cell_fall | 33 | 0 | 70 | 2.52 | -3.799 | -1.206 | 0.6031 |
-| XOR2xp5_ASAP7_75t_R | ff | NLDM | B->Y when A | rise_transition | 33 | 0 | 25 | 2.52 | 1.393 | 0.4946 | 0.2473 |
-| XOR2xp5_ASAP7_75t_R | ff | NLDM | B->Y when A | fall_transition | 33 | 0 | 25 | 2.52 | 2.277 | 0.6748 | 0.3374 |
-| MAJIxp5_ASAP7_75t_R | tt | NLDM | A->Y when (B * !C) | cell_rise | 33 | 0 | 130 | 2.52 | -2.318 | -1.437 | 0.4635 |
-| MAJIxp5_ASAP7_75t_R | tt | NLDM | A->Y when (B * !C) | cell_fall | 33 | 0 | 70 | 2.52 | -2.976 | -1.185 | 0.5923 |
-| MAJIxp5_ASAP7_75t_R | tt | NLDM | A->Y when (B * !C) | rise_transition | 33 | 0 | 25 | 1.44 | 2.287 | 0.7867 | 0.3933 |
-| MAJIxp5_ASAP7_75t_R | tt | NLDM | A->Y when (B * !C) | fall_transition | 33 | 0 | 25 | 2.52 | 2.078 | 0.8268 | 0.4134 |
-| MAJIxp5_ASAP7_75t_R | tt | NLDM | A->Y when (!B * C) | cell_rise | 33 | 0 | 130 | 2.52 | -2.516 | -1.524 | 0.5032 |
-| MAJIxp5_ASAP7_75t_R | tt | NLDM | A->Y when (!B * C) | cell_fall | 33 | 0 | 70 | 2.52 | -2.686 | -1.1 | 0.5372 |
-| MAJIxp5_ASAP7_75t_R | tt | NLDM | A->Y when (!B * C) | rise_transition | 33 | 0 | 25 | 1.44 | 2.162 | 0.7801 | 0.3901 |
-| MAJIxp5_ASAP7_75t_R | tt | NLDM | A->Y when (!B * C) | fall_transition | 33 | 0 | 25 | 2.52 | 2.033 | 0.7912 | 0.3956 |
-| MAJIxp5_ASAP7_75t_R | tt | NLDM | A->Y | cell_rise | 33 | 0 | 130 | 2.52 | -2.318 | -1.437 | 0.4635 |
-| MAJIxp5_ASAP7_75t_R | tt | NLDM | A->Y | cell_fall | 33 | 0 | 70 | 2.52 | -2.686 | -1.1 | 0.5372 |
-| MAJIxp5_ASAP7_75t_R | tt | NLDM | A->Y | rise_transition | 33 | 0 | 25 | 1.44 | 2.162 | 0.7801 | 0.3901 |
-| MAJIxp5_ASAP7_75t_R | tt | NLDM | A->Y | fall_transition | 33 | 0 | 25 | 2.52 | 2.078 | 0.8268 | 0.4134 |
-| MAJIxp5_ASAP7_75t_R | tt | NLDM | B->Y when (A * !C) | cell_rise | 33 | 0 | 130 | 2.52 | -2.089 | -1.348 | 0.4177 |
-| MAJIxp5_ASAP7_75t_R | tt | NLDM | B->Y when (A * !C) | cell_fall | 33 | 0 | 130 | 2.52 | -1.776 | -0.8501 | 0.3553 |
-| MAJIxp5_ASAP7_75t_R | tt | NLDM | B->Y when (A * !C) | rise_transition | 33 | 0 | 25 | 1.44 | 2.272 | 0.7963 | 0.3982 |
-| MAJIxp5_ASAP7_75t_R | tt | NLDM | B->Y when (A * !C) | fall_transition | 33 | 0 | 70 | 2.52 | 1.464 | 0.631 | 0.2928 |
-| MAJIxp5_ASAP7_75t_R | tt | NLDM | B->Y when (!A * C) | cell_rise | 33 | 0 | 70 | 2.52 | -1.656 | -0.7583 | 0.3311 |
-| MAJIxp5_ASAP7_75t_R | tt | NLDM | B->Y when (!A * C) | cell_fall | 33 | 0 | 70 | 2.52 | -2.317 | -0.991 | 0.4634 |
-| MAJIxp5_ASAP7_75t_R | tt | NLDM | B->Y when (!A * C) | rise_transition | 33 | 0 | 70 | 1.44 | 1.764 | 0.7042 | 0.3521 |
-| MAJIxp5_ASAP7_75t_R | tt | NLDM | B->Y when (!A * C) | fall_transition | 33 | 0 | 25 | 2.52 | 1.925 | 0.7545 | 0.3773 |
-| MAJIxp5_ASAP7_75t_R | tt | NLDM | B->Y | cell_rise | 33 | 0 | 130 | 2.52 | -2.089 | -1.348 | 0.4177 |
-| MAJIxp5_ASAP7_75t_R | tt | NLDM | B->Y | cell_fall | 33 | 0 | 70 | 2.52 | -2.317 | -0.991 | 0.4634 |
-| MAJIxp5_ASAP7_75t_R | tt | NLDM | B->Y | rise_transition | 33 | 0 | 25 | 1.44 | 2.272 | 0.7963 | 0.3982 |
-| MAJIxp5_ASAP7_75t_R | tt | NLDM | B->Y | fall_transition | 33 | 0 | 160 | 14.4 | 2.346 | 4.583 | 0.4692 |
-| MAJIxp5_ASAP7_75t_R | tt | NLDM | C->Y when (A * !B) | cell_rise | 33 | 0 | 130 | 2.52 | -1.578 | -0.9051 | 0.3156 |
-| MAJIxp5_ASAP7_75t_R | tt | NLDM | C->Y when (A * !B) | cell_fall | 33 | 0 | 70 | 2.52 | -1.732 | -0.6623 | 0.3311 |
-| MAJIxp5_ASAP7_75t_R | tt | NLDM | C->Y when (A * !B) | rise_transition | 33 | 0 | 70 | 2.52 | 1.266 | 0.7332 | 0.2532 |
-| MAJIxp5_ASAP7_75t_R | tt | NLDM | C->Y when (A * !B) | fall_transition | 33 | 0 | 70 | 2.52 | 1.264 | 0.5409 | 0.2527 |
-| MAJIxp5_ASAP7_75t_R | tt | NLDM | C->Y when (!A * B) | cell_rise | 33 | 0 | 130 | 2.52 | -1.584 | -0.9193 | 0.3168 |
-| MAJIxp5_ASAP7_75t_R | tt | NLDM | C->Y when (!A * B) | cell_fall | 33 | 0 | 70 | 2.52 | -1.786 | -0.6695 | 0.3348 |
-| MAJIxp5_ASAP7_75t_R | tt | NLDM | C->Y when (!A * B) | rise_transition | 33 | 0 | 70 | 1.44 | 1.419 | 0.5526 | 0.2763 |
-| MAJIxp5_ASAP7_75t_R | tt | NLDM | C->Y when (!A * B) | fall_transition | 33 | 0 | 70 | 2.52 | 1.203 | 0.5307 | 0.2406 |
-| MAJIxp5_ASAP7_75t_R | tt | NLDM | C->Y | cell_rise | 33 | 0 | 130 | 2.52 | -1.584 | -0.9193 | 0.3168 |
-| MAJIxp5_ASAP7_75t_R | tt | NLDM | C->Y | cell_fall | 33 | 0 | 70 | 2.52 | -1.732 | -0.6623 | 0.3311 |
-| MAJIxp5_ASAP7_75t_R | tt | NLDM | C->Y | rise_transition | 33 | 0 | 70 | 2.52 | 1.266 | 0.7332 | 0.2532 |
-| MAJIxp5_ASAP7_75t_R | tt | NLDM | C->Y | fall_transition | 33 | 0 | 160 | 14.4 | 1.253 | 2.441 | 0.2506 |
+| XOR2xp5_ASAP7_75t_R | ss | NLDM | A->Y when !B | cell_rise | 112 | 0 | 80 | 1.44 | -2.691 | -1.722 | 0.5382 |
+| XOR2xp5_ASAP7_75t_R | ss | NLDM | A->Y when !B | cell_fall | 112 | 0 | 80 | 2.52 | -3.851 | -2.197 | 0.7702 |
+| XOR2xp5_ASAP7_75t_R | ss | NLDM | A->Y when !B | rise_transition | 112 | 0 | 160 | 2.52 | 0.4129 | 0.3555 | 0.08257 |
+| XOR2xp5_ASAP7_75t_R | ss | NLDM | A->Y when !B | fall_transition | 112 | 0 | 70 | 2.88 | 0.7366 | 0.2918 | 0.1459 |
+| XOR2xp5_ASAP7_75t_R | ss | NLDM | A->Y when B | cell_rise | 112 | 0 | 130 | 2.52 | -3.091 | -2.261 | 0.6183 |
+| XOR2xp5_ASAP7_75t_R | ss | NLDM | A->Y when B | cell_fall | 112 | 0 | 100 | 2.52 | -3.389 | -1.923 | 0.6779 |
+| XOR2xp5_ASAP7_75t_R | ss | NLDM | A->Y when B | rise_transition | 112 | 0 | 100 | 2.52 | 2.737 | 2.594 | 0.5474 |
+| XOR2xp5_ASAP7_75t_R | ss | NLDM | A->Y when B | fall_transition | 112 | 0 | 100 | 2.52 | 3.007 | 2.023 | 0.6014 |
+| XOR2xp5_ASAP7_75t_R | ss | NLDM | B->Y when !A | cell_rise | 112 | 0 | 80 | 1.44 | -2.328 | -1.445 | 0.4655 |
+| XOR2xp5_ASAP7_75t_R | ss | NLDM | B->Y when !A | cell_fall | 112 | 0 | 80 | 2.52 | -4.54 | -2.658 | 0.908 |
+| XOR2xp5_ASAP7_75t_R | ss | NLDM | B->Y when !A | rise_transition | 112 | 0 | 130 | 2.52 | 0.3721 | 0.3245 | 0.07442 |
+| XOR2xp5_ASAP7_75t_R | ss | NLDM | B->Y when !A | fall_transition | 112 | 0 | 160 | 2.88 | 0.7311 | 0.3072 | 0.1462 |
+| XOR2xp5_ASAP7_75t_R | ss | NLDM | B->Y when A | cell_rise | 112 | 0 | 130 | 2.52 | -3.419 | -2.466 | 0.6838 |
+| XOR2xp5_ASAP7_75t_R | ss | NLDM | B->Y when A | cell_fall | 112 | 0 | 130 | 2.52 | -4.47 | -3.155 | 0.8939 |
+| XOR2xp5_ASAP7_75t_R | ss | NLDM | B->Y when A | rise_transition | 112 | 0 | 100 | 2.52 | 3.032 | 2.811 | 0.6064 |
+| XOR2xp5_ASAP7_75t_R | ss | NLDM | B->Y when A | fall_transition | 112 | 0 | 80 | 2.88 | 3.568 | 2.592 | 0.7135 |
+| XOR2xp5_ASAP7_75t_R | ff | NLDM | A->Y when !B | cell_rise | 240 | 0 | 63.25 | 3.6 | -1.14 | -0.4797 | 0.2281 |
+| XOR2xp5_ASAP7_75t_R | ff | NLDM | A->Y when !B | cell_fall | 240 | 0 | 70 | 10.08 | -1.073 | -0.5117 | 0.2146 |
+| XOR2xp5_ASAP7_75t_R | ff | NLDM | A->Y when !B | rise_transition | 240 | 0 | 130 | 2.036 | 0.2968 | 0.08935 | 0.04468 |
+| XOR2xp5_ASAP7_75t_R | ff | NLDM | A->Y when !B | fall_transition | 240 | 0 | 160 | 10.08 | 0.6827 | 0.3717 | 0.1365 |
+| XOR2xp5_ASAP7_75t_R | ff | NLDM | A->Y | cell_rise | 240 | 0 | 160 | 10.08 | -1.836 | -1.689 | 0.3672 |
+| XOR2xp5_ASAP7_75t_R | ff | NLDM | A->Y | cell_fall | 240 | 0 | 40 | 4.32 | 3.662 | 1.1 | 0.5498 |
+| XOR2xp5_ASAP7_75t_R | ff | NLDM | A->Y | rise_transition | 240 | 0 | 130 | 10.08 | 1.252 | 1.63 | 0.2504 |
+| XOR2xp5_ASAP7_75t_R | ff | NLDM | A->Y | fall_transition | 240 | 0 | 130 | 11.52 | 1.439 | 1.68 | 0.2878 |
+| XOR2xp5_ASAP7_75t_R | ff | NLDM | A->Y when B | cell_rise | 240 | 0 | 160 | 10.08 | -1.836 | -1.689 | 0.3672 |
+| XOR2xp5_ASAP7_75t_R | ff | NLDM | A->Y when B | cell_fall | 240 | 0 | 160 | 10.08 | -2.401 | -1.823 | 0.4802 |
+| XOR2xp5_ASAP7_75t_R | ff | NLDM | A->Y when B | rise_transition | 240 | 0 | 130 | 10.08 | 1.252 | 1.63 | 0.2504 |
+| XOR2xp5_ASAP7_75t_R | ff | NLDM | A->Y when B | fall_transition | 240 | 0 | 130 | 11.52 | 1.439 | 1.68 | 0.2878 |
+| XOR2xp5_ASAP7_75t_R | ff | NLDM | B->Y when !A | cell_rise | 240 | 0 | 63.25 | 1.44 | -1.548 | -0.4493 | 0.2246 |
+| XOR2xp5_ASAP7_75t_R | ff | NLDM | B->Y when !A | cell_fall | 240 | 0 | 70 | 10.08 | -1.288 | -0.636 | 0.2576 |
+| XOR2xp5_ASAP7_75t_R | ff | NLDM | B->Y when !A | rise_transition | 240 | 0 | 70 | 1.44 | 0.9993 | 0.2346 | 0.1173 |
+| XOR2xp5_ASAP7_75t_R | ff | NLDM | B->Y when !A | fall_transition | 240 | 0 | 160 | 10.08 | 0.7599 | 0.4131 | 0.152 |
+| XOR2xp5_ASAP7_75t_R | ff | NLDM | B->Y | cell_rise | 240 | 0 | 160 | 2.16 | 2.464 | 1.005 | 0.4928 |
+| XOR2xp5_ASAP7_75t_R | ff | NLDM | B->Y | cell_fall | 240 | 0 | 160 | 10.08 | -3.454 | -3.06 | 0.6908 |
+| XOR2xp5_ASAP7_75t_R | ff | NLDM | B->Y | rise_transition | 240 | 0 | 25 | 1.44 | 3.693 | 0.8831 | 0.4416 |
+| XOR2xp5_ASAP7_75t_R | ff | NLDM | B->Y | fall_transition | 240 | 0 | 70 | 10.08 | 2.023 | 2.01 | 0.4046 |
+| XOR2xp5_ASAP7_75t_R | ff | NLDM | B->Y when A | cell_rise | 240 | 0 | 160 | 10.08 | -2.01 | -1.836 | 0.402 |
+| XOR2xp5_ASAP7_75t_R | ff | NLDM | B->Y when A | cell_fall | 240 | 0 | 160 | 10.08 | -3.454 | -3.06 | 0.6908 |
+| XOR2xp5_ASAP7_75t_R | ff | NLDM | B->Y when A | rise_transition | 240 | 0 | 145 | 10.08 | 1.337 | 1.75 | 0.2674 |
+| XOR2xp5_ASAP7_75t_R | ff | NLDM | B->Y when A | fall_transition | 240 | 0 | 70 | 10.08 | 2.023 | 2.01 | 0.4046 |
+| MAJIxp5_ASAP7_75t_R | tt | NLDM | A->Y when (B * !C) | cell_rise | 240 | 0 | 70 | 1.71 | -2.115 | -0.8491 | 0.423 |
+| MAJIxp5_ASAP7_75t_R | tt | NLDM | A->Y when (B * !C) | cell_fall | 240 | 0 | 70 | 1.905 | -2.761 | -0.9733 | 0.4866 |
+| MAJIxp5_ASAP7_75t_R | tt | NLDM | A->Y when (B * !C) | rise_transition | 240 | 0 | 25 | 1.71 | 2.045 | 0.7955 | 0.3978 |
+| MAJIxp5_ASAP7_75t_R | tt | NLDM | A->Y when (B * !C) | fall_transition | 240 | 0 | 130 | 10.08 | 1.988 | 2.853 | 0.3975 |
+| MAJIxp5_ASAP7_75t_R | tt | NLDM | A->Y when (!B * C) | cell_rise | 240 | 0 | 70 | 1.71 | -2.312 | -0.8948 | 0.4474 |
+| MAJIxp5_ASAP7_75t_R | tt | NLDM | A->Y when (!B * C) | cell_fall | 240 | 0 | 70 | 1.905 | -2.615 | -0.9554 | 0.4777 |
+| MAJIxp5_ASAP7_75t_R | tt | NLDM | A->Y when (!B * C) | rise_transition | 240 | 0 | 25 | 1.71 | 2.044 | 0.8278 | 0.4089 |
+| MAJIxp5_ASAP7_75t_R | tt | NLDM | A->Y when (!B * C) | fall_transition | 240 | 0 | 145 | 10.08 | 1.941 | 2.813 | 0.3882 |
+| MAJIxp5_ASAP7_75t_R | tt | NLDM | A->Y | cell_rise | 240 | 0 | 70 | 1.71 | -2.115 | -0.8491 | 0.423 |
+| MAJIxp5_ASAP7_75t_R | tt | NLDM | A->Y | cell_fall | 240 | 0 | 70 | 1.905 | -2.615 | -0.9554 | 0.4777 |
+| MAJIxp5_ASAP7_75t_R | tt | NLDM | A->Y | rise_transition | 240 | 0 | 25 | 1.71 | 2.044 | 0.8278 | 0.4089 |
+| MAJIxp5_ASAP7_75t_R | tt | NLDM | A->Y | fall_transition | 240 | 0 | 130 | 10.08 | 1.988 | 2.853 | 0.3975 |
+| MAJIxp5_ASAP7_75t_R | tt | NLDM | B->Y when (A * !C) | cell_rise | 240 | 0 | 70 | 1.44 | -1.852 | -0.7411 | 0.3704 |
+| MAJIxp5_ASAP7_75t_R | tt | NLDM | B->Y when (A * !C) | cell_fall | 240 | 0 | 70 | 3.33 | -1.431 | -0.6186 | 0.2862 |
+| MAJIxp5_ASAP7_75t_R | tt | NLDM | B->Y when (A * !C) | rise_transition | 240 | 0 | 25 | 1.44 | 2.272 | 0.7963 | 0.3982 |
+| MAJIxp5_ASAP7_75t_R | tt | NLDM | B->Y when (A * !C) | fall_transition | 240 | 0 | 70 | 3.33 | 1.466 | 0.7717 | 0.2932 |
+| MAJIxp5_ASAP7_75t_R | tt | NLDM | B->Y when (!A * C) | cell_rise | 240 | 0 | 63.25 | 1.905 | -1.821 | -0.7112 | 0.3556 |
+| MAJIxp5_ASAP7_75t_R | tt | NLDM | B->Y when (!A * C) | cell_fall | 240 | 0 | 70 | 1.905 | -2.348 | -0.9038 | 0.4519 |
+| MAJIxp5_ASAP7_75t_R | tt | NLDM | B->Y when (!A * C) | rise_transition | 240 | 0 | 70 | 1.44 | 1.764 | 0.7042 | 0.3521 |
+| MAJIxp5_ASAP7_75t_R | tt | NLDM | B->Y when (!A * C) | fall_transition | 240 | 0 | 25 | 1.71 | 2.629 | 0.7729 | 0.3864 |
+| MAJIxp5_ASAP7_75t_R | tt | NLDM | B->Y | cell_rise | 240 | 0 | 70 | 1.44 | -1.852 | -0.7411 | 0.3704 |
+| MAJIxp5_ASAP7_75t_R | tt | NLDM | B->Y | cell_fall | 240 | 0 | 70 | 1.905 | -2.348 | -0.9038 | 0.4519 |
+| MAJIxp5_ASAP7_75t_R | tt | NLDM | B->Y | rise_transition | 240 | 0 | 160 | 11.52 | 2.282 | 4.908 | 0.4563 |
+| MAJIxp5_ASAP7_75t_R | tt | NLDM | B->Y | fall_transition | 240 | 0 | 130 | 11.52 | 2.639 | 4.162 | 0.5277 |
+| MAJIxp5_ASAP7_75t_R | tt | NLDM | C->Y when (A * !B) | cell_rise | 240 | 0 | 70 | 1.71 | -1.568 | -0.604 | 0.302 |
+| MAJIxp5_ASAP7_75t_R | tt | NLDM | C->Y when (A * !B) | cell_fall | 240 | 0 | 70 | 1.905 | -1.622 | -0.5527 | 0.2763 |
+| MAJIxp5_ASAP7_75t_R | tt | NLDM | C->Y when (A * !B) | rise_transition | 240 | 0 | 63.25 | 1.71 | 1.223 | 0.5402 | 0.2446 |
+| MAJIxp5_ASAP7_75t_R | tt | NLDM | C->Y when (A * !B) | fall_transition | 240 | 0 | 70 | 3.33 | 1.294 | 0.6777 | 0.2588 |
+| MAJIxp5_ASAP7_75t_R | tt | NLDM | C->Y when (!A * B) | cell_rise | 240 | 0 | 70 | 1.71 | -1.648 | -0.6466 | 0.3233 |
+| MAJIxp5_ASAP7_75t_R | tt | NLDM | C->Y when (!A * B) | cell_fall | 240 | 0 | 130 | 3.81 | -1.392 | -0.8038 | 0.2785 |
+| MAJIxp5_ASAP7_75t_R | tt | NLDM | C->Y when (!A * B) | rise_transition | 240 | 0 | 70 | 1.71 | 1.406 | 0.608 | 0.2813 |
+| MAJIxp5_ASAP7_75t_R | tt | NLDM | C->Y when (!A * B) | fall_transition | 240 | 0 | 145 | 10.08 | 1.371 | 1.931 | 0.2741 |
+| MAJIxp5_ASAP7_75t_R | tt | NLDM | C->Y | cell_rise | 240 | 0 | 70 | 1.71 | -1.648 | -0.6466 | 0.3233 |
+| MAJIxp5_ASAP7_75t_R | tt | NLDM | C->Y | cell_fall | 240 | 0 | 70 | 1.905 | -1.622 | -0.5527 | 0.2763 |
+| MAJIxp5_ASAP7_75t_R | tt | NLDM | C->Y | rise_transition | 240 | 0 | 160 | 10.08 | 1.541 | 2.938 | 0.3083 |
+| MAJIxp5_ASAP7_75t_R | tt | NLDM | C->Y | fall_transition | 240 | 0 | 160 | 10.08 | 1.773 | 2.531 | 0.3546 |
 | MAJIxp5_ASAP7_75t_R | tt | sigma | A->Y when (B * !C) | ocv_sigma_cell_rise | 16 | 0 | 100 | 3.6 | 11.19 | 0.2905 | 0.4355 |
 | MAJIxp5_ASAP7_75t_R | tt | sigma | A->Y when (B * !C) | ocv_sigma_cell_fall | 16 | 0 | 100 | 5.76 | 9.604 | 0.2667 | 0.3998 |
 | MAJIxp5_ASAP7_75t_R | tt | sigma | A->Y when (B * !C) | ocv_sigma_rise_transition | 16 | 0 | 160 | 3.6 | 30.01 | 0.3005 | 0.4506 |
@@ -511,102 +511,102 @@ Written by `irva report` (`irva/reports.py`) from the records of the run named `
 | MAJIxp5_ASAP7_75t_R | tt | sigma | C->Y | ocv_sigma_cell_fall | 16 | 0 | 160 | 14.4 | 6.33 | 0.3291 | 0.4934 |
 | MAJIxp5_ASAP7_75t_R | tt | sigma | C->Y | ocv_sigma_rise_transition | 16 | 0 | 100 | 23.04 | -1.23 | -0.1517 | 0.2274 |
 | MAJIxp5_ASAP7_75t_R | tt | sigma | C->Y | ocv_sigma_fall_transition | 16 | 0 | 100 | 3.6 | 8.737 | 0.08724 | 0.1308 |
-| MAJIxp5_ASAP7_75t_R | ss | NLDM | A->Y when (B * !C) | cell_rise | 16 | 0 | 100 | 1.44 | -3.416 | -1.906 | 0.6832 |
-| MAJIxp5_ASAP7_75t_R | ss | NLDM | A->Y when (B * !C) | cell_fall | 16 | 0 | 100 | 1.44 | -4.313 | -2.094 | 0.8626 |
-| MAJIxp5_ASAP7_75t_R | ss | NLDM | A->Y when (B * !C) | rise_transition | 16 | 0 | 100 | 3.6 | 3.061 | 3.782 | 0.6123 |
-| MAJIxp5_ASAP7_75t_R | ss | NLDM | A->Y when (B * !C) | fall_transition | 16 | 0 | 100 | 3.6 | 3.529 | 3.132 | 0.7058 |
-| MAJIxp5_ASAP7_75t_R | ss | NLDM | A->Y when (!B * C) | cell_rise | 16 | 0 | 100 | 1.44 | -3.583 | -1.945 | 0.7166 |
-| MAJIxp5_ASAP7_75t_R | ss | NLDM | A->Y when (!B * C) | cell_fall | 16 | 0 | 100 | 1.44 | -4.151 | -2.091 | 0.8303 |
-| MAJIxp5_ASAP7_75t_R | ss | NLDM | A->Y when (!B * C) | rise_transition | 16 | 0 | 100 | 3.6 | 3.084 | 3.884 | 0.6168 |
-| MAJIxp5_ASAP7_75t_R | ss | NLDM | A->Y when (!B * C) | fall_transition | 16 | 0 | 100 | 3.6 | 3.463 | 3.035 | 0.6926 |
-| MAJIxp5_ASAP7_75t_R | ss | NLDM | A->Y | cell_rise | 16 | 0 | 100 | 1.44 | -3.416 | -1.906 | 0.6832 |
-| MAJIxp5_ASAP7_75t_R | ss | NLDM | A->Y | cell_fall | 16 | 0 | 100 | 1.44 | -4.151 | -2.091 | 0.8303 |
-| MAJIxp5_ASAP7_75t_R | ss | NLDM | A->Y | rise_transition | 16 | 0 | 100 | 3.6 | 3.084 | 3.884 | 0.6168 |
-| MAJIxp5_ASAP7_75t_R | ss | NLDM | A->Y | fall_transition | 16 | 0 | 100 | 3.6 | 3.529 | 3.132 | 0.7058 |
-| MAJIxp5_ASAP7_75t_R | ss | NLDM | B->Y when (A * !C) | cell_rise | 16 | 0 | 100 | 1.44 | -2.713 | -1.622 | 0.5426 |
-| MAJIxp5_ASAP7_75t_R | ss | NLDM | B->Y when (A * !C) | cell_fall | 16 | 0 | 100 | 1.44 | -2.848 | -1.346 | 0.5696 |
-| MAJIxp5_ASAP7_75t_R | ss | NLDM | B->Y when (A * !C) | rise_transition | 16 | 0 | 100 | 3.6 | 3.076 | 3.823 | 0.6153 |
-| MAJIxp5_ASAP7_75t_R | ss | NLDM | B->Y when (A * !C) | fall_transition | 16 | 0 | 100 | 1.44 | 2.851 | 1.306 | 0.5702 |
-| MAJIxp5_ASAP7_75t_R | ss | NLDM | B->Y when (!A * C) | cell_rise | 16 | 0 | 100 | 1.44 | -3.137 | -1.703 | 0.6274 |
-| MAJIxp5_ASAP7_75t_R | ss | NLDM | B->Y when (!A * C) | cell_fall | 16 | 0 | 100 | 1.44 | -3.572 | -1.914 | 0.7143 |
-| MAJIxp5_ASAP7_75t_R | ss | NLDM | B->Y when (!A * C) | rise_transition | 16 | 0 | 100 | 1.44 | 3.399 | 2.196 | 0.6798 |
-| MAJIxp5_ASAP7_75t_R | ss | NLDM | B->Y when (!A * C) | fall_transition | 16 | 0 | 100 | 3.6 | 3.66 | 3.21 | 0.732 |
-| MAJIxp5_ASAP7_75t_R | ss | NLDM | B->Y | cell_rise | 16 | 0 | 100 | 1.44 | -2.713 | -1.622 | 0.5426 |
-| MAJIxp5_ASAP7_75t_R | ss | NLDM | B->Y | cell_fall | 16 | 0 | 100 | 1.44 | -3.572 | -1.914 | 0.7143 |
-| MAJIxp5_ASAP7_75t_R | ss | NLDM | B->Y | rise_transition | 16 | 0 | 100 | 3.6 | 3.076 | 3.823 | 0.6153 |
-| MAJIxp5_ASAP7_75t_R | ss | NLDM | B->Y | fall_transition | 16 | 0 | 100 | 3.6 | 3.66 | 3.21 | 0.732 |
-| MAJIxp5_ASAP7_75t_R | ss | NLDM | C->Y when (A * !B) | cell_rise | 16 | 0 | 100 | 1.44 | -2.694 | -1.455 | 0.5389 |
-| MAJIxp5_ASAP7_75t_R | ss | NLDM | C->Y when (A * !B) | cell_fall | 16 | 0 | 100 | 1.44 | -2.984 | -1.436 | 0.5969 |
-| MAJIxp5_ASAP7_75t_R | ss | NLDM | C->Y when (A * !B) | rise_transition | 16 | 0 | 100 | 1.44 | 2.41 | 1.61 | 0.4821 |
-| MAJIxp5_ASAP7_75t_R | ss | NLDM | C->Y when (A * !B) | fall_transition | 16 | 0 | 100 | 1.44 | 2.837 | 1.291 | 0.5674 |
-| MAJIxp5_ASAP7_75t_R | ss | NLDM | C->Y when (!A * B) | cell_rise | 16 | 0 | 100 | 1.44 | -3.04 | -1.673 | 0.6079 |
-| MAJIxp5_ASAP7_75t_R | ss | NLDM | C->Y when (!A * B) | cell_fall | 16 | 0 | 100 | 1.44 | -2.824 | -1.327 | 0.5648 |
-| MAJIxp5_ASAP7_75t_R | ss | NLDM | C->Y when (!A * B) | rise_transition | 16 | 0 | 100 | 1.44 | 2.982 | 1.882 | 0.5964 |
-| MAJIxp5_ASAP7_75t_R | ss | NLDM | C->Y when (!A * B) | fall_transition | 16 | 0 | 100 | 3.6 | 2.584 | 2.243 | 0.5168 |
-| MAJIxp5_ASAP7_75t_R | ss | NLDM | C->Y | cell_rise | 16 | 0 | 100 | 1.44 | -3.04 | -1.673 | 0.6079 |
-| MAJIxp5_ASAP7_75t_R | ss | NLDM | C->Y | cell_fall | 16 | 0 | 100 | 1.44 | -2.984 | -1.436 | 0.5969 |
-| MAJIxp5_ASAP7_75t_R | ss | NLDM | C->Y | rise_transition | 16 | 0 | 100 | 1.44 | 2.41 | 1.61 | 0.4821 |
-| MAJIxp5_ASAP7_75t_R | ss | NLDM | C->Y | fall_transition | 16 | 0 | 100 | 3.6 | 2.584 | 2.243 | 0.5168 |
-| MAJIxp5_ASAP7_75t_R | ff | NLDM | A->Y when (B * !C) | cell_rise | 33 | 0 | 70 | 2.52 | -3.13 | -1.148 | 0.574 |
-| MAJIxp5_ASAP7_75t_R | ff | NLDM | A->Y when (B * !C) | cell_fall | 33 | 0 | 70 | 2.52 | -4.127 | -1.277 | 0.6384 |
-| MAJIxp5_ASAP7_75t_R | ff | NLDM | A->Y when (B * !C) | rise_transition | 33 | 0 | 25 | 2.52 | 2.23 | 0.8158 | 0.4079 |
-| MAJIxp5_ASAP7_75t_R | ff | NLDM | A->Y when (B * !C) | fall_transition | 33 | 0 | 25 | 2.52 | 2.425 | 0.7342 | 0.3671 |
-| MAJIxp5_ASAP7_75t_R | ff | NLDM | A->Y when (!B * C) | cell_rise | 33 | 0 | 70 | 2.52 | -3.407 | -1.212 | 0.6059 |
-| MAJIxp5_ASAP7_75t_R | ff | NLDM | A->Y when (!B * C) | cell_fall | 33 | 0 | 70 | 2.52 | -3.862 | -1.232 | 0.616 |
-| MAJIxp5_ASAP7_75t_R | ff | NLDM | A->Y when (!B * C) | rise_transition | 33 | 0 | 25 | 2.52 | 2.166 | 0.8195 | 0.4098 |
-| MAJIxp5_ASAP7_75t_R | ff | NLDM | A->Y when (!B * C) | fall_transition | 33 | 0 | 25 | 2.52 | 2.49 | 0.7321 | 0.366 |
-| MAJIxp5_ASAP7_75t_R | ff | NLDM | A->Y | cell_rise | 33 | 0 | 70 | 2.52 | -3.13 | -1.148 | 0.574 |
-| MAJIxp5_ASAP7_75t_R | ff | NLDM | A->Y | cell_fall | 33 | 0 | 70 | 2.52 | -3.862 | -1.232 | 0.616 |
-| MAJIxp5_ASAP7_75t_R | ff | NLDM | A->Y | rise_transition | 33 | 0 | 25 | 2.52 | 2.166 | 0.8195 | 0.4098 |
-| MAJIxp5_ASAP7_75t_R | ff | NLDM | A->Y | fall_transition | 33 | 0 | 25 | 2.52 | 2.425 | 0.7342 | 0.3671 |
-| MAJIxp5_ASAP7_75t_R | ff | NLDM | B->Y when (A * !C) | cell_rise | 33 | 0 | 70 | 2.52 | -2.778 | -1.061 | 0.5304 |
-| MAJIxp5_ASAP7_75t_R | ff | NLDM | B->Y when (A * !C) | cell_fall | 33 | 0 | 160 | 14.4 | -2.028 | -1.951 | 0.4055 |
-| MAJIxp5_ASAP7_75t_R | ff | NLDM | B->Y when (A * !C) | rise_transition | 33 | 0 | 25 | 2.52 | 2.321 | 0.8512 | 0.4256 |
-| MAJIxp5_ASAP7_75t_R | ff | NLDM | B->Y when (A * !C) | fall_transition | 33 | 0 | 70 | 3.6 | 1.355 | 0.5907 | 0.2709 |
-| MAJIxp5_ASAP7_75t_R | ff | NLDM | B->Y when (!A * C) | cell_rise | 33 | 0 | 130 | 2.52 | -1.884 | -0.7796 | 0.3769 |
-| MAJIxp5_ASAP7_75t_R | ff | NLDM | B->Y when (!A * C) | cell_fall | 33 | 0 | 70 | 2.52 | -3.523 | -1.173 | 0.5863 |
-| MAJIxp5_ASAP7_75t_R | ff | NLDM | B->Y when (!A * C) | rise_transition | 33 | 0 | 70 | 1.44 | -1.904 | -0.6063 | 0.3032 |
-| MAJIxp5_ASAP7_75t_R | ff | NLDM | B->Y when (!A * C) | fall_transition | 33 | 0 | 25 | 2.52 | 2.74 | 0.8019 | 0.4009 |
-| MAJIxp5_ASAP7_75t_R | ff | NLDM | B->Y | cell_rise | 33 | 0 | 70 | 2.52 | -2.778 | -1.061 | 0.5304 |
-| MAJIxp5_ASAP7_75t_R | ff | NLDM | B->Y | cell_fall | 33 | 0 | 70 | 2.52 | -3.523 | -1.173 | 0.5863 |
-| MAJIxp5_ASAP7_75t_R | ff | NLDM | B->Y | rise_transition | 33 | 0 | 160 | 14.4 | 2.207 | 4.037 | 0.4414 |
-| MAJIxp5_ASAP7_75t_R | ff | NLDM | B->Y | fall_transition | 33 | 0 | 130 | 14.4 | 2.397 | 3.44 | 0.4794 |
-| MAJIxp5_ASAP7_75t_R | ff | NLDM | C->Y when (A * !B) | cell_rise | 33 | 0 | 70 | 2.52 | -2.168 | -0.7276 | 0.3638 |
-| MAJIxp5_ASAP7_75t_R | ff | NLDM | C->Y when (A * !B) | cell_fall | 33 | 0 | 160 | 14.4 | -1.77 | -1.707 | 0.3541 |
-| MAJIxp5_ASAP7_75t_R | ff | NLDM | C->Y when (A * !B) | rise_transition | 33 | 0 | 25 | 2.52 | 1.212 | 0.4464 | 0.2232 |
-| MAJIxp5_ASAP7_75t_R | ff | NLDM | C->Y when (A * !B) | fall_transition | 33 | 0 | 130 | 14.4 | 1.143 | 1.627 | 0.2285 |
-| MAJIxp5_ASAP7_75t_R | ff | NLDM | C->Y when (!A * B) | cell_rise | 33 | 0 | 70 | 2.52 | -2.218 | -0.754 | 0.377 |
-| MAJIxp5_ASAP7_75t_R | ff | NLDM | C->Y when (!A * B) | cell_fall | 33 | 0 | 160 | 14.4 | -1.846 | -1.763 | 0.3693 |
-| MAJIxp5_ASAP7_75t_R | ff | NLDM | C->Y when (!A * B) | rise_transition | 33 | 0 | 25 | 2.52 | 1.19 | 0.4319 | 0.216 |
-| MAJIxp5_ASAP7_75t_R | ff | NLDM | C->Y when (!A * B) | fall_transition | 33 | 0 | 130 | 14.4 | 1.2 | 1.689 | 0.2401 |
-| MAJIxp5_ASAP7_75t_R | ff | NLDM | C->Y | cell_rise | 33 | 0 | 70 | 2.52 | -2.218 | -0.754 | 0.377 |
-| MAJIxp5_ASAP7_75t_R | ff | NLDM | C->Y | cell_fall | 33 | 0 | 160 | 14.4 | -1.77 | -1.707 | 0.3541 |
-| MAJIxp5_ASAP7_75t_R | ff | NLDM | C->Y | rise_transition | 33 | 0 | 160 | 14.4 | 1.135 | 2.064 | 0.2271 |
-| MAJIxp5_ASAP7_75t_R | ff | NLDM | C->Y | fall_transition | 33 | 0 | 130 | 14.4 | 1.277 | 1.818 | 0.2554 |
-| BUFx8_ASAP7_75t_R | tt | NLDM | A->Y | cell_rise | 16 | 0 | 100 | 11.52 | -3.784 | -2.034 | 0.7567 |
-| BUFx8_ASAP7_75t_R | tt | NLDM | A->Y | cell_fall | 16 | 0 | 100 | 28.8 | -3.871 | -2.594 | 0.7743 |
-| BUFx8_ASAP7_75t_R | tt | NLDM | A->Y | rise_transition | 16 | 0 | 100 | 28.8 | 1.45 | 0.6014 | 0.29 |
-| BUFx8_ASAP7_75t_R | tt | NLDM | A->Y | fall_transition | 16 | 0 | 100 | 28.8 | 1.829 | 0.6462 | 0.3231 |
+| MAJIxp5_ASAP7_75t_R | ss | NLDM | A->Y when (B * !C) | cell_rise | 240 | 0 | 85 | 1.44 | -2.015 | -1.051 | 0.403 |
+| MAJIxp5_ASAP7_75t_R | ss | NLDM | A->Y when (B * !C) | cell_fall | 240 | 0 | 72.11 | 1.44 | -3.122 | -1.299 | 0.6244 |
+| MAJIxp5_ASAP7_75t_R | ss | NLDM | A->Y when (B * !C) | rise_transition | 240 | 0 | 72.11 | 1.905 | 2.038 | 1.509 | 0.4076 |
+| MAJIxp5_ASAP7_75t_R | ss | NLDM | A->Y when (B * !C) | fall_transition | 240 | 0 | 85 | 3.33 | 2.354 | 1.918 | 0.4708 |
+| MAJIxp5_ASAP7_75t_R | ss | NLDM | A->Y when (!B * C) | cell_rise | 240 | 0 | 85 | 1.44 | -2.201 | -1.117 | 0.4402 |
+| MAJIxp5_ASAP7_75t_R | ss | NLDM | A->Y when (!B * C) | cell_fall | 240 | 0 | 85 | 1.44 | -2.849 | -1.329 | 0.5698 |
+| MAJIxp5_ASAP7_75t_R | ss | NLDM | A->Y when (!B * C) | rise_transition | 240 | 0 | 85 | 3.33 | 1.905 | 2.215 | 0.381 |
+| MAJIxp5_ASAP7_75t_R | ss | NLDM | A->Y when (!B * C) | fall_transition | 240 | 0 | 72.11 | 1.98 | 2.464 | 1.34 | 0.4928 |
+| MAJIxp5_ASAP7_75t_R | ss | NLDM | A->Y | cell_rise | 240 | 0 | 85 | 1.44 | -2.015 | -1.051 | 0.403 |
+| MAJIxp5_ASAP7_75t_R | ss | NLDM | A->Y | cell_fall | 240 | 0 | 85 | 1.44 | -2.849 | -1.329 | 0.5698 |
+| MAJIxp5_ASAP7_75t_R | ss | NLDM | A->Y | rise_transition | 240 | 0 | 85 | 3.33 | 1.905 | 2.215 | 0.381 |
+| MAJIxp5_ASAP7_75t_R | ss | NLDM | A->Y | fall_transition | 240 | 0 | 85 | 3.33 | 2.354 | 1.918 | 0.4708 |
+| MAJIxp5_ASAP7_75t_R | ss | NLDM | B->Y when (A * !C) | cell_rise | 240 | 0 | 85 | 1.44 | -1.186 | -0.6629 | 0.2371 |
+| MAJIxp5_ASAP7_75t_R | ss | NLDM | B->Y when (A * !C) | cell_fall | 240 | 0 | 72.11 | 1.44 | -2.158 | -0.9004 | 0.4316 |
+| MAJIxp5_ASAP7_75t_R | ss | NLDM | B->Y when (A * !C) | rise_transition | 240 | 0 | 72.11 | 1.71 | 2.272 | 1.587 | 0.4544 |
+| MAJIxp5_ASAP7_75t_R | ss | NLDM | B->Y when (A * !C) | fall_transition | 240 | 0 | 85 | 1.44 | 3.14 | 1.367 | 0.6279 |
+| MAJIxp5_ASAP7_75t_R | ss | NLDM | B->Y when (!A * C) | cell_rise | 240 | 0 | 85 | 1.44 | -2.417 | -1.252 | 0.4834 |
+| MAJIxp5_ASAP7_75t_R | ss | NLDM | B->Y when (!A * C) | cell_fall | 240 | 0 | 85 | 1.44 | -2.29 | -1.138 | 0.458 |
+| MAJIxp5_ASAP7_75t_R | ss | NLDM | B->Y when (!A * C) | rise_transition | 240 | 0 | 85 | 1.44 | 2.185 | 1.358 | 0.4369 |
+| MAJIxp5_ASAP7_75t_R | ss | NLDM | B->Y when (!A * C) | fall_transition | 240 | 0 | 72.11 | 1.71 | 2.831 | 1.416 | 0.5662 |
+| MAJIxp5_ASAP7_75t_R | ss | NLDM | B->Y | cell_rise | 240 | 0 | 85 | 1.44 | -1.186 | -0.6629 | 0.2371 |
+| MAJIxp5_ASAP7_75t_R | ss | NLDM | B->Y | cell_fall | 240 | 0 | 85 | 1.44 | -2.29 | -1.138 | 0.458 |
+| MAJIxp5_ASAP7_75t_R | ss | NLDM | B->Y | rise_transition | 240 | 0 | 72.11 | 1.71 | 2.272 | 1.587 | 0.4544 |
+| MAJIxp5_ASAP7_75t_R | ss | NLDM | B->Y | fall_transition | 240 | 0 | 72.11 | 1.71 | 2.831 | 1.416 | 0.5662 |
+| MAJIxp5_ASAP7_75t_R | ss | NLDM | C->Y when (A * !B) | cell_rise | 240 | 0 | 85 | 1.44 | -1.68 | -0.859 | 0.336 |
+| MAJIxp5_ASAP7_75t_R | ss | NLDM | C->Y when (A * !B) | cell_fall | 240 | 0 | 72.11 | 1.44 | -2.069 | -0.8729 | 0.4139 |
+| MAJIxp5_ASAP7_75t_R | ss | NLDM | C->Y when (A * !B) | rise_transition | 240 | 0 | 72.11 | 1.44 | 1.785 | 1.11 | 0.357 |
+| MAJIxp5_ASAP7_75t_R | ss | NLDM | C->Y when (A * !B) | fall_transition | 240 | 0 | 72.11 | 1.44 | 2.548 | 1.064 | 0.5095 |
+| MAJIxp5_ASAP7_75t_R | ss | NLDM | C->Y when (!A * B) | cell_rise | 240 | 0 | 85 | 1.44 | -1.928 | -1.005 | 0.3855 |
+| MAJIxp5_ASAP7_75t_R | ss | NLDM | C->Y when (!A * B) | cell_fall | 240 | 0 | 72.11 | 1.44 | -1.919 | -0.7879 | 0.3839 |
+| MAJIxp5_ASAP7_75t_R | ss | NLDM | C->Y when (!A * B) | rise_transition | 240 | 0 | 72.11 | 1.44 | 2.081 | 1.229 | 0.4163 |
+| MAJIxp5_ASAP7_75t_R | ss | NLDM | C->Y when (!A * B) | fall_transition | 240 | 0 | 72.11 | 1.44 | 2.237 | 0.9934 | 0.4473 |
+| MAJIxp5_ASAP7_75t_R | ss | NLDM | C->Y | cell_rise | 240 | 0 | 85 | 1.44 | -1.928 | -1.005 | 0.3855 |
+| MAJIxp5_ASAP7_75t_R | ss | NLDM | C->Y | cell_fall | 240 | 0 | 72.11 | 1.44 | -2.069 | -0.8729 | 0.4139 |
+| MAJIxp5_ASAP7_75t_R | ss | NLDM | C->Y | rise_transition | 240 | 0 | 72.11 | 1.44 | 1.785 | 1.11 | 0.357 |
+| MAJIxp5_ASAP7_75t_R | ss | NLDM | C->Y | fall_transition | 240 | 0 | 72.11 | 1.44 | 2.237 | 0.9934 | 0.4473 |
+| MAJIxp5_ASAP7_75t_R | ff | NLDM | A->Y when (B * !C) | cell_rise | 240 | 0 | 70 | 2.16 | -2.864 | -0.9834 | 0.4917 |
+| MAJIxp5_ASAP7_75t_R | ff | NLDM | A->Y when (B * !C) | cell_fall | 240 | 0 | 160 | 10.08 | -3.617 | -3.212 | 0.7234 |
+| MAJIxp5_ASAP7_75t_R | ff | NLDM | A->Y when (B * !C) | rise_transition | 240 | 0 | 25 | 2.52 | 2.05 | 0.7502 | 0.3751 |
+| MAJIxp5_ASAP7_75t_R | ff | NLDM | A->Y when (B * !C) | fall_transition | 240 | 0 | 70 | 10.08 | 2.065 | 2.089 | 0.4131 |
+| MAJIxp5_ASAP7_75t_R | ff | NLDM | A->Y when (!B * C) | cell_rise | 240 | 0 | 70 | 2.16 | -3.039 | -1.007 | 0.5037 |
+| MAJIxp5_ASAP7_75t_R | ff | NLDM | A->Y when (!B * C) | cell_fall | 240 | 0 | 160 | 10.08 | -3.454 | -3.091 | 0.6909 |
+| MAJIxp5_ASAP7_75t_R | ff | NLDM | A->Y when (!B * C) | rise_transition | 240 | 0 | 25 | 2.52 | 1.96 | 0.7416 | 0.3708 |
+| MAJIxp5_ASAP7_75t_R | ff | NLDM | A->Y when (!B * C) | fall_transition | 240 | 0 | 70 | 10.08 | 2.04 | 2.046 | 0.4079 |
+| MAJIxp5_ASAP7_75t_R | ff | NLDM | A->Y | cell_rise | 240 | 0 | 70 | 2.16 | -2.864 | -0.9834 | 0.4917 |
+| MAJIxp5_ASAP7_75t_R | ff | NLDM | A->Y | cell_fall | 240 | 0 | 160 | 10.08 | -3.454 | -3.091 | 0.6909 |
+| MAJIxp5_ASAP7_75t_R | ff | NLDM | A->Y | rise_transition | 240 | 0 | 25 | 2.52 | 1.96 | 0.7416 | 0.3708 |
+| MAJIxp5_ASAP7_75t_R | ff | NLDM | A->Y | fall_transition | 240 | 0 | 70 | 10.08 | 2.065 | 2.089 | 0.4131 |
+| MAJIxp5_ASAP7_75t_R | ff | NLDM | B->Y when (A * !C) | cell_rise | 240 | 0 | 70 | 2.16 | -2.581 | -0.9273 | 0.4636 |
+| MAJIxp5_ASAP7_75t_R | ff | NLDM | B->Y when (A * !C) | cell_fall | 240 | 0 | 160 | 10.08 | -2.44 | -1.874 | 0.4879 |
+| MAJIxp5_ASAP7_75t_R | ff | NLDM | B->Y when (A * !C) | rise_transition | 240 | 0 | 25 | 2.16 | 2.47 | 0.8091 | 0.4045 |
+| MAJIxp5_ASAP7_75t_R | ff | NLDM | B->Y when (A * !C) | fall_transition | 240 | 0 | 55 | 1.44 | -2.748 | -0.6696 | 0.3348 |
+| MAJIxp5_ASAP7_75t_R | ff | NLDM | B->Y when (!A * C) | cell_rise | 240 | 0 | 160 | 10.08 | -2.079 | -1.937 | 0.4159 |
+| MAJIxp5_ASAP7_75t_R | ff | NLDM | B->Y when (!A * C) | cell_fall | 240 | 0 | 160 | 10.08 | -3.31 | -2.984 | 0.6619 |
+| MAJIxp5_ASAP7_75t_R | ff | NLDM | B->Y when (!A * C) | rise_transition | 240 | 0 | 85 | 1.8 | -1.665 | -0.6331 | 0.3165 |
+| MAJIxp5_ASAP7_75t_R | ff | NLDM | B->Y when (!A * C) | fall_transition | 240 | 0 | 70 | 10.08 | 2.005 | 1.979 | 0.401 |
+| MAJIxp5_ASAP7_75t_R | ff | NLDM | B->Y | cell_rise | 240 | 0 | 70 | 2.16 | -2.581 | -0.9273 | 0.4636 |
+| MAJIxp5_ASAP7_75t_R | ff | NLDM | B->Y | cell_fall | 240 | 0 | 160 | 10.08 | -3.31 | -2.984 | 0.6619 |
+| MAJIxp5_ASAP7_75t_R | ff | NLDM | B->Y | rise_transition | 240 | 0 | 126.5 | 11.52 | 2.627 | 3.869 | 0.5254 |
+| MAJIxp5_ASAP7_75t_R | ff | NLDM | B->Y | fall_transition | 240 | 0 | 85 | 10.08 | 2.997 | 3.022 | 0.5994 |
+| MAJIxp5_ASAP7_75t_R | ff | NLDM | C->Y when (A * !B) | cell_rise | 240 | 0 | 160 | 10.08 | -1.776 | -1.649 | 0.3551 |
+| MAJIxp5_ASAP7_75t_R | ff | NLDM | C->Y when (A * !B) | cell_fall | 240 | 0 | 160 | 10.08 | -2.27 | -1.756 | 0.454 |
+| MAJIxp5_ASAP7_75t_R | ff | NLDM | C->Y when (A * !B) | rise_transition | 240 | 0 | 145 | 10.08 | 1.266 | 1.674 | 0.2532 |
+| MAJIxp5_ASAP7_75t_R | ff | NLDM | C->Y when (A * !B) | fall_transition | 240 | 0 | 130 | 10.08 | 1.37 | 1.442 | 0.2739 |
+| MAJIxp5_ASAP7_75t_R | ff | NLDM | C->Y when (!A * B) | cell_rise | 240 | 0 | 160 | 10.08 | -1.732 | -1.62 | 0.3464 |
+| MAJIxp5_ASAP7_75t_R | ff | NLDM | C->Y when (!A * B) | cell_fall | 240 | 0 | 160 | 10.08 | -2.345 | -1.799 | 0.469 |
+| MAJIxp5_ASAP7_75t_R | ff | NLDM | C->Y when (!A * B) | rise_transition | 240 | 0 | 145 | 10.08 | 1.224 | 1.626 | 0.2449 |
+| MAJIxp5_ASAP7_75t_R | ff | NLDM | C->Y when (!A * B) | fall_transition | 240 | 0 | 130 | 11.52 | 1.417 | 1.652 | 0.2835 |
+| MAJIxp5_ASAP7_75t_R | ff | NLDM | C->Y | cell_rise | 240 | 0 | 160 | 10.08 | -1.732 | -1.62 | 0.3464 |
+| MAJIxp5_ASAP7_75t_R | ff | NLDM | C->Y | cell_fall | 240 | 0 | 160 | 10.08 | -2.27 | -1.756 | 0.454 |
+| MAJIxp5_ASAP7_75t_R | ff | NLDM | C->Y | rise_transition | 240 | 0 | 145 | 10.08 | 1.531 | 2.034 | 0.3063 |
+| MAJIxp5_ASAP7_75t_R | ff | NLDM | C->Y | fall_transition | 240 | 0 | 145 | 10.08 | 1.672 | 1.793 | 0.3344 |
+| BUFx8_ASAP7_75t_R | tt | NLDM | A->Y | cell_rise | 112 | 0 | 80 | 20.16 | -4.221 | -2.296 | 0.8442 |
+| BUFx8_ASAP7_75t_R | tt | NLDM | A->Y | cell_fall | 112 | 0 | 100 | 20.16 | -4.183 | -2.622 | 0.8367 |
+| BUFx8_ASAP7_75t_R | tt | NLDM | A->Y | rise_transition | 112 | 0 | 100 | 23.04 | 1.686 | 0.5903 | 0.2951 |
+| BUFx8_ASAP7_75t_R | tt | NLDM | A->Y | fall_transition | 112 | 0 | 80 | 28.8 | 2.013 | 0.6986 | 0.3493 |
 | BUFx8_ASAP7_75t_R | tt | sigma | A->Y | ocv_sigma_cell_rise | 16 | 0 | 100 | 115.2 | 5.233 | 0.126 | 0.1889 |
 | BUFx8_ASAP7_75t_R | tt | sigma | A->Y | ocv_sigma_cell_fall | 16 | 0 | 100 | 115.2 | 5.839 | 0.138 | 0.2069 |
 | BUFx8_ASAP7_75t_R | tt | sigma | A->Y | ocv_sigma_rise_transition | 16 | 0 | 100 | 11.52 | 20.73 | 0.02859 | 0.04287 |
 | BUFx8_ASAP7_75t_R | tt | sigma | A->Y | ocv_sigma_fall_transition | 16 | 0 | 100 | 11.52 | 79.89 | 0.07346 | 0.1101 |
-| BUFx8_ASAP7_75t_R | ss | NLDM | A->Y | cell_rise | 16 | 0 | 100 | 28.8 | -2.446 | -2.109 | 0.4892 |
-| BUFx8_ASAP7_75t_R | ss | NLDM | A->Y | cell_fall | 16 | 0 | 100 | 28.8 | -2.416 | -2.144 | 0.4832 |
-| BUFx8_ASAP7_75t_R | ss | NLDM | A->Y | rise_transition | 16 | 0 | 100 | 11.52 | 2.24 | 0.7473 | 0.3737 |
-| BUFx8_ASAP7_75t_R | ss | NLDM | A->Y | fall_transition | 16 | 0 | 100 | 11.52 | 3.734 | 1.124 | 0.5622 |
-| BUFx8_ASAP7_75t_R | ff | NLDM | A->Y | cell_rise | 16 | 0 | 100 | 28.8 | -4.361 | -2.097 | 0.8723 |
-| BUFx8_ASAP7_75t_R | ff | NLDM | A->Y | cell_fall | 16 | 0 | 100 | 28.8 | -4.574 | -2.359 | 0.9149 |
-| BUFx8_ASAP7_75t_R | ff | NLDM | A->Y | rise_transition | 16 | 0 | 160 | 28.8 | 1.204 | 0.3787 | 0.1894 |
-| BUFx8_ASAP7_75t_R | ff | NLDM | A->Y | fall_transition | 16 | 0 | 160 | 115.2 | 0.8621 | 0.7338 | 0.1724 |
-| NAND2xp33_ASAP7_75t_R | tt | NLDM | A->Y | cell_rise | 23 | 0 | 160 | 3.6 | -2.653 | -2.68 | 0.5306 |
-| NAND2xp33_ASAP7_75t_R | tt | NLDM | A->Y | cell_fall | 23 | 0 | 160 | 3.6 | -3.178 | -2.264 | 0.6356 |
-| NAND2xp33_ASAP7_75t_R | tt | NLDM | A->Y | rise_transition | 23 | 0 | 70 | 3.6 | 2.002 | 2.103 | 0.4005 |
-| NAND2xp33_ASAP7_75t_R | tt | NLDM | A->Y | fall_transition | 23 | 0 | 70 | 3.6 | 1.674 | 1.245 | 0.3347 |
-| NAND2xp33_ASAP7_75t_R | tt | NLDM | B->Y | cell_rise | 23 | 0 | 160 | 3.6 | -3.111 | -3.108 | 0.6222 |
-| NAND2xp33_ASAP7_75t_R | tt | NLDM | B->Y | cell_fall | 23 | 0 | 160 | 3.6 | -4.76 | -3.862 | 0.952 |
-| NAND2xp33_ASAP7_75t_R | tt | NLDM | B->Y | rise_transition | 23 | 0 | 70 | 3.6 | 2.175 | 2.24 | 0.4351 |
-| NAND2xp33_ASAP7_75t_R | tt | NLDM | B->Y | fall_transition | 23 | 0 | 70 | 3.6 | 2.392 | 1.813 | 0.4783 |
+| BUFx8_ASAP7_75t_R | ss | NLDM | A->Y | cell_rise | 112 | 0 | 100 | 20.16 | -2.725 | -2.14 | 0.5451 |
+| BUFx8_ASAP7_75t_R | ss | NLDM | A->Y | cell_fall | 112 | 0 | 100 | 20.16 | -2.616 | -2.149 | 0.5231 |
+| BUFx8_ASAP7_75t_R | ss | NLDM | A->Y | rise_transition | 112 | 0 | 100 | 20.16 | 2.243 | 1.092 | 0.4486 |
+| BUFx8_ASAP7_75t_R | ss | NLDM | A->Y | fall_transition | 112 | 0 | 100 | 11.52 | 3.734 | 1.124 | 0.5622 |
+| BUFx8_ASAP7_75t_R | ff | NLDM | A->Y | cell_rise | 240 | 0 | 113.1 | 15.24 | -1.4 | -0.6245 | 0.2799 |
+| BUFx8_ASAP7_75t_R | ff | NLDM | A->Y | cell_fall | 240 | 0 | 113.1 | 30.48 | -1.466 | -0.7996 | 0.2932 |
+| BUFx8_ASAP7_75t_R | ff | NLDM | A->Y | rise_transition | 240 | 0 | 160 | 80.64 | 0.9017 | 0.6549 | 0.1803 |
+| BUFx8_ASAP7_75t_R | ff | NLDM | A->Y | fall_transition | 240 | 0 | 160 | 80.64 | 1.08 | 0.67 | 0.2161 |
+| NAND2xp33_ASAP7_75t_R | tt | NLDM | A->Y | cell_rise | 240 | 0 | 130 | 1.905 | -1.271 | -0.8841 | 0.2543 |
+| NAND2xp33_ASAP7_75t_R | tt | NLDM | A->Y | cell_fall | 240 | 0 | 70 | 1.905 | -1.551 | -0.5727 | 0.2863 |
+| NAND2xp33_ASAP7_75t_R | tt | NLDM | A->Y | rise_transition | 240 | 0 | 160 | 10.08 | 1.406 | 3.918 | 0.2812 |
+| NAND2xp33_ASAP7_75t_R | tt | NLDM | A->Y | fall_transition | 240 | 0 | 63.25 | 1.71 | 1.28 | 0.5207 | 0.256 |
+| NAND2xp33_ASAP7_75t_R | tt | NLDM | B->Y | cell_rise | 240 | 0 | 126.5 | 1.905 | -1.391 | -0.9332 | 0.2782 |
+| NAND2xp33_ASAP7_75t_R | tt | NLDM | B->Y | cell_fall | 240 | 0 | 70 | 1.71 | -2.454 | -0.9568 | 0.4784 |
+| NAND2xp33_ASAP7_75t_R | tt | NLDM | B->Y | rise_transition | 240 | 0 | 25 | 1.44 | 1.543 | 0.673 | 0.3086 |
+| NAND2xp33_ASAP7_75t_R | tt | NLDM | B->Y | fall_transition | 240 | 0 | 145 | 10.08 | 1.794 | 3.568 | 0.3587 |
 | NAND2xp33_ASAP7_75t_R | tt | sigma | A->Y | ocv_sigma_cell_rise | 16 | 0 | 160 | 3.6 | 8.977 | 0.6511 | 0.9761 |
 | NAND2xp33_ASAP7_75t_R | tt | sigma | A->Y | ocv_sigma_cell_fall | 16 | 0 | 160 | 14.4 | 4.481 | 0.3536 | 0.5302 |
 | NAND2xp33_ASAP7_75t_R | tt | sigma | A->Y | ocv_sigma_rise_transition | 16 | 0 | 160 | 3.6 | 9.477 | 0.3846 | 0.5766 |
@@ -615,50 +615,50 @@ Written by `irva report` (`irva/reports.py`) from the records of the run named `
 | NAND2xp33_ASAP7_75t_R | tt | sigma | B->Y | ocv_sigma_cell_fall | 16 | 0 | 100 | 3.6 | 11.69 | 0.3836 | 0.5752 |
 | NAND2xp33_ASAP7_75t_R | tt | sigma | B->Y | ocv_sigma_rise_transition | 16 | 0 | 160 | 3.6 | 11.03 | 0.429 | 0.6431 |
 | NAND2xp33_ASAP7_75t_R | tt | sigma | B->Y | ocv_sigma_fall_transition | 16 | 0 | 160 | 3.6 | 41.19 | 0.3539 | 0.5306 |
-| NAND2xp33_ASAP7_75t_R | ss | NLDM | A->Y | cell_rise | 16 | 0 | 100 | 1.44 | -0.7591 | -0.5224 | 0.1518 |
-| NAND2xp33_ASAP7_75t_R | ss | NLDM | A->Y | cell_fall | 16 | 0 | 100 | 1.44 | -2.642 | -1.341 | 0.5283 |
-| NAND2xp33_ASAP7_75t_R | ss | NLDM | A->Y | rise_transition | 16 | 0 | 100 | 3.6 | 2.552 | 4.379 | 0.5105 |
-| NAND2xp33_ASAP7_75t_R | ss | NLDM | A->Y | fall_transition | 16 | 0 | 100 | 1.44 | 2.726 | 1.539 | 0.5453 |
-| NAND2xp33_ASAP7_75t_R | ss | NLDM | B->Y | cell_rise | 16 | 0 | 100 | 1.44 | -0.955 | -0.6438 | 0.191 |
-| NAND2xp33_ASAP7_75t_R | ss | NLDM | B->Y | cell_fall | 16 | 0 | 100 | 1.44 | -3.485 | -1.94 | 0.697 |
-| NAND2xp33_ASAP7_75t_R | ss | NLDM | B->Y | rise_transition | 16 | 0 | 100 | 3.6 | 2.722 | 4.584 | 0.5444 |
-| NAND2xp33_ASAP7_75t_R | ss | NLDM | B->Y | fall_transition | 16 | 0 | 100 | 3.6 | 3.413 | 3.958 | 0.6826 |
-| NAND2xp33_ASAP7_75t_R | ff | NLDM | A->Y | cell_rise | 33 | 0 | 130 | 2.52 | -2.327 | -1.419 | 0.4654 |
-| NAND2xp33_ASAP7_75t_R | ff | NLDM | A->Y | cell_fall | 33 | 0 | 130 | 2.52 | -2.523 | -0.9826 | 0.4913 |
-| NAND2xp33_ASAP7_75t_R | ff | NLDM | A->Y | rise_transition | 33 | 0 | 70 | 2.52 | 1.449 | 0.8257 | 0.2897 |
-| NAND2xp33_ASAP7_75t_R | ff | NLDM | A->Y | fall_transition | 33 | 0 | 25 | 2.52 | 1.188 | 0.4452 | 0.2226 |
-| NAND2xp33_ASAP7_75t_R | ff | NLDM | B->Y | cell_rise | 33 | 0 | 130 | 2.52 | -2.568 | -1.529 | 0.5137 |
-| NAND2xp33_ASAP7_75t_R | ff | NLDM | B->Y | cell_fall | 33 | 0 | 70 | 2.52 | -3.885 | -1.41 | 0.7051 |
-| NAND2xp33_ASAP7_75t_R | ff | NLDM | B->Y | rise_transition | 33 | 0 | 25 | 2.52 | 1.629 | 0.7952 | 0.3258 |
-| NAND2xp33_ASAP7_75t_R | ff | NLDM | B->Y | fall_transition | 33 | 0 | 25 | 2.52 | 2.096 | 0.7916 | 0.3958 |
-| INVx1_ASAP7_75t_L | tt | NLDM | A->Y | cell_rise | 33 | 0 | 160 | 14.4 | -3.818 | -3.586 | 0.7636 |
-| INVx1_ASAP7_75t_L | tt | NLDM | A->Y | cell_fall | 33 | 0 | 160 | 14.4 | -4.98 | -4.1 | 0.9961 |
-| INVx1_ASAP7_75t_L | tt | NLDM | A->Y | rise_transition | 33 | 0 | 130 | 2.52 | -1.975 | -0.9002 | 0.395 |
-| INVx1_ASAP7_75t_L | tt | NLDM | A->Y | fall_transition | 33 | 0 | 70 | 14.4 | 2.185 | 2.006 | 0.437 |
+| NAND2xp33_ASAP7_75t_R | ss | NLDM | A->Y | cell_rise | 112 | 0 | 130 | 1.44 | -0.9066 | -0.7099 | 0.1813 |
+| NAND2xp33_ASAP7_75t_R | ss | NLDM | A->Y | cell_fall | 112 | 0 | 130 | 2.52 | -2.882 | -2.139 | 0.5764 |
+| NAND2xp33_ASAP7_75t_R | ss | NLDM | A->Y | rise_transition | 112 | 0 | 100 | 2.52 | 3.231 | 4.103 | 0.6463 |
+| NAND2xp33_ASAP7_75t_R | ss | NLDM | A->Y | fall_transition | 112 | 0 | 100 | 2.52 | 3.179 | 2.701 | 0.6358 |
+| NAND2xp33_ASAP7_75t_R | ss | NLDM | B->Y | cell_rise | 112 | 0 | 160 | 2.52 | -1.167 | -1.265 | 0.2334 |
+| NAND2xp33_ASAP7_75t_R | ss | NLDM | B->Y | cell_fall | 112 | 0 | 130 | 2.52 | -3.585 | -2.9 | 0.717 |
+| NAND2xp33_ASAP7_75t_R | ss | NLDM | B->Y | rise_transition | 112 | 0 | 100 | 2.52 | 3.497 | 4.333 | 0.6994 |
+| NAND2xp33_ASAP7_75t_R | ss | NLDM | B->Y | fall_transition | 112 | 0 | 100 | 2.52 | 4.029 | 3.52 | 0.8057 |
+| NAND2xp33_ASAP7_75t_R | ff | NLDM | A->Y | cell_rise | 240 | 0 | 70 | 1.71 | -2.192 | -0.8391 | 0.4196 |
+| NAND2xp33_ASAP7_75t_R | ff | NLDM | A->Y | cell_fall | 240 | 0 | 130 | 3.81 | -1.861 | -0.9151 | 0.3722 |
+| NAND2xp33_ASAP7_75t_R | ff | NLDM | A->Y | rise_transition | 240 | 0 | 145 | 10.08 | 1.636 | 3.154 | 0.3273 |
+| NAND2xp33_ASAP7_75t_R | ff | NLDM | A->Y | fall_transition | 240 | 0 | 145 | 10.08 | 1.418 | 2.064 | 0.2836 |
+| NAND2xp33_ASAP7_75t_R | ff | NLDM | B->Y | cell_rise | 240 | 0 | 70 | 1.71 | -2.376 | -0.8812 | 0.4406 |
+| NAND2xp33_ASAP7_75t_R | ff | NLDM | B->Y | cell_fall | 240 | 0 | 130 | 3.81 | -2.768 | -1.614 | 0.5536 |
+| NAND2xp33_ASAP7_75t_R | ff | NLDM | B->Y | rise_transition | 240 | 0 | 25 | 1.98 | 1.804 | 0.7131 | 0.3565 |
+| NAND2xp33_ASAP7_75t_R | ff | NLDM | B->Y | fall_transition | 240 | 0 | 130 | 10.08 | 1.877 | 2.766 | 0.3754 |
+| INVx1_ASAP7_75t_L | tt | NLDM | A->Y | cell_rise | 316 | 0 | 70 | 2.52 | -4.001 | -1.058 | 0.5288 |
+| INVx1_ASAP7_75t_L | tt | NLDM | A->Y | cell_fall | 316 | 0 | 70 | 2.52 | -4.628 | -1.031 | 0.5155 |
+| INVx1_ASAP7_75t_L | tt | NLDM | A->Y | rise_transition | 316 | 0 | 126.5 | 2.277 | -2.056 | -0.8837 | 0.4112 |
+| INVx1_ASAP7_75t_L | tt | NLDM | A->Y | fall_transition | 316 | 0 | 70 | 2.277 | -2.418 | -0.6857 | 0.3428 |
 | INVx1_ASAP7_75t_L | tt | sigma | A->Y | ocv_sigma_cell_rise | 16 | 0 | 160 | 14.4 | 6.094 | 0.2354 | 0.353 |
 | INVx1_ASAP7_75t_L | tt | sigma | A->Y | ocv_sigma_cell_fall | 16 | 0 | 100 | 14.4 | 9.178 | 0.2425 | 0.3636 |
 | INVx1_ASAP7_75t_L | tt | sigma | A->Y | ocv_sigma_rise_transition | 16 | 0 | 160 | 14.4 | 14.27 | 0.2631 | 0.3945 |
 | INVx1_ASAP7_75t_L | tt | sigma | A->Y | ocv_sigma_fall_transition | 16 | 0 | 160 | 14.4 | 38.64 | 0.2912 | 0.4366 |
-| INVx1_ASAP7_75t_L | ss | NLDM | A->Y | cell_rise | 33 | 0 | 70 | 2.52 | -4.011 | -1.358 | 0.6789 |
-| INVx1_ASAP7_75t_L | ss | NLDM | A->Y | cell_fall | 33 | 0 | 70 | 2.52 | -4.506 | -1.339 | 0.6696 |
-| INVx1_ASAP7_75t_L | ss | NLDM | A->Y | rise_transition | 33 | 0 | 25 | 2.52 | 2.447 | 0.8467 | 0.4234 |
-| INVx1_ASAP7_75t_L | ss | NLDM | A->Y | fall_transition | 33 | 0 | 130 | 14.4 | 2.044 | 2.787 | 0.4088 |
-| INVx1_ASAP7_75t_L | ff | NLDM | A->Y | cell_rise | 43 | 0 | 130 | 10.08 | -2.536 | -1.391 | 0.5073 |
-| INVx1_ASAP7_75t_L | ff | NLDM | A->Y | cell_fall | 43 | 0 | 70 | 10.08 | -3.327 | -1.262 | 0.6308 |
-| INVx1_ASAP7_75t_L | ff | NLDM | A->Y | rise_transition | 43 | 0 | 70 | 2.52 | -2.497 | -0.6894 | 0.3447 |
-| INVx1_ASAP7_75t_L | ff | NLDM | A->Y | fall_transition | 43 | 0 | 25 | 10.08 | 1.676 | 0.7939 | 0.3352 |
-| NAND3xp33_ASAP7_75t_L | tt | NLDM | A->Y | cell_rise | 33 | 0 | 70 | 2.52 | -3.603 | -1.223 | 0.6113 |
-| NAND3xp33_ASAP7_75t_L | tt | NLDM | A->Y | cell_fall | 33 | 0 | 70 | 2.52 | -3.185 | -1.16 | 0.5798 |
-| NAND3xp33_ASAP7_75t_L | tt | NLDM | A->Y | rise_transition | 33 | 0 | 25 | 2.52 | 2.324 | 0.7827 | 0.3914 |
-| NAND3xp33_ASAP7_75t_L | tt | NLDM | A->Y | fall_transition | 33 | 0 | 25 | 2.52 | 1.758 | 0.8076 | 0.3516 |
-| NAND3xp33_ASAP7_75t_L | tt | NLDM | B->Y | cell_rise | 33 | 0 | 70 | 2.52 | -3.241 | -1.133 | 0.5667 |
-| NAND3xp33_ASAP7_75t_L | tt | NLDM | B->Y | cell_fall | 33 | 0 | 130 | 2.52 | -2.087 | -0.8268 | 0.4134 |
-| NAND3xp33_ASAP7_75t_L | tt | NLDM | B->Y | rise_transition | 33 | 0 | 25 | 2.52 | 2.089 | 0.7372 | 0.3686 |
-| NAND3xp33_ASAP7_75t_L | tt | NLDM | B->Y | fall_transition | 33 | 0 | 25 | 2.52 | 1.114 | 0.5101 | 0.2228 |
-| NAND3xp33_ASAP7_75t_L | tt | NLDM | C->Y | cell_rise | 33 | 0 | 70 | 2.52 | -2.944 | -1.06 | 0.53 |
-| NAND3xp33_ASAP7_75t_L | tt | NLDM | C->Y | cell_fall | 33 | 0 | 130 | 2.52 | -1.625 | -0.5386 | 0.2693 |
-| NAND3xp33_ASAP7_75t_L | tt | NLDM | C->Y | rise_transition | 33 | 0 | 25 | 2.52 | 1.983 | 0.7287 | 0.3644 |
-| NAND3xp33_ASAP7_75t_L | tt | NLDM | C->Y | fall_transition | 33 | 0 | 70 | 2.52 | 1.103 | 0.5503 | 0.2207 |
+| INVx1_ASAP7_75t_L | ss | NLDM | A->Y | cell_rise | 240 | 0 | 70 | 2.52 | -4.011 | -1.358 | 0.6789 |
+| INVx1_ASAP7_75t_L | ss | NLDM | A->Y | cell_fall | 240 | 0 | 160 | 10.08 | -4.035 | -3.517 | 0.807 |
+| INVx1_ASAP7_75t_L | ss | NLDM | A->Y | rise_transition | 240 | 0 | 25 | 2.52 | 2.447 | 0.8467 | 0.4234 |
+| INVx1_ASAP7_75t_L | ss | NLDM | A->Y | fall_transition | 240 | 0 | 70 | 10.08 | 2.532 | 2.337 | 0.5064 |
+| INVx1_ASAP7_75t_L | ff | NLDM | A->Y | cell_rise | 316 | 0 | 70 | 7.62 | -2.332 | -0.8468 | 0.4234 |
+| INVx1_ASAP7_75t_L | ff | NLDM | A->Y | cell_fall | 316 | 0 | 130 | 15.24 | -2.554 | -1.557 | 0.5108 |
+| INVx1_ASAP7_75t_L | ff | NLDM | A->Y | rise_transition | 316 | 0 | 70 | 2.52 | -2.497 | -0.6894 | 0.3447 |
+| INVx1_ASAP7_75t_L | ff | NLDM | A->Y | fall_transition | 316 | 0 | 25 | 7.92 | 1.624 | 0.62 | 0.31 |
+| NAND3xp33_ASAP7_75t_L | tt | NLDM | A->Y | cell_rise | 240 | 0 | 70 | 2.16 | -3.14 | -0.9918 | 0.4959 |
+| NAND3xp33_ASAP7_75t_L | tt | NLDM | A->Y | cell_fall | 240 | 0 | 70 | 2.16 | -2.898 | -0.9713 | 0.4857 |
+| NAND3xp33_ASAP7_75t_L | tt | NLDM | A->Y | rise_transition | 240 | 0 | 130 | 10.08 | 1.893 | 2.461 | 0.3786 |
+| NAND3xp33_ASAP7_75t_L | tt | NLDM | A->Y | fall_transition | 240 | 0 | 20 | 2.16 | 1.76 | 0.706 | 0.352 |
+| NAND3xp33_ASAP7_75t_L | tt | NLDM | B->Y | cell_rise | 240 | 0 | 70 | 2.16 | -2.908 | -0.9511 | 0.4755 |
+| NAND3xp33_ASAP7_75t_L | tt | NLDM | B->Y | cell_fall | 240 | 0 | 70 | 2.16 | -1.95 | -0.5922 | 0.2961 |
+| NAND3xp33_ASAP7_75t_L | tt | NLDM | B->Y | rise_transition | 240 | 0 | 130 | 10.08 | 1.803 | 2.378 | 0.3606 |
+| NAND3xp33_ASAP7_75t_L | tt | NLDM | B->Y | fall_transition | 240 | 0 | 145 | 10.08 | 1.388 | 2.343 | 0.2775 |
+| NAND3xp33_ASAP7_75t_L | tt | NLDM | C->Y | cell_rise | 240 | 0 | 70 | 2.16 | -2.704 | -0.9142 | 0.4571 |
+| NAND3xp33_ASAP7_75t_L | tt | NLDM | C->Y | cell_fall | 240 | 0 | 160 | 10.08 | -1.08 | -0.9746 | 0.216 |
+| NAND3xp33_ASAP7_75t_L | tt | NLDM | C->Y | rise_transition | 240 | 0 | 130 | 11.52 | 1.755 | 2.601 | 0.3511 |
+| NAND3xp33_ASAP7_75t_L | tt | NLDM | C->Y | fall_transition | 240 | 0 | 160 | 10.08 | 1.152 | 1.929 | 0.2304 |
 | NAND3xp33_ASAP7_75t_L | tt | sigma | A->Y | ocv_sigma_cell_rise | 16 | 0 | 160 | 14.4 | 7.099 | 0.3951 | 0.5923 |
 | NAND3xp33_ASAP7_75t_L | tt | sigma | A->Y | ocv_sigma_cell_fall | 16 | 0 | 160 | 14.4 | 5.644 | 0.2728 | 0.4091 |
 | NAND3xp33_ASAP7_75t_L | tt | sigma | A->Y | ocv_sigma_rise_transition | 16 | 0 | 100 | 3.6 | 50.82 | 0.2803 | 0.4202 |
@@ -671,54 +671,54 @@ Written by `irva report` (`irva/reports.py`) from the records of the run named `
 | NAND3xp33_ASAP7_75t_L | tt | sigma | C->Y | ocv_sigma_cell_fall | 16 | 0 | 100 | 14.4 | 7.179 | 0.2572 | 0.3857 |
 | NAND3xp33_ASAP7_75t_L | tt | sigma | C->Y | ocv_sigma_rise_transition | 16 | 0 | 160 | 3.6 | 128.3 | 0.3417 | 0.5123 |
 | NAND3xp33_ASAP7_75t_L | tt | sigma | C->Y | ocv_sigma_fall_transition | 16 | 0 | 160 | 3.6 | 64.7 | 0.3752 | 0.5625 |
-| NAND3xp33_ASAP7_75t_L | ss | NLDM | A->Y | cell_rise | 33 | 0 | 130 | 2.52 | -2.538 | -1.435 | 0.5077 |
-| NAND3xp33_ASAP7_75t_L | ss | NLDM | A->Y | cell_fall | 33 | 0 | 130 | 2.52 | -2.321 | -1.388 | 0.4642 |
-| NAND3xp33_ASAP7_75t_L | ss | NLDM | A->Y | rise_transition | 33 | 0 | 25 | 1.44 | 2.368 | 0.7817 | 0.3908 |
-| NAND3xp33_ASAP7_75t_L | ss | NLDM | A->Y | fall_transition | 33 | 0 | 25 | 1.44 | 1.779 | 0.7544 | 0.3557 |
-| NAND3xp33_ASAP7_75t_L | ss | NLDM | B->Y | cell_rise | 33 | 0 | 130 | 2.52 | -2.285 | -1.327 | 0.4569 |
-| NAND3xp33_ASAP7_75t_L | ss | NLDM | B->Y | cell_fall | 33 | 0 | 130 | 2.52 | -1.7 | -0.9191 | 0.3399 |
-| NAND3xp33_ASAP7_75t_L | ss | NLDM | B->Y | rise_transition | 33 | 0 | 25 | 1.44 | 2.094 | 0.7362 | 0.3681 |
-| NAND3xp33_ASAP7_75t_L | ss | NLDM | B->Y | fall_transition | 33 | 0 | 70 | 2.52 | 1.453 | 1.029 | 0.2905 |
-| NAND3xp33_ASAP7_75t_L | ss | NLDM | C->Y | cell_rise | 33 | 0 | 130 | 2.52 | -2.089 | -1.247 | 0.4178 |
-| NAND3xp33_ASAP7_75t_L | ss | NLDM | C->Y | cell_fall | 33 | 0 | 130 | 2.52 | -1.284 | -0.6155 | 0.2569 |
-| NAND3xp33_ASAP7_75t_L | ss | NLDM | C->Y | rise_transition | 33 | 0 | 25 | 1.44 | 1.893 | 0.7035 | 0.3517 |
-| NAND3xp33_ASAP7_75t_L | ss | NLDM | C->Y | fall_transition | 33 | 0 | 70 | 1.44 | 1.448 | 0.6792 | 0.2896 |
-| NAND3xp33_ASAP7_75t_L | ff | NLDM | A->Y | cell_rise | 33 | 0 | 160 | 14.4 | -3.538 | -3.281 | 0.7076 |
-| NAND3xp33_ASAP7_75t_L | ff | NLDM | A->Y | cell_fall | 33 | 0 | 70 | 2.52 | -3.632 | -1.028 | 0.5141 |
-| NAND3xp33_ASAP7_75t_L | ff | NLDM | A->Y | rise_transition | 33 | 0 | 70 | 14.4 | 1.698 | 2.044 | 0.3396 |
-| NAND3xp33_ASAP7_75t_L | ff | NLDM | A->Y | fall_transition | 33 | 0 | 70 | 1.44 | -1.944 | -0.6664 | 0.3332 |
-| NAND3xp33_ASAP7_75t_L | ff | NLDM | B->Y | cell_rise | 33 | 0 | 160 | 14.4 | -3.235 | -3.026 | 0.647 |
-| NAND3xp33_ASAP7_75t_L | ff | NLDM | B->Y | cell_fall | 33 | 0 | 160 | 14.4 | -1.775 | -1.73 | 0.355 |
-| NAND3xp33_ASAP7_75t_L | ff | NLDM | B->Y | rise_transition | 33 | 0 | 70 | 14.4 | 1.642 | 2.007 | 0.3283 |
-| NAND3xp33_ASAP7_75t_L | ff | NLDM | B->Y | fall_transition | 33 | 0 | 25 | 2.52 | 1.431 | 0.5101 | 0.2551 |
-| NAND3xp33_ASAP7_75t_L | ff | NLDM | C->Y | cell_rise | 33 | 0 | 160 | 14.4 | -2.96 | -2.794 | 0.592 |
-| NAND3xp33_ASAP7_75t_L | ff | NLDM | C->Y | cell_fall | 33 | 0 | 160 | 14.4 | -1.177 | -1.012 | 0.2354 |
-| NAND3xp33_ASAP7_75t_L | ff | NLDM | C->Y | rise_transition | 33 | 0 | 70 | 14.4 | 1.623 | 2.005 | 0.3246 |
-| NAND3xp33_ASAP7_75t_L | ff | NLDM | C->Y | fall_transition | 33 | 0 | 160 | 14.4 | 1.124 | 1.988 | 0.2249 |
-| BUFx8_ASAP7_75t_L | tt | NLDM | A->Y | cell_rise | 16 | 0 | 100 | 11.52 | -4.097 | -1.665 | 0.8193 |
-| BUFx8_ASAP7_75t_L | tt | NLDM | A->Y | cell_fall | 16 | 0 | 100 | 28.8 | -4.233 | -2.258 | 0.8466 |
-| BUFx8_ASAP7_75t_L | tt | NLDM | A->Y | rise_transition | 16 | 0 | 160 | 28.8 | 1.237 | 0.47 | 0.235 |
-| BUFx8_ASAP7_75t_L | tt | NLDM | A->Y | fall_transition | 16 | 0 | 160 | 115.2 | 0.9374 | 0.9332 | 0.1875 |
+| NAND3xp33_ASAP7_75t_L | ss | NLDM | A->Y | cell_rise | 240 | 0 | 70 | 1.905 | -2.561 | -0.982 | 0.491 |
+| NAND3xp33_ASAP7_75t_L | ss | NLDM | A->Y | cell_fall | 240 | 0 | 70 | 1.71 | -2.069 | -0.8112 | 0.4056 |
+| NAND3xp33_ASAP7_75t_L | ss | NLDM | A->Y | rise_transition | 240 | 0 | 25 | 1.71 | 2.247 | 0.8429 | 0.4214 |
+| NAND3xp33_ASAP7_75t_L | ss | NLDM | A->Y | fall_transition | 240 | 0 | 20 | 1.44 | 1.853 | 0.7748 | 0.3706 |
+| NAND3xp33_ASAP7_75t_L | ss | NLDM | B->Y | cell_rise | 240 | 0 | 70 | 1.71 | -2.441 | -0.9211 | 0.4606 |
+| NAND3xp33_ASAP7_75t_L | ss | NLDM | B->Y | cell_fall | 240 | 0 | 70 | 1.905 | -1.324 | -0.5121 | 0.256 |
+| NAND3xp33_ASAP7_75t_L | ss | NLDM | B->Y | rise_transition | 240 | 0 | 25 | 1.71 | 1.978 | 0.7849 | 0.3924 |
+| NAND3xp33_ASAP7_75t_L | ss | NLDM | B->Y | fall_transition | 240 | 0 | 63.25 | 1.71 | 1.34 | 0.7134 | 0.2679 |
+| NAND3xp33_ASAP7_75t_L | ss | NLDM | C->Y | cell_rise | 240 | 0 | 70 | 1.71 | -2.203 | -0.8584 | 0.4292 |
+| NAND3xp33_ASAP7_75t_L | ss | NLDM | C->Y | cell_fall | 240 | 0 | 130 | 3.81 | -0.9462 | -0.5874 | 0.1892 |
+| NAND3xp33_ASAP7_75t_L | ss | NLDM | C->Y | rise_transition | 240 | 0 | 25 | 1.71 | 1.82 | 0.7589 | 0.364 |
+| NAND3xp33_ASAP7_75t_L | ss | NLDM | C->Y | fall_transition | 240 | 0 | 70 | 1.44 | 1.448 | 0.6792 | 0.2896 |
+| NAND3xp33_ASAP7_75t_L | ff | NLDM | A->Y | cell_rise | 240 | 0 | 160 | 11.52 | -4.23 | -3.46 | 0.8461 |
+| NAND3xp33_ASAP7_75t_L | ff | NLDM | A->Y | cell_fall | 240 | 0 | 160 | 10.08 | -3.46 | -2.968 | 0.692 |
+| NAND3xp33_ASAP7_75t_L | ff | NLDM | A->Y | rise_transition | 240 | 0 | 70 | 10.08 | 2.061 | 1.815 | 0.4122 |
+| NAND3xp33_ASAP7_75t_L | ff | NLDM | A->Y | fall_transition | 240 | 0 | 70 | 1.98 | -2.113 | -0.8485 | 0.4226 |
+| NAND3xp33_ASAP7_75t_L | ff | NLDM | B->Y | cell_rise | 240 | 0 | 160 | 11.52 | -3.876 | -3.206 | 0.7753 |
+| NAND3xp33_ASAP7_75t_L | ff | NLDM | B->Y | cell_fall | 240 | 0 | 160 | 10.08 | -2.359 | -1.783 | 0.4718 |
+| NAND3xp33_ASAP7_75t_L | ff | NLDM | B->Y | rise_transition | 240 | 0 | 70 | 10.08 | 1.981 | 1.778 | 0.3962 |
+| NAND3xp33_ASAP7_75t_L | ff | NLDM | B->Y | fall_transition | 240 | 0 | 130 | 10.08 | 1.417 | 1.851 | 0.2834 |
+| NAND3xp33_ASAP7_75t_L | ff | NLDM | C->Y | cell_rise | 240 | 0 | 160 | 11.52 | -3.554 | -2.972 | 0.7108 |
+| NAND3xp33_ASAP7_75t_L | ff | NLDM | C->Y | cell_fall | 240 | 0 | 160 | 10.08 | -1.521 | -0.9792 | 0.3042 |
+| NAND3xp33_ASAP7_75t_L | ff | NLDM | C->Y | rise_transition | 240 | 0 | 70 | 10.08 | 1.959 | 1.782 | 0.3917 |
+| NAND3xp33_ASAP7_75t_L | ff | NLDM | C->Y | fall_transition | 240 | 0 | 145 | 10.08 | 1.421 | 1.832 | 0.2842 |
+| BUFx8_ASAP7_75t_L | tt | NLDM | A->Y | cell_rise | 112 | 0 | 80 | 20.16 | -4.649 | -1.968 | 0.9298 |
+| BUFx8_ASAP7_75t_L | tt | NLDM | A->Y | cell_fall | 112 | 0 | 80 | 20.16 | -4.757 | -2.188 | 0.9514 |
+| BUFx8_ASAP7_75t_L | tt | NLDM | A->Y | rise_transition | 112 | 0 | 160 | 28.8 | 1.237 | 0.47 | 0.235 |
+| BUFx8_ASAP7_75t_L | tt | NLDM | A->Y | fall_transition | 112 | 0 | 160 | 80.64 | 1.188 | 0.8619 | 0.2375 |
 | BUFx8_ASAP7_75t_L | tt | sigma | A->Y | ocv_sigma_cell_rise | 16 | 0 | 25 | 115.2 | 6.522 | 0.05923 | 0.08881 |
 | BUFx8_ASAP7_75t_L | tt | sigma | A->Y | ocv_sigma_cell_fall | 16 | 0 | 25 | 115.2 | 3.983 | 0.03682 | 0.0552 |
 | BUFx8_ASAP7_75t_L | tt | sigma | A->Y | ocv_sigma_rise_transition | 16 | 0 | 160 | 28.8 | 11.62 | 0.02436 | 0.03653 |
 | BUFx8_ASAP7_75t_L | tt | sigma | A->Y | ocv_sigma_fall_transition | 16 | 0 | 100 | 28.8 | 46.12 | 0.06641 | 0.09956 |
-| BUFx8_ASAP7_75t_L | ss | NLDM | A->Y | cell_rise | 16 | 0 | 100 | 11.52 | -3.657 | -1.957 | 0.7314 |
-| BUFx8_ASAP7_75t_L | ss | NLDM | A->Y | cell_fall | 16 | 0 | 100 | 28.8 | -3.692 | -2.56 | 0.7384 |
-| BUFx8_ASAP7_75t_L | ss | NLDM | A->Y | rise_transition | 16 | 0 | 100 | 28.8 | 1.442 | 0.7748 | 0.2884 |
-| BUFx8_ASAP7_75t_L | ss | NLDM | A->Y | fall_transition | 16 | 0 | 100 | 28.8 | 1.736 | 0.7654 | 0.3472 |
-| BUFx8_ASAP7_75t_L | ff | NLDM | A->Y | cell_rise | 16 | 0 | 100 | 28.8 | -4.061 | -1.523 | 0.7615 |
-| BUFx8_ASAP7_75t_L | ff | NLDM | A->Y | cell_fall | 16 | 0 | 100 | 28.8 | -3.889 | -1.637 | 0.7778 |
-| BUFx8_ASAP7_75t_L | ff | NLDM | A->Y | rise_transition | 16 | 0 | 160 | 28.8 | 1.1 | 0.32 | 0.16 |
-| BUFx8_ASAP7_75t_L | ff | NLDM | A->Y | fall_transition | 16 | 0 | 160 | 115.2 | 0.9693 | 0.7555 | 0.1939 |
-| NAND2xp33_ASAP7_75t_L | tt | NLDM | A->Y | cell_rise | 33 | 0 | 130 | 2.52 | -2.111 | -1.366 | 0.4223 |
-| NAND2xp33_ASAP7_75t_L | tt | NLDM | A->Y | cell_fall | 33 | 0 | 130 | 2.52 | -2.615 | -0.9775 | 0.4887 |
-| NAND2xp33_ASAP7_75t_L | tt | NLDM | A->Y | rise_transition | 33 | 0 | 25 | 1.44 | 1.492 | 0.5938 | 0.2969 |
-| NAND2xp33_ASAP7_75t_L | tt | NLDM | A->Y | fall_transition | 33 | 0 | 25 | 2.52 | 1.152 | 0.506 | 0.2305 |
-| NAND2xp33_ASAP7_75t_L | tt | NLDM | B->Y | cell_rise | 33 | 0 | 130 | 2.52 | -2.357 | -1.492 | 0.4713 |
-| NAND2xp33_ASAP7_75t_L | tt | NLDM | B->Y | cell_fall | 33 | 0 | 70 | 2.52 | -3.752 | -1.388 | 0.6938 |
-| NAND2xp33_ASAP7_75t_L | tt | NLDM | B->Y | rise_transition | 33 | 0 | 25 | 1.44 | 1.746 | 0.6593 | 0.3296 |
-| NAND2xp33_ASAP7_75t_L | tt | NLDM | B->Y | fall_transition | 33 | 0 | 25 | 2.52 | 1.914 | 0.8451 | 0.3827 |
+| BUFx8_ASAP7_75t_L | ss | NLDM | A->Y | cell_rise | 112 | 0 | 80 | 20.16 | -3.995 | -2.246 | 0.7989 |
+| BUFx8_ASAP7_75t_L | ss | NLDM | A->Y | cell_fall | 112 | 0 | 100 | 20.16 | -4.054 | -2.599 | 0.8109 |
+| BUFx8_ASAP7_75t_L | ss | NLDM | A->Y | rise_transition | 112 | 0 | 80 | 20.16 | 1.682 | 0.6799 | 0.3364 |
+| BUFx8_ASAP7_75t_L | ss | NLDM | A->Y | fall_transition | 112 | 0 | 80 | 23.04 | 2.213 | 0.8234 | 0.4117 |
+| BUFx8_ASAP7_75t_L | ff | NLDM | A->Y | cell_rise | 112 | 0 | 100 | 23.04 | -4.329 | -1.54 | 0.7702 |
+| BUFx8_ASAP7_75t_L | ff | NLDM | A->Y | cell_fall | 112 | 0 | 100 | 23.04 | -4.069 | -1.638 | 0.8138 |
+| BUFx8_ASAP7_75t_L | ff | NLDM | A->Y | rise_transition | 112 | 0 | 160 | 80.64 | 1.029 | 0.6793 | 0.2057 |
+| BUFx8_ASAP7_75t_L | ff | NLDM | A->Y | fall_transition | 112 | 0 | 160 | 80.64 | 1.229 | 0.6997 | 0.2458 |
+| NAND2xp33_ASAP7_75t_L | tt | NLDM | A->Y | cell_rise | 240 | 0 | 70 | 1.71 | -1.717 | -0.7033 | 0.3433 |
+| NAND2xp33_ASAP7_75t_L | tt | NLDM | A->Y | cell_fall | 240 | 0 | 130 | 3.81 | -1.912 | -0.9349 | 0.3824 |
+| NAND2xp33_ASAP7_75t_L | tt | NLDM | A->Y | rise_transition | 240 | 0 | 25 | 1.44 | 1.492 | 0.5938 | 0.2969 |
+| NAND2xp33_ASAP7_75t_L | tt | NLDM | A->Y | fall_transition | 240 | 0 | 145 | 10.08 | 1.392 | 2.373 | 0.2784 |
+| NAND2xp33_ASAP7_75t_L | tt | NLDM | B->Y | cell_rise | 240 | 0 | 70 | 1.71 | -1.963 | -0.7826 | 0.3913 |
+| NAND2xp33_ASAP7_75t_L | tt | NLDM | B->Y | cell_fall | 240 | 0 | 130 | 3.81 | -2.78 | -1.627 | 0.5559 |
+| NAND2xp33_ASAP7_75t_L | tt | NLDM | B->Y | rise_transition | 240 | 0 | 20 | 1.44 | 1.822 | 0.6772 | 0.3386 |
+| NAND2xp33_ASAP7_75t_L | tt | NLDM | B->Y | fall_transition | 240 | 0 | 130 | 10.08 | 1.752 | 3.011 | 0.3503 |
 | NAND2xp33_ASAP7_75t_L | tt | sigma | A->Y | ocv_sigma_cell_rise | 16 | 0 | 100 | 3.6 | 6.929 | 0.3084 | 0.4623 |
 | NAND2xp33_ASAP7_75t_L | tt | sigma | A->Y | ocv_sigma_cell_fall | 16 | 0 | 100 | 14.4 | 7.484 | 0.3667 | 0.5497 |
 | NAND2xp33_ASAP7_75t_L | tt | sigma | A->Y | ocv_sigma_rise_transition | 16 | 0 | 160 | 3.6 | 16.19 | 0.3881 | 0.5818 |
@@ -727,19 +727,19 @@ Written by `irva report` (`irva/reports.py`) from the records of the run named `
 | NAND2xp33_ASAP7_75t_L | tt | sigma | B->Y | ocv_sigma_cell_fall | 16 | 0 | 160 | 14.4 | 5.099 | 0.3287 | 0.4928 |
 | NAND2xp33_ASAP7_75t_L | tt | sigma | B->Y | ocv_sigma_rise_transition | 16 | 0 | 160 | 3.6 | 20.18 | 0.4565 | 0.6844 |
 | NAND2xp33_ASAP7_75t_L | tt | sigma | B->Y | ocv_sigma_fall_transition | 16 | 0 | 100 | 23.04 | -3.488 | -0.3018 | 0.4524 |
-| NAND2xp33_ASAP7_75t_L | ss | NLDM | A->Y | cell_rise | 23 | 0 | 160 | 3.6 | -1.849 | -1.988 | 0.3697 |
-| NAND2xp33_ASAP7_75t_L | ss | NLDM | A->Y | cell_fall | 23 | 0 | 160 | 3.6 | -3.467 | -2.402 | 0.6935 |
-| NAND2xp33_ASAP7_75t_L | ss | NLDM | A->Y | rise_transition | 23 | 0 | 70 | 3.6 | 1.609 | 2.241 | 0.3218 |
-| NAND2xp33_ASAP7_75t_L | ss | NLDM | A->Y | fall_transition | 23 | 0 | 70 | 3.6 | 1.763 | 1.606 | 0.3526 |
-| NAND2xp33_ASAP7_75t_L | ss | NLDM | B->Y | cell_rise | 23 | 0 | 160 | 3.6 | -2.252 | -2.395 | 0.4505 |
-| NAND2xp33_ASAP7_75t_L | ss | NLDM | B->Y | cell_fall | 23 | 0 | 160 | 3.6 | -4.899 | -3.938 | 0.9798 |
-| NAND2xp33_ASAP7_75t_L | ss | NLDM | B->Y | rise_transition | 23 | 0 | 70 | 3.6 | 1.75 | 2.384 | 0.35 |
-| NAND2xp33_ASAP7_75t_L | ss | NLDM | B->Y | fall_transition | 23 | 0 | 70 | 3.6 | 2.222 | 2.054 | 0.4444 |
-| NAND2xp33_ASAP7_75t_L | ff | NLDM | A->Y | cell_rise | 33 | 0 | 70 | 2.52 | -2.275 | -0.8822 | 0.4411 |
-| NAND2xp33_ASAP7_75t_L | ff | NLDM | A->Y | cell_fall | 33 | 0 | 130 | 2.52 | -3.202 | -0.8235 | 0.4117 |
-| NAND2xp33_ASAP7_75t_L | ff | NLDM | A->Y | rise_transition | 33 | 0 | 25 | 2.52 | 1.49 | 0.681 | 0.298 |
-| NAND2xp33_ASAP7_75t_L | ff | NLDM | A->Y | fall_transition | 33 | 0 | 25 | 2.52 | 1.47 | 0.4975 | 0.2488 |
-| NAND2xp33_ASAP7_75t_L | ff | NLDM | B->Y | cell_rise | 33 | 0 | 70 | 2.52 | -2.628 | -0.9922 | 0.4961 |
-| NAND2xp33_ASAP7_75t_L | ff | NLDM | B->Y | cell_fall | 33 | 0 | 70 | 2.52 | -4.644 | -1.32 | 0.6601 |
-| NAND2xp33_ASAP7_75t_L | ff | NLDM | B->Y | rise_transition | 33 | 0 | 25 | 2.52 | 1.645 | 0.7228 | 0.3289 |
-| NAND2xp33_ASAP7_75t_L | ff | NLDM | B->Y | fall_transition | 33 | 0 | 25 | 2.52 | 1.975 | 0.6817 | 0.3408 |
+| NAND2xp33_ASAP7_75t_L | ss | NLDM | A->Y | cell_rise | 240 | 0 | 130 | 1.905 | -1.122 | -0.8099 | 0.2244 |
+| NAND2xp33_ASAP7_75t_L | ss | NLDM | A->Y | cell_fall | 240 | 0 | 70 | 1.905 | -1.635 | -0.6026 | 0.3013 |
+| NAND2xp33_ASAP7_75t_L | ss | NLDM | A->Y | rise_transition | 240 | 0 | 160 | 10.08 | 1.173 | 4.336 | 0.2345 |
+| NAND2xp33_ASAP7_75t_L | ss | NLDM | A->Y | fall_transition | 240 | 0 | 63.25 | 1.71 | 1.396 | 0.6949 | 0.2793 |
+| NAND2xp33_ASAP7_75t_L | ss | NLDM | B->Y | cell_rise | 240 | 0 | 130 | 1.905 | -1.26 | -0.8902 | 0.2519 |
+| NAND2xp33_ASAP7_75t_L | ss | NLDM | B->Y | cell_fall | 240 | 0 | 70 | 1.71 | -2.488 | -0.9748 | 0.4874 |
+| NAND2xp33_ASAP7_75t_L | ss | NLDM | B->Y | rise_transition | 240 | 0 | 25 | 1.44 | 1.312 | 0.7588 | 0.2623 |
+| NAND2xp33_ASAP7_75t_L | ss | NLDM | B->Y | fall_transition | 240 | 0 | 20 | 1.44 | 1.919 | 0.7376 | 0.3688 |
+| NAND2xp33_ASAP7_75t_L | ff | NLDM | A->Y | cell_rise | 240 | 0 | 70 | 2.277 | -2.474 | -0.9137 | 0.4569 |
+| NAND2xp33_ASAP7_75t_L | ff | NLDM | A->Y | cell_fall | 240 | 0 | 160 | 10.08 | -2.488 | -1.848 | 0.4975 |
+| NAND2xp33_ASAP7_75t_L | ff | NLDM | A->Y | rise_transition | 240 | 0 | 25 | 2.277 | 1.562 | 0.6562 | 0.3123 |
+| NAND2xp33_ASAP7_75t_L | ff | NLDM | A->Y | fall_transition | 240 | 0 | 145 | 10.08 | 1.511 | 2.013 | 0.3022 |
+| NAND2xp33_ASAP7_75t_L | ff | NLDM | B->Y | cell_rise | 240 | 0 | 70 | 2.277 | -2.826 | -1.013 | 0.5066 |
+| NAND2xp33_ASAP7_75t_L | ff | NLDM | B->Y | cell_fall | 240 | 0 | 160 | 10.08 | -3.664 | -3.263 | 0.7328 |
+| NAND2xp33_ASAP7_75t_L | ff | NLDM | B->Y | rise_transition | 240 | 0 | 25 | 2.277 | 1.752 | 0.7057 | 0.3504 |
+| NAND2xp33_ASAP7_75t_L | ff | NLDM | B->Y | fall_transition | 240 | 0 | 70 | 1.98 | -1.891 | -0.7359 | 0.368 |

@@ -1,6 +1,6 @@
-# Monte Carlo at the check point, run full-20261221-r9
+# Monte Carlo at the check point, run full-20261221-r10
 
-Every figure below comes from the run named `full-20261221-r9`. It was written by `irva report` from `build/gates/sigma.json`, which `irva library` wrote from the check point records of that run.
+Every figure below comes from the run named `full-20261221-r10`. It was written by `irva report` from `build/gates/sigma.json`, which `irva library` wrote from the check point records of that run.
 
 Both methods are shown for every side state, kind and edge. The reconstruction's sigma comes from the 7x7 grid of the top pair. The Monte Carlo sigmas come from 400 decks a mode, drawn from a stream of their own. Two-device samples draw the pair, and all-device samples draw every transistor. Each interval is a studentized bootstrap with a fixed seed. T_max is the reconstruction's mean plus 1 sigma. The Monte Carlo failure probabilities are the share of samples above it, with a Clopper-Pearson 95 % interval.
 

@@ -1,6 +1,6 @@
-# Run full-20261221-r9
+# Run full-20261221-r10
 
-Every figure below comes from the run named `full-20261221-r9`, with 2 or 3 or 6 ngspice workers, over the flavours R and L. It was written by `irva report` from the records under `build/char`, the gate report of `irva library`, signoff's `report.json` and reference tables, and the probe of `irva probe`.
+Every figure below comes from the run named `full-20261221-r10`, with 2 or 7 or 8 ngspice workers, over the flavours R and L. It was written by `irva report` from the records under `build/char`, the gate report of `irva library`, signoff's `report.json` and reference tables, and the probe of `irva probe`.
 
 ## Cells
 
@@ -11,9 +11,9 @@ The run wrote records of these cells at every corner. A configured cell without 
 | R | 7 | 7 |
 | L | 7 | 4 |
 
-- `AOI22xp5_ASAP7_75t_L`: not characterised in run full-20261221-r9 (no record at tt, ss and ff)
-- `XOR2xp5_ASAP7_75t_L`: not characterised in run full-20261221-r9 (no record at tt, ss and ff)
-- `MAJIxp5_ASAP7_75t_L`: not characterised in run full-20261221-r9 (no record at tt, ss and ff)
+- `AOI22xp5_ASAP7_75t_L`: not characterised in run full-20261221-r10 (no record at tt, ss and ff)
+- `XOR2xp5_ASAP7_75t_L`: not characterised in run full-20261221-r10 (no record at tt, ss and ff)
+- `MAJIxp5_ASAP7_75t_L`: not characterised in run full-20261221-r10 (no record at tt, ss and ff)
 
 ## Kit median error
 
@@ -21,12 +21,12 @@ Median relative error of every delay and slew against the kit's own tables, for 
 
 | corner | flavour | entries | median_abs_pct | signoff_corner_pct |
 |---|---|---|---|---|
-| tt | R | 2244 | 2.628 | 2.538 |
-| tt | L | 420 | 2.188 | 2.538 |
-| ss | R | 1516 | 3.679 | 3.666 |
-| ss | L | 388 | 2.919 | 3.666 |
-| ff | R | 2404 | 1.971 | 1.92 |
-| ff | L | 436 | 1.727 | 1.92 |
+| tt | R | 2276 | 2.734 | 2.584 |
+| tt | L | 436 | 2.19 | 2.584 |
+| ss | R | 2108 | 3.657 | 3.63 |
+| ss | L | 420 | 2.934 | 3.63 |
+| ff | R | 2448 | 1.941 | 1.902 |
+| ff | L | 436 | 1.735 | 1.902 |
 
 ## Sigma at the check point (160 ps with each cell's smallest load)
 
@@ -367,9 +367,9 @@ Mean and sigma of each `ocv_sigma` entry at the check point, with the flavours s
 
 Of the 28 entries in both R and L, 7 have a smaller sigma over mean in L than in R, the median L/R ratio is 0.863 for sigma and 1.12 for sigma over mean, and the trend is clear for cell_rise (all 7 larger) and cell_fall (all 7 larger), but not clear for rise_transition (5 of 7 smaller) or fall_transition (2 of 7 smaller). 116 rows lack R or L and are not counted.
 
-- `AOI22xp5_ASAP7_75t_L`: not characterised in run full-20261221-r9 (no record at tt, ss and ff)
-- `XOR2xp5_ASAP7_75t_L`: not characterised in run full-20261221-r9 (no record at tt, ss and ff)
-- `MAJIxp5_ASAP7_75t_L`: not characterised in run full-20261221-r9 (no record at tt, ss and ff)
+- `AOI22xp5_ASAP7_75t_L`: not characterised in run full-20261221-r10 (no record at tt, ss and ff)
+- `XOR2xp5_ASAP7_75t_L`: not characterised in run full-20261221-r10 (no record at tt, ss and ff)
+- `MAJIxp5_ASAP7_75t_L`: not characterised in run full-20261221-r10 (no record at tt, ss and ff)
 
 ## Share of the sampled pair
 
@@ -558,56 +558,56 @@ For every `ocv_sigma` entry, the share of the linear variance that its sampled p
 | NAND2xp33_ASAP7_75t_L | B\|A=1 | fall | delay | MM2 | 51.43 | MM1 | 12.82 |
 | NAND2xp33_ASAP7_75t_L | B\|A=1 | fall | transition | MM1 | 3.928 | MM3 | 2.443 |
 
-## Midpoints
+## Between the grid points
 
-Worst error of the bilinear value against a direct run at the middle of every interval and the centre of every cell, per cell and corner of every flavour. NLDM limit 5 % or 2 ps, sigma limit 5 % or 0.667 ps. `midpoints.md` gives the worst of every table and the refined indices.
+Worst error of the bilinear value against a direct run between the grid points, per cell and corner of every flavour. An NLDM table is checked at the quarter, half and three-quarter points and the geometric midpoint of every interval, on the grid lines and at their 16 combinations inside each cell, and an `ocv_sigma` table at the middle of every interval and the centre of every cell. NLDM limit 5 % or 2 ps, sigma limit 5 % or 0.667 ps. `midpoints.md` gives the worst of every table and the refined indices.
 
 | cell | corner | tables | midpoints | missing | worst | worst_pct | worst_ps |
 |---|---|---|---|---|---|---|---|
-| INVx1_ASAP7_75t_R | tt | NLDM | 132 | 0 | A->Y cell_rise at 70 ps 2.52 fF | -4.22 | -1.411 |
+| INVx1_ASAP7_75t_R | tt | NLDM | 960 | 0 | A->Y cell_fall at 160 ps 10.08 fF | -4.106 | -3.526 |
 | INVx1_ASAP7_75t_R | tt | sigma | 64 | 0 | A->Y ocv_sigma_cell_fall at 160 ps 14.4 fF | 11.54 | 0.4841 |
-| INVx1_ASAP7_75t_R | ss | NLDM | 132 | 0 | A->Y cell_fall at 70 ps 2.52 fF | -3.344 | -1.309 |
-| INVx1_ASAP7_75t_R | ff | NLDM | 132 | 0 | A->Y cell_fall at 160 ps 14.4 fF | -4.999 | -3.977 |
-| NAND3xp33_ASAP7_75t_R | tt | NLDM | 396 | 0 | A->Y cell_rise at 70 ps 2.52 fF | -2.76 | -1.147 |
+| INVx1_ASAP7_75t_R | ss | NLDM | 960 | 0 | A->Y cell_rise at 70 ps 1.905 fF | -2.972 | -1.119 |
+| INVx1_ASAP7_75t_R | ff | NLDM | 1264 | 0 | A->Y cell_rise at 70 ps 2.52 fF | -4.37 | -1.114 |
+| NAND3xp33_ASAP7_75t_R | tt | NLDM | 2880 | 0 | A->Y cell_rise at 70 ps 1.905 fF | -2.676 | -0.9944 |
 | NAND3xp33_ASAP7_75t_R | tt | sigma | 192 | 0 | A->Y ocv_sigma_rise_transition at 160 ps 3.6 fF | 106.9 | 0.6156 |
-| NAND3xp33_ASAP7_75t_R | ss | NLDM | 192 | 0 | A->Y cell_rise at 100 ps 1.44 fF | -4.747 | -2.39 |
-| NAND3xp33_ASAP7_75t_R | ff | NLDM | 396 | 0 | A->Y cell_rise at 70 ps 2.52 fF | -3.924 | -1.261 |
-| AOI22xp5_ASAP7_75t_R | tt | NLDM | 2112 | 0 | B2->Y when (!A1 * !A2 * B1) cell_rise at 70 ps 2.52 fF | -3.166 | -1.26 |
+| NAND3xp33_ASAP7_75t_R | ss | NLDM | 2880 | 0 | A->Y cell_rise at 72.11 ps 1.44 fF | -3.285 | -1.415 |
+| NAND3xp33_ASAP7_75t_R | ff | NLDM | 2880 | 0 | A->Y cell_rise at 160 ps 10.08 fF | -3.27 | -2.972 |
+| AOI22xp5_ASAP7_75t_R | tt | NLDM | 15360 | 0 | B2->Y when (!A1 * !A2 * B1) cell_rise at 70 ps 1.98 fF | -2.855 | -1.025 |
 | AOI22xp5_ASAP7_75t_R | tt | sigma | 1024 | 0 | B2->Y when (!A1 * !A2 * B1) ocv_sigma_rise_transition at 160 ps 3.6 fF | 101.6 | 0.4233 |
-| AOI22xp5_ASAP7_75t_R | ss | NLDM | 1472 | 0 | B2->Y when (!A1 * !A2 * B1) cell_rise at 160 ps 3.6 fF | -4.413 | -3.866 |
-| AOI22xp5_ASAP7_75t_R | ff | NLDM | 2112 | 0 | B2->Y when (A1 * !A2 * B1) cell_fall at 70 ps 2.52 fF | -4.217 | -1.274 |
-| XOR2xp5_ASAP7_75t_R | tt | NLDM | 528 | 0 | B->Y when A cell_fall at 70 ps 2.52 fF | -2.665 | -1.086 |
+| AOI22xp5_ASAP7_75t_R | ss | NLDM | 15360 | 0 | B2->Y when (!A1 * !A2 * B1) cell_rise at 72.11 ps 1.44 fF | -3.789 | -1.549 |
+| AOI22xp5_ASAP7_75t_R | ff | NLDM | 15360 | 0 | B2->Y when (!A1 * !A2 * B1) cell_rise at 160 ps 10.08 fF | -3.857 | -3.368 |
+| XOR2xp5_ASAP7_75t_R | tt | NLDM | 3840 | 0 | B->Y when A cell_fall at 70 ps 1.905 fF | -2.599 | -0.9473 |
 | XOR2xp5_ASAP7_75t_R | tt | sigma | 256 | 0 | A->Y when !B ocv_sigma_cell_rise at 100 ps 14.4 fF | 7.433 | 0.4102 |
-| XOR2xp5_ASAP7_75t_R | ss | NLDM | 256 | 0 | B->Y when A cell_fall at 100 ps 1.44 fF | -4.17 | -2.102 |
-| XOR2xp5_ASAP7_75t_R | ff | NLDM | 792 | 0 | A->Y cell_fall at 160 ps 2.52 fF | 4.907 | 1.794 |
-| MAJIxp5_ASAP7_75t_R | tt | NLDM | 1188 | 0 | A->Y when (B * !C) cell_fall at 70 ps 2.52 fF | -2.976 | -1.185 |
+| XOR2xp5_ASAP7_75t_R | ss | NLDM | 1792 | 0 | B->Y when !A cell_fall at 80 ps 2.52 fF | -4.54 | -2.658 |
+| XOR2xp5_ASAP7_75t_R | ff | NLDM | 5760 | 0 | B->Y cell_fall at 160 ps 10.08 fF | -3.454 | -3.06 |
+| MAJIxp5_ASAP7_75t_R | tt | NLDM | 8640 | 0 | B->Y fall_transition at 130 ps 11.52 fF | 2.639 | 4.162 |
 | MAJIxp5_ASAP7_75t_R | tt | sigma | 576 | 0 | B->Y ocv_sigma_fall_transition at 160 ps 14.4 fF | 9.25 | 0.3679 |
-| MAJIxp5_ASAP7_75t_R | ss | NLDM | 576 | 0 | A->Y when (B * !C) cell_fall at 100 ps 1.44 fF | -4.313 | -2.094 |
-| MAJIxp5_ASAP7_75t_R | ff | NLDM | 1188 | 0 | A->Y when (B * !C) cell_fall at 70 ps 2.52 fF | -4.127 | -1.277 |
-| BUFx8_ASAP7_75t_R | tt | NLDM | 64 | 0 | A->Y cell_fall at 100 ps 28.8 fF | -3.871 | -2.594 |
+| MAJIxp5_ASAP7_75t_R | ss | NLDM | 8640 | 0 | B->Y when (A * !C) fall_transition at 85 ps 1.44 fF | 3.14 | 1.367 |
+| MAJIxp5_ASAP7_75t_R | ff | NLDM | 8640 | 0 | A->Y when (B * !C) cell_fall at 160 ps 10.08 fF | -3.617 | -3.212 |
+| BUFx8_ASAP7_75t_R | tt | NLDM | 448 | 0 | A->Y cell_rise at 80 ps 20.16 fF | -4.221 | -2.296 |
 | BUFx8_ASAP7_75t_R | tt | sigma | 64 | 0 | A->Y ocv_sigma_cell_fall at 100 ps 115.2 fF | 5.839 | 0.138 |
-| BUFx8_ASAP7_75t_R | ss | NLDM | 64 | 0 | A->Y fall_transition at 100 ps 11.52 fF | 3.734 | 1.124 |
-| BUFx8_ASAP7_75t_R | ff | NLDM | 64 | 0 | A->Y cell_fall at 100 ps 28.8 fF | -4.574 | -2.359 |
-| NAND2xp33_ASAP7_75t_R | tt | NLDM | 184 | 0 | B->Y cell_fall at 160 ps 3.6 fF | -4.76 | -3.862 |
+| BUFx8_ASAP7_75t_R | ss | NLDM | 448 | 0 | A->Y fall_transition at 100 ps 11.52 fF | 3.734 | 1.124 |
+| BUFx8_ASAP7_75t_R | ff | NLDM | 960 | 0 | A->Y cell_fall at 113.1 ps 30.48 fF | -1.466 | -0.7996 |
+| NAND2xp33_ASAP7_75t_R | tt | NLDM | 1920 | 0 | B->Y cell_fall at 70 ps 1.71 fF | -2.454 | -0.9568 |
 | NAND2xp33_ASAP7_75t_R | tt | sigma | 128 | 0 | B->Y ocv_sigma_cell_rise at 160 ps 3.6 fF | 9.128 | 0.6572 |
-| NAND2xp33_ASAP7_75t_R | ss | NLDM | 128 | 0 | B->Y cell_fall at 100 ps 1.44 fF | -3.485 | -1.94 |
-| NAND2xp33_ASAP7_75t_R | ff | NLDM | 264 | 0 | B->Y cell_fall at 70 ps 2.52 fF | -3.885 | -1.41 |
-| INVx1_ASAP7_75t_L | tt | NLDM | 132 | 0 | A->Y cell_fall at 160 ps 14.4 fF | -4.98 | -4.1 |
+| NAND2xp33_ASAP7_75t_R | ss | NLDM | 896 | 0 | B->Y fall_transition at 100 ps 2.52 fF | 4.029 | 3.52 |
+| NAND2xp33_ASAP7_75t_R | ff | NLDM | 1920 | 0 | B->Y cell_fall at 130 ps 3.81 fF | -2.768 | -1.614 |
+| INVx1_ASAP7_75t_L | tt | NLDM | 1264 | 0 | A->Y cell_rise at 70 ps 2.52 fF | -4.001 | -1.058 |
 | INVx1_ASAP7_75t_L | tt | sigma | 64 | 0 | A->Y ocv_sigma_fall_transition at 160 ps 14.4 fF | 38.64 | 0.2912 |
-| INVx1_ASAP7_75t_L | ss | NLDM | 132 | 0 | A->Y cell_rise at 70 ps 2.52 fF | -4.011 | -1.358 |
-| INVx1_ASAP7_75t_L | ff | NLDM | 172 | 0 | A->Y cell_fall at 70 ps 10.08 fF | -3.327 | -1.262 |
-| NAND3xp33_ASAP7_75t_L | tt | NLDM | 396 | 0 | A->Y cell_rise at 70 ps 2.52 fF | -3.603 | -1.223 |
+| INVx1_ASAP7_75t_L | ss | NLDM | 960 | 0 | A->Y cell_fall at 160 ps 10.08 fF | -4.035 | -3.517 |
+| INVx1_ASAP7_75t_L | ff | NLDM | 1264 | 0 | A->Y cell_fall at 130 ps 15.24 fF | -2.554 | -1.557 |
+| NAND3xp33_ASAP7_75t_L | tt | NLDM | 2880 | 0 | A->Y cell_rise at 70 ps 2.16 fF | -3.14 | -0.9918 |
 | NAND3xp33_ASAP7_75t_L | tt | sigma | 192 | 0 | A->Y ocv_sigma_cell_rise at 160 ps 14.4 fF | 7.099 | 0.3951 |
-| NAND3xp33_ASAP7_75t_L | ss | NLDM | 396 | 0 | A->Y cell_rise at 130 ps 2.52 fF | -2.538 | -1.435 |
-| NAND3xp33_ASAP7_75t_L | ff | NLDM | 396 | 0 | A->Y cell_rise at 160 ps 14.4 fF | -3.538 | -3.281 |
-| BUFx8_ASAP7_75t_L | tt | NLDM | 64 | 0 | A->Y cell_fall at 100 ps 28.8 fF | -4.233 | -2.258 |
+| NAND3xp33_ASAP7_75t_L | ss | NLDM | 2880 | 0 | A->Y cell_rise at 70 ps 1.905 fF | -2.561 | -0.982 |
+| NAND3xp33_ASAP7_75t_L | ff | NLDM | 2880 | 0 | A->Y cell_rise at 160 ps 11.52 fF | -4.23 | -3.46 |
+| BUFx8_ASAP7_75t_L | tt | NLDM | 448 | 0 | A->Y cell_fall at 80 ps 20.16 fF | -4.757 | -2.188 |
 | BUFx8_ASAP7_75t_L | tt | sigma | 64 | 0 | A->Y ocv_sigma_fall_transition at 100 ps 28.8 fF | 46.12 | 0.06641 |
-| BUFx8_ASAP7_75t_L | ss | NLDM | 64 | 0 | A->Y cell_fall at 100 ps 28.8 fF | -3.692 | -2.56 |
-| BUFx8_ASAP7_75t_L | ff | NLDM | 64 | 0 | A->Y cell_fall at 100 ps 28.8 fF | -3.889 | -1.637 |
-| NAND2xp33_ASAP7_75t_L | tt | NLDM | 264 | 0 | B->Y cell_fall at 70 ps 2.52 fF | -3.752 | -1.388 |
+| BUFx8_ASAP7_75t_L | ss | NLDM | 448 | 0 | A->Y cell_fall at 100 ps 20.16 fF | -4.054 | -2.599 |
+| BUFx8_ASAP7_75t_L | ff | NLDM | 448 | 0 | A->Y cell_fall at 100 ps 23.04 fF | -4.069 | -1.638 |
+| NAND2xp33_ASAP7_75t_L | tt | NLDM | 1920 | 0 | B->Y cell_fall at 130 ps 3.81 fF | -2.78 | -1.627 |
 | NAND2xp33_ASAP7_75t_L | tt | sigma | 128 | 0 | B->Y ocv_sigma_rise_transition at 160 ps 3.6 fF | 20.18 | 0.4565 |
-| NAND2xp33_ASAP7_75t_L | ss | NLDM | 184 | 0 | B->Y cell_fall at 160 ps 3.6 fF | -4.899 | -3.938 |
-| NAND2xp33_ASAP7_75t_L | ff | NLDM | 264 | 0 | B->Y cell_fall at 70 ps 2.52 fF | -4.644 | -1.32 |
+| NAND2xp33_ASAP7_75t_L | ss | NLDM | 1920 | 0 | B->Y cell_fall at 70 ps 1.71 fF | -2.488 | -0.9748 |
+| NAND2xp33_ASAP7_75t_L | ff | NLDM | 1920 | 0 | B->Y cell_fall at 160 ps 10.08 fF | -3.664 | -3.263 |
 
 ## Gates of `irva library`
 
@@ -619,64 +619,64 @@ One deck at ss, the largest slew and load, with the top delay transistor of each
 
 | cell | state | transistor | shift_mV | edge | nominal_delay_ps | shifted_delay_ps | hold_ps | ngspice_seconds |
 |---|---|---|---|---|---|---|---|---|
-| INVx1_ASAP7_75t_R | A\| | MM1 | 86.6 | rise | 208.4 | 290.1 | 1042 | 0.1337 |
-| NAND3xp33_ASAP7_75t_R | A\|B=1,C=1 | MM0 | 86.6 | fall | 372.8 | 497.6 | 1826 | 0.5137 |
-| NAND3xp33_ASAP7_75t_R | B\|A=1,C=1 | MM0 | 86.6 | fall | 367.9 | 472.5 | 1819 | 0.5694 |
-| NAND3xp33_ASAP7_75t_R | C\|A=1,B=1 | MM0 | 86.6 | fall | 362 | 469 | 1810 | 0.5258 |
-| AOI22xp5_ASAP7_75t_R | A1\|A2=1,B1=1,B2=0 | MM5 | 86.6 | rise | 351 | 451.2 | 1821 | 0.488 |
-| AOI22xp5_ASAP7_75t_R | A1\|A2=1,B1=0,B2=1 | MM4 | 86.6 | rise | 352.9 | 453.7 | 1827 | 0.5378 |
-| AOI22xp5_ASAP7_75t_R | A1\|A2=1,B1=0,B2=0 | MM2 | 86.6 | rise | 284.9 | 364.4 | 1442 | 0.5233 |
-| AOI22xp5_ASAP7_75t_R | A2\|A1=1,B1=1,B2=0 | MM5 | 86.6 | rise | 350.5 | 450.6 | 1818 | 0.6218 |
-| AOI22xp5_ASAP7_75t_R | A2\|A1=1,B1=0,B2=1 | MM4 | 86.6 | rise | 352.4 | 453.1 | 1824 | 0.4187 |
-| AOI22xp5_ASAP7_75t_R | A2\|A1=1,B1=0,B2=0 | MM3 | 86.6 | rise | 284.6 | 364 | 1440 | 0.5854 |
-| AOI22xp5_ASAP7_75t_R | B1\|A1=1,A2=0,B2=1 | MM4 | 86.6 | rise | 357.3 | 475.7 | 1831 | 0.5772 |
-| AOI22xp5_ASAP7_75t_R | B1\|A1=0,A2=1,B2=1 | MM4 | 86.6 | rise | 359.1 | 478.1 | 1836 | 0.5587 |
-| AOI22xp5_ASAP7_75t_R | B1\|A1=0,A2=0,B2=1 | MM4 | 86.6 | rise | 280.4 | 383.2 | 1432 | 0.3709 |
-| AOI22xp5_ASAP7_75t_R | B2\|A1=1,A2=0,B1=1 | MM5 | 86.6 | rise | 356.6 | 474.8 | 1828 | 0.5466 |
-| AOI22xp5_ASAP7_75t_R | B2\|A1=0,A2=1,B1=1 | MM5 | 86.6 | rise | 358.5 | 477.3 | 1833 | 0.6817 |
-| AOI22xp5_ASAP7_75t_R | B2\|A1=0,A2=0,B1=1 | MM5 | 86.6 | rise | 279.9 | 382.5 | 1430 | 0.4207 |
-| XOR2xp5_ASAP7_75t_R | A\|B=0 | MM6 | 86.6 | rise | 365.9 | 474.8 | 1845 | 0.8662 |
-| XOR2xp5_ASAP7_75t_R | A\|B=1 | MM6 | 86.6 | rise | 351.8 | 452.4 | 1826 | 0.6448 |
-| XOR2xp5_ASAP7_75t_R | B\|A=0 | MM6 | 86.6 | rise | 361.3 | 469.9 | 1840 | 0.9899 |
-| XOR2xp5_ASAP7_75t_R | B\|A=1 | MM6 | 86.6 | rise | 351.6 | 452 | 1823 | 0.942 |
-| MAJIxp5_ASAP7_75t_R | A\|B=1,C=0 | MM5 | 86.6 | rise | 360.9 | 480.6 | 1848 | 0.5279 |
-| MAJIxp5_ASAP7_75t_R | A\|B=0,C=1 | MM5 | 86.6 | rise | 360 | 479.4 | 1852 | 0.7346 |
-| MAJIxp5_ASAP7_75t_R | B\|A=1,C=0 | MM8 | 86.6 | rise | 363.6 | 484.1 | 1845 | 0.4999 |
-| MAJIxp5_ASAP7_75t_R | B\|A=0,C=1 | MM5 | 86.6 | rise | 357.7 | 459.9 | 1849 | 0.8635 |
-| MAJIxp5_ASAP7_75t_R | C\|A=1,B=0 | MM8 | 86.6 | rise | 354.2 | 455.6 | 1831 | 0.8425 |
-| MAJIxp5_ASAP7_75t_R | C\|A=0,B=1 | MM5 | 86.6 | rise | 356.7 | 458.6 | 1841 | 0.7473 |
-| BUFx8_ASAP7_75t_R | A\| | MM2 | 75 | rise | 234.3 | 258 | 1131 | 0.8948 |
-| NAND2xp33_ASAP7_75t_R | A\|B=1 | MM0 | 150 | rise | 519.6 | 1060 | 5314 | 0.7746 |
-| NAND2xp33_ASAP7_75t_R | B\|A=1 | MM1 | 150 | rise | 518.9 | 1058 | 5305 | 0.8474 |
-| INVx1_ASAP7_75t_L | A\| | MM1 | 86.6 | rise | 167 | 220 | 883.4 | 0.1534 |
-| NAND3xp33_ASAP7_75t_L | A\|B=1,C=1 | MM0 | 86.6 | fall | 276.3 | 351.1 | 1494 | 0.3975 |
-| NAND3xp33_ASAP7_75t_L | B\|A=1,C=1 | MM1 | 86.6 | fall | 268.9 | 316.4 | 1483 | 0.3606 |
-| NAND3xp33_ASAP7_75t_L | C\|A=1,B=1 | MM0 | 86.6 | fall | 260.5 | 317.4 | 1471 | 0.3464 |
-| AOI22xp5_ASAP7_75t_L | A1\|A2=1,B1=1,B2=0 | MM5 | 86.6 | rise | 266.3 | 324.4 | 1501 | 0.4618 |
-| AOI22xp5_ASAP7_75t_L | A1\|A2=1,B1=0,B2=1 | MM4 | 86.6 | rise | 267.8 | 326.3 | 1505 | 0.5189 |
-| AOI22xp5_ASAP7_75t_L | A1\|A2=1,B1=0,B2=0 | MM2 | 86.6 | rise | 218 | 270.9 | 1196 | 0.4222 |
-| AOI22xp5_ASAP7_75t_L | A2\|A1=1,B1=1,B2=0 | MM5 | 86.6 | rise | 265.8 | 323.8 | 1498 | 0.5198 |
-| AOI22xp5_ASAP7_75t_L | A2\|A1=1,B1=0,B2=1 | MM4 | 86.6 | rise | 267.3 | 325.7 | 1502 | 0.4745 |
-| AOI22xp5_ASAP7_75t_L | A2\|A1=1,B1=0,B2=0 | MM3 | 86.6 | rise | 217.7 | 270.5 | 1194 | 0.4513 |
-| AOI22xp5_ASAP7_75t_L | B1\|A1=1,A2=0,B2=1 | MM4 | 86.6 | rise | 274.9 | 350.6 | 1514 | 0.5873 |
-| AOI22xp5_ASAP7_75t_L | B1\|A1=0,A2=1,B2=1 | MM4 | 86.6 | rise | 276.4 | 352.5 | 1518 | 0.4763 |
-| AOI22xp5_ASAP7_75t_L | B1\|A1=0,A2=0,B2=1 | MM4 | 86.6 | rise | 218.7 | 284.7 | 1194 | 0.4059 |
-| AOI22xp5_ASAP7_75t_L | B2\|A1=1,A2=0,B1=1 | MM5 | 86.6 | rise | 274.4 | 349.9 | 1510 | 0.6531 |
-| AOI22xp5_ASAP7_75t_L | B2\|A1=0,A2=1,B1=1 | MM5 | 86.6 | rise | 275.9 | 351.8 | 1515 | 0.6239 |
-| AOI22xp5_ASAP7_75t_L | B2\|A1=0,A2=0,B1=1 | MM5 | 86.6 | rise | 218.3 | 284.2 | 1192 | 0.377 |
-| XOR2xp5_ASAP7_75t_L | A\|B=0 | MM6 | 86.6 | rise | 273.8 | 340 | 1512 | 0.7625 |
-| XOR2xp5_ASAP7_75t_L | A\|B=1 | MM6 | 86.6 | rise | 267 | 325.3 | 1504 | 0.6204 |
-| XOR2xp5_ASAP7_75t_L | B\|A=0 | MM6 | 86.6 | rise | 269.4 | 335.3 | 1508 | 0.6733 |
-| XOR2xp5_ASAP7_75t_L | B\|A=1 | MM6 | 86.6 | rise | 266.6 | 324.9 | 1501 | 0.7106 |
-| MAJIxp5_ASAP7_75t_L | A\|B=1,C=0 | MM5 | 86.6 | rise | 277.9 | 354.5 | 1529 | 0.7064 |
-| MAJIxp5_ASAP7_75t_L | A\|B=0,C=1 | MM5 | 86.6 | rise | 277.3 | 353.7 | 1532 | 0.7008 |
-| MAJIxp5_ASAP7_75t_L | B\|A=1,C=0 | MM8 | 86.6 | rise | 279.7 | 356.7 | 1526 | 0.7408 |
-| MAJIxp5_ASAP7_75t_L | B\|A=0,C=1 | MM5 | 86.6 | rise | 271.2 | 330.4 | 1523 | 0.7291 |
-| MAJIxp5_ASAP7_75t_L | C\|A=1,B=0 | MM8 | 86.6 | rise | 268.7 | 327.5 | 1509 | 0.7553 |
-| MAJIxp5_ASAP7_75t_L | C\|A=0,B=1 | MM5 | 86.6 | rise | 270.4 | 329.5 | 1518 | 0.7788 |
-| BUFx8_ASAP7_75t_L | A\| | MM2 | 75 | rise | 180.2 | 201.4 | 953.3 | 0.9161 |
-| NAND2xp33_ASAP7_75t_L | A\|B=1 | MM0 | 150 | rise | 411.5 | 720 | 2205 | 0.495 |
-| NAND2xp33_ASAP7_75t_L | B\|A=1 | MM1 | 150 | rise | 410.9 | 718.8 | 2201 | 0.5335 |
+| INVx1_ASAP7_75t_R | A\| | MM1 | 86.6 | rise | 208.4 | 290.1 | 1042 | 0.09299 |
+| NAND3xp33_ASAP7_75t_R | A\|B=1,C=1 | MM0 | 86.6 | fall | 372.8 | 497.6 | 1826 | 0.1951 |
+| NAND3xp33_ASAP7_75t_R | B\|A=1,C=1 | MM0 | 86.6 | fall | 367.9 | 472.5 | 1819 | 0.1949 |
+| NAND3xp33_ASAP7_75t_R | C\|A=1,B=1 | MM0 | 86.6 | fall | 362 | 469 | 1810 | 0.1798 |
+| AOI22xp5_ASAP7_75t_R | A1\|A2=1,B1=1,B2=0 | MM5 | 86.6 | rise | 351 | 451.2 | 1821 | 0.2586 |
+| AOI22xp5_ASAP7_75t_R | A1\|A2=1,B1=0,B2=1 | MM4 | 86.6 | rise | 352.9 | 453.7 | 1827 | 0.2364 |
+| AOI22xp5_ASAP7_75t_R | A1\|A2=1,B1=0,B2=0 | MM2 | 86.6 | rise | 284.9 | 364.4 | 1442 | 0.2286 |
+| AOI22xp5_ASAP7_75t_R | A2\|A1=1,B1=1,B2=0 | MM5 | 86.6 | rise | 350.5 | 450.6 | 1818 | 0.2587 |
+| AOI22xp5_ASAP7_75t_R | A2\|A1=1,B1=0,B2=1 | MM4 | 86.6 | rise | 352.4 | 453.1 | 1824 | 0.2692 |
+| AOI22xp5_ASAP7_75t_R | A2\|A1=1,B1=0,B2=0 | MM3 | 86.6 | rise | 284.6 | 364 | 1440 | 0.2288 |
+| AOI22xp5_ASAP7_75t_R | B1\|A1=1,A2=0,B2=1 | MM4 | 86.6 | rise | 357.3 | 475.7 | 1831 | 0.2416 |
+| AOI22xp5_ASAP7_75t_R | B1\|A1=0,A2=1,B2=1 | MM4 | 86.6 | rise | 359.1 | 478.1 | 1836 | 0.3622 |
+| AOI22xp5_ASAP7_75t_R | B1\|A1=0,A2=0,B2=1 | MM4 | 86.6 | rise | 280.4 | 383.2 | 1432 | 0.2056 |
+| AOI22xp5_ASAP7_75t_R | B2\|A1=1,A2=0,B1=1 | MM5 | 86.6 | rise | 356.6 | 474.8 | 1828 | 0.3397 |
+| AOI22xp5_ASAP7_75t_R | B2\|A1=0,A2=1,B1=1 | MM5 | 86.6 | rise | 358.5 | 477.3 | 1833 | 0.2695 |
+| AOI22xp5_ASAP7_75t_R | B2\|A1=0,A2=0,B1=1 | MM5 | 86.6 | rise | 279.9 | 382.5 | 1430 | 0.1972 |
+| XOR2xp5_ASAP7_75t_R | A\|B=0 | MM6 | 86.6 | rise | 365.9 | 474.8 | 1845 | 0.4302 |
+| XOR2xp5_ASAP7_75t_R | A\|B=1 | MM6 | 86.6 | rise | 351.8 | 452.4 | 1826 | 0.3785 |
+| XOR2xp5_ASAP7_75t_R | B\|A=0 | MM6 | 86.6 | rise | 361.3 | 469.9 | 1840 | 0.3523 |
+| XOR2xp5_ASAP7_75t_R | B\|A=1 | MM6 | 86.6 | rise | 351.6 | 452 | 1823 | 0.4575 |
+| MAJIxp5_ASAP7_75t_R | A\|B=1,C=0 | MM5 | 86.6 | rise | 360.9 | 480.6 | 1848 | 0.5398 |
+| MAJIxp5_ASAP7_75t_R | A\|B=0,C=1 | MM5 | 86.6 | rise | 360 | 479.4 | 1852 | 0.3788 |
+| MAJIxp5_ASAP7_75t_R | B\|A=1,C=0 | MM8 | 86.6 | rise | 363.6 | 484.1 | 1845 | 0.3704 |
+| MAJIxp5_ASAP7_75t_R | B\|A=0,C=1 | MM5 | 86.6 | rise | 357.7 | 459.9 | 1849 | 0.365 |
+| MAJIxp5_ASAP7_75t_R | C\|A=1,B=0 | MM8 | 86.6 | rise | 354.2 | 455.6 | 1831 | 0.4229 |
+| MAJIxp5_ASAP7_75t_R | C\|A=0,B=1 | MM5 | 86.6 | rise | 356.7 | 458.6 | 1841 | 0.3365 |
+| BUFx8_ASAP7_75t_R | A\| | MM2 | 75 | rise | 234.3 | 258 | 1131 | 0.4347 |
+| NAND2xp33_ASAP7_75t_R | A\|B=1 | MM0 | 150 | rise | 519.6 | 1060 | 5314 | 0.3879 |
+| NAND2xp33_ASAP7_75t_R | B\|A=1 | MM1 | 150 | rise | 518.9 | 1058 | 5305 | 0.3565 |
+| INVx1_ASAP7_75t_L | A\| | MM1 | 86.6 | rise | 167 | 220 | 883.4 | 0.06664 |
+| NAND3xp33_ASAP7_75t_L | A\|B=1,C=1 | MM0 | 86.6 | fall | 276.3 | 351.1 | 1494 | 0.2436 |
+| NAND3xp33_ASAP7_75t_L | B\|A=1,C=1 | MM1 | 86.6 | fall | 268.9 | 316.4 | 1483 | 0.168 |
+| NAND3xp33_ASAP7_75t_L | C\|A=1,B=1 | MM0 | 86.6 | fall | 260.5 | 317.4 | 1471 | 0.2304 |
+| AOI22xp5_ASAP7_75t_L | A1\|A2=1,B1=1,B2=0 | MM5 | 86.6 | rise | 266.3 | 324.4 | 1501 | 0.2426 |
+| AOI22xp5_ASAP7_75t_L | A1\|A2=1,B1=0,B2=1 | MM4 | 86.6 | rise | 267.8 | 326.3 | 1505 | 0.4229 |
+| AOI22xp5_ASAP7_75t_L | A1\|A2=1,B1=0,B2=0 | MM2 | 86.6 | rise | 218 | 270.9 | 1196 | 0.3433 |
+| AOI22xp5_ASAP7_75t_L | A2\|A1=1,B1=1,B2=0 | MM5 | 86.6 | rise | 265.8 | 323.8 | 1498 | 0.3725 |
+| AOI22xp5_ASAP7_75t_L | A2\|A1=1,B1=0,B2=1 | MM4 | 86.6 | rise | 267.3 | 325.7 | 1502 | 0.3693 |
+| AOI22xp5_ASAP7_75t_L | A2\|A1=1,B1=0,B2=0 | MM3 | 86.6 | rise | 217.7 | 270.5 | 1194 | 0.367 |
+| AOI22xp5_ASAP7_75t_L | B1\|A1=1,A2=0,B2=1 | MM4 | 86.6 | rise | 274.9 | 350.6 | 1514 | 0.3993 |
+| AOI22xp5_ASAP7_75t_L | B1\|A1=0,A2=1,B2=1 | MM4 | 86.6 | rise | 276.4 | 352.5 | 1518 | 0.3302 |
+| AOI22xp5_ASAP7_75t_L | B1\|A1=0,A2=0,B2=1 | MM4 | 86.6 | rise | 218.7 | 284.7 | 1194 | 0.3435 |
+| AOI22xp5_ASAP7_75t_L | B2\|A1=1,A2=0,B1=1 | MM5 | 86.6 | rise | 274.4 | 349.9 | 1510 | 0.4433 |
+| AOI22xp5_ASAP7_75t_L | B2\|A1=0,A2=1,B1=1 | MM5 | 86.6 | rise | 275.9 | 351.8 | 1515 | 0.3784 |
+| AOI22xp5_ASAP7_75t_L | B2\|A1=0,A2=0,B1=1 | MM5 | 86.6 | rise | 218.3 | 284.2 | 1192 | 0.2708 |
+| XOR2xp5_ASAP7_75t_L | A\|B=0 | MM6 | 86.6 | rise | 273.8 | 340 | 1512 | 0.3563 |
+| XOR2xp5_ASAP7_75t_L | A\|B=1 | MM6 | 86.6 | rise | 267 | 325.3 | 1504 | 0.4424 |
+| XOR2xp5_ASAP7_75t_L | B\|A=0 | MM6 | 86.6 | rise | 269.4 | 335.3 | 1508 | 0.3291 |
+| XOR2xp5_ASAP7_75t_L | B\|A=1 | MM6 | 86.6 | rise | 266.6 | 324.9 | 1501 | 0.352 |
+| MAJIxp5_ASAP7_75t_L | A\|B=1,C=0 | MM5 | 86.6 | rise | 277.9 | 354.5 | 1529 | 0.5166 |
+| MAJIxp5_ASAP7_75t_L | A\|B=0,C=1 | MM5 | 86.6 | rise | 277.3 | 353.7 | 1532 | 0.3143 |
+| MAJIxp5_ASAP7_75t_L | B\|A=1,C=0 | MM8 | 86.6 | rise | 279.7 | 356.7 | 1526 | 0.4127 |
+| MAJIxp5_ASAP7_75t_L | B\|A=0,C=1 | MM5 | 86.6 | rise | 271.2 | 330.4 | 1523 | 0.3133 |
+| MAJIxp5_ASAP7_75t_L | C\|A=1,B=0 | MM8 | 86.6 | rise | 268.7 | 327.5 | 1509 | 0.3889 |
+| MAJIxp5_ASAP7_75t_L | C\|A=0,B=1 | MM5 | 86.6 | rise | 270.4 | 329.5 | 1518 | 0.353 |
+| BUFx8_ASAP7_75t_L | A\| | MM2 | 75 | rise | 180.2 | 201.4 | 953.3 | 0.3683 |
+| NAND2xp33_ASAP7_75t_L | A\|B=1 | MM0 | 150 | rise | 411.5 | 720 | 2205 | 0.2057 |
+| NAND2xp33_ASAP7_75t_L | B\|A=1 | MM1 | 150 | rise | 410.9 | 718.8 | 2201 | 0.1587 |
 
 ## One copy a deck
 
@@ -684,20 +684,20 @@ A Monte Carlo deck of each cell at the check point, run alone and as one of two 
 
 | cell | state | one_copy_s | two_one_copy_decks_s | two_copy_deck_s | ratio |
 |---|---|---|---|---|---|
-| INVx1_ASAP7_75t_R | A\| | 0.1154 | 0.2308 | 0.1189 | 0.515 |
-| NAND3xp33_ASAP7_75t_R | A\|B=1,C=1 | 0.1567 | 0.3135 | 0.2443 | 0.7794 |
-| AOI22xp5_ASAP7_75t_R | A1\|A2=1,B1=1,B2=0 | 0.163 | 0.326 | 0.2952 | 0.9053 |
-| XOR2xp5_ASAP7_75t_R | A\|B=0 | 0.2272 | 0.4543 | 0.5467 | 1.203 |
-| MAJIxp5_ASAP7_75t_R | A\|B=1,C=0 | 0.2575 | 0.5149 | 0.5147 | 0.9996 |
-| BUFx8_ASAP7_75t_R | A\| | 0.4663 | 0.9325 | 0.999 | 1.071 |
-| NAND2xp33_ASAP7_75t_R | A\|B=1 | 0.09936 | 0.1987 | 0.1836 | 0.9241 |
-| INVx1_ASAP7_75t_L | A\| | 0.1017 | 0.2034 | 0.1755 | 0.863 |
-| NAND3xp33_ASAP7_75t_L | A\|B=1,C=1 | 0.1521 | 0.3041 | 0.3336 | 1.097 |
-| AOI22xp5_ASAP7_75t_L | A1\|A2=1,B1=1,B2=0 | 0.1533 | 0.3066 | 0.2885 | 0.9411 |
-| XOR2xp5_ASAP7_75t_L | A\|B=0 | 0.2291 | 0.4581 | 0.5253 | 1.147 |
-| MAJIxp5_ASAP7_75t_L | A\|B=1,C=0 | 0.2174 | 0.4348 | 0.4407 | 1.014 |
-| BUFx8_ASAP7_75t_L | A\| | 0.3904 | 0.7808 | 0.7775 | 0.9958 |
-| NAND2xp33_ASAP7_75t_L | A\|B=1 | 0.0942 | 0.1884 | 0.1643 | 0.8721 |
+| INVx1_ASAP7_75t_R | A\| | 0.04184 | 0.08368 | 0.06579 | 0.7862 |
+| NAND3xp33_ASAP7_75t_R | A\|B=1,C=1 | 0.09196 | 0.1839 | 0.1467 | 0.7977 |
+| AOI22xp5_ASAP7_75t_R | A1\|A2=1,B1=1,B2=0 | 0.07276 | 0.1455 | 0.1279 | 0.8791 |
+| XOR2xp5_ASAP7_75t_R | A\|B=0 | 0.1075 | 0.215 | 0.2053 | 0.9548 |
+| MAJIxp5_ASAP7_75t_R | A\|B=1,C=0 | 0.1503 | 0.3007 | 0.294 | 0.978 |
+| BUFx8_ASAP7_75t_R | A\| | 0.1928 | 0.3855 | 0.434 | 1.126 |
+| NAND2xp33_ASAP7_75t_R | A\|B=1 | 0.0459 | 0.09181 | 0.07723 | 0.8412 |
+| INVx1_ASAP7_75t_L | A\| | 0.04338 | 0.08675 | 0.06365 | 0.7337 |
+| NAND3xp33_ASAP7_75t_L | A\|B=1,C=1 | 0.05585 | 0.1117 | 0.1025 | 0.9172 |
+| AOI22xp5_ASAP7_75t_L | A1\|A2=1,B1=1,B2=0 | 0.07004 | 0.1401 | 0.1245 | 0.8885 |
+| XOR2xp5_ASAP7_75t_L | A\|B=0 | 0.0967 | 0.1934 | 0.1879 | 0.9714 |
+| MAJIxp5_ASAP7_75t_L | A\|B=1,C=0 | 0.09222 | 0.1844 | 0.1749 | 0.9485 |
+| BUFx8_ASAP7_75t_L | A\| | 0.1637 | 0.3274 | 0.3141 | 0.9594 |
+| NAND2xp33_ASAP7_75t_L | A\|B=1 | 0.06813 | 0.1363 | 0.1216 | 0.8921 |
 
 ## Monte Carlo
 
@@ -726,22 +726,22 @@ Every warning that ngspice printed in the decks of this run, with the number of 
 | Warning: singular matrix:  check nodes xdut.n_m5_g__dvt_m5 and vvdd#branch | 6 |
 | Warning: singular matrix:  check nodes xdut.n_m7_g__dvt_m7 and vvss#branch | 1 |
 | Warning: singular matrix:  check nodes xdut.n_m8_g__dvt_m8 and vvdd#branch | 1 |
-| model nmos_lvt: unrecognized parameter (capmod) - ignored | 52594 |
-| model nmos_lvt: unrecognized parameter (coremod) - ignored | 52594 |
-| model nmos_lvt: unrecognized parameter (nseg) - ignored | 52594 |
-| model nmos_lvt: unrecognized parameter (version) - ignored | 52594 |
-| model nmos_rvt: unrecognized parameter (capmod) - ignored | 238260 |
-| model nmos_rvt: unrecognized parameter (coremod) - ignored | 238260 |
-| model nmos_rvt: unrecognized parameter (nseg) - ignored | 238260 |
-| model nmos_rvt: unrecognized parameter (version) - ignored | 238260 |
-| model pmos_lvt: unrecognized parameter (capmod) - ignored | 52594 |
-| model pmos_lvt: unrecognized parameter (coremod) - ignored | 52594 |
-| model pmos_lvt: unrecognized parameter (nseg) - ignored | 52594 |
-| model pmos_lvt: unrecognized parameter (version) - ignored | 52594 |
-| model pmos_rvt: unrecognized parameter (capmod) - ignored | 238260 |
-| model pmos_rvt: unrecognized parameter (coremod) - ignored | 238260 |
-| model pmos_rvt: unrecognized parameter (nseg) - ignored | 238260 |
-| model pmos_rvt: unrecognized parameter (version) - ignored | 238260 |
+| model nmos_lvt: unrecognized parameter (capmod) - ignored | 61000 |
+| model nmos_lvt: unrecognized parameter (coremod) - ignored | 61000 |
+| model nmos_lvt: unrecognized parameter (nseg) - ignored | 61000 |
+| model nmos_lvt: unrecognized parameter (version) - ignored | 61000 |
+| model nmos_rvt: unrecognized parameter (capmod) - ignored | 273814 |
+| model nmos_rvt: unrecognized parameter (coremod) - ignored | 273814 |
+| model nmos_rvt: unrecognized parameter (nseg) - ignored | 273814 |
+| model nmos_rvt: unrecognized parameter (version) - ignored | 273814 |
+| model pmos_lvt: unrecognized parameter (capmod) - ignored | 61000 |
+| model pmos_lvt: unrecognized parameter (coremod) - ignored | 61000 |
+| model pmos_lvt: unrecognized parameter (nseg) - ignored | 61000 |
+| model pmos_lvt: unrecognized parameter (version) - ignored | 61000 |
+| model pmos_rvt: unrecognized parameter (capmod) - ignored | 273814 |
+| model pmos_rvt: unrecognized parameter (coremod) - ignored | 273814 |
+| model pmos_rvt: unrecognized parameter (nseg) - ignored | 273814 |
+| model pmos_rvt: unrecognized parameter (version) - ignored | 273814 |
 
 ## Decks and time
 
@@ -749,13 +749,13 @@ A benchmark of this run, not a test. It sums every invocation of `irva character
 
 | flavour | step | decks_run | cached | ngspice_s | wall_s | efficiency |
 |---|---|---|---|---|---|---|
-| R | grid | 0 | 159054 | 0 | 300.1 | 0 |
-| R | montecarlo | 0 | 44800 | 0 | 63.54 | 0 |
-| R | nominal | 0 | 7270 | 0 | 283.1 | 0 |
-| R | offgrid | 0 | 4336 | 0 | 5.365 | 0 |
-| R | ranking | 0 | 22800 | 0 | 54.26 | 0 |
-| L | grid | 0 | 40180 | 0 | 33.21 | 0 |
-| L | montecarlo | 6400 | 0 | 1077 | 477.7 | 0.48 |
-| L | nominal | 0 | 1886 | 0 | 58.41 | 0 |
-| L | offgrid | 928 | 0 | 157.3 | 87.12 | 0.3648 |
-| L | ranking | 0 | 3200 | 0 | 3.207 | 0 |
+| R | grid | 159054 | 159054 | 2.464e+04 | 6213 | 0.5657 |
+| R | montecarlo | 44800 | 44800 | 6835 | 1763 | 0.553 |
+| R | nominal | 2736 | 42826 | 424.8 | 800.4 | 0.1617 |
+| R | offgrid | 4336 | 4336 | 663 | 191.1 | 0.4951 |
+| R | ranking | 22784 | 22816 | 3458 | 892.3 | 0.5525 |
+| L | grid | 40180 | 40180 | 3326 | 928.1 | 0.5108 |
+| L | montecarlo | 6400 | 6400 | 443.2 | 136.8 | 0.4607 |
+| L | nominal | 638 | 10292 | 47.75 | 154.9 | 0.09044 |
+| L | offgrid | 928 | 928 | 70.37 | 30.63 | 0.3278 |
+| L | ranking | 3200 | 3200 | 308.3 | 99.29 | 0.443 |
