@@ -1,10 +1,10 @@
 from pathlib import Path
 
 import pytest
-from liberty.parser import parse_liberty
 
 from irva import decks, interpolation
 from irva.bench import Bench
+from test_paths import _tables
 from test_settle import reference_deck, run_reference
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,27 +24,6 @@ POINTS = [
 ]
 
 
-def _text(value):
-    return None if value is None else str(value).strip('"')
-
-
-def committed_table(full_name, corner, related_pin, when, table):
-    """Indices and values of one table of a committed fragment."""
-    path = ROOT / "lib" / corner / f"{full_name}.lib"
-    library = parse_liberty(path.read_text())
-    for cell in library.get_groups("cell"):
-        for pin in cell.get_groups("pin"):
-            for timing in pin.get_groups("timing"):
-                if _text(timing["related_pin"]) != related_pin or _text(timing.get("when")) != when:
-                    continue
-                found = timing.get_groups(table)
-                assert len(found) == 1, f"{path}: {related_pin} when {when} holds {len(found)} {table} tables"
-                slews = [float(value) for value in found[0].get_array("index_1")[0]]
-                loads = [float(value) for value in found[0].get_array("index_2")[0]]
-                return slews, loads, found[0].get_array("values").tolist()
-    raise AssertionError(f"{path}: no timing group of {related_pin} when {when}")
-
-
 @pytest.mark.parametrize("cell, flavour, corner, state_name, related_pin, when, table, slew, load", POINTS,
                          ids=[f"{point[0]}_{point[1]}-{point[2]}-{point[6]}-{point[7]:g}ps-{point[8]:g}fF"
                               for point in POINTS])
@@ -57,7 +36,8 @@ def test_committed_table_against_a_direct_run(settings, tmp_path, monkeypatch, r
     output = "rise" if table == "cell_rise" else "fall"
     input_edge = next(edge for edge in decks.EDGES if decks.output_edge(state, edge) == output)
 
-    slews, loads, values = committed_table(bench.name, corner, related_pin, when, table)
+    timing, _ = _tables([ROOT / "lib" / corner / f"{bench.name}.lib"])
+    slews, loads, values = timing[(bench.name, related_pin, when)][table]
     read = interpolation.bilinear(slews, loads, values, slew, load)
     text, _ = reference_deck(bench, state, slew, load, input_edge, STEP_PS)
     direct = run_reference(text, tmp_path / "direct", bench.osdi)["delay"]
