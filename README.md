@@ -13,6 +13,8 @@ A fresh machine needs the ASAP7 kit in `$PDK_ROOT`, OpenROAD-flow-scripts in `$F
 | `make` | Characterises every configured cell at every corner, writes the fragments under `lib/`, merges the libraries under `build/lib/`, maps a small design onto each, runs `signoff`, and writes the reports under `reports/`, the kit error histograms among them |
 | `make check` | The test command: pytest, the staleness check of `lib/`, the CI sample of `config/ci.toml` written afresh, the own gates, the read-back, the mapping of a small design onto every library, the timed paths at every corner, `signoff run signoff/irva.toml` with its planted faults, and the pending list. It prints the time of each step |
 
+Each corner's library is read in its own OpenSTA session. Read together under `define_corners`, XOR2xp5's ff file gives Warning 1111 for its two `non_unate` default groups, which the kit's tt and ss Liberty lack.
+
 `make refine` searches the NLDM and sigma indices and rewrites `config/refined.toml`, which is committed. `JOBS=N` sets the number of ngspice workers (default: the core count).
 
 The Python packages are numpy, scipy, pandas, matplotlib, liberty-parser, sympy, Jinja2 and pytest, all from PyPI, pinned in `pyproject.toml` because the inputs digest of every committed fragment names their versions.
